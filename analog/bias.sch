@@ -1,0 +1,193 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: replica-feedback bias (Maneatis). The amplifier sets vbn so that a copy of ONE unit segment of the ring cell
+(input device on, load = diode PMOS || PMOS at vbp, tail at vbn) holds its output rep at vctrl: the ring's low level
+is then vctrl in every band, since load and tail scale together. vbp is a second replica (2 units) whose output
+is its own vbp gate: it settles at vctrl and drives the ring's vbp gates without loading the loop filter.
+en = 0: reference and amplifier unpowered, vbn to vss, vbp to vdd.} -600 -760 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -700 -560 0 0 {name=p1 lab=vctrl}
+C {devices/ipin.sym} -700 -520 0 0 {name=p2 lab=en}
+C {devices/iopin.sym} -700 -480 0 0 {name=p3 lab=vbn}
+C {devices/iopin.sym} -700 -440 0 0 {name=p4 lab=vbp}
+C {devices/iopin.sym} -700 -400 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -700 -360 0 0 {name=p6 lab=vss}
+T {en inverter: minimum size, static} -620 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -200 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -620 -200 0 0 {name=l1 lab=en}
+C {devices/lab_pin.sym} -580 -230 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -580 -170 0 0 {name=l3 lab=enb}
+C {devices/lab_pin.sym} -580 -200 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 0 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -620 0 0 0 {name=l5 lab=en}
+C {devices/lab_pin.sym} -580 -30 0 0 {name=l6 lab=enb}
+C {devices/lab_pin.sym} -580 30 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} -580 0 0 0 {name=l8 lab=vss}
+T {reference: about 20 uA = (vdd - Vsg)/R, rppd 0.5u x 56u (about 29 kohm);
+MR1 4u/0.5u (long: mirror matching); MRN cuts it and MRU parks pb at vdd when en = 0} -420 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -500 0 0 {name=MR1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -420 -500 0 0 {name=l9 lab=pb}
+C {devices/lab_pin.sym} -380 -530 0 0 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} -380 -470 0 0 {name=l11 lab=pb}
+C {devices/lab_pin.sym} -380 -500 0 0 {name=l12 lab=vdd}
+C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=R1 w=0.5e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -400 -330 0 0 {name=l13 lab=pb}
+C {devices/lab_pin.sym} -400 -270 0 0 {name=l14 lab=ren}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -420 -100 0 0 {name=l15 lab=en}
+C {devices/lab_pin.sym} -380 -130 0 0 {name=l16 lab=ren}
+C {devices/lab_pin.sym} -380 -70 0 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} -380 -100 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 100 0 0 {name=MRU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -420 100 0 0 {name=l19 lab=en}
+C {devices/lab_pin.sym} -380 70 0 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} -380 130 0 0 {name=l21 lab=pb}
+C {devices/lab_pin.sym} -380 100 0 0 {name=l22 lab=vdd}
+T {amplifier (current-mirror OTA, output = vbn, the dominant pole at vbn):
+tail MT 10 x 4u/0.5u = about 200 uA; PMOS pair 2 x 12u/0.26u, bulk at its source (lower Vt: the
+inputs sit at 0.23-0.57 V), weak inversion for gm about 1 mS a side: input noise below 5 nV/rtHz;
+mirrors 12u/1u (wide: Vgs low enough to keep the pair saturated at 0.23 V input, 125 C) and 6u/1u (B = 1/2),
+long for low gm (little added noise); PMOS mirror 2u/0.5u} -220 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -500 0 0 {name=MT l=0.5u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -220 -500 0 0 {name=l23 lab=pb}
+C {devices/lab_pin.sym} -180 -530 0 0 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} -180 -470 0 0 {name=l25 lab=cs}
+C {devices/lab_pin.sym} -180 -500 0 0 {name=l26 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M1 l=0.26u w=12u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -220 -300 0 0 {name=l27 lab=rep}
+C {devices/lab_pin.sym} -180 -330 0 0 {name=l28 lab=cs}
+C {devices/lab_pin.sym} -180 -270 0 0 {name=l29 lab=d1}
+C {devices/lab_pin.sym} -180 -300 0 0 {name=l30 lab=cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M2 l=0.26u w=12u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l31 lab=vctrl}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l32 lab=cs}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l33 lab=d2}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l34 lab=cs}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=M3 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -220 -100 0 0 {name=l35 lab=d1}
+C {devices/lab_pin.sym} -180 -130 0 0 {name=l36 lab=d1}
+C {devices/lab_pin.sym} -180 -70 0 0 {name=l37 lab=vss}
+C {devices/lab_pin.sym} -180 -100 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M4 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l39 lab=d2}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l40 lab=d2}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M5 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -220 100 0 0 {name=l43 lab=d1}
+C {devices/lab_pin.sym} -180 70 0 0 {name=l44 lab=vbn}
+C {devices/lab_pin.sym} -180 130 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} -180 100 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M6 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l47 lab=d2}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l48 lab=d6}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l51 lab=d6}
+C {devices/lab_pin.sym} 220 -330 0 0 {name=l52 lab=vdd}
+C {devices/lab_pin.sym} 220 -270 0 0 {name=l53 lab=d6}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l54 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=l55 lab=d6}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l56 lab=vdd}
+C {devices/lab_pin.sym} 220 -70 0 0 {name=l57 lab=vbn}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l58 lab=vdd}
+T {vbn: MIM 18u x 18u (about 0.5 pF) with the ring's tail gates sets the dominant pole:
+loop crossover about 100 MHz, tracking >= 30 MHz; it also holds vbn against the
+pump's and the ring's gate kicks} 180 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CV model=cap_cmim w=18.0e-6 l=18.0e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l59 lab=vbn}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l60 lab=vss}
+T {off state: vbn to vss, vbp to vdd} 380 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=MNO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=l61 lab=enb}
+C {devices/lab_pin.sym} 420 -530 0 0 {name=l62 lab=vbn}
+C {devices/lab_pin.sym} 420 -470 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 420 -500 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPO l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l65 lab=en}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l67 lab=vbp}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l68 lab=vdd}
+T {main replica: exactly one weight-1 segment of the ring cell, one side (switch 2 x 0.7u/0.13u always on,
+diode 2 x 0.7u/0.26u, vbp device 2 x 0.7u/0.26u, tail 2 x 1.4u/0.26u); input 4.4u/0.13u = the ring's 24u
+at the current density of band 4 (11 devices); it need not follow the band: every segment is a copy of it} 580 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MSR l=0.13u w=0.7u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 620 -530 0 0 {name=l70 lab=vdd}
+C {devices/lab_pin.sym} 620 -470 0 0 {name=l71 lab=sdr}
+C {devices/lab_pin.sym} 620 -500 0 0 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MDR l=0.26u w=0.7u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l73 lab=rep}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l74 lab=sdr}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l75 lab=rep}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MBR l=0.26u w=0.7u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l77 lab=vbp}
+C {devices/lab_pin.sym} 820 -330 0 0 {name=l78 lab=vdd}
+C {devices/lab_pin.sym} 820 -270 0 0 {name=l79 lab=rep}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MIR l=0.13u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l82 lab=rep}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l83 lab=tr}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MTR l=0.26u w=1.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l85 lab=vbn}
+C {devices/lab_pin.sym} 620 70 0 0 {name=l86 lab=tr}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l88 lab=vss}
+T {vbp replica: the same segment x2 (m doubled), its vbp device's gate on its own output:
+with the same vbn it settles where the main replica does, at vctrl, and buffers it} 980 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MSV l=0.13u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -500 0 0 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 1020 -530 0 0 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 1020 -470 0 0 {name=l91 lab=sdv}
+C {devices/lab_pin.sym} 1020 -500 0 0 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MDV l=0.26u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l93 lab=vbp}
+C {devices/lab_pin.sym} 1020 -330 0 0 {name=l94 lab=sdv}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l95 lab=vbp}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MBV l=0.26u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l97 lab=vbp}
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l99 lab=vbp}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MIV l=0.13u w=4.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1020 -130 0 0 {name=l102 lab=vbp}
+C {devices/lab_pin.sym} 1020 -70 0 0 {name=l103 lab=tv}
+C {devices/lab_pin.sym} 1020 -100 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MTV l=0.26u w=1.4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l105 lab=vbn}
+C {devices/lab_pin.sym} 1020 70 0 0 {name=l106 lab=tv}
+C {devices/lab_pin.sym} 1020 130 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 1020 100 0 0 {name=l108 lab=vss}
+T {start-up: while vbn < about 0.3 V, MS2 is off, the weak MS1 (0.3u/8u, under 1 uA) holds sx high
+and MS3 injects into vbn; in regulation (vbn >= 0.4 V) MS2 holds sx near vss and MS3 is off;
+en = 0: MS1 off, MS4 holds sx low} 1380 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MS1 l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -500 0 0 {name=l109 lab=enb}
+C {devices/lab_pin.sym} 1420 -530 0 0 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 1420 -470 0 0 {name=l111 lab=sx}
+C {devices/lab_pin.sym} 1420 -500 0 0 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l113 lab=vbn}
+C {devices/lab_pin.sym} 1420 -330 0 0 {name=l114 lab=sx}
+C {devices/lab_pin.sym} 1420 -270 0 0 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1420 -300 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=MS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l117 lab=enb}
+C {devices/lab_pin.sym} 1420 -130 0 0 {name=l118 lab=sx}
+C {devices/lab_pin.sym} 1420 -70 0 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 1420 -100 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=l121 lab=sx}
+C {devices/lab_pin.sym} 1420 70 0 0 {name=l122 lab=vdd}
+C {devices/lab_pin.sym} 1420 130 0 0 {name=l123 lab=vbn}
+C {devices/lab_pin.sym} 1420 100 0 0 {name=l124 lab=vss}

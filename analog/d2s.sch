@@ -1,0 +1,199 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {d2s: ring outputs (vdd to vctrl) to a CMOS clock. Each side is AC-coupled into an inverter biased at its own threshold,
+so the ring's common mode and swing do not move the switching point; ckd is ungated (divider), ck passes a retimed clock gate.} -40 -330 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -40 -240 0 0 {name=p1 lab=ckp sim_pinnumber=1}
+C {devices/ipin.sym} -40 -210 0 0 {name=p2 lab=ckn sim_pinnumber=2}
+C {devices/ipin.sym} -40 -180 0 0 {name=p3 lab=clk_en sim_pinnumber=3}
+C {devices/ipin.sym} -40 -150 0 0 {name=p4 lab=en sim_pinnumber=4}
+C {devices/opin.sym} 60 -240 0 0 {name=p5 lab=ck sim_pinnumber=5}
+C {devices/opin.sym} 60 -210 0 0 {name=p6 lab=ckd sim_pinnumber=6}
+C {devices/iopin.sym} 60 -180 0 0 {name=p7 lab=vdd sim_pinnumber=7}
+C {devices/iopin.sym} 60 -150 0 0 {name=p8 lab=vss sim_pinnumber=8}
+T {Input coupling: 4.5 x 4.5 um MIM = 31 fF; in series with the inverter's gate
+the ring sees about 5 fF per side; 85 % of the swing reaches the gate} 200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 -180 0 0 {name=C1 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -210 0 0 {name=l1 sig_type=std_logic lab=ckp}
+C {devices/lab_pin.sym} 220 -150 0 0 {name=l2 sig_type=std_logic lab=xp}
+C {sg13g2_pr/cap_cmim.sym} 360 -180 0 0 {name=C2 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 -210 0 0 {name=l3 sig_type=std_logic lab=ckn}
+C {devices/lab_pin.sym} 360 -150 0 0 {name=l4 sig_type=std_logic lab=xn}
+T {vb decoupling, 5 x 5 um (38 fF):
+keeps the bias quiet} 480 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -180 0 0 {name=C3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -210 0 0 {name=l5 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 500 -150 0 0 {name=l6 sig_type=std_logic lab=vss}
+T {Bias resistors: rhigh 0.5 x 10 um, 3 bends, about 125 kOhm (linear: a MOS
+pseudo-resistor rectifies the swing and walked the duty from 49 to 58 %);
+RC with 31 fF about 4.5 ns: corner 36 MHz, far below 400 MHz.
+Biased from vb, not from the own output, so the duty does not servo the bias} 0 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 60 80 0 0 {name=R1 w=0.5e-6 l=10e-6 model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {devices/lab_pin.sym} 60 50 0 0 {name=l8 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 60 110 0 0 {name=l9 sig_type=std_logic lab=vb}
+C {sg13g2_pr/rhigh.sym} 220 80 0 0 {name=R2 w=0.5e-6 l=10e-6 model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {devices/lab_pin.sym} 220 50 0 0 {name=l12 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 220 110 0 0 {name=l13 sig_type=std_logic lab=vb}
+T {Threshold replica: input tied to output gives vb = the inverters' own
+switching point; about half the width of stage 1, same length (tracks corners);
+N 0.33 um (not 0.3) centres ckd's duty at 50 % over the corners} 360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 60 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 60 0 0 {name=l15 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l17 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 420 60 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=M4 l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 160 0 0 {name=l19 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l20 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 420 190 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 160 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {Stage 1: 0.6/1.2 um, minimum L; small gate for low input capacitance,
+P twice N for a threshold near mid-supply} 0 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 320 0 0 {name=M5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 320 0 0 {name=l23 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 80 290 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 350 0 0 {name=l25 sig_type=std_logic lab=yp}
+C {devices/lab_pin.sym} 80 320 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 420 0 0 {name=M6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 420 0 0 {name=l27 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 80 390 0 0 {name=l28 sig_type=std_logic lab=yp}
+C {devices/lab_pin.sym} 80 450 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 420 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 320 0 0 {name=M7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 320 0 0 {name=l31 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 240 290 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 350 0 0 {name=l33 sig_type=std_logic lab=yn}
+C {devices/lab_pin.sym} 240 320 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 420 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 420 0 0 {name=l35 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 240 390 0 0 {name=l36 sig_type=std_logic lab=yn}
+C {devices/lab_pin.sym} 240 450 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 420 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {Stage 2: 0.8/1.6 um, gain to full CMOS levels} 360 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M9 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 320 0 0 {name=l39 sig_type=std_logic lab=yp}
+C {devices/lab_pin.sym} 420 290 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l41 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 420 320 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 420 0 0 {name=l43 sig_type=std_logic lab=yp}
+C {devices/lab_pin.sym} 420 390 0 0 {name=l44 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 420 450 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 420 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 320 0 0 {name=M11 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 320 0 0 {name=l47 sig_type=std_logic lab=yn}
+C {devices/lab_pin.sym} 580 290 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 350 0 0 {name=l49 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 580 320 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 420 0 0 {name=M12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 420 0 0 {name=l51 sig_type=std_logic lab=yn}
+C {devices/lab_pin.sym} 580 390 0 0 {name=l52 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 580 450 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 420 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {Weak cross-coupled pair 0.3/0.6 um: holds zp, zn complementary
+without fighting stage 2 (about 1/3 of its drive)} 700 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 320 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 320 0 0 {name=l55 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 760 290 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 350 0 0 {name=l57 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 760 320 0 0 {name=l58 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 420 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 420 0 0 {name=l59 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 760 390 0 0 {name=l60 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 760 450 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 420 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 880 320 0 0 {name=l63 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 920 290 0 0 {name=l64 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 350 0 0 {name=l65 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 920 320 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 880 420 0 0 {name=l67 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 920 390 0 0 {name=l68 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 920 450 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 420 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {ckd driver 1.5/3 um: divider's first cell (about 15 fF) plus wire} 0 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 620 0 0 {name=M17 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 620 0 0 {name=l71 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 80 590 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 650 0 0 {name=l73 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 80 620 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 720 0 0 {name=M18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 720 0 0 {name=l75 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 80 690 0 0 {name=l76 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 80 750 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 720 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {gate clock 1/2 um: lgcp and two flip-flops (about 6 fF)} 220 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 620 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 620 0 0 {name=l79 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 280 590 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 650 0 0 {name=l81 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 280 620 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 720 0 0 {name=l83 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 280 690 0 0 {name=l84 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 280 750 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 720 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {dummy 2.5/5 um on zp: same load as zn carries (ckd + gate clock drivers)} 420 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 620 0 0 {name=M21 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 620 0 0 {name=l87 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 480 590 0 0 {name=l88 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 650 0 0 {name=l89 sig_type=std_logic lab=dmy}
+C {devices/lab_pin.sym} 480 620 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 720 0 0 {name=M22 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 720 0 0 {name=l91 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 480 690 0 0 {name=l92 sig_type=std_logic lab=dmy}
+C {devices/lab_pin.sym} 480 750 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 720 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {clk_en retimed by two flip-flops on the gate's own clock (metastability);
+en = 0 clears both, and the lgcp latch closes the gate before the next pulse} 0 820 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 140 940 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 50 920 0 0 {name=l95 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 50 940 0 0 {name=l96 sig_type=std_logic lab=clk_en}
+C {devices/lab_pin.sym} 50 960 0 0 {name=l97 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 230 920 0 0 {name=l98 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 230 940 0 0 {name=l99 sig_type=std_logic lab=q1b}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 440 940 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 350 920 0 0 {name=l100 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 350 940 0 0 {name=l101 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 350 960 0 0 {name=l102 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 530 920 0 0 {name=l103 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 530 940 0 0 {name=l104 sig_type=std_logic lab=q2b}
+C {sg13g2_stdcells/sg13g2_lgcp_1.sym} 740 940 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 650 930 0 0 {name=l105 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 650 950 0 0 {name=l106 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 830 930 0 0 {name=l107 sig_type=std_logic lab=gclk}
+T {ck driver: 1.3/1.7 um then 4/8 um (fan-out about 4 each) for four buf_16
+inputs (about 18 fF each) and 20 fF of wire. The first stage's N is
+strong for its P: an early ck rise makes up the lgcp's slow GCLK rise
+(its NAND), which alone took 2.6 % off the duty} 0 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1120 0 0 {name=M23 l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 1120 0 0 {name=l108 sig_type=std_logic lab=gclk}
+C {devices/lab_pin.sym} 80 1090 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 1150 0 0 {name=l110 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 80 1120 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1220 0 0 {name=M24 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 1220 0 0 {name=l112 sig_type=std_logic lab=gclk}
+C {devices/lab_pin.sym} 80 1190 0 0 {name=l113 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 80 1250 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 1220 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1120 0 0 {name=M25 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 1120 0 0 {name=l116 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 280 1090 0 0 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1150 0 0 {name=l118 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 280 1120 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1220 0 0 {name=M26 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 1220 0 0 {name=l120 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 280 1190 0 0 {name=l121 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 280 1250 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1220 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {wire loads: ck runs to four buffers (20 fF), ckd to the divider (5 fF)} 420 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 1150 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 460 1120 0 0 {name=l124 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 460 1180 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 600 1120 0 0 {name=l126 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 600 1180 0 0 {name=l127 sig_type=std_logic lab=vss}

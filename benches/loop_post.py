@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Post of bench `loop`: the locked loop's figures from the data that benches/loop.sp wrote.
+
+Usage: python3 benches/loop_post.py [RUN_FOLDER]   (default $SIGNOFF_DIR, else the current folder)
+
+Reads RUN_FOLDER/loop.dat (ngspice wrdata, one time column and the columns clk_out0 ref fdiv vctrl
+hold isup, named in its first line) and RUN_FOLDER/run.log (ngspice's output, with `rusage`), and
+prints one `name = number` a line:
+
+  locked          1 when, over the last 20 reference cycles, every fdiv period is within TOL_PERIOD
+                  of the reference period and the ref-to-fdiv phase varies by at most TOL_PHASE p-p
+  lock_us         from hold's release to the reference edge after which the phase error stays
+                  within +-LOCK_BAND of its mean over the last 20 cycles (printed when locked)
+  spur_dbc        larger of the sidebands at N*fref +- fref against the carrier: FFT of clk_out0,
+                  resampled uniformly over exactly 20 reference cycles (an integer number of both
+                  periods, so a rectangular window has no leakage)
+  tie_pp_ps       clk_out0 rising edges (vdd/2, linearly interpolated) over the last 20 reference
+                  cycles against an ideal clock of period Tref/N, mean removed, peak to peak
+  static_phase_ps |mean of t(fdiv rising) - t(ref rising)| over the last 20 reference edges
+  vctrl_ripple_mv peak to peak of vctrl over the last 20 reference cycles
+  power_mw        mean supply current times vdd over the last 20 reference cycles (only when locked)
+  steps           time points of the final transient (rows of loop.dat)
+  seconds         the whole deck's run time (the last "Total elapsed time" of rusage in run.log)
+  step_ms         seconds over every accepted time point of the deck (D15: the cost of one step)
+
+A missing file, too few edges or a value that can't be read exits non-zero: a check that can't run fails.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CYCLES = 20            # reference cycles judged at the end of the run
+TOL_PERIOD = 10e-12    # fdiv period against the reference period, each of the 20 cycles
+TOL_PHASE = 20e-12     # peak-to-peak ref-to-fdiv phase over the last 20 edges: steady
+LOCK_BAND = 50e-12     # lock_us: phase error within +-50 ps (about 5 % of an output period) of its final mean
+SAMPLES_PER_CYCLE = 64 # uniform resampling of clk_out0 for the FFT, per output cycle
+
+
+class Unmeasurable(Exception):
+    pass
+
+
+def read_data(folder):
+    path = Path(folder) / "loop.dat"
+    if not path.is_file():
+        raise Unmeasurable(f"no data file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        values = np.fromstring(handle.read(), sep=" ")
+    if not names or names[0] != "time" or values.size < len(names) * 10 or values.size % len(names):
+        raise Unmeasurable(f"{path}: unreadable (header {names[:8]}, {values.size} numbers)")
+    table = values.reshape(-1, len(names))
+    data = {name: table[:, i] for i, name in enumerate(names)}
+    for name in ("clk_out0", "ref", "fdiv", "vctrl", "hold"):
+        if name not in data:
+            raise Unmeasurable(f"{path} has no column {name}")
+    if np.any(np.diff(data["time"]) <= 0):
+        raise Unmeasurable(f"{path}: time does not increase")
+    return data
+
+
+def crossings(t, x, level, rising=True):
+    """Times where x crosses level (rising or falling), linearly interpolated between time points."""
+    above = x >= level
+    i = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    return t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+
+
+def supply(data):
+    """vdd: the ideal reference swings from 0 to vdd; $SIGNOFF_VDD, where set, must agree."""
+    vdd = float(np.max(data["ref"]))
+    told = os.environ.get("SIGNOFF_VDD")
+    if told and abs(float(told) - vdd) > 0.01 * float(told):
+        raise Unmeasurable(f"the reference swings to {vdd:.3f} V, not to SIGNOFF_VDD = {told}")
+    return vdd
+
+
+def phase_errors(ref_edges, fdiv_edges, tref):
+    """For each reference edge, t(nearest fdiv rising edge) - t(ref rising edge); nan where none lies within Tref/2."""
+    j = np.searchsorted(fdiv_edges, ref_edges)
+    error = np.full(ref_edges.size, np.nan)
+    for k, (r, i) in enumerate(zip(ref_edges, j)):
+        near = [fdiv_edges[m] - r for m in (i - 1, i) if 0 <= m < fdiv_edges.size]
+        near = [e for e in near if -tref / 2 < e <= tref / 2]
+        if near:
+            error[k] = min(near, key=abs)
+    return error
+
+
+def analyse(data):
+    t = data["time"]
+    vdd = supply(data)
+    half = vdd / 2
+    released = crossings(t, data["hold"], half, rising=False)
+    if released.size == 0:
+        raise Unmeasurable("hold is never released")
+    t_rel = released[-1]
+    ref = crossings(t, data["ref"], half)
+    ref = ref[ref > t_rel]
+    fdiv = crossings(t, data["fdiv"], half)
+    clk = crossings(t, data["clk_out0"], half)
+    if ref.size < CYCLES + 2 or fdiv.size < CYCLES + 2:
+        raise Unmeasurable(f"too few edges after release: {ref.size} ref, {fdiv.size} fdiv")
+    tref = (ref[-1] - ref[-1 - CYCLES]) / CYCLES
+    w0, w1 = ref[-1 - CYCLES], ref[-1]                     # exactly 20 reference cycles
+    error = phase_errors(ref, fdiv, tref)
+    last = error[-CYCLES:]
+    figures = {}
+
+    # locked: each of the last 20 fdiv periods equals Tref, and the phase is steady
+    steady = not np.any(np.isnan(error[-1 - CYCLES:]))
+    if steady:
+        matched = ref[-1 - CYCLES:] + error[-1 - CYCLES:]
+        periods = np.diff(matched)
+        steady = bool(np.all(np.abs(periods - tref) <= TOL_PERIOD) and np.ptp(last) <= TOL_PHASE)
+    locked = 1 if steady else 0
+    figures["locked"] = locked
+
+    if locked:
+        final = np.mean(last)
+        outside = np.nonzero(np.isnan(error) | (np.abs(error - final) > LOCK_BAND))[0]
+        first_in = outside[-1] + 1 if outside.size else 0
+        figures["lock_us"] = (ref[first_in] - t_rel) * 1e6
+
+    # TIE of clk_out0 over the window, against an ideal clock of period Tref/N
+    edges = clk[(clk >= w0) & (clk < w1)]
+    n = int(round(edges.size / CYCLES))
+    if n < 2 or edges.size != n * CYCLES:
+        raise Unmeasurable(f"{edges.size} clk_out0 edges in {CYCLES} reference cycles: not a whole ratio")
+    k = np.arange(edges.size)
+    tie = edges - edges[0] - k * tref / n
+    tie -= tie.mean()
+    figures["tie_pp_ps"] = np.ptp(tie) * 1e12
+
+    # spur: FFT of clk_out0 resampled over exactly 20 reference cycles; carrier at bin 20*N
+    m = CYCLES * n * SAMPLES_PER_CYCLE
+    grid = w0 + np.arange(m) * (CYCLES * tref / m)
+    x = np.interp(grid, t, data["clk_out0"])
+    spectrum = np.abs(np.fft.rfft(x - x.mean()))
+    carrier = spectrum[CYCLES * n]
+    sideband = max(spectrum[CYCLES * (n - 1)], spectrum[CYCLES * (n + 1)])
+    if not carrier > 0 or not sideband > 0:
+        raise Unmeasurable("no carrier or an exactly empty sideband in the spectrum")
+    figures["spur_dbc"] = 20 * np.log10(sideband / carrier)
+
+    if np.any(np.isnan(last)):
+        raise Unmeasurable("an fdiv edge is missing near a reference edge in the last 20 cycles")
+    figures["static_phase_ps"] = abs(np.mean(last)) * 1e12
+
+    inside = (t >= w0) & (t <= w1)
+    figures["vctrl_ripple_mv"] = np.ptp(data["vctrl"][inside]) * 1e3
+    if locked:
+        if "isup" not in data:
+            raise Unmeasurable("loop.dat has no supply current column isup")
+        tw, iw = t[inside], data["isup"][inside]
+        mean_current = np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])
+        figures["power_mw"] = mean_current * vdd * 1e3
+    figures["steps"] = t.size
+    return figures
+
+
+def run_time(folder):
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise Unmeasurable(f"no log {path}")
+    text = path.read_text(errors="replace")
+    elapsed = re.findall(r"Total elapsed time \(seconds\) = *(\S+)", text)
+    accepted = re.findall(r"Accepted timepoints = *(\d+)", text)
+    if not elapsed or not accepted:
+        raise Unmeasurable(f"{path}: no rusage figures (Total elapsed time, Accepted timepoints)")
+    seconds = float(elapsed[-1])
+    return {"seconds": seconds, "step_ms": seconds / int(accepted[-1]) * 1e3}
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = analyse(read_data(folder)) | run_time(folder)
+    except Unmeasurable as why:
+        print(f"loop_post: cannot measure: {why}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"loop_post: {name} is not a number", file=sys.stderr)
+            return 2
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

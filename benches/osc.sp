@@ -1,0 +1,188 @@
+osc: ring + replica bias, every band's frequency at both ends of the control window
+* The bias follows vctrl, which an ideal source holds at vwlo (fast end) and vwhi (slow end);
+* each of the 8 bands is run at both ends and at vpre (24 short transients). The ring's outputs carry the
+* converter's load: a 10 fF cparasitic a side (stand-in until analog/d2s.spice exists).
+* Frequency: rising crossings of ckp - ckn after 3 guessed cycles of settling, over 5 more, at
+* 60 steps a guessed cycle; each run's guess comes from the run before it (the tt ratios between
+* runs), and a run more than 10 % faster or 40 % slower than its guess is run again with the
+* new guess, so every measured cycle has >= 54 steps (printed: steps_per_cycle_min).
+* Replica swing error: (mean v(rep) - vctrl) / (vdd - vctrl), the replica's output against the
+* swing it must hold (vdd .. vctrl), in %.
+.include $ROOT/analog/window.spice
+.param wend=0 bb0=0 bb1=0 bb2=0
+VDDR vddr 0 {vdd}
+VDDB vddb 0 {vdd}
+VC vctrl 0 {(kwlo + wend*(kwhi - kwlo))*vdd}
+VEN en 0 {vdd}
+VB0 band0 0 {bb0*vdd}
+VB1 band1 0 {bb1*vdd}
+VB2 band2 0 {bb2*vdd}
+XB vctrl en vbn vbp vddb 0 bias
+XR vbn vbp band0 band1 band2 ckp ckn vddr 0 ring
+XLP ckp 0 cparasitic C=10f
+XLN ckn 0 cparasitic C=10f
+.ic v(ckp)=1.2 v(ckn)=0.3
+
+.control
+set num_threads=1
+* tt guesses (MHz), index 3*band + point (point 0 = vwlo, 1 = vpre, 2 = vwhi)
+compose ftt values 1000 600 340 1300 780 440 1600 950 530 1850 1110 620 2100 1260 710 2350 1400 790 2580 1540 870 2800 1670 940
+let nr = 24
+let fres = vector(nr)*0
+let eres = vector(nr)*0
+let vres = vector(nr)*0
+let ires = vector(nr)*0
+let amph = vector(nr)*0
+let ampl = vector(nr)*0
+let spc = vector(nr)*0
+let corr = 1
+let dead = 0
+let nsteps = 0
+foreach i 2 5 8 11 14 17 20 23 22 19 16 13 10 7 4 1 0 3 6 9 12 15 18 21
+  let bb = floor($i/3)
+  let e = $i - 3*bb
+  let a0 = bb - 2*floor(bb/2)
+  let a1 = floor(bb/2) - 2*floor(bb/4)
+  let a2 = floor(bb/4)
+  let we = e/2
+  alterparam bb0 = $&a0
+  alterparam bb1 = $&a1
+  alterparam bb2 = $&a2
+  alterparam wend = $&we
+  let fg = ftt[$i]*corr*1e6
+  let tries = 0
+  let again = 1
+  while again gt 0
+    let tstp = 1/(60*fg)
+    let tsto = 8/fg
+    let tset = 3/fg
+    reset
+    tran $&tstp $&tsto
+    let nsteps = nsteps + length(time)
+    let tm = time
+    let s = v(ckp) - v(ckn)
+    let n = length(s)
+    let sa = s[0,n-2]
+    let sb = s[1,n-1]
+    let ta = tm[0,n-2]
+    let tb = tm[1,n-1]
+    let up = (sa lt 0)*(sb ge 0)*(tb gt tset)
+    let den = (sb - sa)*up + (1 - up)
+    let tc = tb - sb*(tb - ta)/den
+    let nc = mean(up)*(n - 1)
+    let tl = vecmax(tc*up)
+    let tf = vecmin(tc*up + (1 - up)*1)
+    let fm = 0
+    if nc gt 2.5
+      let fm = (nc - 1)/(tl - tf)
+    end
+    let tries = tries + 1
+    let again = 0
+    if tries lt 4
+      if fm eq 0
+        let fg = fg/3
+        let again = 1
+      end
+      if fm gt 0
+        if fm/fg gt 1.1
+          let fg = fm
+          let again = 1
+        end
+        if fm/fg lt 0.6
+          let fg = fm
+          let again = 1
+        end
+      end
+    end
+  end
+  let w = tm gt tset
+  let nw = mean(w)*n
+  let vcn = mean(v(vctrl))
+  let vdn = mean(v(vddr))
+  let vrep = mean(v(xb.rep)*w)*n/nw
+  let fres[$i] = fm/1e6
+  let vres[$i] = vcn
+  let eres[$i] = 100*(vrep - vcn)/(vdn - vcn)
+  let ires[$i] = -mean((i(vddr) + i(vddb))*w)*n/nw
+  let amph[$i] = vecmax(v(ckp)*w)
+  let ampl[$i] = vecmin(v(ckp)*w + (1 - w)*10)
+  if fm gt 0
+    let spc[$i] = nw/((tsto - tset)*fm)
+    let corr = fm/(ftt[$i]*1e6)
+  else
+    let dead = dead + 1
+    let spc[$i] = 1000
+  end
+end
+
+* per-band table (log and file tuning.txt in the run folder)
+let fmin = 1e9
+let fmax = 0
+let ovmin = 1e9
+let spanmin = 1e9
+let errmax = 0
+let spcmin = vecmin(spc)
+echo "# band vwlo_V f_vwlo_MHz vpre_V f_vpre_MHz vwhi_V f_vwhi_MHz span err_vwlo_pct err_vwhi_pct i_vwlo_mA i_vpre_mA i_vwhi_mA ckp_hi_V ckp_lo_V" > tuning.txt
+echo "osc table: band vwlo_V f_vwlo_MHz vpre_V f_vpre_MHz vwhi_V f_vwhi_MHz span err_vwlo_pct err_vwhi_pct i_vwlo_mA i_vpre_mA i_vwhi_mA ckp_hi_V ckp_lo_V"
+foreach b 0 1 2 3 4 5 6 7
+  let il = 3*$b
+  let im = 3*$b + 1
+  let ih = 3*$b + 2
+  let flo = fres[il]
+  let fpr = fres[im]
+  let fhi = fres[ih]
+  let span = 0
+  if fhi gt 0
+    let span = flo/fhi
+  end
+  let vl = vres[il]
+  let vm = vres[im]
+  let vh = vres[ih]
+  let el = eres[il]
+  let eh = eres[ih]
+  let ah = amph[im]
+  let al = ampl[im]
+  let il_ma = ires[il]*1000
+  let im_ma = ires[im]*1000
+  let ih_ma = ires[ih]*1000
+  echo "osc table: $b $&vl $&flo $&vm $&fpr $&vh $&fhi $&span $&el $&eh $&il_ma $&im_ma $&ih_ma $&ah $&al"
+  echo "$b $&vl $&flo $&vm $&fpr $&vh $&fhi $&span $&el $&eh $&il_ma $&im_ma $&ih_ma $&ah $&al" >> tuning.txt
+  if fhi lt fmin
+    let fmin = fhi
+  end
+  if flo gt fmax
+    let fmax = flo
+  end
+  if span lt spanmin
+    let spanmin = span
+  end
+  if abs(el) gt errmax
+    let errmax = abs(el)
+  end
+  if abs(eh) gt errmax
+    let errmax = abs(eh)
+  end
+  if $b lt 7
+    let fnext = fres[ih + 3]
+    let ov = -100
+    if fnext gt 0
+      let ov = 100*(flo - fnext)/fnext
+    end
+    if ov lt ovmin
+      let ovmin = ov
+    end
+  end
+end
+if dead gt 0
+  let ovmin = -100
+end
+echo "fmin_mhz = $&fmin"
+echo "fmax_mhz = $&fmax"
+echo "overlap_min_pct = $&ovmin"
+echo "span_min = $&spanmin"
+echo "swing_err_max_pct = $&errmax"
+echo "dead_runs = $&dead"
+echo "steps_per_cycle_min = $&spcmin"
+echo "steps_total = $&nsteps"
+.endc
+.end
