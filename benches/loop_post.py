@@ -37,7 +37,8 @@ CYCLES = 20            # reference cycles judged at the end of the run
 TOL_PERIOD = 10e-12    # fdiv period against the reference period, each of the 20 cycles
 TOL_PHASE = 20e-12     # peak-to-peak ref-to-fdiv phase over the last 20 edges: steady
 LOCK_BAND = 50e-12     # lock_us: phase error within +-50 ps (about 5 % of an output period) of its final mean
-SAMPLES_PER_CYCLE = 64 # uniform resampling of clk_out0 for the FFT, per output cycle
+SAMPLES_PER_CYCLE = 1024  # uniform resampling of clk_out0 for the FFT, per output cycle: fine enough
+                          # that the clock's edge harmonics do not alias onto the sidebands
 
 
 class Unmeasurable(Exception):
@@ -120,6 +121,13 @@ def analyse(data):
     locked = 1 if steady else 0
     figures["locked"] = locked
 
+    inside = (t >= w0) & (t <= w1)
+    figures["vctrl_ripple_mv"] = np.ptp(data["vctrl"][inside]) * 1e3
+    figures["steps"] = t.size
+    if not locked:
+        # an unlocked loop has no spur, TIE, static phase or power to judge: only its state is printed
+        return figures
+
     if locked:
         final = np.mean(last)
         outside = np.nonzero(np.isnan(error) | (np.abs(error - final) > LOCK_BAND))[0]
@@ -151,15 +159,12 @@ def analyse(data):
         raise Unmeasurable("an fdiv edge is missing near a reference edge in the last 20 cycles")
     figures["static_phase_ps"] = abs(np.mean(last)) * 1e12
 
-    inside = (t >= w0) & (t <= w1)
-    figures["vctrl_ripple_mv"] = np.ptp(data["vctrl"][inside]) * 1e3
     if locked:
         if "isup" not in data:
             raise Unmeasurable("loop.dat has no supply current column isup")
         tw, iw = t[inside], data["isup"][inside]
         mean_current = np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])
         figures["power_mw"] = mean_current * vdd * 1e3
-    figures["steps"] = t.size
     return figures
 
 
