@@ -21,7 +21,7 @@ netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
 # the absolute paths xschem writes for children are dropped (the file must not depend on the clone's folder).
-$(ANALOG)/%.spice: $(ANALOG)/%.sch $(wildcard $(ANALOG)/*.sym)
+$(ANALOG)/%.spice: $(ANALOG)/%.sch $(wildcard $(ANALOG)/*.sch) $(wildcard $(ANALOG)/*.sym)
 	@mkdir -p $(HOME)/.xschem
 	cd $(ANALOG) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set netlist_dir .; set undo_type memory' -o . $*.sch >/dev/null

@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {bias: replica-feedback bias (Maneatis). The amplifier sets vbn so that a copy of ONE unit segment of the ring cell
-(input device on, load = diode PMOS || PMOS at vbp, tail at vbn) holds its output rep at vctrl: the ring's low level
-is then vctrl in every band, since load and tail scale together. vbp is a second replica (2 units) whose output
-is its own vbp gate: it settles at vctrl and drives the ring's vbp gates without loading the loop filter.
+T {bias: replica-feedback bias (Maneatis). The amplifier sets vbn so that a copy of the ring cell's weight-1 segment
+(input device on, load = diode PMOS || PMOS at vbp, tail at vbn; two copies in parallel, for noise) holds its output
+rep at vctrl: the ring's low level is then vctrl in every band, since load and tail scale together. vbp comes from a
+second, equal replica whose output is its own vbp gate: it settles at vctrl and drives the ring's vbp gates
+without loading the loop filter. Total about 0.62 mA at tt (960 MHz lock point).
 en = 0: reference and amplifier unpowered, vbn to vss, vbp to vdd.} -600 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -700 -560 0 0 {name=p1 lab=vctrl}
 C {devices/ipin.sym} -700 -520 0 0 {name=p2 lab=en}
@@ -46,62 +47,86 @@ C {devices/lab_pin.sym} -420 100 0 0 {name=l19 lab=en}
 C {devices/lab_pin.sym} -380 70 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} -380 130 0 0 {name=l21 lab=pb}
 C {devices/lab_pin.sym} -380 100 0 0 {name=l22 lab=vdd}
-T {amplifier (current-mirror OTA, output = vbn, the dominant pole at vbn):
-tail MT 10 x 4u/0.5u = about 200 uA; PMOS pair 2 x 12u/0.26u, bulk at its source (lower Vt: the
-inputs sit at 0.23-0.57 V), weak inversion for gm about 1 mS a side: input noise below 5 nV/rtHz;
-mirrors 12u/1u (wide: Vgs low enough to keep the pair saturated at 0.23 V input, 125 C) and 6u/1u (B = 1/2),
-long for low gm (little added noise); PMOS mirror 2u/0.5u} -220 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -500 0 0 {name=MT l=0.5u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+T {amplifier, stage 1: PMOS pair 8 x 12u/0.5u, bulk at its source (lower Vt: the inputs sit at 0.23-0.57 V),
+moderate inversion, gm about 1.6 mS a side at 120 uA (tail MT 12 x 4u/0.5u from the 20 uA reference);
+L = 0.5u for less excess (short-channel) and flicker noise; rppd loads 1u x 8u (2.15 kohm): gain about 3.3,
+no mirror devices to add noise, and d1, d2 sit near 0.25 V so the pair stays saturated at a 0.23 V input} -220 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -500 0 0 {name=MT l=0.5u w=4u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -500 0 0 {name=l23 lab=pb}
 C {devices/lab_pin.sym} -180 -530 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} -180 -470 0 0 {name=l25 lab=cs}
 C {devices/lab_pin.sym} -180 -500 0 0 {name=l26 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M1 l=0.26u w=12u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M1 l=0.5u w=12u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l27 lab=rep}
 C {devices/lab_pin.sym} -180 -330 0 0 {name=l28 lab=cs}
 C {devices/lab_pin.sym} -180 -270 0 0 {name=l29 lab=d1}
 C {devices/lab_pin.sym} -180 -300 0 0 {name=l30 lab=cs}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M2 l=0.26u w=12u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M2 l=0.5u w=12u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l31 lab=vctrl}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l32 lab=cs}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l33 lab=d2}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l34 lab=cs}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=M3 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -220 -100 0 0 {name=l35 lab=d1}
-C {devices/lab_pin.sym} -180 -130 0 0 {name=l36 lab=d1}
-C {devices/lab_pin.sym} -180 -70 0 0 {name=l37 lab=vss}
-C {devices/lab_pin.sym} -180 -100 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M4 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l39 lab=d2}
-C {devices/lab_pin.sym} 20 -130 0 0 {name=l40 lab=d2}
-C {devices/lab_pin.sym} 20 -70 0 0 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 20 -100 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M5 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -220 100 0 0 {name=l43 lab=d1}
-C {devices/lab_pin.sym} -180 70 0 0 {name=l44 lab=vbn}
-C {devices/lab_pin.sym} -180 130 0 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} -180 100 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M6 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l47 lab=d2}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l48 lab=d6}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 20 100 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l51 lab=d6}
-C {devices/lab_pin.sym} 220 -330 0 0 {name=l52 lab=vdd}
-C {devices/lab_pin.sym} 220 -270 0 0 {name=l53 lab=d6}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l55 lab=d6}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l56 lab=vdd}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l57 lab=vbn}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l58 lab=vdd}
-T {vbn: MIM 18u x 18u (about 0.5 pF) with the ring's tail gates sets the dominant pole:
-loop crossover about 100 MHz, tracking >= 30 MHz; it also holds vbn against the
-pump's and the ring's gate kicks} 180 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CV model=cap_cmim w=18.0e-6 l=18.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l59 lab=vbn}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/rppd.sym} -180 -100 0 0 {name=RA w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -180 -130 0 0 {name=l35 lab=d1}
+C {devices/lab_pin.sym} -180 -70 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/rppd.sym} 20 -100 0 0 {name=RB w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l37 lab=d2}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l38 lab=vss}
+T {stage 2: current-mirror OTA driving vbn (the loop's dominant pole), its noise divided by stage 1's gain;
+pair 12u/0.26u (bulk at source) at 30 uA a side (MT2 3 x 4u/0.5u); NMOS mirrors 6u/1u into 3u/1u (B = 1/2,
+sets the loop gain with CV); PMOS mirror 2u/0.5u. d1 drives the side that pushes vbn down, d2 the side
+that pulls it up: rep above vctrl raises vbn} -220 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 400 0 0 {name=MT2 l=0.5u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -220 400 0 0 {name=l39 lab=pb}
+C {devices/lab_pin.sym} -180 370 0 0 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} -180 430 0 0 {name=l41 lab=c2}
+C {devices/lab_pin.sym} -180 400 0 0 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M9 l=0.26u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l43 lab=d2}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l44 lab=c2}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l45 lab=e1}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l46 lab=c2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M10 l=0.26u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l47 lab=d1}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l48 lab=c2}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l49 lab=e2}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l50 lab=c2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M11 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l51 lab=e1}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l52 lab=e1}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M12 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l55 lab=e2}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l56 lab=e2}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M13 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l125 lab=e1}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l126 lab=vbn}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M14 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l129 lab=e2}
+C {devices/lab_pin.sym} 220 770 0 0 {name=l130 lab=e3}
+C {devices/lab_pin.sym} 220 830 0 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l133 lab=e3}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l134 lab=vdd}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l135 lab=e3}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l137 lab=e3}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l138 lab=vdd}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l139 lab=vbn}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l140 lab=vdd}
+T {vbn: MIM 26u x 26u (about 1 pF) with the ring's tail gates sets the dominant pole:
+replica tracking -3 dB at about 120 MHz, vbp at about 180 MHz, no peaking (tt); it also holds vbn
+against the pump's and the ring's gate kicks} 580 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CV model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 770 0 0 {name=l59 lab=vbn}
+C {devices/lab_pin.sym} 600 830 0 0 {name=l60 lab=vss}
 T {off state: vbn to vss, vbp to vdd} 380 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=MNO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l61 lab=enb}
@@ -113,35 +138,36 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l65 lab=en}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l67 lab=vbp}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l68 lab=vdd}
-T {main replica: exactly one weight-1 segment of the ring cell, one side (switch 2 x 0.7u/0.13u always on,
-diode 2 x 0.7u/0.26u, vbp device 2 x 0.7u/0.26u, tail 2 x 1.4u/0.26u); input 4.4u/0.13u = the ring's 24u
-at the current density of band 4 (11 devices); it need not follow the band: every segment is a copy of it} 580 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MSR l=0.13u w=0.7u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {main replica: two copies of one weight-1 segment of the ring cell, one side (switch 4 x 0.7u/0.13u always on,
+diode 4 x 0.7u/0.26u, vbp device 4 x 0.7u/0.26u, tail 4 x 1.4u/0.26u, input 2 x 4.4u/0.13u = the ring's 24u
+at the current density of band 4); it need not follow the band: every segment is a copy of it.
+Two copies, not one: the replica's own device noise, referred to vctrl, falls by sqrt(2)} 580 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MSR l=0.13u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 620 -470 0 0 {name=l71 lab=sdr}
 C {devices/lab_pin.sym} 620 -500 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MDR l=0.26u w=0.7u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MDR l=0.26u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l73 lab=rep}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l74 lab=sdr}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l75 lab=rep}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MBR l=0.26u w=0.7u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MBR l=0.26u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l77 lab=vbp}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l79 lab=rep}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MIR l=0.13u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MIR l=0.13u w=4.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l82 lab=rep}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l83 lab=tr}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MTR l=0.26u w=1.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MTR l=0.26u w=1.4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l85 lab=vbn}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l86 lab=tr}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l88 lab=vss}
-T {vbp replica: the same segment x2 (m doubled), its vbp device's gate on its own output:
+T {vbp replica: the same two segments, its vbp device's gate on its own output:
 with the same vbn it settles where the main replica does, at vctrl, and buffers it} 980 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MSV l=0.13u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=l89 lab=vss}

@@ -1,32 +1,39 @@
 osc: ring + replica bias, every band's frequency at both ends of the control window
 * The bias follows vctrl, which an ideal source holds at vwlo (fast end) and vwhi (slow end);
-* each of the 8 bands is run at both ends and at vpre (24 short transients). The ring's outputs carry the
-* converter's load: a 10 fF cparasitic a side (stand-in until analog/d2s.spice exists).
-* Frequency: rising crossings of ckp - ckn after 3 guessed cycles of settling, over 5 more, at
-* 60 steps a guessed cycle; each run's guess comes from the run before it (the tt ratios between
+* each of the 8 bands is run at both ends (16 short transients; at the nominal 1.2 V also at vpre,
+* for the tuning plot). The ring's outputs carry the converter's load: an instance of d2s
+* (clk_en = 0, its clock gate closed) on its own supply, so i_mA in the table is ring + bias.
+* Writes tuning.txt (the per-band table) in the run folder; benches/plot_tuning.py plots it.
+* Frequency: rising crossings of ckp - ckn after 1.5 guessed cycles of settling, over 3 more, at
+* 55 steps a guessed cycle; each run's guess comes from the run before it (the tt ratios between
 * runs), and a run more than 10 % faster or 40 % slower than its guess is run again with the
-* new guess, so every measured cycle has >= 54 steps (printed: steps_per_cycle_min).
+* new guess, so every measured cycle has >= 50 steps (printed: steps_per_cycle_min).
 * Replica swing error: (mean v(rep) - vctrl) / (vdd - vctrl), the replica's output against the
 * swing it must hold (vdd .. vctrl), in %.
 .include $ROOT/analog/window.spice
-.param wend=0 bb0=0 bb1=0 bb2=0
 VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}
-VC vctrl 0 {(kwlo + wend*(kwhi - kwlo))*vdd}
+VC vctrl 0 {kwlo*vdd}
 VEN en 0 {vdd}
-VB0 band0 0 {bb0*vdd}
-VB1 band1 0 {bb1*vdd}
-VB2 band2 0 {bb2*vdd}
+VB0 band0 0 0
+VB1 band1 0 0
+VB2 band2 0 0
+* the window's ends as voltages, read once by the control section (the runs alter VC and VB*,
+* which needs no reset: a reset would re-read the kit's cell library for every run)
+VWL nwl 0 {kwlo*vdd}
+RWL nwl 0 1meg
+VWH nwh 0 {kwhi*vdd}
+RWH nwh 0 1meg
 XB vctrl en vbn vbp vddb 0 bias
 XR vbn vbp band0 band1 band2 ckp ckn vddr 0 ring
-XLP ckp 0 cparasitic C=10f
-XLN ckn 0 cparasitic C=10f
+VDDD vddd 0 {vdd}
+XD ckp ckn 0 en ck ckd vddd 0 d2s
 .ic v(ckp)=1.2 v(ckn)=0.3
 
 .control
 set num_threads=1
-* tt guesses (MHz), index 3*band + point (point 0 = vwlo, 1 = vpre, 2 = vwhi)
-compose ftt values 1000 600 340 1300 780 440 1600 950 530 1850 1110 620 2100 1260 710 2350 1400 790 2580 1540 870 2800 1670 940
+* guesses (MHz): 1.03 x the tt 1.2 V figures, index 3*band + point (point 0 = vwlo, 1 = vpre, 2 = vwhi)
+compose ftt values 648 399 193 1000 628 309 1325 845 419 1627 1050 525 1915 1244 629 2187 1430 729 2448 1607 826 2699 1779 919
 let nr = 24
 let fres = vector(nr)*0
 let eres = vector(nr)*0
@@ -34,29 +41,47 @@ let vres = vector(nr)*0
 let ires = vector(nr)*0
 let amph = vector(nr)*0
 let ampl = vector(nr)*0
-let spc = vector(nr)*0
+let spc = vector(nr)*0 + 1000
 let corr = 1
 let dead = 0
 let nsteps = 0
+let vnom = 0
+let vwl = 0
+let vwh = 0
+let vd0 = 0
+op
+let vnom = abs(v(vddr) - 1.2) lt 1e-6
+let vwl = v(nwl)
+let vwh = v(nwh)
+let vd0 = v(vddr)
+setplot const
 foreach i 2 5 8 11 14 17 20 23 22 19 16 13 10 7 4 1 0 3 6 9 12 15 18 21
   let bb = floor($i/3)
   let e = $i - 3*bb
   let a0 = bb - 2*floor(bb/2)
   let a1 = floor(bb/2) - 2*floor(bb/4)
   let a2 = floor(bb/4)
-  let we = e/2
-  alterparam bb0 = $&a0
-  alterparam bb1 = $&a1
-  alterparam bb2 = $&a2
-  alterparam wend = $&we
+  let vcv = vwl + (vwh - vwl)*e/2
+  let a0 = a0*vd0
+  let a1 = a1*vd0
+  let a2 = a2*vd0
+  alter VB0 dc = $&a0
+  alter VB1 dc = $&a1
+  alter VB2 dc = $&a2
+  alter VC dc = $&vcv
   let fg = ftt[$i]*corr*1e6
   let tries = 0
   let again = 1
+  if e eq 1
+    if vnom eq 0
+      let again = 0
+    end
+  end
+  let fm = 0
   while again gt 0
-    let tstp = 1/(60*fg)
-    let tsto = 8/fg
-    let tset = 3/fg
-    reset
+    let tstp = 1/(55*fg)
+    let tsto = 4.5/fg
+    let tset = 1.5/fg
     tran $&tstp $&tsto
     let nsteps = nsteps + length(time)
     let tm = time
@@ -94,6 +119,9 @@ foreach i 2 5 8 11 14 17 20 23 22 19 16 13 10 7 4 1 0 3 6 9 12 15 18 21
         end
       end
     end
+  end
+  if tries eq 0
+    continue
   end
   let w = tm gt tset
   let nw = mean(w)*n

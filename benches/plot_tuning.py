@@ -7,6 +7,7 @@ The table has one row a band: band vwlo_V f_vwlo_MHz vpre_V f_vpre_MHz vwhi_V f_
 import sys
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -19,7 +20,8 @@ def read(path):
         if not words or words[0].startswith("#"):
             continue
         values = [float(word) for word in words]
-        rows.append({"band": int(values[0]), "v": values[1:7:2], "f": values[2:7:2]})
+        points = [(v, f) for v, f in zip(values[1:7:2], values[2:7:2]) if f > 0]  # vpre is run at 1.2 V only
+        rows.append({"band": int(values[0]), "v": [v for v, _ in points], "f": [f for _, f in points]})
     return rows
 
 
@@ -32,6 +34,9 @@ def main():
         ax.plot(row["v"], row["f"], "o-", ms=3, lw=1.2, label=f"band {row['band']}")
     ax.axhspan(512, 960, color="0.9", zorder=0, label="512-960 MHz")
     ax.set_yscale("log")
+    ax.set_yticks([200, 300, 500, 700, 1000, 1500, 2000, 3000])
+    ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.set_xlabel("vctrl (V): window vwlo .. vwhi")
     ax.set_ylabel("f (MHz)")
     ax.set_title("ring tuning, tt 1.2 V 27 C (schematic, wire loads)", fontsize=9)
