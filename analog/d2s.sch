@@ -148,8 +148,9 @@ C {devices/lab_pin.sym} 440 720 0 0 {name=l91 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 480 690 0 0 {name=l92 sig_type=std_logic lab=dmy}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 720 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {clk_en retimed by two flip-flops on the gate's own clock (metastability);
-en = 0 clears both, and the lgcp latch closes the gate before the next pulse} 0 820 0 0 0.2 0.2 {}
+T {clk_en retimed by two flip-flops on the gate's own clock (metastability); en = 0 clears
+the first at once and the second while clkg is high (rb2 = en | !clkg), so q2 never falls
+just before a clkg rise, when the lgcp latch closes (that race gave runts, see the note)} 0 800 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 140 940 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 50 920 0 0 {name=l95 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 50 940 0 0 {name=l96 sig_type=std_logic lab=clk_en}
@@ -159,13 +160,17 @@ C {devices/lab_pin.sym} 230 940 0 0 {name=l99 sig_type=std_logic lab=q1b}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 440 940 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 350 920 0 0 {name=l100 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 350 940 0 0 {name=l101 sig_type=std_logic lab=q1}
-C {devices/lab_pin.sym} 350 960 0 0 {name=l102 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 350 960 0 0 {name=l102 sig_type=std_logic lab=rb2}
 C {devices/lab_pin.sym} 530 920 0 0 {name=l103 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 530 940 0 0 {name=l104 sig_type=std_logic lab=q2b}
 C {sg13g2_stdcells/sg13g2_lgcp_1.sym} 740 940 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 650 930 0 0 {name=l105 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 650 950 0 0 {name=l106 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 830 930 0 0 {name=l107 sig_type=std_logic lab=gclk}
+C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 1000 940 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 940 920 0 0 {name=l128 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 940 960 0 0 {name=l129 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 1060 940 0 0 {name=l130 sig_type=std_logic lab=rb2}
 T {ck driver: 1.3/1.7 um then 4/8 um (fan-out about 4 each) for four buf_16
 inputs (about 18 fF each) and 20 fF of wire. The first stage's N is
 strong for its P: an early ck rise makes up the lgcp's slow GCLK rise

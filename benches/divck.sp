@@ -1,13 +1,15 @@
 divck: d2s and the divider count every ratio at 1.2 times the ring's highest frequency (D12)
 * Part 1: bias + ring at band 7 with vctrl at the window's fast end (vwlo = kwlo*vdd), its
-* outputs loaded by a d2s as in pll_top: f_max from rising crossings of ckp - ckn after 4 cycles
+* outputs loaded by a d2s as in pll_top, from the operating point and .ic as in the osc bench
+* (the test chain below is unpowered): f_max from rising crossings of ckp - ckn after 4 cycles
 * of settling, >= 60 steps a guessed cycle (a run more than 15 % off its guess is run again);
 * the ring's levels (highest and lowest ckp) are kept.
 * Part 2: the ring is switched off and an ideal differential sine with the ring's levels at
 * ftest = 1.2*f_max drives a second d2s (en = clk_en = vdd); its ckd clocks the divider.
-* For each p = 0..7 (N = 8..15) the divider runs 7*N input cycles from power-up; every fdiv
-* period after the first 3*N cycles must be N input cycles (within a quarter cycle), and at
-* least three periods must be seen. failures = number of N that were wrong.
+* It starts from uic (TSPC nodes float at DC; see docs/notes/divck-operating-point.md).
+* For each p = 0..7 (N = 8..15) the divider runs 3*N input cycles + 10 ns from power-up, which
+* are discarded, then 4*N more; every fdiv period in them must be N input cycles (within a
+* quarter cycle), and at least three periods must be seen. failures = number of N that were wrong.
 .include $ROOT/analog/window.spice
 .param ringon=1 srcon=0 ftest=2e9 vhi=1.2 vlo=0.3 code=0
 * ring and bias (part 1)
@@ -20,13 +22,13 @@ XR vbn vbp band band band ckp ckn vddr 0 ring
 XDL ckp ckn 0 en ckl ckdl vddr 0 d2s
 .ic v(ckp)=1.2 v(ckn)=0.3
 * ideal differential clock with the ring's levels, d2s and divider (part 2)
-VDD vdd 0 {vdd}
+VDD vdd 0 {srcon*vdd}
 VSP tp 0 sin({(vhi+vlo)/2} {srcon*(vhi-vlo)/2} {ftest} 0 0 0)
 VSN tn 0 sin({(vhi+vlo)/2} {srcon*(vhi-vlo)/2} {ftest} 0 0 180)
 XD tp tn vdd vdd ck ckd vdd 0 d2s
-VP0 p0 0 {vdd*(code - 2*floor(code/2))}
-VP1 p1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-VP2 p2 0 {vdd*floor(code/4)}
+VP0 p0 0 {srcon*vdd*(code - 2*floor(code/2))}
+VP1 p1 0 {srcon*vdd*(floor(code/2) - 2*floor(code/4))}
+VP2 p2 0 {srcon*vdd*floor(code/4)}
 XV ckd p0 p1 p2 fdiv vdd 0 div
 
 .control
@@ -40,11 +42,10 @@ set again = 1
 while $again gt 0
   let fg = $fgv
   let tstp = 1/(60*fg)
-  let tsto = 5e-9 + 12/fg
+  let tsto = 12/fg
   reset
-  tran $&tstp $&tsto uic
-  * the bias starts from zero (uic): 5 ns and 4 guessed cycles of settling
-  let tset = 5e-9 + 4/fg
+  tran $&tstp $&tsto
+  let tset = 4/fg
   let tm = time
   let s = v(ckp) - v(ckn)
   let n = length(s)
@@ -109,16 +110,16 @@ if fm gt 0
     let ftest = $ftv
     let nn = 8 + $c
     let tstp = 1/(50*ftest)
-    let tsto = 7*nn/ftest
+    let tsto = 10e-9 + 7*nn/ftest
     tran $&tstp $&tsto uic
     let ftest = $ftv
     let nn = 8 + $c
-    let tset = 3*nn/ftest
+    let tset = 10e-9 + 3*nn/ftest
     let tm = time
     let vh = v(vdd)[length(tm)-1]/2
     let s = v(fdiv) - vh
     let n = length(s)
-    let spc = n/(7*nn)
+    let spc = n/(7*nn + 10e-9*ftest)
     if spc lt $spcv
       set spcv = "$&spc"
     end

@@ -2,7 +2,7 @@ gate: d2s's clock gate under clk_en and en toggling at every phase, four buf_16 
 * d2s alone, driven by an ideal differential sine at 960 MHz with the ring's levels at lock:
 * from vdd down to vctrl, taken at mid-window (vpre = (kwlo+kwhi)/2*vdd).
 * clk_en toggles 20 times, every 6.618 clock periods (an incommensurate step, so the toggles fall
-* at phases spread over the period); en falls and rises twice, at other phases. ck drives four
+* at phases spread over the period); en starts low, then falls and rises twice, at other phases. ck drives four
 * sg13g2_buf_16, each loaded with 0.5 pF, as in pll_top.
 * Every high and low pulse of the buffered clock (clk_out0, crossings of vdd/2, linear
 * interpolation, >= 50 steps a cycle) is measured after the first crossing:
@@ -42,8 +42,9 @@ VCE clk_en 0 pwl(0 0
 + {tt0+18*dtt} 0 {tt0+18*dtt+tr} {vdd}
 + {tt0+19*dtt} {vdd} {tt0+19*dtt+tr} 0
 + {tt0+20*dtt} 0 {tt0+20*dtt+tr} {vdd})
-* en: falls inside an open burst and inside a closed one, each time at another phase
-VEN en 0 pwl(0 {vdd}
+* en: starts low for two periods (the safe state clears the retiming flip-flops), then falls
+* inside an open burst and inside a closed one, each time at another phase
+VEN en 0 pwl(0 0 {2*tck} 0 {2*tck+tr} {vdd}
 + {tt0+2.37*dtt} {vdd} {tt0+2.37*dtt+tr} 0
 + {tt0+3.71*dtt} 0 {tt0+3.71*dtt+tr} {vdd}
 + {tt0+11.53*dtt} {vdd} {tt0+11.53*dtt+tr} 0

@@ -24,5 +24,5 @@ its key in `signoff/pending` is named.
 | D15 | run time of the locked transistor loop | the loop bench prints `steps` and `seconds`; CI time printed by `.ci/run` | see results |
 | S1 | near-edge flag restarts band search forever when no better band exists | rule written into the logic's description (`rtl/README.md`): act on near_edge only after settled lock; the same band found again keeps lock and reports near_edge as status | open: logic not built (`S1-near-edge-restart`) |
 | S2 | holdover after reference loss clocks the tile above its set frequency | rule in `rtl/README.md`: the watchdog closes the output clock gate from the fdiv domain before it asserts hold; the gate reopens only after a new lock | open: logic not built (`S2-holdover-gate`) |
-| S3 | clock-gate enable has no controlled phase to ck: runt pulses | `d2s` retimes clk_en through two flip-flops on ckd, cleared by en = 0, before the kit ICG; `gate` bench at each corner | see results |
+| S3 | clock-gate enable has no controlled phase to ck: runt pulses | `d2s` retimes clk_en through two flip-flops clocked by the gate's own clock (same phase as ckd) before the kit ICG; en = 0 clears the first at once and the second only while that clock is high, so closing never cuts a pulse (`docs/notes/d2s-reset-runt.md`); `gate` bench at each corner | see results |
 | S4 | firmware confirms lock at a new ratio from the old ratio's status | rule in `rtl/README.md`: a RATIO write sets hop_busy and clears locked in the pclk domain in the same cycle; the firmware bench checks the model's frequency at each confirmation | open: logic and firmware not built (`S4-ratio-status`) |

@@ -18,5 +18,8 @@ These rules bind the design when it is written; each comes from a review case (`
   at the new ratio have passed in the ref domain and crossed back. The firmware bench checks the
   model's output frequency at each lock confirmation.
 - **The clock gate's enable is retimed in the macro (S3, built).** `clk_en` leaves the logic from any
-  domain; `d2s` passes it through two flip-flops on its own ckd, cleared by `en = 0`, before the kit's
+  domain; `d2s` passes it through two flip-flops on its own clock, cleared by `en = 0`, before the kit's
   clock-gating cell.
+- **Ignore the first two fdiv edges after en (from the divider's design).** The TSPC divider has no
+  reset; from any power-up state it counts N correctly within two divided cycles, so the first one or
+  two fdiv periods after `en` can be short.
