@@ -38,12 +38,16 @@ def main():
     top.plot(t[::every] * 1e6, data["vctrl"][::every], lw=0.8, color="tab:blue")
     top.axvline(release * 1e6, color="gray", ls=":", lw=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Lock at N = 15 from hold release ({folder.name})", fontsize=9)
+    top.set_title(f"Lock at N = 15 from hold release ({folder.resolve().name})", fontsize=9)
     bottom.plot(ref * 1e6, error * 1e12, ".", ms=2, color="tab:red")
     bottom.axhspan((final - LOCK_BAND) * 1e12, (final + LOCK_BAND) * 1e12, color="tab:green", alpha=0.2,
                    label=f"lock band +-{LOCK_BAND * 1e12:.0f} ps")
     bottom.axvline(release * 1e6, color="gray", ls=":", lw=0.8)
-    bottom.set_ylim(-tref / 2 * 1e12, tref / 2 * 1e12)
+    after = error[(ref > release) & ~np.isnan(error)]     # zoom on the phase after release
+    low, high = min(after.min(), final - LOCK_BAND), max(after.max(), final + LOCK_BAND)
+    pad = 0.1 * (high - low)
+    bottom.set_ylim(max(low - pad, -tref / 2) * 1e12, min(high + pad, tref / 2) * 1e12)
+    bottom.set_xlim(left=0)
     bottom.set_ylabel("t(fdiv) - t(ref) (ps)")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper right", fontsize=7)

@@ -1,5 +1,6 @@
-rollingrate behavioural reference loop: ideal PFD, pump, R+C1||C2 filter, exponential ring, divide by 15
-* Runs alone, with no kit: cd benches/behav && ngspice -b loop.sp
+rollingrate behavioural reference loop: ideal PFD, pump, R+C1||C2 filter, measured ring curve, divide by 15
+* Runs alone, with no kit: cd benches/behav && ngspice -b loop.sp > run.log
+* then: python3 ../loop_post.py . ; python3 step_bw.py .
 * It writes loop.dat (the same columns as the transistor bench benches/loop.sp) for benches/loop_post.py,
 * then repeats the lock with a reference phase step of Tref/8 and writes step.dat for step_bw.py
 * (closed-loop bandwidth and peaking from the step's per-cycle phase response).
@@ -13,10 +14,10 @@ rollingrate behavioural reference loop: ideal PFD, pump, R+C1||C2 filter, expone
 .param kwlo=0.2 kwhi=0.45
 .param vpre={(kwlo+kwhi)/2*vdd}
 * loop values (LF_VALUES): pump current at vpre, series R, C1, C2, PFD reset delay
-.param icp=8u rlf=7k c1=50p c2=5p trst=200p
+.param icp=8u rlf=6k c1=55p c2=5.5p trst=200p
 * loop-gain scale for the spread check (0.7 and 1.4 span the 2:1 spread of Icp*d ln f/dV)
 .param kl=1
-* ring: band 2 of the first cut at tt (/work/runs/vco/FIRST_CUT.md: 1345 / 861 / 435 MHz at
+* ring: band 2 of the ring's first cut at tt (osc bench: 1345 / 861 / 435 MHz at
 * vwlo / vpre / vwhi), ln f quadratic in x = vctrl - vpre: f(vpre) = 861 MHz, 960 MHz at x = -30 mV
 * where d ln f/dV = -3.44 /V. The pump follows the ring's tail current (79 uA at vpre, 138 at vwlo,
 * 35 at vwhi), a fixed fraction of it: icp*exp(ib1*x + ib2*x^2).

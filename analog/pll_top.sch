@@ -1,0 +1,121 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pll_top: the analog macro of rollingrate. ref and fdiv meet at the tri-state PFD (hold ORed into its resets);
+the differential pump (current mirrored from the ring's vbn) drives the filter (R + C1 with C2, returned to vdd);
+the vco (replica bias + three-stage ring, band-switched) feeds d2s, whose ungated ckd clocks the divider
+(N = 8 + p) and whose gated ck drives four sg13g2_buf_16 to clk_out0..3 (0.5 pF each in the benches).
+Polarity: an up pulse (ref leads) lowers vctrl, and lower vctrl is faster.} -700 -330 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -700 -160 0 0 {name=p1 lab=vdd sim_pinnumber=1}
+C {devices/iopin.sym} -700 -130 0 0 {name=p2 lab=vss sim_pinnumber=2}
+C {devices/ipin.sym} -700 -100 0 0 {name=p3 lab=ref sim_pinnumber=3}
+C {devices/ipin.sym} -700 -70 0 0 {name=p4 lab=en sim_pinnumber=4}
+C {devices/ipin.sym} -700 -40 0 0 {name=p5 lab=hold sim_pinnumber=5}
+C {devices/ipin.sym} -700 -10 0 0 {name=p6 lab=band0 sim_pinnumber=6}
+C {devices/ipin.sym} -700 20 0 0 {name=p7 lab=band1 sim_pinnumber=7}
+C {devices/ipin.sym} -700 50 0 0 {name=p8 lab=band2 sim_pinnumber=8}
+C {devices/ipin.sym} -700 80 0 0 {name=p9 lab=p0 sim_pinnumber=9}
+C {devices/ipin.sym} -700 110 0 0 {name=p10 lab=p1 sim_pinnumber=10}
+C {devices/ipin.sym} -700 140 0 0 {name=p11 lab=p2 sim_pinnumber=11}
+C {devices/ipin.sym} -700 170 0 0 {name=p12 lab=clk_en sim_pinnumber=12}
+C {devices/opin.sym} -600 -100 0 0 {name=p13 lab=fdiv sim_pinnumber=13}
+C {devices/opin.sym} -600 -70 0 0 {name=p14 lab=clk_out0 sim_pinnumber=14}
+C {devices/opin.sym} -600 -40 0 0 {name=p15 lab=clk_out1 sim_pinnumber=15}
+C {devices/opin.sym} -600 -10 0 0 {name=p16 lab=clk_out2 sim_pinnumber=16}
+C {devices/opin.sym} -600 20 0 0 {name=p17 lab=clk_out3 sim_pinnumber=17}
+T {PFD: kit flip-flops, 200 ps reset delay} -110 -110 0 0 0.2 0.2 {}
+C {pfd.sym} 0 0 0 0 {name=xpfd}
+C {devices/lab_pin.sym} -150 -50 0 0 {name=l1 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} -150 -30 0 0 {name=l2 sig_type=std_logic lab=fdiv}
+C {devices/lab_pin.sym} -150 -10 0 0 {name=l3 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 150 -50 0 1 {name=l4 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 150 -30 0 1 {name=l5 sig_type=std_logic lab=upb}
+C {devices/lab_pin.sym} 150 -10 0 1 {name=l6 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 150 10 0 1 {name=l7 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 150 30 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 150 50 0 1 {name=l9 sig_type=std_logic lab=vss}
+T {Pump: Icp 8 uA at vpre, a fixed fraction of the ring's tail (D5)} 490 -110 0 0 0.2 0.2 {}
+C {cp.sym} 600 0 0 0 {name=xcp}
+C {devices/lab_pin.sym} 450 -50 0 0 {name=l10 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 450 -30 0 0 {name=l11 sig_type=std_logic lab=upb}
+C {devices/lab_pin.sym} 450 -10 0 0 {name=l12 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 450 10 0 0 {name=l13 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 450 30 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 450 50 0 0 {name=l15 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 750 -50 0 1 {name=l16 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 750 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 750 -10 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {Filter: R 6k + C1 55 pF, C2 5.5 pF to vdd;
+ladder gives vwlo, vpre, vwhi (window.spice)} 1090 -110 0 0 0.2 0.2 {}
+C {lf.sym} 1200 0 0 0 {name=xlf}
+C {devices/lab_pin.sym} 1050 -40 0 0 {name=l19 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1350 -40 0 1 {name=l20 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 1350 -20 0 1 {name=l21 sig_type=std_logic lab=vwlo}
+C {devices/lab_pin.sym} 1350 0 0 1 {name=l22 sig_type=std_logic lab=vwhi}
+C {devices/lab_pin.sym} 1350 20 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1350 40 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {vctrl route: pump, filter and the bias's input, about 150 um of metal} 1460 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 -40 0 0 {name=Cw1 model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -70 0 0 {name=l25 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 1500 -10 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {VCO: replica bias + ring (bands 0..7)} 490 290 0 0 0.2 0.2 {}
+C {vco.sym} 600 400 0 0 {name=xvco}
+C {devices/lab_pin.sym} 450 350 0 0 {name=l27 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 450 370 0 0 {name=l28 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 450 390 0 0 {name=l29 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 450 410 0 0 {name=l30 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 450 430 0 0 {name=l31 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 750 350 0 1 {name=l32 sig_type=std_logic lab=ckp}
+C {devices/lab_pin.sym} 750 370 0 1 {name=l33 sig_type=std_logic lab=ckn}
+C {devices/lab_pin.sym} 750 390 0 1 {name=l34 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 750 410 0 1 {name=l35 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 750 430 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 750 450 0 1 {name=l37 sig_type=std_logic lab=vss}
+T {d2s: ckd ungated to the divider, ck through the clock gate (D6)} 1090 310 0 0 0.2 0.2 {}
+C {d2s.sym} 1200 400 0 0 {name=xd2s}
+C {devices/lab_pin.sym} 1050 370 0 0 {name=l38 sig_type=std_logic lab=ckp}
+C {devices/lab_pin.sym} 1050 390 0 0 {name=l39 sig_type=std_logic lab=ckn}
+C {devices/lab_pin.sym} 1050 410 0 0 {name=l40 sig_type=std_logic lab=clk_en}
+C {devices/lab_pin.sym} 1050 430 0 0 {name=l41 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1350 370 0 1 {name=l42 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1350 390 0 1 {name=l43 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 1350 410 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1350 430 0 1 {name=l45 sig_type=std_logic lab=vss}
+T {Divider: three TSPC 2/3 cells, N = 8 + p} -110 310 0 0 0.2 0.2 {}
+C {div.sym} 0 400 0 0 {name=xdiv}
+C {devices/lab_pin.sym} -150 370 0 0 {name=l46 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} -150 390 0 0 {name=l47 sig_type=std_logic lab=p0}
+C {devices/lab_pin.sym} -150 410 0 0 {name=l48 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} -150 430 0 0 {name=l49 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 150 370 0 1 {name=l50 sig_type=std_logic lab=fdiv}
+C {devices/lab_pin.sym} 150 390 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 150 410 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {ckd route d2s -> divider, about 100 um} 200 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 250 620 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 250 590 0 0 {name=l53 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 250 650 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {fdiv route divider -> PFD and out, about 150 um} 450 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 620 0 0 {name=Cw3 model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 500 590 0 0 {name=l55 sig_type=std_logic lab=fdiv}
+C {devices/lab_pin.sym} 500 650 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {ck route d2s -> the four buffers, about 200 um} 700 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 750 620 0 0 {name=Cw4 model=cparasitic C=40f spiceprefix=X}
+C {devices/lab_pin.sym} 750 590 0 0 {name=l57 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 750 650 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {Clock buffers: sg13g2_buf_16, one per tile output,
+each drives its 0.5 pF load in about 40 ps} 1600 250 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_16.sym} 1700 320 0 0 {name=xb0 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1660 320 0 0 {name=l59 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1740 320 0 1 {name=l60 sig_type=std_logic lab=clk_out0}
+C {sg13g2_stdcells/sg13g2_buf_16.sym} 1700 400 0 0 {name=xb1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1660 400 0 0 {name=l61 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1740 400 0 1 {name=l62 sig_type=std_logic lab=clk_out1}
+C {sg13g2_stdcells/sg13g2_buf_16.sym} 1700 480 0 0 {name=xb2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1660 480 0 0 {name=l63 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1740 480 0 1 {name=l64 sig_type=std_logic lab=clk_out2}
+C {sg13g2_stdcells/sg13g2_buf_16.sym} 1700 560 0 0 {name=xb3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1660 560 0 0 {name=l65 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1740 560 0 1 {name=l66 sig_type=std_logic lab=clk_out3}

@@ -1,0 +1,25 @@
+# loop: one time step of the transistor loop costs 10-17 ms, four to seven times D15's budget
+
+Seen: the loop bench's first transient (10 ns at tmax 5 ps, hold = 1) with the transistor cp, d2s, div,
+bias and ring (pfd and lf still stand-ins) took 20.9 s for 2,016 steps, about 10 ms a step (3.1 Newton
+iterations a step, 90 % of the time in the matrix load). D15 allowed 2.4 ms for 0.5 M steps in 20 min.
+A lock from vpre at 5 ps (about 1.5 us after release, as the behavioural deck shows for the 11 %
+start offset of band 2 at vpre, plus 20 locked cycles) is 0.4 M steps: about 65 min.
+
+Cause: about 500 MOSFETs on the PSP model through OSDI (ring 94, bias 30, cp 42, d2s 24 plus two
+kit flip-flops and a clock gate, divider 127, PFD, buffers); each evaluation costs a few microseconds.
+The step itself cannot be lengthened (>= 200 steps an output cycle in the measured window, and a ring
+simulated at 20 ps runs 0.1 % slow against 5 ps, which would kick the loop when the step changes).
+
+Fix, first (withdrawn): the bench forced vctrl to the voltage where the ring ran at N*fref and put the
+reference on fdiv, so that only 25 cycles were simulated after release. That measured the loop at the
+state it assumed (docs/notes/loop-settling.md) and never showed acquisition.
+
+Fix, now: the step is not lengthened below 50 an output cycle, and the lock is shortened only by the
+product's own preset, vpre, in the band that the bench's band search chose. Band search runs at 40 ps
+(edges are counted, not timed); the final run, hold release then 1.5 us of acquisition and 23 cycles,
+runs at 20 ps (52 steps an output cycle; TIE from interpolated edges). Measured at tt with 2 us of
+acquisition: 124,490 steps at 16.6 ms a step, 2403 s in all (40 min); the bench now budgets 1.5 us
+(lock took 1.14 us at tt), about 30 min a corner. This misses D15's 20 minutes a corner: the loop
+bench runs its three corners side by side in CI under `minutes = 50`. Cutting the deck's step cost
+(fewer PSP devices in the divider and the clock path, or a lighter model for the kit cells) is open.
