@@ -37,7 +37,7 @@ loop:
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:
-	cd benches/behav && ngspice -b loop.sp > loop.log 2>&1 || { tail -20 loop.log; exit 1; }
+	cd benches/behav && ngspice -b loop.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	cd benches/behav && python3 ../loop_post.py
 
 # What CI runs: generated files current, own unit tests, the reference deck, the corner guard,
