@@ -35,7 +35,7 @@ import numpy as np
 
 CYCLES = 20            # reference cycles judged at the end of the run
 TOL_PERIOD = 10e-12    # fdiv period against the reference period, each of the 20 cycles
-TOL_PHASE = 100e-12    # peak-to-peak ref-to-fdiv phase over the last 20 edges: steady within the lock band (+-50 ps)
+TOL_PHASE = 20e-12     # peak-to-peak ref-to-fdiv phase over the last 20 edges: steady (the TIE limit)
 LOCK_BAND = 50e-12     # lock_us: phase error within +-50 ps (about 5 % of an output period) of its final mean
 SAMPLES_PER_CYCLE = 1024  # uniform resampling of clk_out0 for the FFT, per output cycle: fine enough
                           # that the clock's edge harmonics do not alias onto the sidebands
