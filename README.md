@@ -31,7 +31,35 @@ The control window is declared once, in `analog/window.spice`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic netlists with their estimated wire loads (nothing is drawn yet),
+from the sign-off run of the committed tree that `.ci/run` made on a clean clone on 2026-12-20
+(`signoff run signoff/rollingrate.toml`; 34.5 min for the rows, the three loop corners side by side).
+"Worst" is over the corners tt, ss_hot and ff_cold; the oscillator rows over 1.14/1.26 V and
+−40/27/125 °C at each.
+
+| row | limit | worst | where | bench |
+|---|---|---|---|---|
+| range_low | ≤ 512 MHz | 428.2 MHz | ff_cold, 125 °C, 1.26 V | osc |
+| range_high | ≥ 960 MHz | 1787.2 MHz | ss_hot, 27 °C, 1.14 V | osc |
+| band_overlap | ≥ 10 % | 47.8 % | ff_cold, 125 °C, 1.26 V | osc |
+| spur (stretch −35) | ≤ −32 dBc | −68.8 dBc | tt | loop |
+| tie | ≤ 20 ps p-p | 4.6 ps | tt | loop |
+| static_phase | ≤ 150 ps | 79.0 ps | ss_hot | loop |
+| power | ≤ 14 mW, tt | 5.99 mW | tt | loop |
+| pump_offset | ≤ 150 ps, 30 seeds | 14.6 ps | tt, seed 4 | pump |
+| loop_locked (own row) | 1 | 1 at every corner (lock 1.14 / 0.89 / 0.88 µs after hold release at tt / ss_hot / ff_cold, bands 3 / 5 / 1) | all | loop |
+| hold_drift (own row, D3) | ≤ 5 mV | 0.060 mV | ss_hot | hold |
+| div_count (own row, D12) | 0 miscounts | 0 (at 3142 / 2207 / 4653 MHz) | all | divck |
+| gate_pulse (own row, D6, S3) | ≥ 45 % | 48.9 % | ff_cold | gate |
+| bandwidth, peaking, hop, agreement, jitter, logic, firmware, flow | — | not built yet | — | pending |
+
+The loop bench at each corner: 98.7–99.7 k time steps of 20 ps after release, 14.9–17.2 ms a step,
+27–33 min a corner (`docs/notes/loop-step-cost.md`). `signoff/pending` lists every row not built.
+
+
+Plots: `docs/plots/tuning.png` (the eight bands at tt, osc bench), `docs/plots/lock.png` (vctrl and
+the ref-to-fdiv phase from hold release at tt, loop bench), `docs/plots/lock_behav.png` (the
+behavioural reference deck), `docs/plots/gate.png` (the clock gate opening and closing, gate bench).
 
 ## Commands
 
