@@ -130,11 +130,10 @@ def analyse(data):
         # an unlocked loop has no spur, TIE, static phase or power to judge: only its state is printed
         return figures
 
-    if locked:
-        final = np.mean(last)
-        outside = np.nonzero(np.isnan(error) | (np.abs(error - final) > LOCK_BAND))[0]
-        first_in = outside[-1] + 1 if outside.size else 0
-        figures["lock_us"] = (ref[first_in] - t_rel) * 1e6
+    final = np.mean(last)
+    outside = np.nonzero(np.isnan(error) | (np.abs(error - final) > LOCK_BAND))[0]
+    first_in = outside[-1] + 1 if outside.size else 0
+    figures["lock_us"] = (ref[first_in] - t_rel) * 1e6
 
     # TIE of clk_out0 over the window, against an ideal clock of period Tref/N
     edges = clk[(clk >= w0) & (clk < w1)]
@@ -161,12 +160,11 @@ def analyse(data):
         raise Unmeasurable("an fdiv edge is missing near a reference edge in the last 20 cycles")
     figures["static_phase_ps"] = abs(np.mean(last)) * 1e12
 
-    if locked:
-        if "isup" not in data:
-            raise Unmeasurable("loop.dat has no supply current column isup")
-        tw, iw = t[inside], data["isup"][inside]
-        mean_current = np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])
-        figures["power_mw"] = mean_current * vdd * 1e3
+    if "isup" not in data:
+        raise Unmeasurable("loop.dat has no supply current column isup")
+    tw, iw = t[inside], data["isup"][inside]
+    mean_current = np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])
+    figures["power_mw"] = mean_current * vdd * 1e3
     return figures
 
 

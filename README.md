@@ -33,7 +33,8 @@ The control window is declared once, in `analog/window.spice`.
 
 All figures are on the schematic netlists with their estimated wire loads (nothing is drawn yet),
 from the sign-off run of the committed tree that `.ci/run` made on a clean clone on 2026-12-20
-(`signoff run signoff/rollingrate.toml`; 34.5 min for the rows, the three loop corners side by side).
+(`signoff run signoff/rollingrate.toml`; 34.5 min for the rows, the three loop corners side by side;
+the whole of `.ci/run` took 2397 s, 40 min, on 8 cores).
 "Worst" is over the corners tt, ss_hot and ff_cold; the oscillator rows over 1.14/1.26 V and
 −40/27/125 °C at each.
 
