@@ -43,6 +43,7 @@ behav:
 # What CI runs: generated files current, own unit tests, the reference deck, the corner guard,
 # then the whole sign-off; the pending list is printed, and the verdict is the last line.
 test:
+	@mkdir -p build
 	tests/check_netlists.sh
 	python3 -m pytest -q tests
 	$(MAKE) -s behav
