@@ -33,8 +33,8 @@ The control window is declared once, in `analog/window.spice`.
 
 All figures are on the schematic netlists with their estimated wire loads (nothing is drawn yet),
 from the sign-off run of the committed tree that `.ci/run` made on a clean clone on 2026-12-20
-(`signoff run signoff/rollingrate.toml`; 34.5 min for the rows, the three loop corners side by side;
-the whole of `.ci/run` took 2397 s, 40 min, on 8 cores).
+(`signoff run signoff/rollingrate.toml`; 35 min for the rows, the three loop corners side by side;
+the whole of `.ci/run` took 2439 s, 41 min, on 8 cores).
 "Worst" is over the corners tt, ss_hot and ff_cold; the oscillator rows over 1.14/1.26 V and
 −40/27/125 °C at each.
 
@@ -54,8 +54,8 @@ the whole of `.ci/run` took 2397 s, 40 min, on 8 cores).
 | gate_pulse (own row, D6, S3) | ≥ 45 % | 48.9 % | ff_cold | gate |
 | bandwidth, peaking, hop, agreement, jitter, logic, firmware, flow | — | not built yet | — | pending |
 
-The loop bench at each corner: 98.7–99.7 k time steps of 20 ps after release, 14.9–17.2 ms a step,
-27–33 min a corner (`docs/notes/loop-step-cost.md`). `signoff/pending` lists every row not built.
+The loop bench at each corner: 98.7–99.7 k time steps of 20 ps after release, 16.4–17.7 ms a step,
+30–34 min a corner (`docs/notes/loop-step-cost.md`). `signoff/pending` lists every row not built.
 
 
 Plots: `docs/plots/tuning.png` (the eight bands at tt, osc bench), `docs/plots/lock.png` (vctrl and

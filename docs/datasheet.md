@@ -47,7 +47,7 @@ two fdiv edges after en.
 | static_phase_ps | ≤ 150 | 58.2 | 79.0 | 26.9 | loop |
 | vctrl_ripple_mv (D13) | — | 0.16 | 0.15 | 0.27 | loop |
 | power_mw | ≤ 14 (tt) | 5.99 | 5.26 | 7.00 | loop |
-| run time (D15), s / ms a step | 20 min planned | 1739 / 15.6 | 1640 / 14.9 | 1956 / 17.2 | loop |
+| run time (D15), s / ms a step | 20 min planned | 1821 / 16.4 | 1801 / 16.4 | 2020 / 17.7 | loop |
 | fmin_mhz over the 6 supply/temperature conditions | ≤ 512 | 291.3 | 195.8 | 428.2 | osc |
 | fmax_mhz (lowest of the 6) | ≥ 960 | 2307.6 | 1787.2 | 3002.9 | osc |
 | overlap_min_pct (lowest of the 6) | ≥ 10 | 62.9 | 83.5 | 47.8 | osc |

@@ -21,7 +21,7 @@ its key in `signoff/pending` is named.
 | D12 | divider or d2s failing at the ring's highest frequency | `divck` bench at each corner (row `div_count`): finds the ring's highest frequency itself, counts every N at 1.2 times it | met: 0 miscounts at 3142 / 2207 / 4653 MHz (tt / ss_hot / ff_cold; divck bench, CI run 2026-12-20) |
 | D13 | ripple budget too loose for spur and TIE | `spur`, `tie` rows; the loop bench prints `vctrl_ripple_mv` | met: spur ≤ −68.8 dBc, TIE ≤ 4.6 ps, ripple ≤ 0.27 mV at three corners (loop bench, CI run 2026-12-20) |
 | D14 | jitter budget of pump, R and bias | jitter bench with each source's share | open (`rollingrate:spec:jitter`); the bias amplifier reads 9.3 nV/√Hz at 32 MHz against its 5 nV/√Hz budget (`docs/notes/bias-noise.md`, `bias-noise` in `signoff/pending`) |
-| D15 | run time of the locked transistor loop | the loop bench prints `steps` and `seconds`; CI time printed by `.ci/run` | missed: 14.9–17.2 ms a step (2.4 planned), 27–33 min a corner (20 planned); CI 40 min in all, under 120 (CI run 2026-12-20; `docs/notes/loop-step-cost.md`) |
+| D15 | run time of the locked transistor loop | the loop bench prints `steps` and `seconds`; CI time printed by `.ci/run` | missed: 16.4–17.7 ms a step (2.4 planned), 30–34 min a corner (20 planned); CI 41 min in all, under 120 (CI run 2026-12-20; `docs/notes/loop-step-cost.md`) |
 | S1 | near-edge flag restarts band search forever when no better band exists | rule written into the logic's description (`rtl/README.md`): act on near_edge only after settled lock; the same band found again keeps lock and reports near_edge as status | open: logic not built (`S1-near-edge-restart`) |
 | S2 | holdover after reference loss clocks the tile above its set frequency | rule in `rtl/README.md`: the watchdog closes the output clock gate from the fdiv domain before it asserts hold; the gate reopens only after a new lock | open: logic not built (`S2-holdover-gate`) |
 | S3 | clock-gate enable has no controlled phase to ck: runt pulses | `d2s` retimes clk_en through two flip-flops clocked by the gate's own clock (same phase as ckd) before the kit ICG; en = 0 clears the first at once and the second only while that clock is high, so closing never cuts a pulse (`docs/notes/d2s-reset-runt.md`); `gate` bench at each corner | fixed: shortest gated pulse 48.9 % of the period at three corners (gate bench, CI run 2026-12-20); en swept in 0.1 ps steps at tt: ≥ 49.2 % (`docs/notes/d2s-reset-runt.md`) |
