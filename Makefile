@@ -16,7 +16,7 @@ NETLISTS := $(SCH:.sch=.spice)
 # the corners that the locked limits declare (tt ss_hot ff_cold)
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c&&/^name/{gsub(/"/,"",$$3);print $$3;c=0}' signoff/rollingrate.limits.toml)
 
-.PHONY: netlist check-netlist loop test
+.PHONY: netlist loop behav test
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and

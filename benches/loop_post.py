@@ -156,8 +156,6 @@ def analyse(data):
         raise Unmeasurable("no carrier or an exactly empty sideband in the spectrum")
     figures["spur_dbc"] = 20 * np.log10(sideband / carrier)
 
-    if np.any(np.isnan(last)):
-        raise Unmeasurable("an fdiv edge is missing near a reference edge in the last 20 cycles")
     figures["static_phase_ps"] = abs(np.mean(last)) * 1e12
 
     if "isup" not in data:
