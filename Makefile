@@ -1,6 +1,6 @@
 # rollingrate: netlists, the main job and the tests.
 #   make netlist   re-netlist every analog/*.sch with xschem (the .spice files are generated, committed)
-#   make loop      the main job: the locked transistor loop at tt, with docs/plots/lock.png
+#   make loop      the main job: the locked transistor loop at tt, with doc/plots/lock.png
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -33,7 +33,7 @@ loop:
 	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
 	  echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	python3 benches/plot_lock.py build/signoff/rollingrate.sim.loop/spec/loop/$(CORNER) docs/plots/lock.png
+	python3 benches/plot_lock.py build/signoff/rollingrate.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:

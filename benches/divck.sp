@@ -6,7 +6,7 @@ divck: d2s and the divider count every ratio at 1.2 times the ring's highest fre
 * the ring's levels (highest and lowest ckp) are kept.
 * Part 2: the ring is switched off and an ideal differential sine with the ring's levels at
 * ftest = 1.2*f_max drives a second d2s (en = clk_en = vdd); its ckd clocks the divider.
-* It starts from uic (TSPC nodes float at DC; see docs/notes/divck-operating-point.md).
+* It starts from uic (TSPC nodes float at DC; see doc/notes/divck-operating-point.md).
 * For each p = 0..7 (N = 8..15) the divider runs 3*N input cycles + 10 ns from power-up, which
 * are discarded, then 4*N more; every fdiv period in them must be N input cycles (within a
 * quarter cycle), and at least three periods must be seen. failures = number of N that were wrong.

@@ -14,7 +14,7 @@ rollingrate loop bench: the transistor loop picks its band, locks at N = 15 (960
 *    forces vctrl: the loop acquires by itself from the chosen band's vpre frequency.
 * 4. The final transient: release, acquisition (tacq = 1.5 us; about 1.1 us at tt), then 23 reference
 *    cycles, all at tmax 20 ps (52 steps an output cycle). One step of the whole deck costs about 17 ms
-*    (docs/notes/loop-step-cost.md), so 5 ps over the 1.6 us would be 0.5 M steps and over two hours;
+*    (doc/notes/loop-step-cost.md), so 5 ps over the 1.6 us would be 0.5 M steps and over two hours;
 *    the TIE is read from edges interpolated between those steps. loop.dat for the post (last 20 cycles).
 
 .include $ROOT/analog/pll_top.spice
@@ -22,7 +22,7 @@ rollingrate loop bench: the transistor loop picks its band, locks at N = 15 (960
 
 * The TSPC divider's dynamic nodes and the clock gate's retiming flops have no DC path with ckd static:
 * the operating point fails without a shunt. 1e10 Ohm from each node leaks 0.04 nA from vctrl, below 0.1 fs
-* of static phase (docs/notes/loop-op.md).
+* of static phase (doc/notes/loop-op.md).
 .option rshunt=1e10
 
 .param fref=64e6 tref={1/fref}

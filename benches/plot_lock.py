@@ -3,7 +3,7 @@
 
 Usage: python3 benches/plot_lock.py RUN_FOLDER [OUT.png]
 Reads RUN_FOLDER/loop.dat (written by benches/loop.sp or benches/behav/loop.sp) and writes
-docs/plots/lock.png (or OUT.png): a small PNG of two panels sharing the time axis.
+doc/plots/lock.png (or OUT.png): a small PNG of two panels sharing the time axis.
 """
 
 import sys
@@ -23,7 +23,7 @@ def main():
     if len(sys.argv) < 2:
         sys.exit(__doc__)
     folder = Path(sys.argv[1])
-    out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(__file__).resolve().parent.parent / "docs/plots/lock.png"
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(__file__).resolve().parent.parent / "doc/plots/lock.png"
     data = read_data(folder)
     t, vdd = data["time"], supply(data)
     release = crossings(t, data["hold"], vdd / 2, rising=False)[-1]

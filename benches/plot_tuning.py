@@ -1,6 +1,6 @@
 """Tuning curves of the ring: f against vctrl for the 8 bands, from the table the osc bench wrote.
 
-usage: python3 benches/plot_tuning.py build/signoff/.../tuning.txt [docs/plots/tuning.png]
+usage: python3 benches/plot_tuning.py build/signoff/.../tuning.txt [doc/plots/tuning.png]
 The table has one row a band: band vwlo_V f_vwlo_MHz vpre_V f_vpre_MHz vwhi_V f_vwhi_MHz ...
 """
 
@@ -27,7 +27,7 @@ def read(path):
 
 def main():
     table = sys.argv[1]
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/plots/tuning.png"
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/tuning.png"
     rows = read(table)
     fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=100)
     for row in rows:

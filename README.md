@@ -48,23 +48,23 @@ the whole of `.ci/run` took 2439 s, 41 min, on 8 cores).
 | static_phase | ≤ 150 ps | 79.0 ps | ss_hot | loop |
 | power | ≤ 14 mW, tt | 5.99 mW | tt | loop |
 | pump_offset | ≤ 150 ps, 30 seeds | 14.6 ps | tt, seed 4 | pump |
-| loop_locked (own row) | 1 | 1 at every corner (lock 1.14 / 0.89 / 0.88 µs after hold release at tt / ss_hot / ff_cold, bands 3 / 5 / 1) | all | loop |
+| lock_typical, lock_corners | 1 | 1 at every corner (lock 1.14 / 0.89 / 0.88 µs after hold release at tt / ss_hot / ff_cold, bands 3 / 5 / 1) | all | loop |
 | hold_drift (own row, D3) | ≤ 5 mV | 0.060 mV | ss_hot | hold |
 | div_count (own row, D12) | 0 miscounts | 0 (at 3142 / 2207 / 4653 MHz) | all | divck |
 | gate_pulse (own row, D6, S3) | ≥ 45 % | 48.9 % | ff_cold | gate |
 | bandwidth, peaking, hop, agreement, jitter, logic, firmware, flow | — | not built yet | — | pending |
 
 The loop bench at each corner: 98.7–99.7 k time steps of 20 ps after release, 16.4–17.7 ms a step,
-30–34 min a corner (`docs/notes/loop-step-cost.md`). `signoff/pending` lists every row not built.
+30–34 min a corner (`doc/notes/loop-step-cost.md`). `signoff/pending` lists every row not built.
 
 
-Plots: `docs/plots/tuning.png` (the eight bands at tt, osc bench), `docs/plots/lock.png` (vctrl and
-the ref-to-fdiv phase from hold release at tt, loop bench), `docs/plots/lock_behav.png` (the
-behavioural reference deck), `docs/plots/gate.png` (the clock gate opening and closing, gate bench).
+Plots: `doc/plots/tuning.png` (the eight bands at tt, osc bench), `doc/plots/lock.png` (vctrl and
+the ref-to-fdiv phase from hold release at tt, loop bench), `doc/plots/lock_behav.png` (the
+behavioural reference deck), `doc/plots/gate.png` (the clock gate opening and closing, gate bench).
 
 ## Commands
 
-The main job, the locked transistor loop at tt (band search, lock at N = 15, `docs/plots/lock.png`):
+The main job, the locked transistor loop at tt (band search, lock at N = 15, `doc/plots/lock.png`):
 
     make loop
 
@@ -83,7 +83,7 @@ kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdi
 
 ## Documents
 
-- `docs/datasheet.md`: the figures per corner.
-- `docs/review.md`: each design-review finding, the test or run that covers it, and its state.
-- `docs/notes/`: each design failure met, with its cause and fix.
+- `doc/datasheet.md`: the figures per corner.
+- `doc/design_review.rst`: each design-review finding, the test or run that covers it, and its state.
+- `doc/notes/`: each design failure met, with its cause and fix.
 - `rtl/README.md`: rules for the logic still to be built.

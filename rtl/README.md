@@ -3,7 +3,7 @@
 This folder will hold the SystemVerilog control logic of the PLL (`rr_ctrl` and its parts, see the
 architecture: `rr_regs`, `rr_seq`, `rr_lock`, `rr_band`, `rr_table`, `rr_hop`, `rr_watchdog`, and
 the `win` comparators beside the macro). Nothing here is built yet; `signoff/pending` lists it.
-These rules bind the design when it is written; each comes from a review case (`docs/review.md`).
+These rules bind the design when it is written; each comes from a review case (`doc/design_review.rst`).
 
 - **Near-edge is status after a settled lock (S1).** `rr_seq` acts on `near_lo`/`near_hi` only once
   lock has settled. If the band search then returns the band it is already in, the loop stays locked

@@ -80,9 +80,9 @@ replica holds the ring's swing within 0.55 % (osc bench, `swing_err_max_pct`).
 ## Known limits of this cut
 
 - Bias amplifier noise 9.3 nV/√Hz at 32 MHz (target 5); the whole bias 24 nV/√Hz
-  (`docs/notes/bias-noise.md`). The jitter row is not built yet.
+  (`doc/notes/bias-noise.md`). The jitter row is not built yet.
 - The bands are far wider than the 1.35:1 plan (2.05:1 to 5:1, overlaps 48–250 %), for margin
   against extraction; d ln f/dV over band 3's window spans 2.4–5.9 /V over corners (a 2.4:1 loop-gain
   spread before the lock point narrows it). The model's bandwidth rows must confirm it.
 - The transistor loop bench costs about 13–17 ms a time step (D15 planned 2.4 ms); a corner takes
-  about half an hour (`docs/notes/loop-step-cost.md`).
+  about half an hour (`doc/notes/loop-step-cost.md`).

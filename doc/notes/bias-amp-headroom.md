@@ -9,6 +9,6 @@ Cause: the inputs (rep, vctrl) sit at 0.23-0.57 V, so the PMOS pair's source is 
 0.8 V at the fast end and every 0.1 V of mirror Vgs comes out of the pair's Vsd.
 
 Fix: pair bulk tied to its source (lower Vt), mirror diodes 12u/1u: 2.7 % at worst; then (for
-noise, docs/notes/bias-noise.md) rppd loads of 2.15 kohm in place of the mirrors, which hold d1, d2
+noise, doc/notes/bias-noise.md) rppd loads of 2.15 kohm in place of the mirrors, which hold d1, d2
 near 0.25 V: the swing error is <= 0.5 % over the window at all 54 corner conditions (osc bench,
 `swing_err_max_pct`).

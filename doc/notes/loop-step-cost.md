@@ -13,7 +13,7 @@ simulated at 20 ps runs 0.1 % slow against 5 ps, which would kick the loop when 
 
 Fix, first (withdrawn): the bench forced vctrl to the voltage where the ring ran at N*fref and put the
 reference on fdiv, so that only 25 cycles were simulated after release. That measured the loop at the
-state it assumed (docs/notes/loop-settling.md) and never showed acquisition.
+state it assumed (doc/notes/loop-settling.md) and never showed acquisition.
 
 Fix, now: the step is not lengthened below 50 an output cycle, and the lock is shortened only by the
 product's own preset, vpre, in the band that the bench's band search chose. Band search runs at 40 ps
