@@ -50,4 +50,8 @@ test:
 	@if $(MAKE) -s loop CORNER=nokit 2>build/nokit.err; then echo "corner nokit was accepted"; exit 1; fi
 	@grep -q "known corners are $(CORNERS)" build/nokit.err && echo "corner guard: nokit refused, known corners named"
 	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
-	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; test "$${PIPESTATUS[0]}" -eq 0
+	/usr/bin/time -f "%e %U %S" -o build/signoff-time.txt signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  tail -n 1 build/signoff-time.txt | awk 'NF == 3 { printf "signoff run: %.1f min wall, %.1f CPU-minutes over its runs\n", $$1/60, ($$2+$$3)/60; ok = 1 } END { exit !ok }' \
+	  || { echo "signoff run: no time record"; exit 1; }; \
+	  exit $$status

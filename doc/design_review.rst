@@ -1,28 +1,234 @@
-# rollingrate — review table
+Design review table
+===================
 
-Each finding of the design review of the plan (D1–D15, `design-review.md` of the specification's
-owner) and of the second review of the plan (S1–S4, cases found by reading, nothing simulated), the
-test or run that covers it, and its state. "Open" means the covering test or run is not built yet;
-its key in `signoff/pending` is named.
+The plan was reviewed before any circuit was drawn (findings D1 to D15), cases were worked through
+the plan a second time by reading (S1 to S4), and the revised plan was reviewed again after the
+first transistor loop (R1 to R12). Each finding is listed with its failing case, its severity, the
+fix or the reason for none, the test or run that covers it, and its state. A state names the run
+that showed it. Open items carry their key in ``signoff/pending``.
 
-| id | finding (short) | test or run that covers it | state |
-|---|---|---|---|
-| D1 | window defined by pump current caps a band's span | window = up/dn match ≤ 10 % and replica swing ≤ 5 %, declared once in `analog/window.spice`; the `pump` bench prints `match_lo_pct`, `match_hi_pct`, `swing_lo_pct`, `swing_hi_pct` at vwlo and vwhi | met: match ≤ 9.3 %, swing ≤ 0.83 % at both ends over 30 seeds at tt (pump bench, CI run 2026-12-20); swing ≤ 0.55 % over 54 conditions (osc bench) |
-| D2 | range and overlap over corners and extraction | `osc` rows range_low, range_high, band_overlap at 18 conditions; re-read after the drawn `vco` (issue 3) | schematic: met at 18 conditions a corner (range_low 428.2 MHz, range_high 1787.2 MHz, overlap 47.8 %, CI run 2026-12-20); extracted: open (`vco-layout`) |
-| D3 | hold reached only the filter; the PFD kept pumping | `hold` ORed into both PFD resets; `hold` bench (row `hold_drift`, ≤ 5 mV) | met: drift ≤ 0.060 mV at three corners (hold bench, CI run 2026-12-20) |
-| D4 | table built cold, tile warms: vctrl leaves the window | `win` comparators and the sequencer's re-search; cocotb drift run | open (`win`, `logic-D4-drift`) |
-| D5 | pump current switched with band multiplies loop gain | `cp` has no band port; Icp a fixed fraction of I(vbn) (structural, in `analog/cp.sch`); bandwidth rows at every N and corner from the model | structure: done; rows: open (`rollingrate:spec:bw_low`, `bw_high`, `peaking`) |
-| D6 | unlocked or chattering clocks on clk_out | glitch-free gate in `d2s` (kit ICG, enable retimed on the converter's own clock, cleared by en); `gate` bench (row `gate_pulse`, ≥ 45 %) toggles clk_en and en at spread phases; band search and hops with the logic later | clk_en/en toggling: met, ≥ 48.9 % (CI run 2026-12-20); search/hop: open (`logic-D6-gate`) |
-| D7 | reference stop freezes the error state | pclk bus, watchdog, logic_refstop row | open (`rollingrate:spec:logic_refstop`) |
-| D8 | lock detector sampled at the coincident edge | cocotb with fdiv jittered ±300 ps | open (`logic-D8-lockdet`) |
-| D9 | continuous-time bandwidth misses the pump's sampling | bandwidth and peaking read from the edge-by-edge model | open (`rollingrate:spec:bw_low`) |
-| D10 | Kvco taken far too low | loop values (Icp, R, C1, C2) chosen on the behavioural reference deck `benches/behav/loop.sp` from the measured gain of the ring; bw rows from the model later | values: done, R 6 kΩ, C1 55 pF, C2 5.5 pF, Icp 7.7 µA from the measured d ln f/dV ≈ 3.4–3.8 /V; rows: open |
-| D11 | a pump that conducts between pulses turns imbalance into offset | currents steered to a dump node held at vctrl; `pump_offset` row (30 seeds) and `static_phase` row | met: pump_offset ≤ 14.6 ps over 30 seeds; static_phase ≤ 79.0 ps at three corners (CI run 2026-12-20) |
-| D12 | divider or d2s failing at the ring's highest frequency | `divck` bench at each corner (row `div_count`): finds the ring's highest frequency itself, counts every N at 1.2 times it | met: 0 miscounts at 3142 / 2207 / 4653 MHz (tt / ss_hot / ff_cold; divck bench, CI run 2026-12-20) |
-| D13 | ripple budget too loose for spur and TIE | `spur`, `tie` rows; the loop bench prints `vctrl_ripple_mv` | met: spur ≤ −68.8 dBc, TIE ≤ 4.6 ps, ripple ≤ 0.27 mV at three corners (loop bench, CI run 2026-12-20) |
-| D14 | jitter budget of pump, R and bias | jitter bench with each source's share | open (`rollingrate:spec:jitter`); the bias amplifier reads 9.3 nV/√Hz at 32 MHz against its 5 nV/√Hz budget (`doc/notes/bias-noise.md`, `bias-noise` in `signoff/pending`) |
-| D15 | run time of the locked transistor loop | the loop bench prints `steps` and `seconds`; CI time printed by `.ci/run` | missed: 16.4–17.7 ms a step (2.4 planned), 30–34 min a corner (20 planned); CI 41 min in all, under 120 (CI run 2026-12-20; `doc/notes/loop-step-cost.md`) |
-| S1 | near-edge flag restarts band search forever when no better band exists | rule written into the logic's description (`rtl/README.md`): act on near_edge only after settled lock; the same band found again keeps lock and reports near_edge as status | open: logic not built (`S1-near-edge-restart`) |
-| S2 | holdover after reference loss clocks the tile above its set frequency | rule in `rtl/README.md`: the watchdog closes the output clock gate from the fdiv domain before it asserts hold; the gate reopens only after a new lock | open: logic not built (`S2-holdover-gate`) |
-| S3 | clock-gate enable has no controlled phase to ck: runt pulses | `d2s` retimes clk_en through two flip-flops clocked by the gate's own clock (same phase as ckd) before the kit ICG; en = 0 clears the first at once and the second only while that clock is high, so closing never cuts a pulse (`doc/notes/d2s-reset-runt.md`); `gate` bench at each corner | fixed: shortest gated pulse 48.9 % of the period at three corners (gate bench, CI run 2026-12-20); en swept in 0.1 ps steps at tt: ≥ 49.2 % (`doc/notes/d2s-reset-runt.md`) |
-| S4 | firmware confirms lock at a new ratio from the old ratio's status | rule in `rtl/README.md`: a RATIO write sets hop_busy and clears locked in the pclk domain in the same cycle; the firmware bench checks the model's frequency at each confirmation | open: logic and firmware not built (`S4-ratio-status`) |
+Severity is *high* where a binding row or the loop's function fails, *medium* where a row's margin
+or a mode change is at risk, and *low* where only the record or the run time is affected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 18 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - D1
+     - A window defined by the pump current staying within 10 % of mid-window caps a band's span
+       near 1.16:1, so eight bands can't cover 512 to 960 MHz with 10 % overlap.
+     - high
+     - The window is where up and dn match within 10 % and the replica holds the swing within
+       5 %, declared once in ``analog/window.spice``.
+     - ``pump`` bench (match and swing at vwlo and vwhi), ``osc`` bench (swing)
+     - STATE-D1
+   * - D2
+     - Range and overlap at ss_hot against ff_cold, with an extracted ring at 0.45 to 0.8 of its
+       schematic, need about 7:1 in all.
+     - high
+     - Each band spans at least 1.35:1 across the window, the schematic carries wire loads, and the
+       band plan is re-centred after extraction.
+     - ``osc`` rows range_low, range_high, band_overlap at 18 conditions a corner
+     - STATE-D2
+   * - D3
+     - With hold = 1 only the filter was held, so the PFD kept pumping 5 to 40 uA into the preset
+       and biased band search.
+     - high
+     - ``hold`` is ORed into both PFD resets.
+     - ``hold`` bench, own row ``hold_drift`` (at most 5 mV)
+     - STATE-D3
+   * - D4
+     - A band table built at -40 °C pushes vctrl out of the window when the tile warms to 125 °C,
+       and loss of lock could hang.
+     - high
+     - ``win`` comparators flag vctrl near a window end and the sequencer re-runs band search.
+     - cocotb drift run (table from tt -40 °C parameters, loop on tt 125 °C)
+     - open: ``win``, ``logic-D4-drift``
+   * - D5
+     - A pump current switched with the band code multiplies the loop gain by the band ratio.
+     - high
+     - Icp is a fixed fraction of I(Vbn) and ``cp`` has no band port.
+     - ``model`` bench: bandwidth and peaking at every N and corner
+     - STATE-D5
+   * - D6
+     - Band search, band hops and en = 0 put unlocked or chattering clocks on clk_out.
+     - high
+     - Glitch-free gate in ``d2s`` with its enable retimed on the converter's own clock.
+     - ``gate`` bench, own row ``gate_pulse`` (at least 45 %); search and hops with the logic
+     - STATE-D6
+   * - D7
+     - A stopped reference froze all error state on ref flip-flops, and a dead ring walked band
+       search to band 7.
+     - high
+     - Bus on its own pclk with sticky flags, a watchdog on fdiv, a count floor in band search.
+     - row ``logic_refstop``, cocotb cases for STATUS with ref stopped and a dead ring
+     - open: ``rollingrate:spec:logic_refstop``, ``logic-D7-refstop``
+   * - D8
+     - The lock detector sampled at the coincident edge and gave false loss of lock; a watchdog
+       sampling a ref toggle aliases at fdiv = fref/2.
+     - medium
+     - Capture on ref's falling edge, tolerance of one count over several windows, a Gray ref-edge
+       counter in the watchdog.
+     - cocotb with fdiv within 300 ps of ref over 10,000 cycles, watchdog at fref/2 and fref/4
+     - open: ``logic-D8-lockdet``
+   * - D9
+     - A continuous-time bandwidth misses the pump's sampling lag, so 1.8 dB printed can be 3 dB.
+     - medium
+     - Bandwidth and peaking are read from the edge-by-edge model by small phase modulation of ref.
+     - ``model`` bench, rows bw_low, bw_high, peaking (with the s-domain cross-check printed)
+     - STATE-D9
+   * - D10
+     - Kvco taken as 0.7 GHz/V gave 8 to 12 MHz bandwidth at every N.
+     - high
+     - The loop is designed from the measured oscillator gain.
+     - ``model`` bench fits the gain at each lock point
+     - STATE-D10
+   * - D11
+     - A pump that conducts between pulses turns 1 % imbalance into 156 ps of static offset.
+     - high
+     - Between pulses the currents are steered to a dump node held at vctrl.
+     - row ``pump_offset`` (30 seeds), row ``static_phase``
+     - STATE-D11
+   * - D12
+     - At ff_cold the top band at the fast window end runs far above 960 MHz, and a divider that
+       fails there reads low counts during band search.
+     - high
+     - Divider and converter rated to 1.2 times the ring's highest frequency at each corner.
+     - ``divck`` bench, own row ``div_count``
+     - STATE-D12
+   * - D13
+     - A 2 mV ripple budget gives -26 dBc and 33 ps TIE.
+     - medium
+     - Kvco times the ripple at most 2 MHz, C2 of C1/20 to C1/10.
+     - rows ``spur`` and ``tie``; the loop bench prints the ripple
+     - STATE-D13
+   * - D14
+     - Pump, R and bias noise flow all the time, 5 to 12 ps together against the 3 ps budgeted.
+     - high
+     - Budget per source, bias amplifier noise bounded.
+     - ``jitter`` bench with each source's share
+     - STATE-D14
+   * - D15
+     - The locked transistor loop needs about 0.5 M steps a corner, within 20 minutes only at
+       2.4 ms a step.
+     - medium
+     - Step cost measured first; lock shortened only by the preset, never by the step.
+     - the loop bench prints steps, seconds and step cost; ``.ci/run`` prints the sign-off's
+       CPU-minutes and wall time
+     - STATE-D15
+   * - S1
+     - A near-edge flag restarts band search forever when no better band exists.
+     - medium
+     - ``rr_seq`` acts on near-edge only after a settled lock; the same band found again keeps lock.
+     - cocotb near-edge case with no better band
+     - open: ``S1-near-edge-restart``
+   * - S2
+     - Holdover after reference loss clocks the tile above its set frequency.
+     - high
+     - The watchdog closes the output gate from the fdiv domain before it asserts hold.
+     - cocotb ref stop while locked
+     - open: ``S2-holdover-gate``
+   * - S3
+     - The clock-gate enable has no controlled phase to ck and makes runt pulses.
+     - high
+     - ``d2s`` retimes clk_en through two flip-flops on its own clock before the kit's ICG.
+     - ``gate`` bench, own row ``gate_pulse``
+     - STATE-S3
+   * - S4
+     - Firmware confirms lock at a new ratio from the old ratio's status.
+     - medium
+     - A RATIO write sets hop_busy and clears locked in the pclk domain in the same cycle.
+     - firmware bench checks the model's frequency at each confirmation
+     - open: ``S4-ratio-status``
+   * - R1
+     - With fn 0.94 MHz and the bias generator's 24 nV/√Hz white and 77 nV/√Hz at 1 MHz, the bias
+       alone gives about 36 ps rms against the 12 ps row.
+     - high
+     - Jitter bench before layout; bias generator to at most 8 nV/√Hz white and 20 nV/√Hz at
+       1 MHz within 3 mW; fn as high as the bandwidth row allows.
+     - ``jitter`` bench at three corners with each source's share; ``bias_noise`` bench
+     - STATE-R1
+   * - R2
+     - At 16.4 to 17.7 ms a step the sign-off comes to about 390 CPU-minutes with the benches
+       still to come, so CI on a 2-core machine passes its 120 minutes.
+     - high
+     - Whole sign-off within 200 CPU-minutes and 45 minutes on 8 cores; step cost halved; every
+       run only as long as its figures need.
+     - ``.ci/run`` prints the sign-off's CPU-minutes; the loop bench prints its step cost
+     - STATE-R2
+   * - R3
+     - The loop and pump benches were driven by ideal 10 ps and 30 ps pulses that the macro never
+       sees.
+     - medium
+     - The reference reaches ``ref`` through kit inverters from a source with real impedance and
+       100 ps edges; the pump is driven by the ``pfd``; the loop splits static phase.
+     - ``loop``, ``pump``, ``divck``, ``gate``, ``hold`` benches
+     - STATE-R3
+   * - R4
+     - The datasheet and the pending list cited figures from decks outside the project.
+     - low
+     - Every figure from a committed bench, named by its run.
+     - reading of ``doc/datasheet.md`` and ``README.md``
+     - STATE-R4
+   * - R5
+     - The project carried its own lock row where the specification asks for rows at typical
+       alone and at every corner, and for the logic's reset test.
+     - low
+     - Rows ``lock_typical``, ``lock_corners`` and ``logic_reset`` come from the lock; the own row
+       is dropped.
+     - ``signoff run`` compares the lock
+     - done: the project's limits equal the lock; ``logic_reset`` open (``rollingrate:spec:logic_reset``)
+   * - R6
+     - The review table and documents were not where the specification names them.
+     - low
+     - Documents in ``doc/``, this table in ``doc/design_review.rst``.
+     - this file
+     - done
+   * - R7
+     - No planted circuit fault could move a model row, and a model reading R and C from netlist
+       text would miss a drawn slip.
+     - medium
+     - The model measures every block by simulation; a circuit fault moves a model row.
+     - ``[[fault]]`` ``lf_c1_at_c2_size`` with fails = spec:peaking
+     - STATE-R7
+   * - R8
+     - Files opened with summaries of their steps, and documents cited work by the tool that did it.
+     - low
+     - Headers trimmed, comments mostly short labels, documents cite committed runs.
+     - reading at the next review
+     - STATE-R8
+   * - R9
+     - The filter resistor's share, sqrt(kT·N·Kvco/Icp)/f0 whatever R is, is 5 to 8 ps with Icp at
+       most 10 uA.
+     - high
+     - Icp 20 to 30 uA, C1 and C2 scaled up and R down to keep fn and zeta.
+     - ``jitter`` bench, share ``rj_r_ps`` at most 4 ps at every corner
+     - STATE-R9
+   * - R10
+     - Ten reference cycles on transistors started in lock cannot give the loop rows: the divider
+       has no reset and a 0.3 % frequency error still leaves 79 ps after 0.5 us.
+     - medium
+     - Where the two-run provision is used, at least 1 us of settling and 20 judged cycles from a
+       preset start, void unless the first three fdiv periods equal N.
+     - the loop bench prints its first fdiv periods and settling
+     - STATE-R10
+   * - R11
+     - The divider samples its three ratio bits at three different edges, so a ratio launched at
+       fdiv's rise gives a wrong-way first period on 6 of 14 adjacent hops.
+     - high
+     - The ratio is launched at fdiv's falling edge; the model's divider samples each bit where the
+       cells do.
+     - transistor divider case with every adjacent change; hop rows from that model
+     - STATE-R11
+   * - R12
+     - The agreement's ratio step 14 to 15 crosses a band at tt, so it is a relock, not a ratio step.
+     - medium
+     - The step runs in N = 15's band at every corner.
+     - ``agree`` bench prints the band it ran in
+     - open: ``rollingrate:spec:agree_phase``, ``rollingrate:spec:agree_freq``
