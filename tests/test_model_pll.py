@@ -1,0 +1,104 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+from model import pll  # noqa: E402
+from model.timing import Timing  # noqa: E402
+from model_synthetic import F_PRE, curve, params  # noqa: E402
+
+TIMING = Timing(settle=48, window=32, floor=4, lock_windows=2, tolerance=1)
+
+
+def test_lock_point_and_gain():
+    p = params()
+    for n, band in ((8, 0), (12, 2), (15, 3)):
+        v = pll.lock_point(p, n, band)
+        assert pll.ring_frequency(p, band, v) == pytest.approx(n * 64e6, rel=1e-9)
+        dv = 1e-6
+        slope = (pll.ring_frequency(p, band, v - dv) - pll.ring_frequency(p, band, v + dv)) / (2 * dv)
+        assert pll.kvco(p, band, v) == pytest.approx(slope, rel=1e-4)
+    flat = params(ring={0: (0.24, 0.54, curve(F_PRE[0], slope=-0.2))})
+    with pytest.raises(ValueError):
+        pll.lock_point(flat, 15, 0)
+
+
+def test_up_pulse_lowers_vctrl():
+    p = params()
+    v = pll.lock_point(p, 15, 3)
+    # ref 300 ps early from the second edge on: up pulses, so vctrl falls and the ring speeds up
+    loop = pll.Loop(p, 3, 15, ref_offset=lambda k: -300e-12 if k >= 1 else 0.0)
+    loop.run(loop.ref_time(3))
+    assert loop.v_at_ref[2] < v - 1e-4
+
+
+@pytest.mark.parametrize("offset", [+0.01, -0.01])
+def test_loop_pulls_in_from_either_side(offset):
+    p = params()
+    v = pll.lock_point(p, 15, 3)
+    loop = pll.Loop(p, 3, 15, v0=v + offset)
+    loop.run(loop.ref_time(400))
+    assert loop.v_at_ref[-1] == pytest.approx(v, abs=1e-4)
+    assert np.diff(loop.fdiv_rises[-10:]) == pytest.approx(1 / 64e6, rel=1e-5)
+
+
+def test_hold_pumps_nothing_and_settles_at_vpre():
+    p = params()
+    loop = pll.Loop(p, 3, 15, v0=0.30, hold=True)
+    loop.run(20e-6)
+    assert loop.v_at_ref[-1] == pytest.approx(p.vpre, abs=1e-5)
+    assert not loop.up and not loop.dn
+
+
+def periods(loop):
+    return list(np.diff(loop.fdiv_indices))
+
+
+def test_ratio_launched_at_fall_changes_cleanly():
+    p = params()
+    loop = pll.Loop(p, 2, 13)
+    loop.run(loop.ref_time(20))
+    loop.request_ratio(14)
+    loop.run(loop.ref_time(30))
+    sequence = periods(loop)
+    first = sequence.index(14)
+    assert set(sequence[:first]) == {13}
+    assert set(sequence[first:]) == {14}
+
+
+def test_ratio_launched_at_rise_counts_wrong_way_first():
+    # p0 is read at fdiv's fall, p1 at its rise, p2 two cycles before the next rise (R11): 13 -> 14 counts 12
+    p = params()
+    loop = pll.Loop(p, 2, 13)
+    loop.run(loop.ref_time(20) + 0.5e-9)
+    assert len(loop.fdiv_rises) == 21 and len(loop.fdiv_falls) == 20
+    loop.ratio = 14 - 8
+    loop.run(loop.ref_time(26))
+    assert periods(loop)[19:22] == [13, 12, 14]
+
+
+def test_band_search_picks_the_nearest_band():
+    p = params()
+    assert pll.band_search(p, 10, TIMING) == 1
+    assert pll.band_search(p, 13, TIMING) == 2
+    assert pll.band_search(p, 15, TIMING) == 3
+
+
+def test_dead_ring_is_an_error():
+    p = params()
+    p.ring = {band: (low, high, coeffs - np.array([0, 0, math.log(100)])) for band, (low, high, coeffs) in p.ring.items()}
+    with pytest.raises(RuntimeError):
+        pll.band_search(p, 15, TIMING)
+
+
+def test_lock_detector_and_band_hop():
+    p = params()
+    loop = pll.Loop(p, 3, 15)
+    t_lock = pll.lock_time(loop, TIMING, 0, 10)
+    assert t_lock == pytest.approx(loop.ref_falls[0] + 2 * 32 / 64e6, rel=1e-6)
+    assert 0 < pll.band_hop(p, 14, 2, 15, 3, TIMING) < 8e-6
+    assert F_PRE[2] < 14 * 64e6 < F_PRE[3]
