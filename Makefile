@@ -1,6 +1,7 @@
 # rollingrate: netlists, the main job and the tests.
 #   make netlist   re-netlist every analog/*.sch with xschem (the .spice files are generated, committed)
 #   make loop      the main job: the locked transistor loop at tt, with doc/plots/lock.png
+#   make model     the model bench at one corner: block fits, bandwidth, peaking and hops
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ NETLISTS := $(SCH:.sch=.spice)
 # the corners that the locked limits declare (tt ss_hot ff_cold)
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c&&/^name/{gsub(/"/,"",$$3);print $$3;c=0}' signoff/rollingrate.limits.toml)
 
-.PHONY: netlist loop behav test
+.PHONY: netlist loop model behav test
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -34,6 +35,12 @@ loop:
 	  echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	python3 benches/plot_lock.py build/signoff/rollingrate.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png
+
+# The edge-by-edge model at one corner, fitted from its own block simulations.
+model:
+	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
+	  echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:

@@ -40,6 +40,7 @@ def main():
     figure("r_kohm", params.r / 1e3)
     figure("c1_pf", params.c1 * 1e12)
     figure("c2_pf", params.c2 * 1e12)
+    figure("g_leak_ns", params.g_leak * 1e9)
     figure("r_hold_kohm", params.r_hold / 1e3)
     figure("t_rst_ps", params.t_rst * 1e12)
     figure("t_div_ps", params.t_div * 1e12)

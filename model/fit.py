@@ -192,28 +192,34 @@ def fit_filter(folder, vdd, vpre):
         session.close()
     if set(taps) != {"vpre", "vwlo", "vwhi"}:
         raise SimulationError(f"filter: ladder taps not printed: {taps}")
-    r, c1, c2 = filter_values(data[:, 0], -(data[:, 1] + 1j * data[:, 2]))
+    r, c1, c2, g_leak = filter_values(data[:, 0], -(data[:, 1] + 1j * data[:, 2]))
     r_hold = 1 / -held[0, 1]
     if not r_hold > 0:
         raise SimulationError(f"filter: hold resistance {r_hold}")
-    return r, c1, c2, r_hold, taps
+    return r, c1, c2, g_leak, r_hold, taps
 
 
 def filter_values(freq, admittance):
-    """R, C1, C2 of Y = jw C2 + jw C1/(1 + jw R C1), by linear least squares in a = R C1, b = C1 + C2, c = R C1 C2."""
+    """R, C1, C2 and a leakage G of Y = G + jw C2 + jw C1/(1 + jw R C1), by linear least squares.
+
+    With a = R C1, b = C1 + C2, c = R C1 C2 and e = G a + b: Y = G + jw e - w^2 c - jw a Y.
+    """
     w = 2 * np.pi * np.asarray(freq)
     y = np.asarray(admittance)
-    columns = np.stack([-1j * w * y, 1j * w, -w ** 2 + 0j], axis=1) / np.abs(y)[:, None]
+    columns = np.stack([np.ones_like(y), 1j * w, -w ** 2 + 0j, -1j * w * y], axis=1) / np.abs(y)[:, None]
     rhs = y / np.abs(y)
     matrix = np.concatenate([columns.real, columns.imag])
     vector = np.concatenate([rhs.real, rhs.imag])
-    (a, b, c), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+    scale = np.linalg.norm(matrix, axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, vector, rcond=None)
+    g, e, c, a = solution / scale
+    b = e - g * a
     c2 = c / a
     c1 = b - c2
     r = a / c1
     if not (r > 0 and c1 > 0 and c2 > 0):
         raise SimulationError(f"filter fit gave R {r}, C1 {c1}, C2 {c2}")
-    return float(r), float(c1), float(c2)
+    return float(r), float(c1), float(c2), float(g)
 
 
 # PFD: the reset pulse, with the pump as its load
@@ -362,11 +368,11 @@ def fit(workdir, n_list=range(8, 16)):
         return f_pre, table, tau
 
     def measure_rest():
-        r, c1, c2, r_hold, taps = fit_filter(workdir / "filter", vdd, vpre)
+        r, c1, c2, g_leak, r_hold, taps = fit_filter(workdir / "filter", vdd, vpre)
         pump = fit_pump(workdir / "pump", vdd, vpre, pump_points)
         t_rst = fit_pfd(workdir / "pfd", vdd, vpre)
         t_div, div_high = fit_divider(workdir / "divider", vdd)
-        return r, c1, c2, r_hold, taps, pump, t_rst, t_div, div_high
+        return r, c1, c2, g_leak, r_hold, taps, pump, t_rst, t_div, div_high
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(measure_ring), pool.submit(measure_rest)]
@@ -375,7 +381,7 @@ def fit(workdir, n_list=range(8, 16)):
                 Session.stop_all()
                 raise job.exception()
         f_pre, curves, tau = jobs[0].result()
-        r, c1, c2, r_hold, taps, pump, t_rst, t_div, div_high = jobs[1].result()
+        r, c1, c2, g_leak, r_hold, taps, pump, t_rst, t_div, div_high = jobs[1].result()
 
     ring = {}
     fitted = sorted(curves)
@@ -389,5 +395,5 @@ def fit(workdir, n_list=range(8, 16)):
 
     return Params(
         vdd=vdd, vwlo=taps["vwlo"], vpre=taps["vpre"], vwhi=taps["vwhi"], fref=FREF,
-        r=r, c1=c1, c2=c2, r_hold=r_hold, t_rst=t_rst, t_div=t_div, div_high=div_high,
+        r=r, c1=c1, c2=c2, g_leak=max(g_leak, 0.0), r_hold=r_hold, t_rst=t_rst, t_div=t_div, div_high=div_high,
         tau_bias=max(tau, 10e-12), pump_v=pump[0], iup=pump[1], idn=pump[2], idle=pump[3], ring=ring)

@@ -17,6 +17,7 @@ class Params:
     r: float                # filter series resistor, ohm
     c1: float               # F
     c2: float               # F
+    g_leak: float           # vctrl to vpre with hold = 0, S
     r_hold: float           # vctrl to vpre with hold = 1, ohm
     t_rst: float            # PFD reset pulse, s
     t_div: float            # ckd rise to fdiv rise, s (the converter's delay is left out)
@@ -88,12 +89,13 @@ def pump_current(params, v):
     return 0.5 * (pump_up(params, v) + pump_dn(params, v))
 
 
-# filter and bias lag: x = (vctrl, v(C1), v(bias)), C2 dv/dt = i - (v - v1)/R - hold (v - vpre)/Rh
+# filter and bias lag: x = (vctrl, v(C1), v(bias)), C2 dv/dt = i - (v - v1)/R - g (v - vpre),
+# g = 1/Rh with hold = 1, else the leakage
 
 class Network:
     def __init__(self, params, hold):
         p = params
-        g_hold = 1.0 / p.r_hold if hold else 0.0
+        g_hold = 1.0 / p.r_hold if hold else p.g_leak
         self.a = np.array([
             [-(1 / p.r + g_hold) / p.c2, 1 / (p.r * p.c2), 0.0],
             [1 / (p.r * p.c1), -1 / (p.r * p.c1), 0.0],

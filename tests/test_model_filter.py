@@ -55,11 +55,13 @@ def test_filter_values_from_admittance():
     f = np.logspace(4, 8.3, 80)
     w = 2 * np.pi * f
     y = 1j * w * C2 + 1j * w * C1 / (1 + 1j * w * R * C1)
-    r, c1, c2 = filter_values(f, y)
+    r, c1, c2, g = filter_values(f, y)
     assert (r, c1, c2) == pytest.approx((R, C1, C2), rel=1e-6)
-    # C1 drawn at C2's size shows
-    y = 1j * w * C2 + 1j * w * C2 / (1 + 1j * w * R * C2)
-    assert filter_values(f, y)[1] == pytest.approx(C2, rel=1e-6)
+    assert abs(g) < 1e-12
+    # a leak of 1 nS, and C1 drawn at C2's size, both show
+    y = 1e-9 + 1j * w * C2 + 1j * w * C2 / (1 + 1j * w * R * C2)
+    r, c1, c2, g = filter_values(f, y)
+    assert (c1, g) == pytest.approx((C2, 1e-9), rel=1e-4)
 
 
 def test_filter_values_reject_nonsense():

@@ -1,0 +1,85 @@
+# Edge-by-edge model
+
+`pll.py` advances the loop from one event to the next: reference edges, the PFD's reset, the
+divider's edges and the logic's actions. Between events the pump current is constant, so the filter
+is solved in closed form and only the ring's phase is integrated numerically.
+
+## Loop
+
+| part | model |
+|---|---|
+| PFD | up rises at ref's rising edge, dn at fdiv's; both fall `t_rst` after the later one. Hold clears both and blocks new pulses. |
+| pump | i = i_idle(v) − Iup(v)·up + Idn(v)·dn into vctrl, each interpolated over the control window and taken at vctrl at the start of the interval. An up pulse lowers vctrl. |
+| filter | C2·dv/dt = i − (v − v1)/R − g·(v − vpre) and C1·dv1/dt = (v − v1)/R, with g = 1/R_hold while hold is asserted and the fitted leakage otherwise. C1 and C2 return to VDD. |
+| bias | the ring sees vb, a first-order lag of vctrl: τ·dvb/dt = v − vb. |
+| ring | ln f_b(v) is a quadratic in v over the window and continues linearly in ln f beyond it. The phase is integrated by Simpson's rule over at most Tref/10, and an output edge is placed where the phase reaches an integer. |
+| divider | fdiv rises `t_div` after the output edge that completes the count and stays high for `div_high` output cycles. The period that begins at fdiv's rise k counts 8 + p0 + 2·p1 + 4·p2, with p0 read at fdiv's fall k, p1 at fdiv's rise k and p2 two output cycles before rise k. |
+
+The filter, the bias lag and the pump form a linear system x' = A·x + b for x = (vctrl, v(C1), vb).
+It is diagonalised once for each state of hold, so a step of any length is exact.
+
+## Logic
+
+The logic's timing is read from `rtl/rr_timing.svh`, and a line that cannot be read is an error.
+
+| name | meaning |
+|---|---|
+| `SETTLE_CYCLES` | reference cycles held at vpre before a count, and before a hop's release |
+| `WINDOW_CYCLES` | reference cycles in one count of fdiv edges |
+| `COUNT_FLOOR` | a count below this ends band search in its error (dead ring or failing divider) |
+| `LOCK_WINDOWS` | windows in a row within the tolerance for lock |
+| `LOCK_TOLERANCE` | allowed difference between the count and `WINDOW_CYCLES` |
+
+Band search holds vctrl at vpre and counts fdiv edges for each candidate band between captures on
+ref's falling edge. A binary search finds the fastest band whose count does not exceed the window,
+and the nearer of it and the next band is chosen. A ratio within one band is launched at fdiv's
+falling edge. A ratio in another band asserts hold, switches band and ratio, waits
+`SETTLE_CYCLES`, releases hold and waits for the lock detector.
+
+## Fit
+
+`fit.py` simulates each block at the corner given by `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+Nothing is read from netlist text, and nothing is stored between runs.
+
+| parameter | block and run |
+|---|---|
+| f_b(vpre) of every band | ring with bias and d2s, one short transient per band (1.5 cycles settling, 3 counted, 55 steps a cycle) |
+| f_b(v) at vwlo and vwhi | the same, for the bands that bracket N·fref at vpre for some N. The other bands keep their own vpre frequency and borrow the shape of the nearest fitted band. |
+| τ of the bias | the same circuit, vctrl stepped 20 mV toward the fast end. A lag is fitted to the cycle-by-cycle frequency. |
+| Iup, Idn, i_idle | cp with bias, operating points at five vctrl values across the window |
+| R, C1, C2, leakage | lf, AC admittance at vctrl from 10 kHz to 200 MHz, linear least squares |
+| R_hold, vpre, vwlo, vwhi | lf with hold asserted: admittance at 100 Hz and the ladder's taps |
+| t_rst | pfd with the pump as load, inputs through kit inverters, fdiv 1 ns late and then 1 ns early |
+| t_div, div_high | div at N = 15 behind kit inverters, from power-up (`uic`), after 2·N cycles |
+
+The converter's delay is left out of `t_div`. It only moves the static phase.
+
+## API
+
+| name | returns |
+|---|---|
+| `Params` | every fitted value, with `vdd`, `vwlo`, `vpre`, `vwhi` and `fref` |
+| `fit(workdir, n_list)` | `Params` for the corner of the environment |
+| `lock_point(params, n, band)` | vctrl where f_b(v) = n·fref |
+| `kvco(params, band, v)` | abs(df/dv) in Hz/V |
+| `pump_current(params, v)` | the mean of Iup and Idn in A |
+| `phase_transfer(params, n, band, freqs)` | closed-loop transfer from ref's phase to fdiv's phase |
+| `table(params)` | the band that band search picks for each N |
+
+`phase_transfer` modulates the reference's edges with a multisine of 5 ps rms over every bin of a
+512-cycle period (Schroeder phases keep the pump in its linear range). The second period gives the
+transfer at each bin, and the sampled impulse response gives it at any frequency. The transfer is
+1 at DC, and the error transfer is 1 − H.
+
+## Bench
+
+`python3 -m model.bench` is the `model` bench. It prints the fitted values, the table band, lock
+point and d ln f/dV of every N, and then these figures.
+
+| figure | definition |
+|---|---|
+| `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` | −3 dB bandwidth and peaking of `phase_transfer` at each N in its table band |
+| `bw_sdomain_*`, `peaking_sdomain_max_db` | the continuous-time cross-check, with Icp and Kvco at the lock point |
+| `hop_settle_us` | every adjacent pair in one band, both ways, from the launch at fdiv's fall until the output frequency averaged over each reference cycle stays within 0.1 % of N'·fref |
+| `band_hop_relock_us` | every adjacent pair that changes band, both ways, from the request until the lock detector's lock |
+| `fit_cpu_min`, `model_cpu_min` | CPU time of the simulations and of the model |
