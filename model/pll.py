@@ -146,15 +146,12 @@ class Loop:
         # divider: the first fdiv edge lines up with the first reference edge
         f0 = ring_frequency(params, band, v0)
         self.phase = n - (self.t_ref0 - params.t_div) * f0
-        self.rise_index = n
         self.samples = [self.ratio & 1, (self.ratio >> 1) & 1, (self.ratio >> 2) & 1]
         self.targets = [(n, "rise")]
 
         self.up = self.dn = False
-        self.fdiv = False
         self.events = []
         self.serial = 0
-        self.k_ref = 0
         self.schedule(self.ref_time(0), "ref_rise", 0)
 
         self.ref_rises = []
@@ -256,7 +253,6 @@ class Loop:
 
     def on_fdiv_rise(self, index):
         self.samples[1] = (self.ratio >> 1) & 1
-        self.fdiv = True
         self.fdiv_rises.append(self.t)
         self.fdiv_indices.append(index)
         if not self.hold:
@@ -266,7 +262,6 @@ class Loop:
 
     def on_fdiv_fall(self, index):
         self.samples[0] = self.ratio & 1
-        self.fdiv = False
         self.fdiv_falls.append(self.t)
         count = 8 + self.samples[0] + 2 * self.samples[1] + 4 * self.samples[2]
         rise = index - self.p.div_high + count
@@ -304,7 +299,7 @@ class Loop:
             heapq.heapify(self.events)
 
     def request_ratio(self, n):
-        """The hop controller launches a new ratio at fdiv's next falling edge (R11)."""
+        """The hop controller launches a new ratio at fdiv's next falling edge, so every bit is read new."""
         self.next_ratio = n - 8
 
     def fdiv_count(self, t_start, t_end):
@@ -313,13 +308,6 @@ class Loop:
 
 
 # logic: band search, lock detector, hops
-
-def window_counts(loop, first_fall, windows, window):
-    """fdiv rises counted between captures on ref's falling edge, one count a window."""
-    falls = loop.ref_falls
-    return [loop.fdiv_count(falls[first_fall + w * window], falls[first_fall + (w + 1) * window])
-            for w in range(windows)]
-
 
 def run_to_fall(loop, index):
     while len(loop.ref_falls) <= index:
