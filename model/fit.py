@@ -62,7 +62,6 @@ class Ring:
         self.vdd = vdd
         self.session = Session(folder, "ring", "model fit: ring with bias and d2s",
                                RING.format(vdd=vdd, vpre=vpre, vlo=0.25 * vdd, step=STEP))
-        self.guess = 1e9
 
     def set(self, band, v, step=False):
         bits = [self.vdd * ((band >> i) & 1) for i in range(3)]
@@ -75,28 +74,28 @@ class Ring:
                                   "let d = v(ckp) - v(ckn)", "wrdata ring.txt d")
         return data[:, 0], data[:, 1]
 
-    def frequency(self, band, v):
-        """1.5 guessed cycles to settle, 3 to measure; a guess more than 30 % high or 20 % low is run again."""
+    def frequency(self, band, v, guess):
+        """1.5 guessed cycles to settle, 3 to count; a guess more than 30 % low is run again."""
         self.set(band, v)
-        guess = self.guess
         for _ in range(4):
             t_settle, t_stop = 1.5 / guess, 4.5 / guess
             t, d = self.trace(t_stop, 1 / (STEPS_PER_CYCLE * guess))
-            edges = crossings(t, d)
-            edges = edges[edges > t_settle]
+            every = crossings(t, d)
+            edges = every[every > t_settle]
             if len(edges) >= 3:
                 f = (len(edges) - 1) / (edges[-1] - edges[0])
-                if 0.7 < guess / f < 1.2:
-                    self.guess = f
+                if guess / f > 0.7:
                     return f
                 guess = f
+            elif len(every) >= 2:
+                guess = 1 / (every[-1] - every[-2])
             else:
-                guess = guess / 2
+                guess = guess / 3
         raise SimulationError(f"ring band {band} at {v:.3f} V: no steady oscillation")
 
-    def lag(self, band, v):
+    def lag(self, band, v, guess):
         """vctrl steps toward the fast end at 3 ns; a first-order lag is fitted to the cycle frequencies."""
-        f = self.frequency(band, v)
+        f = self.frequency(band, v, guess)
         self.set(band, v, step=True)
         t, d = self.trace(T_STEP + 15e-9, 1 / (STEPS_PER_CYCLE * f * 1.1))
         edges = crossings(t, d)
@@ -354,15 +353,18 @@ def fit(workdir, n_list=range(8, 16)):
     def measure_ring():
         ring = Ring(workdir / "ring", vdd, vpre)
         try:
-            f_pre = [ring.frequency(band, vpre) for band in range(8)]
-            ring.guess = f_pre[0]
+            # bands in order, each guessed 1.3 times above the one before
+            f_pre = []
+            for band in range(8):
+                f_pre.append(ring.frequency(band, vpre, 1.3 * f_pre[-1] if f_pre else 0.4e9))
             table = {}
             for band in ring_bands(f_pre, n_list):
                 table[band] = {vpre: f_pre[band]}
-                for v in (vwlo, vwhi):
-                    ring.guess = f_pre[band] * math.exp(-3.5 * (v - vpre))
-                    table[band][v] = ring.frequency(band, v)
-            tau, _ = ring.lag(ring_bands(f_pre, [max(n_list)])[-1], vpre)
+                # ln f falls faster toward the slow end
+                table[band][vwlo] = ring.frequency(band, vwlo, f_pre[band] * math.exp(3.5 * (vpre - vwlo)))
+                table[band][vwhi] = ring.frequency(band, vwhi, f_pre[band] * math.exp(-5.0 * (vwhi - vpre)))
+            top = ring_bands(f_pre, [max(n_list)])[-1]
+            tau, _ = ring.lag(top, vpre, f_pre[top])
         finally:
             ring.close()
         return f_pre, table, tau
