@@ -248,6 +248,7 @@ def fit_pfd(folder, vdd, vpre):
     ref_edges = [2e-9 + 8e-9 * k for k in range(len(shifts))]
     fdiv_edges = [t + s for t, s in zip(ref_edges, shifts)]
     body = PFD.format(vdd=vdd, vpre=vpre, ref=pwl(ref_edges, vdd, 3e-9), fdiv=pwl(fdiv_edges, vdd, 3e-9))
+    body += kit_cells(("sg13g2_inv_2",))
     session = Session(folder, "pfd", "model fit: PFD reset pulse with the pump as load", body)
     try:
         data = session.table("pfd.txt", f"tran 10p {ref_edges[-1] + 4e-9:.4e} 0 10p", "wrdata pfd.txt v(up) v(dn)")
@@ -270,43 +271,56 @@ def reset_width(t, up, dn, vdd, ref_edges, shifts):
     return float(np.mean(widths))
 
 
-# divider: delay from ckd and the high time of fdiv at N = 15
+# divider: delay from ckd, high time of fdiv, and where each ratio bit is read
 
 DIVIDER = """
 Vdd vdd 0 {vdd}
-* ckd at 15 fref from a source with an impedance, through kit inverters
+* ckd at 14 fref from a source with an impedance, through kit inverters
 Vck cks 0 PULSE(0 {vdd} 0.2n 60p 60p {half} {period})
 Rck cks cksi 500
 Xc1 ckb cksi vdd 0 sg13g2_inv_2
 Xc2 ckd ckb vdd 0 sg13g2_inv_2
 XCd ckd 0 cparasitic C=20f
-Vp0 p0 0 {vdd}
-Vp1 p1 0 {vdd}
-Vp2 p2 0 {vdd}
 XV ckd p0 p1 p2 fdiv vdd 0 div
-* fdiv's load: the PFD's input and the wire
-Vh hold 0 {vdd}
-Xload 0 fdiv hold u1 u2 d1 d2 vdd 0 pfd
 XCw fdiv 0 cparasitic C=30f
+* ratio launch as the logic does it: 13 -> 14 at fdiv's rise, then 14 -> 13 at fdiv's fall
+Vrst rsts 0 PWL(0 0 2n 0 2.1n {vdd})
+Rrst rsts rstb 500
+Vr1 r1s 0 PWL(0 0 {t1} 0 {t1r} {vdd})
+Rr1 r1s req1 500
+Vr2 r2s 0 PWL(0 0 {t2} 0 {t2r} {vdd})
+Rr2 r2s req2 500
+Xfb fdivb fdiv vdd 0 sg13g2_inv_1
+Xq1 q1 q1b fdiv req1 rstb vdd 0 sg13g2_dfrbp_1
+Xq2 q2 q2b fdivb req2 rstb vdd 0 sg13g2_dfrbp_1
+Xp0 p0 q2 q1 vdd 0 sg13g2_nand2b_1
+Xp1 p1 p0 vdd 0 sg13g2_inv_1
+Vp2 p2 0 {vdd}
 """
+DIVIDER_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_dfrbp_1", "sg13g2_nand2b_1")
 
 
-def fit_divider(folder, vdd, n=15):
-    """The TSPC cells have no DC state with the clock still: start from uic, drop 2 N cycles."""
+def fit_divider(folder, vdd, n=14):
+    """The TSPC cells have no DC state with the clock still: start from uic, drop two divided periods."""
     fck = n * FREF
-    body = DIVIDER.format(vdd=vdd, half=0.5 / fck - 60e-12, period=1 / fck)
+    t_start = 2 * 15 / fck
+    t1 = t_start + 1.5 / FREF
+    t2 = t1 + 3 / FREF
+    t_stop = t2 + 3 / FREF
+    body = DIVIDER.format(vdd=vdd, half=0.5 / fck - 60e-12, period=1 / fck, t1=t1, t1r=t1 + 100e-12,
+                          t2=t2, t2r=t2 + 100e-12) + kit_cells(DIVIDER_CELLS)
     session = Session(folder, "divider", "model fit: divider", body)
-    t_stop = (5 * n + 2) / fck
-    t_max = 1 / (40 * fck)
+    t_max = 1 / (30 * fck)
     try:
         data = session.table("divider.txt", f"tran {t_max:.4e} {t_stop:.4e} 0 {t_max:.4e} uic",
                              "wrdata divider.txt v(ckd) v(fdiv)")
     finally:
         session.close()
-    return divider_timing(data[:, 0], data[:, 1], data[:, 2], vdd, fck, n, t_start=2 * n / fck)
+    return divider_timing(data[:, 0], data[:, 1], data[:, 2], vdd, fck, t_start)
 
 
-def divider_timing(t, ckd, fdiv, vdd, fck, n, t_start):
+def divider_timing(t, ckd, fdiv, vdd, fck, t_start, expected=(13, 12, 14, 13)):
+    """Periods in input cycles; their runs must follow the bits' read edges (a wrong-way 12 first)."""
     clock = crossings(t, ckd, vdd / 2, True)
     rises = crossings(t, fdiv, vdd / 2, True)
     falls = crossings(t, fdiv, vdd / 2, False)
@@ -314,14 +328,34 @@ def divider_timing(t, ckd, fdiv, vdd, fck, n, t_start):
     if len(rises) < 3:
         raise SimulationError(f"divider: {len(rises)} fdiv edges after the start")
     periods = np.diff(rises) * fck
-    if np.any(np.abs(periods - n) > 0.25):
-        raise SimulationError(f"divider: periods {periods} input cycles, expected {n}")
+    counts = np.round(periods)
+    if np.any(np.abs(periods - counts) > 0.25):
+        raise SimulationError(f"divider: periods {periods} are not whole input cycles")
+    runs = [int(c) for i, c in enumerate(counts) if i == 0 or c != counts[i - 1]]
+    if tuple(runs) != tuple(expected):
+        raise SimulationError(f"divider: periods {counts.astype(int).tolist()}, expected runs {list(expected)}")
     delay = float(np.mean([r - clock[clock < r][-1] for r in rises]))
     highs = [falls[falls > r][0] - r for r in rises if np.any(falls > r)]
     high = int(round(np.mean(highs) * fck))
-    if not 1 <= high <= n - 4:
+    if not 1 <= high <= min(expected) - 4:
         raise SimulationError(f"divider: fdiv high for {high} cycles")
     return delay, high
+
+
+def kit_cells(names):
+    """Kit cells the bench uses and the corner's netlist does not already define."""
+    have = set(re.findall(r"^\.subckt\s+(\S+)", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.M | re.I))
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    text = (library / "sg13g2_stdcell.spice").read_text()
+    out = []
+    for name in names:
+        if name in have:
+            continue
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise SimulationError(f"kit cell {name} not found")
+        out.append(match.group(0))
+    return "\n".join(out)
 
 
 # the whole fit

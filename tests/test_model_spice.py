@@ -48,7 +48,7 @@ def test_reset_width_takes_the_later_pulse():
         reset_width(t, dn * 0, up, VDD, [2e-9, 10e-9], [1e-9, -1e-9])
 
 
-def divider_record(periods, fck=960e6, delay=300e-12, high=1):
+def divider_record(periods, fck=896e6, delay=300e-12, high=1):
     t = np.linspace(0, (sum(periods) + 40) / fck, 200001)
     ckd = VDD * (np.mod(t * fck, 1.0) < 0.5)
     rises = 20 / fck + np.concatenate([[0], np.cumsum(periods)]) / fck + delay
@@ -57,16 +57,21 @@ def divider_record(periods, fck=960e6, delay=300e-12, high=1):
 
 
 def test_divider_timing_known():
-    t, ckd, fdiv = divider_record([15, 15, 15, 15])
-    delay, high = divider_timing(t, ckd, fdiv, VDD, 960e6, 15, t_start=1e-9)
+    t, ckd, fdiv = divider_record([13, 13, 12, 14, 14, 14, 13, 13])
+    delay, high = divider_timing(t, ckd, fdiv, VDD, 896e6, t_start=1e-9)
     assert delay == pytest.approx(300e-12, abs=2e-12)
     assert high == 1
 
 
-def test_divider_miscount_fails():
-    t, ckd, fdiv = divider_record([15, 14, 15, 15])
+@pytest.mark.parametrize("periods", [
+    [13, 13, 14, 14, 14, 13, 13],          # no wrong-way period: the bits read at other edges
+    [13, 13, 12, 14, 14, 15, 13, 13],      # a wrong-way period after the launch at fall
+    [13, 13, 12, 14, 14, 14.5, 13, 13],    # not a whole number of cycles
+])
+def test_divider_wrong_sequence_fails(periods):
+    t, ckd, fdiv = divider_record(periods)
     with pytest.raises(SimulationError):
-        divider_timing(t, ckd, fdiv, VDD, 960e6, 15, t_start=1e-9)
+        divider_timing(t, ckd, fdiv, VDD, 896e6, t_start=1e-9)
 
 
 @pytest.mark.parametrize("tau", [0.5e-9, 2e-9, 6e-9])

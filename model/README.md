@@ -50,7 +50,8 @@ Nothing is read from netlist text, and nothing is stored between runs.
 | R, C1, C2, leakage | lf, AC admittance at vctrl from 10 kHz to 200 MHz, linear least squares |
 | R_hold, vpre, vwlo, vwhi | lf with hold asserted: admittance at 100 Hz and the ladder's taps |
 | t_rst | pfd with the pump as load, inputs through kit inverters, fdiv 1 ns late and then 1 ns early |
-| t_div, div_high | div at N = 15 behind kit inverters, from power-up (`uic`), after 2·N cycles |
+| t_div, div_high | div clocked at 14·fref through kit inverters, from power-up (`uic`), after two divided periods |
+| read edges of p0, p1, p2 | the same run: kit flip-flops launch 13 → 14 at fdiv's rise and 14 → 13 at its fall. The periods must run 13, 12, 14, 13, which is what the model's read edges give, or the fit fails. |
 
 The converter's delay is left out of `t_div`. It only moves the static phase.
 

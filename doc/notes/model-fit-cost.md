@@ -12,7 +12,8 @@ PFD ran four reference periods at 5 ps.
 
 Fix: the ring is measured at vwlo, vpre and vwhi only (vpre once for every band), over 1.5 cycles of
 settling and 3 counted cycles, with each guess taken from the band's vpre frequency and a slope of
-3.5 /V. The bias step runs 15 ns after the step. The divider is clocked through kit inverters over
-5·N + 2 cycles at 40 steps a cycle. The PFD sees two edge pairs 8 ns apart at 10 ps. The fit then
-took 3.2 CPU minutes at tt, with the ring and the other blocks side by side on two cores. The
-converter's delay is left out of the divider's delay, because it moves only the static phase.
+3.5 /V (5 /V toward the slow end). The bias step runs 15 ns after the step. The divider is clocked
+through kit inverters at 30 steps a cycle, and the same run checks where each ratio bit is read. The
+PFD sees two edge pairs 8 ns apart at 10 ps. The converter's delay is left out of the divider's
+delay, because it moves only the static phase. The ring and the other blocks run side by side on
+two cores, and the fit takes 2.4 to 2.7 CPU minutes a corner before the read-edge check was added.
