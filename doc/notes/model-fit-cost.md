@@ -16,4 +16,5 @@ settling and 3 counted cycles, with each guess taken from the band's vpre freque
 through kit inverters at 30 steps a cycle, and the same run checks where each ratio bit is read. The
 PFD sees two edge pairs 8 ns apart at 10 ps. The converter's delay is left out of the divider's
 delay, because it moves only the static phase. The ring and the other blocks run side by side on
-two cores, and the fit takes 2.4 to 2.7 CPU minutes a corner before the read-edge check was added.
+two cores. The fit now takes 3.0, 2.7 and 3.1 CPU minutes at tt, ss_hot and ff_cold (`fit_cpu_min`
+of the `model` bench), of which the divider's run with its read-edge check is about 1.2.
