@@ -1,6 +1,7 @@
 # rollingrate: netlists, the main job and the tests.
 #   make netlist   re-netlist every analog/*.sch with xschem (the .spice files are generated, committed)
 #   make loop      the main job: the locked transistor loop at tt, with doc/plots/lock.png
+#   make phase-noise   the jitter bench at tt and doc/plots/phase_noise.png (not in CI)
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ NETLISTS := $(SCH:.sch=.spice)
 # the corners that the locked limits declare (tt ss_hot ff_cold)
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c&&/^name/{gsub(/"/,"",$$3);print $$3;c=0}' signoff/rollingrate.limits.toml)
 
-.PHONY: netlist loop behav test
+.PHONY: netlist loop behav test phase-noise
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -34,6 +35,11 @@ loop:
 	  echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	python3 benches/plot_lock.py build/signoff/rollingrate.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png
+
+# Output phase noise by source at tt from the jitter bench (an estimate; not run by CI).
+phase-noise:
+	signoff sim $(CONFIG) jitter --corner tt
+	python3 -m benches.jitter.plot build/signoff/rollingrate.sim.jitter/spec/jitter/tt doc/plots/phase_noise.png
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:

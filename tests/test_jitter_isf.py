@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from benches.jitter import isf
+
+F0 = 960e6
+CHARGE = 2e-15
+
+
+def kicked(sensitivities, kick_times, sign, step=5e-12):
+    """ckp - ckn of a ring whose phase steps by sign * s * q at each kick (a phase advance)."""
+    t = np.arange(0, kick_times[-1] + 4 / F0, step)
+    phase = np.zeros_like(t)
+    for time, value in zip(kick_times, sensitivities):
+        phase += np.where(t > time, sign * value * CHARGE, 0.0)
+    return t, np.sin(2 * np.pi * F0 * t + phase)
+
+
+def case(sensitivities, fractions):
+    kicks = [(4 + 3 * i + fraction) / F0 for i, fraction in enumerate(fractions)]
+    return kicks, kicked(sensitivities, kicks, 1), kicked(sensitivities, kicks, -1)
+
+
+def test_known_sensitivity_and_phase():
+    known = np.array([3e12, -5e12, 1e12, 4e12])
+    kicks, plus, minus = case(known, [0.25, 0.5, 0.75, 0.1])
+    sensitivity, phase, cycle = isf.kick_response(plus, minus, kicks, CHARGE)
+    assert cycle == pytest.approx(1 / F0, rel=1e-4)
+    assert sensitivity == pytest.approx(known, rel=0.02)
+    assert phase == pytest.approx(2 * np.pi * np.array([0.25, 0.5, 0.75, 0.1]), abs=0.02)
+
+
+def test_swapped_runs_swap_the_sign():
+    known = np.array([3e12, -5e12, 1e12])
+    kicks, plus, minus = case(known, [0.2, 0.4, 0.6])
+    sensitivity, _, _ = isf.kick_response(minus, plus, kicks, CHARGE)
+    assert sensitivity == pytest.approx(-known, rel=0.02)
+
+
+def test_kicks_too_close_fail():
+    kicks, plus, minus = case(np.array([1e12, 1e12]), [0.2, 0.4])
+    with pytest.raises(ValueError):
+        isf.kick_response(plus, minus, [kicks[0], kicks[0] + 1 / F0], CHARGE)
+
+
+def test_runs_that_do_not_pair_fail():
+    kicks, plus, minus = case(np.array([1e12, 1e12, 1e12]), [0.2, 0.4, 0.6])
+    shifted = (minus[0], -minus[1])
+    with pytest.raises(ValueError):
+        isf.kick_response(plus, shifted, kicks, CHARGE)
+
+
+def test_crossings_of_a_sine():
+    t = np.linspace(0, 3 / F0, 3001)
+    times, directions = isf.crossings(t, np.sin(2 * np.pi * F0 * t + 0.3))
+    rising = times[directions > 0]
+    assert rising[0] == pytest.approx((2 * np.pi - 0.3) / (2 * np.pi * F0), rel=1e-5)
+    assert isf.period(times, directions) == pytest.approx(1 / F0, rel=1e-6)
+
+
+def test_periodic_interpolation_wraps():
+    phase = np.array([0.5, 2.0, 5.5])
+    values = np.array([1.0, 3.0, 2.0])
+    wrapped = 2 * np.pi + 0.0
+    expected = 2.0 + (1.0 - 2.0) * (wrapped - 5.5) / (2 * np.pi + 0.5 - 5.5)
+    assert isf.periodic(phase, values, np.array([0.0]))[0] == pytest.approx(expected)
