@@ -196,14 +196,9 @@ def main():
                 [need(ring_noise, f"{output}_{end}_{i}") for i in range(POINTS)]) ** 2
     if not np.allclose([need(ring_noise, f"f_high_{i}") for i in range(POINTS)], NOISE_HIGH, rtol=1e-6):
         raise SimulationError("ring_noise: unexpected frequency points")
-    half = POINTS // 2
     white, flicker = {}, {}
     for end in ("low", "high"):
-        p, t, pt = density["p", end], density["t", end], density["pt", end]
-        pair = np.maximum((p + t - pt) / 2, 0)
-        classes = {"load": np.maximum(p - pair, 0), "pair": pair,
-                   "tail": np.maximum(t - pair - np.roll(pair, -half), 0)}
-        density[end] = classes
+        density[end] = pn.noise_classes(density["p", end], density["t", end], density["pt", end])
     for name in ("load", "pair", "tail"):
         white[name], flicker[name] = pn.split_flicker(density["low"][name], density["high"][name],
                                                       NOISE_LOW, NOISE_HIGH)

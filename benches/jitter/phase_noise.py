@@ -12,6 +12,18 @@ def split_flicker(density_low, density_high, f_low, f_high):
     return white, flicker
 
 
+def noise_classes(p, t, pt):
+    """Stage 2's noise classes from the hold currents at n2p (p), t2 (t) and their sum (pt).
+
+    The input device between n2p and t2 is the only one in both holds, with opposite signs, so it
+    drops out of the sum. The other input device is this one half a period later, which needs an
+    even number of equally spaced points.
+    """
+    pair = np.maximum((p + t - pt) / 2, 0)
+    other = np.roll(pair, -(len(pair) // 2))
+    return {"load": np.maximum(p - pair, 0), "pair": pair, "tail": np.maximum(t - pair - other, 0)}
+
+
 def ring_rates(sensitivity, white, flicker, weights):
     """Free-running phase-noise rates of a set of noise classes sampled through the cycle.
 

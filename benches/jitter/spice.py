@@ -56,14 +56,18 @@ class Run:
         text = log.read_text(errors="replace")
         if code != 0:
             raise SimulationError(f"{self.folder.name}: ngspice exited with {code} (see {log})")
-        for line in text.splitlines():
-            if FAILURE.search(line) and "gmin" not in line.lower():
-                raise SimulationError(f"{self.folder.name}: {line.strip()} (see {log})")
+        check_log(text, self.folder.name)
         self.figures = figures(text)
         return self
 
     def table(self, name, columns):
         return read_table(self.folder / name, columns)
+
+
+def check_log(text, name):
+    for line in text.splitlines():
+        if FAILURE.search(line) and "gmin" not in line.lower():
+            raise SimulationError(f"{name}: {line.strip()}")
 
 
 def figures(text):

@@ -1,0 +1,70 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.jitter import phase_noise as pn
+from benches.jitter.spice import SimulationError, check_log, figures, need, read_table
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+class Logged:
+    def __init__(self, text):
+        self.folder = Path("case")
+        self.figures = figures(text)
+
+
+def test_error_lines_fail():
+    with pytest.raises(SimulationError):
+        check_log((CASES / "jitter_error.log").read_text(), "pump_on")
+
+
+def test_gmin_notes_pass():
+    check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "op")
+
+
+def test_garbled_and_missing_figures_fail():
+    run = Logged((CASES / "jitter_garbled.log").read_text())
+    with pytest.raises(SimulationError):
+        need(run, "t_up")
+    with pytest.raises(SimulationError):
+        need(run, "t_dn")
+    with pytest.raises(SimulationError):
+        need(run, "t_rst")
+
+
+def test_figures_are_read():
+    run = Logged((CASES / "jitter_error.log").read_text())
+    assert need(run, "iup", "idn") == pytest.approx([7.79696e-6, 7.80379e-6])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "wave.txt", 2)
+
+
+@pytest.mark.parametrize("name", ["jitter_garbled_wave.txt", "jitter_nan_wave.txt"])
+def test_garbled_table_fails(name):
+    with pytest.raises(SimulationError):
+        read_table(CASES / name, 2)
+
+
+def test_table_with_wrong_columns_fails():
+    with pytest.raises(SimulationError):
+        read_table(CASES / "jitter_nan_wave.txt", 3)
+
+
+def test_noise_classes_recovered():
+    theta = 2 * np.pi * (np.arange(16) + 0.5) / 16
+    load = 1e-20 * (2 + np.cos(theta))
+    pair = 3e-20 * (1 + np.sin(theta)) ** 2
+    tail = np.full(16, 5e-20)
+    other = np.roll(pair, -8)
+    p = load + pair
+    t = pair + other + tail
+    pt = load + other + tail
+    classes = pn.noise_classes(p, t, pt)
+    assert classes["load"] == pytest.approx(load, rel=1e-9)
+    assert classes["pair"] == pytest.approx(pair, rel=1e-9, abs=1e-30)
+    assert classes["tail"] == pytest.approx(tail, rel=1e-9)
