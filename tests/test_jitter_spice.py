@@ -20,8 +20,14 @@ def test_error_lines_fail():
         check_log((CASES / "jitter_error.log").read_text(), "pump_on")
 
 
-def test_gmin_notes_pass():
-    check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "op")
+def test_recovered_operating_point_passes():
+    check_log("Warning: singular matrix:  check node xc.cz\nNote: Starting dynamic gmin stepping\n"
+              "Note: Dynamic gmin stepping completed\n", "op")
+
+
+def test_failed_transient_fails():
+    with pytest.raises(SimulationError):
+        check_log("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08\n", "isf_plus")
 
 
 def test_garbled_and_missing_figures_fail():

@@ -65,8 +65,11 @@ class Run:
 
 
 def check_log(text, name):
+    """An ngspice error fails the run; warnings that the operating point recovers from do not."""
     for line in text.splitlines():
-        if FAILURE.search(line) and "gmin" not in line.lower():
+        if line.startswith(("Warning:", "Note:", "OSDI(debug)")):
+            continue
+        if FAILURE.search(line):
             raise SimulationError(f"{name}: {line.strip()}")
 
 
