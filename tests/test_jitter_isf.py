@@ -64,3 +64,30 @@ def test_periodic_interpolation_wraps():
     wrapped = 2 * np.pi + 0.0
     expected = 2.0 + (1.0 - 2.0) * (wrapped - 5.5) / (2 * np.pi + 0.5 - 5.5)
     assert isf.periodic(phase, values, np.array([0.0]))[0] == pytest.approx(expected)
+
+
+def test_kick_sources_carry_their_charge():
+    from benches.jitter.bench import KICK_WIDTH, kick_lines
+
+    lines = kick_lines([1e-9, 3e-9], ["xr.n2p", "xr.t2"], -2e-15)
+    assert len(lines) == 3
+    source = next(line for line in lines if " xr.n2p " in line)
+    assert source.startswith("Ikn2p 0 xr.n2p pwl(")
+    values = np.array(source[source.index("(") + 1:-1].split(), dtype=float)
+    t, i = values[0::2], values[1::2]
+    assert np.all(np.diff(t) > 0)
+    assert np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)) == pytest.approx(-2e-15, rel=1e-9)
+    assert t[np.argmin(i)] == pytest.approx(1e-9)
+    assert t[-1] - t[1] == pytest.approx(KICK_WIDTH)
+
+
+def test_kick_schedule_spreads_phases():
+    from benches.jitter.bench import KICKED, PHASES, SPACING, kick_schedule
+
+    period = 1 / F0
+    times, nodes = kick_schedule(period)
+    assert np.min(np.diff(times)) >= SPACING * period
+    for node in KICKED:
+        fractions = np.sort(np.mod(np.array(times)[np.array(nodes) == node] / period, 1.0))
+        assert len(fractions) == PHASES
+        assert np.max(np.diff(fractions)) == pytest.approx(1 / PHASES)

@@ -6,7 +6,7 @@ import numpy as np
 
 from benches.jitter import isf
 from benches.jitter import phase_noise as pn
-from benches.jitter.spice import Run, SimulationError, need, read_table, run_all
+from benches.jitter.spice import Run, SimulationError, need, run_all
 
 N = 15
 F_LOW, F_HIGH = 1e4, 32e6
@@ -42,12 +42,24 @@ def ring_frequency(run, skip_periods, period_guess):
     data = run.table("wave.txt", 1 + len(WAVE) if run.deck == "ring.sp" else 2)
     keep = data[:, 0] > skip_periods * period_guess
     times, directions = isf.crossings(data[keep, 0], data[keep, 1])
-    return 1 / isf.period(times, directions), data
+    return 1 / isf.period(times, directions)
 
 
-def kick_lines(times, nodes, sign):
+def kick_schedule(period):
+    """Kick times and nodes: the three nodes in turn, each one's phase a twelfth further on."""
+    times, nodes = [], []
+    for index in range(PHASES * len(KICKED)):
+        node = index % len(KICKED)
+        fraction = (index // len(KICKED) + node / len(KICKED)) / PHASES
+        times.append((SETTLE + SPACING * index + fraction) * period)
+        nodes.append(KICKED[node])
+    return times, nodes
+
+
+def kick_lines(times, nodes, charge):
+    """One PWL current source a node: triangles of the given charge, centred on the kick times."""
     lines = []
-    peak = 2 * sign * CHARGE / KICK_WIDTH
+    peak = 2 * charge / KICK_WIDTH
     for node in KICKED:
         points = ["0 0"]
         for time, target in zip(times, nodes):
@@ -104,7 +116,6 @@ def noise_spectrum(run, name):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     print(f"jitter {corner}: an estimate from .noise and the impulse sensitivity function; "
           "ngspice has no periodic noise analysis, and the reference is taken as noiseless")
@@ -124,22 +135,18 @@ def main():
     around = [Run(workdir, f"freq_{i}", "ring.sp", {**bits, **short, "vc": v_model + sign * VCTRL_STEP})
               for i, sign in enumerate((-1, 1))]
     run_all(around, CORES)
-    (f_fast, _), (f_slow, _) = (ring_frequency(run, 4, period) for run in around)
+    f_fast, f_slow = (ring_frequency(run, 4, period) for run in around)
     gain = (f_fast - f_slow) / (2 * VCTRL_STEP)
     if gain <= 0:
         raise SimulationError(f"frequency does not fall with vctrl ({f_fast:.4g} to {f_slow:.4g} Hz)")
     v_lock = v_model + ((f_fast + f_slow) / 2 - f0) / gain
 
     # kicked transients
-    kick_times, kick_nodes = [], []
-    for index in range(PHASES * len(KICKED)):
-        node = index % len(KICKED)
-        fraction = (index // len(KICKED) + node / len(KICKED)) / PHASES
-        kick_times.append((SETTLE + SPACING * index + fraction) * period)
-        kick_nodes.append(KICKED[node])
+    kick_times, kick_nodes = kick_schedule(period)
     kicked = {"vc": v_lock, **bits, "tmax": period / STEPS,
               "tstop": kick_times[-1] + (SPACING + 0.5) * period}
-    plus, minus = (Run(workdir, f"isf_{name}", "ring.sp", kicked, kick_lines(kick_times, kick_nodes, sign))
+    plus, minus = (Run(workdir, f"isf_{name}", "ring.sp", kicked,
+                       kick_lines(kick_times, kick_nodes, sign * CHARGE))
                    for name, sign in (("plus", 1), ("minus", -1)))
     run_all([plus, minus], CORES)
     wave_plus = plus.table("wave.txt", 1 + len(WAVE))
@@ -147,7 +154,8 @@ def main():
     sensitivity, phase, cycle = isf.kick_response(wave_plus[:, :2].T, wave_minus[:, :2].T, kick_times, CHARGE)
     f_lock = 1 / cycle
     if abs(f_lock / f0 - 1) > 0.01:
-        raise SimulationError(f"the kicked ring runs at {f_lock / 1e6:.2f} MHz, not within 1 % of {f0 / 1e6:.0f}")
+        raise SimulationError(f"the kicked ring runs at {f_lock / 1e6:.2f} MHz, "
+                              f"not within 1 % of {f0 / 1e6:.0f}")
     by_node = {node: (phase[np.array(kick_nodes) == node], sensitivity[np.array(kick_nodes) == node])
                for node in KICKED}
 
@@ -165,7 +173,8 @@ def main():
     start = times[directions > 0][-2]
     theta = 2 * np.pi * (np.arange(POINTS) + 0.5) / POINTS
     instants = start + theta / (2 * np.pi) * cycle
-    held = [[float(np.interp(t, steady[:, 0], steady[:, column(name)])) for name in WAVE[1:10]] for t in instants]
+    held = [[float(np.interp(t, steady[:, 0], steady[:, column(name)])) for name in WAVE[1:10]]
+            for t in instants]
     vbn = float(np.mean(steady[steady[:, 0] > start, column("vbn")]))
     vbp = float(np.mean(steady[steady[:, 0] > start, column("vbp")]))
 
@@ -182,7 +191,7 @@ def main():
     pfd = Run(workdir, "pfd", "pfd_rst.sp", {"vc": v_lock, "tref": 1 / params.fref})
     run_all([ring_noise, *gains, *pumps, filt, pfd], CORES)
 
-    f_base, f_vbn, f_vbp = (ring_frequency(run, 4, period)[0] for run in gains)
+    f_base, f_vbn, f_vbp = (ring_frequency(run, 4, period) for run in gains)
     k_vbn = (f_vbn - f_base) / BIAS_STEP
     k_vbp = (f_vbp - f_base) / BIAS_STEP
     bias = Run(workdir, "bias_noise", "bias_noise.sp", {"vc": v_lock, **bits, "kn": k_vbn, "kp": k_vbp})
@@ -240,13 +249,14 @@ def main():
     h_own = pn.continuous_transfer(f, icp, gain, N, r_own, c1_own, c2_own)
 
     ring_free = pn.free_running_psd(f, white_rate, flicker_rate)
+    to_output = pn.vctrl_to_output(f, gain, error)
+    impedance = np.abs(pn.filter_impedance(f, params.r, params.c1, params.c2)) ** 2
+    divider = np.abs(pn.resistor_to_vctrl(f, params.r, params.c1, params.c2)) ** 2
     spectra = {
         "ring": ring_free * np.abs(error) ** 2,
-        "bias": pn.loglog(f, f_bias, vbias ** 2) * pn.vctrl_to_output(f, gain, error),
-        "pump": pn.loglog(f, f_pump, ipump2) * np.abs(pn.filter_impedance(f, params.r, params.c1, params.c2)) ** 2
-        * pn.vctrl_to_output(f, gain, error),
-        "r": 4 * pn.BOLTZMANN * kelvin * params.r
-        * np.abs(pn.resistor_to_vctrl(f, params.r, params.c1, params.c2)) ** 2 * pn.vctrl_to_output(f, gain, error),
+        "bias": pn.loglog(f, f_bias, vbias ** 2) * to_output,
+        "pump": pn.loglog(f, f_pump, ipump2) * impedance * to_output,
+        "r": 4 * pn.BOLTZMANN * kelvin * params.r * divider * to_output,
     }
     total = sum(spectra.values())
     shares = {name: pn.rms_jitter(f, psd, f0) * 1e12 for name, psd in spectra.items()}
@@ -257,7 +267,7 @@ def main():
     np.savetxt(workdir / "phase_noise.txt", table_out, fmt="%.6e",
                header="f_hz ring_free ring bias pump r total (L, dBc/Hz, estimate)")
 
-    usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    usage = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     figures = {
         "rj_ps_rms": rj,
         "rj_ring_ps": shares["ring"], "rj_bias_ps": shares["bias"],
@@ -271,7 +281,8 @@ def main():
         "kvco_bias_path_ghz_v": need(bias, "gain_hz_v") / 1e9,
         "k_vbn_ghz_v": k_vbn / 1e9, "k_vbp_ghz_v": k_vbp / 1e9,
         "icp_ua": icp * 1e6, "icp_model_ua": pump_current(params, v_lock) * 1e6,
-        "t_on_ps": (t_up + t_dn) / 2 * 1e12, "t_rst_model_ps": params.t_rst * 1e12, "pump_duty_pct": 100 * duty,
+        "t_on_ps": (t_up + t_dn) / 2 * 1e12, "t_rst_model_ps": params.t_rst * 1e12,
+        "pump_duty_pct": 100 * duty,
         "r_kohm": params.r / 1e3, "r_own_kohm": r_own / 1e3,
         "c1_pf": params.c1 * 1e12, "c1_own_pf": c1_own * 1e12,
         "c2_pf": params.c2 * 1e12, "c2_own_pf": c2_own * 1e12,

@@ -99,7 +99,9 @@ noise by source at tt (`make phase-noise`).
 
 - Time step: 80 steps a period and 16 bias points gave 11.14 ps for the ring against 11.10 ps at
   100 steps and 24 points (tt, same stand-in loop).
-- Linearity: kicks of 4 fC in place of 2 fC (one pair of kicked runs at the tt lock point).
+- Linearity: kicks of 4 fC in place of 2 fC changed Γ by 1.5 % rms over the 36 kicks (at most
+  1.6 % of its peak), from one more pair of kicked runs of `benches/jitter/ring.sp` at the ss_hot lock
+  point of the run above.
 - Unit tests (`tests/test_jitter_*.py`): a synthetic kicked waveform with known phase steps (sign and
   factor of the ±q difference, kick phase), integration of a flat L over a decade and of a
   Lorentzian, the white-noise formula through a type-II loop, the class split of the hold currents,
