@@ -44,8 +44,10 @@ model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Output phase noise by source at tt from the jitter bench (an estimate; not run by CI).
+# signoff sim exits non-zero while the row is missed; the plot reads what this run wrote (the run
+# folder is emptied first) and fails if the bench wrote nothing.
 phase-noise:
-	signoff sim $(CONFIG) jitter --corner tt
+	-signoff sim $(CONFIG) jitter --corner tt
 	python3 -m benches.jitter.plot build/signoff/rollingrate.sim.jitter/spec/jitter/tt doc/plots/phase_noise.png
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
