@@ -19,7 +19,7 @@ PHASES = 12             # kicks on each of stage 2's three nodes
 STEPS = 80              # time steps a period while kicking
 CHARGE = 2e-15          # C a kick, checked for linearity at twice this
 KICK_WIDTH = 20e-12
-KICKED = ["xr.n2p", "xr.n2n", "xr.t2"]
+KICKED = ["xvco.xring.n2p", "xvco.xring.n2n", "xvco.xring.t2"]
 VCTRL_STEP = 0.01       # V either side of the model's lock point
 BIAS_STEP = 0.005       # V on vbn or vbp for the ring's gain
 
@@ -160,12 +160,11 @@ def main():
                for node in KICKED}
 
     # differential symmetry: n2n is n2p half a period later, t2 repeats every half period
-    p_phase = np.concatenate([by_node["xr.n2p"][0], by_node["xr.n2n"][0] - np.pi])
-    p_value = np.concatenate([by_node["xr.n2p"][1], by_node["xr.n2n"][1]])
-    t_phase = np.concatenate([by_node["xr.t2"][0], by_node["xr.t2"][0] + np.pi])
-    t_value = np.concatenate([by_node["xr.t2"][1], by_node["xr.t2"][1]])
-    mapped = isf.periodic(*by_node["xr.n2p"], by_node["xr.n2n"][0] - np.pi)
-    symmetry = 100 * np.sqrt(np.mean((mapped - by_node["xr.n2n"][1]) ** 2) / np.mean(p_value ** 2))
+    (p_phase, p_value), (n_phase, n_value), (t_phase, t_value) = (by_node[node] for node in KICKED)
+    mapped = isf.periodic(p_phase, p_value, n_phase - np.pi)
+    symmetry = 100 * np.sqrt(np.mean((mapped - n_value) ** 2) / np.mean(p_value ** 2))
+    p_phase, p_value = np.concatenate([p_phase, n_phase - np.pi]), np.concatenate([p_value, n_value])
+    t_phase, t_value = np.concatenate([t_phase, t_phase + np.pi]), np.concatenate([t_value, t_value])
 
     # bias points: one unkicked period before the first kick
     steady = wave_minus[wave_minus[:, 0] < kick_times[0] - 0.1 * period]

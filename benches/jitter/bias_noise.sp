@@ -1,4 +1,4 @@
-jitter bias noise: the bias generator's noise as the ring's frequency deviation, through vbn and vbp
+jitter bias noise: the vco level's bias generator noise as the ring's frequency deviation, through vbn and vbp
 * kn and kp are the ring's measured gains from vbn and vbp (Hz/V); the ring loads both nodes at rest.
 .include setup.spice
 
@@ -8,8 +8,7 @@ Ven en 0 {vdd}
 Vb0 band0 0 {b0*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb2 band2 0 {b2*vdd}
-XB vctrl en vbn vbp vdd 0 bias
-XR vbn vbp band0 band1 band2 ckp ckn vdd 0 ring
+xvco vctrl en band0 band1 band2 ckp ckn vbn vbp vdd 0 vco
 
 Efn fa 0 vbn 0 {kn}
 Efp fn fa vbp 0 {kp}

@@ -1,5 +1,5 @@
-jitter ring: ring, bias and d2s at a fixed control voltage, with optional charge kicks on stage 2
-* setup.spice holds the corner, the cells, the run's parameters and any kick sources
+jitter ring: the vco level and d2s at a fixed control voltage, with optional charge kicks on stage 2
+* setup.spice holds the corner, the cells, the levels above them, the run's parameters and any kick sources
 .include setup.spice
 
 Vdd vdd 0 {vdd}
@@ -8,8 +8,7 @@ Ven en 0 {vdd}
 Vb0 band0 0 {b0*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb2 band2 0 {b2*vdd}
-XB vctrl en vbn vbp vdd 0 bias
-XR vbn vbp band0 band1 band2 ckp ckn vdd 0 ring
+xvco vctrl en band0 band1 band2 ckp ckn vbn vbp vdd 0 vco
 
 * the converter loads ckp and ckn as in pll_top; its gate stays closed, so ck is static
 XD ckp ckn 0 en ck ckd vdd 0 d2s
@@ -22,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&tmax_c $&tstop_c 0 $&tmax_c
-wrdata wave.txt v(ckp)-v(ckn) v(xr.n1p) v(xr.n1n) v(xr.t1) v(xr.n2p) v(xr.n2n) v(xr.t2) v(ckp) v(ckn) v(xr.t3) v(vbn) v(vbp)
+wrdata wave.txt v(ckp)-v(ckn) v(xvco.xring.n1p) v(xvco.xring.n1n) v(xvco.xring.t1) v(xvco.xring.n2p) v(xvco.xring.n2n) v(xvco.xring.t2) v(ckp) v(ckn) v(xvco.xring.t3) v(vbn) v(vbp)
 let steps = length(time)
 echo "steps = $&steps"
 .endc

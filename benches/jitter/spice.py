@@ -35,6 +35,7 @@ class Run:
             "* parameters and sources of this run",
             f".include {header}",
             f".include {netlist}",
+            f".include {root / 'analog' / 'vco.spice'}",
             f".include {root / 'analog' / 'window.spice'}",
             ".csparam vdd_c={vdd}",
         ]
