@@ -62,7 +62,6 @@ class Ring:
         self.vdd = vdd
         self.session = Session(folder, "ring", "model fit: ring with bias and d2s",
                                RING.format(vdd=vdd, vpre=vpre, vlo=0.25 * vdd, step=STEP))
-        self.guess = 1e9
 
     def set(self, band, v, step=False):
         bits = [self.vdd * ((band >> i) & 1) for i in range(3)]
@@ -75,28 +74,28 @@ class Ring:
                                   "let d = v(ckp) - v(ckn)", "wrdata ring.txt d")
         return data[:, 0], data[:, 1]
 
-    def frequency(self, band, v):
-        """1.5 guessed cycles to settle, 3 to measure; a guess more than 30 % high or 20 % low is run again."""
+    def frequency(self, band, v, guess):
+        """1.5 guessed cycles to settle, 3 to count; a guess more than 30 % low is run again."""
         self.set(band, v)
-        guess = self.guess
         for _ in range(4):
             t_settle, t_stop = 1.5 / guess, 4.5 / guess
             t, d = self.trace(t_stop, 1 / (STEPS_PER_CYCLE * guess))
-            edges = crossings(t, d)
-            edges = edges[edges > t_settle]
+            every = crossings(t, d)
+            edges = every[every > t_settle]
             if len(edges) >= 3:
                 f = (len(edges) - 1) / (edges[-1] - edges[0])
-                if 0.7 < guess / f < 1.2:
-                    self.guess = f
+                if guess / f > 0.7:
                     return f
                 guess = f
+            elif len(every) >= 2:
+                guess = 1 / (every[-1] - every[-2])
             else:
-                guess = guess / 2
+                guess = guess / 3
         raise SimulationError(f"ring band {band} at {v:.3f} V: no steady oscillation")
 
-    def lag(self, band, v):
+    def lag(self, band, v, guess):
         """vctrl steps toward the fast end at 3 ns; a first-order lag is fitted to the cycle frequencies."""
-        f = self.frequency(band, v)
+        f = self.frequency(band, v, guess)
         self.set(band, v, step=True)
         t, d = self.trace(T_STEP + 15e-9, 1 / (STEPS_PER_CYCLE * f * 1.1))
         edges = crossings(t, d)
@@ -249,6 +248,7 @@ def fit_pfd(folder, vdd, vpre):
     ref_edges = [2e-9 + 8e-9 * k for k in range(len(shifts))]
     fdiv_edges = [t + s for t, s in zip(ref_edges, shifts)]
     body = PFD.format(vdd=vdd, vpre=vpre, ref=pwl(ref_edges, vdd, 3e-9), fdiv=pwl(fdiv_edges, vdd, 3e-9))
+    body += kit_cells(("sg13g2_inv_2",))
     session = Session(folder, "pfd", "model fit: PFD reset pulse with the pump as load", body)
     try:
         data = session.table("pfd.txt", f"tran 10p {ref_edges[-1] + 4e-9:.4e} 0 10p", "wrdata pfd.txt v(up) v(dn)")
@@ -271,43 +271,56 @@ def reset_width(t, up, dn, vdd, ref_edges, shifts):
     return float(np.mean(widths))
 
 
-# divider: delay from ckd and the high time of fdiv at N = 15
+# divider: delay from ckd, high time of fdiv, and where each ratio bit is read
 
 DIVIDER = """
 Vdd vdd 0 {vdd}
-* ckd at 15 fref from a source with an impedance, through kit inverters
+* ckd at 14 fref from a source with an impedance, through kit inverters
 Vck cks 0 PULSE(0 {vdd} 0.2n 60p 60p {half} {period})
 Rck cks cksi 500
 Xc1 ckb cksi vdd 0 sg13g2_inv_2
 Xc2 ckd ckb vdd 0 sg13g2_inv_2
 XCd ckd 0 cparasitic C=20f
-Vp0 p0 0 {vdd}
-Vp1 p1 0 {vdd}
-Vp2 p2 0 {vdd}
 XV ckd p0 p1 p2 fdiv vdd 0 div
-* fdiv's load: the PFD's input and the wire
-Vh hold 0 {vdd}
-Xload 0 fdiv hold u1 u2 d1 d2 vdd 0 pfd
 XCw fdiv 0 cparasitic C=30f
+* ratio launch as the logic does it: 13 -> 14 at fdiv's rise, then 14 -> 13 at fdiv's fall
+Vrst rsts 0 PWL(0 0 2n 0 2.1n {vdd})
+Rrst rsts rstb 500
+Vr1 r1s 0 PWL(0 0 {t1} 0 {t1r} {vdd})
+Rr1 r1s req1 500
+Vr2 r2s 0 PWL(0 0 {t2} 0 {t2r} {vdd})
+Rr2 r2s req2 500
+Xfb fdivb fdiv vdd 0 sg13g2_inv_1
+Xq1 q1 q1b fdiv req1 rstb vdd 0 sg13g2_dfrbp_1
+Xq2 q2 q2b fdivb req2 rstb vdd 0 sg13g2_dfrbp_1
+Xp0 p0 q2 q1 vdd 0 sg13g2_nand2b_1
+Xp1 p1 p0 vdd 0 sg13g2_inv_1
+Vp2 p2 0 {vdd}
 """
+DIVIDER_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_dfrbp_1", "sg13g2_nand2b_1")
 
 
-def fit_divider(folder, vdd, n=15):
-    """The TSPC cells have no DC state with the clock still: start from uic, drop 2 N cycles."""
+def fit_divider(folder, vdd, n=14):
+    """The TSPC cells have no DC state with the clock still: start from uic, drop two divided periods."""
     fck = n * FREF
-    body = DIVIDER.format(vdd=vdd, half=0.5 / fck - 60e-12, period=1 / fck)
+    t_start = 2 * 15 / fck
+    t1 = t_start + 1.5 / FREF
+    t2 = t1 + 3 / FREF
+    t_stop = t2 + 3 / FREF
+    body = DIVIDER.format(vdd=vdd, half=0.5 / fck - 60e-12, period=1 / fck, t1=t1, t1r=t1 + 100e-12,
+                          t2=t2, t2r=t2 + 100e-12) + kit_cells(DIVIDER_CELLS)
     session = Session(folder, "divider", "model fit: divider", body)
-    t_stop = (5 * n + 2) / fck
-    t_max = 1 / (40 * fck)
+    t_max = 1 / (30 * fck)
     try:
         data = session.table("divider.txt", f"tran {t_max:.4e} {t_stop:.4e} 0 {t_max:.4e} uic",
                              "wrdata divider.txt v(ckd) v(fdiv)")
     finally:
         session.close()
-    return divider_timing(data[:, 0], data[:, 1], data[:, 2], vdd, fck, n, t_start=2 * n / fck)
+    return divider_timing(data[:, 0], data[:, 1], data[:, 2], vdd, fck, t_start)
 
 
-def divider_timing(t, ckd, fdiv, vdd, fck, n, t_start):
+def divider_timing(t, ckd, fdiv, vdd, fck, t_start, expected=(13, 12, 14, 13)):
+    """Periods in input cycles; their runs must follow the bits' read edges (a wrong-way 12 first)."""
     clock = crossings(t, ckd, vdd / 2, True)
     rises = crossings(t, fdiv, vdd / 2, True)
     falls = crossings(t, fdiv, vdd / 2, False)
@@ -315,14 +328,34 @@ def divider_timing(t, ckd, fdiv, vdd, fck, n, t_start):
     if len(rises) < 3:
         raise SimulationError(f"divider: {len(rises)} fdiv edges after the start")
     periods = np.diff(rises) * fck
-    if np.any(np.abs(periods - n) > 0.25):
-        raise SimulationError(f"divider: periods {periods} input cycles, expected {n}")
+    counts = np.round(periods)
+    if np.any(np.abs(periods - counts) > 0.25):
+        raise SimulationError(f"divider: periods {periods} are not whole input cycles")
+    runs = [int(c) for i, c in enumerate(counts) if i == 0 or c != counts[i - 1]]
+    if tuple(runs) != tuple(expected):
+        raise SimulationError(f"divider: periods {counts.astype(int).tolist()}, expected runs {list(expected)}")
     delay = float(np.mean([r - clock[clock < r][-1] for r in rises]))
     highs = [falls[falls > r][0] - r for r in rises if np.any(falls > r)]
     high = int(round(np.mean(highs) * fck))
-    if not 1 <= high <= n - 4:
+    if not 1 <= high <= min(expected) - 4:
         raise SimulationError(f"divider: fdiv high for {high} cycles")
     return delay, high
+
+
+def kit_cells(names):
+    """Kit cells the bench uses and the corner's netlist does not already define."""
+    have = set(re.findall(r"^\.subckt\s+(\S+)", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.M | re.I))
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    text = (library / "sg13g2_stdcell.spice").read_text()
+    out = []
+    for name in names:
+        if name in have:
+            continue
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise SimulationError(f"kit cell {name} not found")
+        out.append(match.group(0))
+    return "\n".join(out)
 
 
 # the whole fit
@@ -354,15 +387,18 @@ def fit(workdir, n_list=range(8, 16)):
     def measure_ring():
         ring = Ring(workdir / "ring", vdd, vpre)
         try:
-            f_pre = [ring.frequency(band, vpre) for band in range(8)]
-            ring.guess = f_pre[0]
+            # bands in order, each guessed 1.3 times above the one before
+            f_pre = []
+            for band in range(8):
+                f_pre.append(ring.frequency(band, vpre, 1.3 * f_pre[-1] if f_pre else 0.4e9))
             table = {}
             for band in ring_bands(f_pre, n_list):
                 table[band] = {vpre: f_pre[band]}
-                for v in (vwlo, vwhi):
-                    ring.guess = f_pre[band] * math.exp(-3.5 * (v - vpre))
-                    table[band][v] = ring.frequency(band, v)
-            tau, _ = ring.lag(ring_bands(f_pre, [max(n_list)])[-1], vpre)
+                # ln f falls faster toward the slow end
+                table[band][vwlo] = ring.frequency(band, vwlo, f_pre[band] * math.exp(3.5 * (vpre - vwlo)))
+                table[band][vwhi] = ring.frequency(band, vwhi, f_pre[band] * math.exp(-5.0 * (vwhi - vpre)))
+            top = ring_bands(f_pre, [max(n_list)])[-1]
+            tau, _ = ring.lag(top, vpre, f_pre[top])
         finally:
             ring.close()
         return f_pre, table, tau
