@@ -67,12 +67,12 @@ def test_periodic_interpolation_wraps():
 
 
 def test_kick_sources_carry_their_charge():
-    from benches.jitter.bench import KICK_WIDTH, kick_lines
+    from benches.jitter.bench import KICK_WIDTH, KICKED, kick_lines
 
-    lines = kick_lines([1e-9, 3e-9], ["xr.n2p", "xr.t2"], -2e-15)
+    lines = kick_lines([1e-9, 3e-9], [KICKED[0], KICKED[2]], -2e-15)
     assert len(lines) == 3
-    source = next(line for line in lines if " xr.n2p " in line)
-    assert source.startswith("Ikn2p 0 xr.n2p pwl(")
+    source = next(line for line in lines if f" {KICKED[0]} " in line)
+    assert source.startswith(f"Ikn2p 0 {KICKED[0]} pwl(")
     values = np.array(source[source.index("(") + 1:-1].split(), dtype=float)
     t, i = values[0::2], values[1::2]
     assert np.all(np.diff(t) > 0)
