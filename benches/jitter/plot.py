@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 LABELS = ["ring, free-running", "ring", "bias", "pump", "filter R", "total"]
-STYLES = [(":", "0.5"), ("-", "C0"), ("-", "C1"), ("-", "C2"), ("-", "C3"), ("-", "k")]
+STYLES = [(":", "0.4"), ("-", "C0"), ("-", "C1"), ("-", "C2"), ("-", "C3"), ("-", "0.75")]
 
 
 def main(folder, output):
@@ -17,8 +17,9 @@ def main(folder, output):
         raise SystemExit(f"{folder}/phase_noise.txt: not a phase-noise table")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for column, (label, (style, color)) in enumerate(zip(LABELS, STYLES), start=1):
+        # the total is drawn wide and beneath, so that the source that sets it stays visible
         axes.semilogx(data[:, 0], data[:, column], style, color=color, label=label,
-                      linewidth=2 if label == "total" else 1.2)
+                      linewidth=4 if label == "total" else 1.2, zorder=1 if label == "total" else 2)
     axes.set_xlabel("offset from 960 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title("Output phase noise by source at tt (estimate)")

@@ -9,8 +9,8 @@ noiseless, and the converter, divider and clock buffers add no noise of their ow
 ## Method
 
 Lock point. The model is fitted at the corner (`model.fit.fit` for N = 15) and gives N = 15's band
-from its band search at vpre and the vctrl where its f_b(v) reaches 960 MHz. Two transients of ring,
-bias and d2s (loaded as in `pll_top`, clock gate closed, vctrl from a source) 10 mV either side give
+from its band search at vpre and the vctrl where its f_b(v) reaches 960 MHz. Two transients of the `vco`
+level and d2s (loaded as in `pll_top`, clock gate closed, vctrl from a source) 10 mV either side give
 the oscillator gain Kvco, and the lock vctrl is moved to where their line crosses 960 MHz. The kicked
 runs must then run within 1 % of 960 MHz, or the bench fails.
 
@@ -76,13 +76,13 @@ The jitter bench at each corner with the model merged (`signoff sim signoff/roll
 | bias_white_nv (at 32 MHz) | 30.0 | 35.9 | 23.3 |
 | bias_1m_nv | 92.9 | 105.6 | 83.1 |
 | band, lock vctrl | 3, 0.405 V | 5, 0.377 V | 1, 0.412 V |
-| Kvco own / model, GHz/V | 3.66 / 3.77 | 3.56 / 3.65 | 3.15 / 3.27 |
+| Kvco own / model, GHz/V | 3.66 / 3.77 | 3.56 / 3.66 | 3.15 / 3.26 |
 | Icp own / model, µA | 7.80 / 7.85 | 5.28 / 5.30 | 14.57 / 14.58 |
 | t_on own / t_rst model, ps | 228 / 218 | 285 / 271 | 180 / 173 |
 | R, C1, C2 (model) | 5.98 kΩ, 54.9 pF, 5.44 pF | 6.70 kΩ, 60.4 pF, 5.98 pF | 5.33 kΩ, 49.4 pF, 4.90 pF |
 | bandwidth model / own s-domain, MHz | 2.81 / 2.64 | 2.13 / 1.96 | 3.98 / 3.75 |
-| isf_symmetry_pct | 6.9 | 9.1 | 6.4 |
-| CPU, min (model fit included) | 8.1 | 5.9 | 7.4 |
+| isf_symmetry_pct | 7.0 | 9.2 | 6.4 |
+| CPU, min (model fit included) | 7.5 | 6.6 | 5.9 |
 
 The bench's own AC fit of `lf` agrees with the model's R, C1 and C2 within 0.1 % at every corner,
 and its Kvco lies 3 to 4 % below the model's.
@@ -98,10 +98,16 @@ noise by source at tt (`make phase-noise`).
 ## Checks of the method
 
 - Time step: 80 steps a period and 16 bias points gave 11.14 ps for the ring against 11.10 ps at
-  100 steps and 24 points (tt, same stand-in loop).
+  100 steps and 24 points (two runs at tt, both shaped by a stand-in loop of the architecture's
+  values before the model's fit was merged).
 - Linearity: kicks of 4 fC in place of 2 fC changed Γ by 1.5 % rms over the 36 kicks (at most
   1.6 % of its peak), from one more pair of kicked runs of `benches/jitter/ring.sp` at the ss_hot lock
   point of the run above.
+- Stage symmetry: one pair of kicked runs on stage 3 (ckp, ckn, t3) at the tt lock point gave an
+  output-node Γ 6 % and a tail Γ 9 % below stage 2's in rms, and a tail Γ whose mean, which carries
+  the tail's flicker, is near zero (−0.12e12 rad/C against −2.8e12 for stage 2). Counting stage 3,
+  which also drives d2s, as a copy of stage 2 therefore overstates the ring's share somewhat. Stages 1
+  and 2 drive the same load.
 - Unit tests (`tests/test_jitter_*.py`): a synthetic kicked waveform with known phase steps (sign and
   factor of the ±q difference, kick phase), integration of a flat L over a decade and of a
   Lorentzian, the white-noise formula through a type-II loop, the class split of the hold currents,
