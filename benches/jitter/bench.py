@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from benches.jitter import isf
+from model.fit import fit
+from model.pll import kvco, lock_point, phase_transfer, pump_current, table
 from benches.jitter import phase_noise as pn
 from benches.jitter.spice import Run, SimulationError, need, run_all
 
@@ -119,9 +121,6 @@ def main():
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     print(f"jitter {corner}: an estimate from .noise and the impulse sensitivity function; "
           "ngspice has no periodic noise analysis, and the reference is taken as noiseless")
-
-    from model.fit import fit
-    from model.pll import kvco, lock_point, phase_transfer, pump_current, table
 
     params = fit(workdir / "model", n_list=[N])
     band = table(params)[N]

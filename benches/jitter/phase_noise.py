@@ -101,8 +101,3 @@ def bandwidth(f, transfer):
     y = 20 * np.log10(magnitude[i - 1:i + 1])
     return float(np.exp(np.interp(-3.0, y[::-1], x[::-1])))
 
-
-def nearest_band(frequencies, target):
-    """The band whose frequency is nearest the target; ties go to the lower band."""
-    bands = sorted(frequencies)
-    return min(bands, key=lambda band: (abs(frequencies[band] - target), band))
