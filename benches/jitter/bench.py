@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 
 from benches.jitter import isf
-from model.fit import fit
-from model.pll import kvco, lock_point, phase_transfer, pump_current, table
 from benches.jitter import phase_noise as pn
 from benches.jitter.spice import Run, SimulationError, need, run_all
+from model.fit import fit
+from model.pll import kvco, lock_point, phase_transfer, pump_current, table
 
 N = 15
 F_LOW, F_HIGH = 1e4, 32e6
