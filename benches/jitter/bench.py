@@ -214,6 +214,7 @@ def main():
     effective = {"load": gamma_p, "pair": gamma_t - gamma_p, "tail": -gamma_t}
     copies = {"load": 6, "pair": 6, "tail": 3}
     white_rate, flicker_rate = pn.ring_rates(effective, white, flicker, copies)
+    by_class = {name: pn.ring_rates({name: effective[name]}, white, flicker, copies) for name in effective}
 
     # bias generator referred to vctrl
     f_bias, s_bias = noise_spectrum(bias, "bias_noise.txt")
@@ -272,6 +273,9 @@ def main():
         "rj_pump_ps": shares["pump"], "rj_r_ps": shares["r"],
         "ring_l1m_dbc": float(pn.ssb_dbc(pn.free_running_psd(1e6, white_rate, flicker_rate))),
         "ring_l100k_dbc": float(pn.ssb_dbc(pn.free_running_psd(1e5, white_rate, flicker_rate))),
+        "ring_l1m_white_dbc": float(pn.ssb_dbc(pn.free_running_psd(1e6, white_rate, 0.0))),
+        **{f"ring_l1m_{name}_dbc": float(pn.ssb_dbc(pn.free_running_psd(1e6, *rates)))
+           for name, rates in by_class.items()},
         "bias_white_nv": float(pn.loglog(32e6, f_bias, vbias)) * 1e9,
         "bias_1m_nv": float(pn.loglog(1e6, f_bias, vbias)) * 1e9,
         "band": band, "vlock_v": v_lock, "vlock_model_v": v_model, "f_kicked_mhz": f_lock / 1e6,

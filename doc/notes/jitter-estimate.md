@@ -9,10 +9,10 @@ noiseless, and the converter, divider and clock buffers add no noise of their ow
 ## Method
 
 Lock point. The model is fitted at the corner (`model.fit.fit` for N = 15) and gives N = 15's band
-from its band search at vpre and the vctrl where its f_b(v) reaches 960 MHz. Two transients of the `vco`
-level and d2s (loaded as in `pll_top`, clock gate closed, vctrl from a source) 10 mV either side give
-the oscillator gain Kvco, and the lock vctrl is moved to where their line crosses 960 MHz. The kicked
-runs must then run within 1 % of 960 MHz, or the bench fails.
+from its band search at vpre and the vctrl where its f_b(v) reaches 960 MHz. Two transients of the
+`vco` level and d2s (loaded as in `pll_top`, clock gate closed, vctrl from a source) 10 mV either
+side give the oscillator gain Kvco, and the lock vctrl is moved to where their line crosses 960 MHz.
+The kicked runs must then run within 1 % of 960 MHz, or the bench fails.
 
 Impulse sensitivity. Two transients at the lock point, 80 steps a period, each with 36 charge kicks
 (triangular current pulses of 2 fC and 20 ps) on stage 2's nodes n2p, n2n and t2, twelve phases a
@@ -91,9 +91,14 @@ The row (at most 12 ps rms at every corner) is missed at all three. The bias gen
 figure at every corner, as the architecture's check predicted (about 36 ps at tt from the plan's
 formulas with 24 and 77 nV/√Hz). Its flicker near the loop's bandwidth dominates, which is why
 ss_hot, with the lowest pump current and bandwidth, is the worst corner. The filter resistor's share
-passes its 4 ps budget only at ff_cold, where the pump current is highest. The ring's free-running
-noise is flicker-dominated up to about 1 MHz. `doc/plots/phase_noise.png` shows the output phase
-noise by source at tt (`make phase-noise`).
+passes its 4 ps budget only at ff_cold, where the pump current is highest. `doc/plots/phase_noise.png`
+shows the output phase noise by source at tt (`make phase-noise`).
+
+A silent bias generator would not close the row either. The ring, R and pump alone add up to 12.5 ps
+at tt and 18.5 ps at ss_hot (rss of the shares above). At ss_hot the ring's free-running noise turns
+from 1/f³ to 1/f² near 200 kHz. At 1 MHz its white part is −86.5 dBc/Hz of −85.6, and by class the
+loads give −89.4, the tails −88.3 and the input devices −98.0 dBc/Hz (`ring_l1m_*_dbc`, the ss_hot
+run that added these figures, with the others unchanged).
 
 ## Checks of the method
 
@@ -101,8 +106,8 @@ noise by source at tt (`make phase-noise`).
   100 steps and 24 points (two runs at tt, both shaped by a stand-in loop of the architecture's
   values before the model's fit was merged).
 - Linearity: kicks of 4 fC in place of 2 fC changed Γ by 1.5 % rms over the 36 kicks (at most
-  1.6 % of its peak), from one more pair of kicked runs of `benches/jitter/ring.sp` at the ss_hot lock
-  point of the run above.
+  1.6 % of its peak), from one more pair of kicked runs of `benches/jitter/ring.sp` at the lock
+  point of the first ss_hot run.
 - Stage symmetry: one pair of kicked runs on stage 3 (ckp, ckn, t3) at the tt lock point gave an
   output-node Γ 6 % and a tail Γ 9 % below stage 2's in rms, and a tail Γ whose mean, which carries
   the tail's flicker, is near zero (−0.12e12 rad/C against −2.8e12 for stage 2). Counting stage 3,
