@@ -177,7 +177,6 @@ def main():
     vbp = float(np.mean(steady[steady[:, 0] > start, column("vbp")]))
 
     # .noise, ring gains, pump, filter, reset pulse
-    at_lock = {"vc": v_lock, **bits}
     ring_noise = Run(workdir, "ring_noise", "ring_noise.sp", {**bits, "vbn": vbn, "vbp": vbp},
                      control=noise_control(held))
     gains = [Run(workdir, f"gain_{name}", "ring_gain.sp",
@@ -266,7 +265,8 @@ def main():
     np.savetxt(workdir / "phase_noise.txt", table_out, fmt="%.6e",
                header="f_hz ring_free ring bias pump r total (L, dBc/Hz, estimate)")
 
-    usage = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    usage = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     figures = {
         "rj_ps_rms": rj,
         "rj_ring_ps": shares["ring"], "rj_bias_ps": shares["bias"],
