@@ -63,7 +63,8 @@ divider. The shares and the total are integrated over 10 kHz to 32 MHz.
 ## First figures
 
 The jitter bench at each corner with the model merged (`signoff sim signoff/rollingrate.toml jitter
---corner CORNER`, schematic netlists, estimate):
+--corner CORNER`, schematic netlists, estimate). Earlier runs of the same circuit gave the same
+figures and 5.9 to 8.1 CPU-minutes a corner.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -73,6 +74,8 @@ The jitter bench at each corner with the model merged (`signoff sim signoff/roll
 | rj_pump_ps | 1.3 | 1.8 | 0.9 |
 | rj_r_ps | 5.6 | 7.9 | 3.4 |
 | ring_l1m_dbc (free-running) | −87.3 | −85.6 | −89.1 |
+| its white part, dBc/Hz | −88.7 | −86.5 | −91.4 |
+| its loads / input devices / tails, dBc/Hz | −90.5 / −99.4 / −90.7 | −89.4 / −98.0 / −88.3 | −91.2 / −99.8 / −94.4 |
 | bias_white_nv (at 32 MHz) | 30.0 | 35.9 | 23.3 |
 | bias_1m_nv | 92.9 | 105.6 | 83.1 |
 | band, lock vctrl | 3, 0.405 V | 5, 0.377 V | 1, 0.412 V |
@@ -82,7 +85,7 @@ The jitter bench at each corner with the model merged (`signoff sim signoff/roll
 | R, C1, C2 (model) | 5.98 kΩ, 54.9 pF, 5.44 pF | 6.70 kΩ, 60.4 pF, 5.98 pF | 5.33 kΩ, 49.4 pF, 4.90 pF |
 | bandwidth model / own s-domain, MHz | 2.81 / 2.64 | 2.13 / 1.96 | 3.98 / 3.75 |
 | isf_symmetry_pct | 7.0 | 9.2 | 6.4 |
-| CPU, min (model fit included) | 7.5 | 6.6 | 5.9 |
+| CPU, min (model fit included) | 6.0 | 7.3 | 8.0 |
 
 The bench's own AC fit of `lf` agrees with the model's R, C1 and C2 within 0.1 % at every corner,
 and its Kvco lies 3 to 4 % below the model's.
@@ -96,9 +99,8 @@ shows the output phase noise by source at tt (`make phase-noise`).
 
 A silent bias generator would not close the row either. The ring, R and pump alone add up to 12.5 ps
 at tt and 18.5 ps at ss_hot (rss of the shares above). At ss_hot the ring's free-running noise turns
-from 1/f³ to 1/f² near 200 kHz. At 1 MHz its white part is −86.5 dBc/Hz of −85.6, and by class the
-loads give −89.4, the tails −88.3 and the input devices −98.0 dBc/Hz (`ring_l1m_*_dbc`, the ss_hot
-run that added these figures, with the others unchanged).
+from 1/f³ to 1/f² near 200 kHz, and at 1 MHz the loads and the tails contribute about equally while
+the input devices are about 9 dB below them.
 
 ## Checks of the method
 
