@@ -148,21 +148,153 @@ C {devices/lab_pin.sym} 440 720 0 0 {name=l91 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 480 690 0 0 {name=l92 sig_type=std_logic lab=dmy}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 720 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {clk_en retimed by two flip-flops on the gate's own clock (metastability); en = 0 clears
+T {clk_en retimed by two flip-flops (TSPC, below) on the gate's own clock (metastability); en = 0 clears
 the first at once and the second while clkg is high (rb2 = en | !clkg), so q2 never falls
 just before a clkg rise, when the lgcp latch closes (that race gave runts, see the note)} 0 800 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 140 940 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 50 920 0 0 {name=l95 sig_type=std_logic lab=clkg}
-C {devices/lab_pin.sym} 50 940 0 0 {name=l96 sig_type=std_logic lab=clk_en}
-C {devices/lab_pin.sym} 50 960 0 0 {name=l97 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 230 920 0 0 {name=l98 sig_type=std_logic lab=q1}
-C {devices/lab_pin.sym} 230 940 0 0 {name=l99 sig_type=std_logic lab=q1b}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 440 940 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 350 920 0 0 {name=l100 sig_type=std_logic lab=clkg}
-C {devices/lab_pin.sym} 350 940 0 0 {name=l101 sig_type=std_logic lab=q1}
-C {devices/lab_pin.sym} 350 960 0 0 {name=l102 sig_type=std_logic lab=rb2}
-C {devices/lab_pin.sym} 530 920 0 0 {name=l103 sig_type=std_logic lab=q2}
-C {devices/lab_pin.sym} 530 940 0 0 {name=l104 sig_type=std_logic lab=q2b}
+T {Flip-flops: TSPC, rising edge, active-low reset rb (pulls qb high, opens the last stack).
+Stage 1 P 0.6 / N 0.42 um, stages 2 and 3 N 0.6 um (three in series on the last), clocked P 0.6 um.
+Keeper 0.22/0.5 um on qb: with the clock stopped low, qb would float and leak q towards 1,
+which would open the gate at the ring's start.} -40 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 1800 0 0 {name=MR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 1800 0 0 {name=lt1 sig_type=std_logic lab=clk_en}
+C {devices/lab_pin.sym} -20 1770 0 0 {name=lt2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1830 0 0 {name=lt3 sig_type=std_logic lab=f1s1}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=lt4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 1800 0 0 {name=MR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 1800 0 0 {name=lt5 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 140 1770 0 0 {name=lt6 sig_type=std_logic lab=f1s1}
+C {devices/lab_pin.sym} 140 1830 0 0 {name=lt7 sig_type=std_logic lab=f1x}
+C {devices/lab_pin.sym} 140 1800 0 0 {name=lt8 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1800 0 0 {name=MR3 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1800 0 0 {name=lt9 sig_type=std_logic lab=clk_en}
+C {devices/lab_pin.sym} 300 1770 0 0 {name=lt10 sig_type=std_logic lab=f1x}
+C {devices/lab_pin.sym} 300 1830 0 0 {name=lt11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 1800 0 0 {name=lt12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1800 0 0 {name=MR4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1800 0 0 {name=lt13 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 460 1770 0 0 {name=lt14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 460 1830 0 0 {name=lt15 sig_type=std_logic lab=f1y}
+C {devices/lab_pin.sym} 460 1800 0 0 {name=lt16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MR5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=lt17 sig_type=std_logic lab=f1x}
+C {devices/lab_pin.sym} 620 1770 0 0 {name=lt18 sig_type=std_logic lab=f1y}
+C {devices/lab_pin.sym} 620 1830 0 0 {name=lt19 sig_type=std_logic lab=f1s2}
+C {devices/lab_pin.sym} 620 1800 0 0 {name=lt20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1800 0 0 {name=MR6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1800 0 0 {name=lt21 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 780 1770 0 0 {name=lt22 sig_type=std_logic lab=f1s2}
+C {devices/lab_pin.sym} 780 1830 0 0 {name=lt23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=lt24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 1800 0 0 {name=MR7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 1800 0 0 {name=lt25 sig_type=std_logic lab=f1y}
+C {devices/lab_pin.sym} 940 1770 0 0 {name=lt26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 1830 0 0 {name=lt27 sig_type=std_logic lab=f1qb}
+C {devices/lab_pin.sym} 940 1800 0 0 {name=lt28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1800 0 0 {name=MR8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1800 0 0 {name=lt29 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 1100 1770 0 0 {name=lt30 sig_type=std_logic lab=f1qb}
+C {devices/lab_pin.sym} 1100 1830 0 0 {name=lt31 sig_type=std_logic lab=f1s3}
+C {devices/lab_pin.sym} 1100 1800 0 0 {name=lt32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1800 0 0 {name=MR9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=lt33 sig_type=std_logic lab=f1y}
+C {devices/lab_pin.sym} 1260 1770 0 0 {name=lt34 sig_type=std_logic lab=f1s3}
+C {devices/lab_pin.sym} 1260 1830 0 0 {name=lt35 sig_type=std_logic lab=f1s4}
+C {devices/lab_pin.sym} 1260 1800 0 0 {name=lt36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MR10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=lt37 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1420 1770 0 0 {name=lt38 sig_type=std_logic lab=f1s4}
+C {devices/lab_pin.sym} 1420 1830 0 0 {name=lt39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 1800 0 0 {name=lt40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1800 0 0 {name=MR11 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1540 1800 0 0 {name=lt41 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1580 1770 0 0 {name=lt42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 1830 0 0 {name=lt43 sig_type=std_logic lab=f1qb}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=lt44 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 1800 0 0 {name=MR12 l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1800 0 0 {name=lt45 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1740 1770 0 0 {name=lt46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1740 1830 0 0 {name=lt47 sig_type=std_logic lab=f1qb}
+C {devices/lab_pin.sym} 1740 1800 0 0 {name=lt48 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1800 0 0 {name=MR13 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1860 1800 0 0 {name=lt49 sig_type=std_logic lab=f1qb}
+C {devices/lab_pin.sym} 1900 1770 0 0 {name=lt50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1900 1830 0 0 {name=lt51 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 1900 1800 0 0 {name=lt52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1800 0 0 {name=MR14 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1800 0 0 {name=lt53 sig_type=std_logic lab=f1qb}
+C {devices/lab_pin.sym} 2060 1770 0 0 {name=lt54 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 2060 1830 0 0 {name=lt55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2060 1800 0 0 {name=lt56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 2000 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 2000 0 0 {name=lt57 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} -20 1970 0 0 {name=lt58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2030 0 0 {name=lt59 sig_type=std_logic lab=f2s1}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=lt60 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 2000 0 0 {name=MS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 2000 0 0 {name=lt61 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 140 1970 0 0 {name=lt62 sig_type=std_logic lab=f2s1}
+C {devices/lab_pin.sym} 140 2030 0 0 {name=lt63 sig_type=std_logic lab=f2x}
+C {devices/lab_pin.sym} 140 2000 0 0 {name=lt64 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 2000 0 0 {name=MS3 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2000 0 0 {name=lt65 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 300 1970 0 0 {name=lt66 sig_type=std_logic lab=f2x}
+C {devices/lab_pin.sym} 300 2030 0 0 {name=lt67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 2000 0 0 {name=lt68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 2000 0 0 {name=MS4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2000 0 0 {name=lt69 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 460 1970 0 0 {name=lt70 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 460 2030 0 0 {name=lt71 sig_type=std_logic lab=f2y}
+C {devices/lab_pin.sym} 460 2000 0 0 {name=lt72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MS5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=lt73 sig_type=std_logic lab=f2x}
+C {devices/lab_pin.sym} 620 1970 0 0 {name=lt74 sig_type=std_logic lab=f2y}
+C {devices/lab_pin.sym} 620 2030 0 0 {name=lt75 sig_type=std_logic lab=f2s2}
+C {devices/lab_pin.sym} 620 2000 0 0 {name=lt76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 2000 0 0 {name=MS6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 2000 0 0 {name=lt77 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 780 1970 0 0 {name=lt78 sig_type=std_logic lab=f2s2}
+C {devices/lab_pin.sym} 780 2030 0 0 {name=lt79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=lt80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 2000 0 0 {name=MS7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 2000 0 0 {name=lt81 sig_type=std_logic lab=f2y}
+C {devices/lab_pin.sym} 940 1970 0 0 {name=lt82 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 2030 0 0 {name=lt83 sig_type=std_logic lab=f2qb}
+C {devices/lab_pin.sym} 940 2000 0 0 {name=lt84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2000 0 0 {name=MS8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2000 0 0 {name=lt85 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 1100 1970 0 0 {name=lt86 sig_type=std_logic lab=f2qb}
+C {devices/lab_pin.sym} 1100 2030 0 0 {name=lt87 sig_type=std_logic lab=f2s3}
+C {devices/lab_pin.sym} 1100 2000 0 0 {name=lt88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2000 0 0 {name=MS9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2000 0 0 {name=lt89 sig_type=std_logic lab=f2y}
+C {devices/lab_pin.sym} 1260 1970 0 0 {name=lt90 sig_type=std_logic lab=f2s3}
+C {devices/lab_pin.sym} 1260 2030 0 0 {name=lt91 sig_type=std_logic lab=f2s4}
+C {devices/lab_pin.sym} 1260 2000 0 0 {name=lt92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MS10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 2000 0 0 {name=lt93 sig_type=std_logic lab=rb2}
+C {devices/lab_pin.sym} 1420 1970 0 0 {name=lt94 sig_type=std_logic lab=f2s4}
+C {devices/lab_pin.sym} 1420 2030 0 0 {name=lt95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 2000 0 0 {name=lt96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2000 0 0 {name=MS11 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1540 2000 0 0 {name=lt97 sig_type=std_logic lab=rb2}
+C {devices/lab_pin.sym} 1580 1970 0 0 {name=lt98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 2030 0 0 {name=lt99 sig_type=std_logic lab=f2qb}
+C {devices/lab_pin.sym} 1580 2000 0 0 {name=lt100 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 2000 0 0 {name=MS12 l=0.5u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 2000 0 0 {name=lt101 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 1740 1970 0 0 {name=lt102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1740 2030 0 0 {name=lt103 sig_type=std_logic lab=f2qb}
+C {devices/lab_pin.sym} 1740 2000 0 0 {name=lt104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2000 0 0 {name=MS13 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1860 2000 0 0 {name=lt105 sig_type=std_logic lab=f2qb}
+C {devices/lab_pin.sym} 1900 1970 0 0 {name=lt106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1900 2030 0 0 {name=lt107 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 1900 2000 0 0 {name=lt108 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 2000 0 0 {name=MS14 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2000 0 0 {name=lt109 sig_type=std_logic lab=f2qb}
+C {devices/lab_pin.sym} 2060 1970 0 0 {name=lt110 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 2060 2030 0 0 {name=lt111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2060 2000 0 0 {name=lt112 sig_type=std_logic lab=vss}
 C {sg13g2_stdcells/sg13g2_lgcp_1.sym} 740 940 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 650 930 0 0 {name=l105 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 650 950 0 0 {name=l106 sig_type=std_logic lab=q2}

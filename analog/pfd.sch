@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pfd: tri-state phase-frequency detector. ref sets the up flop, fdiv the dn flop (kit sg13g2_dfrbp_1, D = vdd).
+T {pfd: tri-state phase-frequency detector. ref sets the up flop, fdiv the dn flop (dynamic, D = 1).
 When both are set, NAND + INV + RC + NOR pull rstb low and clear both flops; hold = 1 also holds rstb low (D3: a held loop pumps nothing).
-The outputs are gated by rstb (up = qu AND rstb): the pulse ends when the reset starts, not after the flop's slow RESET-to-Q (about 270 ps at tt).
+The outputs are gated by rstb (up = qu AND rstb): the pulse ends when the reset starts, not after the flops clear.
 Reset pulse (coincident edges, 20 fF loads): 219 ps tt, 273 ps ss_hot, 174 ps ff_cold. Complement: TG + INV on the true side matches INV + INV.} -100 -700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -100 -480 0 0 {name=p1 lab=ref sim_pinnumber=1}
 C {devices/ipin.sym} -100 -450 0 0 {name=p2 lab=fdiv sim_pinnumber=2}
@@ -17,19 +17,94 @@ C {devices/opin.sym} -100 -330 0 0 {name=p6 lab=dn sim_pinnumber=6}
 C {devices/opin.sym} -100 -300 0 0 {name=p7 lab=dnb sim_pinnumber=7}
 C {devices/iopin.sym} -100 -270 0 0 {name=p8 lab=vdd sim_pinnumber=8}
 C {devices/iopin.sym} -100 -240 0 0 {name=p9 lab=vss sim_pinnumber=9}
-T {Flops: kit dfrbp_1 (D = 1), one shared reset.} 110 -480 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 -400 0 0 {name=xfu VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 110 -420 0 0 {name=l1 lab=ref}
-C {devices/lab_pin.sym} 110 -400 0 0 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} 110 -380 0 0 {name=l3 lab=rstb}
-C {devices/lab_pin.sym} 290 -420 0 0 {name=l4 lab=qu}
-C {devices/lab_pin.sym} 290 -400 0 0 {name=l5 lab=qub}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 -200 0 0 {name=xfd VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 110 -220 0 0 {name=l6 lab=fdiv}
-C {devices/lab_pin.sym} 110 -200 0 0 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 110 -180 0 0 {name=l8 lab=rstb}
-C {devices/lab_pin.sym} 290 -220 0 0 {name=l9 lab=qd}
-C {devices/lab_pin.sym} 290 -200 0 0 {name=l10 lab=qdb}
+T {Flops (D = 1), dynamic: A is armed (precharged) while the input is low and cleared by rst.
+B falls at the input's rising edge when A is armed, and rises again when rst clears A.
+A series PMOS on rst keeps the precharge off during a reset, so an input that is low then
+cannot fight the clear. Stacks 1 um, PMOS 0.84 um; q inverters 0.74/1.12 um drive two NAND2s.
+rst (INV_1 from rstb) drives the four reset gates.} -1600 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -420 0 0 {name=MFUA1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1520 -420 0 0 {name=lq1 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} -1480 -450 0 0 {name=lq2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1480 -390 0 0 {name=lq3 sig_type=std_logic lab=fua1}
+C {devices/lab_pin.sym} -1480 -420 0 0 {name=lq4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1340 -420 0 0 {name=MFUA2 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1360 -420 0 0 {name=lq5 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} -1320 -450 0 0 {name=lq6 sig_type=std_logic lab=fua1}
+C {devices/lab_pin.sym} -1320 -390 0 0 {name=lq7 sig_type=std_logic lab=fua}
+C {devices/lab_pin.sym} -1320 -420 0 0 {name=lq8 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1180 -420 0 0 {name=MFUA3 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1200 -420 0 0 {name=lq9 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} -1160 -450 0 0 {name=lq10 sig_type=std_logic lab=fua}
+C {devices/lab_pin.sym} -1160 -390 0 0 {name=lq11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1160 -420 0 0 {name=lq12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1020 -420 0 0 {name=MFUB1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1040 -420 0 0 {name=lq13 sig_type=std_logic lab=fua}
+C {devices/lab_pin.sym} -1000 -450 0 0 {name=lq14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1000 -390 0 0 {name=lq15 sig_type=std_logic lab=fub}
+C {devices/lab_pin.sym} -1000 -420 0 0 {name=lq16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 -420 0 0 {name=MFUB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -880 -420 0 0 {name=lq17 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} -840 -450 0 0 {name=lq18 sig_type=std_logic lab=fub}
+C {devices/lab_pin.sym} -840 -390 0 0 {name=lq19 sig_type=std_logic lab=fub1}
+C {devices/lab_pin.sym} -840 -420 0 0 {name=lq20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -420 0 0 {name=MFUB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -720 -420 0 0 {name=lq21 sig_type=std_logic lab=fua}
+C {devices/lab_pin.sym} -680 -450 0 0 {name=lq22 sig_type=std_logic lab=fub1}
+C {devices/lab_pin.sym} -680 -390 0 0 {name=lq23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -680 -420 0 0 {name=lq24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 -420 0 0 {name=MFUQP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -560 -420 0 0 {name=lq25 sig_type=std_logic lab=fub}
+C {devices/lab_pin.sym} -520 -450 0 0 {name=lq26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -520 -390 0 0 {name=lq27 sig_type=std_logic lab=qu}
+C {devices/lab_pin.sym} -520 -420 0 0 {name=lq28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -420 0 0 {name=MFUQN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -400 -420 0 0 {name=lq29 sig_type=std_logic lab=fub}
+C {devices/lab_pin.sym} -360 -450 0 0 {name=lq30 sig_type=std_logic lab=qu}
+C {devices/lab_pin.sym} -360 -390 0 0 {name=lq31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -360 -420 0 0 {name=lq32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -220 0 0 {name=MFDA1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1520 -220 0 0 {name=lq33 sig_type=std_logic lab=fdiv}
+C {devices/lab_pin.sym} -1480 -250 0 0 {name=lq34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1480 -190 0 0 {name=lq35 sig_type=std_logic lab=fda1}
+C {devices/lab_pin.sym} -1480 -220 0 0 {name=lq36 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1340 -220 0 0 {name=MFDA2 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1360 -220 0 0 {name=lq37 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} -1320 -250 0 0 {name=lq38 sig_type=std_logic lab=fda1}
+C {devices/lab_pin.sym} -1320 -190 0 0 {name=lq39 sig_type=std_logic lab=fda}
+C {devices/lab_pin.sym} -1320 -220 0 0 {name=lq40 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1180 -220 0 0 {name=MFDA3 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1200 -220 0 0 {name=lq41 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} -1160 -250 0 0 {name=lq42 sig_type=std_logic lab=fda}
+C {devices/lab_pin.sym} -1160 -190 0 0 {name=lq43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1160 -220 0 0 {name=lq44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1020 -220 0 0 {name=MFDB1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1040 -220 0 0 {name=lq45 sig_type=std_logic lab=fda}
+C {devices/lab_pin.sym} -1000 -250 0 0 {name=lq46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1000 -190 0 0 {name=lq47 sig_type=std_logic lab=fdb}
+C {devices/lab_pin.sym} -1000 -220 0 0 {name=lq48 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 -220 0 0 {name=MFDB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -880 -220 0 0 {name=lq49 sig_type=std_logic lab=fdiv}
+C {devices/lab_pin.sym} -840 -250 0 0 {name=lq50 sig_type=std_logic lab=fdb}
+C {devices/lab_pin.sym} -840 -190 0 0 {name=lq51 sig_type=std_logic lab=fdb1}
+C {devices/lab_pin.sym} -840 -220 0 0 {name=lq52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -220 0 0 {name=MFDB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -720 -220 0 0 {name=lq53 sig_type=std_logic lab=fda}
+C {devices/lab_pin.sym} -680 -250 0 0 {name=lq54 sig_type=std_logic lab=fdb1}
+C {devices/lab_pin.sym} -680 -190 0 0 {name=lq55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -680 -220 0 0 {name=lq56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 -220 0 0 {name=MFDQP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -560 -220 0 0 {name=lq57 sig_type=std_logic lab=fdb}
+C {devices/lab_pin.sym} -520 -250 0 0 {name=lq58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -520 -190 0 0 {name=lq59 sig_type=std_logic lab=qd}
+C {devices/lab_pin.sym} -520 -220 0 0 {name=lq60 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -220 0 0 {name=MFDQN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -400 -220 0 0 {name=lq61 sig_type=std_logic lab=fdb}
+C {devices/lab_pin.sym} -360 -250 0 0 {name=lq62 sig_type=std_logic lab=qd}
+C {devices/lab_pin.sym} -360 -190 0 0 {name=lq63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -360 -220 0 0 {name=lq64 sig_type=std_logic lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -60 0 0 {name=xir VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} -940 -60 0 0 {name=lr65 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} -860 -60 0 0 {name=lr66 sig_type=std_logic lab=rst}
 T {Reset delay: NAND + INV_2 (drives the RC) + RC + NOR_2 (drives rstb fast).
 RD 4.25 kOhm rppd into MC (1x1 um NMOS gate, about 10 fF): the RC part varies
 about 1.3:1 over corners (rppd up, gate cap down at ss) against 2:1 for gates,

@@ -1,5 +1,5 @@
 gate: d2s's clock gate under clk_en and en toggling at every phase, four buf_16 loaded (D6)
-* d2s alone, driven by an ideal differential sine at 960 MHz with the ring's levels at lock:
+* d2s alone, driven through 200 ohm by a differential sine at 960 MHz with the ring's levels at lock:
 * from vdd down to vctrl, taken at mid-window (vpre = (kwlo+kwhi)/2*vdd).
 * clk_en toggles 20 times, every 6.618 clock periods (an incommensurate step, so the toggles fall
 * at phases spread over the period); en starts low, then falls and rises twice, at other phases. ck drives four
@@ -17,8 +17,11 @@ gate: d2s's clock gate under clk_en and en toggling at every phase, four buf_16 
 .param tt0={4.3*tck} dtt={6.618*tck} tr=50p
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
-VSP ckp 0 sin({(vdd+vlo)/2} {(vdd-vlo)/2} {fck} 0 0 0)
-VSN ckn 0 sin({(vdd+vlo)/2} {(vdd-vlo)/2} {fck} 0 0 180)
+* 200 ohm source impedance on each side
+VSP sp 0 sin({(vdd+vlo)/2} {(vdd-vlo)/2} {fck} 0 0 0)
+VSN sn 0 sin({(vdd+vlo)/2} {(vdd-vlo)/2} {fck} 0 0 180)
+RSP sp ckp 200
+RSN sn ckn 200
 * clk_en: rises at tt0, then toggles every dtt (20 edges)
 VCE clk_en 0 pwl(0 0
 + {tt0} 0 {tt0+tr} {vdd}

@@ -1,27 +1,12 @@
-rollingrate loop bench: the transistor loop picks its band, locks at N = 15 (960 MHz) and runs 20+ reference cycles locked
-* Bench `loop` (post: python3 benches/loop_post.py). signoff supplies the models, the leaf cells,
-* .param vdd and the temperature; pll_top.spice carries the vco level (bias + ring) in its hierarchy.
-*
-* 1. Cost of one time step of the whole deck (D15): a 10 ns transient at tmax 5 ps, then rusage.
-* 2. Band search as the architecture's rr_band does it: hold = 1 (vctrl at vpre), for a band wait
-*    S = 1 reference cycle, count fdiv's rising edges over W = 6 reference cycles (tmax 40 ps: 25 steps
-*    an output cycle are enough to count edges); binary search for the fastest band whose count is <= W, then the nearer of it and
-*    the next band to N*fref by the frequency measured from the counted edges. Prints each band's count
-*    and the chosen `band`.
-* 3. Lock from the preset, as the product does it: hold = 1 ties vctrl to vpre through the filter's own
-*    ladder and switch (C1 and C2 start there from the operating point) until trel = 5 reference cycles
-*    (the replica bias has settled), then hold is released. The reference keeps its own phase and nothing
-*    forces vctrl: the loop acquires by itself from the chosen band's vpre frequency.
-* 4. The final transient: release, acquisition (tacq = 1.5 us; about 1.1 us at tt), then 23 reference
-*    cycles, all at tmax 20 ps (52 steps an output cycle). One step of the whole deck costs about 17 ms
-*    (doc/notes/loop-step-cost.md), so 5 ps over the 1.6 us would be 0.5 M steps and over two hours;
-*    the TIE is read from edges interpolated between those steps. loop.dat for the post (last 20 cycles).
+rollingrate loop bench: the transistor loop picks its band, locks at N = 15 (960 MHz) and runs 20 reference cycles locked
+* signoff supplies the models, the leaf cells, .param vdd and the temperature; pll_top.spice carries
+* the vco level in its hierarchy. Post: benches/loop_post.py.
 
 .include $ROOT/analog/pll_top.spice
 .include $ROOT/analog/window.spice
 
-* The TSPC divider's dynamic nodes and the clock gate's retiming flops have no DC path with ckd static:
-* the operating point fails without a shunt. 1e10 Ohm from each node leaks 0.04 nA from vctrl, below 0.1 fs
+* The dynamic nodes of the TSPC divider, the PFD's flops and the clock gate's retiming flops have no DC
+* path with their clocks static: the operating point fails without a shunt. 1e10 Ohm from each node leaks 0.04 nA from vctrl, below 0.1 fs
 * of static phase (doc/notes/loop-op.md).
 .option rshunt=1e10
 
@@ -29,8 +14,13 @@ rollingrate loop bench: the transistor loop picks its band, locks at N = 15 (960
 .csparam vdd_c={vdd} kwlo_c={kwlo} kwhi_c={kwhi}
 
 Vvdd vdd 0 {vdd}
-* ideal 64 MHz reference, 10 ps edges
-Vref ref 0 pulse(0 {vdd} {tref/4} 10p 10p {tref/2-10p} {tref})
+
+* reference: 100 ps edges behind 100 ohm, then two kit inverters on their own supply (kept out of the macro's power)
+Vddr vddr 0 {vdd}
+Vref refs 0 pulse(0 {vdd} {tref/4} 100p 100p {tref/2-100p} {tref})
+Rref refs refr 100
+xrefa refm refr vddr 0 sg13g2_inv_2
+xrefb ref refm vddr 0 sg13g2_inv_2
 Ven en 0 {vdd}
 Vclken clk_en 0 {vdd}
 * p = 7: N = 8 + 7 = 15
@@ -68,13 +58,15 @@ setplot const
 let tref = 1/64e6
 let nratio = 15
 let ftarget = nratio*64e6
+let nsteps = vector(1)*0
 
-* ---- 1. the cost of one time step of the whole deck (D15), hold = 1 ----
+* cost of one time step of the whole deck (D15), hold = 1
 tran 5p 10n 0 5p
+let nsteps[0] = nsteps[0] + length(time)
 echo "step cost run: 10 ns at tmax 5 ps"
 rusage all
 
-* ---- 2. band search at vpre: S = 1 cycle settle, W = 6 cycles counted, tmax 40 ps ----
+* band search at vpre: S = 1 cycle settle, W = 6 cycles counted, tmax 40 ps
 setplot const
 let bs_w = 6
 let bs_tw0 = tref
@@ -114,6 +106,7 @@ while bs_pass < 2
     alter vbc1 dc = bs_b1
     alter vbc2 dc = bs_b2
     tran 40p $&bs_tstop 0 40p
+    let nsteps[0] = nsteps[0] + length(time)
     let sd = v(fdiv) - 0.5*v(vdd)
     let n = length(sd)
     let m1 = n - 1
@@ -164,25 +157,82 @@ alter vbc1 dc = bs_b1
 alter vbc2 dc = bs_b2
 rusage all
 
-* ---- 3. lock from the preset: the filter's own hold holds vctrl at vpre until trel, then hold is released ----
-* The reference keeps its own phase; nothing forces vctrl. The loop acquires by itself in the chosen band.
+* lock from the preset: hold ties vctrl to vpre until trel, then the loop acquires by itself
 setplot const
 let trel = 5*tref
 alter vtrelv dc = trel
 alter vrelsel dc = 1
-let tacq = 1.5u
-let tstop = trel + tacq + 23*tref
+let vhalf = vdd_c/2
+let tchk = trel + 0.4u
+let tlim = trel + 3u
+let tstop = tlim + 22*tref
 rusage all
 
-* ---- 4. final transient: hold released at trel, acquisition, then 23 reference cycles; tmax 20 ps ----
+* final transient at tmax 20 ps, paused every 4 reference cycles from 0.4 us after release. Once the
+* ref-to-fdiv phase has moved by less than 1.5 ps over 8 cycles (and 8 fdiv edges came in them), it runs
+* 21 more reference cycles and stops, so the post's 20 judged cycles start after the phase has settled.
+stop when time > $&tchk
 tran 20p $&tstop 0 20p
+let done = 0
+let settled = 0
+while done eq 0
+  let tm = time
+  let n = length(tm)
+  let ta = tm[0,n-2]
+  let tb = tm[1,n-1]
+  let sr = v(ref) - vhalf
+  let sra = sr[0,n-2]
+  let srb = sr[1,n-1]
+  let upr = (sra lt 0)*(srb ge 0)
+  let tcr = tb - srb*(tb - ta)/((srb - sra)*upr + (1 - upr))
+  let sf = v(fdiv) - vhalf
+  let sfa = sf[0,n-2]
+  let sfb = sf[1,n-1]
+  let upf = (sfa lt 0)*(sfb ge 0)
+  let tcf = tb - sfb*(tb - ta)/((sfb - sfa)*upf + (1 - upf))
+  let tnow = tm[n-1]
+  let r1 = vecmax(tcr*upr*(tcr lt tnow - tref))
+  let e1 = vecmax(tcf*upf*(tcf lt r1 + tref/2)) - r1
+  let rm = vecmax(tcr*upr*(tcr lt r1 - 3.5*tref))
+  let em = vecmax(tcf*upf*(tcf lt rm + tref/2)) - rm
+  let r0 = vecmax(tcr*upr*(tcr lt r1 - 7.5*tref))
+  let e0 = vecmax(tcf*upf*(tcf lt r0 + tref/2)) - r0
+  let nf = floor(mean(upf*(tcf gt r0 + tref/2)*(tcf le r1 + tref/2))*(n - 1) + 0.5)
+  let drift = max(max(abs(e1 - e0), abs(e1 - em)), abs(em - e0))
+  delete all
+  let ok = (nf eq 8)*(abs(e1) lt tref/4)*(drift lt 1.5p)
+  if ok gt 0.5
+    let settled = 1
+    let tend = r1 + 21*tref + tref/4
+    let settled_us = (r1 - trel)*1e6
+    echo "settled at $&settled_us us after release: phase $&e1 s, drift over 8 cycles $&drift s"
+    stop when time > $&tend
+    let done = 1
+  else
+    let tchk = tchk + 4*tref
+    if tchk gt tlim
+      echo "no settled phase by 3 us after release: the run goes on to its end"
+      let done = 1
+    else
+      stop when time > $&tchk
+    end
+  end
+  resume
+end
+let steps_final = length(time)
+let nsteps[0] = nsteps[0] + steps_final
+let steps_total = nsteps[0]
+echo "steps_final = $&steps_final"
+echo "steps_total = $&steps_total"
 let clk_out0 = v(clk_out0)
 let ref = v(ref)
 let fdiv = v(fdiv)
 let vctrl = v(xpll.vctrl)
 let hold = v(hold)
+let up = v(xpll.up)
+let dn = v(xpll.dn)
 let isup = -i(vvdd)
-wrdata loop.dat clk_out0 ref fdiv vctrl hold isup
+wrdata loop.dat clk_out0 ref fdiv vctrl hold up dn isup
 rusage all
 .endc
 .end

@@ -4,8 +4,8 @@
 Usage: python3 benches/loop_post.py [RUN_FOLDER]   (default $SIGNOFF_DIR, else the current folder)
 
 Reads RUN_FOLDER/loop.dat (ngspice wrdata, one time column and the columns clk_out0 ref fdiv vctrl
-hold isup, named in its first line) and RUN_FOLDER/run.log (ngspice's output, with `rusage`), and
-prints one `name = number` a line:
+hold up dn isup, named in its first line) and RUN_FOLDER/run.log (ngspice's output, with `rusage` and
+the deck's steps_total), and prints one `name = number` a line:
 
   locked          1 when, over the last 20 reference cycles, every fdiv period is within TOL_PERIOD
                   of the reference period and the ref-to-fdiv phase varies by at most TOL_PHASE p-p
@@ -19,9 +19,16 @@ prints one `name = number` a line:
   static_phase_ps |mean of t(fdiv rising) - t(ref rising)| over the last 20 reference edges
   vctrl_ripple_mv peak to peak of vctrl over the last 20 reference cycles
   power_mw        mean supply current times vdd over the last 20 reference cycles (only when locked)
+  settle_us       as lock_us, with the phase error within +-SETTLE_BAND of its final mean
+  updn_skew_ps    mean width of the up pulses minus that of the dn pulses at the pump's inputs over
+                  the last 20 cycles: the share of the static phase that the pump's offset asks for
+  pfd_skew_ps     the signed mean phase minus updn_skew_ps: the PFD's own skew from its inputs to up and dn
+  phase_mean_ps   the signed mean of t(fdiv rising) - t(ref rising) over the last 20 reference edges
+  fdiv_period_1..3  output cycles (clk_out0 rising edges) in each of the first three fdiv periods after release
   steps           time points of the final transient (rows of loop.dat)
   seconds         the whole deck's run time (the last "Total elapsed time" of rusage in run.log)
-  step_ms         seconds over every accepted time point of the deck (D15: the cost of one step)
+  step_ms         seconds over every time step of the deck (steps_total, which the deck prints; D15)
+  step_ms_first   analysis time over time points of the deck's first transient (10 ns at 5 ps, hold = 1)
 
 A missing file, too few edges or a value that can't be read exits non-zero: a check that can't run fails.
 """
@@ -37,6 +44,8 @@ CYCLES = 20            # reference cycles judged at the end of the run
 TOL_PERIOD = 10e-12    # fdiv period against the reference period, each of the 20 cycles
 TOL_PHASE = 20e-12     # peak-to-peak ref-to-fdiv phase over the last 20 edges: steady (the TIE limit)
 LOCK_BAND = 50e-12     # lock_us: phase error within +-50 ps (about 5 % of an output period) of its final mean
+SETTLE_BAND = 10e-12   # settle_us: phase error within +-10 ps of its final mean
+FIRST_PERIODS = 3      # fdiv periods after release counted in output cycles (R10)
 SAMPLES_PER_CYCLE = 1024  # uniform resampling of clk_out0 for the FFT, per output cycle: fine enough
                           # that the clock's edge harmonics do not alias onto the sidebands
 
@@ -56,7 +65,7 @@ def read_data(folder):
         raise Unmeasurable(f"{path}: unreadable (header {names[:8]}, {values.size} numbers)")
     table = values.reshape(-1, len(names))
     data = {name: table[:, i] for i, name in enumerate(names)}
-    for name in ("clk_out0", "ref", "fdiv", "vctrl", "hold"):
+    for name in ("clk_out0", "ref", "fdiv", "vctrl", "hold", "up", "dn"):
         if name not in data:
             raise Unmeasurable(f"{path} has no column {name}")
     if np.any(np.diff(data["time"]) < 0):
@@ -94,6 +103,30 @@ def phase_errors(ref_edges, fdiv_edges, tref):
     return error
 
 
+def first_in_band(error, final, band):
+    """Index of the reference edge after which the phase error stays within +-band of final."""
+    outside = np.nonzero(np.isnan(error) | (np.abs(error - final) > band))[0]
+    return outside[-1] + 1 if outside.size else 0
+
+
+def pulse_widths(t, x, level, start, stop):
+    """Widths of the high pulses of x that rise within [start, stop)."""
+    rises = crossings(t, x, level)
+    falls = crossings(t, x, level, rising=False)
+    rises = rises[(rises >= start) & (rises < stop)]
+    j = np.searchsorted(falls, rises)
+    if rises.size < CYCLES - 1 or j[-1] >= falls.size:
+        raise Unmeasurable(f"{rises.size} pulses between {start:.4g} and {stop:.4g} s, or one never ends")
+    return falls[j] - rises
+
+
+def first_periods(fdiv, clk):
+    """clk edges in each of the first FIRST_PERIODS fdiv periods of fdiv (edges after release)."""
+    if fdiv.size < FIRST_PERIODS + 1:
+        raise Unmeasurable(f"only {fdiv.size} fdiv edges after release")
+    return [int(np.count_nonzero((clk >= fdiv[k]) & (clk < fdiv[k + 1]))) for k in range(FIRST_PERIODS)]
+
+
 def analyse(data):
     t = data["time"]
     vdd = supply(data)
@@ -126,14 +159,16 @@ def analyse(data):
     inside = (t >= w0) & (t <= w1)
     figures["vctrl_ripple_mv"] = np.ptp(data["vctrl"][inside]) * 1e3
     figures["steps"] = t.size
+    for k, count in enumerate(first_periods(fdiv[fdiv > t_rel], clk), 1):
+        figures[f"fdiv_period_{k}"] = count
     if not locked:
         # an unlocked loop has no spur, TIE, static phase or power to judge: only its state is printed
         return figures
 
     final = np.mean(last)
-    outside = np.nonzero(np.isnan(error) | (np.abs(error - final) > LOCK_BAND))[0]
-    first_in = outside[-1] + 1 if outside.size else 0
+    first_in = first_in_band(error, final, LOCK_BAND)
     figures["lock_us"] = (ref[first_in] - t_rel) * 1e6
+    figures["settle_us"] = (ref[first_in_band(error, final, SETTLE_BAND)] - t_rel) * 1e6
 
     # TIE of clk_out0 over the window, against an ideal clock of period Tref/N
     edges = clk[(clk >= w0) & (clk < w1)]
@@ -157,6 +192,10 @@ def analyse(data):
     figures["spur_dbc"] = 20 * np.log10(sideband / carrier)
 
     figures["static_phase_ps"] = abs(np.mean(last)) * 1e12
+    figures["phase_mean_ps"] = np.mean(last) * 1e12
+    skew = np.mean(pulse_widths(t, data["up"], half, w0, w1)) - np.mean(pulse_widths(t, data["dn"], half, w0, w1))
+    figures["updn_skew_ps"] = skew * 1e12
+    figures["pfd_skew_ps"] = (np.mean(last) - skew) * 1e12
 
     if "isup" not in data:
         raise Unmeasurable("loop.dat has no supply current column isup")
@@ -173,10 +212,19 @@ def run_time(folder):
     text = path.read_text(errors="replace")
     elapsed = re.findall(r"Total elapsed time \(seconds\) = *(\S+)", text)
     accepted = re.findall(r"Accepted timepoints = *(\d+)", text)
-    if not elapsed or not accepted:
-        raise Unmeasurable(f"{path}: no rusage figures (Total elapsed time, Accepted timepoints)")
-    seconds = float(elapsed[-1])
-    return {"seconds": seconds, "step_ms": seconds / int(accepted[-1]) * 1e3}
+    analysis = re.findall(r"Total analysis time \(seconds\) = *(\S+)", text)
+    steps = re.findall(r"^steps_total = *(\d+)", text, re.M)
+    if not elapsed or not accepted or not analysis or not steps:
+        raise Unmeasurable(f"{path}: no rusage figures (Total elapsed time, Accepted timepoints, "
+                           "Total analysis time) or no steps_total")
+    try:
+        seconds, first_seconds = float(elapsed[-1]), float(analysis[0])
+        first_steps, total = int(accepted[0]), int(steps[-1])
+    except ValueError as why:
+        raise Unmeasurable(f"{path}: {why}")
+    if total <= 0 or first_steps <= 0:
+        raise Unmeasurable(f"{path}: no time steps counted")
+    return {"seconds": seconds, "step_ms": seconds / total * 1e3, "step_ms_first": first_seconds / first_steps * 1e3}
 
 
 def main():
