@@ -1,35 +1,47 @@
 divck: d2s and the divider count every ratio at 1.2 times the ring's highest frequency (D12)
-* Part 1: bias + ring at band 7 with vctrl at the window's fast end (vwlo = kwlo*vdd), its
-* outputs loaded by a d2s as in pll_top, from the operating point and .ic as in the osc bench
-* (the test chain below is unpowered): f_max from rising crossings of ckp - ckn after 4 cycles
-* of settling, >= 60 steps a guessed cycle (a run more than 15 % off its guess is run again);
-* the ring's levels (highest and lowest ckp) are kept.
-* Part 2: the ring is switched off and an ideal differential sine with the ring's levels at
-* ftest = 1.2*f_max drives a second d2s (en = clk_en = vdd); its ckd clocks the divider.
-* It starts from uic (TSPC nodes float at DC; see doc/notes/divck-operating-point.md).
-* For each p = 0..7 (N = 8..15) the divider runs 3*N input cycles + 10 ns from power-up, which
-* are discarded, then 4*N more; every fdiv period in them must be N input cycles (within a
-* quarter cycle), and at least three periods must be seen. failures = number of N that were wrong.
+* Part 1: the ring at band 7 with vctrl at the window's fast end (vwlo = kwlo*vdd) drives the d2s and
+* divider as in pll_top; f_max from rising crossings of ckp - ckn after 4 cycles, >= 60 steps a guessed
+* cycle (rerun when more than 15 % off its guess); the ring's highest and lowest ckp are kept.
+* Part 2: the ring is cut off (1 Gohm) and a differential sine at ftest = 1.2*f_max with the ring's
+* levels drives the same d2s through 200 ohm, in one run from its operating point. p steps through
+* 0..7 (N = 8..15), each held for 6*N input cycles after the first 1 ns: the first 2*N after each
+* change are discarded, and every fdiv period in the other 4*N must be N input cycles (within a
+* quarter cycle), with at least three periods seen. failures = number of N that were wrong.
 .include $ROOT/analog/window.spice
-.param ringon=1 srcon=0 ftest=2e9 vhi=1.2 vlo=0.3 code=0
+.param ringon=1 srcon=0 ftest=2e9 vhi=1.2 vlo=0.3
+
 * ring and bias (part 1)
 VDDR vddr 0 {ringon*vdd}
 VEN en 0 {ringon*vdd}
 VC vctrl 0 {ringon*kwlo*vdd}
 VB7 band 0 {ringon*vdd}
 XB vctrl en vbn vbp vddr 0 bias
-XR vbn vbp band band band ckp ckn vddr 0 ring
-XDL ckp ckn 0 en ckl ckdl vddr 0 d2s
-.ic v(ckp)=1.2 v(ckn)=0.3
-* ideal differential clock with the ring's levels, d2s and divider (part 2)
-VDD vdd 0 {srcon*vdd}
+XR vbn vbp band band band rp rn vddr 0 ring
+RRP rp ckp {1m + (1 - ringon)*1g}
+RRN rn ckn {1m + (1 - ringon)*1g}
+.ic v(rp)=1.2 v(rn)=0.3
+
+* differential sine with the ring's levels behind 200 ohm (part 2)
 VSP tp 0 sin({(vhi+vlo)/2} {srcon*(vhi-vlo)/2} {ftest} 0 0 0)
 VSN tn 0 sin({(vhi+vlo)/2} {srcon*(vhi-vlo)/2} {ftest} 0 0 180)
-XD tp tn vdd vdd ck ckd vdd 0 d2s
-VP0 p0 0 {srcon*vdd*(code - 2*floor(code/2))}
-VP1 p1 0 {srcon*vdd*(floor(code/2) - 2*floor(code/4))}
-VP2 p2 0 {srcon*vdd*floor(code/4)}
+RSP tp ckp {200 + (1 - srcon)*1g}
+RSN tn ckn {200 + (1 - srcon)*1g}
+
+* d2s and divider, always powered
+VDD vdd 0 {vdd}
+XD ckp ckn vdd vdd ck ckd vdd 0 d2s
+* p = 0..7, each for 6*N input cycles
+.param vp={srcon*vdd} tr=20p
+.param ts1={1n + 48/ftest} ts2={ts1 + 54/ftest} ts3={ts2 + 60/ftest} ts4={ts3 + 66/ftest}
+.param ts5={ts4 + 72/ftest} ts6={ts5 + 78/ftest} ts7={ts6 + 84/ftest}
+VP0 p0 0 pwl(0 0 {ts1} 0 {ts1+tr} {vp} {ts2} {vp} {ts2+tr} 0 {ts3} 0 {ts3+tr} {vp}
++ {ts4} {vp} {ts4+tr} 0 {ts5} 0 {ts5+tr} {vp} {ts6} {vp} {ts6+tr} 0 {ts7} 0 {ts7+tr} {vp})
+VP1 p1 0 pwl(0 0 {ts2} 0 {ts2+tr} {vp} {ts4} {vp} {ts4+tr} 0 {ts6} 0 {ts6+tr} {vp})
+VP2 p2 0 pwl(0 0 {ts4} 0 {ts4+tr} {vp})
 XV ckd p0 p1 p2 fdiv vdd 0 div
+* The dynamic nodes of the TSPC divider and flops have no DC path with the clock static: without a
+* shunt the operating point of part 2 fails (doc/notes/divck-operating-point.md).
+.option rshunt=1e10
 
 .control
 set num_threads=1
@@ -98,43 +110,41 @@ alterparam srcon = 1
 alterparam ftest = $&ftest
 alterparam vhi = $&rhi
 alterparam vlo = $&rlo
+reset
 set failv = 0
 set spcv = 1000
 if fm eq 0
   set failv = 8
 end
 if fm gt 0
+  let ftest = $ftv
+  let tstp = 1/(50*ftest)
+  let tsto = 1e-9 + 552/ftest
+  tran $&tstp $&tsto
+  let ftest = $ftv
+  let tm = time
+  let vh = v(vdd)[length(tm)-1]/2
+  let s = v(fdiv) - vh
+  let n = length(s)
+  let spc = n/(552 + 1e-9*ftest)
+  set spcv = "$&spc"
+  let sa = s[0,n-2]
+  let sb = s[1,n-1]
+  let tb = tm[1,n-1]
+  let rise = (sa lt 0)*(sb ge 0)
+  let tseg = 1e-9
   foreach c 0 1 2 3 4 5 6 7
-    alterparam code = $c
-    reset
-    let ftest = $ftv
     let nn = 8 + $c
-    let tstp = 1/(50*ftest)
-    let tsto = 10e-9 + 7*nn/ftest
-    tran $&tstp $&tsto uic
-    let ftest = $ftv
-    let nn = 8 + $c
-    let tset = 10e-9 + 3*nn/ftest
-    let tm = time
-    let vh = v(vdd)[length(tm)-1]/2
-    let s = v(fdiv) - vh
-    let n = length(s)
-    let spc = n/(7*nn + 10e-9*ftest)
-    if spc lt $spcv
-      set spcv = "$&spc"
-    end
-    let sa = s[0,n-2]
-    let sb = s[1,n-1]
-    let tb = tm[1,n-1]
-    let up = (sa lt 0)*(sb ge 0)*(tb gt tset)
-    let nc = floor(mean(up)*(n - 1) + 0.5)
+    let tset = tseg + 2*nn/ftest
+    let tsend = tseg + 6*nn/ftest
+    let nc = floor(mean(rise*(tb gt tset)*(tb le tsend))*(n - 1) + 0.5)
     let bad = 0
     if nc lt 3.5
       let bad = 1
     end
     if bad eq 0
       * every rising crossing after tset, in turn: its period in input cycles
-      let k0 = floor(mean((sa lt 0)*(sb ge 0)*(tb le tset))*(n - 1) + 0.5)
+      let k0 = floor(mean(rise*(tb le tset))*(n - 1) + 0.5)
       let k = k0 + 1
       let kend = k0 + nc
       let tprev = 0
@@ -162,6 +172,7 @@ if fm gt 0
     end
     let fl = $failv + bad
     set failv = "$&fl"
+    let tseg = tsend
   end
 end
 echo "steps_per_cycle_min = $spcv"

@@ -58,7 +58,7 @@ setplot const
 let tref = 1/64e6
 let nratio = 15
 let ftarget = nratio*64e6
-let nsteps = vector(1)*0
+let nsteps = vector(2)*0
 
 * cost of one time step of the whole deck (D15), hold = 1
 tran 5p 10n 0 5p
@@ -174,7 +174,6 @@ rusage all
 stop when time > $&tchk
 tran 20p $&tstop 0 20p
 let done = 0
-let settled = 0
 while done eq 0
   let tm = time
   let n = length(tm)
@@ -202,7 +201,6 @@ while done eq 0
   delete all
   let ok = (nf eq 8)*(abs(e1) lt tref/4)*(drift lt 1.5p)
   if ok gt 0.5
-    let settled = 1
     let tend = r1 + 21*tref + tref/4
     let settled_us = (r1 - trel)*1e6
     echo "settled at $&settled_us us after release: phase $&e1 s, drift over 8 cycles $&drift s"

@@ -213,13 +213,13 @@ def run_time(folder):
     elapsed = re.findall(r"Total elapsed time \(seconds\) = *(\S+)", text)
     accepted = re.findall(r"Accepted timepoints = *(\d+)", text)
     analysis = re.findall(r"Total analysis time \(seconds\) = *(\S+)", text)
-    steps = re.findall(r"^steps_total = *(\d+)", text, re.M)
+    steps = re.findall(r"^steps_total = *(\S+)", text, re.M)
     if not elapsed or not accepted or not analysis or not steps:
         raise Unmeasurable(f"{path}: no rusage figures (Total elapsed time, Accepted timepoints, "
                            "Total analysis time) or no steps_total")
     try:
         seconds, first_seconds = float(elapsed[-1]), float(analysis[0])
-        first_steps, total = int(accepted[0]), int(steps[-1])
+        first_steps, total = int(accepted[0]), round(float(steps[-1]))
     except ValueError as why:
         raise Unmeasurable(f"{path}: {why}")
     if total <= 0 or first_steps <= 0:

@@ -25,7 +25,7 @@ WIDTH_UP, WIDTH_DN = 250e-12, 200e-12
 T_REL = 20e-9
 LOG = """Total analysis time (seconds) = 3.0
 Accepted timepoints = 1000
-steps_total = 2500
+steps_total = 2.5E+03
 Total analysis time (seconds) = 9.0
 Accepted timepoints = 1500
 Total elapsed time (seconds) = 12.5
@@ -127,7 +127,7 @@ def test_missing_pump_input_fails(tmp_path, column):
     assert out.returncode != 0
 
 
-@pytest.mark.parametrize("log", [LOG.replace("steps_total = 2500\n", ""), "Total elapsed time (seconds) = x\n", ""])
+@pytest.mark.parametrize("log", [LOG.replace("steps_total = 2.5E+03\n", ""), "Total elapsed time (seconds) = x\n", ""])
 def test_missing_or_garbled_run_time_fails(tmp_path, log):
     write_record(tmp_path, FREF, log=log)
     out = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)

@@ -89,8 +89,12 @@ let ref = v(ref)
 let fdiv = v(fdiv)
 let vctrl = v(vctrl)
 let hold = v(hold)
+let up = v(up)
+let dn = v(dn)
 let isup = -i(vvdd)
-wrdata loop.dat clk_out0 ref fdiv vctrl hold isup
+wrdata loop.dat clk_out0 ref fdiv vctrl hold up dn isup
+let steps1 = length(time)
+set steps1 = "$&steps1"
 rusage all
 * run 2: the same lock, then a reference phase step of tref/8 at tstep
 alter vsel dc=1
@@ -100,6 +104,8 @@ let fdiv = v(fdiv)
 let vctrl = v(vctrl)
 let hold = v(hold)
 wrdata step.dat ref fdiv vctrl hold
+let steps_total = $steps1 + length(time)
+echo "steps_total = $&steps_total"
 rusage all
 .endc
 .end

@@ -23,3 +23,30 @@ acquisition: 124,490 steps at 16.6 ms a step, 2403 s in all (40 min); the bench 
 (lock took 1.14 us at tt), about 30 min a corner. This misses D15's 20 minutes a corner: the loop
 bench runs its three corners side by side in CI under `minutes = 50`. Cutting the deck's step cost
 (fewer PSP devices in the divider and the clock path, or a lighter model for the kit cells) is open.
+
+## Second attempt: fewer devices in the PFD and the converter
+
+Seen: a time step of the whole deck costs the same for every MOSFET, whatever it does. The loop
+deck holds 537 PSP devices: divider 127, d2s 118 (68 of them in two sg13g2_dfrbp_1 and 20 in the
+clock-gating cell), PFD 103 (68 in two sg13g2_dfrbp_1), ring 94, pump 42, bias 33, buffers 16,
+filter 4. A copy of the bench's first transient with the divider replaced by a pulse source cut the
+matrix load time from 48.2 s to 35.8 s (26 %, against 24 % of the devices).
+
+Fix: the PFD's flip-flops are now dynamic D = 1 cells of eight devices each (analog/pfd.sch), and
+the converter's two retiming flip-flops are TSPC cells of fourteen (analog/d2s.sch). The clock-gating
+cell, the divider and the other blocks are unchanged. The deck now holds 447 devices (PFD 53, d2s 78).
+The reset pulse at coincident edges is 200 ps at tt (219 before), with up and dn within 1 ps of each
+other.
+
+Result: the old and the new deck's first transient (10 ns at 5 ps, hold = 1, tt, 2014 steps), run
+side by side on the same loaded machine, took 60.1 s and 48.8 s (matrix load 50.3 s and 40.8 s):
+29.8 and 24.2 ms a step, a cut of 19 %. ngspice's KLU solver gave no gain on the new deck (42.5 s
+against 39.9 s side by side). The loop bench's own first transient read 21.9 ms a step on the new
+deck during its run at tt (`signoff sim signoff/rollingrate.toml loop --corner tt`), where the
+committed tree read 16.4 ms on a quieter machine.
+
+This does not halve the step cost. Halving needs at most about 270 devices. The ring, pump, bias,
+buffers and filter alone hold 189, so the divider, converter and PFD together would have to fit in
+about 80, which a divider of three TSPC 2/3 cells (41 devices each today) cannot. The divider was
+left as it is in this round: a leaner cell must still count at 4.65 GHz at ff_cold (divck bench),
+and the gain (about 8 % for a third fewer devices in the divider) did not justify the risk.
