@@ -168,9 +168,11 @@ let tlim = trel + 3u
 let tstop = tlim + 22*tref
 rusage all
 
-* final transient at tmax 20 ps, paused every 4 reference cycles from 0.4 us after release. Once the
-* ref-to-fdiv phase has moved by less than 1.5 ps over 8 cycles (and 8 fdiv edges came in them), it runs
-* 21 more reference cycles and stops, so the post's 20 judged cycles start after the phase has settled.
+* final transient at tmax 20 ps, paused every 4 reference cycles from 0.4 us after release. The
+* ref-to-fdiv phase is averaged over each of the last three groups of 4 cycles (one edge's interpolation
+* between 20 ps steps scatters by a few ps); once the groups agree within 2 ps and each holds 4 ref and
+* 4 fdiv edges, the run goes on for 21 reference cycles and stops, so the post's 20 judged cycles start
+* after the phase has settled.
 stop when time > $&tchk
 tran 20p $&tstop 0 20p
 let done = 0
@@ -191,19 +193,24 @@ while done eq 0
   let tcf = tb - sfb*(tb - ta)/((sfb - sfa)*upf + (1 - upf))
   let tnow = tm[n-1]
   let r1 = vecmax(tcr*upr*(tcr lt tnow - tref))
-  let e1 = vecmax(tcf*upf*(tcf lt r1 + tref/2)) - r1
-  let rm = vecmax(tcr*upr*(tcr lt r1 - 3.5*tref))
-  let em = vecmax(tcf*upf*(tcf lt rm + tref/2)) - rm
-  let r0 = vecmax(tcr*upr*(tcr lt r1 - 7.5*tref))
-  let e0 = vecmax(tcf*upf*(tcf lt r0 + tref/2)) - r0
-  let nf = floor(mean(upf*(tcf gt r0 + tref/2)*(tcf le r1 + tref/2))*(n - 1) + 0.5)
-  let drift = max(max(abs(e1 - e0), abs(e1 - em)), abs(em - e0))
+  let w3 = r1 + 0.5*tref
+  let w2 = w3 - 4*tref
+  let w1 = w2 - 4*tref
+  let w0 = w1 - 4*tref
+  let cr = mean(upr*(tcr gt w0)*(tcr le w3))*(n - 1)
+  let cf = mean(upf*(tcf gt w0)*(tcf le w3))*(n - 1)
+  let m2 = mean(tcf*upf*(tcf gt w2)*(tcf le w3) - tcr*upr*(tcr gt w2)*(tcr le w3))*(n - 1)/4
+  let m1 = mean(tcf*upf*(tcf gt w1)*(tcf le w2) - tcr*upr*(tcr gt w1)*(tcr le w2))*(n - 1)/4
+  let m0 = mean(tcf*upf*(tcf gt w0)*(tcf le w1) - tcr*upr*(tcr gt w0)*(tcr le w1))*(n - 1)/4
+  let drift = max(abs(m2 - m1), abs(m1 - m0))
+  let tcheck = (tnow - trel)*1e6
+  echo "check at $&tcheck us after release: mean phase over three groups of 4 cycles $&m0 $&m1 $&m2 s"
   delete all
-  let ok = (nf eq 8)*(abs(e1) lt tref/4)*(drift lt 1.5p)
+  let ok = (floor(cr + 0.5) eq 12)*(floor(cf + 0.5) eq 12)*(abs(m2) lt tref/4)*(drift lt 2p)
   if ok gt 0.5
     let tend = r1 + 21*tref + tref/4
     let settled_us = (r1 - trel)*1e6
-    echo "settled at $&settled_us us after release: phase $&e1 s, drift over 8 cycles $&drift s"
+    echo "settled at $&settled_us us after release: phase $&m2 s, drift between groups $&drift s"
     stop when time > $&tend
     let done = 1
   else
