@@ -4,12 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bias: replica-feedback bias (Maneatis). The amplifier sets vbn so that a copy of the ring cell's weight-1 segment
-(input device on, load = diode PMOS || PMOS at vbp, tail at vbn; two copies in parallel, for noise) holds its output
-rep at vctrl: the ring's low level is then vctrl in every band, since load and tail scale together. vbp comes from a
-second, equal replica whose output is its own vbp gate: it settles at vctrl and drives the ring's vbp gates
-without loading the loop filter. Total about 0.62 mA at tt (960 MHz lock point).
-en = 0: reference and amplifier unpowered, vbn to vss, vbp to vdd.} -600 -760 0 0 0.3 0.3 {}
+T {replica-feedback bias: the amplifier sets vbn so that a copy of the ring cell's segment holds its output rep at vctrl
+vbp is vctrl itself, through a pass gate
+en = 0: reference and amplifier unpowered, vbn to vss, vbp to vdd} -600 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -700 -560 0 0 {name=p1 lab=vctrl}
 C {devices/ipin.sym} -700 -520 0 0 {name=p2 lab=en}
 C {devices/iopin.sym} -700 -480 0 0 {name=p3 lab=vbn}
@@ -138,62 +135,46 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l65 lab=en}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l67 lab=vbp}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l68 lab=vdd}
-T {main replica: two copies of one weight-1 segment of the ring cell, one side (switch 4 x 0.7u/0.13u always on,
-diode 4 x 0.7u/0.26u, vbp device 4 x 0.7u/0.26u, tail 4 x 1.4u/0.26u, input 2 x 4.4u/0.13u = the ring's 24u
-at the current density of band 4); it need not follow the band: every segment is a copy of it.
-Two copies, not one: the replica's own device noise, referred to vctrl, falls by sqrt(2)} 580 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MSR l=0.13u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {replica: twelve copies of one side of the ring cell's weight-1 segment, at the ring's lengths
+its noise, referred to vctrl, is its current noise over its output conductance and falls as 1/sqrt(copies):
+twelve hold it near 5 nV/rtHz at 32 MHz for about 0.6 mA at vpre} 580 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MSR l=0.13u w=0.7u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 620 -470 0 0 {name=l71 lab=sdr}
 C {devices/lab_pin.sym} 620 -500 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MDR l=0.26u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MDR l=0.26u w=0.7u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l73 lab=rep}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l74 lab=sdr}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l75 lab=rep}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MBR l=0.26u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MBR l=0.26u w=0.7u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l77 lab=vbp}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l79 lab=rep}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MIR l=0.13u w=4.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MIR l=0.13u w=4.4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l82 lab=rep}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l83 lab=tr}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MTR l=0.26u w=1.4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MTR l=0.26u w=1.4u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l85 lab=vbn}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l86 lab=tr}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l88 lab=vss}
-T {vbp replica: the same two segments, its vbp device's gate on its own output:
-with the same vbn it settles where the main replica does, at vctrl, and buffers it} 980 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MSV l=0.13u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 -500 0 0 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 1020 -530 0 0 {name=l90 lab=vdd}
-C {devices/lab_pin.sym} 1020 -470 0 0 {name=l91 lab=sdv}
-C {devices/lab_pin.sym} 1020 -500 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MDV l=0.26u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l93 lab=vbp}
-C {devices/lab_pin.sym} 1020 -330 0 0 {name=l94 lab=sdv}
-C {devices/lab_pin.sym} 1020 -270 0 0 {name=l95 lab=vbp}
-C {devices/lab_pin.sym} 1020 -300 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MBV l=0.26u w=0.7u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l97 lab=vbp}
-C {devices/lab_pin.sym} 1220 -330 0 0 {name=l98 lab=vdd}
-C {devices/lab_pin.sym} 1220 -270 0 0 {name=l99 lab=vbp}
-C {devices/lab_pin.sym} 1220 -300 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MIV l=0.13u w=4.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 -100 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 1020 -130 0 0 {name=l102 lab=vbp}
-C {devices/lab_pin.sym} 1020 -70 0 0 {name=l103 lab=tv}
-C {devices/lab_pin.sym} 1020 -100 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MTV l=0.26u w=1.4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 100 0 0 {name=l105 lab=vbn}
-C {devices/lab_pin.sym} 1020 70 0 0 {name=l106 lab=tv}
-C {devices/lab_pin.sym} 1020 130 0 0 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 1020 100 0 0 {name=l108 lab=vss}
+T {vbp pass gate: the ring's and the replica's load gates sit on the filter's vctrl; a buffered vbp
+carried its own replica's noise into vbn and the ring} 980 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -500 0 0 {name=MVN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -500 0 0 {name=l141 lab=en}
+C {devices/lab_pin.sym} 1020 -530 0 0 {name=l142 lab=vctrl}
+C {devices/lab_pin.sym} 1020 -470 0 0 {name=l143 lab=vbp}
+C {devices/lab_pin.sym} 1020 -500 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MVP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l145 lab=enb}
+C {devices/lab_pin.sym} 1020 -330 0 0 {name=l146 lab=vctrl}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l147 lab=vbp}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l148 lab=vdd}
 T {start-up: while vbn < about 0.3 V, MS2 is off, the weak MS1 (0.3u/8u, under 1 uA) holds sx high
 and MS3 injects into vbn; in regulation (vbn >= 0.4 V) MS2 holds sx near vss and MS3 is off;
 en = 0: MS1 off, MS4 holds sx low} 1380 -620 0 0 0.2 0.2 {}

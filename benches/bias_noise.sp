@@ -1,0 +1,89 @@
+bias_noise: the bias generator's noise referred to vctrl, with the ring's load as in the vco macro
+* bias and ring connected as in analog/vco.spice, each on its own supply so that the bias power reads
+* alone; the ring runs band 3 (N = 15 at tt). vctrl is an ideal source: .noise refers the noise at
+* vbn (the ring's tail bias) and at vbp (its load bias) to it, that is the node's noise divided by
+* the node's own gain from vctrl.
+* Figures (one "name = number" a line), at vpre - 40 mV, vpre and vpre + 40 mV (the N = 15 lock
+* region), the worst of the three:
+*   bias_white_nv   vbn referred to vctrl at 32 MHz, nV/rtHz
+*   bias_1m_nv      vbn referred to vctrl at 1 MHz, nV/rtHz
+*   vbp_white_nv, vbp_1m_nv   the same for vbp
+*   bias_track_mhz  lowest -3 dB frequency of vbn/vctrl (the replica loop's tracking)
+*   bias_power_mw   bias supply power, the highest of the three
+*   bias_power_window_mw   bias supply power at the window's fast end (vwlo), its highest
+.include $ROOT/analog/window.spice
+.param vpre={(kwlo+kwhi)/2*vdd}
+.csparam vpre={vpre}
+.csparam vwlo={kwlo*vdd}
+.csparam vwhi={kwhi*vdd}
+.csparam vddv={vdd}
+VDDB vddb 0 {vdd}
+VDDR vddr 0 {vdd}
+VC vctrl 0 DC {vpre} AC 1
+VEN en 0 {vdd}
+VB0 band0 0 {vdd}
+VB1 band1 0 {vdd}
+VB2 band2 0 0
+xbias vctrl en vbn vbp vddb 0 bias
+xring vbn vbp band0 band1 band2 ckp ckn vddr 0 ring
+
+.control
+set num_threads=1
+let vl = vector(3)
+let vl[0] = vpre - 0.04
+let vl[1] = vpre
+let vl[2] = vpre + 0.04
+let wn = vector(3)
+let fn = vector(3)
+let wp = vector(3)
+let fp = vector(3)
+let tb = vector(3)
+let pw = vector(3)
+let k = 0
+while k < 3
+  alter vc dc = vl[k]
+  op
+  let pw[k] = -i(vddb)*vddv*1e3
+  destroy all
+
+  noise v(vbn) vc lin 2 1e6 32e6
+  setplot previous
+  let fn[k] = 1e9*inoise_spectrum[0]
+  let wn[k] = 1e9*inoise_spectrum[1]
+  destroy all
+  noise v(vbp) vc lin 2 1e6 32e6
+  setplot previous
+  let fp[k] = 1e9*inoise_spectrum[0]
+  let wp[k] = 1e9*inoise_spectrum[1]
+  destroy all
+
+  * tracking: vbn/vctrl against its low-frequency value
+  ac dec 20 1e5 1e10
+  let g = mag(v(vbn))
+  let g0 = g[0]
+  meas ac f3 when g=0.7071*g0 fall=1
+  let tb[k] = f3/1e6
+  destroy all
+  let k = k + 1
+end
+
+alter vc dc = vwlo
+op
+let pwl = -i(vddb)*vddv*1e3
+echo "bias_power_window_mw = $&pwl"
+destroy all
+
+let x = vecmax(wn)
+echo "bias_white_nv = $&x"
+let x = vecmax(fn)
+echo "bias_1m_nv = $&x"
+let x = vecmax(wp)
+echo "vbp_white_nv = $&x"
+let x = vecmax(fp)
+echo "vbp_1m_nv = $&x"
+let x = vecmin(tb)
+echo "bias_track_mhz = $&x"
+let x = vecmax(pw)
+echo "bias_power_mw = $&x"
+.endc
+.end
