@@ -19,7 +19,8 @@ C {devices/ipin.sym} -200 -200 0 0 {name=p7 lab=vbp sim_pinnumber=7}
 C {devices/iopin.sym} -200 -170 0 0 {name=p8 lab=vdd sim_pinnumber=8}
 C {devices/iopin.sym} -200 -140 0 0 {name=p9 lab=vss sim_pinnumber=9}
 T {Reference: MF is a 0.35/0.26 slice of the ring's 4/0.26 tail unit
-(same L, so the fraction holds over the window: Icp about 8 uA at vpre, tt);
+(same L, so the fraction holds over the window); both paths and their replica
+are three copies of the mirrors' output, so Icp = 3 I(MF), about 23 uA at vpre, tt;
 PMOS mirrors 4/1 and NMOS 4/2: long and wide for matching and output
 resistance. MCB2 (1/2) and MCB4 (4/2) set the cascode gates so that
 the tails keep about 0.12-0.16 V across them at the window's ends.} 100 -420 0 0 0.2 0.2 {}
@@ -63,52 +64,52 @@ C {devices/lab_pin.sym} 180 920 0 0 {name=l29 lab=vcp}
 C {devices/lab_pin.sym} 220 950 0 0 {name=l30 lab=vcp}
 C {devices/lab_pin.sym} 220 890 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 220 920 0 0 {name=l32 lab=vdd}
-T {Up path: tail MN1 4/2 (8 um2: sets the up/dn
+T {Up path, three copies: tail MN1 4/2 (8 um2: sets the up/dn
 match with MN4), cascode MNC1 2/0.26 keeps the
 switch node zn small (charge sharing with dump).
 Steering pair: NMOS 0.75/0.26, sources on zn; the
 dn pair is its PMOS image, sources on zp, so the two
 paths switch alike (no transmission gates: their
 other half injected 0.15 fC a cycle, one way).} 600 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MN1 l=2u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l33 lab=nr}
 C {devices/lab_pin.sym} 720 -230 0 0 {name=l34 lab=zt}
 C {devices/lab_pin.sym} 720 -170 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 720 -200 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -40 0 0 {name=MNC1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -40 0 0 {name=MNC1 l=0.26u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -40 0 0 {name=l37 lab=vcn}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l38 lab=zn}
 C {devices/lab_pin.sym} 720 -10 0 0 {name=l39 lab=zt}
 C {devices/lab_pin.sym} 720 -40 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN2 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN2 l=0.26u w=0.75u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 120 0 0 {name=l41 lab=up}
 C {devices/lab_pin.sym} 720 90 0 0 {name=l42 lab=vctrl}
 C {devices/lab_pin.sym} 720 150 0 0 {name=l43 lab=zn}
 C {devices/lab_pin.sym} 720 120 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 440 0 0 {name=MN3 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 440 0 0 {name=MN3 l=0.26u w=0.75u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 440 0 0 {name=l49 lab=upb}
 C {devices/lab_pin.sym} 720 410 0 0 {name=l50 lab=dump}
 C {devices/lab_pin.sym} 720 470 0 0 {name=l51 lab=zn}
 C {devices/lab_pin.sym} 720 440 0 0 {name=l52 lab=vss}
-T {Dn path: source MP1 4/1 (4 um2, matched to MP4),
+T {Dn path, three copies: source MP1 4/1 (4 um2, matched to MP4),
 cascode MPC1 4/0.26, PMOS steering pair 2/0.26
 (gate at 0 V: zp settles near 0.55 V, clear of vctrl).} 1100 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MP1 l=1u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l57 lab=vpc}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l58 lab=zpt}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -40 0 0 {name=MPC1 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -40 0 0 {name=MPC1 l=0.26u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=l61 lab=vcp}
 C {devices/lab_pin.sym} 1220 -10 0 0 {name=l62 lab=zp}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l63 lab=zpt}
 C {devices/lab_pin.sym} 1220 -40 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 120 0 0 {name=MP2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 120 0 0 {name=MP2 l=0.26u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 120 0 0 {name=l65 lab=dnb}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l66 lab=vctrl}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l67 lab=zp}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=MP3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=MP3 l=0.26u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 440 0 0 {name=l73 lab=dn}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l74 lab=dump}
 C {devices/lab_pin.sym} 1220 410 0 0 {name=l75 lab=zp}
@@ -117,32 +118,32 @@ T {Replica: copies of both paths with their gates on,
 meeting at xr; A1 sets vpc so that xr = vctrl, hence
 I(MP4) = I(MN4) at the output's own drain voltages,
 and MP1 copies it: Idn = Iup at every vctrl.} 1600 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MN4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MN4 l=2u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -200 0 0 {name=l81 lab=nr}
 C {devices/lab_pin.sym} 1720 -230 0 0 {name=l82 lab=ztr}
 C {devices/lab_pin.sym} 1720 -170 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1720 -200 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=MNC4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=MNC4 l=0.26u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -40 0 0 {name=l85 lab=vcn}
 C {devices/lab_pin.sym} 1720 -70 0 0 {name=l86 lab=zr}
 C {devices/lab_pin.sym} 1720 -10 0 0 {name=l87 lab=ztr}
 C {devices/lab_pin.sym} 1720 -40 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 120 0 0 {name=MN5 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 120 0 0 {name=MN5 l=0.26u w=0.75u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 120 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1720 90 0 0 {name=l90 lab=xr}
 C {devices/lab_pin.sym} 1720 150 0 0 {name=l91 lab=zr}
 C {devices/lab_pin.sym} 1720 120 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 440 0 0 {name=MP5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 440 0 0 {name=MP5 l=0.26u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 440 0 0 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 1720 470 0 0 {name=l98 lab=xr}
 C {devices/lab_pin.sym} 1720 410 0 0 {name=l99 lab=zpr}
 C {devices/lab_pin.sym} 1720 440 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 760 0 0 {name=MPC4 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 760 0 0 {name=MPC4 l=0.26u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 760 0 0 {name=l105 lab=vcp}
 C {devices/lab_pin.sym} 1720 790 0 0 {name=l106 lab=zpr}
 C {devices/lab_pin.sym} 1720 730 0 0 {name=l107 lab=zptr}
 C {devices/lab_pin.sym} 1720 760 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 920 0 0 {name=MP4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 920 0 0 {name=MP4 l=1u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 920 0 0 {name=l109 lab=vpc}
 C {devices/lab_pin.sym} 1720 950 0 0 {name=l110 lab=zptr}
 C {devices/lab_pin.sym} 1720 890 0 0 {name=l111 lab=vdd}

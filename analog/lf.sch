@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lf: loop filter returned to VDD (the ring's swing is referenced to VDD): RZ in series with C1, C2 across, from vctrl to vdd.
-Values from the loop design (runs/loop LF_VALUES, final): R 6 kOhm, C1 55 pF, C2 5.5 pF = C1/10.
+Values from the loop design with Icp about 24 uA: R 1.95 kOhm, C1 140 pF, C2 7.2 pF = C1/19.3.
 One rppd string vdd -> vss gives vwhi, vpre and vwlo at kwhi, (kwlo+kwhi)/2 and kwlo of vdd (analog/window.spice: kwlo = 0.2, kwhi = 0.45).
 hold = 1 ties vctrl to vpre through a transmission gate; its complement is made inside.} -100 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -100 -480 0 0 {name=p1 lab=vctrl sim_pinnumber=1}
@@ -14,23 +14,24 @@ C {devices/opin.sym} -100 -420 0 0 {name=p3 lab=vwlo sim_pinnumber=3}
 C {devices/opin.sym} -100 -390 0 0 {name=p4 lab=vwhi sim_pinnumber=4}
 C {devices/iopin.sym} -100 -360 0 0 {name=p5 lab=vdd sim_pinnumber=5}
 C {devices/iopin.sym} -100 -330 0 0 {name=p6 lab=vss sim_pinnumber=6}
-T {RZ: 6.0 kOhm rppd, 2 x 46 um (35 Ohm heads + 260 Ohm/sq x 22.9 sq);
+T {RZ: 1.95 kOhm rppd, 2 x 14.7 um (35 Ohm heads + 260 Ohm/sq x 7.35 sq);
 wide for low flicker and matching.} 330 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -400 0 0 {name=RZ w=2e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -400 0 0 {name=RZ w=2e-6 l=14.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -430 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l2 lab=vc1}
 T {MIM unit 20 x 20 um = 0.603 pF (1.5 fF/um2 + 40 aF/um edge), top plate on the signal.
-C1: m = 91, 54.9 pF, 36,400 um2. C2: m = 9, 5.43 pF = C1/10.1, 3,600 um2.
-MIM in all 40,000 um2. Both returned to vdd.} 330 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -250 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=91 spiceprefix=X}
+C1: m = 232, 140 pF, 92,800 um2. C2: m = 12, 7.24 pF = C1/19.3, 4,800 um2.
+MIM in all 97,600 um2. Both returned to vdd. C2 at C1/20 keeps its pole (about 11 MHz)
+clear of the loop's bandwidth at the highest-gain corner.} 330 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -250 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=232 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -280 0 0 {name=l3 lab=vc1}
 C {devices/lab_pin.sym} 300 -220 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=9 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=12 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -150 0 0 {name=l5 lab=vctrl}
 C {devices/lab_pin.sym} 300 -90 0 0 {name=l6 lab=vdd}
 T {Ladder: 16 kOhm in all, rppd 1 um wide (35 Ohm per head):
 75 uA, 90 uW at 1.2 V; Thevenin at vpre 16k x 0.325 x 0.675 = 3.5 kOhm
-(3.9 at res wcs), so hold settles C1 with (3.5k + 6k) x 55 pF = 0.52 us.
+(3.9 at res wcs), so hold settles C1 with (3.5k + 1.95k + 0.4k) x 140 pF = 0.82 us.
 RL4 8.8k (0.55), RL3 and RL2 2.0k (0.125 each), RL1 3.2k (0.2).} 730 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -500 0 0 {name=RL4 w=1e-6 l=33.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -530 0 0 {name=l7 lab=vdd}

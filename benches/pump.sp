@@ -1,33 +1,46 @@
-pump: charge per reference cycle, current and up/dn match of cp, biased by bias
-* The pump (analog/cp.spice) takes vbn/vbp from the bias generator (analog/bias.spice), which follows vctrl.
-* vctrl is an ideal source: its current is the pump's output current.
+pump: charge per reference cycle, current and up/dn match of cp, driven by the pfd and biased by bias
+* ref and fdiv come from one 100 ps edge generator through 200 ohm and two kit inverters each, as the
+* pads and the divider drive the pfd; the pfd drives cp. vctrl is an ideal source, so its current is
+* the pump's output current. Each window point (vwlo, vpre, vwhi) is one transient of eight cycles:
+* cycles 0..5 aligned (equal up and dn pulses, the pfd's reset width), cycle 6 with fdiv late by dly
+* (up held on), cycle 7 with ref late by dly (dn held on).
 * Figures (one "name = number" a line):
-*   offset_ps     |net charge per reference cycle| / Icp with equal 200 ps up and dn pulses at 64 MHz, at vpre,
-*                 averaged over cycles 3..6 (q4cyc, printed by the measure, is their total in C):
-*                 the static phase offset the loop would settle at (D11)
+*   offset_ps     |net charge per reference cycle| / Icp over the aligned cycles 7..10 at vpre (D11)
 *   qnet_fc       that net charge per cycle, signed (positive: into vctrl, as a dn excess would give)
-*   icp_ua        Icp at vpre: the mean of Iup and Idn, each with its pulse held on
+*   icp_ua        Icp at vpre, the mean of Iup and Idn
 *   match_lo_pct, match_hi_pct   100*|Iup - Idn|/mean at vwlo and vwhi (D1, <= 10)
 *   swing_lo_pct, swing_hi_pct   |replica output - vctrl| as a % of the swing vdd - vctrl, at vwlo and vwhi (D1, <= 5)
-*   and for the datasheet and the model: iup/idn at the three points, idle (leakage) current, output capacitance,
-*   supply power of the pump alone.
+*   iup/idn at the window ends, idle current between pulses, output capacitance and the pump's own
+*   supply power, at vpre
 .include $ROOT/analog/window.spice
 .param vwlo={kwlo*vdd} vwhi={kwhi*vdd} vpre={(kwlo+kwhi)/2*vdd}
-.param tref=15.625n tw=200p tedge=30p td0=1n
+.param tref=15.625n tedge=100p td0=2n dly=4n
 .csparam vwlo={vwlo}
 .csparam vwhi={vwhi}
 .csparam vpre={vpre}
 .csparam vddv={vdd}
+.csparam tref={tref}
+.csparam td0={td0}
+.csparam dly={dly}
 Vdd vdd 0 {vdd}
 Vddcp vddcp 0 {vdd}
 Vc vctrl 0 DC {vpre} AC 1
-Xbias vctrl vdd vbn vbp vdd 0 bias
-Xcp up upb dn dnb vctrl vbn vbp vddcp 0 cp
-* up/dn and their complements (CMOS levels, 30 ps edges crossing at mid-supply), 200 ps wide, every 15.625 ns
-Vup  up  0 DC 0     PULSE(0 {vdd} {td0} {tedge} {tedge} {tw-tedge} {tref})
-Vupb upb 0 DC {vdd} PULSE({vdd} 0 {td0} {tedge} {tedge} {tw-tedge} {tref})
-Vdn  dn  0 DC 0     PULSE(0 {vdd} {td0} {tedge} {tedge} {tw-tedge} {tref})
-Vdnb dnb 0 DC {vdd} PULSE({vdd} 0 {td0} {tedge} {tedge} {tw-tedge} {tref})
+Vhold hold 0 0
+
+* edge generator and the inputs' drivers
+Vrs rs 0 PWL(0 0 {td0+0*tref} 0 {td0+0*tref+tedge} {vdd} {td0+0*tref+tref/2} {vdd} {td0+0*tref+tref/2+tedge} 0 {td0+1*tref} 0 {td0+1*tref+tedge} {vdd} {td0+1*tref+tref/2} {vdd} {td0+1*tref+tref/2+tedge} 0 {td0+2*tref+dly} 0 {td0+2*tref+dly+tedge} {vdd} {td0+2*tref+dly+tref/2} {vdd} {td0+2*tref+dly+tref/2+tedge} 0 {td0+3*tref} 0 {td0+3*tref+tedge} {vdd} {td0+3*tref+tref/2} {vdd} {td0+3*tref+tref/2+tedge} 0 {td0+4*tref} 0 {td0+4*tref+tedge} {vdd} {td0+4*tref+tref/2} {vdd} {td0+4*tref+tref/2+tedge} 0 {td0+5*tref} 0 {td0+5*tref+tedge} {vdd} {td0+5*tref+tref/2} {vdd} {td0+5*tref+tref/2+tedge} 0 {td0+6*tref} 0 {td0+6*tref+tedge} {vdd} {td0+6*tref+tref/2} {vdd} {td0+6*tref+tref/2+tedge} 0 {td0+7*tref} 0 {td0+7*tref+tedge} {vdd} {td0+7*tref+tref/2} {vdd} {td0+7*tref+tref/2+tedge} 0 {td0+8*tref} 0 {td0+8*tref+tedge} {vdd} {td0+8*tref+tref/2} {vdd} {td0+8*tref+tref/2+tedge} 0 {td0+9*tref} 0 {td0+9*tref+tedge} {vdd} {td0+9*tref+tref/2} {vdd} {td0+9*tref+tref/2+tedge} 0 {td0+10*tref} 0 {td0+10*tref+tedge} {vdd} {td0+10*tref+tref/2} {vdd} {td0+10*tref+tref/2+tedge} 0)
+Vfs fs 0 PWL(0 0 {td0+0*tref} 0 {td0+0*tref+tedge} {vdd} {td0+0*tref+tref/2} {vdd} {td0+0*tref+tref/2+tedge} 0 {td0+1*tref+dly} 0 {td0+1*tref+dly+tedge} {vdd} {td0+1*tref+dly+tref/2} {vdd} {td0+1*tref+dly+tref/2+tedge} 0 {td0+2*tref} 0 {td0+2*tref+tedge} {vdd} {td0+2*tref+tref/2} {vdd} {td0+2*tref+tref/2+tedge} 0 {td0+3*tref} 0 {td0+3*tref+tedge} {vdd} {td0+3*tref+tref/2} {vdd} {td0+3*tref+tref/2+tedge} 0 {td0+4*tref} 0 {td0+4*tref+tedge} {vdd} {td0+4*tref+tref/2} {vdd} {td0+4*tref+tref/2+tedge} 0 {td0+5*tref} 0 {td0+5*tref+tedge} {vdd} {td0+5*tref+tref/2} {vdd} {td0+5*tref+tref/2+tedge} 0 {td0+6*tref} 0 {td0+6*tref+tedge} {vdd} {td0+6*tref+tref/2} {vdd} {td0+6*tref+tref/2+tedge} 0 {td0+7*tref} 0 {td0+7*tref+tedge} {vdd} {td0+7*tref+tref/2} {vdd} {td0+7*tref+tref/2+tedge} 0 {td0+8*tref} 0 {td0+8*tref+tedge} {vdd} {td0+8*tref+tref/2} {vdd} {td0+8*tref+tref/2+tedge} 0 {td0+9*tref} 0 {td0+9*tref+tedge} {vdd} {td0+9*tref+tref/2} {vdd} {td0+9*tref+tref/2+tedge} 0 {td0+10*tref} 0 {td0+10*tref+tedge} {vdd} {td0+10*tref+tref/2} {vdd} {td0+10*tref+tref/2+tedge} 0)
+Rr rs r0 200
+Rf fs f0 200
+xir1 r1 r0 vdd 0 sg13g2_inv_1
+xir2 ref r1 vdd 0 sg13g2_inv_2
+xif1 f1 f0 vdd 0 sg13g2_inv_1
+xif2 fdiv f1 vdd 0 sg13g2_inv_2
+
+xpfd ref fdiv hold up upb dn dnb vdd 0 pfd
+xbias vctrl vdd vbn vbp vdd 0 bias
+xcp up upb dn dnb vctrl vbn vbp vddcp 0 cp
+
 .control
 set num_threads=1
 let vl = vector(3)
@@ -36,54 +49,64 @@ let vl[1] = vpre
 let vl[2] = vwhi
 let iu = vector(3)
 let id = vector(3)
-let ii = vector(3)
 let sw = vector(3)
-let pw = vector(3)
-let cv = vector(2)
+let qs = vector(3)
+let ri = vector(3)
+let pq = vector(3)
+let tshort = td0 + 2*tref + dly + 0.2e-9
+let tlong = td0 + 11*tref
+let tq0 = td0 + 6.5*tref
+let tq1 = td0 + 10.5*tref
+let tr0 = td0 + 0.5*tref
+let tr1 = td0 + 0.5*tref + 5e-9
+let tu0 = td0 + tref + 1.5e-9
+let tu1 = td0 + tref + dly - 0.5e-9
+let td0n = td0 + 2*tref + 1.5e-9
+let td1n = td0 + 2*tref + dly - 0.5e-9
+let ti0 = td0 + 8*tref + 2e-9
+let ti1 = td0 + 8*tref + 12e-9
 let k = 0
 while k < 3
   alter vc dc = vl[k]
-  * idle: both pulses off
-  alter vup dc = 0
-  alter vupb dc = vddv
-  alter vdn dc = 0
-  alter vdnb dc = vddv
-  op
-  let ii[k] = abs(i(vc))
-  let pw[k] = -i(vddcp)*vddv
-  let sw[k] = 100*abs(v(xbias.rep) - vl[k])/(vddv - vl[k])
-  * up held on: the pump sinks Iup from vctrl
-  alter vup dc = vddv
-  alter vupb dc = 0
-  op
-  let iu[k] = -i(vc)
-  * dn held on: the pump sources Idn into vctrl
-  alter vup dc = 0
-  alter vupb dc = vddv
-  alter vdn dc = vddv
-  alter vdnb dc = 0
-  op
-  let id[k] = i(vc)
+  if k = 1
+    tran 1p $&tlong 0 40p
+    meas tran qa integ i(vc) from=$&tq0 to=$&tq1
+    meas tran ria avg i(vc) from=$&ti0 to=$&ti1
+    meas tran ps avg i(vddcp) from=$&tq0 to=$&tq1
+    let qs[k] = qa
+    let ri[k] = abs(ria)
+    let pq[k] = -ps*vddv
+  else
+    tran 1p $&tshort 0 40p
+  end
+  meas tran iua avg i(vc) from=$&tu0 to=$&tu1
+  meas tran ida avg i(vc) from=$&td0n to=$&td1n
+  meas tran rep avg v(xbias.rep) from=$&tr0 to=$&tr1
+  let iu[k] = -iua
+  let id[k] = ida
+  let sw[k] = 100*abs(rep - vl[k])/(vddv - vl[k])
+  destroy all
   let k = k + 1
 end
+let q4 = qs[1]
+let ii = ri[1]
+let pw = pq[1]
+
+* output capacitance at vpre, ref and fdiv low
 alter vc dc = vpre
-alter vdn dc = 0
-alter vdnb dc = vddv
-* output capacitance at vpre, pulses off
+op
 ac lin 1 1e6 1e6
-let cv[0] = abs(imag(i(vc)))/(2*pi*1e6)
-* six reference cycles; 1 ps steps on the edges, at most 20 ps elsewhere
-tran 1p 94.75n 0 20p
-meas tran q4cyc integ i(vc) from=31.25n to=93.75n
+let cv = abs(imag(i(vc)))/(2*pi*1e6)
+
 let icp = (iu[1] + id[1])/2
-let offs = 1e12*abs(q4cyc/4)/icp
+let offs = 1e12*abs(q4/4)/icp
 let icpu = 1e6*icp
 let mlo = 100*abs(iu[0] - id[0])/((iu[0] + id[0])/2)
 let mhi = 100*abs(iu[2] - id[2])/((iu[2] + id[2])/2)
 let swlo = sw[0]
 let swhi = sw[2]
 echo "offset_ps = $&offs"
-let x = 1e15*q4cyc/4
+let x = 1e15*q4/4
 echo "qnet_fc = $&x"
 echo "icp_ua = $&icpu"
 echo "match_lo_pct = $&mlo"
@@ -98,11 +121,11 @@ let x = 1e6*iu[2]
 echo "iup_hi_ua = $&x"
 let x = 1e6*id[2]
 echo "idn_hi_ua = $&x"
-let x = 1e9*ii[1]
+let x = 1e9*ii
 echo "idle_na = $&x"
-let x = 1e15*cv[0]
+let x = 1e15*cv
 echo "cout_ff = $&x"
-let x = 1e6*pw[1]
+let x = 1e6*pw
 echo "power_uw = $&x"
 .endc
 .end

@@ -13,8 +13,8 @@ rollingrate behavioural reference loop: ideal PFD, pump, R+C1||C2 filter, measur
 * control window (copy of analog/window.spice, so the deck runs with no other file)
 .param kwlo=0.2 kwhi=0.45
 .param vpre={(kwlo+kwhi)/2*vdd}
-* loop values (LF_VALUES): pump current at vpre, series R, C1, C2, PFD reset delay
-.param icp=8u rlf=6k c1=55p c2=5.5p trst=200p
+* loop values: pump current at vpre, series R, C1, C2, PFD reset delay
+.param icp=24u rlf=1.95k c1=140p c2=7.24p trst=200p
 * loop-gain scale for the spread check (0.7 and 1.4 span the 2:1 spread of Icp*d ln f/dV)
 .param kl=1
 * ring: band 2 of the ring's first cut at tt (osc bench: 1345 / 861 / 435 MHz at
