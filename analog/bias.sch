@@ -118,10 +118,10 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l137 lab=e3}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l138 lab=vdd}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l139 lab=vbn}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l140 lab=vdd}
-T {vbn: MIM 26u x 26u (about 1 pF) with the ring's tail gates sets the dominant pole:
-replica tracking -3 dB at about 120 MHz, vbp at about 180 MHz, no peaking (tt); it also holds vbn
-against the pump's and the ring's gate kicks} 580 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CV model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+T {vbn: MIM 45u x 45u (about 3 pF) sets the dominant pole. Without the vbp replica the loop's gain
+is higher, and 1 pF peaked by 12.7 dB at ff_cold; 3 pF gives at most 1.3 dB there and still
+tracks at 54 MHz or more in the lock region at ss_hot. It also holds vbn against gate kicks} 580 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CV model=cap_cmim w=45.0e-6 l=45.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 770 0 0 {name=l59 lab=vbn}
 C {devices/lab_pin.sym} 600 830 0 0 {name=l60 lab=vss}
 T {off state: vbn to vss, vbp to vdd} 380 -620 0 0 0.2 0.2 {}

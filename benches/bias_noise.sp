@@ -9,8 +9,13 @@ bias_noise: the bias generator's noise referred to vctrl, with the ring's load a
 *   bias_1m_nv      vbn referred to vctrl at 1 MHz, nV/rtHz
 *   vbp_white_nv, vbp_1m_nv   the same for vbp
 *   bias_track_mhz  lowest -3 dB frequency of vbn/vctrl (the replica loop's tracking)
+*   bias_peak_db    highest peaking of vbn/vctrl over its low-frequency value
 *   bias_power_mw   bias supply power, the highest of the three
 *   bias_power_window_mw   bias supply power at the window's fast end (vwlo), its highest
+* and a start-up from en = 0 at each end of the window, with the ring running:
+*   startup_ns      time from en until rep stays within 1 % of the swing of vctrl, the longer end
+*   startup_sx_mv   highest start-up sense node (the injector's gate) over the last 50 ns, where
+*                   the injector must be off
 .include $ROOT/analog/window.spice
 .param vpre={(kwlo+kwhi)/2*vdd}
 .csparam vpre={vpre}
@@ -20,7 +25,7 @@ bias_noise: the bias generator's noise referred to vctrl, with the ring's load a
 VDDB vddb 0 {vdd}
 VDDR vddr 0 {vdd}
 VC vctrl 0 DC {vpre} AC 1
-VEN en 0 {vdd}
+VEN en 0 DC {vdd} PULSE(0 {vdd} 2n 100p 100p 1 2)
 VB0 band0 0 {vdd}
 VB1 band1 0 {vdd}
 VB2 band2 0 0
@@ -38,6 +43,7 @@ let fn = vector(3)
 let wp = vector(3)
 let fp = vector(3)
 let tb = vector(3)
+let tp = vector(3)
 let pw = vector(3)
 let k = 0
 while k < 3
@@ -62,7 +68,10 @@ while k < 3
   let g = mag(v(vbn))
   let g0 = g[0]
   meas ac f3 when g=0.7071*g0 fall=1
+  let gdb = db(g/g0)
+  meas ac pk max gdb
   let tb[k] = f3/1e6
+  let tp[k] = pk
   destroy all
   let k = k + 1
 end
@@ -73,6 +82,29 @@ let pwl = -i(vddb)*vddv*1e3
 echo "bias_power_window_mw = $&pwl"
 destroy all
 
+* start-up at both ends of the window
+let su = vector(2)
+let sxm = vector(2)
+let ve = vector(2)
+let ve[0] = vwlo
+let ve[1] = vwhi
+let k = 0
+while k < 2
+  alter vc dc = ve[k]
+  tran 10p 150n 0 20p
+  let err = abs(v(xbias.rep) - v(vctrl))/(vddv - ve[k])
+  meas tran ts when err=0.01 fall=last
+  meas tran sxmax max v(xbias.sx) from=100n to=150n
+  let su[k] = (ts - 2e-9)*1e9
+  let sxm[k] = sxmax*1e3
+  destroy all
+  let k = k + 1
+end
+
+let x = vecmax(su)
+echo "startup_ns = $&x"
+let x = vecmax(sxm)
+echo "startup_sx_mv = $&x"
 let x = vecmax(wn)
 echo "bias_white_nv = $&x"
 let x = vecmax(fn)
@@ -83,6 +115,8 @@ let x = vecmax(fp)
 echo "vbp_1m_nv = $&x"
 let x = vecmin(tb)
 echo "bias_track_mhz = $&x"
+let x = vecmax(tp)
+echo "bias_peak_db = $&x"
 let x = vecmax(pw)
 echo "bias_power_mw = $&x"
 .endc
