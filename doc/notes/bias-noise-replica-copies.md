@@ -18,13 +18,15 @@ so the buffered copy and its noise are gone. The main replica has twelve copies 
 segment in place of two. The ring's load gates add about 0.2 pF to vctrl, which is small against
 C2. The bias_noise bench now reads:
 
-| corner | white (32 MHz) | 1 MHz | power, lock region | power at vwlo | tracking -3 dB |
-|---|---|---|---|---|---|
-| tt | 6.2 nV/rtHz | 15.2 nV/rtHz | 1.66 mW | 2.27 mW | 322 MHz |
-| ss_hot | 9.0 nV/rtHz | 18.4 nV/rtHz | 1.06 mW | 1.51 mW | 176 MHz |
-| ff_cold | 4.6 nV/rtHz | 13.3 nV/rtHz | 2.46 mW | 3.58 mW | 481 MHz |
+| corner | white (32 MHz) | 1 MHz | power, lock region | power at vwlo | tracking -3 dB | start-up |
+|---|---|---|---|---|---|---|
+| tt | 6.2 nV/rtHz | 15.2 nV/rtHz | 1.66 mW | 2.27 mW | 138 MHz | 57 ns |
+| ss_hot | 9.0 nV/rtHz | 18.4 nV/rtHz | 1.13 mW | 1.51 mW | 50 MHz | 91 ns |
+| ff_cold | 4.6 nV/rtHz | 13.3 nV/rtHz | 2.64 mW | 3.58 mW | 272 MHz | 39 ns |
 
-(`signoff sim signoff/rollingrate.toml bias_noise --corner CORNER`). The 1 MHz target (20 nV/rtHz)
+(`signoff sim signoff/rollingrate.toml bias_noise --corner CORNER`, with the 3 pF on vbn of the
+note on the replica loop's peaking). The start-up sense node stays below 6 mV once the bias has
+settled, so the injector is off in regulation at both ends of the window. The 1 MHz target (20 nV/rtHz)
 is met at every corner, and the white target (8 nV/rtHz) at tt and ff_cold. At ss_hot the white
 floor is now the amplifier's second stage and input pair, with the replica a third of it. The
 window's fast end at ff_cold draws 3.58 mW, above the 3 mW budget, while the lock region stays

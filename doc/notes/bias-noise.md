@@ -16,3 +16,6 @@ side, then a current-mirror OTA (B = 1/2, 1 pF on vbn for a flat 119 MHz trackin
 whole bias 24 nV/rtHz at 32 MHz, 77 nV at 1 MHz. Still above 5 nV/rtHz: the
 pair's gm would have to triple (about 0.7 mA more than the 1 mW budget allows). Pending for the
 jitter bench to weigh (bias share budgeted at 3.5 ps rms).
+
+Later: the replica, not the amplifier, was the larger part of this noise. The redesign is in the note
+"bias: replica noise, first redesign (twelve replica copies, vbp from vctrl)".
