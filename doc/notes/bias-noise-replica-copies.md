@@ -2,10 +2,10 @@
 
 Seen: the bias_noise bench on the first-cut bias (two replica copies, vbp from a second replica)
 read 25.5 nV/rtHz at 32 MHz and 78 nV/rtHz at 1 MHz referred to vctrl at the N = 15 lock region,
-1.04 mW at vwlo (`signoff sim signoff/rollingrate.toml bias_noise --corner tt`). A per-device
-breakdown of the same .noise showed the main replica's load and tail devices (MBR, MTR, MDR) at
-about 70 % of the noise power and the vbp replica (MBV, MTV, MDV) at about 20 %, in both thermal
-and flicker noise. The amplifier was under 10 %.
+1.04 mW at vwlo (`signoff sim signoff/rollingrate.toml bias_noise --corner tt`). The device contributions of the same
+.noise (ngspice lists them when the analysis is given a summary interval) put most of it in the
+main replica's load and tail devices (MBR, MTR, MDR), the next part in the vbp replica (MBV, MTV,
+MDV), in both thermal and flicker noise, and little in the amplifier.
 
 Cause: inside the loop, a replica device's noise current moves rep as if it were a step of vctrl,
 so it is referred to vctrl through the replica's output conductance, i_n/g_rep. Both scale with

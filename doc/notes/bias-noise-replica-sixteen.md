@@ -11,7 +11,7 @@ bias_noise bench (3 pF on vbn):
 
 (`signoff sim signoff/rollingrate.toml bias_noise --corner CORNER` on the changed netlist).
 
-Cause: the replica is only about a quarter of the white noise at ss_hot, so a third more copies
+Cause: the replica is the smaller part of the white noise at ss_hot, so a third more copies
 moves it by 0.55 nV/rtHz, while the replica's current grows with the copies and takes the lock
 region at ff_cold past the 3 mW budget.
 

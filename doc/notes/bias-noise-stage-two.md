@@ -1,9 +1,9 @@
 # bias: second attempt at the white noise at ss_hot (longer second-stage mirrors)
 
 Seen: after the first redesign the white noise at ss_hot was 9.0 nV/rtHz against the 8 nV/rtHz
-target, and a per-device breakdown of the bias_noise bench's .noise there put the amplifier's second
-stage (the current-mirror OTA, M9 to M16) at about half of the noise power at 32 MHz, the input
-pair at a fifth and the replica at a quarter.
+target, and the device contributions of the bench's .noise there put the largest part of the noise
+at 32 MHz in the amplifier's second stage (the current-mirror OTA, M9 to M16), then the replica,
+then the input pair.
 
 Tried: second-stage NMOS mirrors 1 um to 2 um long, PMOS mirror 0.5 um to 1.5 um (lower gm for the
 same current, so less noise current), and the vbp pass gate twice as wide. On the bias_noise bench
