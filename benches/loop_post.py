@@ -83,11 +83,12 @@ def crossings(t, x, level, rising=True):
 
 
 def supply(data):
-    """vdd: the ideal reference swings from 0 to vdd; $SIGNOFF_VDD, where set, must agree."""
-    vdd = float(np.max(data["ref"]))
+    """vdd: the reference's high level (its upper quartile: the kit inverter that drives ref overshoots
+    its supply at each edge); $SIGNOFF_VDD, where set, must agree."""
+    vdd = float(np.percentile(data["ref"], 75))
     told = os.environ.get("SIGNOFF_VDD")
     if told and abs(float(told) - vdd) > 0.01 * float(told):
-        raise Unmeasurable(f"the reference swings to {vdd:.3f} V, not to SIGNOFF_VDD = {told}")
+        raise Unmeasurable(f"the reference sits at {vdd:.3f} V when high, not at SIGNOFF_VDD = {told}")
     return vdd
 
 

@@ -146,3 +146,21 @@ def test_missing_record_fails(tmp_path):
     out = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)
     assert out.returncode != 0
     assert out.stdout == ""
+
+
+def test_reference_overshoot_reads_the_supply(tmp_path):
+    # the kit inverter driving ref overshoots its supply by 7 % just after each rising edge
+    write_record(tmp_path, FREF)
+    path = tmp_path / "loop.dat"
+    names = path.read_text().splitlines()[0].split()
+    table = np.loadtxt(path, skiprows=1)
+    t = table[:, 0]
+    phase = np.mod(t, 1 / FREF)
+    table[(phase > 100e-12) & (phase < 150e-12), names.index("ref")] += 0.07 * VDD
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.9e")
+    for told, ok in ((VDD, True), (1.26, False)):
+        out = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True,
+                             env={"SIGNOFF_VDD": str(told), "PATH": ""})
+        assert (out.returncode == 0) == ok, out.stderr
