@@ -50,3 +50,24 @@ buffers and filter alone hold 189, so the divider, converter and PFD together wo
 about 80, which a divider of three TSPC 2/3 cells (41 devices each today) cannot. The divider was
 left as it is in this round: a leaner cell must still count at 4.65 GHz at ff_cold (divck bench),
 and the gain (about 8 % for a third fewer devices in the divider) did not justify the risk.
+
+## Run length
+
+The final transient no longer runs a fixed 1.5 us of acquisition and 23 cycles. It pauses every
+four reference cycles from 0.4 us after release, and once the phase has settled
+(doc/notes/loop-settle-check.md) it runs 21 more cycles and stops. The post script prints the whole
+deck's steps, seconds and step cost, and the step cost of its first transient. Measured with the
+new deck (`signoff sim signoff/rollingrate.toml loop --corner tt,ss_hot,ff_cold`, three corners side
+by side on a shared machine):
+
+| corner | settled after release | time steps | run time | first transient, ms a step |
+|---|---|---|---|---|
+| tt | 1.63 us | not finished | over 3000 s | 15.4 |
+| ss_hot | 1.25 us | 95,885 | 2618 s | 19.5 |
+| ff_cold | 1.19 us | 96,385 | 2878 s | 19.0 |
+
+The run at tt settled 1.63 us after release and was then stopped by the 50-minute time-out that the
+configuration still held, a few minutes short of its last 21 cycles, so its rows were not read in
+this round (the time-out is now 90 minutes). The loop settles with a time constant of about 0.18 us
+after it has locked within 50 ps, and the TIE row needs the phase settled to a few picoseconds, so a
+corner still takes 44 to 53 minutes here.

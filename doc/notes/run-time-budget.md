@@ -1,0 +1,59 @@
+# Run time of the sign-off
+
+The sign-off (`signoff run signoff/rollingrate.toml`) must stay within 200 CPU-minutes, summed over
+its runs, and within 45 minutes on 8 cores, so that CI ends within 120 minutes on a 2-core machine.
+On that slower machine the committed tree before this change took about 280 CPU-minutes (loop 150,
+divck 48, osc 26, faults 32, hold 12) and one loop step cost 25.6 ms, against 16.4 ms here.
+
+## Measured runs
+
+Each run below is one `signoff sim signoff/rollingrate.toml BENCH --corner CORNER` of the committed
+benches on the schematic netlists, made on this machine while other jobs shared it. In these runs
+the loop deck's first transient (10 ns at 5 ps) read 15.4 to 21.9 ms a step. On the quiet machine
+the same deck would read about 13.3 ms (0.81 of 16.4 ms, doc/notes/loop-step-cost.md), and on the
+slower machine about 20.7 ms (0.81 of 25.6 ms), so the minutes measured here stand in for the slower
+machine as they are.
+
+| bench | corner | time steps | CPU-minutes | note |
+|---|---|---|---|---|
+| loop | tt | about 114,000 (estimate) | over 50 (stopped by the time-out near its end) | band 3, settled 1.63 us after release |
+| loop | ss_hot | 95,885 | 43.6 | band 5, settled 1.25 us after release |
+| loop | ff_cold | 96,385 | 48.0 | band 1, settled 1.19 us after release |
+| divck | tt, ss_hot, ff_cold | about 28,000 each | 23.8 (all three) | one run through N = 8..15 |
+| osc | tt (6 conditions) | 4,100 to 4,900 a condition | 5.9 (all six) | one condition aborted, see doc/notes/osc-d2s-timestep.md |
+| gate, hold | tt | | 1.75 (both) | |
+
+A loop corner spends about 45 s on the step-cost transient, 7 minutes on band search (three to four
+transients of 117 ns at 40 ps, each from its own operating point) and the rest on the final
+transient, which holds about 4,000 steps before release, 55,000 to 80,000 while the phase settles and
+16,400 for the 21 judged cycles.
+
+## Estimate of the whole sign-off
+
+The rows below count the slower machine's CPU-minutes. Measured rows are taken as they stand;
+the others are estimates, scaled from the figures above by the devices that this change removed.
+
+| part | CPU-minutes | basis |
+|---|---|---|
+| loop, three corners | 145 | measured (tt estimated at 53) |
+| divck, three corners | 24 | measured |
+| osc, 18 conditions | 18 | measured at tt, times three |
+| faults (pump rerun, osc rerun of band_overlap) | 24 | estimate: the osc rerun as osc, the pump rerun 6 |
+| hold, gate, pump | 11 | hold and gate measured at tt, times three; pump 6, unchanged |
+| model fit, jitter (still to come) | 45 | the architecture's estimates (15 and 30) |
+| total | 267 | |
+
+The estimate misses the 200 CPU-minute budget by about 67, and the loop alone takes 145. A loop
+corner also takes 44 to 53 minutes, above the 45 minutes that the whole run may take on 8 cores.
+The cut in step cost (19 %) is far from the half that this budget assumed, and the rest of each
+loop run is needed: band search, the acquisition from the preset, the settling that the TIE row
+needs, and 20 judged cycles.
+
+The specification's two-run provision is therefore proposed for ss_hot and ff_cold, as review item
+R10 describes: the settling run on the model, fitted at that corner, and on transistors at least
+1 us of settling plus 20 judged cycles from a start with every ring, divider and gate node preset,
+void unless the first three fdiv periods equal N (the loop bench prints them). That transistor run
+holds about 67,000 steps and needs no band search, about 25 minutes a corner against 44 to 48, which
+saves about 40 CPU-minutes. The full acquisition stays at tt (lock_typical). Even then the estimate
+stays near 225 CPU-minutes, so a further cut in the deck's step cost (the divider, 127 devices) is
+still needed.
