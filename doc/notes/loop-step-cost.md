@@ -68,6 +68,6 @@ by side on a shared machine):
 
 The run at tt settled 1.63 us after release and was then stopped by the 50-minute time-out that the
 configuration still held, a few minutes short of its last 21 cycles, so its rows were not read in
-this round (the time-out is now 90 minutes). The loop settles with a time constant of about 0.18 us
+this round (the time-out is now 110 minutes). The loop settles with a time constant of about 0.18 us
 after it has locked within 50 ps, and the TIE row needs the phase settled to a few picoseconds, so a
 corner still takes 44 to 53 minutes here.
