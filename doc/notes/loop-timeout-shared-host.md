@@ -10,6 +10,6 @@ static phase 54.1 ps, spur -82.3 dBc, power 6.69 mW and 0.39 mV of ripple on vct
 
 Cause: the redesign did not add devices (the vbp replica's five are gone, the pass gate adds two,
 and the larger replica and pump paths are multipliers on single instances), so the step cost
-doubled with the host's load, which ran eleven or more simulations on eight cores.
+doubled with the host's load, which ran more simulations at once than it has cores.
 
 Fix: none in these blocks. The loop rows at tt above come from that run, not from signoff's.
