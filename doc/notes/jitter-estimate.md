@@ -48,9 +48,9 @@ deviation, and dividing it by Kvco refers it to vctrl (`bias_white_nv` at 32 MHz
 
 Pump. A .noise of pump and bias with vctrl held at the lock point reads the current noise into vctrl
 with both pulses on and with both off. At lock the pump conducts only while up and dn overlap for
-the reset pulse, so the on density is weighted by t_on/Tref and the off density by the rest
-(t_on is the up and dn width of the `pfd` driving the `cp` with coincident edges from kit
-inverters). The static phase error widens one of the two pulses at lock, which this leaves out.
+the reset pulse, so the on density is weighted by t_rst/Tref and the off density by the rest
+(t_rst is the reset pulse that the model's fit measures with the `pfd` driving the `cp` through kit
+inverters; doc/notes/jitter-pfd-step-timestep.md says why the bench no longer times it itself). The static phase error widens one of the two pulses at lock, which this leaves out.
 
 Filter resistor. 4kTR with R, C1 and C2 from the model's fit, through the divider from R to vctrl.
 An AC run of `lf` fitted by the bench itself (`r_own_kohm` and so on) checks the model's values.
