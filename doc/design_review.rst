@@ -27,7 +27,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The window is where up and dn match within 10 % and the replica holds the swing within
        5 %, declared once in ``analog/window.spice``.
      - ``pump`` bench (match and swing at vwlo and vwhi), ``osc`` bench (swing)
-     - STATE-D1
+     - met: over 30 seeds at tt up/dn match ≤ 8.7 % and swing ≤ 0.67 % at both window ends (pump bench, CI run); swing ≤ 0.37 % over 18 conditions of 8 bands (osc bench, CI run)
    * - D2
      - Range and overlap at ss_hot against ff_cold, with an extracted ring at 0.45 to 0.8 of its
        schematic, need about 7:1 in all.
@@ -35,14 +35,14 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Each band spans at least 1.35:1 across the window, the schematic carries wire loads, and the
        band plan is re-centred after extraction.
      - ``osc`` rows range_low, range_high, band_overlap at 18 conditions a corner
-     - STATE-D2
+     - schematic: met at 18 conditions a corner (range_low 425.7 MHz, range_high 1795.0 MHz, overlap ≥ 49.1 %, osc bench, CI run); extracted: open (``vco-layout``)
    * - D3
      - With hold = 1 only the filter was held, so the PFD kept pumping 5 to 40 uA into the preset
        and biased band search.
      - high
      - ``hold`` is ORed into both PFD resets.
      - ``hold`` bench, own row ``hold_drift`` (at most 5 mV)
-     - STATE-D3
+     - met: drift ≤ 0.104 mV at three corners (hold bench, CI run)
    * - D4
      - A band table built at -40 °C pushes vctrl out of the window when the tile warms to 125 °C,
        and loss of lock could hang.
@@ -55,13 +55,13 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - Icp is a fixed fraction of I(Vbn) and ``cp`` has no band port.
      - ``model`` bench: bandwidth and peaking at every N and corner
-     - STATE-D5
+     - met: bandwidth spread over N = 8..15 at most 1.20:1 within a corner; rows met at three corners (model bench, CI run)
    * - D6
      - Band search, band hops and en = 0 put unlocked or chattering clocks on clk_out.
      - high
      - Glitch-free gate in ``d2s`` with its enable retimed on the converter's own clock.
      - ``gate`` bench, own row ``gate_pulse`` (at least 45 %); search and hops with the logic
-     - STATE-D6
+     - clk_en and en toggling: met, ≥ 48.8 % (gate bench, CI run); search and hops: open (``logic-D6-gate``)
    * - D7
      - A stopped reference froze all error state on ref flip-flops, and a dead ring walked band
        search to band 7.
@@ -82,38 +82,38 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - medium
      - Bandwidth and peaking are read from the edge-by-edge model by small phase modulation of ref.
      - ``model`` bench, rows bw_low, bw_high, peaking (with the s-domain cross-check printed)
-     - STATE-D9
+     - met: bw 1.99 to 4.44 MHz and peaking ≤ 1.96 dB from modulation; the s-domain cross-check reads 1.95 to 4.17 MHz and ≤ 1.94 dB (model bench, CI run)
    * - D10
      - Kvco taken as 0.7 GHz/V gave 8 to 12 MHz bandwidth at every N.
      - high
      - The loop is designed from the measured oscillator gain.
      - ``model`` bench fits the gain at each lock point
-     - STATE-D10
+     - met: bw_low 1.99 MHz (ss_hot), bw_high 4.44 MHz (ff_cold), peaking 1.96 dB (ss_hot) from the gain measured at each lock point (model bench, CI run)
    * - D11
      - A pump that conducts between pulses turns 1 % imbalance into 156 ps of static offset.
      - high
      - Between pulses the currents are steered to a dump node held at vctrl.
      - row ``pump_offset`` (30 seeds), row ``static_phase``
-     - STATE-D11
+     - met: pump_offset ≤ 85.4 ps over 30 seeds with the pfd driving the pump; static_phase ≤ 57.2 ps at three corners (pump and loop benches, CI run)
    * - D12
      - At ff_cold the top band at the fast window end runs far above 960 MHz, and a divider that
        fails there reads low counts during band search.
      - high
      - Divider and converter rated to 1.2 times the ring's highest frequency at each corner.
      - ``divck`` bench, own row ``div_count``
-     - STATE-D12
+     - met: 0 miscounts at 3150 / 2221 / 4657 MHz (tt / ss_hot / ff_cold; divck bench, CI run)
    * - D13
      - A 2 mV ripple budget gives -26 dBc and 33 ps TIE.
      - medium
      - Kvco times the ripple at most 2 MHz, C2 of C1/20 to C1/10.
      - rows ``spur`` and ``tie``; the loop bench prints the ripple
-     - STATE-D13
+     - met: spur ≤ −70.3 dBc, TIE ≤ 5.3 ps, ripple ≤ 0.43 mV at three corners (loop bench, CI run)
    * - D14
      - Pump, R and bias noise flow all the time, 5 to 12 ps together against the 3 ps budgeted.
      - high
      - Budget per source, bias amplifier noise bounded.
      - ``jitter`` bench with each source's share
-     - STATE-D14
+     - open: the shares at ss_hot are ring 15.1, R 4.5, bias 3.4, pump 0.9 ps against the 6, 5, 3.5 and 4.5 ps of this budget (jitter bench, CI run, estimate); ``rollingrate:spec:jitter``
    * - D15
      - The locked transistor loop needs about 0.5 M steps a corner, within 20 minutes only at
        2.4 ms a step.
@@ -121,7 +121,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Step cost measured first; lock shortened only by the preset, never by the step.
      - the loop bench prints steps, seconds and step cost; ``.ci/run`` prints the sign-off's
        CPU-minutes and wall time
-     - STATE-D15
+     - missed: 447 devices (537 before), 20.3 to 23.5 ms a step in the CI run, loop corners 34 to 43 min; ``D15-loop-runtime``
    * - S1
      - A near-edge flag restarts band search forever when no better band exists.
      - medium
@@ -139,7 +139,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - ``d2s`` retimes clk_en through two flip-flops on its own clock before the kit's ICG.
      - ``gate`` bench, own row ``gate_pulse``
-     - STATE-S3
+     - fixed: shortest gated pulse ≥ 48.8 % at three corners with the TSPC retiming flip-flops (gate bench, CI run)
    * - S4
      - Firmware confirms lock at a new ratio from the old ratio's status.
      - medium
@@ -153,7 +153,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Jitter bench before layout; bias generator to at most 8 nV/√Hz white and 20 nV/√Hz at
        1 MHz within 3 mW; fn as high as the bandwidth row allows.
      - ``jitter`` bench at three corners with each source's share; ``bias_noise`` bench
-     - STATE-R1
+     - partly met: bias generator redesigned (vbp from vctrl through a pass gate, twelve replica copies, 3 pF on vbn), its share 2.6 / 3.4 / 1.6 ps at tt / ss_hot / ff_cold; jitter row met at tt (10.8 ps) and ff_cold (6.8 ps), missed at ss_hot (16.1 ps, ring 15.1) (jitter bench, CI run, estimate); bias white noise 9.0 nV/√Hz at ss_hot against 8 (``bias-noise``)
    * - R2
      - At 16.4 to 17.7 ms a step the sign-off comes to about 390 CPU-minutes with the benches
        still to come, so CI on a 2-core machine passes its 120 minutes.
@@ -161,7 +161,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Whole sign-off within 200 CPU-minutes and 45 minutes on 8 cores; step cost halved; every
        run only as long as its figures need.
      - ``.ci/run`` prints the sign-off's CPU-minutes; the loop bench prints its step cost
-     - STATE-R2
+     - missed: step cost 19 % lower, not halved; the sign-off took 215.5 CPU-minutes and 48.9 min on 8 cores (CI run); ``R2-signoff-budget``
    * - R3
      - The loop and pump benches were driven by ideal 10 ps and 30 ps pulses that the macro never
        sees.
@@ -169,13 +169,13 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The reference reaches ``ref`` through kit inverters from a source with real impedance and
        100 ps edges; the pump is driven by the ``pfd``; the loop splits static phase.
      - ``loop``, ``pump``, ``divck``, ``gate``, ``hold`` benches
-     - STATE-R3
+     - done: ``ref`` through 100 Ω and kit inverters in the loop, hold, divck and gate benches, the pump driven by the ``pfd``; the loop splits its static phase into the pump's up/dn width skew (at most 4.3 ps) and the PFD's input skew (up to 42 ps) (loop bench, CI run)
    * - R4
      - The datasheet and the pending list cited figures from decks outside the project.
      - low
      - Every figure from a committed bench, named by its run.
      - reading of ``doc/datasheet.md`` and ``README.md``
-     - STATE-R4
+     - done for this state: README and datasheet figures name the CI run or a named bench run
    * - R5
      - The project carried its own lock row where the specification asks for rows at typical
        alone and at every corner, and for the logic's reset test.
@@ -196,20 +196,20 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - medium
      - The model measures every block by simulation; a circuit fault moves a model row.
      - ``[[fault]]`` ``lf_c1_at_c2_size`` with fails = spec:peaking
-     - STATE-R7
+     - done: ``lf_c1_small`` (C1 drawn at C2's size) fails peaking (CI run); the model measures R, C1 and C2 by an AC run of ``lf``
    * - R8
      - Files opened with summaries of their steps, and documents cited work by the tool that did it.
      - low
      - Headers trimmed, comments mostly short labels, documents cite committed runs.
      - reading at the next review
-     - STATE-R8
+     - done for the files of this state; the older notes were not all re-read
    * - R9
      - The filter resistor's share, sqrt(kT·N·Kvco/Icp)/f0 whatever R is, is 5 to 8 ps with Icp at
        most 10 uA.
      - high
      - Icp 20 to 30 uA, C1 and C2 scaled up and R down to keep fn and zeta.
      - ``jitter`` bench, share ``rj_r_ps`` at most 4 ps at every corner
-     - STATE-R9
+     - partly met: Icp 23.4 µA at the tt lock point (15.8 to 43.7 µA over corners), R 1.93 kΩ, C1 140 pF, C2 7.24 pF, MIM 97,600 µm²; resistor share 3.2 / 4.5 / 1.9 ps, over 4 at ss_hot (jitter bench, CI run); ``R9-resistor-share``
    * - R10
      - Ten reference cycles on transistors started in lock cannot give the loop rows: the divider
        has no reset and a 0.3 % frequency error still leaves 79 ps after 0.5 us.
@@ -217,7 +217,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Where the two-run provision is used, at least 1 us of settling and 20 judged cycles from a
        preset start, void unless the first three fdiv periods equal N.
      - the loop bench prints its first fdiv periods and settling
-     - STATE-R10
+     - bench done: the loop prints its first three fdiv periods (15, 15, 15 at every corner) and its settling; full acquisition kept at every corner, the two-run provision not used
    * - R11
      - The divider samples its three ratio bits at three different edges, so a ratio launched at
        fdiv's rise gives a wrong-way first period on 6 of 14 adjacent hops.
@@ -225,7 +225,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The ratio is launched at fdiv's falling edge; the model's divider samples each bit where the
        cells do.
      - transistor divider case with every adjacent change; hop rows from that model
-     - STATE-R11
+     - model: done, the fit's divider run on transistors reads 13, 12, 14, 13 for a launch at fdiv's rise and at its fall, at three corners (model bench); the transistor case of every adjacent change: open (``R11-divider-hops``)
    * - R12
      - The agreement's ratio step 14 to 15 crosses a band at tt, so it is a relock, not a ratio step.
      - medium

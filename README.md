@@ -3,12 +3,14 @@
 rollingrate is a per-tile clock PLL for the compute tiles of a many-core accelerator, in IHP SG13G2
 1.2 V CMOS: an integer-N charge-pump PLL that multiplies a 64 MHz reference to 512–960 MHz in
 64 MHz steps (N = 8..15), from 1.14 to 1.26 V and −40 to 125 °C. Its oscillator is a self-biased
-(Maneatis) ring of symmetric-load differential cells with a replica-feedback bias; its differential
+(Maneatis) ring of symmetric-load differential cells with a replica-feedback bias. The differential
 charge pump takes its current from the same Vbn, so the loop gain does not follow N. Eight bands,
 chosen by a band search with the filter held at a preset, cover the range at every corner.
 
-This is the first cut: the whole analog loop on transistors, locked at 960 MHz. The logic, the
-model, the firmware and the drawn oscillator come later (`signoff/pending` lists all that is not
+The whole analog loop is on transistors and locks at 960 MHz at every corner. An edge-by-edge model,
+fitted from block simulations at each corner, gives the loop's bandwidth, peaking and hops, and a
+jitter bench estimates the random jitter from impulse sensitivity functions and device noise. The
+logic, the firmware and the drawn oscillator come later (`signoff/pending` lists all that is not
 built or not met yet).
 
 ## Block diagram
@@ -26,41 +28,52 @@ built or not met yet).
 ```
 
 Blocks (one xschem schematic each in `analog/`, netlisted by `make netlist`): `pfd`, `cp`, `lf`,
-`bias`, `ring`, `d2s`, `div`; the levels above, `vco` and `pll_top`, are included by the benches.
-The control window is declared once, in `analog/window.spice`.
+`bias`, `ring`, `d2s`, `div`. The levels above, `vco` and `pll_top`, are included by the benches.
+The control window is declared once, in `analog/window.spice`. The bias generator passes vctrl
+itself to the ring's loads as vbp and sets vbn with its replica, and the pump runs at three times
+the current of the first cut (about 24 µA at tt) into a filter of R 1.93 kΩ, C1 140 pF and C2 7.2 pF.
+The model is in `model/` (its page is `model/README.md`), and the search and lock timing that it
+shares with the logic is declared in `rtl/rr_timing.svh`.
 
 ## Results
 
-All figures are on the schematic netlists with their estimated wire loads (nothing is drawn yet),
-from the sign-off run of the committed tree that `.ci/run` made on a clean clone on 2026-12-20
-(`signoff run signoff/rollingrate.toml`; 35 min for the rows, the three loop corners side by side;
-the whole of `.ci/run` took 2439 s, 41 min, on 8 cores).
-"Worst" is over the corners tt, ss_hot and ff_cold; the oscillator rows over 1.14/1.26 V and
-−40/27/125 °C at each.
+Every figure is a transistor simulation of the schematic netlists with their estimated wire loads
+(nothing is drawn yet), a figure of the fitted model, or an estimate, as the table says. All come
+from the sign-off run of commit f82c242 that `.ci/run` made on a clean clone on 2026-12-20
+(`signoff run signoff/rollingrate.toml`: 48.9 min and 215.5 CPU-minutes on 8 cores, the whole of
+`.ci/run` 3177 s). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator rows
+over 1.14/1.26 V and −40/27/125 °C at each. `doc/datasheet.md` gives every corner.
 
-| row | limit | worst | where | bench |
+| row | limit | worst | where | bench, kind |
 |---|---|---|---|---|
-| range_low | ≤ 512 MHz | 428.2 MHz | ff_cold, 125 °C, 1.26 V | osc |
-| range_high | ≥ 960 MHz | 1787.2 MHz | ss_hot, 27 °C, 1.14 V | osc |
-| band_overlap | ≥ 10 % | 47.8 % | ff_cold, 125 °C, 1.26 V | osc |
-| spur (stretch −35) | ≤ −32 dBc | −68.8 dBc | tt | loop |
-| tie | ≤ 20 ps p-p | 4.6 ps | tt | loop |
-| static_phase | ≤ 150 ps | 79.0 ps | ss_hot | loop |
-| power | ≤ 14 mW, tt | 5.99 mW | tt | loop |
-| pump_offset | ≤ 150 ps, 30 seeds | 14.6 ps | tt, seed 4 | pump |
-| lock_typical, lock_corners | 1 | 1 at every corner (lock 1.14 / 0.89 / 0.88 µs after hold release at tt / ss_hot / ff_cold, bands 3 / 5 / 1) | all | loop |
-| hold_drift (own row, D3) | ≤ 5 mV | 0.060 mV | ss_hot | hold |
-| div_count (own row, D12) | 0 miscounts | 0 (at 3142 / 2207 / 4653 MHz) | all | divck |
-| gate_pulse (own row, D6, S3) | ≥ 45 % | 48.9 % | ff_cold | gate |
-| bandwidth, peaking, hop, agreement, jitter, logic, firmware, flow | — | not built yet | — | pending |
+| range_low | ≤ 512 MHz | 425.7 MHz | ff_cold, 125 °C, 1.26 V | osc, schematic |
+| range_high | ≥ 960 MHz | 1795.0 MHz | ss_hot, 27 °C, 1.14 V | osc, schematic |
+| band_overlap | ≥ 10 % | 49.1 % | ff_cold, 125 °C, 1.26 V | osc, schematic |
+| lock_typical, lock_corners | 1 | 1 at every corner, 0.88 / 1.08 / 0.72 µs after hold release | all | loop, schematic |
+| spur (stretch −35) | ≤ −32 dBc | −70.3 dBc | tt | loop, schematic |
+| tie | ≤ 20 ps p-p | 5.3 ps | tt | loop, schematic |
+| static_phase | ≤ 150 ps | 57.2 ps | ss_hot | loop, schematic |
+| power | ≤ 14 mW, tt | 6.65 mW | tt | loop, schematic |
+| pump_offset | ≤ 150 ps, 30 seeds | 85.4 ps | tt | pump, schematic |
+| bw_low, bw_high | 1.5–5 MHz | 1.99 to 4.44 MHz | ss_hot, ff_cold | model |
+| peaking | ≤ 3 dB | 1.96 dB | ss_hot | model |
+| hop_settle | ≤ 3 µs | 1.09 µs | ss_hot | model |
+| band_hop (stretch) | ≤ 8 µs | 1.76 µs | all | model |
+| jitter | ≤ 12 ps rms | **16.1 ps, missed** (10.8 at tt, 6.8 at ff_cold) | ss_hot | jitter, estimate |
+| hold_drift (own row, D3) | ≤ 5 mV | 0.104 mV | ss_hot | hold, schematic |
+| div_count (own row, D12) | 0 miscounts | 0 (at 3150 / 2221 / 4657 MHz) | all | divck, schematic |
+| gate_pulse (own row, D6, S3) | ≥ 45 % | 48.8 % | ss_hot | gate, schematic |
+| agreement, logic, firmware, flow, drawn vco | | not built yet | | pending |
 
-The loop bench at each corner: 98.7–99.7 k time steps of 20 ps after release, 16.4–17.7 ms a step,
-30–34 min a corner (`doc/notes/loop-step-cost.md`). `signoff/pending` lists every row not built.
-
+The jitter estimate at ss_hot is 15.1 ps from the ring, 4.5 from the filter resistor, 3.4 from the
+bias generator and 0.9 from the pump. The run-time budget (200 CPU-minutes and 45 minutes on
+8 cores) is missed too. Both stand in `signoff/pending` with their figures, beside every row not
+built yet.
 
 Plots: `doc/plots/tuning.png` (the eight bands at tt, osc bench), `doc/plots/lock.png` (vctrl and
 the ref-to-fdiv phase from hold release at tt, loop bench), `doc/plots/lock_behav.png` (the
-behavioural reference deck), `doc/plots/gate.png` (the clock gate opening and closing, gate bench).
+behavioural reference deck), `doc/plots/gate.png` (the clock gate opening and closing, gate bench),
+`doc/plots/phase_noise.png` (output phase noise by source at tt, jitter bench, estimate).
 
 ## Commands
 
@@ -69,21 +82,25 @@ The main job, the locked transistor loop at tt (band search, lock at N = 15, `do
     make loop
 
 The tests (what `.ci/run` runs): netlists current, unit tests, the behavioural reference loop, the
-corner guard, then the whole sign-off:
+corner guard, then the whole sign-off with its CPU-minutes and wall time:
 
     make test
 
-`make loop CORNER=ss_hot` runs another corner; an unknown corner (e.g. `nokit`) is refused with the
-list of known ones.
+`make loop CORNER=ss_hot` and `make model CORNER=ss_hot` run another corner, and an unknown corner
+(e.g. `nokit`) is refused with the list of known ones. `make phase-noise` writes
+`doc/plots/phase_noise.png` from the jitter bench at tt (not part of CI).
 
 The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem and the IHP SG13G2
 kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-(`signoff/pending`), which CI prints.
+(`signoff/pending`), which CI prints. The Python packages (numpy, matplotlib, pytest) come from PyPI
+into a venv that `.ci/run` makes.
 
 ## Documents
 
-- `doc/datasheet.md`: the figures per corner.
-- `doc/design_review.rst`: each design-review finding, the test or run that covers it, and its state.
-- `doc/notes/`: each design failure met, with its cause and fix.
+- `doc/datasheet.md`: the figures per corner, each with the run that made it.
+- `doc/design_review.rst`: each design-review finding, its failing case, severity, fix, the test or
+  run that covers it, and its state.
+- `doc/notes/`: each design failure met, with its cause and fix, and each redesign attempt.
+- `model/README.md`: the edge-by-edge model and its fit.
 - `rtl/README.md`: rules for the logic still to be built.

@@ -14,3 +14,9 @@ and ff_cold ran with the new d2s.
 
 Fix: open. Until the cause is found, the osc rows at tt, 27 C, 1.14 V are not measured with the
 new d2s.
+
+Outcome: with the redesigned bias generator (vbp from vctrl through its pass gate, twelve replica
+copies, 3 pF on vbn), the same condition runs through with the TSPC flip-flops in d2s: the CI run of
+the sign-off read fmin 149.6 MHz, fmax 2310.5 MHz and an overlap of 126.1 % at tt, 27 C, 1.14 V,
+and no osc condition at any corner stopped. The cause of the earlier collapse was not found, so the
+bench keeps no workaround for it.

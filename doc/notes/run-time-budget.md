@@ -57,3 +57,16 @@ holds about 67,000 steps and needs no band search, about 25 minutes a corner aga
 saves about 40 CPU-minutes. The full acquisition stays at tt (lock_typical). Even then the estimate
 stays near 225 CPU-minutes, so a further cut in the deck's step cost (the divider, 127 devices) is
 still needed.
+
+## The CI run
+
+The sign-off run that `.ci/run` made on a clean clone of commit f82c242 on 2026-12-20, with the
+redesigned bias generator, pump and filter and the model and jitter benches in it, took 48.9 minutes
+and 215.5 CPU-minutes on 8 cores (GNU time over `signoff run`), and `.ci/run` 3177 s in all. Both
+miss the budget. The loop took 113 CPU-minutes: 2156 s at tt (94,223 steps, 20.3 ms a step),
+2583 s at ss_hot (119,590 steps, 19.7 ms, settled only 1.69 us after release) and 2042 s at ff_cold
+(72,474 steps, 23.5 ms). The model bench took 3.0 to 3.3 CPU-minutes a corner and the jitter bench
+about 4.5 plus its own model fit. The two planted faults took 218 s of wall time. On a 2-core machine
+the same run would need at least 108 minutes (its CPU-minutes over two cores), which with the
+tests and the installs leaves only a few minutes of the 120 that CI has, so the cuts named above are
+needed before more benches join.
