@@ -18,6 +18,12 @@ NETLISTS := $(SCH:.sch=.spice)
 # the corners that the locked limits declare (tt ss_hot ff_cold)
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c&&/^name/{gsub(/"/,"",$$3);print $$3;c=0}' signoff/rollingrate.limits.toml)
 
+# refuses a corner that the locked limits do not declare
+define check_corner
+@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
+  echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
+endef
+
 .PHONY: netlist loop model behav test phase-noise
 netlist: $(NETLISTS)
 
@@ -32,15 +38,13 @@ $(ANALOG)/%.spice: $(ANALOG)/%.sch $(wildcard $(ANALOG)/*.sch) $(wildcard $(ANAL
 
 # The main job: the transistor loop at one corner (band search, lock at N = 15), then its plot.
 loop:
-	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
-	  echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
+	$(check_corner)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	python3 benches/plot_lock.py build/signoff/rollingrate.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png
 
 # The edge-by-edge model at one corner, fitted from its own block simulations.
 model:
-	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
-	  echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
+	$(check_corner)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Output phase noise by source at tt from the jitter bench (an estimate; not run by CI).

@@ -7,13 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from model.spice import SimulationError
+
 DECKS = Path(__file__).resolve().parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"(?i)(^|\s)(error|aborted|singular|timestep too small|without convergence)")
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 class Run:
