@@ -3,6 +3,7 @@
 #   make loop      the main job: the locked transistor loop at tt, with doc/plots/lock.png
 #   make model     the model bench at one corner: block fits, bandwidth, peaking and hops
 #   make phase-noise   the jitter bench at tt and doc/plots/phase_noise.png (not in CI)
+#   make tuning    the osc bench at tt, 1.2 V, 27 C and doc/plots/tuning.png (not in CI)
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -24,7 +25,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model behav test phase-noise
+.PHONY: netlist loop model behav test phase-noise tuning
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -53,6 +54,14 @@ model:
 phase-noise:
 	-signoff sim $(CONFIG) jitter --corner tt
 	python3 -m benches.jitter.plot build/signoff/rollingrate.sim.jitter/spec/jitter/tt doc/plots/phase_noise.png
+
+# The tuning curves: the osc bench at the nominal condition alone, where it runs every band at seven
+# points across the window, then the plot, which names the commit (-dirty when files were changed).
+TUNING_RUN := build/tuning/spec/osc/tt_temp_27.0_vdd_1.2
+tuning:
+	signoff sim -j 1 --out build/tuning $(CONFIG) osc --corner tt --at vdd=1.2 --at temp=27
+	python3 benches/plot_tuning.py $(TUNING_RUN)/tuning_curve.txt doc/plots/tuning.png \
+	  "osc bench (benches/osc.sp), schematic, make tuning at commit $$(git describe --always --dirty)"
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:

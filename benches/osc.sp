@@ -1,13 +1,16 @@
 osc: ring + replica bias, every band's frequency at both ends of the control window
 * The bias follows vctrl, which an ideal source holds at vwlo (fast end) and vwhi (slow end);
-* each of the 8 bands is run at both ends (16 short transients; at the nominal 1.2 V also at vpre,
-* for the tuning plot). The ring's outputs carry the converter's load: an instance of d2s
-* (clk_en = 0, its clock gate closed) on its own supply, so i_mA in the table is ring + bias.
-* Writes tuning.txt (the per-band table) in the run folder; benches/plot_tuning.py plots it.
+* each of the 8 bands is run at both ends (16 short transients). At the nominal 1.2 V every band
+* is also run at five more points, vpre and two on either side of it, so its curve has 7 points
+* evenly spaced from vwlo to vwhi (56 transients). The ring's outputs carry the converter's load:
+* an instance of d2s (clk_en = 0, its clock gate closed) on its own supply, so i_mA in the table is
+* ring + bias. Writes tuning.txt (the per-band table) in the run folder and, at 1.2 V only,
+* tuning_curve.txt (one row a point), which benches/plot_tuning.py plots.
 * Frequency: rising crossings of ckp - ckn after 1.5 guessed cycles of settling, over 3 more, at
 * 55 steps a guessed cycle; each run's guess comes from the run before it (the tt ratios between
 * runs), and a run more than 10 % faster or 40 % slower than its guess is run again with the
-* new guess, so every measured cycle has >= 50 steps (printed: steps_per_cycle_min).
+* new guess, so every measured cycle has >= 50 steps (printed: steps_per_cycle_min). The points
+* between the ends and vpre run last, each guessed from its measured neighbours (log-linear).
 * Replica swing error: (mean v(rep) - vctrl) / (vdd - vctrl), the replica's output against the
 * swing it must hold (vdd .. vctrl), in %.
 .include $ROOT/analog/window.spice
@@ -32,9 +35,10 @@ XD ckp ckn 0 en ck ckd vddd 0 d2s
 
 .control
 set num_threads=1
-* guesses (MHz): 1.03 x the tt 1.2 V figures, index 3*band + point (point 0 = vwlo, 1 = vpre, 2 = vwhi)
+* guesses (MHz): 1.03 x the tt 1.2 V figures at vwlo, vpre and vwhi, index 3*band + 0, 1, 2
 compose ftt values 648 399 193 1000 628 309 1325 845 419 1627 1050 525 1915 1244 629 2187 1430 729 2448 1607 826 2699 1779 919
-let nr = 24
+* results: index 7*band + point, point 0 = vwlo, 3 = vpre, 6 = vwhi
+let nr = 56
 let fres = vector(nr)*0
 let eres = vector(nr)*0
 let vres = vector(nr)*0
@@ -55,13 +59,14 @@ let vwl = v(nwl)
 let vwh = v(nwh)
 let vd0 = v(vddr)
 setplot const
-foreach i 2 5 8 11 14 17 20 23 22 19 16 13 10 7 4 1 0 3 6 9 12 15 18 21
-  let bb = floor($i/3)
-  let e = $i - 3*bb
+* the ends and vpre in their usual order, then the points between them
+foreach i 6 13 20 27 34 41 48 55 52 45 38 31 24 17 10 3 0 7 14 21 28 35 42 49 1 2 4 5 8 9 11 12 15 16 18 19 22 23 25 26 29 30 32 33 36 37 39 40 43 44 46 47 50 51 53 54
+  let bb = floor($i/7)
+  let e = $i - 7*bb
   let a0 = bb - 2*floor(bb/2)
   let a1 = floor(bb/2) - 2*floor(bb/4)
   let a2 = floor(bb/4)
-  let vcv = vwl + (vwh - vwl)*e/2
+  let vcv = vwl + (vwh - vwl)*(e/6)
   let a0 = a0*vd0
   let a1 = a1*vd0
   let a2 = a2*vd0
@@ -69,12 +74,26 @@ foreach i 2 5 8 11 14 17 20 23 22 19 16 13 10 7 4 1 0 3 6 9 12 15 18 21
   alter VB1 dc = $&a1
   alter VB2 dc = $&a2
   alter VC dc = $&vcv
-  let fg = ftt[$i]*corr*1e6
+  let side = floor(e/3)
+  let t3 = e/3 - side
+  let ilo = 7*bb + 3*side
+  let ihi = ilo + 3
+  let jlo = 3*bb + side
+  let fg = ftt[jlo]*corr*1e6
+  if t3 gt 0
+    if fres[ilo]*fres[ihi] gt 0
+      let fg = exp((1 - t3)*ln(fres[ilo]) + t3*ln(fres[ihi]))*1e6
+    else
+      let fg = (ftt[jlo]*(1 - t3) + ftt[jlo + 1]*t3)*corr*1e6
+    end
+  end
   let tries = 0
   let again = 1
-  if e eq 1
-    if vnom eq 0
-      let again = 0
+  if e ne 0
+    if e ne 6
+      if vnom eq 0
+        let again = 0
+      end
     end
   end
   let fm = 0
@@ -136,7 +155,9 @@ foreach i 2 5 8 11 14 17 20 23 22 19 16 13 10 7 4 1 0 3 6 9 12 15 18 21
   let ampl[$i] = vecmin(v(ckp)*w + (1 - w)*10)
   if fm gt 0
     let spc[$i] = nw/((tsto - tset)*fm)
-    let corr = fm/(ftt[$i]*1e6)
+    if t3 eq 0
+      let corr = fm/(ftt[jlo]*1e6)
+    end
   else
     let dead = dead + 1
     let spc[$i] = 1000
@@ -153,9 +174,9 @@ let spcmin = vecmin(spc)
 echo "# band vwlo_V f_vwlo_MHz vpre_V f_vpre_MHz vwhi_V f_vwhi_MHz span err_vwlo_pct err_vwhi_pct i_vwlo_mA i_vpre_mA i_vwhi_mA ckp_hi_V ckp_lo_V" > tuning.txt
 echo "osc table: band vwlo_V f_vwlo_MHz vpre_V f_vpre_MHz vwhi_V f_vwhi_MHz span err_vwlo_pct err_vwhi_pct i_vwlo_mA i_vpre_mA i_vwhi_mA ckp_hi_V ckp_lo_V"
 foreach b 0 1 2 3 4 5 6 7
-  let il = 3*$b
-  let im = 3*$b + 1
-  let ih = 3*$b + 2
+  let il = 7*$b
+  let im = 7*$b + 3
+  let ih = 7*$b + 6
   let flo = fres[il]
   let fpr = fres[im]
   let fhi = fres[ih]
@@ -191,7 +212,7 @@ foreach b 0 1 2 3 4 5 6 7
     let errmax = abs(eh)
   end
   if $b lt 7
-    let fnext = fres[ih + 3]
+    let fnext = fres[ih + 7]
     let ov = -100
     if fnext gt 0
       let ov = 100*(flo - fnext)/fnext
@@ -203,6 +224,20 @@ foreach b 0 1 2 3 4 5 6 7
 end
 if dead gt 0
   let ovmin = -100
+end
+
+* tuning curves at 1.2 V (file tuning_curve.txt in the run folder)
+if vnom gt 0
+  echo "# band point vctrl_V f_MHz i_mA" > tuning_curve.txt
+  foreach b 0 1 2 3 4 5 6 7
+    foreach k 0 1 2 3 4 5 6
+      let ip = 7*$b + $k
+      let vp = vres[ip]
+      let fp = fres[ip]
+      let ip_ma = ires[ip]*1000
+      echo "$b $k $&vp $&fp $&ip_ma" >> tuning_curve.txt
+    end
+  end
 end
 echo "fmin_mhz = $&fmin"
 echo "fmax_mhz = $&fmax"
