@@ -3,6 +3,7 @@
 usage: python3 benches/plot_tuning.py RUN_FOLDER/tuning_curve.txt doc/plots/tuning.png "RUN NAME"
 """
 
+import math
 import sys
 
 import matplotlib
@@ -39,8 +40,10 @@ def read_curves(path):
             values = [float(word) for word in words]
         except ValueError as error:
             raise TableError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise TableError(f"{path}:{number}: a value that is not finite")
         band, point, vctrl, freq = values[:4]
-        if band != int(band) or point != int(point) or not 0 <= band < BANDS:
+        if band != int(band) or point != int(point) or not 0 <= band < BANDS or point < 0:
             raise TableError(f"{path}:{number}: band {words[0]}, point {words[1]}")
         key = (int(band), int(point))
         if key in points:

@@ -102,6 +102,16 @@ def test_short_row_fails(tmp_path):
         plot_tuning.read_curves(edited(tmp_path, cut))
 
 
+@pytest.mark.parametrize("field, value", [(0, "nan"), (2, "nan"), (3, "inf")])
+def test_value_not_finite_fails(tmp_path, field, value):
+    def spoil(band, point, words):
+        if (band, point) == (3, 5):
+            words[field] = value
+        return words
+    with pytest.raises(plot_tuning.TableError, match="not finite"):
+        plot_tuning.read_curves(edited(tmp_path, spoil))
+
+
 def test_repeated_point_fails(tmp_path):
     def repeat(band, point, words):
         if (band, point) == (2, 4):
