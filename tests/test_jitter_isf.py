@@ -91,3 +91,48 @@ def test_kick_schedule_spreads_phases():
         fractions = np.sort(np.mod(np.array(times)[np.array(nodes) == node] / period, 1.0))
         assert len(fractions) == PHASES
         assert np.max(np.diff(fractions)) == pytest.approx(1 / PHASES)
+
+
+def test_cycle_mean_of_a_supply_current():
+    t = np.linspace(0, 5.3 / F0, 20001)
+    signal = np.sin(2 * np.pi * F0 * t + 0.4)
+    current = 1.5e-3 + 0.8e-3 * np.sin(2 * np.pi * F0 * t + 1.1) + 0.3e-3 * np.cos(4 * np.pi * F0 * t)
+    assert isf.cycle_mean(t, signal, current) == pytest.approx(1.5e-3, rel=1e-4)
+    assert isf.cycle_mean(t, signal, 2 * current) == pytest.approx(3.0e-3, rel=1e-4)
+
+
+def test_cycle_mean_weights_the_cycle_by_time():
+    t = np.linspace(0, 3.2 / F0, 32001)
+    signal = np.sin(2 * np.pi * F0 * t)
+    high_first = np.where((t * F0) % 1 < 0.25, 4e-3, 0.0)
+    low_first = np.where((t * F0) % 1 < 0.75, 0.0, 4e-3)
+    assert isf.cycle_mean(t, signal, high_first) == pytest.approx(1e-3, rel=1e-3)
+    assert isf.cycle_mean(t, signal, low_first) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_cycle_mean_needs_a_whole_cycle():
+    t = np.linspace(0, 0.8 / F0, 801)
+    with pytest.raises(ValueError):
+        isf.cycle_mean(t, np.sin(2 * np.pi * F0 * t + 0.1), np.ones_like(t))
+
+
+def test_linearity_of_equal_and_scaled_sets():
+    small = np.array([3e12, -5e12, 1e12, 4e12])
+    assert isf.linearity(small, small) == pytest.approx((0.0, 0.0), abs=1e-9)
+    rms, peak = isf.linearity(small, 1.02 * small)
+    assert rms == pytest.approx(2.0, rel=1e-6)
+    assert peak == pytest.approx(2.0, rel=1e-6)
+
+
+def test_linearity_is_relative_to_the_first_set():
+    small = np.array([2e12, -2e12, 2e12, -2e12])
+    large = np.array([2e12, -2e12, 2e12, -1e12])
+    assert isf.linearity(small, large) == pytest.approx((25.0, 50.0), rel=1e-9)
+    assert isf.linearity(large, small) == pytest.approx((100 * np.sqrt(0.25 / 3.25), 50.0), rel=1e-9)
+
+
+def test_linearity_of_unpaired_or_garbled_sets_fails():
+    with pytest.raises(ValueError):
+        isf.linearity([1e12, 2e12, 3e12], [1e12, 2e12])
+    with pytest.raises(ValueError):
+        isf.linearity([1e12, np.nan], [1e12, 2e12])

@@ -19,7 +19,7 @@ SETTLE = 8              # periods before the first kick
 SPACING = 2             # periods from one kick to the next
 PHASES = 12             # kicks on each of stage 2's three nodes
 STEPS = 80              # time steps a period while kicking
-CHARGE = 2e-15          # C a kick, checked for linearity at twice this
+CHARGE = 8e-15          # C a kick, 2 fC for each of the four device copies; checked for linearity at twice this
 KICK_WIDTH = 20e-12
 KICKED = ["xvco.xring.n2p", "xvco.xring.n2n", "xvco.xring.t2"]
 VCTRL_STEP = 0.01       # V either side of the model's lock point
@@ -40,8 +40,12 @@ def band_bits(band):
     return {"b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
 
 
+def wave(run):
+    return run.table("wave.txt", {"ring.sp": 1 + len(WAVE), "ring_gain.sp": 3}[run.deck])
+
+
 def ring_frequency(run, skip_periods, period_guess):
-    data = run.table("wave.txt", 1 + len(WAVE) if run.deck == "ring.sp" else 2)
+    data = wave(run)
     keep = data[:, 0] > skip_periods * period_guess
     times, directions = isf.crossings(data[keep, 0], data[keep, 1])
     return 1 / isf.period(times, directions)
@@ -190,6 +194,9 @@ def main():
     f_base, f_vbn, f_vbp = (ring_frequency(run, 4, period) for run in gains)
     k_vbn = (f_vbn - f_base) / BIAS_STEP
     k_vbp = (f_vbp - f_base) / BIAS_STEP
+    base = wave(gains[0])
+    settled = base[:, 0] > 4 * period
+    ring_power = isf.cycle_mean(base[settled, 0], base[settled, 1], base[settled, 2])
     bias = Run(workdir, "bias_noise", "bias_noise.sp", {"vc": v_lock, **bits, "kn": k_vbn, "kp": k_vbp})
     run_all([bias], CORES)
 
@@ -281,6 +288,7 @@ def main():
         "band": band, "vlock_v": v_lock, "vlock_model_v": v_model, "f_kicked_mhz": f_lock / 1e6,
         "kvco_ghz_v": gain / 1e9, "kvco_model_ghz_v": kvco(params, band, v_lock) / 1e9,
         "kvco_bias_path_ghz_v": need(bias, "gain_hz_v") / 1e9,
+        "ring_mw": ring_power * 1e3,
         "k_vbn_ghz_v": k_vbn / 1e9, "k_vbp_ghz_v": k_vbp / 1e9,
         "icp_ua": icp * 1e6, "icp_model_ua": pump_current(params, v_lock) * 1e6,
         "t_rst_model_ps": params.t_rst * 1e12,

@@ -19,6 +19,20 @@ def period(times, directions):
     return float(np.mean(np.diff(rising)))
 
 
+def cycle_mean(time, signal, value):
+    """Mean of value over the whole cycles of signal between its first and last rising crossing."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    times, directions = crossings(time, signal)
+    rising = times[directions > 0]
+    if len(rising) < 2:
+        raise ValueError("fewer than two rising crossings")
+    start, end = rising[0], rising[-1]
+    grid = np.concatenate([[start], time[(time > start) & (time < end)], [end]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (end - start))
+
+
 def kick_response(plus, minus, kicks, charge, guard=0.15):
     """Phase sensitivity (rad/C) and phase (rad) of each kick from a +q run and a -q run.
 
@@ -67,3 +81,17 @@ def periodic(phase, values, at, repeat=2 * np.pi):
     order = np.argsort(np.mod(phase, repeat))
     return np.interp(np.mod(at, repeat), np.mod(phase, repeat)[order], np.asarray(values)[order],
                      period=repeat)
+
+
+def linearity(small, large):
+    """Rms and peak difference of two sets of kick sensitivities, in % of the small set's rms and peak."""
+    small = np.asarray(small, dtype=float)
+    large = np.asarray(large, dtype=float)
+    if small.shape != large.shape or small.ndim != 1 or len(small) < 2:
+        raise ValueError(f"sensitivities of shapes {small.shape} and {large.shape} do not pair up")
+    if not (np.all(np.isfinite(small)) and np.all(np.isfinite(large))):
+        raise ValueError("sensitivities that are not finite")
+    difference = large - small
+    rms = 100 * np.sqrt(np.mean(difference ** 2) / np.mean(small ** 2))
+    peak = 100 * np.max(np.abs(difference)) / np.max(np.abs(small))
+    return float(rms), float(peak)
