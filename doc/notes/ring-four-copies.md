@@ -99,6 +99,22 @@ The other rows that the ring moves, `signoff sim signoff/rollingrate.toml BENCH 
 | hop_settle | ≤ 3 µs | ss_hot / ff_cold | 1.09 / 0.72 | 1.11 / 0.72 | model |
 | bias tracking lag (fit) | | ss_hot / ff_cold | 0.71 / 0.40 ns | 1.21 / 0.50 ns | model |
 | div_count | 0 | tt | 0 at 3150 MHz | 0 at 3175 MHz | divck |
+| lock_typical | 1 | tt | 1 | 1 | loop |
+| lock after hold release / settled | | tt | 0.88 / 1.22 µs | 0.86 / 1.24 µs | loop |
+| spur | ≤ −32 dBc | tt | −70.3 | −69.6 | loop |
+| tie | ≤ 20 ps | tt | 5.3 | 5.0 | loop |
+| static_phase | ≤ 150 ps | tt | 37.7 | 37.2 | loop |
+| power | ≤ 14 mW | tt | 6.65 | 10.01 | loop |
+| vctrl ripple | | tt | 0.39 mV | 0.39 mV | loop |
+| time steps, run time, cost of a step | | tt | 94,223, 2156 s, 20.3 ms | 94,235, 2414 s, 22.7 ms | loop |
 
 The ring's frequencies rise by 0.4 to 1.6 %, because the converter's input, which stage 3 drives, is
 now a smaller part of that node's load.
+The loop's power rose by 3.36 mW, the ring's own rise (1.14 to 4.51 mW at the lock point). The
+loop chose band 3 again (1020 MHz at vpre, against 1014). Its device count did not change, and the
+first 10 ns of the run cost 16.2 ms a step, so the higher mean cost of a step is put down to the
+shared machine's load rather than to the ring.
+
+The jitter row is now met at every corner, with 2.8 ps of margin at ss_hot (estimate). The ring's
+share (7.2 ps at ss_hot) still exceeds its 4 ps budget in the architecture's plan, and the total
+stays within the plan's 9.5 ps only because the other shares are below theirs.
