@@ -111,10 +111,11 @@ The other rows that the ring moves, `signoff sim signoff/rollingrate.toml BENCH 
 The ring's frequencies rise by 0.4 to 1.6 %, because the converter's input, which stage 3 drives, is
 now a smaller part of that node's load.
 The loop's power rose by 3.36 mW, the ring's own rise (1.14 to 4.51 mW at the lock point). The
-loop chose band 3 again (1020 MHz at vpre, against 1014). Its device count did not change, and the
-first 10 ns of the run cost 16.2 ms a step, so the higher mean cost of a step is put down to the
-shared machine's load rather than to the ring.
+loop chose band 3 again (1020 MHz at vpre, against 1014). The deck's device count did not change,
+and its first 10 ns cost 16.2 ms a step. The higher mean cost of a step may come from the shared
+machine's load during this run, which a CI run will tell.
 
 The jitter row is now met at every corner, with 2.8 ps of margin at ss_hot (estimate). The ring's
-share (7.2 ps at ss_hot) still exceeds its 4 ps budget in the architecture's plan, and the total
-stays within the plan's 9.5 ps only because the other shares are below theirs.
+share (7.2 ps at ss_hot) still exceeds its 4 ps budget in the architecture's plan. The total stays
+within the plan's 9.5 ps because the bias generator's and the pump's shares are far below theirs,
+while the filter resistor's 4.5 ps is also over its 4 ps.
