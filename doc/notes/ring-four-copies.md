@@ -3,7 +3,8 @@
 Seen: after the redesign of the bias generator, the pump current and the filter, the jitter row was
 missed at ss_hot with 16.1 ps rms against 12 (ring 15.1, filter resistor 4.5, bias generator 3.4,
 pump 0.9 ps), and met at tt (10.8 ps) and ff_cold (6.8 ps), in the CI run of 2026-12-20 (jitter
-bench, estimate). The ring's share was about four times its 4 ps budget. Its free-running phase
+bench, estimate). The ring's share was about four times its 4 ps budget (Architecture, section
+"After the first loop"). Its free-running phase
 noise at ss_hot was −85.3 dBc/Hz at 1 MHz, and the loop cannot suppress it further: 64 % of the
 share lies below 2 MHz, around the loop's bandwidth, which the bandwidth row (1.5 to 5 MHz) and
 ff_cold's 4.44 MHz leave no room to raise.
@@ -39,15 +40,16 @@ budget in the architecture's power plan, while the loop stays within its row.
 
 The replica bias copies one segment's current density, so it is unchanged. The pump's current is
 mirrored from vbn by its own devices and stays the same. The kit's devices carry m, so the deck's
-device count, and the loop's cost of a time step, stay as they were.
+device count stays as it was.
 
 The larger gate load on vbn (about 0.45 pF of tail gates in band 3 and 0.86 pF in band 7, estimated
 from the gate area, against 3 pF on vbn) slows the replica loop. Its tracking bandwidth fell from
 138, 50 and 272 MHz to 94, 37 and 195 MHz at tt, ss_hot and ff_cold, still more than ten times the
 loop's, and its start-up with the ring running from 57, 91 and 39 ns to 67, 106 and 47 ns, with the
 injector's gate at 5.7 mV or less once settled (`bias_noise` bench, 2026-12-21). Its noise and
-power did not change (9.06 nV/√Hz white at ss_hot, 1.13 to 2.64 mW in the lock region). The band switches are four copies each, so the segment gates
-settle through them as fast as before, about 0.2 ns, which is small against the band search's wait.
+power did not change (9.06 nV/√Hz white at ss_hot, 1.13 to 2.64 mW in the lock region). The band
+switches are four copies each, so the segment gates settle through them as fast as before, in about
+0.2 ns (estimate), which is small against the band search's wait.
 
 vbp is vctrl through the bias generator's pass gate, so the load devices' gates now sit on the
 filter. They add about 0.34 pF at tt (band 3), 0.49 pF at ss_hot (band 5), 0.19 pF at ff_cold
