@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 620 750 0 0 {name=l135 lab=sd4}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l136 lab=vdd}
 T {wire loads (estimated routing): 140 fF on each ring node brings the schematic to about 0.7 of the bare ring;
 80 fF on the vbn and vbp distribution and on each segment's gate nets, which run through the same three cells;
-all four times the first ring's, whose devices now span four times the length} 780 620 0 0 0.2 0.2 {}
+the node and distribution loads are four times the first ring's, whose devices now span four times the length} 780 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 720 0 0 {name=CWP[1:3] model=cparasitic C=140f spiceprefix=X}
 C {devices/lab_pin.sym} 800 690 0 0 {name=l137 lab=n1p,n2p,ckp}
 C {devices/lab_pin.sym} 800 750 0 0 {name=l138 lab=vss}
