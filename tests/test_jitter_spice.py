@@ -74,3 +74,13 @@ def test_noise_classes_recovered():
     assert classes["load"] == pytest.approx(load, rel=1e-9)
     assert classes["pair"] == pytest.approx(pair, rel=1e-9, abs=1e-30)
     assert classes["tail"] == pytest.approx(tail, rel=1e-9)
+
+
+def test_linearity_needs_a_kicked_setup(tmp_path):
+    from benches.jitter import linearity
+    with pytest.raises(SimulationError):
+        linearity.main(tmp_path)
+    (tmp_path / "isf_plus").mkdir()
+    (tmp_path / "isf_plus" / "setup.spice").write_text(".param tmax=1.3e-11\n.param vc=0.4\n")
+    with pytest.raises(SimulationError):
+        linearity.main(tmp_path)
