@@ -112,6 +112,19 @@ The other rows that the ring moves, `signoff sim signoff/rollingrate.toml BENCH 
 
 The ring's frequencies rise by 0.4 to 1.6 %, because the converter's input, which stage 3 drives, is
 now a smaller part of that node's load.
+The loop at ss_hot and ff_cold (`signoff sim signoff/rollingrate.toml loop --corner ss_hot,ff_cold`,
+2026-12-21, schematic; before: the CI run of 2026-12-20):
+
+| figure | ss_hot before | ss_hot now | ff_cold before | ff_cold now |
+|---|---|---|---|---|
+| locked, band | 1, 5 | 1, 5 | 1, 1 | 1, 1 |
+| lock after hold release / settled | 1.08 / 1.69 µs | 1.35 / 1.69 µs | 0.72 / 0.82 µs | 0.72 / 0.83 µs |
+| spur | −89.8 dBc | −81.6 dBc | −71.9 dBc | −75.5 dBc |
+| tie | 2.5 ps | 2.5 ps | 4.9 ps | 3.5 ps |
+| static_phase | 57.2 ps | 55.6 ps | 26.9 ps | 26.3 ps |
+| power | 5.68 mW | 8.92 mW | 8.21 mW | 11.62 mW |
+| time steps, run time, cost of a step | 119,590, 2583 s, 19.7 ms | 119,600, 3003 s, 22.9 ms | 72,474, 2042 s, 23.5 ms | 75,673, 2312 s, 25.7 ms |
+
 The loop's power rose by 3.36 mW, the ring's own rise (1.14 to 4.51 mW at the lock point). The
 loop chose band 3 again (1020 MHz at vpre, against 1014). The deck's device count did not change,
 and its first 10 ns cost 16.2 ms a step. The higher mean cost of a step may come from the shared
