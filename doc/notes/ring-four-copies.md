@@ -40,7 +40,7 @@ budget in the architecture's power plan, while the loop stays within its row.
 
 The replica bias copies one segment's current density, so it is unchanged. The pump's current is
 mirrored from vbn by its own devices and stays the same. The kit's devices carry m, so the deck's
-device count stays as it was.
+transistor count stays as it was.
 
 The larger gate load on vbn (about 0.45 pF of tail gates in band 3 and 0.86 pF in band 7, estimated
 from the gate area, against 3 pF on vbn) slows the replica loop. Its tracking bandwidth fell from
@@ -125,10 +125,11 @@ The loop at ss_hot and ff_cold (`signoff sim signoff/rollingrate.toml loop --cor
 | power | 5.68 mW | 8.92 mW | 8.21 mW | 11.62 mW |
 | time steps, run time, cost of a step | 119,590, 2583 s, 19.7 ms | 119,600, 3003 s, 22.9 ms | 72,474, 2042 s, 23.5 ms | 75,673, 2312 s, 25.7 ms |
 
-The loop's power rose by 3.36 mW, the ring's own rise (1.14 to 4.51 mW at the lock point). The
-loop chose band 3 again (1020 MHz at vpre, against 1014). The deck's device count did not change,
-and its first 10 ns cost 16.2 ms a step. The higher mean cost of a step may come from the shared
-machine's load during this run, which a CI run will tell.
+At tt the loop's power rose by 3.36 mW, the ring's own rise (1.14 to 4.51 mW at the lock point). The
+loop chose band 3 again (1020 MHz at vpre, against 1014). The deck's transistor count did not
+change (six wire-load capacitors were added), and its first 10 ns cost 16.2 ms a step at tt. The
+higher mean cost of a step at every corner may come from the shared machine's load during these
+runs, which a CI run will tell.
 
 The jitter row is now met at every corner, with 2.8 ps of margin at ss_hot (estimate). The ring's
 share (7.2 ps at ss_hot) still exceeds its 4 ps budget in the architecture's plan. The total stays
