@@ -3,6 +3,7 @@
 #   make loop      the main job: the locked transistor loop at tt, with doc/plots/lock.png
 #   make model     the model bench at one corner: block fits, bandwidth, peaking and hops
 #   make phase-noise   the jitter bench at tt and doc/plots/phase_noise.png (not in CI)
+#   make div-margin    the divider alone at CORNER and FCK (Hz): every ratio counted (not in CI)
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -24,7 +25,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model behav test phase-noise
+.PHONY: netlist loop model behav test phase-noise div-margin
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -53,6 +54,26 @@ model:
 phase-noise:
 	-signoff sim $(CONFIG) jitter --corner tt
 	python3 -m benches.jitter.plot build/signoff/rollingrate.sim.jitter/spec/jitter/tt doc/plots/phase_noise.png
+
+# The divider alone above divck's frequency, from the corner's entry in the locked limits (not in CI).
+FCK ?= 3.7e9
+div-margin:
+	$(check_corner)
+	@mkdir -p build/div_margin/$(CORNER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/div_margin/$(CORNER)/
+	awk -v want=$(CORNER) -v fck=$(FCK) -v root=$(CURDIR) -v models=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models \
+	  -v cells=$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+	  'function flush() { if (name == want) { \
+	     printf "div_margin at %s, %s Hz\n.lib %s/cornerMOSlv.lib mos_%s\n", name, fck, models, process; \
+	     printf ".lib %s/cornerRES.lib res_%s\n.lib %s/cornerCAP.lib cap_%s\n", models, res, models, cap; \
+	     printf ".include %s\n.temp %s\n.param vdd=%s fck=%s\n", cells, temp, vdd, fck; \
+	     printf ".include %s/analog/div.spice\n.include %s/benches/div_margin.sp\n.end\n", root, root; found = 1 } } \
+	   /^\[/ { if (c) flush(); c = ($$0 == "[[corner]]"); name = ""; res = "typ"; cap = "typ"; next } \
+	   c && /=/ { v = $$3; gsub(/"/, "", v); if ($$1 == "name") name = v; else if ($$1 == "process") process = v; \
+	     else if ($$1 == "temp") temp = v; else if ($$1 == "vdd") vdd = v; else if ($$1 == "res") res = v; else if ($$1 == "cap") cap = v } \
+	   END { if (c) flush(); exit !found }' signoff/rollingrate.limits.toml > build/div_margin/$(CORNER)/run.sp
+	cd build/div_margin/$(CORNER) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1; status=$$?; \
+	  grep -E "^div_margin N|^failures" run.log; [ $$status -eq 0 ] && grep -q "^failures = 0" run.log
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:

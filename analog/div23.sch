@@ -4,31 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {div23: Vaucher 2/3 cell in TSPC. Three rising-edge flip-flops on ck, logic merged into each first stage:
-A+ = NOR(A,B), B+ = A.mo.p (the swallow state), mo+ = mi./A./B (end of cycle, once per division cycle);
-fo = A, the next cell's clock. Divides by 3 once a division cycle when mi = 1 and p = 1, else by 2.
-Each stage-3 output is the complement (ab, bb, mb); two inverters give fo and mo.} -40 -420 0 0 0.3 0.3 {}
+T {div23: Vaucher 2/3 cell in TSPC, two rising-edge flip-flops on ck and one latch on fo.
+A (the toggle, fo = A): A+ = NOR(A,B). B (the swallow): B+ = A.L.p. L holds mi = fi.li (the next cell's A and L)
+while fo is high and follows it while fo is low, so mo = fo.lo is high for exactly the A-high cycle that
+follows a division cycle of the next cell: the old third flip-flop's mo+ = mi./A./B, one ck cycle wide.
+Divides by 3 once a division cycle when mi = 1 and p = 1, else by 2; B reads p at the edge that ends mo.} -40 -520 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -40 -280 0 0 {name=p1 lab=ck sim_pinnumber=1}
 C {devices/ipin.sym} -40 -250 0 0 {name=p2 lab=p sim_pinnumber=2}
-C {devices/ipin.sym} -40 -220 0 0 {name=p3 lab=mi sim_pinnumber=3}
-C {devices/opin.sym} 60 -280 0 0 {name=p4 lab=fo sim_pinnumber=4}
-C {devices/opin.sym} 60 -250 0 0 {name=p5 lab=mo sim_pinnumber=5}
-C {devices/iopin.sym} 60 -220 0 0 {name=p6 lab=vdd sim_pinnumber=6}
-C {devices/iopin.sym} 60 -190 0 0 {name=p7 lab=vss sim_pinnumber=7}
-T {Flip-flop A (the divide-by-2 toggle). Stage 1: a1 = NAND(ab,bb) while ck is low;
-N 1.2 um (two in series), P 0.9 um, clocked P 1.8 um (it carries both branches).
-Stages 2 and 3: N 1.2 um, P 0.9 um; sized for 4 GHz at ss_hot with a 2.4 GHz need} 0 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 0 0 0 {name=MA3 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/ipin.sym} -40 -220 0 0 {name=p3 lab=fi sim_pinnumber=3}
+C {devices/ipin.sym} -40 -190 0 0 {name=p4 lab=li sim_pinnumber=4}
+C {devices/opin.sym} 60 -280 0 0 {name=p5 lab=fo sim_pinnumber=5}
+C {devices/opin.sym} 60 -250 0 0 {name=p6 lab=lo sim_pinnumber=6}
+C {devices/iopin.sym} 60 -220 0 0 {name=p7 lab=vdd sim_pinnumber=7}
+C {devices/iopin.sym} 60 -190 0 0 {name=p8 lab=vss sim_pinnumber=8}
+T {Flip-flop A. Stage 1: a1 = NAND(ab,bb) while ck is low; N 1.2 um (two in series), P 0.9 um,
+clocked P 1.8 um (it carries both branches). Stage 2: N 1.2 um, P 0.9 um. Stage 3 (ab) P 1.5, N 1.8 um:
+it drives the fo inverter, whose delay sets how late B's stage 1 sees fo fall in the swallowed cycle.
+fo inverter 3/2 um: fo drives the next cell's clock, L's clock, B, the previous cell's L (about 20 fF).} 0 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 0 0 0 {name=MA1 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l1 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 80 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 30 0 0 {name=l3 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 120 0 0 {name=MA1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 120 0 0 {name=MA2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 120 0 0 {name=l5 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 80 90 0 0 {name=l6 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 80 150 0 0 {name=l7 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 80 120 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=MA2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=MA3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 120 0 0 {name=l9 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 220 90 0 0 {name=l10 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l11 sig_type=std_logic lab=a1}
@@ -58,61 +61,61 @@ C {devices/lab_pin.sym} 340 240 0 0 {name=l29 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 380 210 0 0 {name=l30 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 380 270 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MA9 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MA9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l33 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l35 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 120 0 0 {name=MA10 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 120 0 0 {name=MA10 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 120 0 0 {name=l37 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 540 90 0 0 {name=l38 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 540 150 0 0 {name=l39 sig_type=std_logic lab=nc1}
 C {devices/lab_pin.sym} 540 120 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 240 0 0 {name=MA11 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 240 0 0 {name=MA11 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 240 0 0 {name=l41 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 540 210 0 0 {name=l42 sig_type=std_logic lab=nc1}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 240 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {fo = A: 1.2/1.8 um, drives the next cell's clock (about 10 fF) and flip-flop B} 660 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MI1 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MI1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l45 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l47 sig_type=std_logic lab=fo}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MI2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 120 0 0 {name=l49 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 720 90 0 0 {name=l50 sig_type=std_logic lab=fo}
 C {devices/lab_pin.sym} 720 150 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 120 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {Flip-flop B (swallow). Stage 1: a2 = NAND3(fo,mo,p); three N in series at 1.8 um
-keep its fall as fast as A's; then as A} 0 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 600 0 0 {name=MB4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Flip-flop B. Stage 1: a2 = NAND3(lo,fo,p); three N in series at 1.8 um. Clocked P 2.4 um and the
+fo P 1.5 um: at the end of the swallowed cycle only fo's P pulls a2 up, and it must do so in the
+second half of that cycle at ss_hot. Stages 2 and 3 as A's (N 1.2, P 0.9 um); bb goes only to A.} 0 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 600 0 0 {name=MB1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 600 0 0 {name=l53 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 80 570 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 630 0 0 {name=l55 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 720 0 0 {name=MB1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 720 0 0 {name=l57 sig_type=std_logic lab=fo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 720 0 0 {name=MB2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 720 0 0 {name=l57 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 80 690 0 0 {name=l58 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 80 750 0 0 {name=l59 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 80 720 0 0 {name=l60 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 720 0 0 {name=MB2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 180 720 0 0 {name=l61 sig_type=std_logic lab=mo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 720 0 0 {name=MB3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 720 0 0 {name=l61 sig_type=std_logic lab=fo}
 C {devices/lab_pin.sym} 220 690 0 0 {name=l62 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l63 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 720 0 0 {name=MB3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 720 0 0 {name=MB4 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l65 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 360 690 0 0 {name=l66 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 360 750 0 0 {name=l67 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 360 720 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 840 0 0 {name=MB5 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 840 0 0 {name=l69 sig_type=std_logic lab=fo}
+C {devices/lab_pin.sym} 40 840 0 0 {name=l69 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 80 810 0 0 {name=l70 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 80 870 0 0 {name=l71 sig_type=std_logic lab=n1b}
 C {devices/lab_pin.sym} 80 840 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 960 0 0 {name=MB6 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 960 0 0 {name=l73 sig_type=std_logic lab=mo}
+C {devices/lab_pin.sym} 40 960 0 0 {name=l73 sig_type=std_logic lab=fo}
 C {devices/lab_pin.sym} 80 930 0 0 {name=l74 sig_type=std_logic lab=n1b}
 C {devices/lab_pin.sym} 80 990 0 0 {name=l75 sig_type=std_logic lab=n2b}
 C {devices/lab_pin.sym} 80 960 0 0 {name=l76 sig_type=std_logic lab=vss}
@@ -151,80 +154,47 @@ C {devices/lab_pin.sym} 640 840 0 0 {name=l101 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 680 810 0 0 {name=l102 sig_type=std_logic lab=nc2}
 C {devices/lab_pin.sym} 680 870 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 840 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {Flip-flop M (end of cycle). Stage 1: a3 = NAND3(mi,ab,bb), sized as B} 0 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1320 0 0 {name=MM4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 1320 0 0 {name=l105 sig_type=std_logic lab=ck}
+T {Latch L: a clocked NAND of fi and li (P on fo, N on ab) holds lb while A is high, so mi is read
+at A's rising edge, before the next cell (clocked by fo) changes it. Static while open, so lo has no
+precharge glitch. Stack devices 1.2 um, clocked P 1.8 um (both branches); lo inverter 0.9/0.6 um drives
+B, the previous cell's L and, in the first cell, the fdiv gate (about 6 fF).} 0 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1320 0 0 {name=ML1 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 1320 0 0 {name=l105 sig_type=std_logic lab=fo}
 C {devices/lab_pin.sym} 80 1290 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 1350 0 0 {name=l107 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 80 1350 0 0 {name=l107 sig_type=std_logic lab=pu}
 C {devices/lab_pin.sym} 80 1320 0 0 {name=l108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1440 0 0 {name=MM1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 1440 0 0 {name=l109 sig_type=std_logic lab=mi}
-C {devices/lab_pin.sym} 80 1410 0 0 {name=l110 sig_type=std_logic lab=pm}
-C {devices/lab_pin.sym} 80 1470 0 0 {name=l111 sig_type=std_logic lab=a3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1440 0 0 {name=ML2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 1440 0 0 {name=l109 sig_type=std_logic lab=fi}
+C {devices/lab_pin.sym} 80 1410 0 0 {name=l110 sig_type=std_logic lab=pu}
+C {devices/lab_pin.sym} 80 1470 0 0 {name=l111 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 80 1440 0 0 {name=l112 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1440 0 0 {name=MM2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 180 1440 0 0 {name=l113 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 220 1410 0 0 {name=l114 sig_type=std_logic lab=pm}
-C {devices/lab_pin.sym} 220 1470 0 0 {name=l115 sig_type=std_logic lab=a3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1440 0 0 {name=ML3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 1440 0 0 {name=l113 sig_type=std_logic lab=li}
+C {devices/lab_pin.sym} 220 1410 0 0 {name=l114 sig_type=std_logic lab=pu}
+C {devices/lab_pin.sym} 220 1470 0 0 {name=l115 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 220 1440 0 0 {name=l116 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1440 0 0 {name=MM3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 1440 0 0 {name=l117 sig_type=std_logic lab=bb}
-C {devices/lab_pin.sym} 360 1410 0 0 {name=l118 sig_type=std_logic lab=pm}
-C {devices/lab_pin.sym} 360 1470 0 0 {name=l119 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 360 1440 0 0 {name=l120 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1560 0 0 {name=MM5 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 1560 0 0 {name=l121 sig_type=std_logic lab=mi}
-C {devices/lab_pin.sym} 80 1530 0 0 {name=l122 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 80 1590 0 0 {name=l123 sig_type=std_logic lab=n1m}
-C {devices/lab_pin.sym} 80 1560 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1680 0 0 {name=MM6 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 1680 0 0 {name=l125 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 80 1650 0 0 {name=l126 sig_type=std_logic lab=n1m}
-C {devices/lab_pin.sym} 80 1710 0 0 {name=l127 sig_type=std_logic lab=n2m}
-C {devices/lab_pin.sym} 80 1680 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1800 0 0 {name=MM7 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 1800 0 0 {name=l129 sig_type=std_logic lab=bb}
-C {devices/lab_pin.sym} 80 1770 0 0 {name=l130 sig_type=std_logic lab=n2m}
-C {devices/lab_pin.sym} 80 1830 0 0 {name=l131 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 1800 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1320 0 0 {name=MM8 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 1320 0 0 {name=l133 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 520 1290 0 0 {name=l134 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 1350 0 0 {name=l135 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 520 1320 0 0 {name=l136 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=MM9 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 1440 0 0 {name=l137 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 520 1410 0 0 {name=l138 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 520 1470 0 0 {name=l139 sig_type=std_logic lab=nb3}
-C {devices/lab_pin.sym} 520 1440 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1560 0 0 {name=MM10 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 1560 0 0 {name=l141 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 520 1530 0 0 {name=l142 sig_type=std_logic lab=nb3}
-C {devices/lab_pin.sym} 520 1590 0 0 {name=l143 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 1560 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 1320 0 0 {name=MM11 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 1320 0 0 {name=l145 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 680 1290 0 0 {name=l146 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 680 1350 0 0 {name=l147 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 680 1320 0 0 {name=l148 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1440 0 0 {name=MM12 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 1440 0 0 {name=l149 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 680 1410 0 0 {name=l150 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 680 1470 0 0 {name=l151 sig_type=std_logic lab=nc3}
-C {devices/lab_pin.sym} 680 1440 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1560 0 0 {name=MM13 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 1560 0 0 {name=l153 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 680 1530 0 0 {name=l154 sig_type=std_logic lab=nc3}
-C {devices/lab_pin.sym} 680 1590 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 1560 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {mo: 0.6/0.9 um, drives flip-flop B here and the previous cell's M} 820 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 1320 0 0 {name=MI3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 840 1320 0 0 {name=l157 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 880 1290 0 0 {name=l158 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 880 1350 0 0 {name=l159 sig_type=std_logic lab=mo}
-C {devices/lab_pin.sym} 880 1320 0 0 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 1440 0 0 {name=MI4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 840 1440 0 0 {name=l161 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 880 1410 0 0 {name=l162 sig_type=std_logic lab=mo}
-C {devices/lab_pin.sym} 880 1470 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 880 1440 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1560 0 0 {name=ML4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 1560 0 0 {name=l117 sig_type=std_logic lab=fi}
+C {devices/lab_pin.sym} 80 1530 0 0 {name=l118 sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 80 1590 0 0 {name=l119 sig_type=std_logic lab=n1l}
+C {devices/lab_pin.sym} 80 1560 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1680 0 0 {name=ML5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 1680 0 0 {name=l121 sig_type=std_logic lab=li}
+C {devices/lab_pin.sym} 80 1650 0 0 {name=l122 sig_type=std_logic lab=n1l}
+C {devices/lab_pin.sym} 80 1710 0 0 {name=l123 sig_type=std_logic lab=n2l}
+C {devices/lab_pin.sym} 80 1680 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1800 0 0 {name=ML6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 1800 0 0 {name=l125 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 80 1770 0 0 {name=l126 sig_type=std_logic lab=n2l}
+C {devices/lab_pin.sym} 80 1830 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 1800 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1320 0 0 {name=ML7 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 1320 0 0 {name=l129 sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 380 1290 0 0 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 1350 0 0 {name=l131 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 380 1320 0 0 {name=l132 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1440 0 0 {name=ML8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 1440 0 0 {name=l133 sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 380 1410 0 0 {name=l134 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 380 1470 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 1440 0 0 {name=l136 sig_type=std_logic lab=vss}
