@@ -72,8 +72,10 @@ div-margin:
 	   c && /=/ { v = $$3; gsub(/"/, "", v); if ($$1 == "name") name = v; else if ($$1 == "process") process = v; \
 	     else if ($$1 == "temp") temp = v; else if ($$1 == "vdd") vdd = v; else if ($$1 == "res") res = v; else if ($$1 == "cap") cap = v } \
 	   END { if (c) flush(); exit !found }' signoff/rollingrate.limits.toml > build/div_margin/$(CORNER)/run.sp
-	cd build/div_margin/$(CORNER) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1; status=$$?; \
-	  grep -E "^div_margin N|^failures" run.log; [ $$status -eq 0 ] && grep -q "^failures = 0" run.log
+	rm -f build/div_margin/$(CORNER)/fdiv_*.txt
+	cd build/div_margin/$(CORNER) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 \
+	  || { tail -20 build/div_margin/$(CORNER)/run.log; exit 1; }
+	python3 benches/div_margin_post.py build/div_margin/$(CORNER) $(FCK)
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:

@@ -2,8 +2,7 @@
 * Run by `make div-margin CORNER=... FCK=...`, which writes the corner's libraries, temperature, vdd and
 * fck in front of this deck. ckd comes from a pulse through 100 ohm and two kit inverters (inv_2, inv_8)
 * with 20 fF of wire, as a stiffer stand-in for the converter; fdiv carries 30 fF. Each ratio runs from uic
-* for 12*N input cycles; its first 4*N are dropped, and the rising fdiv edges after them must be at least
-* four, their mean period within 0.05 input cycles of N (one period of N + 1 among seven reads 0.14 off).
+* for 12*N input cycles and writes fdiv_N.txt; benches/div_margin_post.py judges them.
 .param vp0=0 vp1=0 vp2=0
 .csparam fck={fck}
 VDD vdd 0 {vdd}
@@ -22,7 +21,6 @@ XCw fdiv 0 cparasitic C=30f
 
 .control
 set num_threads=1
-set failv = 0
 foreach c 0 1 2 3 4 5 6 7
   let b0 = $c % 2
   let b1 = floor($c/2) % 2
@@ -33,34 +31,10 @@ foreach c 0 1 2 3 4 5 6 7
   reset
   let nn = 8 + $c
   let tsto = 1e-9 + 12*nn/fck
-  let tsta = 1e-9 + 4*nn/fck
   let tstp = 1/(50*fck)
   tran $&tstp $&tsto uic
-  let tm = time
-  let s = v(fdiv) - v(vdd)/2
-  let n = length(s)
-  let sa = s[0,n-2]
-  let sb = s[1,n-1]
-  let ta = tm[0,n-2]
-  let tb = tm[1,n-1]
-  let up = (sa lt 0)*(sb ge 0)*(tb gt tsta)
-  let den = (sb - sa)*up + (1 - up)
-  let tc = tb - sb*(tb - ta)/den
-  let nc = floor(mean(up)*(n - 1) + 0.5)
-  let per = 0
-  if nc gt 3.5
-    let tl = vecmax(tc*up)
-    let tf = vecmin(tc*up + (1 - up)*1)
-    let per = (tl - tf)/(nc - 1)*fck
-  end
-  let bad = abs(per - nn) gt 0.05
-  echo "div_margin N = $&nn: $&nc edges, mean period $&per cycles"
-  let fl = $failv + bad
-  set failv = "$&fl"
-end
-echo "failures = $failv"
-if $failv gt 0
-  quit 1
+  set nv = "$&nn"
+  wrdata fdiv_{$nv}.txt v(fdiv) v(vdd)
 end
 quit 0
 .endc
