@@ -60,9 +60,9 @@ side, one core each, and their times are wall times.
 The divider alone (benches/div_margin.sp and benches/div_margin_post.py, `make div-margin CORNER=...
 FCK=...`, ckd from kit inverters, schematic) counts every ratio, every period exactly N input cycles
 (to 0.001), at tt 3.7 GHz, ss_hot 2.7 GHz and ff_cold 5.4 GHz, about 18 % above divck's frequencies.
-Each run takes 4 to 5 minutes. At tt 4.2 GHz it counts N + 1 for odd N. The path that sets this margin is B's
-first stage in the swallowed cycle, pulled up through fo alone after fo falls (see the note on that
-pull-up).
+Each run takes 4 to 5 minutes. At tt 4.2 GHz it counts N + 1 for odd N (failures = 4). The path
+that sets this margin is B's first stage in the swallowed cycle, pulled up through fo alone after fo
+falls (see the note on that pull-up).
 
 ## Step cost
 
