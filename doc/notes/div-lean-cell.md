@@ -79,3 +79,22 @@ The cut is 6 %, about what 29 devices of 447 give. The loop bench's own first-tr
 17.1 ms a step on the old tree (01:36, `signoff sim signoff/rollingrate.toml loop --corner tt`, stopped
 after that line) and 18.4 and 19.2 ms on the new one later, with more load on the machine. Those
 readings are not comparable with each other.
+
+## The whole loop at tt
+
+`signoff sim signoff/rollingrate.toml loop --corner tt` (schematic) ran whole with the lean divider:
+band 3, locked 0.88 us and settled 1.32 us after hold's release, first three fdiv periods 15, 15, 15.
+
+| row | figure |
+|---|---|
+| lock_typical, lock_corners | 1 |
+| spur | -76.9 dBc |
+| tie | 1.39 ps p-p |
+| static_phase | 41.2 ps |
+| power | 6.61 mW |
+
+The run held 115,940 time steps and took 2416 s (40 CPU-minutes), 20.8 ms a step, its first transient
+18.5 ms a step, on the same shared machine as the runs above. The CI run of 2026-12-20 read 20.3 ms a
+step and 36 minutes at tt on the old divider on a quieter machine, so the run times cannot be compared
+across the two.
+
