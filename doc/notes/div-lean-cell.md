@@ -28,8 +28,9 @@ latch, its mo is its fo, and B+ = A.p. fdiv = f1.l1 is a NAND and an inverter in
 
 The loop deck holds 418 devices instead of 447. This is well short of half the divider. With the
 state kept in true single-phase flip-flops (about nine devices each and two for each extra input),
-the prescaler's two flip-flops and a latch that holds mi across fo's high time are the floor. Half
-would need ratioed (E-TSPC) stages with static current, which were not tried.
+the prescaler's two flip-flops and a latch that holds mi across fo's high time are the least that
+was found for this cell. Half would need ratioed (E-TSPC) stages with static current, which were not
+tried.
 
 ## Edges
 
@@ -41,7 +42,14 @@ later. The model was not changed. Its fit at tt (`signoff sim signoff/rollingrat
 tt`) passed its divider check (13 -> 14 launched at fdiv's rise, 14 -> 13 at its fall: periods 13,
 12, 14, 13) and read t_div = 289.7 ps and an fdiv high time of one ckd cycle. Its rows at tt were met:
 bandwidth 2.64 to 3.12 MHz, peaking 1.88 dB, hop settling 0.89 us, band hop 1.76 us (schematic and
-model). That run took 161 s and 3.9 CPU-minutes.
+model). That run took 161 s and 3.9 CPU-minutes. The same bench at ss_hot and ff_cold passed the
+same check:
+
+| corner | t_div | fdiv high | bw_low, bw_high | peaking | hop_settle | run |
+|---|---|---|---|---|---|---|
+| tt | 289.7 ps | 1 cycle | 2.64, 3.12 MHz | 1.88 dB | 0.89 us | 161 s, 3.9 CPU-min |
+| ss_hot | 407.4 ps | 1 cycle | 1.99, 2.36 MHz | 1.96 dB | 1.09 us | 157 s, 3.7 CPU-min |
+| ff_cold | 207.7 ps | 1 cycle | 3.69, 4.44 MHz | 1.76 dB | 0.72 us | 132 s, 3.2 CPU-min |
 
 ## Count at divck's frequencies
 
