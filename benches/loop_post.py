@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Post of bench `loop`: the locked loop's figures from the data that benches/loop.sp wrote.
 
-Usage: python3 benches/loop_post.py [RUN_FOLDER]   (default $SIGNOFF_DIR, else the current folder)
+Usage: python3 benches/loop_post.py [--preset] [RUN_FOLDER]   (default $SIGNOFF_DIR, else the current folder)
 
 Reads RUN_FOLDER/loop.dat (ngspice wrdata, one time column and the columns clk_out0 ref fdiv vctrl
 hold up dn isup, named in its first line) and RUN_FOLDER/run.log (ngspice's output, with `rusage` and
@@ -25,10 +25,17 @@ the deck's steps_total), and prints one `name = number` a line:
   pfd_skew_ps     the signed mean phase minus updn_skew_ps: the PFD's own skew from its inputs to up and dn
   phase_mean_ps   the signed mean of t(fdiv rising) - t(ref rising) over the last 20 reference edges
   fdiv_period_1..3  output cycles (clk_out0 rising edges) in each of the first three fdiv periods after release
+  start_phase_ps  (--preset) t(first fdiv rising) - t(first ref rising): the phase error the run starts with
+  correction_mv   (--preset) vctrl one output cycle before the first fdiv edge subtracted from vctrl a quarter
+                  reference cycle after the first reference edge, each averaged over one output cycle: the
+                  first pump pulse's step, which must have the sign opposite to start_phase_ps
   steps           time points of the final transient (rows of loop.dat)
   seconds         the whole deck's run time (the last "Total elapsed time" of rusage in run.log)
   step_ms         seconds over every time step of the deck (steps_total, which the deck prints; D15)
   step_ms_first   analysis time over time points of the deck's first transient (10 ns at 5 ps, hold = 1)
+
+With --preset the run starts in lock with hold = 0 throughout (benches/loop/preset.sp): times count
+from the start of the run, and hold must never be asserted.
 
 A missing file, too few edges or a value that can't be read exits non-zero: a check that can't run fails.
 """
@@ -128,14 +135,40 @@ def first_periods(fdiv, clk):
     return [int(np.count_nonzero((clk >= fdiv[k]) & (clk < fdiv[k + 1]))) for k in range(FIRST_PERIODS)]
 
 
-def analyse(data):
+def window_mean(t, x, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise Unmeasurable(f"no samples between {start:.4g} and {stop:.4g} s")
+    return np.mean(x[inside])
+
+
+def first_correction(t, vctrl, ref, fdiv, tref, output_period):
+    """Start phase and the step of vctrl across the first comparison of the PFD."""
+    if ref.size < 2 or fdiv.size < 2:
+        raise Unmeasurable(f"{ref.size} ref and {fdiv.size} fdiv edges: no first comparison")
+    start_phase = fdiv[0] - ref[0]
+    if abs(start_phase) >= tref / 4:
+        raise Unmeasurable(f"first ref and fdiv edges {start_phase:.4g} s apart: no comparison in lock")
+    first = min(ref[0], fdiv[0])
+    last = max(ref[0], fdiv[0])
+    before = window_mean(t, vctrl, first - 1.2 * output_period, first - 0.2 * output_period)
+    after = window_mean(t, vctrl, last + tref / 4 - output_period, last + tref / 4)
+    return start_phase, after - before
+
+
+def analyse(data, preset=False):
     t = data["time"]
     vdd = supply(data)
     half = vdd / 2
-    released = crossings(t, data["hold"], half, rising=False)
-    if released.size == 0:
-        raise Unmeasurable("hold is never released")
-    t_rel = released[-1]
+    if preset:
+        if np.any(data["hold"] > half):
+            raise Unmeasurable("hold is asserted in a run that starts in lock")
+        t_rel = t[0]
+    else:
+        released = crossings(t, data["hold"], half, rising=False)
+        if released.size == 0:
+            raise Unmeasurable("hold is never released")
+        t_rel = released[-1]
     ref = crossings(t, data["ref"], half)
     ref = ref[ref > t_rel]
     fdiv = crossings(t, data["fdiv"], half)
@@ -162,6 +195,11 @@ def analyse(data):
     figures["steps"] = t.size
     for k, count in enumerate(first_periods(fdiv[fdiv > t_rel], clk), 1):
         figures[f"fdiv_period_{k}"] = count
+    if preset:
+        output_period = tref / round(tref * clk.size / (clk[-1] - clk[0]))
+        start_phase, step = first_correction(t, data["vctrl"], ref, fdiv, tref, output_period)
+        figures["start_phase_ps"] = start_phase * 1e12
+        figures["correction_mv"] = step * 1e3
     if not locked:
         # an unlocked loop has no spur, TIE, static phase or power to judge: only its state is printed
         return figures
@@ -228,20 +266,31 @@ def run_time(folder):
     return {"seconds": seconds, "step_ms": seconds / total * 1e3, "step_ms_first": first_seconds / first_steps * 1e3}
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+def measure(folder, preset=False):
+    figures = analyse(read_data(folder), preset) | run_time(folder)
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise Unmeasurable(f"{name} is not a number")
+    return figures
+
+
+def line(name, value):
+    return f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+
+
+def main(args):
+    preset = "--preset" in args
+    args = [a for a in args if a != "--preset"]
+    folder = args[0] if args else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = analyse(read_data(folder)) | run_time(folder)
+        figures = measure(folder, preset)
     except Unmeasurable as why:
         print(f"loop_post: cannot measure: {why}", file=sys.stderr)
         return 2
     for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"loop_post: {name} is not a number", file=sys.stderr)
-            return 2
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(line(name, value))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

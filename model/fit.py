@@ -375,7 +375,7 @@ def ring_bands(f_pre, n_list):
     return sorted(bands)
 
 
-def fit(workdir, n_list=range(8, 16)):
+def fit(workdir, n_list=range(8, 16), workers=2):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -410,7 +410,7 @@ def fit(workdir, n_list=range(8, 16)):
         t_div, div_high = fit_divider(workdir / "divider", vdd)
         return r, c1, c2, g_leak, r_hold, taps, pump, t_rst, t_div, div_high
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(measure_ring), pool.submit(measure_rest)]
         for job in as_completed(jobs):
             if job.exception():

@@ -388,6 +388,37 @@ def settle_time(t_start, t_end, freq, target, tolerance, t0):
     return float(t_end[np.nonzero(bad)[0][-1]] - t0)
 
 
+def phase_error(loop):
+    """Reference rises and t(nearest fdiv rise) - t(ref rise) at each, nan where none lies within Tref/2."""
+    ref = np.asarray(loop.ref_rises)
+    fdiv = np.asarray(loop.fdiv_rises)
+    error = np.full(ref.size, np.nan)
+    if fdiv.size:
+        j = np.searchsorted(fdiv, ref)
+        for k, (r, i) in enumerate(zip(ref, j)):
+            near = [fdiv[m] - r for m in (i - 1, i) if 0 <= m < fdiv.size]
+            near = [e for e in near if -loop.tref / 2 < e <= loop.tref / 2]
+            if near:
+                error[k] = min(near, key=abs)
+    return ref, error
+
+
+def phase_settle_time(t_ref, error, band, t0, final_cycles=20):
+    """From t0 until the phase error stays within band of its mean over the last final_cycles edges."""
+    t_ref, error = np.asarray(t_ref), np.asarray(error)
+    if error.size <= final_cycles or np.any(np.isnan(error[-final_cycles:])):
+        raise ValueError("too few matched edges at the end of the run")
+    final = np.mean(error[-final_cycles:])
+    bad = (t_ref >= t0) & (np.isnan(error) | (np.abs(error - final) > band))
+    if not np.any(t_ref >= t0):
+        raise ValueError("no reference edge after the change")
+    if np.any(bad[-final_cycles:]):
+        raise ValueError("phase not settled at the end of the run")
+    if not np.any(bad):
+        return 0.0
+    return float(t_ref[np.nonzero(bad)[0][-1] + 1] - t0)
+
+
 def hop_settle(params, n_from, n_to, band, cycles=400):
     loop = Loop(params, band, n_from)
     loop.run(loop.ref_time(100))
@@ -416,6 +447,30 @@ def band_hop(params, n_from, band_from, n_to, band_to, timing=None, limit_us=40)
     if t_lock is None:
         raise RuntimeError(f"hop {n_from} -> {n_to} never locked")
     return t_lock - t_request
+
+
+@dataclass
+class Acquisition:
+    loop: Loop
+    band: int
+    t_release: float
+    t_lock: float       # None when the detector never locked
+
+
+def acquire(params, n, timing=None, run_time=6e-6):
+    """Band search at vpre, S cycles in the chosen band, release, then run_time of acquisition."""
+    timing = timing or read_timing()
+    loop = Loop(params, 0, n, v0=params.vpre, hold=True)
+    band = band_search(params, n, timing, loop)
+    loop.band = band
+    run_to_fall(loop, len(loop.ref_falls) + timing.settle)
+    loop.set_hold(False)
+    t_release = loop.t
+    start = len(loop.ref_falls) - 1
+    windows = int(run_time * params.fref / timing.window)
+    t_lock = lock_time(loop, timing, start, windows)
+    loop.run(t_release + run_time)
+    return Acquisition(loop, band, t_release, t_lock)
 
 
 # closed-loop phase transfer by small phase modulation of ref (D9)
