@@ -389,8 +389,10 @@ def settle_time(t_start, t_end, freq, target, tolerance, t0):
 
 
 def phase_error(loop):
-    """Reference rises and t(nearest fdiv rise) - t(ref rise) at each, nan where none lies within Tref/2."""
+    """Reference rises up to Tref/2 before the loop's time, and t(nearest fdiv rise) - t(ref rise) at
+    each, nan where none lies within Tref/2."""
     ref = np.asarray(loop.ref_rises)
+    ref = ref[ref <= loop.t - loop.tref / 2]
     fdiv = np.asarray(loop.fdiv_rises)
     error = np.full(ref.size, np.nan)
     if fdiv.size:

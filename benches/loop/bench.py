@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from benches import loop_post
-from benches.jitter.spice import check_log
 from model import pll
 from model.fit import fit, kit_cells
 from model.spice import SimulationError, children_cpu, write_spiceinit
@@ -35,6 +34,9 @@ LOCK_CYCLES = 20          # cycles averaged for the lock state
 PHASE_ERROR = 250e-12
 
 
+FAILURE = re.compile(r"(?i)(^|\s)(error|aborted|singular|timestep too small|without convergence)")
+
+
 class Void(Exception):
     pass
 
@@ -57,6 +59,19 @@ def deck_text(path, params=None):
     return "\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT))
 
 
+def check_log(text):
+    """An ngspice error fails the run. A `stop when` condition ends its transient with the message of a
+    failed step, which the deck's `resume` continues: that one is accepted."""
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        if line.startswith(("Warning:", "Note:", "OSDI(debug)", "Circuit:")):
+            continue
+        if FAILURE.search(line):
+            stopped = k > 0 and "condition met: stop" in lines[k - 1]
+            if not (stopped and "without convergence" in line):
+                raise SimulationError(f"ngspice: {line.strip()}")
+
+
 def run_deck(folder, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -68,7 +83,7 @@ def run_deck(folder, text):
     output = log.read_text(errors="replace")
     if code != 0:
         raise SimulationError(f"ngspice exited with {code} (see {log})")
-    check_log(output, "loop")
+    check_log(output)
     return output
 
 

@@ -1,4 +1,4 @@
-rollingrate loop bench, transistor run: the loop started in lock in the model's band and state, with a known phase error
+rollingrate loop bench, transistor run: the loop started in lock in the model's band and state, fdiv a known time ahead of ref
 * benches/loop/bench.py puts the corner, the cells, the kit cells and .param band0_c..band2_c, vlock, vc1
 * and terror ahead of this deck; pll_top.spice carries the vco level in its hierarchy.
 
@@ -52,9 +52,9 @@ let pw = tref/2 - 100p
 * probe[0]: first fdiv edge, probe[1]: delay from the source's edge to ref
 let probe = vector(2)*0
 
-* probe: the same start with the reference's first edge at 40 ns, for the first fdiv edge and the
+* probe: the same start with the reference's first edge at 30 ns, for the first fdiv edge and the
 * reference path's delay; nothing differs from the judged run before the reference's first edge
-let tpr = 40n
+let tpr = 30n
 let tprobe = tpr + 2n
 alter @vref[pulse] = [ 0 $&vdd_c $&tpr 100p 100p $&pw $&tref ]
 tran 20p $&tprobe 0 20p
@@ -87,7 +87,7 @@ delete all
 
 setplot const
 if probe[0] gt tpr
-  echo "probe: no fdiv edge in the first 40 ns"
+  echo "probe: no fdiv edge in the first 30 ns"
 else
   * judged run: the reference's first edge terror after the first fdiv edge, settling checked every 4
   * cycles from 1 us after it as in benches/loop.sp, then 21 reference cycles
