@@ -10,7 +10,7 @@ import numpy as np
 from benches import loop_post
 from model import pll
 from model.fit import fit, kit_cells
-from model.spice import SimulationError, children_cpu, write_spiceinit
+from model.spice import Session, SimulationError, children_cpu, crossings, write_spiceinit
 from model.timing import read_timing
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -32,6 +32,11 @@ LOCK_CYCLES = 20          # cycles averaged for the lock state
 
 # transistor run: fdiv ahead of ref by PHASE_ERROR at the first comparison
 PHASE_ERROR = 250e-12
+# state run for the preset: every node of the ring, the converter with its clock gate, and the divider
+STATE_RUN = 45e-9
+STATE_STEP = 20e-12
+STATE_NODES = re.compile(r"^(xpll\.(xvco\.xring|xd2s|xdiv)\.\S+|xpll\.(ckp|ckn|ck|ckd)|fdiv|clk_out[0-3]|xpll\.xb[0-3]\.net1)$")
+MIN_STATE_NODES = 100
 
 
 FAILURE = re.compile(r"(?i)(^|\s)(error|aborted|singular|timestep too small|without convergence)")
@@ -47,16 +52,23 @@ def figure(name, value):
 
 # decks
 
-def deck_text(path, params=None):
-    """The corner's header and cells, the kit cells, the run's parameters, then the committed deck."""
+def deck_parts(path, params=None, lines=()):
+    """Title, and the kit cells, the run's parameters and lines ahead of the committed deck's body."""
+    title, body = Path(path).read_text().split("\n", 1)
+    parts = [kit_cells(KIT_CELLS)]
+    parts += [f".param {name}={value:.12g}" for name, value in (params or {}).items()]
+    parts += list(lines)
+    return title, "\n".join(parts) + "\n" + body.replace("$ROOT", str(ROOT))
+
+
+def deck_text(path, params=None, lines=()):
+    """The corner's header and cells ahead of deck_parts."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
-    title, body = Path(path).read_text().split("\n", 1)
-    lines = [title, f".include {header}", f".include {netlist}", kit_cells(KIT_CELLS)]
-    lines += [f".param {name}={value:.12g}" for name, value in (params or {}).items()]
-    return "\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT))
+    title, body = deck_parts(path, params, lines)
+    return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
 def check_log(text):
@@ -126,10 +138,64 @@ def check_start(figures, n=N):
         raise Void(f"start phase {phase:.4g} ps and first step of vctrl {step:.4g} mV: not a correction")
 
 
+def capture_state(folder, params, lines):
+    """Ring, divider and gate nodes a quarter output cycle after the first ckd edge that follows fdiv's
+    second high time, in a run from the same start with hold asserted (a held PFD pumps nothing)."""
+    title, body = deck_parts(PRESET_DECK, params | {"hold_c": 1}, lines)
+    body = re.sub(r"^\.control.*?^\.endc\s*$|^\.end\s*$", "", body, flags=re.S | re.M)
+    session = Session(folder, "state", title, body)
+    try:
+        session.command(f"tran {STATE_STEP:.4g} {STATE_RUN:.4g} 0 {STATE_STEP:.4g}")
+        data = session.table("clocks.txt", "wrdata clocks.txt v(fdiv) v(xpll.ckd)")
+        t, fdiv, ckd = data[:, 0], data[:, 1], data[:, 2]
+        half = 0.5 * float(os.environ["SIGNOFF_VDD"])
+        rises = crossings(t, fdiv, half)
+        falls = crossings(t, fdiv, half, rising=False)
+        ckd_edges = crossings(t, ckd, half)
+        if rises.size < 2:
+            raise SimulationError(f"state run: {rises.size} fdiv edges in {STATE_RUN * 1e9:g} ns")
+        falls = falls[falls > rises[1]]
+        after = ckd_edges[ckd_edges > falls[0]] if falls.size else ckd_edges[:0]
+        if after.size < 2:
+            raise SimulationError("state run: no whole ckd cycle after fdiv's second high time")
+        capture = after[0] + 0.25 * (after[1] - after[0])
+        index = int(np.searchsorted(t, capture))
+        names = [name for name in re.findall(r"^\s*(\S+)\s*: voltage", session.command("display"), re.M)
+                 if STATE_NODES.match(name)]
+        if len(names) < MIN_STATE_NODES:
+            raise SimulationError(f"state run: only {len(names)} ring, divider and gate nodes")
+        printed = session.command(*(f"print v({name})[{index}]" for name in names))
+    finally:
+        session.close()
+    values = dict(re.findall(r"^v\((\S+)\)\[\d+\] = (\S+)\s*$", printed, re.M))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"state run: no value for {missing[:3]}")
+    return {name: float(values[name]) for name in names}, t[index]
+
+
+def pfd_idle(vdd):
+    """Both of the PFD's dynamic flops precharged and not set: with ref and fdiv low their second
+    stage floats, and the operating point can leave up or dn asserted."""
+    nodes = {f"xpll.xpfd.{name}": vdd for name in ("fua", "fub", "fda", "fdb")}
+    return nodes | {"xpll.xpfd.qu": 0.0, "xpll.xpfd.qd": 0.0}
+
+
+def ic_lines(nodes):
+    return [f".ic v({name})={value:.9g}" for name, value in nodes.items()]
+
+
 def transistor_run(folder, model):
     bits = {f"band{k}_c": (model["model_band"] >> k) & 1 for k in range(3)}
-    params = bits | {"vlock": model["model_vlock_v"], "vc1": model["model_vc1_v"], "terror": PHASE_ERROR}
-    output = run_deck(folder, deck_text(PRESET_DECK, params))
+    params = bits | {"terror": PHASE_ERROR}
+    filter_state = {"xpll.vctrl": model["model_vlock_v"], "xpll.xlf.vc1": model["model_vc1_v"]}
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    unbalanced = {"xpll.ckp": vdd, "xpll.ckn": 0.5 * vdd}
+    state, t_capture = capture_state(folder / "state", params, ic_lines(unbalanced | filter_state | pfd_idle(vdd)))
+    figure("state_capture_ns", t_capture * 1e9)
+    figure("state_nodes", len(state))
+    start = state | filter_state | pfd_idle(vdd)
+    output = run_deck(folder, deck_text(PRESET_DECK, params | {"hold_c": 0}, ic_lines(start)))
     figures = deck_figures(output, PRESET_ECHOES) | loop_post.measure(folder, preset=True)
     check_start(figures)
     return figures
@@ -172,6 +238,7 @@ def two_runs(folder):
 
     for name, value in transistor_run(folder / "transistors", model).items():
         figure(name, value)
+    figure("cpu_min", (children_cpu() + time.process_time()) / 60)
 
 
 def main():

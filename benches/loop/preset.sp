@@ -1,6 +1,9 @@
 rollingrate loop bench, transistor run: the loop started in lock in the model's band and state, fdiv a known time ahead of ref
-* benches/loop/bench.py puts the corner, the cells, the kit cells and .param band0_c..band2_c, vlock, vc1
-* and terror ahead of this deck; pll_top.spice carries the vco level in its hierarchy.
+* benches/loop/bench.py puts the corner, the cells, the kit cells, .param band0_c..band2_c, hold_c and
+* terror, and the .ic lines of the start ahead of this deck; pll_top.spice carries the vco level in its
+* hierarchy. The operating point with those .ic lines presets every node: the ring, converter, gate and
+* divider at a state taken from a run of this deck with hold asserted, vctrl and the filter's inner node
+* at the model's lock state.
 
 .include $ROOT/analog/pll_top.spice
 .include $ROOT/analog/window.spice
@@ -28,13 +31,10 @@ Vp2 p2 0 {vdd}
 Vb0 band0 0 {band0_c*vdd}
 Vb1 band1 0 {band1_c*vdd}
 Vb2 band2 0 {band2_c*vdd}
-* released from the start
-Vhold hold 0 0
+* released from the start in the judged run
+Vhold hold 0 {hold_c*vdd}
 
 xpll vdd 0 ref en hold band0 band1 band2 p0 p1 p2 clk_en fdiv clk_out0 clk_out1 clk_out2 clk_out3 pll_top
-* The operating point presets every node; the ring starts unbalanced, and the filter's two nodes start at
-* the model's lock state, so the ring is near N*fref from its first cycle.
-.ic v(xpll.ckp)={vdd} v(xpll.ckn)={0.5*vdd} v(xpll.vctrl)={vlock} v(xpll.xlf.vc1)={vc1}
 Cl0 clk_out0 0 0.5p
 Cl1 clk_out1 0 0.5p
 Cl2 clk_out2 0 0.5p
