@@ -14,7 +14,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.loop.bench import N, Void, check_start, deck_figures, deck_text  # noqa: E402
+from benches.loop.bench import N, Void, check_log, check_start, deck_figures, deck_text, pfd_idle  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
 POST = ROOT / "benches" / "loop_post.py"
@@ -139,3 +139,28 @@ def test_deck_needs_the_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SimulationError):
         deck_text(ROOT / "benches" / "loop" / "preset.sp")
+
+
+STOPPED = """1 : condition met: stop  when time > 1.0625e-06
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+"""
+
+
+def test_a_stop_condition_is_no_failure():
+    check_log("Circuit: rollingrate loop bench\nWarning: Dynamic gmin stepping failed\n" + STOPPED)
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: Too many iterations without convergence",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07",
+                                  "Error: no such vector v(xpll.nokit)"])
+def test_a_failed_step_without_a_stop_fails(line):
+    with pytest.raises(SimulationError):
+        check_log("Circuit: rollingrate loop bench\n" + line + "\n")
+
+
+def test_pfd_starts_idle():
+    nodes = pfd_idle(1.14)
+    assert nodes["xpll.xpfd.qu"] == 0 and nodes["xpll.xpfd.qd"] == 0
+    assert all(nodes[f"xpll.xpfd.{name}"] == 1.14 for name in ("fua", "fub", "fda", "fdb"))

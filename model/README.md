@@ -60,12 +60,15 @@ The converter's delay is left out of `t_div`. It only moves the static phase.
 | name | returns |
 |---|---|
 | `Params` | every fitted value, with `vdd`, `vwlo`, `vpre`, `vwhi` and `fref` |
-| `fit(workdir, n_list)` | `Params` for the corner of the environment |
+| `fit(workdir, n_list, workers)` | `Params` for the corner of the environment, with `workers` block simulations at a time (2 unless given) |
 | `lock_point(params, n, band)` | vctrl where f_b(v) = n·fref |
 | `kvco(params, band, v)` | abs(df/dv) in Hz/V |
 | `pump_current(params, v)` | the mean of Iup and Idn in A |
 | `phase_transfer(params, n, band, freqs)` | closed-loop transfer from ref's phase to fdiv's phase |
 | `table(params)` | the band that band search picks for each N |
+| `acquire(params, n, timing, run_time)` | band search at vpre, `SETTLE_CYCLES` in the chosen band, release and `run_time` of acquisition, with the release time and the lock detector's lock |
+| `phase_error(loop)` | each reference rise and the nearest fdiv rise less it (nan where none lies within Tref/2) |
+| `phase_settle_time(t_ref, error, band, t0)` | from t0 until the phase error stays within band of its mean over the last 20 edges |
 
 `phase_transfer` modulates the reference's edges with a multisine of 5 ps rms over every bin of a
 512-cycle period (Schroeder phases keep the pump in its linear range). The second period gives the
