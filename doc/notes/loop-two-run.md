@@ -35,12 +35,13 @@ run 1 and hold low. Its start is preset in three steps.
 2. The judged deck's `.ic` lines are these values, vctrl and C1's node at `model_vlock_v` and
    `model_vc1_v`, and both PFD flops precharged and not set. The operating point with them presets
    every node (note "the transistor run started in lock miscounted its first fdiv period").
-3. A probe of 30 ns from this start finds the first fdiv edge and the delay of the reference path.
+3. A probe of 32 ns from this start finds the first fdiv edge and the delay of the reference path.
    Nothing in the judged run differs from the probe before the reference's first edge, which is
    placed 250 ps after that fdiv edge, so the loop starts with fdiv 250 ps ahead.
 
-From 1 us after the reference's first edge, the judged run checks the phase every four reference
-cycles by the rule of the tt run, then runs 21 more cycles. benches/loop_post.py (`--preset`)
+The judged run checks the phase every four reference cycles by the rule of the tt run, from one
+cycle past 1 us after the reference's first edge, so that the 20 judged cycles begin at least 1 us
+after it, and once settled runs 21 more cycles. benches/loop_post.py (`--preset`)
 judges the last 20 cycles as at tt, with times counted from the start of the run, and adds two
 figures of the start.
 
@@ -58,8 +59,46 @@ rows (locked, TIE, spur, static phase) are read from this run as at tt. Power is
 
 ## Figures
 
-RESULTS
+The two-run columns come from one run of `signoff sim signoff/rollingrate.toml loop --corner
+ss_hot,ff_cold -j 1` on the committed bench (the corners one after the other, schematic netlists,
+on a machine shared with other jobs). The full-acquisition columns are the CI run of 2026-12-20 on
+the same blocks, from benches/loop.sp.
+
+| figure | ss_hot, two runs | ss_hot, full (CI) | ff_cold, two runs | ff_cold, full (CI) |
+|---|---|---|---|---|
+| band (model's search / transistors' search) | 5 | 5 | 1 | 1 |
+| `model_vlock_v`, `model_vc1_v` (model) | 0.3773, 0.3773 | | 0.4110, 0.4110 | |
+| `model_lock_us`, `model_settle_us` (model) | 0.99, 1.36 | | 0.99, 0.94 | |
+| `model_phase_ps` (model) | 2.5 | | 0.2 | |
+| `start_phase_ps` | −250.0 | | −250.0 | |
+| `correction_mv` | +0.335 | | +1.154 | |
+| `fdiv_period_1..3` | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 |
+| settled by the deck's rule | 0.98 us after the first reference edge | 1.69 us after release | 0.98 us after the first reference edge | 0.82 us after release |
+| `locked` | 1 | 1 | 1 | 1 |
+| `tie_pp_ps` | 2.96 | 2.5 | 4.62 | 4.9 |
+| `spur_dbc` | −81.9 | −89.8 | −80.6 | −71.9 |
+| `static_phase_ps` | 55.3 | 57.2 | 20.8 | 26.9 |
+| `vctrl_ripple_mv` | 0.33 | 0.31 | 0.51 | 0.43 |
+| time steps (two runs: probe and judged run; full: final transient) | 69,216 | 119,590 | 69,883 | 72,474 |
+
+The model's band is the one that the transistors' own band search chose at both corners. It placed
+vctrl so well that the first fdiv period at ss_hot was within 1 ps of the reference period. The
+phase error then decayed from −250 ps to the loop's own static offset, and the deck's rule found it
+settled at its first check, 1 us after the first reference edge, at both corners. Every loop row is
+met with the margins of the full acquisition.
 
 ## Run time
 
-CPUTIME
+CPU-minutes of one corner from the same runs (`cpu_min`: the bench's own CPU time and that of
+every simulation it waited for), against the CI run's full acquisition.
+
+| corner | full acquisition (CI) | two runs | fit | state run | deck (probe and judged run) |
+|---|---|---|---|---|---|
+| ss_hot | 43.1 (2583 s, 19.7 ms a step) | 28.9 | 2.1 | 1.0 | 25.7 (1541 s, 22.3 ms a step) |
+| ff_cold | 34.0 (2042 s, 23.5 ms a step) | 31.4 | 2.2 | 0.8 | 28.4 (1703 s, 24.4 ms a step) |
+
+The machine was loaded by other jobs during the two runs. At the CI run's step costs they would
+take about 25.8 and 30.3 CPU-minutes (estimate), a saving of about 17 at ss_hot and 4 at ff_cold,
+where the full acquisition settles within 0.82 us and so needs fewer steps than the 1 us of
+settling that the two runs must hold. The judged run cannot be shortened further: R10 asks for
+1 us of settling and 20 judged cycles, and the step stays at 20 ps.

@@ -70,3 +70,28 @@ about 4.5 plus its own model fit. The two planted faults took 218 s of wall time
 the same run would need at least 108 minutes (its CPU-minutes over two cores), which with the
 tests and the installs leaves only a few minutes of the 120 that CI has, so the cuts named above are
 needed before more benches join.
+
+## Two runs at ss_hot and ff_cold
+
+The loop bench now makes the specification's two runs at ss_hot and ff_cold (note "two runs in
+place of the full acquisition at ss_hot and ff_cold") and keeps the full acquisition at tt. Each
+figure below is from `signoff sim signoff/rollingrate.toml loop` on the committed bench, made on
+this machine under the load of other jobs.
+
+| corner | before (CI run of 2026-12-20) | now | run |
+|---|---|---|---|
+| tt | 35.9 CPU-minutes, 94,223 steps | 41.5, 94,223 steps at 23.4 ms | `--corner tt -j 1`, full acquisition as before |
+| ss_hot | 43.1 | 28.9 (fit 2.1, state run 1.0, deck 25.7) | `--corner ss_hot,ff_cold -j 1` |
+| ff_cold | 34.0 | 31.4 (fit 2.2, state run 0.8, deck 28.4) | the same run |
+
+The tt run chose the same band (3) and took the same number of steps as the CI run, and its rows
+agree with the CI run's to the digits printed (TIE 5.3 ps, static phase 37.7 ps, spur −70.3 dBc,
+6.65 mW), so the bench's change from a deck to a command left tt as it was. Counted at the CI run's
+step costs (an estimate), the loop now takes about 92 CPU-minutes against 113, and the whole
+sign-off about 195 against 215.5, just inside the 200 CPU-minute budget. The loop's longest corner
+is now tt (36 minutes in the CI run against 43 at ss_hot), so the 48.9 minutes on 8 cores should
+fall by about 7. The saving is about half of the 40 CPU-minutes estimated above: the judged run
+holds about 69,000 steps as estimated, but each corner also spends about 3 CPU-minutes on the fit
+and the state run, and at ff_cold the full acquisition settled within 0.82 us, shorter than the
+1 us that the two runs must hold. A lower step cost of the deck (the divider's 127 devices) remains
+the cut that would give the budget a margin.
