@@ -14,7 +14,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.loop.bench import N, Void, check_log, check_start, deck_figures, deck_text, pfd_idle  # noqa: E402
+from benches.loop.bench import (N, Void, capture_time, check_log, check_start, deck_figures, deck_text,  # noqa: E402
+                                pfd_idle, state_values)
 from model.spice import SimulationError  # noqa: E402
 
 POST = ROOT / "benches" / "loop_post.py"
@@ -164,3 +165,38 @@ def test_pfd_starts_idle():
     nodes = pfd_idle(1.14)
     assert nodes["xpll.xpfd.qu"] == 0 and nodes["xpll.xpfd.qd"] == 0
     assert all(nodes[f"xpll.xpfd.{name}"] == 1.14 for name in ("fua", "fub", "fda", "fdb"))
+
+
+def clocks(first_rise=3e-9, high=3, period=1.04e-9, dt=5e-12, length=45e-9):
+    """ckd at `period`, fdiv rising every N ckd cycles from first_rise and high for `high` of them."""
+    t = np.arange(0, length, dt)
+    ckd = square((t - 0.3 * period) / period)
+    phase = (t - first_rise) / (N * period)
+    fdiv = np.where((phase >= 0) & (np.mod(phase, 1) < high / N), VDD, 0.0)
+    return t, fdiv, ckd
+
+
+@pytest.mark.parametrize("high", [1, 3])
+def test_capture_after_the_second_high_time(high):
+    period = 1.04e-9
+    t, fdiv, ckd = clocks(high=high, period=period)
+    second_fall = 3e-9 + N * period + high * period
+    first_ckd = 0.3 * period + np.ceil((second_fall - 0.3 * period) / period) * period
+    assert capture_time(t, fdiv, ckd, VDD / 2) == pytest.approx(first_ckd + 0.25 * period, abs=10e-12)
+
+
+def test_capture_without_two_fdiv_edges_fails():
+    t, fdiv, ckd = clocks(first_rise=30e-9)
+    with pytest.raises(SimulationError):
+        capture_time(t, fdiv, ckd, VDD / 2)
+
+
+def test_state_values_read_and_refuse():
+    printed = "v(xpll.xdiv.x1.a1)[1012] = 1.140000000000e+00\nv(fdiv)[1012] = 3.2e-07\n"
+    assert state_values(printed, ["xpll.xdiv.x1.a1", "fdiv"]) == {"xpll.xdiv.x1.a1": 1.14, "fdiv": 3.2e-07}
+    with pytest.raises(SimulationError):
+        state_values(printed, ["xpll.xdiv.x1.a1", "xpll.xdiv.x1.nokit"])
+    with pytest.raises(SimulationError):
+        state_values("v(fdiv)[1012] = nan\n", ["fdiv"])
+    with pytest.raises(SimulationError):
+        state_values("v(fdiv)[1012] = 1.1.4\n", ["fdiv"])

@@ -148,17 +148,7 @@ def capture_state(folder, params, lines):
         session.command(f"tran {STATE_STEP:.4g} {STATE_RUN:.4g} 0 {STATE_STEP:.4g}")
         data = session.table("clocks.txt", "wrdata clocks.txt v(fdiv) v(xpll.ckd)")
         t, fdiv, ckd = data[:, 0], data[:, 1], data[:, 2]
-        half = 0.5 * float(os.environ["SIGNOFF_VDD"])
-        rises = crossings(t, fdiv, half)
-        falls = crossings(t, fdiv, half, rising=False)
-        ckd_edges = crossings(t, ckd, half)
-        if rises.size < 2:
-            raise SimulationError(f"state run: {rises.size} fdiv edges in {STATE_RUN * 1e9:g} ns")
-        falls = falls[falls > rises[1]]
-        after = ckd_edges[ckd_edges > falls[0]] if falls.size else ckd_edges[:0]
-        if after.size < 2:
-            raise SimulationError("state run: no whole ckd cycle after fdiv's second high time")
-        capture = after[0] + 0.25 * (after[1] - after[0])
+        capture = capture_time(t, fdiv, ckd, 0.5 * float(os.environ["SIGNOFF_VDD"]))
         index = int(np.searchsorted(t, capture))
         names = [name for name in re.findall(r"^\s*(\S+)\s*: voltage", session.command("display"), re.M)
                  if STATE_NODES.match(name)]
@@ -167,11 +157,36 @@ def capture_state(folder, params, lines):
         printed = session.command(*(f"print v({name})[{index}]" for name in names))
     finally:
         session.close()
+    return state_values(printed, names), t[index]
+
+
+def capture_time(t, fdiv, ckd, half):
+    """A quarter ckd cycle after the first ckd rise that follows fdiv's second high time."""
+    rises = crossings(t, fdiv, half)
+    falls = crossings(t, fdiv, half, rising=False)
+    ckd_edges = crossings(t, ckd, half)
+    if rises.size < 2:
+        raise SimulationError(f"state run: {rises.size} fdiv edges in {t[-1] * 1e9:.4g} ns")
+    falls = falls[falls > rises[1]]
+    after = ckd_edges[ckd_edges > falls[0]] if falls.size else ckd_edges[:0]
+    if after.size < 2:
+        raise SimulationError("state run: no whole ckd cycle after fdiv's second high time")
+    return after[0] + 0.25 * (after[1] - after[0])
+
+
+def state_values(printed, names):
+    """Node voltages from ngspice's `print v(NODE)[INDEX]` lines; every node must have a number."""
     values = dict(re.findall(r"^v\((\S+)\)\[\d+\] = (\S+)\s*$", printed, re.M))
     missing = [name for name in names if name not in values]
     if missing:
         raise SimulationError(f"state run: no value for {missing[:3]}")
-    return {name: float(values[name]) for name in names}, t[index]
+    try:
+        state = {name: float(values[name]) for name in names}
+    except ValueError as why:
+        raise SimulationError(f"state run: {why}") from None
+    if not all(np.isfinite(list(state.values()))):
+        raise SimulationError("state run: a node voltage that is not a number")
+    return state
 
 
 def pfd_idle(vdd):
