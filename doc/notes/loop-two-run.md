@@ -97,7 +97,10 @@ every simulation it waited for), against the CI run's full acquisition.
 | ss_hot | 43.1 (2583 s, 19.7 ms a step) | 28.9 | 2.1 | 1.0 | 25.7 (1541 s, 22.3 ms a step) |
 | ff_cold | 34.0 (2042 s, 23.5 ms a step) | 31.4 | 2.2 | 0.8 | 28.4 (1703 s, 24.4 ms a step) |
 
-The machine was loaded by other jobs during the two runs. At the CI run's step costs they would
+A second run of the committed bench with the two corners side by side (`signoff sim
+signoff/rollingrate.toml loop --corner ss_hot,ff_cold -j 2`) printed every figure above to the same
+digits and took 27.4 and 30.4 CPU-minutes (27.5 and 30.5 minutes of wall time). The machine was
+loaded by other jobs during all of these runs. At the CI run's step costs they would
 take about 25.8 and 30.3 CPU-minutes (estimate), a saving of about 17 at ss_hot and 4 at ff_cold,
 where the full acquisition settles within 0.82 us and so needs fewer steps than the 1 us of
 settling that the two runs must hold. The judged run cannot be shortened further: R10 asks for

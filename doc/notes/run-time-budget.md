@@ -81,8 +81,8 @@ this machine under the load of other jobs.
 | corner | before (CI run of 2026-12-20) | now | run |
 |---|---|---|---|
 | tt | 35.9 CPU-minutes, 94,223 steps | 41.5, 94,223 steps at 23.4 ms | `--corner tt -j 1`, full acquisition as before |
-| ss_hot | 43.1 | 28.9 (fit 2.1, state run 1.0, deck 25.7) | `--corner ss_hot,ff_cold -j 1` |
-| ff_cold | 34.0 | 31.4 (fit 2.2, state run 0.8, deck 28.4) | the same run |
+| ss_hot | 43.1 | 28.9 (fit 2.1, state run 1.0, deck 25.7); 27.4 | `--corner ss_hot,ff_cold -j 1`; the same with `-j 2` |
+| ff_cold | 34.0 | 31.4 (fit 2.2, state run 0.8, deck 28.4); 30.4 | the same runs |
 
 The tt run chose the same band (3) and took the same number of steps as the CI run, and its rows
 agree with the CI run's to the digits printed (TIE 5.3 ps, static phase 37.7 ps, spur −70.3 dBc,
