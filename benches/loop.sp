@@ -6,9 +6,9 @@ rollingrate loop bench: the transistor loop picks its band, locks at N = 15 (960
 .include $ROOT/analog/window.spice
 
 * The dynamic nodes of the TSPC divider, the PFD's flops and the clock gate's retiming flops have no DC
-* path with their clocks static: the operating point fails without a shunt. 1e10 Ohm from each node leaks 0.04 nA from vctrl, below 0.1 fs
-* of static phase (doc/notes/loop-op.md).
-.option rshunt=1e10
+* path with their clocks static: the operating point fails without a shunt. 1e9 Ohm from each node leaks about 0.4 nA from vctrl,
+* about 0.4 ps of static phase at ss_hot's pump current (doc/notes/loop-op.md).
+.option rshunt=1e9
 
 .param fref=64e6 tref={1/fref}
 .csparam vdd_c={vdd} kwlo_c={kwlo} kwhi_c={kwhi}

@@ -9,7 +9,7 @@ rollingrate loop bench, transistor run: the loop started in lock in the model's 
 .include $ROOT/analog/window.spice
 
 * the TSPC divider, the PFD's flops and the gate's retiming flops need a DC path (doc/notes/loop-op.md)
-.option rshunt=1e10
+.option rshunt=1e9
 
 .param fref=64e6 tref={1/fref}
 .csparam vdd_c={vdd} terror_c={terror}

@@ -15,7 +15,7 @@ side give the oscillator gain Kvco, and the lock vctrl is moved to where their l
 The kicked runs must then run within 1 % of 960 MHz, or the bench fails.
 
 Impulse sensitivity. Two transients at the lock point, 80 steps a period, each with 36 charge kicks
-(triangular current pulses of 2 fC and 20 ps) on stage 2's nodes n2p, n2n and t2, twelve phases a
+(triangular current pulses of 20 ps, 8 fC since the ring has four copies of every device, so 2 fC a copy as on the first ring) on stage 2's nodes n2p, n2n and t2, twelve phases a
 node, one kick every two periods after eight periods of settling. The second run has every kick
 negated. The difference of the two runs' edge times steps at each kick, and its step over one period
 ending 0.15 period before each kick gives the phase shift, hence Γ in rad/C. Taking the difference of
@@ -61,6 +61,9 @@ H, interpolated onto 400 points. The ring's phase noise sees |1 − H|², a vctr
 divider. The shares and the total are integrated over 10 kHz to 32 MHz.
 
 ## First figures
+
+These are the figures of the first ring. The ring of four copies and its figures are in the note on
+the ring's four copies.
 
 The jitter bench at each corner with the model merged (`signoff sim signoff/rollingrate.toml jitter
 --corner CORNER`, schematic netlists, estimate). Earlier runs of the same circuit gave the same
@@ -110,6 +113,9 @@ the input devices are about 9 dB below them.
 - Linearity: kicks of 4 fC in place of 2 fC changed Γ by 1.5 % rms over the 36 kicks (at most
   1.6 % of its peak), from one more pair of kicked runs of `benches/jitter/ring.sp` at the lock
   point of the first ss_hot run.
+  On the ring of four copies, kicks of 16 fC in place of 8 fC changed Γ by 2.4 % rms (1.5 % without
+  the last kick, a tail kick at 0.97 of the period that moved by 5.9 % of the peak), from
+  `python3 -m benches.jitter.linearity` on the jitter bench's ss_hot run folder.
 - Stage symmetry: one pair of kicked runs on stage 3 (ckp, ckn, t3) at the tt lock point gave an
   output-node Γ 6 % and a tail Γ 9 % below stage 2's in rms, and a tail Γ whose mean, which carries
   the tail's flicker, is near zero (−0.12e12 rad/C against −2.8e12 for stage 2). Counting stage 3,
