@@ -9,7 +9,8 @@ chosen by a band search with the filter held at a preset, cover the range at eve
 
 The whole analog loop is on transistors and locks at 960 MHz at every corner. An edge-by-edge model,
 fitted from block simulations at each corner, gives the loop's bandwidth, peaking and hops, and a
-jitter bench estimates the random jitter from impulse sensitivity functions and device noise. The
+jitter bench estimates the random jitter from impulse sensitivity functions and device noise: 9.2 ps
+rms at the worst corner against the 12 ps row. The
 logic, the firmware and the drawn oscillator come later (`signoff/pending` lists all that is not
 built or not met yet).
 
@@ -32,6 +33,8 @@ Blocks (one xschem schematic each in `analog/`, netlisted by `make netlist`): `p
 The control window is declared once, in `analog/window.spice`. The bias generator passes vctrl
 itself to the ring's loads as vbp and sets vbn with its replica, and the pump runs at three times
 the current of the first cut (about 24 µA at tt) into a filter of R 1.93 kΩ, C1 140 pF and C2 7.2 pF.
+Every ring device is four parallel copies of the first cut's (6 dB less phase noise at the same
+frequencies, 4.5 mW), and the divider's 2/3 cells keep two TSPC flip-flops and a latch each.
 The model is in `model/` (its page is `model/README.md`), and the search and lock timing that it
 shares with the logic is declared in `rtl/rr_timing.svh`.
 
@@ -39,41 +42,46 @@ shares with the logic is declared in `rtl/rr_timing.svh`.
 
 Every figure is a transistor simulation of the schematic netlists with their estimated wire loads
 (nothing is drawn yet), a figure of the fitted model, or an estimate, as the table says. All come
-from the sign-off run of commit f82c242 that `.ci/run` made on a clean clone on 2026-12-20
-(`signoff run signoff/rollingrate.toml`: 48.9 min and 215.5 CPU-minutes on 8 cores, the whole of
-`.ci/run` 3177 s). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator rows
-over 1.14/1.26 V and −40/27/125 °C at each. `doc/datasheet.md` gives every corner.
+from the sign-off run of commit 6afd09a that `.ci/run` made on a clean clone on 2026-12-21
+(`signoff run signoff/rollingrate.toml`: 53.0 min and 226.3 CPU-minutes on 8 cores, the whole of
+`.ci/run` 3436 s). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator rows
+over 1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt and the
+specification's two runs (the model's settling run, then the transistor loop started in lock) at
+ss_hot and ff_cold. `doc/datasheet.md` gives every corner.
 
 | row | limit | worst | where | bench, kind |
 |---|---|---|---|---|
-| range_low | ≤ 512 MHz | 425.7 MHz | ff_cold, 125 °C, 1.26 V | osc, schematic |
-| range_high | ≥ 960 MHz | 1795.0 MHz | ss_hot, 27 °C, 1.14 V | osc, schematic |
+| range_low | ≤ 512 MHz | 428.2 MHz | ff_cold, 125 °C, 1.26 V | osc, schematic |
+| range_high | ≥ 960 MHz | 1820.0 MHz | ss_hot, 27 °C, 1.14 V | osc, schematic |
 | band_overlap | ≥ 10 % | 49.1 % | ff_cold, 125 °C, 1.26 V | osc, schematic |
-| lock_typical, lock_corners | 1 | 1 at every corner, 0.88 / 1.08 / 0.72 µs after hold release | all | loop, schematic |
-| spur (stretch −35) | ≤ −32 dBc | −70.3 dBc | tt | loop, schematic |
-| tie | ≤ 20 ps p-p | 5.3 ps | tt | loop, schematic |
-| static_phase | ≤ 150 ps | 57.2 ps | ss_hot | loop, schematic |
-| power | ≤ 14 mW, tt | 6.65 mW | tt | loop, schematic |
+| lock_typical, lock_corners | 1 | 1 at every corner (tt 0.86 µs after hold release) | all | loop, schematic |
+| spur (stretch −35) | ≤ −32 dBc | −74.0 dBc | ff_cold | loop, schematic |
+| tie | ≤ 20 ps p-p | 3.3 ps | ss_hot | loop, schematic |
+| static_phase | ≤ 150 ps | 62.5 ps | ss_hot | loop, schematic |
+| power | ≤ 14 mW, tt | 9.98 mW | tt | loop, schematic |
 | pump_offset | ≤ 150 ps, 30 seeds | 85.4 ps | tt | pump, schematic |
-| bw_low, bw_high | 1.5–5 MHz | 1.99 to 4.44 MHz | ss_hot, ff_cold | model |
-| peaking | ≤ 3 dB | 1.96 dB | ss_hot | model |
-| hop_settle | ≤ 3 µs | 1.09 µs | ss_hot | model |
+| bw_low, bw_high | 1.5–5 MHz | 1.97 to 4.43 MHz | ss_hot, ff_cold | model |
+| peaking | ≤ 3 dB | 1.99 dB | ss_hot | model |
+| hop_settle | ≤ 3 µs | 1.11 µs | ss_hot | model |
 | band_hop (stretch) | ≤ 8 µs | 1.76 µs | all | model |
-| jitter | ≤ 12 ps rms | **16.1 ps, missed** (10.8 at tt, 6.8 at ff_cold) | ss_hot | jitter, estimate |
+| jitter | ≤ 12 ps rms | 9.2 ps (6.4 at tt, 4.0 at ff_cold) | ss_hot | jitter, estimate |
 | hold_drift (own row, D3) | ≤ 5 mV | 0.104 mV | ss_hot | hold, schematic |
-| div_count (own row, D12) | 0 miscounts | 0 (at 3150 / 2221 / 4657 MHz) | all | divck, schematic |
+| div_count (own row, D12) | 0 miscounts | 0 (at 3175 / 2237 / 4695 MHz) | all | divck, schematic |
 | gate_pulse (own row, D6, S3) | ≥ 45 % | 48.8 % | ss_hot | gate, schematic |
 | agreement, logic, firmware, flow, drawn vco | | not built yet | | pending |
 
-The jitter estimate at ss_hot is 15.1 ps from the ring, 4.5 from the filter resistor, 3.4 from the
+The jitter estimate at ss_hot is 7.3 ps from the ring, 4.5 from the filter resistor, 3.4 from the
 bias generator and 0.9 from the pump. The run-time budget (200 CPU-minutes and 45 minutes on
-8 cores) is missed too. Both stand in `signoff/pending` with their figures, beside every row not
-built yet.
+8 cores) is missed, and so are the architecture's budgets for the ring's power and share, the filter
+resistor's share and the bias generator's noise and power. All stand in `signoff/pending` with
+their figures, beside every row not built yet.
 
-Plots: `doc/plots/tuning.png` (the eight bands at tt, osc bench), `doc/plots/lock.png` (vctrl and
-the ref-to-fdiv phase from hold release at tt, loop bench), `doc/plots/lock_behav.png` (the
-behavioural reference deck), `doc/plots/gate.png` (the clock gate opening and closing, gate bench),
-`doc/plots/phase_noise.png` (output phase noise by source at tt, jitter bench, estimate).
+Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench,
+`make tuning`, drawn before the ring's four copies, which run 0.4 to 1.6 % faster),
+`doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold release at tt, loop bench),
+`doc/plots/lock_behav.png` (the behavioural reference deck), `doc/plots/gate.png` (the clock gate
+opening and closing, gate bench), `doc/plots/phase_noise.png` (output phase noise by source at tt,
+jitter bench, estimate).
 
 ## Commands
 
@@ -88,7 +96,8 @@ corner guard, then the whole sign-off with its CPU-minutes and wall time:
 
 `make loop CORNER=ss_hot` and `make model CORNER=ss_hot` run another corner, and an unknown corner
 (e.g. `nokit`) is refused with the list of known ones. `make phase-noise` writes
-`doc/plots/phase_noise.png` from the jitter bench at tt (not part of CI).
+`doc/plots/phase_noise.png` from the jitter bench at tt, `make tuning` the tuning curves and
+`make div-margin` runs the divider alone above its rated frequency (none part of CI).
 
 The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem and the IHP SG13G2
 kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only

@@ -4,8 +4,8 @@ rollingrate is a per-tile clock PLL in IHP SG13G2 1.2 V core devices: an integer
 with fref = 64 MHz and fout = N·fref for N = 8..15 (512–960 MHz), from 1.14 to 1.26 V and −40 to
 125 °C. Every figure below comes from the schematic netlists with their estimated wire loads
 (`cparasitic`), because nothing is drawn or extracted yet. Unless a row says otherwise, a figure
-comes from the sign-off run of commit f82c242 that `.ci/run` made on a clean clone on
-2026-12-20 (`signoff run signoff/rollingrate.toml`, called "the CI run" below). Each figure names
+comes from the sign-off run of commit 6afd09a that `.ci/run` made on a clean clone on
+2026-12-21 (`signoff run signoff/rollingrate.toml`, called "the CI run" below). Each figure names
 its bench and says whether it is a transistor simulation of the schematic, a figure of the fitted
 model, or an estimate.
 
@@ -26,6 +26,20 @@ model, or an estimate.
 The safe state out of reset is en = 0, hold = 1, clk_en = 0. The divider has no reset, so the
 first two fdiv edges after en must be ignored.
 
+## Oscillator
+
+The ring has three symmetric-load cells, each a base segment and binary-weighted segments switched
+by band[2:0], and every device is four parallel copies of the first cut's, which lowers the ring's
+phase noise by 6 dB at the same frequencies. `doc/plots/tuning.png` shows the eight bands at seven
+points across the window at tt, 1.2 V and 27 °C (osc bench, `make tuning`, schematic). There Kvco
+at vpre rises from 1.5 GHz/V in band 0 to 6.1 GHz/V in band 7, and every band spans about three to
+one in frequency.
+
+| quantity | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|
+| ring supply at the N = 15 lock point, converter on its own supply | 4.51 mW | 4.32 mW | 4.58 mW | jitter |
+| highest ring frequency (band 7, window's fast end) | 2646 MHz | 1864 MHz | 3912 MHz | divck |
+
 ## Loop
 
 The loop values are the ones that the model bench measured in the CI run by simulating each block
@@ -36,49 +50,60 @@ transients in the same run.
 | quantity | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
 | Icp at vpre | 25.2 µA | 16.5 µA | 43.9 µA | model (fit) |
-| Icp at the N = 15 lock point | 23.4 µA | 15.8 µA | 43.7 µA | jitter |
+| Icp at the N = 15 lock point | 23.2 µA | 15.7 µA | 43.3 µA | jitter |
 | R | 1.93 kΩ | 2.16 kΩ | 1.73 kΩ | model (fit) |
 | C1, C2 | 139.9, 7.24 pF | 153.9, 7.97 pF | 126.0, 6.52 pF | model (fit) |
 | PFD reset pulse with the pump as load | 198 ps | 245 ps | 157 ps | model (fit) |
-| bias tracking lag | 0.48 ns | 0.71 ns | 0.40 ns | model (fit) |
-| N = 15: band, lock vctrl, Kvco | 3, 0.405 V, 3.68 GHz/V | 5, 0.377 V, 3.60 GHz/V | 1, 0.411 V, 3.16 GHz/V | jitter |
+| bias tracking lag | 0.74 ns | 1.21 ns | 0.50 ns | model (fit) |
+| N = 15: band, lock vctrl, Kvco | 3, 0.407 V, 3.69 GHz/V | 5, 0.379 V, 3.61 GHz/V | 1, 0.414 V, 3.17 GHz/V | jitter |
 
 The filter is rppd and cap_cmim, both capacitors returned to VDD: C1 is 232 and C2 is 12 units of
 20 × 20 µm (97,600 µm² of MIM, `analog/lf.sch`). The control window runs from 0.20·VDD (fast end) to
-0.45·VDD, with vpre = 0.325·VDD in the middle (`analog/window.spice`).
+0.45·VDD, with vpre = 0.325·VDD in the middle (`analog/window.spice`). The ring's load gates hang on
+vctrl through the bias generator's pass gate and add 0.2 to 0.64 pF to C2, which the model's fit of
+`lf` alone does not see (estimate: under 0.5 % on the bandwidth).
 
 ## Specification rows (CI run, schematic)
 
+The loop bench makes a full acquisition at tt: band search at vpre, release of hold, lock and
+settling, then 20 judged reference cycles. At ss_hot and ff_cold, where a full acquisition takes
+more than 30 minutes, it makes the specification's two runs: the model's settling run fitted at the
+corner, then the transistor loop started in lock in the model's band, 250 ps of phase error
+corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-run.md`).
+
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| band chosen by the bench's own band search (fout at vpre) | | 3 (1014 MHz) | 5 (985 MHz) | 1 (961 MHz) | loop |
+| band (tt: the bench's own band search; ss_hot, ff_cold: the model's) | | 3 (1021 MHz at vpre) | 5 | 1 | loop |
+| model's settling run: lock / settled after release | | | 0.99 / 1.48 µs | 0.99 / 0.97 µs | loop, model |
 | lock_typical, lock_corners (locked) | 1 | 1 | 1 | 1 | loop |
-| lock after hold release / settled | | 0.88 / 1.22 µs | 1.08 / 1.69 µs | 0.72 / 0.82 µs | loop |
-| first three fdiv periods after release | N = 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | loop |
-| spur_dbc | ≤ −32 (stretch −35) | −70.3 | −89.8 | −71.9 | loop |
-| tie_pp_ps | ≤ 20 | 5.3 | 2.5 | 4.9 | loop |
-| static_phase_ps | ≤ 150 | 37.7 | 57.2 | 26.9 | loop |
-| of it, PFD input skew / pump up-minus-dn width skew | | −42.0 / 4.3 ps | −60.4 / 3.2 ps | −24.8 / −2.1 ps | loop |
-| vctrl_ripple_mv (D13) | | 0.39 | 0.31 | 0.43 | loop |
-| power_mw | ≤ 14 (tt) | 6.65 | 5.68 | 8.21 | loop |
-| time steps, run time, cost of a step | | 94,223, 2156 s, 20.3 ms | 119,590, 2583 s, 19.7 ms | 72,474, 2042 s, 23.5 ms | loop |
-| fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 289.6 | 194.9 | 425.7 | osc |
-| fmax_mhz, lowest of the 6 | ≥ 960 | 2310.5 | 1795.0 | 3001.5 | osc |
+| lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.86 / 1.32 µs | 0.72 / 0.95 µs | 0.09 / 0.45 µs | loop |
+| start phase and first vctrl step (two runs) | | | −250 ps, +0.33 mV | −250 ps, +1.10 mV | loop |
+| first three fdiv periods | N = 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | loop |
+| spur_dbc | ≤ −32 (stretch −35) | −74.3 | −76.3 | −74.0 | loop |
+| tie_pp_ps | ≤ 20 | 2.3 | 3.3 | 2.8 | loop |
+| static_phase_ps | ≤ 150 | 46.5 | 62.5 | 29.4 | loop |
+| of it, PFD input skew / pump up-minus-dn width skew | | −37.0 / −9.5 ps | −58.3 / −4.2 ps | −26.3 / −3.1 ps | loop |
+| vctrl_ripple_mv (D13) | | 0.33 | 0.30 | 0.43 | loop |
+| power_mw | ≤ 14 (tt) | 9.98 | 8.89 | 11.58 | loop |
+| time steps, run time, cost of a step | | 103,802, 2725 s, 23.5 ms | 77,937, 1741 s, 21.9 ms | 68,195, 1690 s, 24.2 ms | loop |
+| fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 291.1 | 195.6 | 428.2 | osc |
+| fmax_mhz, lowest of the 6 | ≥ 960 | 2344.7 | 1820.0 | 3048.7 | osc |
 | overlap_min_pct, lowest of the 6 | ≥ 10 | 64.4 | 85.2 | 49.1 | osc |
-| bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.64 / 3.11 | 1.99 / 2.36 | 3.69 / 4.44 | model |
-| peaking_max_db | ≤ 3 | 1.87 | 1.96 | 1.76 | model |
-| hop_settle_us, slowest same-band hop | ≤ 3 | 0.89 | 1.09 | 0.72 | model |
+| bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.71 / 3.35 | 1.97 / 2.23 | 3.67 / 4.43 | model |
+| peaking_max_db | ≤ 3 | 1.85 | 1.99 | 1.77 | model |
+| hop_settle_us, slowest same-band hop | ≤ 3 | 0.87 | 1.11 | 0.72 | model |
 | band_hop_relock_us (stretch) | ≤ 8 | 1.76 | 1.76 | 1.76 | model |
+| rj_ps_rms (estimate, next section) | ≤ 12 | 6.4 | 9.2 | 4.0 | jitter |
 | offset_ps, 30 mismatch seeds (tt only) | ≤ 150 | 11.4 to 85.4 | | | pump |
 | up/dn match at vwlo, vwhi, worst seed (D1) | ≤ 10 % | 8.7 % | | | pump |
 | replica swing error at the window ends, worst seed (D1) | ≤ 5 % | 0.67 % | | | pump |
 | Icp at vpre over the 30 seeds | | 19.2 to 30.5 µA | | | pump |
 | drift_mv with hold = 1 (D3) | ≤ 5 | 0.0021 | 0.104 | 0.072 | hold |
-| miscounts at 1.2 × the ring's highest frequency (D12) | 0 | 0 at 3150 MHz | 0 at 2221 MHz | 0 at 4657 MHz | divck |
+| miscounts at 1.2 × the ring's highest frequency (D12) | 0 | 0 at 3175 MHz | 0 at 2237 MHz | 0 at 4695 MHz | divck |
 | shortest gated-clock pulse, % of period (D6) | ≥ 45 | 48.97 | 48.82 | 48.82 | gate |
 | duty at clk_out0 | 45–55 % | 50.9 | 51.1 | 51.1 | gate |
 
-The model's bandwidth spreads by at most 1.20:1 over N within a corner, because the pump's current
+The model's bandwidth spreads by at most 1.24:1 over N within a corner, because the pump's current
 follows the ring's tail current (D5), and by 2.2:1 over the corners, where Icp at vpre moves from
 16.5 to 43.9 µA. The model's s-domain cross-check reads 3 to 6 % narrower than its modulation
 measure, the pump's sampling lag (D9). band_hop_relock_us is the lock detector's least time
@@ -95,31 +120,33 @@ this table is an estimate, from the CI run.
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| rj_ps_rms (total) | ≤ 12 ps | 10.8 | **16.1** (missed) | 6.8 |
-| ring share | | 9.9 | 15.1 | 6.3 |
-| bias generator share | | 2.6 | 3.4 | 1.6 |
+| rj_ps_rms (total) | ≤ 12 ps | 6.4 | 9.2 | 4.0 |
+| ring share | | 4.9 | 7.3 | 3.1 |
 | filter resistor share | | 3.2 | 4.5 | 1.9 |
+| bias generator share | | 2.6 | 3.4 | 1.6 |
 | pump share | | 0.7 | 0.9 | 0.5 |
-| ring, free-running, at 1 MHz offset | | −87.3 dBc/Hz | −85.3 dBc/Hz | −89.2 dBc/Hz |
-| bias generator, referred to vctrl through the ring's frequency, 32 MHz / 1 MHz | | 2.9 / 4.7 nV/√Hz | 3.7 / 5.0 nV/√Hz | 2.3 / 4.6 nV/√Hz |
+| ring, free-running, at 1 MHz offset | | −93.5 dBc/Hz | −91.7 dBc/Hz | −95.3 dBc/Hz |
+| bias generator, referred to vctrl through the ring's frequency, 32 MHz / 1 MHz | | 2.9 / 4.7 nV/√Hz | 3.6 / 4.9 nV/√Hz | 2.3 / 4.6 nV/√Hz |
 
-The row is missed at ss_hot. After the redesign of the bias generator, the pump current and the
-filter, the ring's own noise sets the figure at every corner. `doc/plots/phase_noise.png` shows the
-output phase noise by source at tt (`make phase-noise`).
+The row is met at every corner, with 2.8 ps to spare at ss_hot, the corner with the lowest pump
+current and bandwidth. The ring's share is still the largest, above the architecture's 4 ps budget
+for it, and the filter resistor's share is 4.5 ps at ss_hot against its 4 ps. The estimate leaves out
+the converter, the divider and the buffers. `doc/plots/phase_noise.png` shows the output phase noise
+by source at tt (`make phase-noise`).
 
 ## Bias generator
 
 The `bias_noise` bench refers the noise at vbn to vctrl through vbn's own gain from vctrl, the
 measure of the architecture's budget. Its figures come from `signoff sim signoff/rollingrate.toml
-bias_noise` runs of the committed bench on 2026-12-20 (the bench has no row, so the CI run does not
-run it).
+bias_noise` runs of the committed bench with the ring of four copies on 2026-12-21 (the bench has no
+row, so the CI run does not run it).
 
 | figure | budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| white noise (32 MHz) | ≤ 8 nV/√Hz | 6.2 | **9.0** | 4.6 |
+| white noise (32 MHz) | ≤ 8 nV/√Hz | 6.2 | **9.06** | 4.6 |
 | noise at 1 MHz | ≤ 20 nV/√Hz | 15.2 | 18.4 | 13.3 |
 | power in the lock region / at vwlo | ≤ 3 mW | 1.66 / 2.27 mW | 1.13 / 1.51 mW | 2.64 / **3.58** mW |
-| tracking bandwidth | ≥ 10 × the loop's | 138 MHz | 50 MHz | 272 MHz |
+| tracking bandwidth | ≥ 10 × the loop's | 94 MHz | 37 MHz | 195 MHz |
 
 The jitter bench refers the same noise through the ring's frequency, where vbp follows vctrl and part
 of vbn's noise cancels, and reads it two to three times lower (previous section).
@@ -127,25 +154,27 @@ of vbn's noise cancels, and reads it two to three times lower (previous section)
 ## What was run and what was not
 
 Run in the CI run, at tt, ss_hot and ff_cold: the osc bench at 18 supply and temperature conditions
-a corner, the loop bench (band search, lock from the preset, 20 judged cycles), the model bench with
-its block fits, the jitter bench, the hold, divck and gate benches, the pump bench over 30 mismatch
-seeds at tt, and the two planted faults (`cp_tail_mismatch`, caught by pump_offset, and
+a corner, the loop bench (tt: the full acquisition; ss_hot and ff_cold: the two runs), the model
+bench with its block fits, the jitter bench, the hold, divck and gate benches, the pump bench over 30
+mismatch seeds at tt, and the two planted faults (`cp_tail_mismatch`, caught by pump_offset, and
 `lf_c1_small`, C1 drawn at C2's size, caught by peaking).
 
 Not run: anything extracted (nothing is drawn), the logic, the firmware and the agreement of the
 model with the transistor loop (none is built yet), and the crossings of slow against fast corners.
-The jitter figures are estimates from impulse sensitivity and .noise, never from a noisy transient,
-and leave out the noise of the converter, the divider and the buffers. The bias_noise bench ran only
-as `signoff sim` on the committed bench. The block powers of the architecture's budget are not
-measured one by one by a committed bench, except the pump's (109 to 166 µW over the 30 seeds at tt, pump bench) and the bias
+The full acquisition on transistors ran at ss_hot and ff_cold only outside CI, on the ring of four
+copies and the previous divider (`signoff sim` of the loop bench, 2026-12-21, locked at both;
+`doc/notes/ring-four-copies.md`). The jitter figures are estimates from impulse sensitivity and
+.noise, never from a noisy transient. The bias_noise bench ran only as `signoff sim` on the
+committed bench. The block powers of the architecture's budget are not measured one by one by a
+committed bench, except the ring's (jitter bench), the converter's and buffers' (gate bench, 0.26
+and 1.40 mW at tt), the pump's (109 to 166 µW over the 30 seeds at tt, pump bench) and the bias
 generator's (bias_noise bench).
 
 ## Known limits
 
-- The jitter row is missed at ss_hot (16.1 ps rms against 12, estimate). The ring's own noise now
-  sets the figure, and the ring has not been redesigned for noise yet.
-- The bias generator's white noise is 9.0 nV/√Hz at ss_hot against its 8 nV/√Hz budget, and it
+- The ring draws 4.5 mW against its 3 mW budget, the price of its lower phase noise; the loop's
+  power row is met with 9.98 mW at tt.
+- The bias generator's white noise is 9.06 nV/√Hz at ss_hot against its 8 nV/√Hz budget, and it
   draws 3.58 mW at the window's fast end at ff_cold against 3 mW.
-- A loop corner takes 34 to 43 minutes on a shared 8-core machine (20.3 to 23.5 ms a step), and the
-  whole sign-off misses its run-time budget (`doc/notes/run-time-budget.md`).
-- The bands are far wider than the plan's 1.35:1 (overlaps 49 to 252 %), as margin for extraction.
+- The sign-off took 226.3 CPU-minutes and 53.0 min on 8 cores in the CI run, against 200 and 45. The full acquisition at tt alone took 45 min (23.5 ms a step), and the
+  two runs at ss_hot and ff_cold 30.4 and 29.8 CPU-minutes (`doc/notes/run-time-budget.md`).

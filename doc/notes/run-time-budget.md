@@ -95,3 +95,15 @@ holds about 69,000 steps as estimated, but each corner also spends about 3 CPU-m
 and the state run, and at ff_cold the full acquisition settled within 0.82 us, shorter than the
 1 us that the two runs must hold. A lower step cost of the deck (the divider's 127 devices) remains
 the cut that would give the budget a margin.
+
+## The CI run with the ring of four copies
+
+The sign-off run that `.ci/run` made on a clean clone of commit 6afd09a on 2026-12-21, with the
+two runs at ss_hot and ff_cold, the lean divider and the ring of four copies, took 53.0 minutes and
+226.3 CPU-minutes on 8 cores, and `.ci/run` 3436 s in all: worse than the 48.9 minutes and
+215.5 CPU-minutes of the run before, and over the budget. The two runs took 30.4 CPU-minutes at
+ss_hot and 29.8 at ff_cold. The full acquisition at tt took 2725 s (103,802 steps at 23.5 ms,
+settled 1.33 us after release), against 2156 s (94,223 steps at 20.3 ms) before, and now sets the
+wall time alone. The ring's four copies hold the deck's device count but raised its cost of a step
+by about 15 %, which also reaches every other transient bench, and the loop at tt settled later.
+The remaining cuts are the step cost itself and the settling of the full acquisition at tt.
