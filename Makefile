@@ -84,7 +84,7 @@ div-margin:
 	rm -f build/div_margin/$(CORNER)/fdiv_*.txt
 	cd build/div_margin/$(CORNER) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 \
 	  || { tail -20 build/div_margin/$(CORNER)/run.log; exit 1; }
-	python3 benches/div_margin_post.py build/div_margin/$(CORNER) $(FCK)
+	python3 -m benches.div_margin_post build/div_margin/$(CORNER) $(FCK)
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Post of the divider-alone deck (benches/div_margin.sp): is every ratio counted at FCK?
 
-Usage: python3 benches/div_margin_post.py RUN_FOLDER FCK
+Usage: python3 -m benches.div_margin_post RUN_FOLDER FCK
 
 Reads RUN_FOLDER/fdiv_N.txt for N = 8..15 (ngspice wrdata of v(fdiv) and v(vdd): time, fdiv, time, vdd).
 Rising fdiv crossings of vdd/2, linearly interpolated, are taken after SETTLE*N input cycles from
@@ -14,6 +14,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+from model.spice import crossings
 
 RATIOS = range(8, 16)
 T_START = 1e-9     # the deck's first ns: the clock source starts
@@ -38,15 +40,9 @@ def read(path):
     return data[:, 0], data[:, 1], data[:, 3]
 
 
-def rising(t, v, level):
-    s = v - level
-    k = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    return t[k] - s[k] * (t[k + 1] - t[k]) / (s[k + 1] - s[k])
-
-
 def judge(t, fdiv, vdd, n, fck):
     """Edges after the settling time and the worst period in input cycles (None with fewer than two edges)."""
-    edges = rising(t, fdiv, vdd[-1] / 2)
+    edges = crossings(t, fdiv, vdd[-1] / 2)
     edges = edges[edges > T_START + SETTLE * n / fck]
     if len(edges) < 2:
         return len(edges), None

@@ -8,9 +8,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-POST = ROOT / "benches" / "div_margin_post.py"
-sys.path.insert(0, str(ROOT / "benches"))
-import div_margin_post as post  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from benches import div_margin_post as post  # noqa: E402
 
 FCK, VDD = 3e9, 1.2
 
@@ -32,7 +31,8 @@ def write_all(folder, periods_of=lambda n: [n] * 12):
 
 
 def run(folder, fck=FCK):
-    done = subprocess.run([sys.executable, str(POST), str(folder), str(fck)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "benches.div_margin_post", str(folder), str(fck)],
+                          capture_output=True, text=True, cwd=ROOT)
     return done.returncode, done.stdout, done.stderr
 
 
