@@ -2,36 +2,37 @@ divck: d2s and the divider count every ratio at 1.2 times the ring's highest fre
 * Part 1: the ring at band 7 with vctrl at the window's fast end (vwlo = kwlo*vdd) drives the d2s and
 * divider as in pll_top; f_max from rising crossings of ckp - ckn after 4 cycles, >= 60 steps a guessed
 * cycle (rerun when more than 15 % off its guess); the ring's highest and lowest ckp are kept.
-* Part 2: the ring is cut off (1 Gohm) and a differential sine at ftest = 1.2*f_max with the ring's
+* Part 2: the ring is taken out and a differential sine at ftest = 1.2*f_max with the ring's
 * levels drives the same d2s through 200 ohm, in one run from its operating point. p steps through
 * 0..7 (N = 8..15), each held for 6*N input cycles after the first 1 ns: the first 2*N after each
 * change are discarded, and every fdiv period in the other 4*N must be N input cycles (within a
 * quarter cycle), with at least three periods seen. failures = number of N that were wrong.
 .include $ROOT/analog/window.spice
-.param ringon=1 srcon=0 ftest=2e9 vhi=1.2 vlo=0.3
+.param ringon=1 ftest=2e9 vhi=1.2 vlo=0.3
 
+* part 2 drops the ring and the bias from the circuit: they would cost 40 % of every time step
+.if (ringon == 1)
 * ring and bias (part 1)
-VDDR vddr 0 {ringon*vdd}
-VEN en 0 {ringon*vdd}
-VC vctrl 0 {ringon*kwlo*vdd}
-VB7 band 0 {ringon*vdd}
+VDDR vddr 0 {vdd}
+VEN en 0 {vdd}
+VC vctrl 0 {kwlo*vdd}
+VB7 band 0 {vdd}
 XB vctrl en vbn vbp vddr 0 bias
-XR vbn vbp band band band rp rn vddr 0 ring
-RRP rp ckp {1m + (1 - ringon)*1g}
-RRN rn ckn {1m + (1 - ringon)*1g}
-.ic v(rp)=1.2 v(rn)=0.3
-
+XR vbn vbp band band band ckp ckn vddr 0 ring
+.ic v(ckp)=1.2 v(ckn)=0.3
+.else
 * differential sine with the ring's levels behind 200 ohm (part 2)
-VSP tp 0 sin({(vhi+vlo)/2} {srcon*(vhi-vlo)/2} {ftest} 0 0 0)
-VSN tn 0 sin({(vhi+vlo)/2} {srcon*(vhi-vlo)/2} {ftest} 0 0 180)
-RSP tp ckp {200 + (1 - srcon)*1g}
-RSN tn ckn {200 + (1 - srcon)*1g}
+VSP tp 0 sin({(vhi+vlo)/2} {(vhi-vlo)/2} {ftest} 0 0 0)
+VSN tn 0 sin({(vhi+vlo)/2} {(vhi-vlo)/2} {ftest} 0 0 180)
+RSP tp ckp 200
+RSN tn ckn 200
+.endif
 
 * d2s and divider, always powered
 VDD vdd 0 {vdd}
 XD ckp ckn vdd vdd ck ckd vdd 0 d2s
 * p = 0..7, each for 6*N input cycles
-.param vp={srcon*vdd} tr=20p
+.param vp={(1 - ringon)*vdd} tr=20p
 .param ts1={1n + 48/ftest} ts2={ts1 + 54/ftest} ts3={ts2 + 60/ftest} ts4={ts3 + 66/ftest}
 .param ts5={ts4 + 72/ftest} ts6={ts5 + 78/ftest} ts7={ts6 + 84/ftest}
 VP0 p0 0 pwl(0 0 {ts1} 0 {ts1+tr} {vp} {ts2} {vp} {ts2+tr} 0 {ts3} 0 {ts3+tr} {vp}
@@ -106,7 +107,6 @@ echo "ring_hi_v = $&rhi"
 echo "ring_lo_v = $&rlo"
 * --- part 2: every ratio at ftest ---
 alterparam ringon = 0
-alterparam srcon = 1
 alterparam ftest = $&ftest
 alterparam vhi = $&rhi
 alterparam vlo = $&rlo

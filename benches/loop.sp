@@ -1,6 +1,6 @@
-rollingrate loop bench: the transistor loop picks its band, locks at N = 15 (960 MHz) and runs 20 reference cycles locked
-* signoff supplies the models, the leaf cells, .param vdd and the temperature; pll_top.spice carries
-* the vco level in its hierarchy. Post: benches/loop_post.py.
+rollingrate loop bench: the transistor loop acquires lock at N = 15 (960 MHz) from vpre in its band and runs 20 reference cycles locked
+* benches/loop/bench.py puts the corner, the cells, the kit cells and .param band0_c..band2_c (the band
+* that the model's band search chose) ahead of this deck. Post: benches/loop_post.py.
 
 .include $ROOT/analog/pll_top.spice
 .include $ROOT/analog/window.spice
@@ -11,7 +11,7 @@ rollingrate loop bench: the transistor loop picks its band, locks at N = 15 (960
 .option rshunt=1e9
 
 .param fref=64e6 tref={1/fref}
-.csparam vdd_c={vdd} kwlo_c={kwlo} kwhi_c={kwhi}
+.csparam vdd_c={vdd}
 
 Vvdd vdd 0 {vdd}
 
@@ -27,18 +27,13 @@ Vclken clk_en 0 {vdd}
 Vp0 p0 0 {vdd}
 Vp1 p1 0 {vdd}
 Vp2 p2 0 {vdd}
-* band code from the 0/1 sources that the control section alters
-Vbc0 bc0 0 dc 0
-Vbc1 bc1 0 dc 0
-Vbc2 bc2 0 dc 0
-Bb0 band0 0 V = {vdd}*v(bc0)
-Bb1 band1 0 V = {vdd}*v(bc1)
-Bb2 band2 0 V = {vdd}*v(bc2)
-* release: rel ramps 0 -> 1 at v(trelv) (100 ps) when relsel = 1; hold = 1 - rel (hold = 1 throughout while relsel = 0)
-Vrelsel relsel 0 dc 0
-Vtrelv trelv 0 dc 20n
-Brel rel 0 V = v(relsel)*min(max((time - v(trelv))/100p, 0), 1)
-Bhold hold 0 V = {vdd}*(1 - v(rel))
+Vb0 band0 0 {band0_c*vdd}
+Vb1 band1 0 {band1_c*vdd}
+Vb2 band2 0 {band2_c*vdd}
+* hold ties vctrl to vpre until trel, then the loop acquires by itself
+.param trel={2*tref}
+.csparam trel_c={trel}
+Vhold hold 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
 
 xpll vdd 0 ref en hold band0 band1 band2 p0 p1 p2 clk_en fdiv clk_out0 clk_out1 clk_out2 clk_out3 pll_top
 * start the ring from an unbalanced state (a differential ring can rest at its symmetric point)
@@ -53,126 +48,21 @@ Cl3 clk_out3 0 0.5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* the search's own vectors live in the const plot, which every transient's plot sees
 setplot const
 let tref = 1/64e6
-let nratio = 15
-let ftarget = nratio*64e6
-let nsteps = vector(2)*0
-
-* cost of one time step of the whole deck (D15), hold = 1
-tran 5p 10n 0 5p
-let nsteps[0] = nsteps[0] + length(time)
-echo "step cost run: 10 ns at tmax 5 ps"
-rusage all
-
-* band search at vpre: S = 1 cycle settle, W = 6 cycles counted, tmax 40 ps
-setplot const
-let bs_w = 6
-let bs_tw0 = tref
-let bs_tw1 = bs_tw0 + bs_w*tref
-let bs_tstop = bs_tw1 + tref/2
-let bs_floor = 2
-let bs_counts = vector(8)*0 - 1
-let bs_f = vector(8)*0
-let bs_lo = 0
-let bs_hi = 7
-let bs_dead = 0
-let bs_probe = -1
-let bs_pass = 0
-let bs_band = 0
-let bs_fband = 0
-* pass 0: binary search while lo < hi for the fastest band with count <= W; pass 1: measure lo+1 too
-while bs_pass < 2
-  if bs_pass eq 0
-    if bs_lo < bs_hi
-      let bs_probe = floor((bs_lo + bs_hi + 1)/2)
-    else
-      let bs_pass = 1
-    end
-  end
-  if bs_pass eq 1
-    let bs_probe = bs_lo + 1
-    let bs_pass = 2
-    if bs_probe > 7
-      break
-    end
-  end
-  if bs_counts[bs_probe] < 0
-    let bs_b2 = floor(bs_probe/4)
-    let bs_b1 = floor((bs_probe - 4*bs_b2)/2)
-    let bs_b0 = bs_probe - 4*bs_b2 - 2*bs_b1
-    alter vbc0 dc = bs_b0
-    alter vbc1 dc = bs_b1
-    alter vbc2 dc = bs_b2
-    tran 40p $&bs_tstop 0 40p
-    let nsteps[0] = nsteps[0] + length(time)
-    let sd = v(fdiv) - 0.5*v(vdd)
-    let n = length(sd)
-    let m1 = n - 1
-    let m2 = n - 2
-    let sa = sd[0,m2]
-    let sb = sd[1,m1]
-    let ta = time[0,m2]
-    let tb = time[1,m1]
-    let up = (sa lt 0)*(sb ge 0)*(tb ge bs_tw0)*(tb lt bs_tw1)
-    let den = (sb - sa)*up + (1 - up)
-    let tc = tb - sb*(tb - ta)/den
-    let cnt = floor(mean(up)*(n - 1) + 0.5)
-    let bs_counts[bs_probe] = cnt
-    if cnt > 1
-      let tfirst = vecmin(tc*up + (1 - up)*1)
-      let tlast = vecmax(tc*up)
-      let bs_f[bs_probe] = nratio*(cnt - 1)/(tlast - tfirst)
-    end
-    let fmhz = bs_f[bs_probe]/1e6
-    echo "band_search: band $&bs_probe fdiv edges $&cnt in $&bs_w reference cycles, fout at vpre $&fmhz MHz"
-    if cnt < bs_floor
-      echo "band_search: count below the floor in band $&bs_probe: dead ring or failing divider"
-      let bs_dead = 1
-    end
-  end
-  if bs_pass eq 0
-    if bs_counts[bs_probe] > bs_w
-      let bs_hi = bs_probe - 1
-    else
-      let bs_lo = bs_probe
-    end
-  end
-end
-let bs_band = bs_lo
-if bs_lo < 7
-  if abs(bs_f[bs_lo + 1] - ftarget) < abs(bs_f[bs_lo] - ftarget)
-    let bs_band = bs_lo + 1
-  end
-end
-echo "band = $&bs_band"
-let bs_fband = bs_f[bs_band]/1e6
-echo "band_fout_mhz = $&bs_fband"
-let bs_b2 = floor(bs_band/4)
-let bs_b1 = floor((bs_band - 4*bs_b2)/2)
-let bs_b0 = bs_band - 4*bs_b2 - 2*bs_b1
-alter vbc0 dc = bs_b0
-alter vbc1 dc = bs_b1
-alter vbc2 dc = bs_b2
-rusage all
-
-* lock from the preset: hold ties vctrl to vpre until trel, then the loop acquires by itself
-setplot const
-let trel = 5*tref
-alter vtrelv dc = trel
-alter vrelsel dc = 1
+let trel = trel_c
 let vhalf = vdd_c/2
 let tchk = trel + 0.4u
 let tlim = trel + 3u
 let tstop = tlim + 22*tref
-rusage all
 
 * final transient at tmax 20 ps, paused every 4 reference cycles from 0.4 us after release. The
 * ref-to-fdiv phase is averaged over each of the last three groups of 4 cycles (one edge's interpolation
 * between 20 ps steps scatters by a few ps); once the groups agree within 2 ps and each holds 4 ref and
 * 4 fdiv edges, the run goes on for 21 reference cycles and stops, so the post's 20 judged cycles start
 * after the phase has settled.
+* only what the control section and loop.dat read: the full node set costs about 14 % of each step
+save v(ref) v(fdiv) v(clk_out0) v(xpll.vctrl) v(hold) v(xpll.up) v(xpll.dn) i(vvdd)
 stop when time > $&tchk
 tran 20p $&tstop 0 20p
 let done = 0
@@ -225,8 +115,7 @@ while done eq 0
   resume
 end
 let steps_final = length(time)
-let nsteps[0] = nsteps[0] + steps_final
-let steps_total = nsteps[0]
+let steps_total = steps_final
 echo "steps_final = $&steps_final"
 echo "steps_total = $&steps_total"
 let clk_out0 = v(clk_out0)

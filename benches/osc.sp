@@ -14,6 +14,9 @@ osc: ring + replica bias, every band's frequency at both ends of the control win
 * Replica swing error: (mean v(rep) - vctrl) / (vdd - vctrl), the replica's output against the
 * swing it must hold (vdd .. vctrl), in %.
 .include $ROOT/analog/window.spice
+* plain Newton fails on every operating point of this deck and gmin stepping finds it: skip the
+* plain attempt (the same solutions, 6 % less run time)
+.option noopiter
 VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}
 VC vctrl 0 {kwlo*vdd}

@@ -13,6 +13,9 @@ pump: charge per reference cycle, current and up/dn match of cp, driven by the p
 *   iup/idn at the window ends, idle current between pulses, output capacitance and the pump's own
 *   supply power, at vpre
 .include $ROOT/analog/window.spice
+* plain Newton fails on every operating point of this deck and gmin stepping finds it: skip the
+* plain attempt (the same solutions, 14 % less run time)
+.option noopiter
 .param vwlo={kwlo*vdd} vwhi={kwhi*vdd} vpre={(kwlo+kwhi)/2*vdd}
 .param tref=15.625n tedge=100p td0=2n dly=4n
 .csparam vwlo={vwlo}

@@ -20,7 +20,7 @@ PRESET_DECK = Path(__file__).resolve().parent / "preset.sp"
 N = 15
 # the full acquisition runs at tt (lock_typical); the other corners take the two runs
 FULL_CORNERS = ("tt",)
-FULL_ECHOES = ("band", "band_fout_mhz", "steps_final", "steps_total")
+FULL_ECHOES = ("steps_final", "steps_total")
 PRESET_ECHOES = ("probe_fdiv_ns", "probe_ref_path_ps", "steps_final", "steps_total")
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_nand2_1", "sg13g2_nand2b_1", "sg13g2_nor2_2",
              "sg13g2_lgcp_1", "sg13g2_buf_16")
@@ -200,9 +200,12 @@ def ic_lines(nodes):
     return [f".ic v({name})={value:.9g}" for name, value in nodes.items()]
 
 
+def band_bits(band):
+    return {f"band{k}_c": (band >> k) & 1 for k in range(3)}
+
+
 def transistor_run(folder, model):
-    bits = {f"band{k}_c": (model["model_band"] >> k) & 1 for k in range(3)}
-    params = bits | {"terror": PHASE_ERROR}
+    params = band_bits(model["model_band"]) | {"terror": PHASE_ERROR}
     filter_state = {"xpll.vctrl": model["model_vlock_v"], "xpll.xlf.vc1": model["model_vc1_v"]}
     vdd = float(os.environ["SIGNOFF_VDD"])
     unbalanced = {"xpll.ckp": vdd, "xpll.ckn": 0.5 * vdd}
@@ -232,14 +235,8 @@ def deck_figures(output, names):
     return found
 
 
-def full(folder):
-    output = run_deck(folder, deck_text(FULL_DECK))
-    figures = deck_figures(output, FULL_ECHOES) | loop_post.measure(folder)
-    for name, value in figures.items():
-        figure(name, value)
-
-
-def two_runs(folder):
+def settling_run(folder):
+    """The model fitted at the corner, and its settling run: band search, release, acquisition."""
     timing = read_timing()
     cpu = children_cpu()
     params = fit(folder / "model", n_list=[N], workers=1)
@@ -250,7 +247,21 @@ def two_runs(folder):
     for name, value in model.items():
         figure(name, value)
     figure("model_cpu_min", (time.process_time() - started) / 60)
+    return model
 
+
+def full(folder):
+    """Acquisition on transistors from vpre in the band that the model's band search chose."""
+    model = settling_run(folder)
+    output = run_deck(folder, deck_text(FULL_DECK, band_bits(model["model_band"])))
+    figures = deck_figures(output, FULL_ECHOES) | loop_post.measure(folder)
+    for name, value in figures.items():
+        figure(name, value)
+    figure("cpu_min", (children_cpu() + time.process_time()) / 60)
+
+
+def two_runs(folder):
+    model = settling_run(folder)
     for name, value in transistor_run(folder / "transistors", model).items():
         figure(name, value)
     figure("cpu_min", (children_cpu() + time.process_time()) / 60)
@@ -262,6 +273,8 @@ def main():
     if not corner:
         raise SimulationError("SIGNOFF_CORNER is not set")
     if corner in FULL_CORNERS:
+        print(f"loop {corner}: model_* from the model's settling run (fitted at this corner), the rest "
+              f"from the transistor loop's acquisition from vpre in the model's band", flush=True)
         full(folder)
     else:
         print(f"loop {corner}: model_* from the model's settling run (fitted at this corner), "

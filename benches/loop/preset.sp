@@ -52,6 +52,9 @@ let pw = tref/2 - 100p
 * probe[0]: first fdiv edge, probe[1]: delay from the source's edge to ref
 let probe = vector(2)*0
 
+* only what the control section and loop.dat read: the full node set costs about 14 % of each step
+save v(ref) v(fdiv) v(clk_out0) v(xpll.vctrl) v(hold) v(xpll.up) v(xpll.dn) i(vvdd)
+
 * probe: the same start with the reference's first edge at 30 ns, for the first fdiv edge and the
 * reference path's delay; nothing differs from the judged run before the reference's first edge
 let tpr = 30n
@@ -97,6 +100,8 @@ else
   let tchk = trel + 1u + tref
   let tlim = trel + 3u
   let tstop = tlim + 22*tref
+  * delete all above dropped the save list too
+  save v(ref) v(fdiv) v(clk_out0) v(xpll.vctrl) v(hold) v(xpll.up) v(xpll.dn) i(vvdd)
   stop when time > $&tchk
   tran 20p $&tstop 0 20p
   let done = 0
