@@ -1,12 +1,16 @@
 # loop: two runs in place of the full acquisition at ss_hot and ff_cold
 
 The loop bench (`python3 -m benches.loop`, a command bench with every block as a cell) reads the
-corner. At tt it runs benches/loop.sp and benches/loop_post.py as before: band search at vpre,
-release from vpre, acquisition until the phase has settled, and 21 reference cycles, of which the
-last 20 are judged (row lock_typical). At ss_hot and ff_cold a full acquisition takes 34 to 43
-minutes, over the 30 minutes a corner above which the specification allows two runs in its place
-(Specification, section 1, the paragraph on CI; review item R10). The bench then makes the two
-runs below, and every figure is named by its run.
+corner. At tt it makes run 1 below for the band, then runs benches/loop.sp and
+benches/loop_post.py: the transistor loop held at vpre in that band, released after two reference
+cycles, acquisition until the phase has settled, and 21 reference cycles, of which the last 20 are
+judged (row lock_typical). Band search itself is calibration, which the specification gives to the
+model. The tt deck used to make its own band search on transistors (four transients of
+7.5 reference cycles, about 6.5 minutes), which chose the same band 3 as the model.
+
+At ss_hot and ff_cold a full acquisition takes 34 to 43 minutes, over the 30 minutes a corner above
+which the specification allows two runs in its place (Specification, section 1, the paragraph on
+CI; review item R10). The bench then makes the two runs below, and every figure is named by its run.
 
 ## Run 1: the model's settling run
 
