@@ -19,7 +19,7 @@ offset). The 40 ps step agrees with 20 ps within 1 ps here, but at 30 ps it does
 figure carries a numerical uncertainty of some tens of picoseconds on any one seed.
 
 Not mended yet: the row (at most 150 ps, worst of 30 seeds 85.4 ps in the CI run of 6afd09a) keeps
-its margin, and the planted fault cp_tail_mismatch moves it far beyond. A figure that converges
+its margin, and the planted fault cp_tail_mismatch is still caught by it. A figure that converges
 needs the pulse edges resolved at a fixed fine step around every PFD edge; averaging over more
 cycles would not help, because every cycle repeats the same error. Either way costs run time that
 the budget does not have today.
