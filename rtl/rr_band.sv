@@ -1,0 +1,137 @@
+module rr_band #(
+  parameter int BITS = 10
+) (
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic [BITS-1:0] count,
+  input  logic            start,
+  input  logic            abort,
+  input  logic            set,
+  input  logic [2:0]      set_band,
+  output logic [2:0]      band,
+  output logic            done,
+  output logic            error
+);
+
+  // the timing file holds every block's values
+  /* verilator lint_off UNUSEDPARAM */
+  `include "rr_timing.svh"
+  /* verilator lint_on UNUSEDPARAM */
+
+  // window opens at the fall S cycles after the band changes (the count lags two cycles)
+  localparam int OPEN = SETTLE_CYCLES + 1;
+  localparam int CLOSE = SETTLE_CYCLES + WINDOW_CYCLES + 1;
+  localparam int TIMER_BITS = $clog2(CLOSE + 1);
+
+  logic                  busy;
+  logic [TIMER_BITS-1:0] timer;
+  logic [BITS-1:0]       opened;
+  logic [1:0]            step;
+  logic [2:0]            chosen;
+  logic                  have_below;
+  logic [BITS-1:0]       below;
+  logic [BITS-1:0]       above;
+
+  logic [BITS-1:0] measured;
+  logic            slow;
+  logic [2:0]      next_chosen;
+  logic [BITS-1:0] next_below;
+  logic [BITS-1:0] next_above;
+  logic            next_have_below;
+  logic [2:0]      result;
+
+  assign measured = count - opened;
+  assign slow = measured <= BITS'(WINDOW_CYCLES);
+
+  // distance of a count from W
+  function automatic logic [BITS-1:0] distance(input logic [BITS-1:0] value);
+    return (value > BITS'(WINDOW_CYCLES)) ? value - BITS'(WINDOW_CYCLES) : BITS'(WINDOW_CYCLES) - value;
+  endfunction
+
+  // binary search for the fastest band not above N fref, then the nearer of it and the next
+  always_comb begin
+    next_chosen = chosen;
+    next_below = below;
+    next_above = above;
+    next_have_below = have_below;
+    if (step == 2'd3) begin
+      next_below = measured;
+      next_have_below = slow;
+    end else if (slow) begin
+      next_chosen = band;
+      next_below = measured;
+      next_have_below = 1'b1;
+    end else begin
+      next_above = measured;
+    end
+
+    result = next_chosen;
+    if (next_chosen != 3'd7 && next_have_below && distance(next_above) < distance(next_below))
+      result = next_chosen + 3'd1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band <= 3'd0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      error <= 1'b0;
+      timer <= '0;
+      opened <= '0;
+      step <= 2'd0;
+      chosen <= 3'd0;
+      have_below <= 1'b0;
+      below <= '0;
+      above <= '0;
+    end else begin
+      done <= 1'b0;
+      error <= 1'b0;
+
+      if (abort) begin
+        busy <= 1'b0;
+      end else if (start) begin
+        band <= 3'd4;
+        busy <= 1'b1;
+        timer <= '0;
+        step <= 2'd0;
+        chosen <= 3'd0;
+        have_below <= 1'b0;
+      end else if (set && !busy) begin
+        band <= set_band;
+        done <= 1'b1;
+      end else if (busy) begin
+        timer <= timer + 1'b1;
+        if (timer == TIMER_BITS'(OPEN)) opened <= count;
+
+        if (timer == TIMER_BITS'(CLOSE)) begin
+          chosen <= next_chosen;
+          below <= next_below;
+          above <= next_above;
+          have_below <= next_have_below;
+          timer <= '0;
+
+          // a dead ring or a failing divider, never a slow band
+          if (measured < BITS'(COUNT_FLOOR)) begin
+            busy <= 1'b0;
+            error <= 1'b1;
+          end else if (step == 2'd0) begin
+            band <= next_chosen | 3'd2;
+            step <= 2'd1;
+          end else if (step == 2'd1) begin
+            band <= next_chosen | 3'd1;
+            step <= 2'd2;
+          end else if (step == 2'd2 && next_chosen == 3'd0 && !next_have_below) begin
+            // no trial was slow enough: band 0 is measured for the last comparison
+            band <= 3'd0;
+            step <= 2'd3;
+          end else begin
+            band <= result;
+            busy <= 1'b0;
+            done <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,169 @@
+module rr_ctrl (
+  // bus
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        irq,
+
+  // from the macro
+  input  logic        ref_clk,
+  input  logic        fdiv,
+  input  logic        near_lo,
+  input  logic        near_hi,
+
+  // to the macro
+  output logic        en,
+  output logic        hold,
+  output logic [2:0]  band,
+  output logic [2:0]  p,
+  output logic        clk_en,
+  output logic        locked
+);
+
+  localparam int COUNT_BITS = 10;
+
+  // resets: asserted at once, released on each domain's own clock. The fdiv domain is also held
+  // while en = 0 and wakes on the third fdiv edge after en, so the divider's first two periods,
+  // short from its unknown start, are never counted.
+  logic pclk_rst_n;
+  logic ref_rst_n;
+  logic fdiv_rst_n;
+  logic fdiv_arst_n;
+
+  assign fdiv_arst_n = presetn && en;
+
+  rr_reset u_pclk_reset (.clk(pclk), .arst_n(presetn), .rst_n(pclk_rst_n));
+  rr_reset u_ref_reset (.clk(ref_clk), .arst_n(presetn), .rst_n(ref_rst_n));
+  rr_reset u_fdiv_reset (.clk(fdiv), .arst_n(fdiv_arst_n), .rst_n(fdiv_rst_n));
+
+  // registers
+  logic        ctrl_en;
+  logic        calibrate;
+  logic        relock;
+  logic [2:0]  ratio;
+  logic        ratio_request;
+  logic [31:0] table_entries;
+  logic        table_write;
+  logic [2:0]  table_index;
+  logic [3:0]  table_entry;
+
+  logic        seq_hold;
+  logic        gate;
+  logic        searching;
+  logic        cal_busy;
+  logic        near_edge;
+  logic        lol_event;
+  logic        cal_err_event;
+  logic        ratio_done;
+
+  logic        wd_search_dead;
+  logic        wd_missing;
+  logic        wd_tripped;
+  logic        wd_hold;
+
+  rr_regs u_regs (
+    .pclk(pclk), .rst_n(pclk_rst_n),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .prdata(prdata), .pready(pready), .irq(irq),
+    .ctrl_en(ctrl_en), .calibrate(calibrate), .relock(relock), .ratio(ratio), .ratio_request(ratio_request),
+    .seq_locked(locked), .seq_cal_busy(cal_busy), .seq_near_edge(near_edge), .seq_band(band),
+    .seq_lol(lol_event), .seq_cal_err(cal_err_event), .seq_ratio_done(ratio_done),
+    .wd_search_dead(wd_search_dead), .wd_missing(wd_missing), .wd_tripped(wd_tripped),
+    .table_entries(table_entries), .table_write(table_write), .table_index(table_index),
+    .table_entry(table_entry)
+  );
+
+  // band table
+  logic [31:0] ref_entries;
+  logic        table_found;
+  logic [2:0]  found_index;
+
+  rr_table u_table (
+    .pclk(pclk), .pclk_rst_n(pclk_rst_n),
+    .bus_write(table_write), .bus_index(table_index), .bus_entry(table_entry), .entries(table_entries),
+    .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
+    .found(table_found), .found_index(found_index), .found_band(band), .ref_entries(ref_entries)
+  );
+
+  // fdiv count at ref's falls
+  logic [COUNT_BITS-1:0] count;
+
+  rr_count #(.BITS(COUNT_BITS)) u_count (
+    .fdiv(fdiv), .fdiv_rst_n(fdiv_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .count(count)
+  );
+
+  // band search
+  logic                  band_start;
+  logic                  band_abort;
+  logic                  band_set;
+  logic [2:0]            band_set_value;
+  logic                  band_done;
+  logic                  band_error;
+
+  rr_band #(.BITS(COUNT_BITS)) u_band (
+    .clk(ref_clk), .rst_n(ref_rst_n), .count(count),
+    .start(band_start), .abort(band_abort), .set(band_set), .set_band(band_set_value),
+    .band(band), .done(band_done), .error(band_error)
+  );
+
+  // lock detector
+  logic lock_enable;
+  logic lock_restart;
+  logic lock_mask;
+  logic lock_locked;
+  logic lock_settled;
+  logic lock_lost;
+
+  rr_lock #(.BITS(COUNT_BITS)) u_lock (
+    .clk(ref_clk), .rst_n(ref_rst_n), .count(count),
+    .enable(lock_enable), .restart(lock_restart), .mask(lock_mask),
+    .locked(lock_locked), .settled(lock_settled), .lost(lock_lost)
+  );
+
+  // ratio launch
+  logic       hop_clear;
+  logic       hop_load;
+  logic [2:0] hop_ratio;
+  logic       hop_busy;
+
+  rr_hop u_hop (
+    .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
+    .clear(hop_clear), .load(hop_load), .ratio(hop_ratio), .busy(hop_busy),
+    .fdiv(fdiv), .fdiv_rst_n(fdiv_rst_n), .p(p)
+  );
+
+  // sequencer
+  rr_seq u_seq (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .ctrl_en(ctrl_en), .calibrate(calibrate), .relock(relock), .ratio_bus(ratio), .ratio_request(ratio_request),
+    .near_lo(near_lo), .near_hi(near_hi),
+    .wd_search_dead(wd_search_dead), .wd_tripped(wd_tripped),
+    .table_entries(ref_entries), .table_found(table_found), .table_index(found_index),
+    .band_start(band_start), .band_abort(band_abort), .band_set(band_set), .band_set_value(band_set_value),
+    .band(band), .band_done(band_done), .band_error(band_error),
+    .lock_enable(lock_enable), .lock_restart(lock_restart), .lock_mask(lock_mask),
+    .lock_locked(lock_locked), .lock_settled(lock_settled), .lock_lost(lock_lost),
+    .hop_clear(hop_clear), .hop_load(hop_load), .hop_ratio(hop_ratio), .hop_busy(hop_busy),
+    .en(en), .hold(seq_hold), .gate(gate), .searching(searching), .cal_busy(cal_busy),
+    .locked(locked), .near_edge(near_edge),
+    .lol_event(lol_event), .cal_err_event(cal_err_event), .ratio_done(ratio_done)
+  );
+
+  // watchdog: holdover and the gate's enable, from fdiv
+  rr_watchdog u_watchdog (
+    .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fdiv(fdiv), .fdiv_rst_n(fdiv_rst_n),
+    .searching(searching), .closed(!seq_hold), .open(gate),
+    .search_dead(wd_search_dead), .missing(wd_missing), .tripped(wd_tripped),
+    .hold(wd_hold), .clk_en(clk_en)
+  );
+
+  // either holds the loop: the sequencer, or the watchdog while ref is gone
+  assign hold = seq_hold || wd_hold;
+
+endmodule
