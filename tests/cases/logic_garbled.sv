@@ -1,0 +1,1 @@
+module rr_ctrl (input logic pclk
