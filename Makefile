@@ -5,6 +5,7 @@
 #   make phase-noise   the jitter bench at tt and doc/plots/phase_noise.png (not in CI)
 #   make tuning    the osc bench at tt, 1.2 V, 27 C and doc/plots/tuning.png (not in CI)
 #   make div-margin    the divider alone at CORNER and FCK (Hz): every ratio counted (not in CI)
+#   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -26,7 +27,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model behav test phase-noise tuning div-margin
+.PHONY: netlist loop model behav test phase-noise tuning div-margin rtl-test
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -90,6 +91,26 @@ div-margin:
 behav:
 	cd benches/behav && ngspice -b loop.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	cd benches/behav && python3 ../loop_post.py
+
+# The logic: each unit testbench (every one runs, the target fails if any did), the reset test as the
+# logic bench runs it, lint, and synthesis with its cell count.
+RTL := $(sort $(wildcard rtl/*.sv))
+LOGIC_BUILD := build/logic
+UNIT_TESTS := rr_lock rr_band rr_hop rr_watchdog rr_ctrl
+rtl-test:
+	@mkdir -p $(LOGIC_BUILD)
+	@failed=""; for test in $(UNIT_TESTS); do \
+	  if iverilog -g2012 -I rtl -s $${test}_tb -o $(LOGIC_BUILD)/$$test.vvp $(RTL) tests/logic/$${test}_tb.sv \
+	    && vvp -n $(LOGIC_BUILD)/$$test.vvp; then :; else failed="$$failed $$test"; fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "rtl-test: failed:$$failed"; exit 1; fi
+	python3 -m benches.logic
+	verilator --lint-only -Wall -Irtl --top-module rr_ctrl $(RTL)
+	@echo "lint: verilator -Wall clean"
+	cd $(LOGIC_BUILD) && TMPDIR=/tmp yosys -q -l synth.log \
+	  -p "read_slang -I $(CURDIR)/rtl $(addprefix $(CURDIR)/,$(RTL)) --top rr_ctrl; synth -top rr_ctrl; tee -o stat.txt stat"
+	@awk '$$2 == "cells" { print "synthesis: rr_ctrl, " $$1 " cells (yosys synth, generic gates)"; found = 1 } \
+	  END { exit !found }' $(LOGIC_BUILD)/stat.txt
 
 # What CI runs: generated files current, own unit tests, the reference deck, the corner guard,
 # then the whole sign-off; the pending list is printed, and the verdict is the last line.

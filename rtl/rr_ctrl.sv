@@ -54,6 +54,7 @@ module rr_ctrl (
   logic [3:0]  table_entry;
 
   logic        seq_hold;
+  logic        seq_locked;
   logic        gate;
   logic        searching;
   logic        cal_busy;
@@ -66,13 +67,14 @@ module rr_ctrl (
   logic        wd_missing;
   logic        wd_tripped;
   logic        wd_hold;
+  logic        wd_clk_en;
 
   rr_regs u_regs (
     .pclk(pclk), .rst_n(pclk_rst_n),
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready), .irq(irq),
     .ctrl_en(ctrl_en), .calibrate(calibrate), .relock(relock), .ratio(ratio), .ratio_request(ratio_request),
-    .seq_locked(locked), .seq_cal_busy(cal_busy), .seq_near_edge(near_edge), .seq_band(band),
+    .seq_locked(seq_locked), .seq_cal_busy(cal_busy), .seq_near_edge(near_edge), .seq_band(band),
     .seq_lol(lol_event), .seq_cal_err(cal_err_event), .seq_ratio_done(ratio_done),
     .wd_search_dead(wd_search_dead), .wd_missing(wd_missing), .wd_tripped(wd_tripped),
     .table_entries(table_entries), .table_write(table_write), .table_index(table_index),
@@ -151,7 +153,7 @@ module rr_ctrl (
     .lock_locked(lock_locked), .lock_settled(lock_settled), .lock_lost(lock_lost),
     .hop_clear(hop_clear), .hop_load(hop_load), .hop_ratio(hop_ratio), .hop_busy(hop_busy),
     .en(en), .hold(seq_hold), .gate(gate), .searching(searching), .cal_busy(cal_busy),
-    .locked(locked), .near_edge(near_edge),
+    .locked(seq_locked), .near_edge(near_edge),
     .lol_event(lol_event), .cal_err_event(cal_err_event), .ratio_done(ratio_done)
   );
 
@@ -160,10 +162,18 @@ module rr_ctrl (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fdiv(fdiv), .fdiv_rst_n(fdiv_rst_n),
     .searching(searching), .closed(!seq_hold), .open(gate),
     .search_dead(wd_search_dead), .missing(wd_missing), .tripped(wd_tripped),
-    .hold(wd_hold), .clk_en(clk_en)
+    .hold(wd_hold), .clk_en(wd_clk_en)
   );
 
   // either holds the loop: the sequencer, or the watchdog while ref is gone
   assign hold = seq_hold || wd_hold;
+
+  // The gate opens from fdiv, after the sequencer's enable has crossed, and closes from whichever
+  // domain closes it first: ref for band search and hops (fdiv may have stopped with a dead ring),
+  // fdiv in holdover. d2s retimes the level on its own clock.
+  assign clk_en = wd_clk_en && gate;
+
+  // the pin drops with the gate in holdover, when the sequencer's own state is frozen
+  assign locked = seq_locked && clk_en;
 
 endmodule

@@ -62,6 +62,12 @@ module rr_lock #(
       end else if (active) begin
         timer <= window_end ? '0 : timer + 1'b1;
 
+        // a masked window is not judged, and lock is confirmed afresh after it
+        if (mask) begin
+          good <= '0;
+          locked <= 1'b0;
+        end
+
         // judge each window of W cycles
         if (window_end) begin
           start <= count;

@@ -159,8 +159,9 @@ module rr_regs (
   logic [31:0] status;
 
   assign table_read = table_entries[paddr[4:2]*4 +: 4];
+  // the watchdog's levels override what the sequencer last said, since a stopped ref froze it
   assign status = {25'd0, hop_busy, near_edge_s, ref_lost, cal_err, cal_busy_s && !search_dead_s, lol,
-                   locked_s && !hop_busy};
+                   locked_s && !hop_busy && !ref_gone_s};
 
   always_comb begin
     prdata = 32'd0;

@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -9,10 +8,7 @@ from benches.logic import reset  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
-
-@needs_icarus
 def test_unknown_bits_counted(tmp_path):
     log = reset.simulate([CASES / "logic_reset_stub.sv"], reset.TESTBENCH, tmp_path)
     assert reset.unknown_outputs(log) == 3
@@ -20,13 +16,11 @@ def test_unknown_bits_counted(tmp_path):
         assert f"unknown output: {name}" in log
 
 
-@needs_icarus
 def test_project_logic_known_after_reset(tmp_path):
     log = reset.simulate(reset.sources(), reset.TESTBENCH, tmp_path)
     assert reset.unknown_outputs(log) == 0
 
 
-@needs_icarus
 def test_compile_failure_raises(tmp_path):
     with pytest.raises(reset.SimulationError):
         reset.simulate([CASES / "logic_garbled.sv"], reset.TESTBENCH, tmp_path)

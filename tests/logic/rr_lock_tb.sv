@@ -132,17 +132,24 @@ module rr_lock_tb;
     cycles(2 * WINDOW_CYCLES);
     if (locked || lost_pulses != 1) fail($sformatf("loss of lock: locked %b, %0d pulses", locked, lost_pulses));
 
-    // masked during a hop: no loss while mask is high, then loss once it is low
+    // masked during a hop: no loss, lock cleared, and confirmed afresh after the mask
     period = TREF;
     start_windows();
     cycles(4 * WINDOW_CYCLES);
     mask = 1'b1;
     period = TREF * 17 / 15;
     cycles(4 * WINDOW_CYCLES);
-    if (lost_pulses != 0) fail("loss of lock while masked");
-    mask = 1'b0;
-    cycles(2 * WINDOW_CYCLES);
-    if (lost_pulses != 1) fail($sformatf("%0d loss pulses after the mask", lost_pulses));
+    if (lost_pulses != 0 || locked) fail($sformatf("masked: %0d loss pulses, locked %b", lost_pulses, locked));
+    period = TREF;
+    @(negedge ref_clk) begin
+      mask = 1'b0;
+      restart = 1'b1;
+    end
+    @(negedge ref_clk) restart = 1'b0;
+    cycles(LOCK_WINDOWS * WINDOW_CYCLES - 2);
+    if (locked) fail("locked before L fresh windows after the mask");
+    cycles(WINDOW_CYCLES);
+    if (!locked || lost_pulses != 0) fail($sformatf("after the mask: locked %b, %0d loss pulses", locked, lost_pulses));
 
     $display("rr_lock_tb: failures = %0d", failures);
     if (failures != 0) $fatal(1, "rr_lock_tb failed");
