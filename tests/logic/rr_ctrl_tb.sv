@@ -281,6 +281,18 @@ module rr_ctrl_tb;
       fail($sformatf("irq with STATUS = %h", value));
     end
 
+    // calibrate: a search at every ratio fills the table, then lock at the current ratio
+    bus_write(CTRL, 32'h3);
+    #(1000.0);
+    bus_read(STATUS, value);
+    if (!value[CAL_BUSY]) fail("calibrate not busy");
+    wait_status(CAL_BUSY, 1'b0, 80.0, "calibrate");
+    wait_status(LOCKED, 1'b1, 20.0, "lock after calibrate");
+    for (int k = 0; k < 8; k++) begin
+      bus_read(TABLE + 6'(4 * k), entry);
+      if (!entry[3] || !reachable(entry[2:0], 8 + k)) fail($sformatf("TABLE[%0d] = %h after calibrate", k, entry));
+    end
+
     $display("rr_ctrl_tb: failures = %0d", failures);
     if (failures != 0) $fatal(1, "rr_ctrl_tb failed");
     $finish;
