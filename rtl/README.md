@@ -1,25 +1,245 @@
-# rr_ctrl — the logic of rollingrate (not built yet)
+# rr_ctrl, the logic of rollingrate
 
-This folder will hold the SystemVerilog control logic of the PLL (`rr_ctrl` and its parts, see the
-architecture: `rr_regs`, `rr_seq`, `rr_lock`, `rr_band`, `rr_table`, `rr_hop`, `rr_watchdog`, and
-the `win` comparators beside the macro). Nothing here is built yet; `signoff/pending` lists it.
-These rules bind the design when it is written; each comes from a review case (`doc/design_review.rst`).
+`rr_ctrl` starts the macro, chooses its band, closes and watches the loop, and changes the ratio
+at the divider's load edge. It runs on three clocks: the reference (`ref_clk`, 64 MHz) for the
+sequence, the divided output (`fdiv`) for the watchdog and the ratio launch, and the bus clock
+(`pclk`) for the registers. Every block is synthesisable SystemVerilog in a file of its own, and the
+search and lock timing is kept in `rr_timing.svh`, which the model reads as well.
 
-- **Near-edge is status after a settled lock (S1).** `rr_seq` acts on `near_lo`/`near_hi` only once
-  lock has settled. If the band search then returns the band it is already in, the loop stays locked
-  there, STATUS.near_edge reports the condition, and no new search starts until lock is lost. A tile
-  whose ratio sits 1 % from a window end keeps its clock.
-- **Holdover closes the gate first (S2).** When `rr_watchdog` (fdiv domain) trips while locked, it
-  first drops the output clock gate's enable from the fdiv domain (d2s retimes it on ckd), and only
-  then asserts hold (vctrl to vpre). The gate reopens only after a new lock. `rr_seq`, clocked by the
-  stopped reference, cannot do this itself.
-- **A ratio write invalidates lock at once (S4).** A RATIO write sets STATUS.hop_busy and clears
-  STATUS.locked in the pclk domain in the same cycle; both are restored only after fresh lock windows
-  at the new ratio have passed in the ref domain and crossed back. The firmware bench checks the
-  model's output frequency at each lock confirmation.
-- **The clock gate's enable is retimed in the macro (S3, built).** `clk_en` leaves the logic from any
-  domain; `d2s` passes it through two flip-flops on its own clock, cleared by `en = 0`, before the kit's
-  clock-gating cell.
-- **Ignore the first two fdiv edges after en (from the divider's design).** The TSPC divider has no
-  reset; from any power-up state it counts N correctly within two divided cycles, so the first one or
-  two fdiv periods after `en` can be short.
+The reference input is named `ref_clk` because `ref` is a keyword of SystemVerilog. It is the
+macro's `ref`.
+
+## Blocks
+
+| module | clock | function |
+|---|---|---|
+| `rr_ctrl` | all | top level: resets, instances, the macro's `hold` and `clk_en` |
+| `rr_regs` | pclk | bus registers, sticky flags, interrupt |
+| `rr_table` | pclk, ref | eight band entries, one for each ratio, and their copy for the sequencer |
+| `rr_seq` | ref | the sequence from power-up to lock, hops, loss of lock, near-edge, errors |
+| `rr_band` | ref | the band register and band search |
+| `rr_lock` | ref | lock and loss-of-lock detection from fdiv counts |
+| `rr_count` | fdiv, ref | Gray count of fdiv rises, captured on ref's falling edge |
+| `rr_hop` | ref, fdiv | ratio hand-over to the fdiv domain, launched at fdiv's falling edge |
+| `rr_watchdog` | fdiv, ref | fdiv edges without a reference edge: the search error and holdover |
+| `rr_sync`, `rr_sync_fall` | any | two-flop synchronisers on the rising and on the falling edge |
+| `rr_reset` | any | reset synchroniser |
+
+## Ports
+
+| port | direction | width | clock | description |
+|---|---|---|---|---|
+| `pclk` | in | 1 | | bus clock |
+| `presetn` | in | 1 | async | reset, active low |
+| `psel`, `penable`, `pwrite` | in | 1 | pclk | APB-style access |
+| `paddr` | in | 6 | pclk | byte address |
+| `pwdata` | in | 32 | pclk | write data |
+| `prdata` | out | 32 | pclk | read data, 0 when not selected for a read |
+| `pready` | out | 1 | | always 1 (no wait states) |
+| `irq` | out | 1 | pclk | any of STATUS.lol, cal_err, ref_lost |
+| `ref_clk` | in | 1 | | reference clock, the macro's `ref` |
+| `fdiv` | in | 1 | | divided output from the divider |
+| `near_lo`, `near_hi` | in | 1 | ref | window comparators, latched on ref |
+| `en` | out | 1 | ref | powers the macro |
+| `hold` | out | 1 | ref or fdiv | ties vctrl to vpre and clears the PFD |
+| `band` | out | 3 | ref | band code of the ring |
+| `p` | out | 3 | fdiv fall | divider ratio, N = 8 + p |
+| `clk_en` | out | 1 | ref or fdiv | enable of the output clock gate, retimed in `d2s` |
+| `locked` | out | 1 | ref | lock confirmed and the gate open |
+
+Out of reset the outputs are in the safe state: `en = 0`, `hold = 1`, `clk_en = 0`, `band = 0`,
+`p = 0`, `locked = 0`, `irq = 0`.
+
+## Clocks and resets
+
+`presetn` is asserted asynchronously in every domain and released through a reset synchroniser on
+each domain's own clock. The fdiv domain is also held in reset while `en = 0`. Its synchroniser
+releases it on the second fdiv edge after `en`, so the domain acts from the third edge. The TSPC
+divider has no reset and its first one or two periods after `en` can be short, so they are never
+counted.
+
+Every crossing is a two-flop synchroniser on a level, a toggle, a Gray count or data held stable
+until the crossing is acknowledged.
+
+| from | to | signals | scheme |
+|---|---|---|---|
+| pclk | ref | CTRL.en, calibrate and relock toggles, RATIO and its request toggle | two flops; the request toggle passes one flop more than the ratio |
+| pclk | ref | band table, 32 bits | two flops a bit; an entry is written ahead of the request that uses it |
+| ref | pclk | locked, cal_busy, near_edge; loss-of-lock, search-error and ratio-done toggles | two flops |
+| ref | pclk | band | two flops, taken when two samples agree |
+| ref | pclk | band search result | held in ref, request toggle through two flops |
+| ref | fdiv | ratio for the launch | held in ref, request toggle through two flops on fdiv's fall, acknowledge back through two flops |
+| ref | fdiv | searching, loop closed, gate open | two flops |
+| ref | fdiv | reference edges | 8-bit Gray count through two flops |
+| fdiv | ref | fdiv rises | 10-bit Gray count captured on ref's fall, retimed at the rise |
+| fdiv | ref, pclk | search error, reference missing, holdover | two flops |
+
+## Sequence
+
+With CTRL.en written to 1, the sequencer raises `en` and waits 64 reference cycles (1 µs) for the
+bias generator. It then loads the ratio into the divider and either sets the band from the table,
+when the entry for the ratio is valid, or runs band search. Band search writes its result into the
+table. The loop is held at vpre for `SETTLE_CYCLES` in the chosen band and released at the rising
+edge of ref after the (S + 1)th fall from the band's change, as in the model. The lock detector
+starts its first window at the fall before the release. After `LOCK_WINDOWS` good windows in a row
+the sequencer opens the gate and STATUS.locked is set.
+
+A ratio request is taken while the loop is acquiring or locked (or at once while off or failed, where
+it only sets the ratio for the next start). When the table puts the new ratio in the current band,
+the divider alone changes. The lock detector is masked until the launch has been acknowledged, then
+it starts afresh, and the gate stays open throughout. When the table names another band, or has no
+valid entry, the gate closes, the loop is held after 8 reference cycles, and the sequence continues
+as at start-up with the new ratio.
+
+Loss of lock, a watchdog trip or an acquisition that does not lock within 80 windows (40 µs) sets
+STATUS.lol, closes the gate, holds the loop after 8 cycles and runs band search again at the current
+ratio. A second failed acquisition in a row ends in the error state with STATUS.cal_err set.
+
+CTRL.relock runs band search at the current ratio from any state, also out of the error state.
+CTRL.calibrate runs band search at every ratio from 8 to 15, filling the table, and then locks at
+the current ratio. Both are taken while `en = 1` and may be written together with CTRL.en. Writing
+CTRL.en = 0 returns every block to the safe state at once. The table and the sticky flags are kept.
+
+### Band search
+
+`rr_band` owns the band register. For each candidate it sets the band and counts fdiv rises
+between two captures on ref's falling edge. The first capture is the fall `SETTLE_CYCLES` cycles
+after the band changed (the (S + 1)th fall), the second is `WINDOW_CYCLES` falls later, and the next
+candidate is set 1.5 cycles after it. One candidate takes S + W + 2 = 82 cycles.
+
+The choice is the model's. Bands 4, then 2 or 6, then the odd band are tried, and a trial whose count
+does not exceed W becomes the choice. If no trial does, band 0 is counted. The chosen band is then
+compared with the next one up (always the last trial that failed), and the one whose count is nearer
+W is taken, the lower one on a tie. A search takes three or four counts (3.8 to 5.1 µs).
+
+A count below `COUNT_FLOOR` ends the search in its error at once. A stopped ring or a failing
+divider therefore never reads as a slow band.
+
+### Lock detection
+
+`rr_count` keeps a Gray count of fdiv rises in the fdiv domain. It is captured on ref's falling
+edge, half a period away from the coincident rising edges of a locked loop, and retimed at the next
+rising edge. A window is `WINDOW_CYCLES` reference cycles, and a window is good when its count is
+within `LOCK_TOLERANCE` of W. Lock is confirmed after `LOCK_WINDOWS` good windows in a row. A bad
+window after lock is a loss of lock. While the detector is masked (a same-band hop), no window is
+judged and lock is cleared. Lock counts as settled for the near-edge rule after four further good
+windows.
+
+### Ratio launch (R11)
+
+The divider reads p0 at fdiv's fall, p1 at fdiv's rise and p2 two output cycles before the next
+rise. `rr_hop` therefore launches `p` on fdiv's falling edge, just after cell 1 has read p0, so every
+cell reads the new ratio within the same division cycle. The period that follows the launch is the
+old ratio and every later period the new one, with no period of a third value. The ratio is held in
+the ref domain from the request until the launch is acknowledged.
+
+### Near-edge (S1)
+
+`near_lo` and `near_hi` are acted on only after a settled lock, when either has been seen on four
+reference cycles in a row. The sequencer then closes the gate and runs band search at the current
+ratio. If the search returns the band the loop was in, the loop relocks there, STATUS.near_edge is
+set, and no new search starts until lock is lost, the ratio changes or relock is written. If it
+returns another band, the loop relocks in that band and the rule applies afresh. A tile whose ratio
+sits close to a window end therefore keeps its clock.
+
+### Holdover and the reference watchdog (S2, D7)
+
+`rr_watchdog` runs whenever `en = 1`. It counts fdiv edges since the last reference edge it saw,
+through an 8-bit Gray count of reference edges, which aliases only at fdiv = fref/256, far below
+the count floor. At fdiv = fref/2 and fref/4 it sees every reference edge.
+
+| condition | action |
+|---|---|
+| band search, 256 fdiv edges without a reference edge | search error: STATUS.cal_err and ref_lost set, cal_busy cleared, from pclk while ref is stopped |
+| loop closed, 8 fdiv edges without a reference edge | holdover: `clk_en` falls from the fdiv domain, `hold` rises three fdiv edges later, STATUS.ref_lost set, STATUS.locked cleared |
+| any state, 256 fdiv edges without a reference edge | STATUS.ref_lost set, STATUS.locked cleared |
+
+The gate closes before hold is asserted, so the tile never sees the clock of a loop running down.
+The sequencer, clocked by the stopped reference, cannot do this itself. When the reference returns,
+the sequencer treats the trip as a loss of lock, and the watchdog releases hold and the gate only
+after the sequencer has closed the gate and held the loop itself. The gate reopens only after a new
+lock.
+
+`clk_en` is the AND of the watchdog's flip-flop (fdiv) and the sequencer's gate (ref). It opens
+from fdiv once the sequencer's enable has crossed, and closes from whichever domain acts first: ref
+for searches and hops, where fdiv may have stopped with a dead ring, fdiv in holdover. `d2s` retimes
+it through two flip-flops on its own clock, cleared by `en = 0`, before the kit's clock-gating cell
+(S3).
+
+### Ratio status (S4)
+
+A RATIO write sets STATUS.hop_busy and clears STATUS.locked in the pclk domain at the edge of the
+write itself. Both are restored only after the sequencer has locked at the new ratio with fresh
+windows and its acknowledge has crossed back. The acknowledge comes at once while the macro is off
+or in the error state. A second RATIO write within three reference cycles of the first can launch a
+mixed ratio for one hop. The last write is always the one taken.
+
+## Registers
+
+Addresses are byte addresses. Unlisted addresses read 0 and ignore writes. Every register resets to 0.
+
+| address | register | bits | field | access | description |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | en | RW | powers the macro and starts the sequence |
+| | | 1 | calibrate | W | writing 1 runs band search at every ratio; reads 0 |
+| | | 2 | relock | W | writing 1 runs band search at the current ratio; reads 0 |
+| 0x04 | RATIO | 2:0 | ratio | RW | N − 8; every write requests a hop |
+| 0x08 | STATUS | 0 | locked | RO | lock confirmed at the current ratio |
+| | | 1 | lol | W1C | sticky: loss of lock or a failed acquisition |
+| | | 2 | cal_busy | RO | band search or calibration running |
+| | | 3 | cal_err | W1C | sticky: band search failed (count floor, no reference, divider not loading, two failed acquisitions) |
+| | | 4 | ref_lost | W1C | sticky: the watchdog saw no reference edge |
+| | | 5 | near_edge | RO | locked near a window end with no better band |
+| | | 6 | hop_busy | RO | a RATIO write not yet confirmed by lock |
+| 0x0c | BAND | 2:0 | band | RO | band code in use |
+| 0x20 + 4k | TABLE[k] | 2:0 | band | RW | band for N = 8 + k |
+| | | 3 | valid | RW | entry in use; set by band search |
+
+A sticky flag set in the same cycle as a write of 1 to clear it stays set. A table entry written by
+the bus in the cycle that a search result arrives for the same entry takes the search result.
+
+## Timing
+
+| value | cycles | time at 64 MHz | set in |
+|---|---|---|---|
+| `SETTLE_CYCLES` | 48 | 0.75 µs | `rr_timing.svh` |
+| `WINDOW_CYCLES` | 32 | 0.5 µs | `rr_timing.svh` |
+| `COUNT_FLOOR` | 4 counts | | `rr_timing.svh` |
+| `LOCK_WINDOWS` | 2 windows | 1 µs | `rr_timing.svh` |
+| `LOCK_TOLERANCE` | ±1 count | | `rr_timing.svh` |
+| bias start-up | 64 | 1 µs | `rr_seq` |
+| gate closed before hold | 8 | 125 ns | `rr_seq` |
+| divider load, same-band hop limit | 64 | 1 µs | `rr_seq` |
+| acquisition limit | 2560 | 40 µs | `rr_seq` |
+| near-edge samples | 4 | | `rr_seq` |
+| settled lock | 4 windows after lock | 2 µs | `rr_lock` |
+| watchdog in search | 256 fdiv edges | | `rr_watchdog` |
+| watchdog trip | 8 fdiv edges | | `rr_watchdog` |
+
+`rr_timing.svh` holds one `localparam int NAME = VALUE;` a line, which `model/timing.py` parses.
+Other values are kept in the module that uses them.
+
+## Verification
+
+`make rtl-test` runs every unit testbench in Icarus, the reset test, Verilator's lint and a Yosys
+synthesis. Each testbench prints its failures and ends with a non-zero exit on any.
+
+| testbench | covers |
+|---|---|
+| `tests/logic/rr_lock_tb.sv` | fdiv within ±300 ps of ref for 10,000 cycles (every window counts W, no loss of lock); N ± 2 at N = 8..15 never locks; W ± 1 locks and W ± 2 does not; loss of lock within two windows; no loss while masked and lock afresh after the mask |
+| `tests/logic/rr_band_tb.sv` | the choice in seven known cases and in twenty cases with fdiv periods scattered by ±30 % (against the model's rule on the testbench's own counts); each count against the fdiv rises between the falls S and S + W; a stopped ring and a count under the floor end in error, a count at the floor does not |
+| `tests/logic/rr_hop_tb.sv` | `p` changes only just after fdiv falls; every adjacent hop in both directions through a divider that reads its bits as the cells do gives the old period, then the new one only; the same divider shows the six wrong-way hops of a launch at fdiv's rise |
+| `tests/logic/rr_watchdog_tb.sv` | silent in search at fdiv = fref/2, fref/4 and 8·fref and when locked with fdiv within ±300 ps; the search error at 256 to 262 fdiv edges after the last reference edge; in holdover the gate closes before hold and stays closed until the sequencer takes over |
+| `tests/logic/rr_ctrl_tb.sv` | power-up to lock with a behavioural loop; S1 with a held near-edge flag; S4 at the write's edge and lock only after fresh windows; a same-band hop with the gate open; a band hop with a search; ref stopped while locked; ref stopped in search with STATUS read while stopped; a dead ring; calibrate; throughout, the gate is never open while held and the band never changes under an open gate |
+| `tests/logic/reset_tb.sv` | every output bit 0 or 1 during and after reset, with all inputs driven, pclk and ref running and every register read |
+
+At commit 7a1c697 every testbench passed with no failure (`make rtl-test`, RTL simulation). The
+watchdog's search error came 261 fdiv edges after the last reference edge, and in holdover the gate
+closed at the 12th fdiv edge and hold rose at the 15th. Verilator's `--lint-only -Wall` gave no
+warning. Yosys (`read_slang`, `synth -top rr_ctrl`) gave 1770 generic cells, 418 of them
+flip-flops. The reset test gave `reset_unknown_outputs = 0` (logic bench, `signoff sim` at tt).
+
+The reset test is the `logic` bench's first part (`python3 -m benches.logic`), which prints
+`reset_unknown_outputs` for the specification's row `logic_reset`. The bench's cocotb cases around
+the model, which print the figures of the rows `logic_failures`, `logic_hops` and `logic_refstop`,
+are not built yet.
