@@ -18,7 +18,7 @@ module rr_band #(
   `include "rr_timing.svh"
   /* verilator lint_on UNUSEDPARAM */
 
-  // window opens at the fall S cycles after the band changes (the count lags two cycles)
+  // the window opens at the (S + 1)th fall after the band changes; the count lags two cycles
   localparam int OPEN = SETTLE_CYCLES + 1;
   localparam int CLOSE = SETTLE_CYCLES + WINDOW_CYCLES + 1;
   localparam int TIMER_BITS = $clog2(CLOSE + 1);

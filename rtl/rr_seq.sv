@@ -65,7 +65,7 @@ module rr_seq (
 
   // bias generator start-up, 1 us
   localparam int BIAS_CYCLES = 64;
-  // clk_en crosses three fdiv flops and two in d2s before hold may follow
+  // d2s retimes clk_en through two flops on its own clock before hold may follow
   localparam int GATE_CYCLES = 8;
   // a ratio launch, a same-band hop and an acquisition must end within these
   localparam int LOAD_LIMIT = 64;
@@ -322,7 +322,7 @@ module rr_seq (
           end
 
           SETTLE: begin
-            // release after the fall S cycles after the band was set, as band search counts
+            // release after the (S + 1)th fall from the band's change, as the model does
             if (timer == 12'(SETTLE_CYCLES - 1)) begin
               hold <= 1'b0;
               lock_restart <= 1'b1;

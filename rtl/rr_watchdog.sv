@@ -16,8 +16,8 @@ module rr_watchdog (
   // fdiv edges without a reference edge: the end of band search, holdover when the loop is closed
   localparam int SEARCH_EDGES = 256;
   localparam int TRIP_EDGES = 8;
-  // fdiv edges between closing the gate and asserting hold
-  localparam int HOLD_DELAY = 2;
+  // fdiv edges from closing the gate to asserting hold
+  localparam int HOLD_DELAY = 3;
   // A Gray count of ref edges, not a toggle: a toggle read at fdiv = fref/2 or fref/4 never seems to
   // change. Eight bits alias only at fdiv = fref/256, far below the count floor of band search.
   localparam int REF_BITS = 8;
@@ -83,8 +83,8 @@ module rr_watchdog (
       else if (!closed_s && !open_s) tripped <= 1'b0;
 
       if (!tripped) hold_wait <= '0;
-      else if (hold_wait != 2'(HOLD_DELAY)) hold_wait <= hold_wait + 1'b1;
-      hold <= tripped && (hold_wait == 2'(HOLD_DELAY));
+      else if (hold_wait != 2'(HOLD_DELAY - 1)) hold_wait <= hold_wait + 1'b1;
+      hold <= tripped && (hold_wait == 2'(HOLD_DELAY - 1));
 
       clk_en <= open_s && !tripped && !trip;
     end
