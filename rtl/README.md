@@ -233,7 +233,7 @@ synthesis. Each testbench prints its failures and ends with a non-zero exit on a
 | `tests/logic/rr_ctrl_tb.sv` | power-up to lock with a behavioural loop; S1 with a held near-edge flag; S4 at the write's edge and lock only after fresh windows; a same-band hop with the gate open; a band hop with a search; ref stopped while locked; ref stopped in search with STATUS read while stopped; a dead ring; calibrate; throughout, the gate is never open while held and the band never changes under an open gate |
 | `tests/logic/reset_tb.sv` | every output bit 0 or 1 during and after reset, with all inputs driven, pclk and ref running and every register read |
 
-At commit 7a1c697 every testbench passed with no failure (`make rtl-test`, RTL simulation). The
+At commit e2166ff every testbench passed with no failure (`make rtl-test`, RTL simulation). The
 watchdog's search error came 261 fdiv edges after the last reference edge, and in holdover the gate
 closed at the 12th fdiv edge and hold rose at the 15th. Verilator's `--lint-only -Wall` gave no
 warning. Yosys (`read_slang`, `synth -top rr_ctrl`) gave 1770 generic cells, 418 of them
