@@ -112,12 +112,13 @@ rtl-test:
 	@awk '$$2 == "cells" { print "synthesis: rr_ctrl, " $$1 " cells (yosys synth, generic gates)"; found = 1 } \
 	  END { exit !found }' $(LOGIC_BUILD)/stat.txt
 
-# What CI runs: generated files current, own unit tests, the reference deck, the corner guard,
-# then the whole sign-off; the pending list is printed, and the verdict is the last line.
+# What CI runs: generated files current, own unit tests, the logic's testbenches, the reference deck,
+# the corner guard, then the whole sign-off; the pending list is printed, and the verdict is the last line.
 test:
 	@mkdir -p build
 	tests/check_netlists.sh
 	python3 -m pytest -q tests
+	$(MAKE) -s rtl-test
 	$(MAKE) -s behav
 	@if $(MAKE) -s loop CORNER=nokit 2>build/nokit.err; then echo "corner nokit was accepted"; exit 1; fi
 	@grep -q "known corners are $(CORNERS)" build/nokit.err && echo "corner guard: nokit refused, known corners named"
