@@ -61,14 +61,14 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - Glitch-free gate in ``d2s`` with its enable retimed on the converter's own clock.
      - ``gate`` bench, own row ``gate_pulse`` (at least 45 %); search and hops with the logic
-     - clk_en and en toggling: met, ≥ 48.8 % (gate bench, CI run); search and hops: open (``logic-D6-gate``)
+     - clk_en and en toggling: met, ≥ 48.8 % (gate bench, CI run); the logic never opens the gate while held and never changes band under an open gate (``rr_ctrl_tb``, ``make rtl-test``); pulse widths across search and hops around the model: open (``logic-D6-gate``)
    * - D7
      - A stopped reference froze all error state on ref flip-flops, and a dead ring walked band
        search to band 7.
      - high
      - Bus on its own pclk with sticky flags, a watchdog on fdiv, a count floor in band search.
      - row ``logic_refstop``, cocotb cases for STATUS with ref stopped and a dead ring
-     - open: ``rollingrate:spec:logic_refstop``, ``logic-D7-refstop``
+     - logic built: STATUS read with ref stopped shows cal_err and ref_lost, a dead ring ends search in cal_err (``rr_ctrl_tb`` with a behavioural loop, ``make rtl-test``); the cocotb cases around the model: open (``rollingrate:spec:logic_refstop``, ``logic-D7-refstop``)
    * - D8
      - The lock detector sampled at the coincident edge and gave false loss of lock; a watchdog
        sampling a ref toggle aliases at fdiv = fref/2.
@@ -76,7 +76,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Capture on ref's falling edge, tolerance of one count over several windows, a Gray ref-edge
        counter in the watchdog.
      - cocotb with fdiv within 300 ps of ref over 10,000 cycles, watchdog at fref/2 and fref/4
-     - open: ``logic-D8-lockdet``
+     - logic built: fdiv within ±300 ps of ref over 10,000 cycles gives every window exactly W and no loss of lock (``rr_lock_tb``), the watchdog is silent at fref/2 and fref/4 (``rr_watchdog_tb``, ``make rtl-test``); the cocotb run around the model: open (``logic-D8-lockdet``)
    * - D9
      - A continuous-time bandwidth misses the pump's sampling lag, so 1.8 dB printed can be 3 dB.
      - medium
@@ -127,13 +127,13 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - medium
      - ``rr_seq`` acts on near-edge only after a settled lock; the same band found again keeps lock.
      - cocotb near-edge case with no better band
-     - open: ``S1-near-edge-restart``
+     - logic built: a held near-edge flag gives one search, the same band and near_edge set (``rr_ctrl_tb``, ``make rtl-test``); the cocotb case around the model: open (``S1-near-edge-restart``)
    * - S2
      - Holdover after reference loss clocks the tile above its set frequency.
      - high
      - The watchdog closes the output gate from the fdiv domain before it asserts hold.
      - cocotb ref stop while locked
-     - open: ``S2-holdover-gate``
+     - logic built: the gate closes at fdiv edge 12 after the last reference edge and hold rises at edge 15 (``rr_watchdog_tb``, ``make rtl-test``); the cocotb case around the model: open (``S2-holdover-gate``)
    * - S3
      - The clock-gate enable has no controlled phase to ck and makes runt pulses.
      - high
@@ -145,7 +145,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - medium
      - A RATIO write sets hop_busy and clears locked in the pclk domain in the same cycle.
      - firmware bench checks the model's frequency at each confirmation
-     - open: ``S4-ratio-status``
+     - logic built: hop_busy set and locked cleared at the RATIO write's own pclk edge, lock back only after fresh windows (``rr_ctrl_tb``, ``make rtl-test``); the firmware bench: open (``S4-ratio-status``)
    * - R1
      - With fn 0.94 MHz and the bias generator's 24 nV/√Hz white and 77 nV/√Hz at 1 MHz, the bias
        alone gives about 36 ps rms against the 12 ps row.
@@ -183,7 +183,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Rows ``lock_typical``, ``lock_corners`` and ``logic_reset`` come from the lock; the own row
        is dropped.
      - ``signoff run`` compares the lock
-     - done: the project's limits equal the lock; ``logic_reset`` open (``rollingrate:spec:logic_reset``)
+     - done: the project's limits equal the lock; ``logic_reset`` met, no output unknown after reset (logic bench, ``signoff sim`` at tt)
    * - R6
      - The review table and documents were not where the specification names them.
      - low
@@ -227,7 +227,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The ratio is launched at fdiv's falling edge; the model's divider samples each bit where the
        cells do.
      - transistor divider case with every adjacent change; hop rows from that model
-     - model: done, the fit's divider run on transistors reads 13, 12, 14, 13 for a launch at fdiv's rise and at its fall, at three corners, with the lean 2/3 cells, which read each bit at the same edge as before (model bench, CI run); the transistor case of every adjacent change: open (``R11-divider-hops``)
+     - model: done, the fit's divider run on transistors reads 13, 12, 14, 13 for a launch at fdiv's rise and at its fall, at three corners, with the lean 2/3 cells, which read each bit at the same edge as before (model bench, CI run); logic: ``rr_hop`` launches p at fdiv's fall, and all 14 adjacent hops are clean through a divider that reads its bits as the cells do, while a launch at the rise gives the 6 wrong-way hops (``rr_hop_tb``, ``make rtl-test``); the transistor case of every adjacent change: open (``R11-divider-hops``)
    * - R12
      - The agreement's ratio step 14 to 15 crosses a band at tt, so it is a relock, not a ratio step.
      - medium
