@@ -235,11 +235,11 @@ def deck_figures(output, names):
     return found
 
 
-def settling_run(folder):
+def settling_run(folder, workers=1):
     """The model fitted at the corner, and its settling run: band search, release, acquisition."""
     timing = read_timing()
     cpu = children_cpu()
-    params = fit(folder / "model", n_list=[N], workers=1)
+    params = fit(folder / "model", n_list=[N], workers=workers)
     figure("model_fit_cpu_min", (children_cpu() - cpu) / 60)
 
     started = time.process_time()
@@ -252,7 +252,8 @@ def settling_run(folder):
 
 def full(folder):
     """Acquisition on transistors from vpre in the band that the model's band search chose."""
-    model = settling_run(folder)
+    # two simulations at a time: this corner's transistor run is the longest of the sign-off
+    model = settling_run(folder, workers=2)
     output = run_deck(folder, deck_text(FULL_DECK, band_bits(model["model_band"])))
     figures = deck_figures(output, FULL_ECHOES) | loop_post.measure(folder)
     for name, value in figures.items():
