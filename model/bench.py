@@ -1,6 +1,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,24 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+# each ratio's closed loop, and each hop, is an independent run of the model: they go to a pool
+
+WORKERS = 3
+
+
+def closed_loop(params, n, band, freqs):
+    v = pll.lock_point(params, n, band)
+    bw, peak = pll.bandwidth_peaking(freqs, pll.phase_transfer(params, n, band, freqs))
+    bw_s, peak_s = pll.bandwidth_peaking(freqs, pll.transfer_s_domain(params, n, band, freqs))
+    return v, abs(pll.dlnf_dv(params, band, v)), bw, peak, bw_s, peak_s
+
+
+def hop(params, a, b, bands, timing):
+    if bands[a] == bands[b]:
+        return pll.hop_settle(params, a, b, bands[a])
+    return pll.band_hop(params, a, bands[a], b, bands[b], timing)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     timing = read_timing()
@@ -33,7 +52,7 @@ def main():
     cpu = children_cpu()
     params = fit(folder / "fit")
     fit_cpu = children_cpu() - cpu
-    started = time.process_time()
+    started = time.process_time() + children_cpu()
 
     # fitted values
     figure("icp_vpre_ua", 1e6 * pll.pump_current(params, params.vpre))
@@ -51,16 +70,20 @@ def main():
     bands = pll.table(params, timing)
     freqs = np.concatenate([np.linspace(10e3, 1e6, 100), np.linspace(1e6, params.fref / 2, 2000)[1:]])
     bw, peak, bw_s, peak_s = {}, {}, {}, {}
-    for n in range(8, 16):
-        band = bands[n]
-        v = pll.lock_point(params, n, band)
-        figure(f"band_n{n}", band)
-        figure(f"vlock_n{n}_v", v)
-        figure(f"dlnf_dv_n{n}", abs(pll.dlnf_dv(params, band, v)))
-        bw[n], peak[n] = pll.bandwidth_peaking(freqs, pll.phase_transfer(params, n, band, freqs))
-        bw_s[n], peak_s[n] = pll.bandwidth_peaking(freqs, pll.transfer_s_domain(params, n, band, freqs))
-        figure(f"bw_n{n}_mhz", bw[n] / 1e6)
-        figure(f"peaking_n{n}_db", peak[n])
+    # hops between adjacent ratios, both directions
+    pairs = [(a, b) for n in range(8, 15) for a, b in ((n, n + 1), (n + 1, n))]
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        loops = {n: pool.submit(closed_loop, params, n, bands[n], freqs) for n in range(8, 16)}
+        hops = {pair: pool.submit(hop, params, *pair, bands, timing) for pair in pairs}
+        for n, job in loops.items():
+            v, gain, bw[n], peak[n], bw_s[n], peak_s[n] = job.result()
+            figure(f"band_n{n}", bands[n])
+            figure(f"vlock_n{n}_v", v)
+            figure(f"dlnf_dv_n{n}", gain)
+            figure(f"bw_n{n}_mhz", bw[n] / 1e6)
+            figure(f"peaking_n{n}_db", peak[n])
+        settle = {(a, b): job.result() for (a, b), job in hops.items() if bands[a] == bands[b]}
+        relock = {(a, b): job.result() for (a, b), job in hops.items() if bands[a] != bands[b]}
 
     figure("bw_min_mhz", worst(bw, min)[1] / 1e6)
     figure("bw_max_mhz", worst(bw, max)[1] / 1e6)
@@ -69,14 +92,6 @@ def main():
     figure("bw_sdomain_max_mhz", worst(bw_s, max)[1] / 1e6)
     figure("peaking_sdomain_max_db", worst(peak_s, max)[1])
 
-    # hops between adjacent ratios, both directions
-    settle, relock = {}, {}
-    for n in range(8, 15):
-        for a, b in ((n, n + 1), (n + 1, n)):
-            if bands[a] == bands[b]:
-                settle[(a, b)] = pll.hop_settle(params, a, b, bands[a])
-            else:
-                relock[(a, b)] = pll.band_hop(params, a, bands[a], b, bands[b], timing)
     if not settle:
         sys.exit("model: no adjacent pair shares a band, so hop_settle cannot be measured")
     for (a, b), value in sorted(settle.items()):
@@ -88,7 +103,7 @@ def main():
         figure("band_hop_relock_us", worst(relock, max)[1] * 1e6)
 
     figure("fit_cpu_min", fit_cpu / 60)
-    figure("model_cpu_min", (time.process_time() - started) / 60)
+    figure("model_cpu_min", (time.process_time() + children_cpu() - started) / 60)
 
 
 if __name__ == "__main__":
