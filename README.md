@@ -10,9 +10,10 @@ chosen by a band search with the filter held at a preset, cover the range at eve
 The whole analog loop is on transistors and locks at 960 MHz at every corner. An edge-by-edge model,
 fitted from block simulations at each corner, gives the loop's bandwidth, peaking and hops, and a
 jitter bench estimates the random jitter from impulse sensitivity functions and device noise: 9.2 ps
-rms at the worst corner against the 12 ps row. The
-logic, the firmware and the drawn oscillator come later (`signoff/pending` lists all that is not
-built or not met yet).
+rms at the worst corner against the 12 ps row. The control logic `rr_ctrl` (`rtl/`) is written
+in SystemVerilog and checked by its own testbenches and a reset test in Icarus. Its bench closed
+around the model, the firmware and the drawn oscillator come later (`signoff/pending` lists all that
+is not built or not met yet).
 
 ## Block diagram
 
@@ -36,7 +37,8 @@ the current of the first cut (about 24 µA at tt) into a filter of R 1.93 kΩ, C
 Every ring device is four parallel copies of the first cut's (6 dB less phase noise at the same
 frequencies, 4.5 mW), and the divider's 2/3 cells keep two TSPC flip-flops and a latch each.
 The model is in `model/` (its page is `model/README.md`), and the search and lock timing that it
-shares with the logic is declared in `rtl/rr_timing.svh`.
+shares with the logic is declared in `rtl/rr_timing.svh`. The logic's manual, with its blocks,
+sequence and register table, is `rtl/README.md`.
 
 ## Results
 
@@ -85,11 +87,13 @@ jitter bench, estimate).
 
 ## Commands
 
-The main job, the locked transistor loop at tt (band search, lock at N = 15, `doc/plots/lock.png`):
+The main job, the locked transistor loop at tt (the model's band search, then the acquisition from
+vpre and the lock at N = 15 on transistors, `doc/plots/lock.png`):
 
     make loop
 
-The tests (what `.ci/run` runs): netlists current, unit tests, the behavioural reference loop, the
+The tests (what `.ci/run` runs): netlists current, unit tests, the logic's testbenches
+(`make rtl-test`: Icarus, Verilator lint, Yosys synthesis), the behavioural reference loop, the
 corner guard, then the whole sign-off with its CPU-minutes and wall time:
 
     make test
@@ -99,8 +103,8 @@ corner guard, then the whole sign-off with its CPU-minutes and wall time:
 `doc/plots/phase_noise.png` from the jitter bench at tt, `make tuning` the tuning curves and
 `make div-margin` runs the divider alone above its rated frequency (none part of CI).
 
-The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem and the IHP SG13G2
-kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
+The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem, Icarus, Verilator,
+Yosys (with `read_slang`) and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints. The Python packages (numpy, matplotlib, pytest) come from PyPI
 into a venv that `.ci/run` makes.
