@@ -1,0 +1,422 @@
+import json
+import os
+import pickle
+import random
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
+
+from benches.logic import macro, measure
+from model import pll
+
+FOLDER = Path(os.environ.get("RR_LOGIC_DIR", "build/logic/closed"))
+FS = 1e-15
+
+CTRL, RATIO, STATUS, BAND, TABLE = 0x00, 0x04, 0x08, 0x0C, 0x20
+LOCKED, LOL, CAL_BUSY, CAL_ERR, REF_LOST, NEAR_EDGE, HOP_BUSY = range(7)
+EN, CALIBRATE, RELOCK = 1, 2, 4
+
+# bus clock, asynchronous to the reference
+PCLK_NS = 20.0
+PCLK_DELAY_NS = 3.7
+
+# checks
+SETTLED = 1e-3            # output frequency within 0.1 % of N fref
+SETTLE_SPAN = 64          # reference cycles judged after the confirmation
+PULSE_MIN_PCT = 45.0
+LOCK_LIMIT_US = 60.0
+CALIBRATE_LIMIT_US = 150.0
+PLACED_CYCLES = 10_000
+PLACED_SPREAD = 300e-12
+SLOW_CYCLES = 1000
+
+# a case's limit in simulated time, so that a hang fails by count
+CASE_LIMIT_US = 600
+
+shared = {}
+
+
+def load(name):
+    with open(FOLDER / f"params_{name}.pkl", "rb") as handle:
+        return pickle.load(handle)
+
+
+def record(name, value):
+    path = FOLDER / "figures.json"
+    figures = json.loads(path.read_text()) if path.exists() else {}
+    figures[name] = value
+    path.write_text(json.dumps(figures, indent=1))
+
+
+def bit(value, flag):
+    return (value >> flag) & 1
+
+
+def level(handle):
+    try:
+        return int(handle.value)
+    except ValueError:
+        return None
+
+
+class Bench:
+    def __init__(self, dut, params):
+        self.dut = dut
+        self.params = params
+        self.macro = macro.Macro(params)
+        self.thresholds = macro.near_thresholds(params)
+        self.offset = 0
+        self.driver = None
+        self.resume = None
+        self.trace = []
+        self.hold_rises = []
+        self.gate_falls = []
+        self.gate_rises = []
+        self.last = {}
+
+    # time
+
+    def now(self):
+        return get_sim_time("fs")
+
+    def model_time(self):
+        return (self.now() - self.offset) * FS
+
+    async def wait_us(self, us):
+        await Timer(round(us * 1e9), "fs")
+
+    # start, reset and the macro
+
+    async def start(self):
+        dut = self.dut
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "fdiv", "ref_clk", "near_lo", "near_hi"):
+            getattr(dut, name).value = 0
+        dut.presetn.value = 0
+        await Timer(1, "ns")
+        cocotb.start_soon(self.bus_clock())
+        self.offset = self.now()
+        self.driver = cocotb.start_soon(self.drive())
+        await Timer(200, "ns")
+        dut.presetn.value = 1
+        await Timer(200, "ns")
+
+    async def bus_clock(self):
+        await Timer(PCLK_DELAY_NS, "ns")
+        await Clock(self.dut.pclk, PCLK_NS, "ns").start()
+
+    async def drive(self):
+        loop = self.macro
+        while True:
+            edge = loop.next_edge(loop.t + loop.tref)
+            target = self.offset + round(loop.t / FS)
+            await Timer(max(target - self.now(), 1), "fs")
+            if edge is not None:
+                name, value = edge
+                getattr(self.dut, name).value = value
+                if name == "ref_clk" and value == 0:
+                    near_lo, near_hi = loop.near(self.thresholds)
+                    self.dut.near_lo.value = near_lo
+                    self.dut.near_hi.value = near_hi
+            await ReadOnly()
+            self.sample()
+
+    def sample(self):
+        dut = self.dut
+        now = {name: level(getattr(dut, name)) for name in ("en", "hold", "band", "p", "clk_en")}
+        if None in now.values():
+            return
+        loop = self.macro
+        loop.apply(now["en"], now["hold"], now["band"], now["p"])
+        if now["hold"] and not self.last.get("hold", 0):
+            self.hold_rises.append(loop.t)
+        if self.last.get("clk_en", 0) != now["clk_en"]:
+            (self.gate_rises if now["clk_en"] else self.gate_falls).append(loop.t)
+        self.last = now
+        self.trace.append((loop.t, loop.output_frequency(), 8 + now["p"], now["clk_en"]))
+
+    # bus
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.pclk)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 1
+        dut.paddr.value, dut.pwdata.value = address, data
+        await FallingEdge(dut.pclk)
+        dut.penable.value = 1
+        await FallingEdge(dut.pclk)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.pclk)
+        dut.psel.value, dut.penable.value, dut.pwrite.value, dut.paddr.value = 1, 0, 0, address
+        await FallingEdge(dut.pclk)
+        dut.penable.value = 1
+        await Timer(1, "ns")
+        await ReadOnly()
+        data = level(dut.prdata)
+        await FallingEdge(dut.pclk)
+        dut.psel.value, dut.penable.value = 0, 0
+        if data is None:
+            raise AssertionError(f"STATUS read an unknown value at {self.now() * 1e-9:.3f} us")
+        return data
+
+    async def wait_status(self, done, limit_us, step_us=0.25):
+        """Poll STATUS until done(status); the status and the model's time, or None at the limit."""
+        start = self.now()
+        while (self.now() - start) * FS < limit_us * 1e-6:
+            status = await self.read(STATUS)
+            if done(status):
+                return status, self.macro.t
+            await self.wait_us(step_us)
+        return None
+
+    async def wait_locked(self, limit_us=LOCK_LIMIT_US):
+        return await self.wait_status(lambda s: bit(s, LOCKED) and not bit(s, HOP_BUSY) and not bit(s, CAL_BUSY),
+                                      limit_us)
+
+    async def power_up(self, n, calibrate=False):
+        await self.write(RATIO, n - 8)
+        await self.write(CTRL, EN | (CALIBRATE if calibrate else 0))
+        return await self.wait_locked(CALIBRATE_LIMIT_US if calibrate else LOCK_LIMIT_US)
+
+    # checks on the model
+
+    def frequency_error(self, n, cycles=SETTLE_SPAN):
+        loop = self.macro
+        t_start, t_end, freq = pll.cycle_frequency(loop)
+        return measure.frequency_error(t_start, t_end, freq, n * loop.p.fref,
+                                       t_end[-1] - cycles * loop.tref * 1.001, t_end[-1])
+
+    async def settled(self, n, after_us=2.0):
+        """The output frequency over the last SETTLE_SPAN cycles, after_us past a confirmation."""
+        await self.wait_us(after_us)
+        error = self.frequency_error(n)
+        return error <= SETTLED, error
+
+    def stop_ref(self):
+        self.macro.ref_running = False
+
+    def start_ref(self):
+        self.macro.ref_running = True
+
+    async def placed(self, cycles, period_cycles=1, spread=0.0, seed=1):
+        """The reference on its own grid with fdiv placed by the bench: a rise within +-spread of every
+        period_cycles-th reference rise. The macro's model stops here."""
+        dut = self.dut
+        loop = self.macro
+        tref = round(loop.tref / FS)
+        if not self.driver.done():
+            self.driver.cancel()
+            pending = [event[0] for event in loop.events if event[2] == "ref_rise"]
+            self.resume = self.offset + round(min(pending) / FS)
+        first = self.resume
+        self.resume = first + cycles * tref
+        rng = random.Random(seed)
+        edges = []
+        for k in range(cycles):
+            rise = first + k * tref
+            edges += [(rise, "ref_clk", 1), (rise + tref // 2, "ref_clk", 0)]
+            if k % period_cycles == 0:
+                place = rise + round(rng.uniform(-spread, spread) / FS)
+                edges += [(place, "fdiv", 1), (place + tref * period_cycles // 2, "fdiv", 0)]
+        edges.sort()
+        dropped = 0
+        for when, name, value in edges:
+            await Timer(max(when - self.now(), 1), "fs")
+            getattr(dut, name).value = value
+            await ReadOnly()
+            if name == "ref_clk" and value == 1 and level(dut.locked) != 1:
+                dropped += 1
+        return dropped
+
+
+async def setup(dut, params):
+    bench = Bench(dut, params)
+    await bench.start()
+    return bench
+
+
+def table_bands(entries):
+    bands = {}
+    for k, entry in enumerate(entries):
+        if not entry & 0x8:
+            raise AssertionError(f"TABLE[{k}] = {entry:#x} is not valid")
+        bands[8 + k] = entry & 0x7
+    return bands
+
+
+# power-up and table build
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def calibrate(dut):
+    params = load("tt")
+    bench = await setup(dut, params)
+    locked = await bench.power_up(8, calibrate=True)
+    assert locked, "no lock after calibrate"
+    bands = table_bands([await bench.read(TABLE + 4 * k) for k in range(8)])
+    for n, band in bands.items():
+        v = pll.lock_point(params, n, band)
+        assert params.vwlo <= v <= params.vwhi, f"N = {n}: band {band} locks at {v:.3f} V, outside the window"
+    settled, error = await bench.settled(8)
+    dut._log.info("table %s", bands)
+    assert settled, f"N = 8 after calibrate: output {error * 100:.3f} % from 8 fref"
+    shared["calibrated"] = bench
+
+
+# every adjacent ratio pair in both directions
+
+@cocotb.test(timeout_time=2 * CASE_LIMIT_US, timeout_unit="us")
+async def hops(dut):
+    params = load("tt")
+    bench = await setup(dut, params)
+    assert await bench.power_up(8, calibrate=True), "no lock after calibrate"
+    shared["pulse_bench"] = bench
+    checked = 0
+    record("hops_checked", 0)
+    path = list(range(8, 16)) + list(range(14, 7, -1))
+    worst = {}
+    for old, new in zip(path, path[1:]):
+        written = bench.macro.t
+        await bench.write(RATIO, new - 8)
+        found = await bench.wait_locked()
+        if found is None:
+            dut._log.error("hop %d -> %d: no lock confirmed within %g us", old, new, LOCK_LIMIT_US)
+            continue
+        settled, error = await bench.settled(new)
+        worst[f"{old}->{new}"] = (round((found[1] - written) * 1e6, 3), round(error * 100, 4))
+        if settled:
+            checked += 1
+            record("hops_checked", checked)
+        else:
+            dut._log.error("hop %d -> %d: output %.3f %% from N fref", old, new, error * 100)
+    dut._log.info("hops (lock confirmed after us, frequency error %%): %s", worst)
+    record("hop_lock_max_us", max(value[0] for value in worst.values()) if worst else -1)
+    assert checked == len(path) - 1, f"{checked} of {len(path) - 1} hops settled and confirmed"
+
+
+# D6: the gated clock across band search, calibration and hops
+
+@cocotb.test()
+async def gate_pulses(dut):
+    bench = shared.get("pulse_bench")
+    assert bench is not None and bench.trace, "the hops case left no trace"
+    times, freqs, ratios, enables = map(np.asarray, zip(*bench.trace))
+    spans = measure.gate_spans(times, enables, freqs)
+    shortest = measure.shortest_pulse(times, freqs, ratios, bench.params.fref, spans)
+    assert shortest is not None, "the gate never opened"
+    record("clk_out_min_pulse_pct", round(shortest, 3))
+    held = [t for t in bench.hold_rises if any(a < t < b for a, b in spans)]
+    assert not held, f"hold rose with the gate open at {held[:3]}"
+    assert shortest >= PULSE_MIN_PCT, f"shortest gated pulse {shortest:.2f} % of the period"
+
+
+# the reference stopped during band search
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def refstop_search(dut):
+    record("refstop_failed", 0)
+    bench = await setup(dut, load("tt"))
+    await bench.write(RATIO, 15 - 8)
+    await bench.write(CTRL, EN)
+    assert await bench.wait_status(lambda s: bit(s, CAL_BUSY), 5.0), "band search never started"
+    await bench.wait_us(1.0)
+    bench.stop_ref()
+    found = await bench.wait_status(lambda s: bit(s, CAL_ERR), 20.0)
+    assert found, "no cal_err with the reference stopped in band search"
+    status = found[0]
+    record("refstop_failed", 1)
+    assert bit(status, REF_LOST) and not bit(status, CAL_BUSY), f"STATUS {status:#x}: ref_lost clear or cal_busy set"
+
+
+# S2: the reference stopped while locked (holdover), then back
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def holdover(dut):
+    bench = await setup(dut, load("tt"))
+    assert await bench.power_up(12), "no lock"
+    await bench.wait_us(2.0)
+    stopped = bench.macro.t
+    bench.stop_ref()
+    await bench.wait_us(2.0)
+    falls = [t for t in bench.gate_falls if t > stopped]
+    rises = [t for t in bench.hold_rises if t > stopped]
+    assert falls and rises, f"after the stop: gate falls {len(falls)}, hold rises {len(rises)}"
+    assert falls[0] < rises[0], f"hold rose {(falls[0] - rises[0]) * 1e9:.2f} ns before the gate closed"
+    dut._log.info("holdover: gate closed %.1f ns, hold %.1f ns after the stop",
+                  (falls[0] - stopped) * 1e9, (rises[0] - stopped) * 1e9)
+    bench.start_ref()
+    assert await bench.wait_locked(), "no lock after the reference returned"
+    settled, error = await bench.settled(12)
+    assert settled, f"after the reference returned: output {error * 100:.3f} % from 12 fref"
+
+
+# D7: STATUS read while the reference is stopped
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def status_ref_stopped(dut):
+    bench = await setup(dut, load("tt"))
+    assert await bench.power_up(10), "no lock"
+    status = await bench.read(STATUS)
+    assert bit(status, LOCKED) and not bit(status, REF_LOST), f"STATUS {status:#x} before the stop"
+    bench.stop_ref()
+    found = await bench.wait_status(lambda s: bit(s, REF_LOST) and not bit(s, LOCKED), 5.0)
+    assert found, "STATUS did not show ref_lost and locked cleared with the reference stopped"
+    assert level(dut.irq) == 1, "no interrupt"
+    await bench.write(STATUS, 1 << LOL)
+    status = await bench.read(STATUS)
+    assert not bit(status, LOL), f"lol not cleared by the bus with the reference stopped: {status:#x}"
+
+
+# a dead ring: the count is below the floor
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def dead_ring(dut):
+    bench = await setup(dut, load("tt"))
+    bench.macro.dead = True
+    await bench.write(RATIO, 11 - 8)
+    await bench.write(CTRL, EN)
+    found = await bench.wait_status(lambda s: bit(s, CAL_ERR), 20.0)
+    assert found, "no cal_err with a dead ring"
+    assert not bit(found[0], LOCKED) and not bit(found[0], CAL_BUSY), f"STATUS {found[0]:#x}"
+    assert not bench.gate_rises, "the gate opened on a dead ring"
+
+
+# S4: a RATIO write clears locked at once, and lock is confirmed only at the new ratio
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def ratio_write(dut):
+    bench = await setup(dut, load("tt"))
+    assert await bench.power_up(10), "no lock"
+    await bench.wait_us(2.0)
+    await bench.write(RATIO, 11 - 8)
+    status = await bench.read(STATUS)
+    assert not bit(status, LOCKED) and bit(status, HOP_BUSY), f"STATUS {status:#x} right after the write"
+    found = await bench.wait_locked()
+    assert found, "no lock at the new ratio"
+    error_new = bench.frequency_error(11, 32)
+    error_old = bench.frequency_error(10, 32)
+    assert error_new < error_old, (f"confirmed at {error_new * 100:.2f} % from 11 fref, "
+                                   f"{error_old * 100:.2f} % from 10 fref")
+
+
+# D8: fdiv within +-300 ps of ref, and the watchdog at fref/2 and fref/4
+
+@cocotb.test(timeout_time=4 * CASE_LIMIT_US, timeout_unit="us")
+async def lock_detector(dut):
+    bench = await setup(dut, load("tt"))
+    assert await bench.power_up(12), "no lock"
+    await bench.wait_us(2.0)
+    dropped = await bench.placed(PLACED_CYCLES, 1, PLACED_SPREAD, seed=8)
+    status = await bench.read(STATUS)
+    assert dropped == 0, f"locked low at {dropped} of {PLACED_CYCLES} reference rises"
+    assert bit(status, LOCKED) and not bit(status, LOL), f"STATUS {status:#x} after {PLACED_CYCLES} cycles"
+    for divide in (2, 4):
+        await bench.placed(SLOW_CYCLES, divide)
+        status = await bench.read(STATUS)
+        assert not bit(status, REF_LOST), f"watchdog tripped at fref/{divide}: STATUS {status:#x}"

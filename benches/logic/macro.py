@@ -1,0 +1,163 @@
+import dataclasses
+import heapq
+import math
+
+import numpy as np
+
+from model import pll
+
+# Window comparators until the transistor win comparators exist: near_lo (near_hi) is asserted while
+# vctrl lies within this share of the control window from its low (high) end.
+NEAR_SHARE = 0.1
+
+
+def near_thresholds(params, share=NEAR_SHARE):
+    span = params.vwhi - params.vwlo
+    return params.vwlo + share * span, params.vwhi - share * span
+
+
+def blend(cold, hot, weight):
+    """Parameters between two temperatures: ln f of each band and every other value taken linearly."""
+    if set(cold.ring) != set(hot.ring) or len(cold.pump_v) != len(hot.pump_v) or cold.div_high != hot.div_high:
+        raise ValueError("parameter sets of different shape")
+    mixed = {}
+    for field in dataclasses.fields(cold):
+        a, b = getattr(cold, field.name), getattr(hot, field.name)
+        if field.name == "ring":
+            mixed["ring"] = {band: (a[band][0], a[band][1], (1 - weight) * np.asarray(a[band][2]) + weight * np.asarray(b[band][2]))
+                             for band in a}
+        elif field.name == "div_high":
+            mixed["div_high"] = a
+        elif isinstance(a, tuple):
+            mixed[field.name] = tuple((1 - weight) * np.asarray(a) + weight * np.asarray(b))
+        else:
+            mixed[field.name] = (1 - weight) * a + weight * b
+    return pll.Params(**mixed)
+
+
+class Network(pll.Network):
+    """The model's filter network, stepped in plain floats: numpy's overhead on 3 x 3 arrays dominates
+    the bench's run time."""
+
+    def __init__(self, params, hold):
+        super().__init__(params, hold)
+        self.lam_f = [float(value) for value in self.lam]
+        self.vec_f = [[float(value) for value in row] for row in self.vec]
+        self.inv_f = [[float(value) for value in row] for row in self.inv]
+
+    def step(self, x, current, h):
+        inv, vec = self.inv_f, self.vec_f
+        b0 = current / self.c2 + self.source
+        out = []
+        for i, lam in enumerate(self.lam_f):
+            z = inv[i][0] * x[0] + inv[i][1] * x[1] + inv[i][2] * x[2]
+            beta = inv[i][0] * b0
+            lh = lam * h
+            grow = math.exp(lh)
+            gain = h * (1 + 0.5 * lh) if abs(lh) < 1e-6 else (grow - 1) / lam
+            out.append(z * grow + beta * gain)
+        return [vec[r][0] * out[0] + vec[r][1] * out[1] + vec[r][2] * out[2] for r in range(3)]
+
+
+class Curve:
+    """ln f of one band as pll.ln_f takes it: the quadratic inside the fitted span, straight beyond."""
+
+    def __init__(self, params, band):
+        v_lo, v_hi, coeffs = params.ring[band]
+        self.v_lo, self.v_hi = float(v_lo), float(v_hi)
+        self.a, self.b, self.c = (float(value) for value in coeffs)
+        self.at_lo, self.at_hi = self.value(self.v_lo), self.value(self.v_hi)
+        self.slope_lo, self.slope_hi = 2 * self.a * self.v_lo + self.b, 2 * self.a * self.v_hi + self.b
+
+    def value(self, v):
+        return (self.a * v + self.b) * v + self.c
+
+    def frequency(self, v):
+        if v < self.v_lo:
+            return math.exp(self.at_lo + self.slope_lo * (v - self.v_lo))
+        if v > self.v_hi:
+            return math.exp(self.at_hi + self.slope_hi * (v - self.v_hi))
+        return math.exp(self.value(v))
+
+
+class Macro(pll.Loop):
+    """The model's loop driven by the logic's outputs: every reference and fdiv edge it makes is handed
+    to the simulator in time order, and en, hold, band and p are applied as the logic sets them."""
+
+    def __init__(self, params):
+        super().__init__(params, 0, 8, v0=params.vpre, hold=True)
+        self.set_params(params)
+        self.powered = False
+        self.dead = False
+        self.ref_running = True
+        self.edge = None
+
+    def set_params(self, params):
+        if len(params.ring[0][2]) != 3:
+            raise ValueError("the ring's curves must be quadratics")
+        self.p = params
+        self.networks = {False: Network(params, False), True: Network(params, True)}
+        self.curves = {band: Curve(params, band) for band in params.ring}
+
+    def frequency(self, x):
+        if not self.powered or self.dead:
+            return 0.0
+        return self.curves[self.band].frequency(x[2])
+
+    def output_frequency(self):
+        return self.frequency(self.x)
+
+    # edges handed to the simulator
+
+    def on_ref_rise(self, k):
+        if not self.ref_running:
+            self.schedule(self.ref_time(k + 1), "ref_rise", k + 1)
+            return
+        super().on_ref_rise(k)
+        self.edge = ("ref_clk", 1)
+
+    def on_ref_fall(self, k):
+        super().on_ref_fall(k)
+        self.edge = ("ref_clk", 0)
+
+    def on_fdiv_rise(self, index):
+        super().on_fdiv_rise(index)
+        self.edge = ("fdiv", 1)
+
+    def on_fdiv_fall(self, index):
+        super().on_fdiv_fall(index)
+        self.edge = ("fdiv", 0)
+
+    def next_edge(self, t_limit):
+        """Run to the next edge of ref_clk or fdiv, or to t_limit; the edge, or None."""
+        self.edge = None
+        while True:
+            t_next = self.events[0][0] if self.events else math.inf
+            goal = min(t_next, t_limit)
+            if self.advance(goal):
+                self.divider_target()
+                continue
+            if t_next > t_limit:
+                return None
+            _, _, kind, data = heapq.heappop(self.events)
+            getattr(self, "on_" + kind)(data)
+            if self.edge is not None:
+                return self.edge
+
+    # the logic's outputs
+
+    def apply(self, en, hold, band, p):
+        if en and not self.powered:
+            # the bias generator starts the ring from vpre; the divider keeps its unknown count
+            self.x = [self.p.vpre] * 3
+        self.powered = bool(en)
+        if hold != self.hold:
+            self.set_hold(bool(hold))
+        self.band = band
+        # each divider cell reads its own bit at its own edge
+        self.ratio = p
+
+    def near(self, thresholds):
+        low, high = thresholds
+        v = self.x[0]
+        return int(v < low), int(v > high)
