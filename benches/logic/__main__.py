@@ -2,7 +2,8 @@ import os
 import sys
 from pathlib import Path
 
-from benches.logic import reset
+from benches.logic import closed, reset
+from model.spice import SimulationError
 
 
 def reset_test(workdir):
@@ -13,8 +14,8 @@ def reset_test(workdir):
     print(f"reset_unknown_outputs = {reset.unknown_outputs(log)}", flush=True)
 
 
-# parts of the bench, each printing its own figures; the cocotb cases around the model are not built yet
-PARTS = (reset_test,)
+# parts of the bench, each printing its own figures
+PARTS = (reset_test, closed.closed_loop)
 
 
 def main():
@@ -26,6 +27,6 @@ def main():
 
 try:
     sys.exit(main())
-except (reset.SimulationError, OSError) as error:
+except (reset.SimulationError, closed.BenchError, SimulationError, ValueError, OSError) as error:
     print(f"logic: failed: {error}", file=sys.stderr)
     sys.exit(1)

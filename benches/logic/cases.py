@@ -78,6 +78,7 @@ class Bench:
         self.gate_falls = []
         self.gate_rises = []
         self.last = {}
+        self.hop_from = None
 
     # time
 
@@ -127,7 +128,7 @@ class Bench:
 
     def sample(self):
         dut = self.dut
-        now = {name: level(getattr(dut, name)) for name in ("en", "hold", "band", "p", "clk_en")}
+        now = {name: level(getattr(dut, name)) for name in ("en", "hold", "band", "p", "clk_en", "locked")}
         if None in now.values():
             return
         loop = self.macro
@@ -136,8 +137,14 @@ class Bench:
             self.hold_rises.append(loop.t)
         if self.last.get("clk_en", 0) != now["clk_en"]:
             (self.gate_rises if now["clk_en"] else self.gate_falls).append(loop.t)
+        # during a hop the clock may run at either ratio until lock is confirmed at the new one
+        if "p" in self.last and self.last["p"] != now["p"]:
+            self.hop_from = max(self.hop_from or 0, 8 + self.last["p"])
+        if now["locked"] and not self.last.get("locked", 0):
+            self.hop_from = None
         self.last = now
-        self.trace.append((loop.t, loop.output_frequency(), 8 + now["p"], now["clk_en"]))
+        allowed = max(8 + now["p"], self.hop_from or 0)
+        self.trace.append((loop.t, loop.output_frequency(), allowed, now["clk_en"]))
 
     # bus
 
@@ -420,3 +427,80 @@ async def lock_detector(dut):
         await bench.placed(SLOW_CYCLES, divide)
         status = await bench.read(STATUS)
         assert not bit(status, REF_LOST), f"watchdog tripped at fref/{divide}: STATUS {status:#x}"
+
+
+# D4: the table built cold, then the tile warms while locked
+
+RAMP_US = 20.0
+RAMP_STEPS = 40
+AFTER_RAMP_US = 30.0
+
+
+def share(params, v):
+    return (v - params.vwlo) / (params.vwhi - params.vwlo)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def drift(dut):
+    cold, hot = load("cold"), load("hot")
+    n = json.loads((FOLDER / "cases.json").read_text())["drift_n"]
+    bench = await setup(dut, cold)
+    assert await bench.power_up(n, calibrate=True), "no lock after calibrate at -40 C"
+    await bench.wait_us(2.0)
+    band_cold = (await bench.read(TABLE + 4 * (n - 8))) & 0x7
+    v_cold = bench.macro.x[0]
+    started = bench.macro.t
+    for step in range(1, RAMP_STEPS + 1):
+        bench.macro.set_params(macro.blend(cold, hot, step / RAMP_STEPS))
+        await bench.wait_us(RAMP_US / RAMP_STEPS)
+    await bench.wait_us(AFTER_RAMP_US)
+    found = await bench.wait_locked()
+    assert found, f"N = {n}: no lock after warming"
+    status = found[0]
+    band_hot = (await bench.read(BAND)) & 0x7
+    entry = await bench.read(TABLE + 4 * (n - 8))
+    v_hot = bench.macro.x[0]
+    searched = [t for t in bench.hold_rises if t > started]
+    record("drift_n", n)
+    record("drift_vctrl_share_cold", round(share(hot, v_cold), 4))
+    record("drift_vctrl_share_hot", round(share(hot, v_hot), 4))
+    record("drift_searches", len(searched))
+    dut._log.info("N = %d: band %d at -40 C, %d at 125 C, vctrl %.3f -> %.3f V, %d searches, STATUS %#x",
+                  n, band_cold, band_hot, v_cold, v_hot, len(searched), status)
+    assert hot.vwlo <= v_hot <= hot.vwhi, f"vctrl {v_hot:.3f} V outside the window after warming"
+    settled, error = await bench.settled(n)
+    assert settled, f"after warming: output {error * 100:.3f} % from N fref"
+    if searched:
+        # a relock must be reported: a flag, or the new band in the table
+        assert bit(status, LOL) or bit(status, NEAR_EDGE) or (entry & 0x7) != band_cold, \
+            f"relocked without a report: STATUS {status:#x}, TABLE {entry:#x}"
+    else:
+        assert not bit(status, LOL), f"loss of lock without a search: STATUS {status:#x}"
+
+
+# S1: near a window end with no better band
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def near_edge(dut):
+    typical = load("tt")
+    # No ratio's chosen band locks near a window end with the tt ring, so this tile's ring runs every
+    # band faster by one factor: N = 8 then locks in band 0, the slowest, in the middle of the near zone.
+    n = 8
+    v_target = typical.vwlo + (1 - macro.NEAR_SHARE / 2) * (typical.vwhi - typical.vwlo)
+    params = macro.faster(typical, n * typical.fref / pll.ring_frequency(typical, 0, v_target))
+    bench = await setup(dut, params)
+    locked = await bench.power_up(n)
+    assert locked, "no lock"
+    found = await bench.wait_status(lambda s: bit(s, NEAR_EDGE) and bit(s, LOCKED), 30.0)
+    assert found, "near_edge never set"
+    band = (await bench.read(BAND)) & 0x7
+    assert band == 0, f"relocked in band {band}"
+    since = bench.macro.t
+    await bench.wait_us(20.0)
+    again = [t for t in bench.hold_rises if t > since]
+    status = await bench.read(STATUS)
+    record("near_edge_searches", len([t for t in bench.hold_rises if t > locked[1]]))
+    assert not again, f"{len(again)} more searches after near_edge was set"
+    assert bit(status, LOCKED) and bit(status, NEAR_EDGE), f"STATUS {status:#x} 20 us later"
+    settled, error = await bench.settled(n)
+    assert settled, f"output {error * 100:.3f} % from N fref"

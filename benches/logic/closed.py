@@ -18,9 +18,8 @@ RTL = ROOT / "rtl"
 TOP = "rr_ctrl"
 MODULE = "benches.logic.cases"
 
-# the drift case's temperatures (D4) and the near-edge case's ratio (S1)
+# the drift case's temperatures (D4)
 COLD, HOT = -40, 125
-NEAR_EDGE_N = 8
 
 FIGURES = ("failures", "hops_checked", "refstop_failed")
 
@@ -98,7 +97,7 @@ def drift_ratio(cold_pre, hot_pre, timing):
 
 def fit_all(folder, timing):
     """tt in full at the corner's own temperature; at COLD and HOT only the ring (every band at vpre,
-    the curves of the bands the drift and near-edge cases use), the rest from tt."""
+    the curves of the bands the drift case uses), the rest from tt."""
     typical = fit(folder / "fit_tt", workers=1)
     vdd = typical.vdd
     rings = {}
@@ -114,7 +113,7 @@ def fit_all(folder, timing):
         n_drift = drift_ratio(rings["cold"][1], rings["hot"][1], timing)
         bands = set()
         for ring, f_pre in rings.values():
-            bands |= set(ring_bands(f_pre, [n_drift, NEAR_EDGE_N]))
+            bands |= set(ring_bands(f_pre, [n_drift]))
         found = {"tt": typical}
         for name, temp in (("cold", COLD), ("hot", HOT)):
             with header_at(folder / f"fit_{name}", temp):
@@ -200,7 +199,7 @@ def closed_loop(workdir):
     for name, value in params.items():
         with open(folder / f"params_{name}.pkl", "wb") as handle:
             pickle.dump(value, handle)
-    (folder / "cases.json").write_text(f'{{"drift_n": {n_drift}, "near_edge_n": {NEAR_EDGE_N}}}\n')
+    (folder / "cases.json").write_text(f'{{"drift_n": {n_drift}}}\n')
     fit_cpu = children_cpu() - cpu
 
     found, failed = figures(folder, results(simulate(folder)))

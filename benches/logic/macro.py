@@ -35,6 +35,15 @@ def blend(cold, hot, weight):
     return pll.Params(**mixed)
 
 
+def faster(params, factor):
+    """Every band's frequency multiplied by factor, the shape of each curve kept."""
+    if not factor > 0:
+        raise ValueError(f"factor {factor}")
+    ring = {band: (v_lo, v_hi, np.asarray(coeffs, dtype=float) + np.array([0.0, 0.0, math.log(factor)]))
+            for band, (v_lo, v_hi, coeffs) in params.ring.items()}
+    return dataclasses.replace(params, ring=ring)
+
+
 class Network(pll.Network):
     """The model's filter network, stepped in plain floats: numpy's overhead on 3 x 3 arrays dominates
     the bench's run time."""
