@@ -29,6 +29,7 @@ PCLK_DELAY_NS = 3.7
 SETTLED = 1e-3            # output frequency within 0.1 % of N fref
 SETTLE_SPAN = 64          # reference cycles judged after the confirmation
 PULSE_MIN_PCT = 45.0
+D2S_CYCLES = 2
 LOCK_LIMIT_US = 60.0
 CALIBRATE_LIMIT_US = 150.0
 PLACED_CYCLES = 10_000
@@ -314,7 +315,7 @@ async def gate_pulses(dut):
     bench = shared.get("pulse_bench")
     assert bench is not None and bench.trace, "the hops case left no trace"
     times, freqs, ratios, enables = map(np.asarray, zip(*bench.trace))
-    spans = measure.gate_spans(times, enables, freqs)
+    spans = measure.gate_spans(times, enables, freqs, D2S_CYCLES)
     shortest = measure.shortest_pulse(times, freqs, ratios, bench.params.fref, spans)
     assert shortest is not None, "the gate never opened"
     record("clk_out_min_pulse_pct", round(shortest, 3))
@@ -354,7 +355,9 @@ async def holdover(dut):
     falls = [t for t in bench.gate_falls if t > stopped]
     rises = [t for t in bench.hold_rises if t > stopped]
     assert falls and rises, f"after the stop: gate falls {len(falls)}, hold rises {len(rises)}"
-    assert falls[0] < rises[0], f"hold rose {(falls[0] - rises[0]) * 1e9:.2f} ns before the gate closed"
+    # d2s closes the gate two output cycles after clk_en falls
+    closed = falls[0] + D2S_CYCLES / (12 * bench.params.fref)
+    assert closed < rises[0], f"hold rose {(closed - rises[0]) * 1e9:.2f} ns before the gate closed"
     dut._log.info("holdover: gate closed %.1f ns, hold %.1f ns after the stop",
                   (falls[0] - stopped) * 1e9, (rises[0] - stopped) * 1e9)
     bench.start_ref()
