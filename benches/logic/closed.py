@@ -22,6 +22,8 @@ MODULE = "benches.logic.cases"
 COLD, HOT = -40, 125
 
 FIGURES = ("failures", "hops_checked", "refstop_failed")
+CASES = ("calibrate", "hops", "gate_pulses", "refstop_search", "holdover", "status_ref_stopped", "dead_ring",
+         "ratio_write", "lock_detector", "drift", "near_edge")
 
 
 class BenchError(Exception):
@@ -152,8 +154,9 @@ def simulate(folder, design=None, testcase=None):
         raise BenchError(f"the simulation stopped with {stop.code} (see {log})") from None
 
 
-def results(path):
-    """Each case's name and whether it passed; a missing or empty results file is an error."""
+def results(path, expected=CASES):
+    """Each case's name and whether it passed; a missing or garbled results file, or a case that did
+    not run, is an error."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no results file {path}")
@@ -167,8 +170,9 @@ def results(path):
         if not name:
             raise BenchError(f"{path}: a case without a name")
         cases[name] = not any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))
-    if not cases:
-        raise BenchError(f"{path}: no case ran")
+    missing = [name for name in expected if name not in cases]
+    if missing or not cases:
+        raise BenchError(f"{path}: cases that did not run: {', '.join(missing) or 'all'}")
     return cases
 
 
