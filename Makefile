@@ -104,7 +104,7 @@ rtl-test:
 	    && vvp -n $(LOGIC_BUILD)/$$test.vvp; then :; else failed="$$failed $$test"; fi; \
 	done; \
 	if [ -n "$$failed" ]; then echo "rtl-test: failed:$$failed"; exit 1; fi
-	python3 -m benches.logic
+	python3 -m benches.logic reset
 	verilator --lint-only -Wall -Irtl --top-module rr_ctrl $(RTL)
 	@echo "lint: verilator -Wall clean"
 	cd $(LOGIC_BUILD) && TMPDIR=/tmp yosys -q -l synth.log \

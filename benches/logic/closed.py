@@ -192,6 +192,9 @@ def figures(folder, cases):
 def closed_loop(workdir):
     from model.timing import read_timing
 
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: the closed loop runs under signoff (signoff sim CONFIG logic)")
     folder = (workdir / "closed").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.json"):
