@@ -268,3 +268,8 @@ def test_drift_ratio():
     assert closed.drift_ratio(cold, hot, timing) == 13
     hot = [2 * f if band == 1 else f for band, f in enumerate(cold)]
     assert closed.drift_ratio(cold, hot, timing) == 8
+
+
+def test_compile_failure_raises(tmp_path):
+    with pytest.raises(closed.BenchError):
+        closed.simulate(tmp_path, design=[CASES / "logic_garbled.sv"])

@@ -3,6 +3,7 @@ import math
 import os
 import pickle
 import re
+import subprocess
 import sys
 import time
 from contextlib import contextmanager
@@ -138,20 +139,25 @@ def sources():
 
 def simulate(folder, design=None, testcase=None):
     """Build rr_ctrl in Icarus and run the cases; the results file."""
-    from cocotb_tools.runner import get_runner
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as why:
+        raise BenchError(f"cocotb is not installed: {why}") from None
 
     build = folder / "sim"
-    runner = get_runner("icarus")
     log = folder / "cocotb.log"
-    runner.build(sources=[str(path) for path in (design or sources())], includes=[str(RTL)], hdl_toplevel=TOP,
-                 build_dir=build, always=True, timescale=("1ns", "1fs"), log_file=log.with_suffix(".build.log"))
     env = {"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
            "RR_LOGIC_DIR": str(folder)}
     try:
+        runner = get_runner("icarus")
+        runner.build(sources=[str(path) for path in (design or sources())], includes=[str(RTL)], hdl_toplevel=TOP,
+                     build_dir=build, always=True, timescale=("1ns", "1fs"), log_file=log.with_suffix(".build.log"))
         return runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
                            extra_env=env, seed=1, log_file=log, testcase=testcase)
     except SystemExit as stop:
-        raise BenchError(f"the simulation stopped with {stop.code} (see {log})") from None
+        raise BenchError(f"the simulation stopped: {stop.code} (see {log})") from None
+    except (RuntimeError, subprocess.CalledProcessError) as why:
+        raise BenchError(f"{why} (see {log.with_suffix('.build.log')})") from None
 
 
 def results(path, expected=CASES):
