@@ -297,14 +297,16 @@ async def hops(dut):
             dut._log.error("hop %d -> %d: no lock confirmed within %g us", old, new, LOCK_LIMIT_US)
             continue
         settled, error = await bench.settled(new)
-        worst[f"{old}->{new}"] = (round((found[1] - written) * 1e6, 3), round(error * 100, 4))
+        worst[f"{old}->{new}"] = (round((found[1] - written) * 1e6, 3), round(error * 100, 6))
         if settled:
             checked += 1
             record("hops_checked", checked)
         else:
             dut._log.error("hop %d -> %d: output %.3f %% from N fref", old, new, error * 100)
     dut._log.info("hops (lock confirmed after us, frequency error %%): %s", worst)
-    record("hop_lock_max_us", max(value[0] for value in worst.values()) if worst else -1)
+    if worst:
+        record("hop_lock_max_us", max(value[0] for value in worst.values()))
+        record("hop_error_max_ppm", round(1e4 * max(value[1] for value in worst.values()), 2))
     assert checked == len(path) - 1, f"{checked} of {len(path) - 1} hops settled and confirmed"
 
 
@@ -479,6 +481,16 @@ async def drift(dut):
             f"relocked without a report: STATUS {status:#x}, TABLE {entry:#x}"
     else:
         assert not bit(status, LOL), f"loss of lock without a search: STATUS {status:#x}"
+
+    # a fresh start when hot, from the table's entry
+    await bench.write(CTRL, 0)
+    await bench.wait_us(1.0)
+    await bench.write(CTRL, EN)
+    assert await bench.wait_locked(), "no lock on a start at 125 C"
+    record("drift_restart_vctrl_share", round(share(hot, bench.macro.x[0]), 4))
+    settled, error = await bench.settled(n)
+    assert settled, f"start at 125 C: output {error * 100:.3f} % from N fref"
+    assert hot.vwlo <= bench.macro.x[0] <= hot.vwhi, f"start at 125 C: vctrl {bench.macro.x[0]:.3f} V outside the window"
 
 
 # S1: near a window end with no better band

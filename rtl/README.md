@@ -239,7 +239,52 @@ closed at the 12th fdiv edge and hold rose at the 15th. Verilator's `--lint-only
 warning. Yosys (`read_slang`, `synth -top rr_ctrl`) gave 1770 generic cells, 418 of them
 flip-flops. The reset test gave `reset_unknown_outputs = 0` (logic bench, `signoff sim` at tt).
 
-The reset test is the `logic` bench's first part (`python3 -m benches.logic`), which prints
-`reset_unknown_outputs` for the specification's row `logic_reset`. The bench's cocotb cases around
-the model, which print the figures of the rows `logic_failures`, `logic_hops` and `logic_refstop`,
-are not built yet.
+The `logic` bench (`python3 -m benches.logic`, run by `signoff sim signoff/rollingrate.toml logic`)
+has two parts. The first is the reset test, which prints `reset_unknown_outputs` for the
+specification's row `logic_reset`. The second runs `rr_ctrl` in Icarus under cocotb, closed around the
+edge-by-edge model (`benches/logic/cases.py`). The model's loop makes every reference and fdiv edge
+and takes `en`, `hold`, `band` and `p` from the logic as they change, and each divider cell reads its
+own bit of `p` at its own edge. The bench drives the bus on a 50 MHz `pclk` that is asynchronous to
+the reference, stops the reference where a case asks for it, and sets `near_lo` and `near_hi` at each
+falling edge of ref from the model's vctrl. Until the window comparators exist on transistors, a
+flag is raised while vctrl lies within 10 % of the window from its end (`NEAR_SHARE` in
+`benches/logic/macro.py`).
+
+The model is fitted in the same run at tt, every block from its own simulation, one ngspice at a
+time. The drift case also needs -40 °C and 125 °C. signoff gives the bench the tt header only, so
+these are run from a copy of it with its temperature line changed, and only the ring is fitted
+there (every band at vpre and the curves of the bands the case uses), the other blocks being taken
+from tt.
+
+| case | what must happen |
+|---|---|
+| `calibrate` | power-up with CTRL.calibrate: every table entry valid with a band whose lock point lies in the window, lock at N = 8, output within 0.1 % of 8·fref |
+| `hops` | the 14 adjacent hops 8 → 15 → 8: after each, STATUS.locked with hop_busy clear, and 2 µs later the output within 0.1 % of N'·fref over 64 reference cycles (`hops_checked`) |
+| `gate_pulses` | over `calibrate`'s and `hops`' band searches and hops, no gated pulse under 45 % of the period (D6) and `hold` never asserted with the gate open |
+| `refstop_search` | the reference stopped 1 µs into band search: STATUS.cal_err and ref_lost set and cal_busy cleared (`refstop_failed` = 1) |
+| `holdover` | the reference stopped while locked: the gate closed before `hold` (S2), then lock again when the reference returns |
+| `status_ref_stopped` | with the reference stopped, STATUS reads ref_lost set and locked clear, `irq` is set and lol clears by the bus (D7) |
+| `dead_ring` | a ring that does not run: cal_err, and the gate never opens |
+| `ratio_write` | the STATUS read right after a RATIO write shows locked clear and hop_busy set; lock is confirmed nearer the new ratio than the old (S4) |
+| `lock_detector` | fdiv placed within ±300 ps of every reference rise for 10,000 cycles with `locked` high throughout, then fdiv at fref/2 and fref/4 for 1,000 cycles each with ref_lost clear (D8) |
+| `drift` | the table built on the -40 °C ring, which then warms to 125 °C over 20 µs while locked: lock at N with vctrl in the window, and any search reported in STATUS or the table; then a fresh start at 125 °C from the table's entry locks with vctrl in the window (D4) |
+| `near_edge` | N = 8 on a ring whose bands all run faster by one factor, so that band 0, the slowest, locks in the near zone: one search returns band 0, near_edge is set and no further search follows (S1) |
+
+The gated clock is the model's output gated by `clk_en` as `d2s` retimes it. Two flip-flops on the
+output clock delay the enable, so the gate opens between one and two output cycles after `clk_en`
+rises and closes at most two cycles after it falls. The kit's clock-gating cell passes whole
+pulses, and the converter's duty is taken as 50 %, so each pulse in an open span is half of the
+model's output period at that moment. It is judged against the period of N·fref, where N is the
+higher of the old and the new ratio from a RATIO change until lock is confirmed again.
+
+The bench prints `failures` (the cases that failed, each named on stderr), `hops_checked` and
+`refstop_failed`, which are the figures of the rows `logic_failures`, `logic_hops` and
+`logic_refstop`. A build that fails, a simulation that stops or a case that does not run ends the
+bench with an error. Each case has a limit in simulated time, so a hang fails the case.
+
+At tt (`signoff sim`, model at tt parameters) every case passed: `failures` = 0, `hops_checked` = 14
+and `refstop_failed` = 1. Lock was confirmed at most 2.8 µs after each RATIO write, and the
+shortest gated pulse was 48.1 % of the period. In holdover the gate closed 195 ns and `hold` rose
+255 ns after the last reference edge. The warming tile kept band 1 at N = 8 without a search, since
+vctrl moved only from 0.61 to 0.79 of the window, and a fresh start at 125 °C locked at 0.79. The whole bench took 3.7 CPU-minutes, 3.1 of
+them in the fits.
