@@ -1,6 +1,5 @@
 import json
 import math
-import pickle
 import re
 import sys
 from pathlib import Path

@@ -19,7 +19,7 @@ FS = 1e-15
 
 CTRL, RATIO, STATUS, BAND, TABLE = 0x00, 0x04, 0x08, 0x0C, 0x20
 LOCKED, LOL, CAL_BUSY, CAL_ERR, REF_LOST, NEAR_EDGE, HOP_BUSY = range(7)
-EN, CALIBRATE, RELOCK = 1, 2, 4
+EN, CALIBRATE = 1, 2
 
 # bus clock, asynchronous to the reference
 PCLK_NS = 20.0
@@ -274,7 +274,6 @@ async def calibrate(dut):
     settled, error = await bench.settled(8)
     dut._log.info("table %s", bands)
     assert settled, f"N = 8 after calibrate: output {error * 100:.3f} % from 8 fref"
-    shared["calibrated"] = bench
 
 
 # every adjacent ratio pair in both directions

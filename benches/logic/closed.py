@@ -10,9 +10,10 @@ from contextlib import contextmanager
 from pathlib import Path
 from xml.etree import ElementTree
 
-from model import pll
-from model.fit import FREF, Ring, fit, read_window, ring_bands
-from model.spice import SimulationError, children_cpu
+import numpy as np
+
+from model.fit import FREF, Ring, fit, ring_bands
+from model.spice import children_cpu
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
@@ -75,8 +76,8 @@ def ring_curves(ring, f_pre, bands, params):
     for band in range(8):
         nearest = min(curves, key=lambda fitted: abs(fitted - band))
         v, f = zip(*sorted(curves[nearest].items()))
-        coeffs = pll.np.polyfit(v, pll.np.log(f), 2)
-        coeffs[-1] += math.log(f_pre[band]) - pll.np.polyval(coeffs, vpre)
+        coeffs = np.polyfit(v, np.log(f), 2)
+        coeffs[-1] += math.log(f_pre[band]) - np.polyval(coeffs, vpre)
         shapes[band] = (params.vwlo, params.vwhi, coeffs)
     return shapes
 
