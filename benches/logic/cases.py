@@ -501,7 +501,9 @@ async def near_edge(dut):
     # band faster by one factor: N = 8 then locks in band 0, the slowest, in the middle of the near zone.
     n = 8
     v_target = typical.vwlo + (1 - macro.NEAR_SHARE / 2) * (typical.vwhi - typical.vwlo)
-    params = macro.faster(typical, n * typical.fref / pll.ring_frequency(typical, 0, v_target))
+    factor = n * typical.fref / pll.ring_frequency(typical, 0, v_target)
+    record("near_edge_ring_factor", round(factor, 4))
+    params = macro.faster(typical, factor)
     bench = await setup(dut, params)
     locked = await bench.power_up(n)
     assert locked, "no lock"
