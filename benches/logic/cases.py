@@ -394,7 +394,9 @@ async def dead_ring(dut):
     await bench.write(CTRL, EN)
     found = await bench.wait_status(lambda s: bit(s, CAL_ERR), 20.0)
     assert found, "no cal_err with a dead ring"
-    assert not bit(found[0], LOCKED) and not bit(found[0], CAL_BUSY), f"STATUS {found[0]:#x}"
+    # the count floor ends the search: with no fdiv edge the watchdog cannot trip
+    assert not bit(found[0], LOCKED) and not bit(found[0], CAL_BUSY) and not bit(found[0], REF_LOST), \
+        f"STATUS {found[0]:#x}"
     assert not bench.gate_rises, "the gate opened on a dead ring"
 
 

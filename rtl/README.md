@@ -264,7 +264,7 @@ from tt.
 | `refstop_search` | the reference stopped 1 µs into band search: STATUS.cal_err and ref_lost set and cal_busy cleared (`refstop_failed` = 1) |
 | `holdover` | the reference stopped while locked: the gate closed before `hold` (S2), then lock again when the reference returns |
 | `status_ref_stopped` | with the reference stopped, STATUS reads ref_lost set and locked clear, `irq` is set and lol clears by the bus (D7) |
-| `dead_ring` | a ring that does not run: cal_err, and the gate never opens |
+| `dead_ring` | a ring that does not run: cal_err from the count floor with ref_lost clear, and the gate never opens |
 | `ratio_write` | the STATUS read right after a RATIO write shows locked clear and hop_busy set; lock is confirmed nearer the new ratio than the old (S4) |
 | `lock_detector` | fdiv placed within ±300 ps of every reference rise for 10,000 cycles with `locked` high throughout, then fdiv at fref/2 and fref/4 for 1,000 cycles each with ref_lost clear (D8) |
 | `drift` | the table built on the -40 °C ring, which then warms to 125 °C over 20 µs while locked: lock at N with vctrl in the window, and any search reported in STATUS or the table; then a fresh start at 125 °C from the table's entry locks with vctrl in the window (D4) |
