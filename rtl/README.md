@@ -282,11 +282,11 @@ The bench prints `failures` (the cases that failed, each named on stderr), `hops
 `logic_refstop`. A build that fails, a simulation that stops or a case that does not run ends the
 bench with an error. Each case has a limit in simulated time, so a hang fails the case.
 
-At commit fd39583 every case passed at tt (`signoff sim`, RTL with the model at tt parameters):
+At commit 7164dc0 every case passed at tt (`signoff sim`, RTL with the model at tt parameters):
 `failures` = 0, `hops_checked` = 14 and `refstop_failed` = 1. Lock was confirmed at most 2.8 µs
 after each RATIO write, and 2 µs later the output was within 0.11 ppm of N'·fref. The shortest gated
 pulse was 48.1 % of the period. In holdover the gate closed 195 ns and `hold` rose 255 ns after the
 last reference edge. The warming tile kept band 1 at N = 8 without a search, since vctrl moved only
 from 0.61 to 0.79 of the window, and a fresh start at 125 °C locked at 0.79. The near-edge case
 needed a ring 2.52 times faster than the tt ring to put band 0 in the near zone at N = 8. The whole
-bench took 4.1 CPU-minutes, 3.3 of them in the fits.
+bench took 4.7 CPU-minutes, 3.9 of them in the fits.
