@@ -2,7 +2,8 @@ import os
 import sys
 from pathlib import Path
 
-from benches.logic import reset
+from benches.logic import closed, reset
+from model.spice import SimulationError
 
 
 def reset_test(workdir):
@@ -13,19 +14,22 @@ def reset_test(workdir):
     print(f"reset_unknown_outputs = {reset.unknown_outputs(log)}", flush=True)
 
 
-# parts of the bench, each printing its own figures; the cocotb cases around the model are not built yet
-PARTS = (reset_test,)
+# parts of the bench, each printing its own figures; the closed loop needs signoff's environment
+PARTS = {"reset": reset_test, "closed": closed.closed_loop}
 
 
-def main():
+def main(names):
+    unknown = [name for name in names if name not in PARTS]
+    if unknown:
+        raise ValueError(f"unknown part {', '.join(unknown)}; the parts are {', '.join(PARTS)}")
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
-    for part in PARTS:
-        part(workdir)
+    for name in names or PARTS:
+        PARTS[name](workdir)
     return 0
 
 
 try:
-    sys.exit(main())
-except (reset.SimulationError, OSError) as error:
+    sys.exit(main(sys.argv[1:]))
+except (reset.SimulationError, closed.BenchError, SimulationError, ValueError, OSError) as error:
     print(f"logic: failed: {error}", file=sys.stderr)
     sys.exit(1)
