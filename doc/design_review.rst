@@ -49,7 +49,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - ``win`` comparators flag vctrl near a window end and the sequencer re-runs band search.
      - cocotb drift run (table from tt -40 °C parameters, loop on tt 125 °C)
-     - open: ``win``, ``logic-D4-drift``
+     - logic bench (cocotb around the model): the table built on the -40 °C ring, the loop warmed to 125 °C, N = 8 keeps band 1 and lock with vctrl from 0.61 to 0.79 of the window; the tt ring drifts 14 to 18 % at vpre, not 25 %, so no relock was needed and that branch is not exercised by drift (``logic-D4-drift``); the comparators: open (``win``)
    * - D5
      - A pump current switched with the band code multiplies the loop gain by the band ratio.
      - high
@@ -61,14 +61,14 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - Glitch-free gate in ``d2s`` with its enable retimed on the converter's own clock.
      - ``gate`` bench, own row ``gate_pulse`` (at least 45 %); search and hops with the logic
-     - clk_en and en toggling: met, ≥ 48.8 % (gate bench, CI run); the logic never opens the gate while held and never changes band under an open gate (``rr_ctrl_tb``, ``make rtl-test``); pulse widths across search and hops around the model: open (``logic-D6-gate``)
+     - clk_en and en toggling: met, ≥ 48.8 % (gate bench, CI run); band search, calibration and hops: met, shortest gated pulse 48.1 % of the higher ratio's period (logic bench, cocotb around the model; the gate taken as clk_en retimed by two output cycles, whole pulses)
    * - D7
      - A stopped reference froze all error state on ref flip-flops, and a dead ring walked band
        search to band 7.
      - high
      - Bus on its own pclk with sticky flags, a watchdog on fdiv, a count floor in band search.
      - row ``logic_refstop``, cocotb cases for STATUS with ref stopped and a dead ring
-     - logic built: STATUS read with ref stopped shows cal_err and ref_lost, a dead ring ends search in cal_err (``rr_ctrl_tb`` with a behavioural loop, ``make rtl-test``); the cocotb cases around the model: open (``rollingrate:spec:logic_refstop``, ``logic-D7-refstop``)
+     - met: the reference stopped during band search ends in cal_err (``logic_refstop`` = 1), STATUS is read with ref stopped, a dead ring ends search at the count floor (logic bench, cocotb around the model; also ``rr_ctrl_tb``)
    * - D8
      - The lock detector sampled at the coincident edge and gave false loss of lock; a watchdog
        sampling a ref toggle aliases at fdiv = fref/2.
@@ -76,7 +76,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Capture on ref's falling edge, tolerance of one count over several windows, a Gray ref-edge
        counter in the watchdog.
      - cocotb with fdiv within 300 ps of ref over 10,000 cycles, watchdog at fref/2 and fref/4
-     - logic built: fdiv within ±300 ps of ref over 10,000 cycles gives every window exactly W and no loss of lock (``rr_lock_tb``), the watchdog is silent at fref/2 and fref/4 (``rr_watchdog_tb``, ``make rtl-test``); the cocotb run around the model: open (``logic-D8-lockdet``)
+     - met: fdiv within ±300 ps of ref over 10,000 cycles with no false loss of lock, the watchdog silent at fref/2 and fref/4 (logic bench around the model, and ``rr_lock_tb``, ``rr_watchdog_tb``)
    * - D9
      - A continuous-time bandwidth misses the pump's sampling lag, so 1.8 dB printed can be 3 dB.
      - medium
@@ -127,13 +127,13 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - medium
      - ``rr_seq`` acts on near-edge only after a settled lock; the same band found again keeps lock.
      - cocotb near-edge case with no better band
-     - logic built: a held near-edge flag gives one search, the same band and near_edge set (``rr_ctrl_tb``, ``make rtl-test``); the cocotb case around the model: open (``S1-near-edge-restart``)
+     - met: one search, the same band, near_edge set and no restart over 20 µs (logic bench; the case scales every band by 2.52, since the tt ring never locks near a window end)
    * - S2
      - Holdover after reference loss clocks the tile above its set frequency.
      - high
      - The watchdog closes the output gate from the fdiv domain before it asserts hold.
      - cocotb ref stop while locked
-     - logic built: the gate closes at fdiv edge 12 after the last reference edge and hold rises at edge 15 (``rr_watchdog_tb``, ``make rtl-test``); the cocotb case around the model: open (``S2-holdover-gate``)
+     - met: with the reference stopped while locked the gate closes 195 ns and hold rises 255 ns after the last reference edge, and the loop relocks when it returns (logic bench); planted fault ``logic_hold_with_gate`` (hold at the trip, with the gate) is caught by ``logic_failures``
    * - S3
      - The clock-gate enable has no controlled phase to ck and makes runt pulses.
      - high
@@ -145,7 +145,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - medium
      - A RATIO write sets hop_busy and clears locked in the pclk domain in the same cycle.
      - firmware bench checks the model's frequency at each confirmation
-     - logic built: hop_busy set and locked cleared at the RATIO write's own pclk edge, lock back only after fresh windows (``rr_ctrl_tb``, ``make rtl-test``); the firmware bench: open (``S4-ratio-status``)
+     - logic: met, a STATUS read right after a RATIO write shows locked clear and hop_busy set (logic bench, ``rr_ctrl_tb``); the firmware bench's frequency check: open (``S4-ratio-status``)
    * - R1
      - With fn 0.94 MHz and the bias generator's 24 nV/√Hz white and 77 nV/√Hz at 1 MHz, the bias
        alone gives about 36 ps rms against the 12 ps row.
