@@ -102,7 +102,7 @@ def drift_ratio(cold_pre, hot_pre, timing):
 def fit_all(folder, timing):
     """tt in full at the corner's own temperature; at COLD and HOT only the ring (every band at vpre,
     the curves of the bands the drift case uses), the rest from tt."""
-    typical = fit(folder / "fit_tt", workers=1)
+    typical = fit(folder / "fit_tt", workers=2)
     vdd = typical.vdd
     rings = {}
     for name, temp in (("cold", COLD), ("hot", HOT)):
