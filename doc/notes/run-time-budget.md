@@ -115,12 +115,11 @@ folders: the loop took about 110 CPU-minutes, osc 22, pump 21 (and as much again
 fault cp_tail_mismatch, which reruns its 30 samples), divck 18, the model bench 12 (and 10 in the
 fault lf_c1_small), jitter 17, hold 5 and gate 2. The sign-off spends 48 minutes on the specification's
 benches and then 5 on the faults, and the loop at tt, which set the 48 minutes, started 2.4 minutes
-late because the osc conditions stood before it in the configuration. Five cuts leave every
-circuit and every judged window as it was.
+late, after the first osc conditions. Four cuts leave every circuit and every judged window as it
+was.
 
 | cut | measured | run |
 |---|---|---|
-| The loop bench stands first in the configuration, so tt starts at once. | 2.4 minutes of wall time | CI run above |
 | At tt the band comes from the model's band search, fitted at the corner as in the two runs, and the transistor deck starts at vpre in that band. Band search is calibration, which the specification gives to the model; the transistor search chose the same band 3 and cost 388 s for four transients, the fit 1.5 CPU-minutes. The step-cost transient (10 ns at 5 ps) goes, and hold is released after two reference cycles in place of five. | 35.4 CPU-minutes for the whole bench at tt (45.4 in the CI run); 104,597 steps at 19.5 ms; settled 1.69 us after release; TIE 1.9 ps, static phase 46.6 ps, spur −72.5 dBc, 9.98 mW | `signoff sim ... loop --corner tt` on f978b69 without the save list |
 | The loop decks save only the eight vectors that their control sections and loop.dat read. ngspice otherwise keeps every node and branch of the deck at every step, which costs memory traffic in every device evaluation. | the same 60 ns of the tt deck, side by side: 73.3 s with every vector, 63.0 s with eight (−14 %), identical waveforms | scratch copies of the loop deck |
 | divck's second part (the divider driven by a sine) takes the ring and the bias out of the circuit by `.if` on the parameter that `reset` re-reads; before, they stayed in the matrix, powered down behind 1 GΩ, and cost 40 % of every step. | 3.65 minutes at tt (6.1 in the CI run); every period as before | `signoff sim ... divck --corner tt` |
