@@ -5,6 +5,7 @@
 #   make phase-noise   the jitter bench at tt and doc/plots/phase_noise.png (not in CI)
 #   make tuning    the osc bench at tt, 1.2 V, 27 C and doc/plots/tuning.png (not in CI)
 #   make div-margin    the divider alone at CORNER and FCK (Hz): every ratio counted (not in CI)
+#   make div-hops-rise the ratio changes launched at fdiv's rise at CORNER: the six wrong-way periods (not in CI)
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
 #   make test      what CI runs (.ci/run calls it)
 
@@ -27,7 +28,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model behav test phase-noise tuning div-margin rtl-test
+.PHONY: netlist loop model behav test phase-noise tuning div-margin div-hops-rise rtl-test
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -86,6 +87,14 @@ div-margin:
 	cd build/div_margin/$(CORNER) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 \
 	  || { tail -20 build/div_margin/$(CORNER)/run.log; exit 1; }
 	python3 -m benches.div_margin_post build/div_margin/$(CORNER) $(FCK)
+
+# The divhop bench with the flip-flops clocked by fdiv's rise (not in CI). Its row fails by design, so the
+# result is judged by the post: exactly the six wrong-way periods that the cells' read edges predict.
+DIVHOP_RISE := build/div_hops_rise
+div-hops-rise:
+	$(check_corner)
+	-signoff sim -j 1 --out $(DIVHOP_RISE) $(CONFIG) divhop --corner $(CORNER) --at launch=1
+	python3 -m benches.divhop_post $(DIVHOP_RISE)/spec/divhop/$(CORNER)_launch_* --expect-wrong 6
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:

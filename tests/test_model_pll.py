@@ -102,3 +102,44 @@ def test_lock_detector_and_band_hop():
     assert t_lock == pytest.approx(loop.ref_falls[0] + 2 * 32 / 64e6, rel=1e-6)
     assert 0 < pll.band_hop(p, 14, 2, 15, 3, TIMING) < 8e-6
     assert F_PRE[2] < 14 * 64e6 < F_PRE[3]
+
+
+# first three periods after each adjacent change on transistors (divhop bench, the same at tt, ss_hot
+# and ff_cold): the launch at fdiv's fall gives old, new, new; the launch at its rise starts with these
+DIVHOP_RISE_FIRST = {(8, 9): 9, (9, 10): 8, (10, 11): 11, (11, 12): 10, (12, 13): 13, (13, 14): 12,
+                     (14, 15): 15, (15, 14): 14, (14, 13): 15, (13, 12): 12, (12, 11): 13, (11, 10): 10,
+                     (10, 9): 11, (9, 8): 8}
+
+
+def periods_after(loop, t_launch, count=3):
+    rises = np.asarray(loop.fdiv_rises)
+    k = int(np.count_nonzero(rises < t_launch)) - 1
+    return periods(loop)[k:k + count]
+
+
+def launched_at_rise(p, old, new):
+    loop = pll.Loop(p, 0, old, v0=p.vpre, hold=True)
+    loop.run(loop.ref_time(2))
+    seen = len(loop.fdiv_rises)
+    while len(loop.fdiv_rises) == seen:
+        loop.run(loop.t + 20e-12)
+    loop.ratio = new - 8
+    t_launch = loop.t
+    loop.run(t_launch + 4 * 16 / 400e6)
+    return periods_after(loop, t_launch)
+
+
+def launched_at_fall(p, old, new):
+    loop = pll.Loop(p, 0, old, v0=p.vpre, hold=True)
+    loop.run(loop.ref_time(2))
+    loop.request_ratio(new)
+    loop.run(loop.t + 5 * 16 / 400e6)
+    return periods_after(loop, loop.launches[0])
+
+
+@pytest.mark.parametrize("high", [1, 3])
+def test_every_adjacent_change_counts_as_on_transistors(high):
+    p = params(div_high=high)
+    for old, new in DIVHOP_RISE_FIRST:
+        assert launched_at_fall(p, old, new) == [old, new, new]
+        assert launched_at_rise(p, old, new) == [DIVHOP_RISE_FIRST[old, new], new, new]
