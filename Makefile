@@ -90,11 +90,10 @@ div-margin:
 
 # The divhop bench with the flip-flops clocked by fdiv's rise (not in CI). Its row fails by design, so the
 # result is judged by the post: exactly the six wrong-way periods that the cells' read edges predict.
-DIVHOP_RISE := build/div_hops_rise
 div-hops-rise:
 	$(check_corner)
-	-signoff sim -j 1 --out $(DIVHOP_RISE) $(CONFIG) divhop --corner $(CORNER) --at launch=1
-	python3 -m benches.divhop_post $(DIVHOP_RISE)/spec/divhop/$(CORNER)_launch_* --expect-wrong 6
+	-signoff sim -j 1 --out build/div_hops_rise/$(CORNER) $(CONFIG) divhop --corner $(CORNER) --at launch=1
+	python3 -m benches.divhop_post build/div_hops_rise/$(CORNER)/spec/divhop/$(CORNER)_launch_* --expect-wrong 6
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:
