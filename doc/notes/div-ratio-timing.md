@@ -34,8 +34,9 @@ edges above predict for the launch edge of the run.
 
 ## Results
 
-Schematic, `signoff sim signoff/rollingrate.toml divhop --corner tt` and then `--corner ss_hot,ff_cold`,
-at commit 8231ba5. The periods after every change are the same at the three corners. Each is
+Schematic, `signoff sim signoff/rollingrate.toml divhop --corner tt` and then `--corner ss_hot,ff_cold`
+at commit 8231ba5, and again `--corner tt,ss_hot,ff_cold` at commit 9ca4941 with the same figures. The
+periods after every change are the same at the three corners. Each is
 given in input cycles, starting with the period in progress at the launch.
 
 | change | periods, launch at fdiv's fall | periods, launch at fdiv's rise |
@@ -84,8 +85,8 @@ The model needed no change.
 
 ## Run time
 
-A corner takes 11,124 to 13,092 time steps and 4.8 to 4.9 CPU-minutes (tt 4.9, ss_hot and ff_cold
-9.6 together), measured with other jobs sharing the machine, so the three corners add about
-14.5 CPU-minutes to the sign-off. The first runs used 50 steps an input cycle (25,460 steps, 5.9
+A corner takes 11,124 to 13,092 time steps (ss_hot, ff_cold). The three corners took 10.8
+CPU-minutes in the run at 9ca4941, and 14.5 in the runs at 8231ba5 while more jobs shared the
+machine, so the bench adds 3.6 to 4.9 CPU-minutes a corner to the sign-off. The first runs used 50 steps an input cycle (25,460 steps, 5.9
 CPU-minutes at tt). At 20 steps a cycle the periods were the same and the launch delays moved by at
 most 15 ps, so the bench uses 20.
