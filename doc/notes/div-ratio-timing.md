@@ -85,8 +85,8 @@ The model needed no change.
 
 ## Run time
 
-A corner takes 11,124 to 13,092 time steps (ss_hot, ff_cold). The three corners took 10.8
+A corner takes 11,124 (ss_hot) to 13,092 (ff_cold) time steps. The three corners took 10.8
 CPU-minutes in the run at 9ca4941, and 14.5 in the runs at 8231ba5 while more jobs shared the
-machine, so the bench adds 3.6 to 4.9 CPU-minutes a corner to the sign-off. The first runs used 50 steps an input cycle (25,460 steps, 5.9
-CPU-minutes at tt). At 20 steps a cycle the periods were the same and the launch delays moved by at
-most 15 ps, so the bench uses 20.
+machine, so the bench adds 3.6 to 4.9 CPU-minutes a corner to the sign-off. With 50 steps an input
+cycle, the bench's tt deck took 25,460 steps and 5.9 CPU-minutes (run with ngspice alone). At 20 steps
+a cycle the periods were the same and the launch delays moved by at most 15 ps, so the bench uses 20.
