@@ -20,8 +20,8 @@ D must never move near a clock edge of the flip-flops. A first run of 22.5 ns at
 falling edge of fdiv after 10 ns. The second run is the same up to then, and changes D half an input
 cycle after that edge. Each later change comes 2·N_old + N_new input cycles after the last one, which
 is the old ratio until the launch, the period in progress and two periods of the new ratio. All fdiv
-edges of one kind lie on one grid of input cycles, so a wrong count would only move a launch by whole
-periods and never bring D within half a cycle of a clock edge. The post refuses a run in which a D
+edges of one kind lie on one grid of input cycles, so a wrong count would only move later edges by
+whole cycles and never bring D within half a cycle of a clock edge. The post refuses a run in which a D
 change lies within a quarter cycle of a clock edge, a launch does not follow the intended fdiv edge
 within half a cycle, or the changes are not the 14 adjacent ones.
 
@@ -36,8 +36,8 @@ edges above predict for the launch edge of the run.
 
 Schematic, `signoff sim signoff/rollingrate.toml divhop --corner tt` and then `--corner ss_hot,ff_cold`
 at commit 8231ba5, and again `--corner tt,ss_hot,ff_cold` at commit 9ca4941 with the same figures. The
-periods after every change are the same at the three corners. Each is
-given in input cycles, starting with the period in progress at the launch.
+periods after every change are the same at the three corners. Each is given in input cycles, starting
+with the period in progress at the launch.
 
 | change | periods, launch at fdiv's fall | periods, launch at fdiv's rise |
 |---|---|---|
@@ -69,7 +69,8 @@ given in input cycles, starting with the period in progress at the launch.
 The launch at the rise comes from `make div-hops-rise CORNER=tt`, `ss_hot` and `ff_cold` at commit
 23e460a (the same bench with `--at launch=1`, flip-flops clocked through two inverters). Its six
 wrong-way periods, shown in bold, are those that the read edges predict, and p changed 217 to 451 ps
-after fdiv's rise. The two delay rows are from the post's launch times and from the fall runs' records.
+after fdiv's rise. The two delay rows and fdiv's high time are from the post's launch times and from the records of the
+run at 9ca4941.
 
 The launch at the fall has a wide margin on both sides. Cell 1 read p0 at the ckd edge that made fdiv
 fall, 0.45 to 0.93 ns before p changes. The first later read is cell 3's, N_old − 3 input cycles after
