@@ -226,8 +226,8 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - The ratio is launched at fdiv's falling edge; the model's divider samples each bit where the
        cells do.
-     - transistor divider case with every adjacent change; hop rows from that model
-     - model: done, the fit's divider run on transistors reads 13, 12, 14, 13 for a launch at fdiv's rise and at its fall, at three corners, with the lean 2/3 cells, which read each bit at the same edge as before (model bench, CI run); logic: ``rr_hop`` launches p at fdiv's fall, and all 14 adjacent hops are clean through a divider that reads its bits as the cells do, while a launch at the rise gives the 6 wrong-way hops (``rr_hop_tb``, ``make rtl-test``); the transistor case of every adjacent change: open (``R11-divider-hops``)
+     - ``divhop`` bench, own row ``div_hops`` (every adjacent change launched at fdiv's fall by kit flip-flops, d2s and divider at 960 MHz); ``make div-hops-rise``; hop rows from the model
+     - done: no wrong-way period at tt, ss_hot and ff_cold, every change reads old, new, new (divhop bench, ``signoff sim``); launched at fdiv's rise, the six wrong-way periods that the read edges predict (9 to 10 counts 8, 11 to 12 counts 10, 13 to 14 counts 12, 14 to 13 counts 15, 12 to 11 counts 13, 10 to 9 counts 11) at three corners (``make div-hops-rise``); the model's divider gives the same periods for all 14 changes at both edges, and ``rr_hop`` launches p at fdiv's fall (``rr_hop_tb``)
    * - R12
      - The agreement's ratio step 14 to 15 crosses a band at tt, so it is a relock, not a ratio step.
      - medium
