@@ -8,7 +8,8 @@ T {pll_top: the analog macro of rollingrate. ref and fdiv meet at the tri-state 
 the differential pump (current mirrored from the ring's vbn) drives the filter (R + C1 with C2, returned to vdd);
 the vco (replica bias + three-stage ring, band-switched) feeds d2s, whose ungated ckd clocks the divider
 (N = 8 + p) and whose gated ck drives four sg13g2_buf_16 to clk_out0..3 (0.5 pF each in the benches).
-Polarity: an up pulse (ref leads) lowers vctrl, and lower vctrl is faster.} -700 -330 0 0 0.3 0.3 {}
+Polarity: an up pulse (ref leads) lowers vctrl, and lower vctrl is faster.
+win flags vctrl near either end of the window (near_lo, near_hi) for the logic, which re-runs band search.} -700 -330 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 -160 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -700 -130 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} -700 -100 0 0 {name=p3 lab=ref sim_pinnumber=3}
@@ -22,10 +23,12 @@ C {devices/ipin.sym} -700 110 0 0 {name=p10 lab=p1 sim_pinnumber=10}
 C {devices/ipin.sym} -700 140 0 0 {name=p11 lab=p2 sim_pinnumber=11}
 C {devices/ipin.sym} -700 170 0 0 {name=p12 lab=clk_en sim_pinnumber=12}
 C {devices/opin.sym} -600 -100 0 0 {name=p13 lab=fdiv sim_pinnumber=13}
-C {devices/opin.sym} -600 -70 0 0 {name=p14 lab=clk_out0 sim_pinnumber=14}
-C {devices/opin.sym} -600 -40 0 0 {name=p15 lab=clk_out1 sim_pinnumber=15}
-C {devices/opin.sym} -600 -10 0 0 {name=p16 lab=clk_out2 sim_pinnumber=16}
-C {devices/opin.sym} -600 20 0 0 {name=p17 lab=clk_out3 sim_pinnumber=17}
+C {devices/opin.sym} -600 -70 0 0 {name=p18 lab=near_lo sim_pinnumber=14}
+C {devices/opin.sym} -600 -40 0 0 {name=p19 lab=near_hi sim_pinnumber=15}
+C {devices/opin.sym} -600 -10 0 0 {name=p14 lab=clk_out0 sim_pinnumber=16}
+C {devices/opin.sym} -600 20 0 0 {name=p15 lab=clk_out1 sim_pinnumber=17}
+C {devices/opin.sym} -600 50 0 0 {name=p16 lab=clk_out2 sim_pinnumber=18}
+C {devices/opin.sym} -600 80 0 0 {name=p17 lab=clk_out3 sim_pinnumber=19}
 T {PFD: kit flip-flops, 200 ps reset delay} -110 -110 0 0 0.2 0.2 {}
 C {pfd.sym} 0 0 0 0 {name=xpfd}
 C {devices/lab_pin.sym} -150 -50 0 0 {name=l1 sig_type=std_logic lab=ref}
@@ -119,3 +122,20 @@ C {devices/lab_pin.sym} 1740 480 0 1 {name=l64 sig_type=std_logic lab=clk_out2}
 C {sg13g2_stdcells/sg13g2_buf_16.sym} 1700 560 0 0 {name=xb3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 1660 560 0 0 {name=l65 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 1740 560 0 1 {name=l66 sig_type=std_logic lab=clk_out3}
+T {Window comparators: flags about 40 mV inside each end of the window (D4)} 1090 -310 0 0 0.2 0.2 {}
+C {win.sym} 1200 -200 0 0 {name=xwin}
+C {devices/lab_pin.sym} 1050 -240 0 0 {name=l67 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 1050 -220 0 0 {name=l68 sig_type=std_logic lab=vwlo}
+C {devices/lab_pin.sym} 1050 -200 0 0 {name=l69 sig_type=std_logic lab=vwhi}
+C {devices/lab_pin.sym} 1050 -180 0 0 {name=l70 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 1350 -240 0 1 {name=l71 sig_type=std_logic lab=near_lo}
+C {devices/lab_pin.sym} 1350 -220 0 1 {name=l72 sig_type=std_logic lab=near_hi}
+C {devices/lab_pin.sym} 1350 -180 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1350 -160 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {near_lo, near_hi routes to the logic, about 100 um each} 1460 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 -240 0 0 {name=Cw5 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=l75 sig_type=std_logic lab=near_lo}
+C {devices/lab_pin.sym} 1500 -210 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 -240 0 0 {name=Cw6 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -270 0 0 {name=l77 sig_type=std_logic lab=near_hi}
+C {devices/lab_pin.sym} 1600 -210 0 0 {name=l78 sig_type=std_logic lab=vss}

@@ -35,7 +35,7 @@ Vb2 band2 0 {band2_c*vdd}
 .csparam trel_c={trel}
 Vhold hold 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
 
-xpll vdd 0 ref en hold band0 band1 band2 p0 p1 p2 clk_en fdiv clk_out0 clk_out1 clk_out2 clk_out3 pll_top
+xpll vdd 0 ref en hold band0 band1 band2 p0 p1 p2 clk_en fdiv near_lo near_hi clk_out0 clk_out1 clk_out2 clk_out3 pll_top
 * start the ring from an unbalanced state (a differential ring can rest at its symmetric point)
 .ic v(xpll.ckp)={vdd} v(xpll.ckn)={0.5*vdd}
 * each clock output loaded with 0.5 pF

@@ -34,7 +34,7 @@ Vb2 band2 0 {band2_c*vdd}
 * released from the start in the judged run
 Vhold hold 0 {hold_c*vdd}
 
-xpll vdd 0 ref en hold band0 band1 band2 p0 p1 p2 clk_en fdiv clk_out0 clk_out1 clk_out2 clk_out3 pll_top
+xpll vdd 0 ref en hold band0 band1 band2 p0 p1 p2 clk_en fdiv near_lo near_hi clk_out0 clk_out1 clk_out2 clk_out3 pll_top
 Cl0 clk_out0 0 0.5p
 Cl1 clk_out1 0 0.5p
 Cl2 clk_out2 0 0.5p
