@@ -4,16 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {win: two window comparators, each a five-transistor amplifier sampled on ref's fall by a
-single-phase (TSPC) register. near_lo is set while vctrl is below vwlo + about 40 mV (the fast end),
-near_hi while vctrl is above vwhi - about 40 mV (the slow end).
-The threshold offset is a 1:2 (near_lo) or 1:2.5 (near_hi) mirror with the input pair in weak inversion:
-n*Ut*ln(ratio), 37-54 mV from ff_cold to ss_hot. The model's lock points are at least 75 mV above vwlo
-(N = 8 at tt) and 104 mV below vwhi (N = 8 at ff_cold), so a locked loop never sets a flag, and a tile that
-drifts towards either end is flagged with 35 mV or more of the window left.
-The input pair runs at a constant current and never switches, so the clock puts no charge on vctrl.
-Outputs: a flag changes within about 1 ns of ref's fall, is driven while ref is low and held on its node
-while ref is high; the logic takes it at ref's rise.} -100 -900 0 0 0.3 0.3 {}
+T {win: two window comparators, each a five-transistor amplifier read by a negative-edge TSPC register on ref.
+near_lo is set while vctrl < vwlo + offset (the window's fast end), near_hi while vctrl > vwhi - offset (the slow end).
+The offset comes from a 1:2 mirror under a pair in weak to moderate inversion: 34 to 47 mV over corners (win bench).
+The model's lock points lie 75 mV or more above vwlo and 104 mV or more below vwhi, so a locked loop sets no flag,
+and a tile that drifts towards an end is flagged with 34 mV or more of the window left.
+The pair never switches, so the clock puts under 0.1 fC on vctrl.
+A flag settles within 1.2 ns of ref's fall, is driven while ref is low and held on its node while ref is high.
+The logic takes it at ref's rise.} -100 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -100 -560 0 0 {name=p1 lab=vctrl sim_pinnumber=1}
 C {devices/ipin.sym} -100 -530 0 0 {name=p2 lab=vwlo sim_pinnumber=2}
 C {devices/ipin.sym} -100 -500 0 0 {name=p3 lab=vwhi sim_pinnumber=3}
@@ -22,20 +20,20 @@ C {devices/opin.sym} -100 -440 0 0 {name=p5 lab=near_lo sim_pinnumber=5}
 C {devices/opin.sym} -100 -410 0 0 {name=p6 lab=near_hi sim_pinnumber=6}
 C {devices/iopin.sym} -100 -380 0 0 {name=p7 lab=vdd sim_pinnumber=7}
 C {devices/iopin.sym} -100 -350 0 0 {name=p8 lab=vss sim_pinnumber=8}
-T {near_lo: vctrl on the diode side. o falls (flag set) once 2 I(vctrl) > I(vwlo) and vctrl < vwlo + n Ut ln 2} 280 -620 0 0 0.2 0.2 {}
-T {tail 0.3/8 on vwlo:
-about 0.4 uA, in
-saturation to 1.2 V} 180 -460 0 0 0.2 0.2 {}
+T {near_lo: vctrl on the diode side; olo falls and the flag sets once 2 I(vctrl) > I(vwlo)} 280 -620 0 0 0.2 0.2 {}
+T {tail 1/4 on vwlo:
+2 to 5 uA, keeps
+the lag near 3 mV} 180 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MLT l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l1 lab=vwlo}
 C {devices/lab_pin.sym} 320 -500 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 -470 0 0 {name=l4 lab=slo}
-T {pair 4/1, bulk on vdd:
-weak inversion, sigma
-1.1 mV each; the body
-effect lifts the source
-for the output's swing} 380 -460 0 0 0.2 0.2 {}
+T {pair 8/1, bulk on vdd:
+sigma 0.8 mV each; the
+body effect lifts the
+source for the output's
+swing at ss_hot} 380 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -350 0 0 {name=MLA l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 430 -350 0 0 {name=l5 lab=vctrl}
 C {devices/lab_pin.sym} 470 -350 0 0 {name=l6 lab=vdd}
@@ -46,7 +44,7 @@ C {devices/lab_pin.sym} 580 -350 0 0 {name=l9 lab=vwlo}
 C {devices/lab_pin.sym} 620 -350 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 620 -380 0 0 {name=l11 lab=slo}
 C {devices/lab_pin.sym} 620 -320 0 0 {name=l12 lab=olo}
-T {mirror 1/4 : 2/4,
+T {mirror 1/4 : 2/4 sets the offset,
 long for matching} 380 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 -200 0 0 {name=MLC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 430 -200 0 0 {name=l13 lab=dlo}
@@ -58,9 +56,9 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l17 lab=dlo}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l19 lab=olo}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l20 lab=vss}
-T {register, negative-edge TSPC: flag = not o at ref's fall.
-First stage: long PMOS 0.3/1 sets its threshold near 0.4 V,
-inside the amplifier's swing at ss_hot. The rest 0.3 and 0.5 um} 800 -560 0 0 0.2 0.2 {}
+T {register: flag = not o at ref's fall.
+long PMOS 0.3/1 in the first stage lowers its threshold
+into the amplifier's swing at ss_hot; the rest drive 20 fF} 800 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -350 0 0 {name=MLF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -350 0 0 {name=l21 lab=olo}
 C {devices/lab_pin.sym} 840 -350 0 0 {name=l22 lab=vss}
@@ -106,20 +104,20 @@ C {devices/lab_pin.sym} 1100 -250 0 0 {name=l53 lab=blo}
 C {devices/lab_pin.sym} 1140 -250 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1140 -280 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1140 -220 0 0 {name=l56 lab=zlo}
-T {near_hi: vctrl on the output side. o falls (flag set) once 2.5 I(vwhi) > I(vctrl) and vctrl > vwhi - n Ut ln 2} 280 -120 0 0 0.2 0.2 {}
-T {tail 0.3/8 on vwlo:
-about 0.4 uA, in
-saturation to 1.2 V} 180 40 0 0 0.2 0.2 {}
+T {near_hi: vctrl on the output side; ohi falls and the flag sets once 2 I(vwhi) > I(vctrl)} 280 -120 0 0 0.2 0.2 {}
+T {tail 1/4 on vwlo:
+2 to 5 uA, keeps
+the lag near 3 mV} 180 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MHT l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l57 lab=vwlo}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l60 lab=shi}
-T {pair 4/1, bulk on vdd:
-weak inversion, sigma
-1.1 mV each; the body
-effect lifts the source
-for the output's swing} 380 40 0 0 0.2 0.2 {}
+T {pair 8/1, bulk on vdd:
+sigma 0.8 mV each; the
+body effect lifts the
+source for the output's
+swing at ss_hot} 380 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 150 0 0 {name=MHA l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 430 150 0 0 {name=l61 lab=vwhi}
 C {devices/lab_pin.sym} 470 150 0 0 {name=l62 lab=vdd}
@@ -130,7 +128,7 @@ C {devices/lab_pin.sym} 580 150 0 0 {name=l65 lab=vctrl}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l67 lab=shi}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l68 lab=ohi}
-T {mirror 1/4 : 2/4,
+T {mirror 1/4 : 2/4 sets the offset,
 long for matching} 380 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 300 0 0 {name=MHC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 430 300 0 0 {name=l69 lab=dhi}
@@ -142,9 +140,9 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l73 lab=dhi}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l75 lab=ohi}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l76 lab=vss}
-T {register, negative-edge TSPC: flag = not o at ref's fall.
-First stage: long PMOS 0.3/1 sets its threshold near 0.4 V,
-inside the amplifier's swing at ss_hot. The rest 0.3 and 0.5 um} 800 -60 0 0 0.2 0.2 {}
+T {register: flag = not o at ref's fall.
+long PMOS 0.3/1 in the first stage lowers its threshold
+into the amplifier's swing at ss_hot; the rest drive 20 fF} 800 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 150 0 0 {name=MHF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 150 0 0 {name=l77 lab=ohi}
 C {devices/lab_pin.sym} 840 150 0 0 {name=l78 lab=vss}
