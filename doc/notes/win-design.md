@@ -77,12 +77,14 @@ rows read the set value, which is the nearer to the window's end.
 win adds 28 PSP devices to the loop deck (about 418 before). The loop bench's tt deck as it starts
 (`signoff sim signoff/rollingrate.toml loop --corner tt` at 9a8f1ab, stopped once the transistor deck
 had started), cut to a 60 ns transient at 20 ps, was run with and without win (the pll_top of
-3925c39) side by side on the shared machine, twice:
+3925c39) side by side on the shared machine, three times:
 
 | pair | with win | without win | ratio |
 |---|---|---|---|
 | first | 50.2 s for 3093 points, 16.2 ms a step | 44.2 s for 3092 points, 14.3 ms a step | 1.14 |
 | second | 73.7 s for 3093 points, 23.8 ms a step | 68.3 s for 3092 points, 22.1 ms a step | 1.08 |
+| third | 84.9 s for 3093 points, 27.4 ms a step | 82.9 s for 3092 points, 26.8 ms a step | 1.02 |
 
-The device count alone predicts 1.07. The spread between the pairs comes from the other jobs on the
-machine.
+The mean ratio is 1.08, and the device count alone predicts 1.07 (446 against 418). The spread
+between the pairs comes from the machine's load, which changed from pair to pair. Both decks take
+the same time points, so win adds cost to each step and none to the step count.
