@@ -35,7 +35,10 @@ acts on four samples in a row.
 Temperature drift moves vctrl by far less than a millivolt over the logic's response (four samples
 and a band search of a few microseconds), so the margin from a window end only has to cover the
 comparator's own spread. The random offset is about 2.6 mV sigma (an estimate from the kit's
-mismatch coefficients: pair 0.8 mV each, mirror 1.9 and 1.4 mV). vctrl's ripple at the lock point
+mismatch coefficients: pair 0.8 mV each, mirror 1.9 and 1.4 mV). Eight mismatch samples at tt (win
+bench, `signoff sim signoff/rollingrate.toml win --corner tt --samples 8` on the tree of 49be235 with
+`samples = 8` added to the two threshold rows for that run only) gave 0.9 mV sigma for near_lo
+(40.3 to 42.9 mV) and 2.5 mV for near_hi (34.5 to 40.4 mV). vctrl's ripple at the lock point
 is under 1 mV (D13). Rows `win_lo_threshold` and `win_hi_threshold` hold each threshold between 15
 and 60 mV from its end at every corner. The lower bound leaves about four sigma and the ripple
 inside the window, and the upper bound keeps about four sigma and the ripple away from the model's
