@@ -33,8 +33,8 @@ acts on four samples in a row.
 ## Margin
 
 Temperature drift moves vctrl by far less than a millivolt over the logic's response (four samples
-and a band search of a few microseconds), so the margin from a window end only has to cover the
-comparator's own spread. The random offset is about 2.6 mV sigma (an estimate from the kit's
+and a band search of a few microseconds): 25 % over 165 °C at 3.8 /V is about 0.36 mV/°C (an
+estimate). The margin from a window end therefore only has to cover the comparator's own spread. The random offset is about 2.6 mV sigma (an estimate from the kit's
 mismatch coefficients: pair 0.8 mV each, mirror 1.9 and 1.4 mV). Eight mismatch samples at tt (win
 bench, `signoff sim signoff/rollingrate.toml win --corner tt --samples 8` on the tree of 49be235 with
 `samples = 8` added to the two threshold rows for that run only) gave 0.9 mV sigma for near_lo
