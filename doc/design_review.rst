@@ -48,8 +48,8 @@ or a mode change is at risk, and *low* where only the record or the run time is 
        and loss of lock could hang.
      - high
      - ``win`` comparators flag vctrl near a window end and the sequencer re-runs band search.
-     - cocotb drift run (table from tt -40 °C parameters, loop on tt 125 °C)
-     - logic bench (cocotb around the model): the table built on the -40 °C ring, the loop warmed to 125 °C, N = 8 keeps band 1 and lock with vctrl from 0.61 to 0.79 of the window; the tt ring drifts 14 to 18 % at vpre, not 25 %, so no relock was needed and that branch is not exercised by drift (``logic-D4-drift``); the comparators: open (``win``)
+     - ``win`` bench (rows ``win_lo_threshold``, ``win_hi_threshold``, ``win_power``, ``win_kick``); cocotb drift run (table from tt -40 °C parameters, loop on tt 125 °C)
+     - logic bench (cocotb around the model): the table built on the -40 °C ring, the loop warmed to 125 °C, N = 8 keeps band 1 and lock with vctrl from 0.61 to 0.79 of the window; the tt ring drifts 14 to 18 % at vpre, not 25 %, so no relock was needed and that branch is not exercised by drift (``logic-D4-drift``); ``win`` met: near_lo sets 40.4 to 46.8 mV above vwlo and near_hi 34.5 to 43.0 mV below vwhi, at least 34 mV short of the model's lock points, 5.9 to 14.0 µW, at most 0.08 fC on vctrl an edge (win bench, ``signoff sim`` at three corners)
    * - D5
      - A pump current switched with the band code multiplies the loop gain by the band ratio.
      - high

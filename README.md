@@ -30,7 +30,8 @@ is not built or not met yet).
 ```
 
 Blocks (one xschem schematic each in `analog/`, netlisted by `make netlist`): `pfd`, `cp`, `lf`,
-`bias`, `ring`, `d2s`, `div`. The levels above, `vco` and `pll_top`, are included by the benches.
+`bias`, `ring`, `d2s`, `div`, and `win`, two comparators that flag vctrl near either end of the
+control window for the logic. The levels above, `vco` and `pll_top`, are included by the benches.
 The control window is declared once, in `analog/window.spice`. The bias generator passes vctrl
 itself to the ring's loads as vbp and sets vbn with its replica, and the pump runs at three times
 the current of the first cut (about 24 µA at tt) into a filter of R 1.93 kΩ, C1 140 pF and C2 7.2 pF.
