@@ -18,9 +18,10 @@ model, or an estimate.
 | en | in | 1: bias, ring and converter on; 0: all off, clock gate cleared |
 | hold | in | 1: vctrl tied to vpre (filter preset) and both PFD flip-flops held in reset |
 | band2..0 | in | oscillator band (0 slowest, 7 fastest) |
-| p2..0 | in | divider ratio N = 8 + p; change only just after an fdiv edge |
+| p2..0 | in | divider ratio N = 8 + p; change just after fdiv's falling edge (every cell then reads it in the same division cycle) |
 | clk_en | in | output clock gate enable (any domain: retimed inside d2s) |
 | fdiv | out | divided clock (rises once every N output cycles), to the logic |
+| near_lo, near_hi | out | vctrl within about 40 mV of the window's fast (lo) or slow (hi) end; set at ref's fall, driven while ref is low and held while it is high, taken by the logic at ref's rise |
 | clk_out3..0 | out | four sg13g2_buf_16 outputs (rated for 0.5 pF each) |
 
 The safe state out of reset is en = 0, hold = 1, clk_en = 0. The divider has no reset, so the
