@@ -24,6 +24,8 @@ is not built or not met yet).
           |  hold        |  +--vbn,vbp (bias)     en       |          clk_en  en  |
           |              |       [ lf ] R, C1, C2 to VDD; ladder vwlo/vpre/vwhi;  |
           |                             hold ties vctrl to vpre                   |
+          |                      [ win ] vctrl against vwlo, vwhi at ref's fall   |
+          |                             --> near_lo, near_hi                      |
           | fdiv                                                                  |
           +--------------[ div: 3 x TSPC 2/3, N = 8 + p ]<------------------------+
                                   ^ p[2:0]
