@@ -129,3 +129,12 @@ Other options were tried and dropped. A loop deck with `.option bypass=1`, `relt
 or looser `abstol` and `chgtol` took 4.2 Newton iterations a step as before, within 4 %, so the
 tolerances are left at ngspice's defaults; `method=gear` took 14 % more steps. A save list in the
 osc deck gained nothing (its transients are short).
+
+The sign-off run that `.ci/run` made on a clean clone of 64e9c80 on 2026-12-21, with these cuts,
+took 56.3 minutes and 225.8 CPU-minutes on 8 cores (`.ci/run` 3564 s). That run is not a measure of
+the cuts: it shared the machine with three other jobs (logic testbenches in Icarus and the window
+comparators' and the divider's benches in ngspice, up to one core each) and, for its first 20
+minutes, with a loop run at ss_hot. The loop's decks read 25.6, 26.2 and 28.4 ms a step at tt, ss_hot
+and ff_cold (wall time over steps), against 19.5 and 18.8 ms in the quiet runs of the table above,
+and its transistor runs got about 73 % of a core each in the first half. Every row came out as in the
+run before it, with the same time steps at ss_hot and ff_cold (77,937 and 68,195).
