@@ -136,5 +136,8 @@ the cuts: it shared the machine with three other jobs (logic testbenches in Icar
 comparators' and the divider's benches in ngspice, up to one core each) and, for its first 20
 minutes, with a loop run at ss_hot. The loop's decks read 25.6, 26.2 and 28.4 ms a step at tt, ss_hot
 and ff_cold (wall time over steps), against 19.5 and 18.8 ms in the quiet runs of the table above,
-and its transistor runs got about 73 % of a core each in the first half. Every row came out as in the
-run before it, with the same time steps at ss_hot and ff_cold (77,937 and 68,195).
+and its transistor runs got about 73 % of a core each in the first half. Every figure came out as in
+the run before it, with the same time steps at ss_hot and ff_cold (77,937 and 68,195), except the
+loop at tt, which now starts from vpre in the model's band (spur −72.5 dBc, TIE 1.9 ps, static phase
+46.6 ps, 9.98 mW), and five of the 30 pump offsets, which moved by at most 0.004 ps because their
+operating points now come from gmin stepping alone.
