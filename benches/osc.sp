@@ -15,7 +15,7 @@ osc: ring + replica bias, every band's frequency at both ends of the control win
 * swing it must hold (vdd .. vctrl), in %.
 .include $ROOT/analog/window.spice
 * plain Newton fails on every operating point of this deck and gmin stepping finds it: skip the
-* plain attempt (the same solutions, 6 % less run time)
+* plain attempt (the same operating points within the tolerances, 6 % less run time)
 .option noopiter
 VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}

@@ -14,7 +14,7 @@ pump: charge per reference cycle, current and up/dn match of cp, driven by the p
 *   supply power, at vpre
 .include $ROOT/analog/window.spice
 * plain Newton fails on every operating point of this deck and gmin stepping finds it: skip the
-* plain attempt (the same solutions, 14 % less run time)
+* plain attempt (the same operating points within the tolerances, 14 % less run time)
 .option noopiter
 .param vwlo={kwlo*vdd} vwhi={kwhi*vdd} vpre={(kwlo+kwhi)/2*vdd}
 .param tref=15.625n tedge=100p td0=2n dly=4n

@@ -123,7 +123,7 @@ was.
 | At tt the band comes from the model's band search, fitted at the corner as in the two runs, and the transistor deck starts at vpre in that band. Band search is calibration, which the specification gives to the model; the transistor search chose the same band 3 and cost 388 s for four transients, the fit 1.5 CPU-minutes. The step-cost transient (10 ns at 5 ps) goes, and hold is released after two reference cycles in place of five. | 35.4 CPU-minutes for the whole bench at tt (45.4 in the CI run); 104,597 steps at 19.5 ms; settled 1.69 us after release; TIE 1.9 ps, static phase 46.6 ps, spur −72.5 dBc, 9.98 mW | `signoff sim ... loop --corner tt` on f978b69 without the save list |
 | The loop decks save only the eight vectors that their control sections and loop.dat read. ngspice otherwise keeps every node and branch of the deck at every step, which costs memory traffic in every device evaluation. | the same 60 ns of the tt deck, side by side: 73.3 s with every vector, 63.0 s with eight (−14 %), identical waveforms | scratch copies of the loop deck |
 | divck's second part (the divider driven by a sine) takes the ring and the bias out of the circuit by `.if` on the parameter that `reset` re-reads; before, they stayed in the matrix, powered down behind 1 GΩ, and cost 40 % of every step. | 3.65 minutes at tt (6.1 in the CI run); every period as before | `signoff sim ... divck --corner tt` |
-| pump and osc go straight to gmin stepping for their operating points (`.option noopiter`): plain Newton fails on every one of them, and 4 of the pump's and 17 of each osc condition's operating points paid for the failed attempt. | pump 28.0 s a sample against 32.7 s; osc 62.5 s a condition against 66.7 s; every figure identical | scratch copies of one sample and one condition |
+| pump and osc go straight to gmin stepping for their operating points (`.option noopiter`): plain Newton fails on every one of them, and 4 of the pump's and 17 of each osc condition's operating points paid for the failed attempt. | pump 28.0 s a sample against 32.7 s; osc 62.5 s a condition against 66.7 s; the figures of the two runs identical | scratch copies of one sample and one condition |
 
 Other options were tried and dropped. A loop deck with `.option bypass=1`, `reltol=2e-3`, `vntol=1e-5`
 or looser `abstol` and `chgtol` took 4.2 Newton iterations a step as before, within 4 %, so the
