@@ -121,7 +121,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Step cost measured first; lock shortened only by the preset, never by the step.
      - the loop bench prints steps, seconds and step cost; ``.ci/run`` prints the sign-off's
        CPU-minutes and wall time
-     - missed: 418 devices (537, then 447; the divider 127 to 98), 22.5 ms a step and 45 min for the full acquisition at tt in the CI run; ss_hot and ff_cold take the two runs (R10); ``D15-loop-runtime``
+     - missed: 446 devices (537, then 447; the divider 127 to 98; win 28), 23.3 ms a step and 38 min for the full acquisition at tt in the CI run of 819b513; ss_hot and ff_cold take the two runs (R10); ``D15-loop-runtime``
    * - S1
      - A near-edge flag restarts band search forever when no better band exists.
      - medium
@@ -161,7 +161,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Whole sign-off within 200 CPU-minutes and 45 minutes on 8 cores; step cost halved; every
        run only as long as its figures need.
      - ``.ci/run`` prints the sign-off's CPU-minutes; the loop bench prints its step cost
-     - missed: the sign-off took 226.3 CPU-minutes and 53.0 min on 8 cores (CI run of 6afd09a) against 200 and 45; the two runs at ss_hot and ff_cold and the lean divider saved about 20 CPU-minutes, but the ring of four copies raised the cost of a step (23.5 ms at tt) and the full acquisition at tt took 45 min; ``R2-signoff-budget``
+     - missed after four recorded attempts: the sign-off took 245.1 CPU-minutes and 49.5 min on 8 cores in the CI run of 819b513 (226.3 and 53.0 before), with the logic bench, the win and divhop benches and the logic fault added; with the cuts without a change of design (doc/notes/run-time-budget.md) the benches that both runs hold took 185 minutes summed over their runs against 202, and the loop at tt 39.6 min against 45.4, with win's 28 devices now in every loop deck; ``R2-signoff-budget``
    * - R3
      - The loop and pump benches were driven by ideal 10 ps and 30 ps pulses that the macro never
        sees.

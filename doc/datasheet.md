@@ -66,8 +66,9 @@ vctrl through the bias generator's pass gate and add 0.2 to 0.64 pF to C2, which
 
 ## Specification rows (CI run, schematic)
 
-The loop bench makes a full acquisition at tt: band search at vpre, release of hold, lock and
-settling, then 20 judged reference cycles. At ss_hot and ff_cold, where a full acquisition takes
+The loop bench makes a full acquisition at tt: the model, fitted at the corner, makes the band
+search at vpre, and the transistor loop, held at vpre in that band, is released and acquires lock,
+settles, and runs 20 judged reference cycles. At ss_hot and ff_cold, where a full acquisition takes
 more than 30 minutes, it makes the specification's two runs: the model's settling run fitted at the
 corner, then the transistor loop started in lock in the model's band, 250 ps of phase error
 corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-run.md`).

@@ -141,3 +141,20 @@ the run before it, with the same time steps at ss_hot and ff_cold (77,937 and 68
 loop at tt, which now starts from vpre in the model's band (spur −72.5 dBc, TIE 1.9 ps, static phase
 46.6 ps, 9.98 mW), and five of the 30 pump offsets, which moved by at most 0.004 ps because their
 operating points now come from gmin stepping alone.
+
+## The CI run with the logic, win and divhop
+
+The sign-off run that `.ci/run` made on a clean clone of 819b513 on 2026-12-21, on a quiet machine,
+took 49.5 minutes and 245.1 CPU-minutes on 8 cores (`.ci/run` 3267 s). It holds the cuts above and,
+new since the run of 6afd09a, the logic bench with its planted fault, the win and divhop benches, and
+win's 28 devices in every loop deck (8 % more a step). Summed over their runs' durations, the
+benches that both runs hold took 185 minutes against 202, and the loop at tt took 39.6 minutes from
+its start against 45.4 (98,231 steps at 23.3 ms, settled 1.57 us after release). The new benches
+took win 14, divhop 13, logic 3 and its fault 3. The specification's benches ended after 41.5
+minutes and the three faults after another 8.0, the pump's 30 seeds last.
+
+Both budgets are still missed, after four recorded attempts, and the row stays on the pending
+list. The agree bench still to come runs the whole transistor deck at three corners (about 25
+CPU-minutes a corner at today's step cost for two responses of about 0.6 us each), so the budget
+cannot hold the specification's runs at this cost of a step. Halving the step needs a deck of about
+220 PSP devices, against 446 today.
