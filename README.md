@@ -46,44 +46,52 @@ sequence and register table, is `rtl/README.md`.
 ## Results
 
 Every figure is a transistor simulation of the schematic netlists with their estimated wire loads
-(nothing is drawn yet), a figure of the fitted model, or an estimate, as the table says. All come
-from the sign-off run of commit 6afd09a that `.ci/run` made on a clean clone on 2026-12-21
-(`signoff run signoff/rollingrate.toml`: 53.0 min and 226.3 CPU-minutes on 8 cores, the whole of
-`.ci/run` 3436 s). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator rows
-over 1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt and the
-specification's two runs (the model's settling run, then the transistor loop started in lock) at
-ss_hot and ff_cold. `doc/datasheet.md` gives every corner.
+(nothing is drawn yet), a figure of the fitted model, an RTL simulation, or an estimate, as the table
+says. All come from the sign-off run of commit 819b513 that `.ci/run` made on a clean clone on
+2026-12-21 (`signoff run signoff/rollingrate.toml`: 49.5 min and 245.1 CPU-minutes on 8 cores, the
+whole of `.ci/run` 3267 s). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator
+rows over 1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt (from vpre in
+the band of the model's band search) and the specification's two runs (the model's settling run,
+then the transistor loop started in lock) at ss_hot and ff_cold. `doc/datasheet.md` gives every
+corner.
 
 | row | limit | worst | where | bench, kind |
 |---|---|---|---|---|
 | range_low | ≤ 512 MHz | 428.2 MHz | ff_cold, 125 °C, 1.26 V | osc, schematic |
 | range_high | ≥ 960 MHz | 1820.0 MHz | ss_hot, 27 °C, 1.14 V | osc, schematic |
 | band_overlap | ≥ 10 % | 49.1 % | ff_cold, 125 °C, 1.26 V | osc, schematic |
-| lock_typical, lock_corners | 1 | 1 at every corner (tt 0.86 µs after hold release) | all | loop, schematic |
-| spur (stretch −35) | ≤ −32 dBc | −74.0 dBc | ff_cold | loop, schematic |
-| tie | ≤ 20 ps p-p | 3.3 ps | ss_hot | loop, schematic |
-| static_phase | ≤ 150 ps | 62.5 ps | ss_hot | loop, schematic |
-| power | ≤ 14 mW, tt | 9.98 mW | tt | loop, schematic |
+| lock_typical, lock_corners | 1 | 1 at every corner (tt 0.88 µs after hold release) | all | loop, schematic |
+| spur (stretch −35) | ≤ −32 dBc | −70.7 dBc | ff_cold | loop, schematic |
+| tie | ≤ 20 ps p-p | 3.2 ps | ss_hot | loop, schematic |
+| static_phase | ≤ 150 ps | 57.4 ps | ss_hot | loop, schematic |
+| power | ≤ 14 mW, tt | 9.99 mW | tt | loop, schematic |
 | pump_offset | ≤ 150 ps, 30 seeds | 85.4 ps | tt | pump, schematic |
 | bw_low, bw_high | 1.5–5 MHz | 1.97 to 4.43 MHz | ss_hot, ff_cold | model |
 | peaking | ≤ 3 dB | 1.99 dB | ss_hot | model |
 | hop_settle | ≤ 3 µs | 1.11 µs | ss_hot | model |
 | band_hop (stretch) | ≤ 8 µs | 1.76 µs | all | model |
 | jitter | ≤ 12 ps rms | 9.2 ps (6.4 at tt, 4.0 at ff_cold) | ss_hot | jitter, estimate |
+| logic_failures, logic_hops, logic_refstop | 0, ≥ 14, 1 | 0, 14, 1 | tt | logic, RTL around the model |
+| logic_reset | 0 unknown outputs | 0 | | logic, RTL |
 | hold_drift (own row, D3) | ≤ 5 mV | 0.104 mV | ss_hot | hold, schematic |
 | div_count (own row, D12) | 0 miscounts | 0 (at 3175 / 2237 / 4695 MHz) | all | divck, schematic |
+| div_hops (own row, R11) | 0 wrong-way periods | 0 over the 14 adjacent changes | all | divhop, schematic |
 | gate_pulse (own row, D6, S3) | ≥ 45 % | 48.8 % | ss_hot | gate, schematic |
-| agreement, logic, firmware, flow, drawn vco | | not built yet | | pending |
+| win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.4 to 46.8, 34.5 to 43.0 mV | all | win, schematic |
+| win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 14.0 µW, 0.08 fC | ff_cold, ss_hot | win, schematic |
+| agreement, firmware, flow, drawn vco | | not built yet | | pending |
 
 The jitter estimate at ss_hot is 7.3 ps from the ring, 4.5 from the filter resistor, 3.4 from the
-bias generator and 0.9 from the pump. The run-time budget (200 CPU-minutes and 45 minutes on
-8 cores) is missed, and so are the architecture's budgets for the ring's power and share, the filter
-resistor's share and the bias generator's noise and power. All stand in `signoff/pending` with
-their figures, beside every row not built yet.
+bias generator and 0.9 from the pump. The three planted faults (the pump's tail mismatch, C1 drawn at
+C2's size, and the watchdog raising hold together with closing the gate) are caught by pump_offset,
+peaking and logic_failures. The run-time budget (200 CPU-minutes and 45 minutes on 8 cores) is
+missed, and so are the architecture's budgets for the ring's power and share, the filter resistor's
+share and the bias generator's noise and power. All stand in `signoff/pending` with their figures,
+beside every row not built yet.
 
 Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench,
 `make tuning`, drawn before the ring's four copies, which run 0.4 to 1.6 % faster),
-`doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold release at tt, loop bench),
+`doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold release at tt, loop bench, CI run of 819b513),
 `doc/plots/lock_behav.png` (the behavioural reference deck), `doc/plots/gate.png` (the clock gate
 opening and closing, gate bench), `doc/plots/phase_noise.png` (output phase noise by source at tt,
 jitter bench, estimate).

@@ -4,10 +4,10 @@ rollingrate is a per-tile clock PLL in IHP SG13G2 1.2 V core devices: an integer
 with fref = 64 MHz and fout = N·fref for N = 8..15 (512–960 MHz), from 1.14 to 1.26 V and −40 to
 125 °C. Every figure below comes from the schematic netlists with their estimated wire loads
 (`cparasitic`), because nothing is drawn or extracted yet. Unless a row says otherwise, a figure
-comes from the sign-off run of commit 6afd09a that `.ci/run` made on a clean clone on
+comes from the sign-off run of commit 819b513 that `.ci/run` made on a clean clone on
 2026-12-21 (`signoff run signoff/rollingrate.toml`, called "the CI run" below). Each figure names
 its bench and says whether it is a transistor simulation of the schematic, a figure of the fitted
-model, or an estimate.
+model, an RTL simulation, or an estimate.
 
 ## Macro pins (`analog/pll_top`)
 
@@ -24,7 +24,8 @@ model, or an estimate.
 | near_lo, near_hi | out | vctrl within about 40 mV of the window's fast (lo) or slow (hi) end; set at ref's fall, driven while ref is low and held while it is high, taken by the logic at ref's rise |
 | clk_out3..0 | out | four sg13g2_buf_16 outputs (rated for 0.5 pF each) |
 
-The safe state out of reset is en = 0, hold = 1, clk_en = 0. The divider has no reset, so the
+The control logic `rr_ctrl` drives en, hold, band, p and clk_en and reads fdiv, near_lo and near_hi;
+its bus registers and sequence are described in `rtl/README.md`. The safe state out of reset is en = 0, hold = 1, clk_en = 0. The divider has no reset, so the
 first two fdiv edges after en must be ignored.
 
 ## Oscillator
@@ -75,19 +76,19 @@ corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| band (tt: the bench's own band search; ss_hot, ff_cold: the model's) | | 3 (1021 MHz at vpre) | 5 | 1 | loop |
-| model's settling run: lock / settled after release | | | 0.99 / 1.48 µs | 0.99 / 0.97 µs | loop, model |
+| band (the model's band search at the corner) | | 3 | 5 | 1 | loop |
+| model's settling run: lock / settled after release | | 0.99 / 1.16 µs | 0.99 / 1.48 µs | 0.99 / 0.97 µs | loop, model |
 | lock_typical, lock_corners (locked) | 1 | 1 | 1 | 1 | loop |
-| lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.86 / 1.32 µs | 0.72 / 0.95 µs | 0.09 / 0.45 µs | loop |
-| start phase and first vctrl step (two runs) | | | −250 ps, +0.33 mV | −250 ps, +1.10 mV | loop |
+| lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.88 / 1.30 µs | 0.72 / 0.97 µs | 0.11 / 0.39 µs | loop |
+| start phase and first vctrl step (two runs) | | | −250 ps, +0.33 mV | −250 ps, +1.08 mV | loop |
 | first three fdiv periods | N = 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | loop |
-| spur_dbc | ≤ −32 (stretch −35) | −74.3 | −76.3 | −74.0 | loop |
-| tie_pp_ps | ≤ 20 | 2.3 | 3.3 | 2.8 | loop |
-| static_phase_ps | ≤ 150 | 46.5 | 62.5 | 29.4 | loop |
-| of it, PFD input skew / pump up-minus-dn width skew | | −37.0 / −9.5 ps | −58.3 / −4.2 ps | −26.3 / −3.1 ps | loop |
-| vctrl_ripple_mv (D13) | | 0.33 | 0.30 | 0.43 | loop |
-| power_mw | ≤ 14 (tt) | 9.98 | 8.89 | 11.58 | loop |
-| time steps, run time, cost of a step | | 103,802, 2725 s, 23.5 ms | 77,937, 1741 s, 21.9 ms | 68,195, 1690 s, 24.2 ms | loop |
+| spur_dbc | ≤ −32 (stretch −35) | −76.6 | −70.9 | −70.7 | loop |
+| tie_pp_ps | ≤ 20 | 3.1 | 3.2 | 1.7 | loop |
+| static_phase_ps | ≤ 150 | 41.6 | 57.4 | 18.6 | loop |
+| of it, PFD input skew / pump up-minus-dn width skew | | −35.3 / −6.3 ps | −50.6 / −6.8 ps | −25.7 / +7.1 ps | loop |
+| vctrl_ripple_mv (D13) | | 0.33 | 0.29 | 0.48 | loop |
+| power_mw | ≤ 14 (tt) | 9.99 | 8.90 | 11.60 | loop |
+| time steps, run time, cost of a step | | 98,231, 2287 s, 23.3 ms | 77,942, 1848 s, 23.2 ms | 68,182, 1769 s, 25.3 ms | loop |
 | fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 291.1 | 195.6 | 428.2 | osc |
 | fmax_mhz, lowest of the 6 | ≥ 960 | 2344.7 | 1820.0 | 3048.7 | osc |
 | overlap_min_pct, lowest of the 6 | ≥ 10 | 64.4 | 85.2 | 49.1 | osc |
@@ -102,6 +103,9 @@ corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-
 | Icp at vpre over the 30 seeds | | 19.2 to 30.5 µA | | | pump |
 | drift_mv with hold = 1 (D3) | ≤ 5 | 0.0021 | 0.104 | 0.072 | hold |
 | miscounts at 1.2 × the ring's highest frequency (D12) | 0 | 0 at 3175 MHz | 0 at 2237 MHz | 0 at 4695 MHz | divck |
+| wrong-way periods over the 14 adjacent ratio changes launched at fdiv's fall (R11) | 0 | 0 | 0 | 0 | divhop |
+| near_lo sets above vwlo / near_hi sets below vwhi (D4) | 15–60 mV | 41.6 / 37.2 mV | 46.8 / 43.0 mV | 40.4 / 34.5 mV | win |
+| win power / charge on vctrl at each ref edge | ≤ 100 µW / ≤ 1 fC | 8.8 µW / 0.07 fC | 5.9 µW / 0.08 fC | 14.0 µW / 0.03 fC | win |
 | shortest gated-clock pulse, % of period (D6) | ≥ 45 | 48.97 | 48.82 | 48.82 | gate |
 | duty at clk_out0 | 45–55 % | 50.9 | 51.1 | 51.1 | gate |
 
@@ -155,28 +159,38 @@ of vbn's noise cancels, and reads it two to three times lower (previous section)
 
 ## What was run and what was not
 
-Run in the CI run, at tt, ss_hot and ff_cold: the osc bench at 18 supply and temperature conditions
-a corner, the loop bench (tt: the full acquisition; ss_hot and ff_cold: the two runs), the model
-bench with its block fits, the jitter bench, the hold, divck and gate benches, the pump bench over 30
-mismatch seeds at tt, and the two planted faults (`cp_tail_mismatch`, caught by pump_offset, and
-`lf_c1_small`, C1 drawn at C2's size, caught by peaking).
+Run in the CI run of 819b513, at tt, ss_hot and ff_cold: the osc bench at 18 supply and temperature
+conditions a corner, the loop bench (tt: the full acquisition from vpre in the model's band; ss_hot
+and ff_cold: the two runs), the model bench with its block fits, the jitter bench, the hold, divck,
+divhop, gate and win benches, the pump bench over 30 mismatch seeds at tt, the logic bench at tt (the
+reset test and eleven cocotb cases of `rr_ctrl` in Icarus closed around the model fitted at tt, and
+at −40 and 125 °C for the ring alone), and the three planted faults (`cp_tail_mismatch`, caught by
+pump_offset; `lf_c1_small`, C1 drawn at C2's size, caught by peaking; `logic_hold_with_gate`, the
+watchdog raising hold together with closing the gate, caught by logic_failures). `make rtl-test`
+(the logic's unit testbenches, Verilator lint, Yosys synthesis to 1770 generic cells) ran before it.
 
-Not run: anything extracted (nothing is drawn), the logic, the firmware and the agreement of the
-model with the transistor loop (none is built yet), and the crossings of slow against fast corners.
-The full acquisition on transistors ran at ss_hot and ff_cold only outside CI, on the ring of four
-copies and the previous divider (`signoff sim` of the loop bench, 2026-12-21, locked at both;
-`doc/notes/ring-four-copies.md`). The jitter figures are estimates from impulse sensitivity and
-.noise, never from a noisy transient. The bias_noise bench ran only as `signoff sim` on the
-committed bench. The block powers of the architecture's budget are not measured one by one by a
-committed bench, except the ring's (jitter bench), the converter's and buffers' (gate bench, 0.26
-and 1.40 mW at tt), the pump's (109 to 166 µW over the 30 seeds at tt, pump bench) and the bias
-generator's (bias_noise bench).
+Not run: anything extracted (nothing is drawn), the firmware, the logic's OpenROAD flow and the
+agreement of the model with the transistor loop (none is built yet), and the crossings of slow
+against fast corners. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI,
+on the ring of four copies and the previous divider, before win was added (`signoff sim` of the loop
+bench, 2026-12-21, locked at both; `doc/notes/ring-four-copies.md`). The jitter figures are
+estimates from impulse sensitivity and .noise, never from a noisy transient, and their decks do not
+hold win. The bias_noise bench ran only as `signoff sim` on the committed bench. The block powers of
+the architecture's budget are not measured one by one by a committed bench, except the ring's
+(jitter bench), the converter's and buffers' (gate bench, 0.26 and 1.40 mW at tt), the pump's (109 to
+166 µW over the 30 seeds at tt, pump bench), the bias generator's (bias_noise bench) and win's (win
+bench). The pump's offset figure moves by up to some tens of picoseconds with the time step
+(`doc/notes/pump-offset-timestep.md`).
 
 ## Known limits
 
 - The ring draws 4.5 mW against its 3 mW budget, the price of its lower phase noise; the loop's
-  power row is met with 9.98 mW at tt.
+  power row is met with 9.99 mW at tt.
 - The bias generator's white noise is 9.06 nV/√Hz at ss_hot against its 8 nV/√Hz budget, and it
   draws 3.58 mW at the window's fast end at ff_cold against 3 mW.
-- The sign-off took 226.3 CPU-minutes and 53.0 min on 8 cores in the CI run, against 200 and 45. The full acquisition at tt alone took 45 min (23.5 ms a step), and the
-  two runs at ss_hot and ff_cold 30.4 and 29.8 CPU-minutes (`doc/notes/run-time-budget.md`).
+- The sign-off took 245.1 CPU-minutes and 49.5 min on 8 cores in the CI run of 819b513, against 200
+  and 45. The full acquisition at tt took 39.6 min (23.3 ms a step), and the two runs at ss_hot and
+  ff_cold 32.4 and 31.3 CPU-minutes (`doc/notes/run-time-budget.md`).
+- The drift case of the logic bench (table built on the −40 °C ring, loop warmed to 125 °C) keeps
+  its band and lock, because the tt ring drifts 14 to 18 % at vpre, so the logic's relock on a
+  near-edge flag is covered only by the near-edge case, which scales the ring by 2.52.

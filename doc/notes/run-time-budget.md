@@ -155,6 +155,6 @@ minutes and the three faults after another 8.0, the pump's 30 seeds last.
 
 Both budgets are still missed, after four recorded attempts, and the row stays on the pending
 list. The agree bench still to come runs the whole transistor deck at three corners (about 25
-CPU-minutes a corner at today's step cost for two responses of about 0.6 us each), so the budget
+CPU-minutes a corner at today's step cost for two responses of about 0.6 us each, an estimate), so the budget
 cannot hold the specification's runs at this cost of a step. Halving the step needs a deck of about
 220 PSP devices, against 446 today.
