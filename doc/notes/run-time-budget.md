@@ -154,7 +154,8 @@ took win 14, divhop 13, logic 3 and its fault 3. The specification's benches end
 minutes and the three faults after another 8.0, the pump's 30 seeds last.
 
 Both budgets are still missed, after four recorded attempts, and the row stays on the pending
-list. The agree bench still to come runs the whole transistor deck at three corners (about 25
-CPU-minutes a corner at today's step cost for two responses of about 0.6 us each, an estimate), so the budget
-cannot hold the specification's runs at this cost of a step. Halving the step needs a deck of about
+list. The agree bench still to come runs the whole transistor deck at three corners; a first cut of it,
+not yet in the sign-off, took 35.8 CPU-minutes at tt (1.54 us of transient at 25.3 ms a step,
+`signoff sim` of the agree bench on its own branch), so the budget cannot hold the specification's
+runs at this cost of a step.  Halving the step needs a deck of about
 220 PSP devices, against 446 today.
