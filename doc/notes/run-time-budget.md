@@ -157,5 +157,5 @@ Both budgets are still missed, after four recorded attempts, and the row stays o
 list. The agree bench still to come runs the whole transistor deck at three corners; a first cut of it,
 not yet in the sign-off, took 35.8 CPU-minutes at tt (1.54 us of transient at 25.3 ms a step,
 `signoff sim` of the agree bench on its own branch), so the budget cannot hold the specification's
-runs at this cost of a step.  Halving the step needs a deck of about
-220 PSP devices, against 446 today.
+runs at this cost of a step. Halving the step needs a deck of about 220 PSP devices, against 446
+today.
