@@ -2,6 +2,7 @@
 #   make netlist   re-netlist every analog/*.sch with xschem (the .spice files are generated, committed)
 #   make loop      the main job: the locked transistor loop at tt, with doc/plots/lock.png
 #   make model     the model bench at one corner: block fits, bandwidth, peaking and hops
+#   make agree     the agree bench at one corner (model against transistors on both steps), with doc/plots/agree.png
 #   make phase-noise   the jitter bench at tt and doc/plots/phase_noise.png (not in CI)
 #   make tuning    the osc bench at tt, 1.2 V, 27 C and doc/plots/tuning.png (not in CI)
 #   make div-margin    the divider alone at CORNER and FCK (Hz): every ratio counted (not in CI)
@@ -28,7 +29,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model behav test phase-noise tuning div-margin div-hops-rise rtl-test
+.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise rtl-test
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -50,6 +51,13 @@ loop:
 model:
 	$(check_corner)
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The model against the transistor loop on a phase step and a ratio step at one corner, then its plot.
+agree:
+	$(check_corner)
+	signoff sim $(CONFIG) agree --corner $(CORNER)
+	python3 benches/plot_agree.py build/signoff/rollingrate.sim.agree/spec/agree/$(CORNER) doc/plots/agree.png \
+	  "agree bench at $(CORNER), schematic, make agree at commit $$(git describe --always --dirty)"
 
 # Output phase noise by source at tt from the jitter bench (an estimate; not run by CI).
 # signoff sim exits non-zero while the row is missed; the plot reads what this run wrote (the run

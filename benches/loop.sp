@@ -13,36 +13,19 @@ rollingrate loop bench: the transistor loop acquires lock at N = 15 (960 MHz) fr
 .param fref=64e6 tref={1/fref}
 .csparam vdd_c={vdd}
 
-Vvdd vdd 0 {vdd}
-
-* reference: 100 ps edges behind 100 ohm, then two kit inverters on their own supply (kept out of the macro's power)
-Vddr vddr 0 {vdd}
+* the macro and its reference path; the reference source, ratio and hold are this deck's
+.include $ROOT/benches/loop/macro.sp
 Vref refs 0 pulse(0 {vdd} {tref/4} 100p 100p {tref/2-100p} {tref})
-Rref refs refr 100
-xrefa refm refr vddr 0 sg13g2_inv_2
-xrefb ref refm vddr 0 sg13g2_inv_2
-Ven en 0 {vdd}
-Vclken clk_en 0 {vdd}
 * p = 7: N = 8 + 7 = 15
 Vp0 p0 0 {vdd}
 Vp1 p1 0 {vdd}
 Vp2 p2 0 {vdd}
-Vb0 band0 0 {band0_c*vdd}
-Vb1 band1 0 {band1_c*vdd}
-Vb2 band2 0 {band2_c*vdd}
 * hold ties vctrl to vpre until trel, then the loop acquires by itself
 .param trel={2*tref}
 .csparam trel_c={trel}
 Vhold hold 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
-
-xpll vdd 0 ref en hold band0 band1 band2 p0 p1 p2 clk_en fdiv near_lo near_hi clk_out0 clk_out1 clk_out2 clk_out3 pll_top
 * start the ring from an unbalanced state (a differential ring can rest at its symmetric point)
 .ic v(xpll.ckp)={vdd} v(xpll.ckn)={0.5*vdd}
-* each clock output loaded with 0.5 pF
-Cl0 clk_out0 0 0.5p
-Cl1 clk_out1 0 0.5p
-Cl2 clk_out2 0 0.5p
-Cl3 clk_out3 0 0.5p
 
 .control
 set num_threads=1

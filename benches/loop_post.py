@@ -61,8 +61,11 @@ class Unmeasurable(Exception):
     pass
 
 
-def read_data(folder):
-    path = Path(folder) / "loop.dat"
+COLUMNS = ("clk_out0", "ref", "fdiv", "vctrl", "hold", "up", "dn")
+
+
+def read_data(folder, name="loop.dat", columns=COLUMNS):
+    path = Path(folder) / name
     if not path.is_file():
         raise Unmeasurable(f"no data file {path}")
     with open(path) as handle:
@@ -72,9 +75,9 @@ def read_data(folder):
         raise Unmeasurable(f"{path}: unreadable (header {names[:8]}, {values.size} numbers)")
     table = values.reshape(-1, len(names))
     data = {name: table[:, i] for i, name in enumerate(names)}
-    for name in ("clk_out0", "ref", "fdiv", "vctrl", "hold", "up", "dn"):
-        if name not in data:
-            raise Unmeasurable(f"{path} has no column {name}")
+    for column in columns:
+        if column not in data:
+            raise Unmeasurable(f"{path} has no column {column}")
     if np.any(np.diff(data["time"]) < 0):
         raise Unmeasurable(f"{path}: time goes back")
     # ngspice steps below a femtosecond after a breakpoint, finer than the file's digits: keep the first

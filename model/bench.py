@@ -45,7 +45,7 @@ def hop(params, a, b, bands, timing):
     return pll.band_hop(params, a, bands[a], b, bands[b], timing)
 
 
-def main():
+def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     timing = read_timing()
 
@@ -66,6 +66,15 @@ def main():
     figure("div_high_cycles", params.div_high)
     figure("tau_bias_ns", params.tau_bias * 1e9)
     figure("vpre_v", params.vpre)
+    figure("fit_cpu_min", fit_cpu / 60)
+
+    # the agree bench goes on from the same fit to the transistor deck
+    if argv == ["agree"]:
+        from benches.agree.bench import run
+        run(folder, params, timing)
+        return
+    if argv:
+        sys.exit(f"model: unknown arguments {argv} (none, or agree)")
 
     bands = pll.table(params, timing)
     freqs = np.concatenate([np.linspace(10e3, 1e6, 100), np.linspace(1e6, params.fref / 2, 2000)[1:]])
@@ -102,9 +111,8 @@ def main():
     if relock:
         figure("band_hop_relock_us", worst(relock, max)[1] * 1e6)
 
-    figure("fit_cpu_min", fit_cpu / 60)
     figure("model_cpu_min", (time.process_time() + children_cpu() - started) / 60)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

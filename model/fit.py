@@ -2,6 +2,7 @@ import math
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -433,3 +434,30 @@ def fit(workdir, n_list=range(8, 16), workers=2):
         vdd=vdd, vwlo=taps["vwlo"], vpre=taps["vpre"], vwhi=taps["vwhi"], fref=FREF,
         r=r, c1=c1, c2=c2, g_leak=max(g_leak, 0.0), r_hold=r_hold, t_rst=t_rst, t_div=t_div, div_high=div_high,
         tau_bias=max(tau, 10e-12), pump_v=pump[0], iup=pump[1], idn=pump[2], idle=pump[3], ring=ring)
+
+
+def refine_band(workdir, params, band, voltages):
+    """The band's curve over the span of voltages alone, through the ring measured at each of them:
+    a quadratic through the window's three points is off by up to about 1 % between them. Beyond the
+    span ln f continues linearly. Returns the new Params and the measured frequencies."""
+    coeffs = params.ring[band][2]
+    measured = {}
+    ring = Ring(Path(workdir) / "ring_refine", params.vdd, params.vpre)
+    try:
+        for v in sorted(voltages):
+            measured[v] = ring.frequency(band, v, math.exp(np.polyval(coeffs, v)))
+    finally:
+        ring.close()
+    curves = dict(params.ring)
+    curves[band] = span_curve(measured)
+    return replace(params, ring=curves), measured
+
+
+def span_curve(measured):
+    """(v_lo, v_hi, coefficients of ln f) through every measured point {v: f}, over their span."""
+    if len(measured) < 2:
+        raise SimulationError(f"a curve needs two points or more, not {len(measured)}")
+    v, f = zip(*sorted(measured.items()))
+    if not all(value > 0 and np.isfinite(value) for value in f) or len(set(v)) < len(v):
+        raise SimulationError(f"ring frequencies {f} at {v}: not a curve")
+    return v[0], v[-1], np.polyfit(v, np.log(f), len(v) - 1)

@@ -52,22 +52,22 @@ def figure(name, value):
 
 # decks
 
-def deck_parts(path, params=None, lines=()):
+def deck_parts(path, params=None, lines=(), cells=KIT_CELLS):
     """Title, and the kit cells, the run's parameters and lines ahead of the committed deck's body."""
     title, body = Path(path).read_text().split("\n", 1)
-    parts = [kit_cells(KIT_CELLS)]
+    parts = [kit_cells(cells)]
     parts += [f".param {name}={value:.12g}" for name, value in (params or {}).items()]
     parts += list(lines)
     return title, "\n".join(parts) + "\n" + body.replace("$ROOT", str(ROOT))
 
 
-def deck_text(path, params=None, lines=()):
+def deck_text(path, params=None, lines=(), cells=KIT_CELLS):
     """The corner's header and cells ahead of deck_parts."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
-    title, body = deck_parts(path, params, lines)
+    title, body = deck_parts(path, params, lines, cells)
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
@@ -138,10 +138,10 @@ def check_start(figures, n=N):
         raise Void(f"start phase {phase:.4g} ps and first step of vctrl {step:.4g} mV: not a correction")
 
 
-def capture_state(folder, params, lines):
+def capture_state(folder, params, lines, deck=PRESET_DECK, cells=KIT_CELLS):
     """Ring, divider and gate nodes a quarter output cycle after the first ckd edge that follows fdiv's
-    second high time, in a run from the same start with hold asserted (a held PFD pumps nothing)."""
-    title, body = deck_parts(PRESET_DECK, params | {"hold_c": 1}, lines)
+    second high time, in a run of the deck from the same start with hold asserted (a held PFD pumps nothing)."""
+    title, body = deck_parts(deck, params | {"hold_c": 1}, lines, cells)
     body = re.sub(r"^\.control.*?^\.endc\s*$|^\.end\s*$", "", body, flags=re.S | re.M)
     session = Session(folder, "state", title, body)
     try:

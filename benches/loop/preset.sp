@@ -14,31 +14,15 @@ rollingrate loop bench, transistor run: the loop started in lock in the model's 
 .param fref=64e6 tref={1/fref}
 .csparam vdd_c={vdd} terror_c={terror}
 
-Vvdd vdd 0 {vdd}
-
+.include $ROOT/benches/loop/macro.sp
 * reference as in benches/loop.sp; its first edge is set once the probe has found the first fdiv edge
-Vddr vddr 0 {vdd}
 Vref refs 0 pulse(0 {vdd} {tref/4} 100p 100p {tref/2-100p} {tref})
-Rref refs refr 100
-xrefa refm refr vddr 0 sg13g2_inv_2
-xrefb ref refm vddr 0 sg13g2_inv_2
-Ven en 0 {vdd}
-Vclken clk_en 0 {vdd}
 * p = 7: N = 8 + 7 = 15
 Vp0 p0 0 {vdd}
 Vp1 p1 0 {vdd}
 Vp2 p2 0 {vdd}
-Vb0 band0 0 {band0_c*vdd}
-Vb1 band1 0 {band1_c*vdd}
-Vb2 band2 0 {band2_c*vdd}
 * released from the start in the judged run
 Vhold hold 0 {hold_c*vdd}
-
-xpll vdd 0 ref en hold band0 band1 band2 p0 p1 p2 clk_en fdiv near_lo near_hi clk_out0 clk_out1 clk_out2 clk_out3 pll_top
-Cl0 clk_out0 0 0.5p
-Cl1 clk_out1 0 0.5p
-Cl2 clk_out2 0 0.5p
-Cl3 clk_out3 0 0.5p
 
 .control
 set num_threads=1

@@ -61,6 +61,7 @@ The converter's delay is left out of `t_div`. It only moves the static phase.
 |---|---|
 | `Params` | every fitted value, with `vdd`, `vwlo`, `vpre`, `vwhi` and `fref` |
 | `fit(workdir, n_list, workers)` | `Params` for the corner of the environment, with `workers` block simulations at a time (2 unless given) |
+| `refine_band(workdir, params, band, voltages)` | `Params` with the band's curve through the ring measured at each of voltages, over their span, and the measured frequencies |
 | `lock_point(params, n, band)` | vctrl where f_b(v) = n·fref |
 | `kvco(params, band, v)` | abs(df/dv) in Hz/V |
 | `pump_current(params, v)` | the mean of Iup and Idn in A |
@@ -87,3 +88,43 @@ point and d ln f/dV of every N, and then these figures.
 | `hop_settle_us` | every adjacent pair in one band, both ways, from the launch at fdiv's fall until the output frequency averaged over each reference cycle stays within 0.1 % of N'·fref |
 | `band_hop_relock_us` | every adjacent pair that changes band, both ways, from the request until the lock detector's lock |
 | `fit_cpu_min`, `model_cpu_min` | CPU time of the simulations and of the model |
+
+## Agreement with the transistors
+
+`python3 -m model.bench agree` is the `agree` bench. After the same fit it runs the model and then
+the corner's whole transistor deck (`benches/agree/step.sp`) through the same two steps, and
+compares them edge for edge.
+
+1. N = 15's band comes from the model's band search, and the ratio step 14 → 15 runs in it at every
+   corner.
+2. The fit's ring bench measures that band at the model's lock voltages of N = 13.5, 14.5 and 15.5,
+   and the band's curve becomes the quadratic through these three points over their span
+   (`refine_band`). The window's quadratic is off by up to about 1 % between its points, which would
+   start the transistors out of lock (`doc/notes/agree-start-frequency.md`).
+3. The model locks at N = 14 from its lock point and runs 300 reference cycles. The next reference
+   edge is edge 0. The model's state a quarter cycle before it (vctrl and C1) and its phase at it are
+   the transistors' start.
+4. From edge 4 every reference edge is Tref/8 late. The ratio request comes three quarters of a
+   cycle after the edge from which the model's phase error stays within 5 % of the step, plus four
+   cycles, and is launched at fdiv's next fall. The run ends four cycles after the model's
+   frequency, averaged over each reference cycle, has come to stay within 5 % of the step of N'·fref.
+5. The transistor deck starts with the ring, converter and divider nodes of a held run of the same
+   deck, vctrl and C1 at the model's state, and its reference placed so that fdiv is off it by the
+   model's phase. The ratio bit p0 comes from a kit flip-flop clocked at fdiv's fall, as the logic
+   launches it.
+
+| figure | definition |
+|---|---|
+| `phase_step_err_pct` | largest abs(model − transistors) of t(fdiv) − t(ref) at the PFD, over the edges from the phase step to the request, as a percentage of Tref/8 |
+| `freq_step_err_pct` | largest abs(model − transistors) of the output frequency averaged over each reference cycle, over the cycles from the request to the end, as a percentage of fref |
+| `phase_worst_edge`, `freq_worst_cycle` | where each worst difference lies |
+| `start_phase_ps`, `start_err_ps` | the transistors' phase at edge 0, and the largest difference before the step |
+| `static_phase_model_ps`, `static_phase_transistors_ps` | each loop's phase at the request edge |
+| `ratio_step_period` | the transistors' first fdiv period of N = 15; the run is void unless every period before it counts 14 and every one from it 15 |
+| `span_low`, `span_mid`, `span_high` | the refined band's points (N = 13.5, 14.5, 15.5): vctrl and the measured frequency |
+| `request_edge`, `last_edge`, `band` | the run as the model planned it |
+
+The run is also void when the transistors start more than 20 ps away from the model's phase. The
+transistors' frequency counts clk_out0's rising edges, interpolated at each reference edge. Both
+responses are written to `traces.txt` in the run folder, which `benches/plot_agree.py` draws
+(`make agree`).
