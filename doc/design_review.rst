@@ -232,5 +232,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The agreement's ratio step 14 to 15 crosses a band at tt, so it is a relock, not a ratio step.
      - medium
      - The step runs in N = 15's band at every corner.
-     - ``agree`` bench prints the band it ran in
-     - open: ``rollingrate:spec:agree_phase``, ``rollingrate:spec:agree_freq``
+     - ``agree`` bench prints the band it ran in, and its transistor deck's fdiv periods must count
+       14 up to the step and 15 from it
+     - done: the step ran in band 3 / 5 / 1 at tt / ss_hot / ff_cold, N = 15's band; agree_phase
+       3.6 / 5.0 / 2.5 %, agree_freq 2.6 / 3.0 / 2.0 % (agree bench, ``signoff sim``)

@@ -453,6 +453,14 @@ def refine_band(workdir, params, band, voltages):
     return replace(params, ring=curves), measured
 
 
+def scale_band(params, band, ratio):
+    """Params with every frequency of the band multiplied by ratio."""
+    v_lo, v_hi, coeffs = params.ring[band]
+    curves = dict(params.ring)
+    curves[band] = (v_lo, v_hi, np.concatenate([coeffs[:-1], [coeffs[-1] + math.log(ratio)]]))
+    return replace(params, ring=curves)
+
+
 def span_curve(measured):
     """(v_lo, v_hi, coefficients of ln f) through every measured point {v: f}, over their span."""
     if len(measured) < 2:

@@ -191,3 +191,30 @@ def test_span_curve_of_too_few_or_bad_points_fails(measured):
     from model.fit import span_curve
     with pytest.raises(SimulationError):
         span_curve(measured)
+
+
+def test_scale_band_moves_every_frequency_of_the_band_alone():
+    from model.fit import scale_band, span_curve
+    from model.pll import Params, ring_frequency
+
+    curves = {3: span_curve({0.44: 868e6, 0.42: 930e6, 0.40: 992e6}), 4: span_curve({0.44: 1e9, 0.40: 1.1e9})}
+    params = Params(vdd=1.2, vwlo=0.24, vpre=0.39, vwhi=0.54, fref=FREF, r=2e3, c1=140e-12, c2=7e-12, g_leak=0,
+                    r_hold=4e3, t_rst=200e-12, t_div=300e-12, div_high=1, tau_bias=1e-9, pump_v=(0.24, 0.54),
+                    iup=(25e-6, 25e-6), idn=(25e-6, 25e-6), idle=(0, 0), ring=curves)
+    scaled = scale_band(params, 3, 0.997)
+    for v in (0.35, 0.41, 0.43, 0.5):
+        assert ring_frequency(scaled, 3, v) == pytest.approx(0.997 * ring_frequency(params, 3, v), rel=1e-12)
+        assert ring_frequency(scaled, 4, v) == ring_frequency(params, 4, v)
+
+
+def test_level_reads_the_transistors_against_the_model():
+    from benches.agree.bench import level
+
+    k_last = 6
+    data, ref, _, clock = record(np.zeros(k_last + 3), k_last + 5, k_last)
+    freq = cycle_frequency(ref[:3], clock)
+    # edges read from the sampled record differ from the exact ones by a few parts in 1e4
+    assert level(data, freq * 1.003, 2) == pytest.approx(1 / 1.003, abs=3e-4)
+    assert level(data, freq / 1.003, 2) == pytest.approx(1.003, abs=3e-4)
+    with pytest.raises(Unmeasurable):
+        level(data, freq, 40)

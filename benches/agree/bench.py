@@ -8,7 +8,7 @@ from benches import loop_post
 from benches.loop.bench import (KIT_CELLS, band_bits, capture_state, deck_figures, deck_text, figure, ic_lines, pfd_idle,
                                 run_deck)
 from model import pll
-from model.fit import refine_band
+from model.fit import refine_band, scale_band
 from model.spice import SimulationError, children_cpu
 
 DECK = Path(__file__).resolve().parent / "step.sp"
@@ -26,6 +26,9 @@ SETTLED = 0.05         # a response has ended once it stays within 5 % of its st
 MARGIN = 4             # reference cycles kept after a response has ended
 TAIL = 200             # cycles the model runs past a step to see it end
 START_TOLERANCE = 20e-12
+CALIBRATION_EDGES = 2  # cycles of the transistors' start that set the band's level
+NEVER = 10 ** 6        # an edge beyond every run
+MAX_LEVEL = 0.02
 
 
 class Void(Exception):
@@ -153,49 +156,85 @@ def write_traces(path, error_model, freq_model, error, freq):
 
 # the bench
 
+def transistor_run(folder, params, start, state, phase, k_step, k_request, k_last):
+    """The deck from the model's start and the held run's ring, converter and divider nodes."""
+    vdd = params.vdd
+    deck_params = {"hold_c": 0, "phase": phase, "kstep": k_step, "kreq": k_request, "kend": k_last}
+    filter_state = {"xpll.vctrl": float(start[0]), "xpll.xlf.vc1": float(start[1])}
+    output = run_deck(folder, deck_text(DECK, state["params"] | deck_params,
+                                        ic_lines(state["nodes"] | filter_state | pfd_idle(vdd)), CELLS))
+    return deck_figures(output, ECHOES), loop_post.read_data(folder, "agree.dat", COLUMNS)
+
+
+def held_state(folder, params, band, start):
+    vdd = params.vdd
+    deck_params = band_bits(band) | {"phase": 0.0, "kstep": NEVER, "kreq": NEVER, "kend": NEVER}
+    filter_state = {"xpll.vctrl": float(start[0]), "xpll.xlf.vc1": float(start[1])}
+    unbalanced = {"xpll.ckp": vdd, "xpll.ckn": 0.5 * vdd}
+    nodes, t_capture = capture_state(folder, deck_params, ic_lines(unbalanced | filter_state | pfd_idle(vdd)),
+                                     DECK, CELLS)
+    figure("state_capture_ns", t_capture * 1e9)
+    figure("state_nodes", len(nodes))
+    return {"params": band_bits(band), "nodes": nodes}
+
+
+def level(data, freq_model, edges):
+    """The transistors' output frequency over the first cycles against the model's."""
+    t = data["time"]
+    half = loop_post.supply(data) / 2
+    ref = loop_post.crossings(t, data["ref"], half)
+    clock = loop_post.crossings(t, data["clk_out0"], half)
+    if ref.size < edges + 1:
+        raise loop_post.Unmeasurable(f"{ref.size} reference edges in the calibration run")
+    return float(np.mean(cycle_frequency(ref[:edges + 1], clock)) / np.mean(freq_model[:edges]))
+
+
 def run(folder, params, timing):
     """After the fit: the model's run, then the transistor deck from the model's start, and the comparison."""
     started = time.process_time()
     cpu = children_cpu()
+    folder = Path(folder)
     band = pll.band_search(params, N_TO, timing)
     span = [pll.lock_point(params, n, band) for n in SPAN]
     params, measured = refine_band(folder, params, band, span)
     for name, v in zip(("low", "mid", "high"), span):
         figure(f"span_{name}_v", v)
         figure(f"span_{name}_mhz", measured[v] / 1e6)
-    v14 = pll.lock_point(params, N_FROM, band)
+
+    # The pump's pulses and the macro around the ring move its frequency by a few tenths of a percent
+    # from the ring bench's, so the loop would not start in lock: the band's level is taken from the
+    # transistors' first cycles at the model's start, with no step, and the start is set again.
+    loop, start = model_loop(params, band, None, CALIBRATION_EDGES)
+    error_model, freq_model = model_traces(loop)
+    state = held_state(folder / "transistors" / "state", params, band, start)
+    _, data = transistor_run(folder / "calibration", params, start, state, float(error_model[0]), NEVER, NEVER,
+                             CALIBRATION_EDGES)
+    ratio = level(data, freq_model, CALIBRATION_EDGES)
+    if abs(ratio - 1) > MAX_LEVEL:
+        raise SimulationError(f"the transistors run {100 * (ratio - 1):.3g} % off the model at its start")
+    params = scale_band(params, band, ratio)
+    figure("level_pct", 100 * (ratio - 1))
+
     k_request, k_last = plan(params, band)
     loop, start = model_loop(params, band, k_request, k_last)
     error_model, freq_model = model_traces(loop)
     figure("band", band)
-    figure("vlock_n14_v", v14)
+    figure("vlock_n14_v", pll.lock_point(params, N_FROM, band))
     figure("request_edge", k_request)
     figure("last_edge", k_last)
     figure("model_start_phase_ps", error_model[0] * 1e12)
     figure("model_cpu_min", (time.process_time() - started) / 60)
 
-    vdd = params.vdd
-    deck_params = band_bits(band) | {"phase": float(error_model[0]), "kstep": STEP_EDGE, "kreq": k_request,
-                                     "kend": k_last}
-    filter_state = {"xpll.vctrl": float(start[0]), "xpll.xlf.vc1": float(start[1])}
-    unbalanced = {"xpll.ckp": vdd, "xpll.ckn": 0.5 * vdd}
-    folder = Path(folder) / "transistors"
-    state, t_capture = capture_state(folder / "state", deck_params,
-                                     ic_lines(unbalanced | filter_state | pfd_idle(vdd)), DECK, CELLS)
-    figure("state_capture_ns", t_capture * 1e9)
-    figure("state_nodes", len(state))
-    output = run_deck(folder, deck_text(DECK, deck_params | {"hold_c": 0},
-                                        ic_lines(state | filter_state | pfd_idle(vdd)), CELLS))
-    figures = deck_figures(output, ECHOES)
-    data = loop_post.read_data(folder, "agree.dat", COLUMNS)
+    run_folder = folder / "transistors"
+    figures, data = transistor_run(run_folder, params, start, state, float(error_model[0]), STEP_EDGE, k_request,
+                                   k_last)
     found, error, freq = compare(data, error_model, freq_model, 1 / params.fref, params.fref, k_request, k_last)
-    write_traces(folder / "traces.txt", error_model, freq_model, error, freq)
+    write_traces(run_folder / "traces.txt", error_model, freq_model, error, freq)
     figures |= found
-    figures |= loop_post.run_time(folder)
+    figures |= loop_post.run_time(run_folder)
     if abs(figures["start_phase_ps"] * 1e-12 - error_model[0]) > START_TOLERANCE:
         raise Void(f"the transistors start at {figures['start_phase_ps']:.4g} ps, the model at "
                    f"{error_model[0] * 1e12:.4g} ps")
     for name, value in figures.items():
         figure(name, value)
     figure("cpu_min", (children_cpu() - cpu + time.process_time() - started) / 60)
-

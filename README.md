@@ -109,7 +109,8 @@ corner guard, then the whole sign-off with its CPU-minutes and wall time:
 
     make test
 
-`make loop CORNER=ss_hot` and `make model CORNER=ss_hot` run another corner, and an unknown corner
+`make loop CORNER=ss_hot` and `make model CORNER=ss_hot` run another corner, `make agree` runs the
+agree bench at one corner and draws `doc/plots/agree.png`, and an unknown corner
 (e.g. `nokit`) is refused with the list of known ones. `make phase-noise` writes
 `doc/plots/phase_noise.png` from the jitter bench at tt, `make tuning` the tuning curves and
 `make div-margin` runs the divider alone above its rated frequency (none part of CI).
@@ -117,7 +118,7 @@ corner guard, then the whole sign-off with its CPU-minutes and wall time:
 The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem, Icarus, Verilator,
 Yosys (with `read_slang`) and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-(`signoff/pending`), which CI prints. The Python packages (numpy, matplotlib, pytest) come from PyPI
+(`signoff/pending`), which CI prints. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
 into a venv that `.ci/run` makes.
 
 ## Documents

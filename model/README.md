@@ -62,6 +62,7 @@ The converter's delay is left out of `t_div`. It only moves the static phase.
 | `Params` | every fitted value, with `vdd`, `vwlo`, `vpre`, `vwhi` and `fref` |
 | `fit(workdir, n_list, workers)` | `Params` for the corner of the environment, with `workers` block simulations at a time (2 unless given) |
 | `refine_band(workdir, params, band, voltages)` | `Params` with the band's curve through the ring measured at each of voltages, over their span, and the measured frequencies |
+| `scale_band(params, band, ratio)` | `Params` with every frequency of the band multiplied by ratio |
 | `lock_point(params, n, band)` | vctrl where f_b(v) = n·fref |
 | `kvco(params, band, v)` | abs(df/dv) in Hz/V |
 | `pump_current(params, v)` | the mean of Iup and Idn in A |
@@ -104,11 +105,15 @@ compares them edge for edge.
 3. The model locks at N = 14 from its lock point and runs 300 reference cycles. The next reference
    edge is edge 0. The model's state a quarter cycle before it (vctrl and C1) and its phase at it are
    the transistors' start.
-4. From edge 4 every reference edge is Tref/8 late. The ratio request comes three quarters of a
+4. The deck runs two reference cycles from that start with no step, and the band's curve is scaled
+   by the ratio of the transistors' frequency over them to the model's (`level_pct`, `scale_band`):
+   at ss_hot the ring in the macro runs 0.26 % slower than the ring bench at the same vctrl. The
+   model's start is then set again.
+5. From edge 4 every reference edge is Tref/8 late. The ratio request comes three quarters of a
    cycle after the edge from which the model's phase error stays within 5 % of the step, plus four
    cycles, and is launched at fdiv's next fall. The run ends four cycles after the model's
    frequency, averaged over each reference cycle, has come to stay within 5 % of the step of N'·fref.
-5. The transistor deck starts with the ring, converter and divider nodes of a held run of the same
+6. The transistor deck starts with the ring, converter and divider nodes of a held run of the same
    deck, vctrl and C1 at the model's state, and its reference placed so that fdiv is off it by the
    model's phase. The ratio bit p0 comes from a kit flip-flop clocked at fdiv's fall, as the logic
    launches it.
@@ -122,6 +127,7 @@ compares them edge for edge.
 | `static_phase_model_ps`, `static_phase_transistors_ps` | each loop's phase at the request edge |
 | `ratio_step_period` | the transistors' first fdiv period of N = 15; the run is void unless every period before it counts 14 and every one from it 15 |
 | `span_low`, `span_mid`, `span_high` | the refined band's points (N = 13.5, 14.5, 15.5): vctrl and the measured frequency |
+| `level_pct` | the transistors' frequency over the first two cycles against the model's, less 100 % |
 | `request_edge`, `last_edge`, `band` | the run as the model planned it |
 
 The run is also void when the transistors start more than 20 ps away from the model's phase. The
