@@ -1,12 +1,11 @@
-import os
 import time
 from pathlib import Path
 
 import numpy as np
 
 from benches import loop_post
-from benches.loop.bench import (KIT_CELLS, band_bits, capture_state, deck_figures, deck_text, figure, ic_lines, pfd_idle,
-                                run_deck)
+from benches.loop.bench import (KIT_CELLS, band_bits, capture_state, deck_figures, deck_text, figure, ic_lines,
+                                pfd_idle, run_deck)
 from model import pll
 from model.fit import refine_band, scale_band
 from model.spice import SimulationError, children_cpu
