@@ -161,7 +161,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Whole sign-off within 200 CPU-minutes and 45 minutes on 8 cores; step cost halved; every
        run only as long as its figures need.
      - ``.ci/run`` prints the sign-off's CPU-minutes; the loop bench prints its step cost
-     - missed after four recorded attempts: the sign-off took 245.1 CPU-minutes and 49.5 min on 8 cores in the CI run of 819b513 (226.3 and 53.0 before), with the logic bench, the win and divhop benches and the logic fault added; with the cuts without a change of design (doc/notes/run-time-budget.md) the benches that both runs hold took 185 minutes summed over their runs against 202, and the loop at tt 39.6 min against 45.4, with win's 28 devices now in every loop deck; ``R2-signoff-budget``
+     - missed after four recorded attempts: the sign-off took 345.4 CPU-minutes and 58.3 min on 8 cores in the CI run of ceb9c92, with the agree bench at three corners (106 CPU-minutes), and ``.ci/run`` 62.5 min; before it 245.1 and 49.5 in the CI run of 819b513 (226.3 and 53.0 before that), with the logic bench, the win and divhop benches and the logic fault added; with the cuts without a change of design (doc/notes/run-time-budget.md) the benches that both runs hold took 185 minutes summed over their runs against 202, and the loop at tt 39.6 min against 45.4, with win's 28 devices now in every loop deck; ``R2-signoff-budget``
    * - R3
      - The loop and pump benches were driven by ideal 10 ps and 30 ps pulses that the macro never
        sees.
@@ -234,5 +234,6 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The step runs in N = 15's band at every corner.
      - ``agree`` bench prints the band it ran in, and its transistor deck's fdiv periods must count
        14 up to the step and 15 from it
-     - done: the step ran in band 3 / 5 / 1 at tt / ss_hot / ff_cold, N = 15's band; agree_phase
-       3.6 / 5.0 / 2.5 %, agree_freq 2.6 / 3.0 / 2.0 % (agree bench, ``signoff sim``)
+     - done: the step ran in band 3 / 5 / 1 at tt / ss_hot / ff_cold, N = 15's band, and every fdiv
+       period counted 14 before it and 15 from it; agree_phase 3.6 / 5.0 / 2.5 %, agree_freq
+       2.6 / 3.0 / 2.0 % (agree bench, CI run of ceb9c92)

@@ -10,10 +10,11 @@ chosen by a band search with the filter held at a preset, cover the range at eve
 The whole analog loop is on transistors and locks at 960 MHz at every corner. An edge-by-edge model,
 fitted from block simulations at each corner, gives the loop's bandwidth, peaking and hops, and a
 jitter bench estimates the random jitter from impulse sensitivity functions and device noise: 9.2 ps
-rms at the worst corner against the 12 ps row. The control logic `rr_ctrl` (`rtl/`) is written
-in SystemVerilog and checked by its own testbenches and a reset test in Icarus. Its bench closed
-around the model, the firmware and the drawn oscillator come later (`signoff/pending` lists all that
-is not built or not met yet).
+rms at the worst corner against the 12 ps row. The model follows the whole transistor loop through
+a reference phase step and a ratio step within 5 % of each step at every corner. The control logic
+`rr_ctrl` (`rtl/`) is written in SystemVerilog, checked by its own testbenches and a reset test in
+Icarus, and closed around the model in a cocotb bench. The firmware, the logic's flow and the drawn
+oscillator come later (`signoff/pending` lists all that is not built or not met yet).
 
 ## Block diagram
 
@@ -47,9 +48,11 @@ sequence and register table, is `rtl/README.md`.
 
 Every figure is a transistor simulation of the schematic netlists with their estimated wire loads
 (nothing is drawn yet), a figure of the fitted model, an RTL simulation, or an estimate, as the table
-says. All come from the sign-off run of commit 819b513 that `.ci/run` made on a clean clone on
+says. They come from the sign-off run of commit 819b513 that `.ci/run` made on a clean clone on
 2026-12-21 (`signoff run signoff/rollingrate.toml`: 49.5 min and 245.1 CPU-minutes on 8 cores, the
-whole of `.ci/run` 3267 s). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator
+whole of `.ci/run` 3267 s), except the agreement's, which come from the run of ceb9c92 on the same
+day (58.3 min and 345.4 CPU-minutes, `.ci/run` 3751 s). That run gave every other row's worst figure
+to the same digits. "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator
 rows over 1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt (from vpre in
 the band of the model's band search) and the specification's two runs (the model's settling run,
 then the transistor loop started in lock) at ss_hot and ff_cold. `doc/datasheet.md` gives every
@@ -70,6 +73,7 @@ corner.
 | peaking | ≤ 3 dB | 1.99 dB | ss_hot | model |
 | hop_settle | ≤ 3 µs | 1.11 µs | ss_hot | model |
 | band_hop (stretch) | ≤ 8 µs | 1.76 µs | all | model |
+| agree_phase, agree_freq | ≤ 20 % | 4.95 %, 2.97 % (CI run of ceb9c92) | ss_hot | agree, model against schematic |
 | jitter | ≤ 12 ps rms | 9.2 ps (6.4 at tt, 4.0 at ff_cold) | ss_hot | jitter, estimate |
 | logic_failures, logic_hops, logic_refstop | 0, ≥ 14, 1 | 0, 14, 1 | tt | logic, RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | | logic, RTL |
@@ -79,7 +83,7 @@ corner.
 | gate_pulse (own row, D6, S3) | ≥ 45 % | 48.8 % | ss_hot | gate, schematic |
 | win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.4 to 46.8, 34.5 to 43.0 mV | all | win, schematic |
 | win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 14.0 µW, 0.08 fC | ff_cold, ss_hot | win, schematic |
-| agreement, firmware, flow, drawn vco | | not built yet | | pending |
+| firmware, flow, drawn vco | | not built yet | | pending |
 
 The jitter estimate at ss_hot is 7.3 ps from the ring, 4.5 from the filter resistor, 3.4 from the
 bias generator and 0.9 from the pump. The three planted faults (the pump's tail mismatch, C1 drawn at
@@ -92,8 +96,9 @@ beside every row not built yet.
 Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench,
 `make tuning`, drawn before the ring's four copies, which run 0.4 to 1.6 % faster),
 `doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold release at tt, loop bench, CI run of 819b513),
-`doc/plots/lock_behav.png` (the behavioural reference deck), `doc/plots/gate.png` (the clock gate
-opening and closing, gate bench), `doc/plots/phase_noise.png` (output phase noise by source at tt,
+`doc/plots/agree.png` (the model against the transistors on the phase step and the ratio step at
+ss_hot, agree bench, CI run of ceb9c92), `doc/plots/lock_behav.png` (the behavioural reference
+deck), `doc/plots/gate.png` (the clock gate opening and closing, gate bench), `doc/plots/phase_noise.png` (output phase noise by source at tt,
 jitter bench, estimate).
 
 ## Commands

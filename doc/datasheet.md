@@ -5,7 +5,9 @@ with fref = 64 MHz and fout = N·fref for N = 8..15 (512–960 MHz), from 1.14 t
 125 °C. Every figure below comes from the schematic netlists with their estimated wire loads
 (`cparasitic`), because nothing is drawn or extracted yet. Unless a row says otherwise, a figure
 comes from the sign-off run of commit 819b513 that `.ci/run` made on a clean clone on
-2026-12-21 (`signoff run signoff/rollingrate.toml`, called "the CI run" below). Each figure names
+2026-12-21 (`signoff run signoff/rollingrate.toml`, called "the CI run" below). The CI run of
+ceb9c92 on the same day added the agree bench and gave every row's worst figure and every figure of
+the loop bench to the same digits; the agreement figures come from it. Each figure names
 its bench and says whether it is a transistor simulation of the schematic, a figure of the fitted
 model, an RTL simulation, or an estimate.
 
@@ -96,6 +98,8 @@ corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-
 | peaking_max_db | ≤ 3 | 1.85 | 1.99 | 1.77 | model |
 | hop_settle_us, slowest same-band hop | ≤ 3 | 0.87 | 1.11 | 0.72 | model |
 | band_hop_relock_us (stretch) | ≤ 8 | 1.76 | 1.76 | 1.76 | model |
+| phase_step_err_pct, model against transistors (CI run of ceb9c92) | ≤ 20 | 3.56 | 4.95 | 2.49 | agree |
+| freq_step_err_pct, model against transistors (CI run of ceb9c92) | ≤ 20 | 2.56 | 2.97 | 2.01 | agree |
 | rj_ps_rms (estimate, next section) | ≤ 12 | 6.4 | 9.2 | 4.0 | jitter |
 | offset_ps, 30 mismatch seeds (tt only) | ≤ 150 | 11.4 to 85.4 | | | pump |
 | up/dn match at vwlo, vwhi, worst seed (D1) | ≤ 10 % | 8.7 % | | | pump |
@@ -114,6 +118,32 @@ follows the ring's tail current (D5), and by 2.2:1 over the corners, where Icp a
 16.5 to 43.9 µA. The model's s-domain cross-check reads 3 to 6 % narrower than its modulation
 measure, the pump's sampling lag (D9). band_hop_relock_us is the lock detector's least time
 (settle plus two windows), because the loop acquires inside its first two windows.
+
+## Agreement of the model with the transistor loop
+
+The agree bench gives the model, fitted at the corner, and the whole transistor deck the same two
+steps in one transient from a locked start at N = 14 in N = 15's band: a reference phase step of
+Tref/8, then the ratio step 14 → 15 launched at fdiv's fall by a kit flip-flop. Each run lasts until
+the model's responses have stayed within 5 % of each step (`model/README.md`, section "Agreement
+with the transistors"). `doc/plots/agree.png` shows both loops at ss_hot. Every figure is from the
+CI run of ceb9c92, schematic against model.
+
+| quantity | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| band (N = 15's) | | 3 | 5 | 1 |
+| ring in the macro against the ring bench at the start (`level_pct`) | | −0.04 % | −0.26 % | +0.00 % |
+| largest difference before the step (`start_err_ps`) | | 4.6 ps | 10.3 ps | 2.1 ps |
+| agree_phase: worst difference, at reference edge | ≤ 20 % | 3.56 %, 50 | 4.95 %, 59 | 2.49 %, 7 |
+| phase at the request edge, model / transistors | | 57.7 / −11.4 ps | 69.4 / −24.5 ps | 59.6 / 18.6 ps |
+| agree_freq: worst difference, in reference cycle | ≤ 20 % | 2.56 %, 55 | 2.97 %, 69 | 2.01 %, 42 |
+| first fdiv period of N = 15 (request at edge) | | 52 (51) | 64 (63) | 40 (39) |
+| transient: reference edges, time steps | | 97, 81,003 | 122, 100,983 | 75, 63,500 |
+
+At tt and ss_hot the phase step's largest difference lies at its last edge, where the model's phase
+is still 58 to 69 ps into the step's tail and the transistors' has come back to near their own
+static phase (the model leaves out the converter's delay and the PFD's input skew). At ff_cold it
+lies at the step's fourth edge. The transistors' fdiv periods counted 14 up to the launch and 15
+from the next period at every corner.
 
 ## Random jitter (estimate)
 
@@ -169,9 +199,10 @@ pump_offset; `lf_c1_small`, C1 drawn at C2's size, caught by peaking; `logic_hol
 watchdog raising hold together with closing the gate, caught by logic_failures). `make rtl-test`
 (the logic's unit testbenches, Verilator lint, Yosys synthesis to 1770 generic cells) ran before it.
 
-Not run: anything extracted (nothing is drawn), the firmware, the logic's OpenROAD flow and the
-agreement of the model with the transistor loop (none is built yet), and the crossings of slow
-against fast corners. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI,
+The CI run of ceb9c92 ran the same benches and the agree bench at the three corners.
+
+Not run: anything extracted (nothing is drawn), the firmware and the logic's OpenROAD flow (neither
+is built yet), and the crossings of slow against fast corners. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI,
 on the ring of four copies and the previous divider, before win was added (`signoff sim` of the loop
 bench, 2026-12-21, locked at both; `doc/notes/ring-four-copies.md`). The jitter figures are
 estimates from impulse sensitivity and .noise, never from a noisy transient, and their decks do not
@@ -188,9 +219,10 @@ bench). The pump's offset figure moves by up to some tens of picoseconds with th
   power row is met with 9.99 mW at tt.
 - The bias generator's white noise is 9.06 nV/√Hz at ss_hot against its 8 nV/√Hz budget, and it
   draws 3.58 mW at the window's fast end at ff_cold against 3 mW.
-- The sign-off took 245.1 CPU-minutes and 49.5 min on 8 cores in the CI run of 819b513, against 200
-  and 45. The full acquisition at tt took 39.6 min (23.3 ms a step), and the two runs at ss_hot and
-  ff_cold 32.4 and 31.3 CPU-minutes (`doc/notes/run-time-budget.md`).
+- The sign-off took 345.4 CPU-minutes and 58.3 min on 8 cores in the CI run of ceb9c92, against 200
+  and 45, of which the agree bench took 106 CPU-minutes (245.1 and 49.5 in the CI run of 819b513).
+  The full acquisition at tt took 39.6 min (23.3 ms a step) in the CI run of 819b513, and the two
+  runs at ss_hot and ff_cold 32.4 and 31.3 CPU-minutes (`doc/notes/run-time-budget.md`).
 - The drift case of the logic bench (table built on the −40 °C ring, loop warmed to 125 °C) keeps
   its band and lock, because the tt ring drifts 14 to 18 % at vpre, so the logic's relock on a
   near-edge flag is covered only by the near-edge case, which scales the ring by 2.52.

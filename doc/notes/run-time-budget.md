@@ -154,8 +154,27 @@ took win 14, divhop 13, logic 3 and its fault 3. The specification's benches end
 minutes and the three faults after another 8.0, the pump's 30 seeds last.
 
 Both budgets are still missed, after four recorded attempts, and the row stays on the pending
-list. The agree bench still to come runs the whole transistor deck at three corners; a first cut of it,
-not yet in the sign-off, took 35.8 CPU-minutes at tt (1.54 us of transient at 25.3 ms a step,
-`signoff sim` of the agree bench on its own branch), so the budget cannot hold the specification's
-runs at this cost of a step. Halving the step needs a deck of about 220 PSP devices, against 446
-today.
+list. Halving the step needs a deck of about 220 PSP devices, against 446 today.
+
+## The CI run with the agree bench
+
+The sign-off run that `.ci/run` made on a clean clone of ceb9c92 on 2026-12-21, on a quiet machine,
+took 58.3 minutes and 345.4 CPU-minutes on 8 cores (`.ci/run` 3751 s). New since the run of 819b513
+is the agree bench at three corners, which runs the whole transistor deck through a phase step and
+a ratio step (`model/README.md`, section "Agreement with the transistors").
+
+| corner | agree: edges, time steps, deck time, cost of a step | agree CPU-minutes | loop CPU-minutes |
+|---|---|---|---|
+| tt | 97 (1.52 us), 81,003, 2011 s, 24.8 ms | 35.9 | 37.5 |
+| ss_hot | 122 (1.91 us), 100,983, 2277 s, 22.6 ms | 40.1 | 29.6 |
+| ff_cold | 75 (1.17 us), 63,500, 1637 s, 25.8 ms | 29.8 | 28.8 |
+
+Each agree corner holds the fit (about 2 CPU-minutes), the ring at three points of its band, a held
+run and a level run of the deck (about 1.5 CPU-minutes together), and the judged transient, which
+runs only until the model's responses have stayed within 5 % of each step for four cycles. The
+signoff command started the three agree corners about 7 minutes in, after the loop's, and the
+specification's benches ended after 49.8 minutes with ss_hot's agree run. The three faults then
+took 8.5 minutes. Every other figure of the run equals the run of 819b513's to the digits printed,
+the loop's included, after the loop decks began to share `benches/loop/macro.sp`. `.ci/run` ended
+within the 75 minutes it may take on 8 cores, with 12.5 minutes to spare. Both budgets of R2 stay
+missed; the firmware and the extraction are still to come.
