@@ -8,9 +8,11 @@ module rr_band #(
   input  logic            abort,
   input  logic            set,
   input  logic [2:0]      set_band,
+  input  logic            gap,
   output logic [2:0]      band,
   output logic            done,
-  output logic            error
+  output logic            error,
+  output logic            retried
 );
 
   // the timing file holds every block's values
@@ -21,11 +23,17 @@ module rr_band #(
   // the window opens at the (S + 1)th fall after the band changes; the count lags two cycles
   localparam int OPEN = SETTLE_CYCLES + 1;
   localparam int CLOSE = SETTLE_CYCLES + WINDOW_CYCLES + 1;
-  localparam int TIMER_BITS = $clog2(CLOSE + 1);
+  // The trial is judged this many cycles after its window closes. The watchdog can report a short
+  // reference gap up to three fdiv edges after ref is back (nine cycles at fref/3), and the report
+  // takes three more to cross.
+  localparam int GAP_CYCLES = 12;
+  localparam int JUDGE = CLOSE + GAP_CYCLES;
+  localparam int TIMER_BITS = $clog2(JUDGE + 1);
 
   logic                  busy;
   logic [TIMER_BITS-1:0] timer;
   logic [BITS-1:0]       opened;
+  logic [BITS-1:0]       closed;
   logic [1:0]            step;
   logic [2:0]            chosen;
   logic                  have_below;
@@ -40,7 +48,7 @@ module rr_band #(
   logic            next_have_below;
   logic [2:0]      result;
 
-  assign measured = count - opened;
+  assign measured = closed - opened;
   assign slow = measured <= BITS'(WINDOW_CYCLES);
 
   // distance of a count from W
@@ -70,14 +78,26 @@ module rr_band #(
       result = next_chosen + 3'd1;
   end
 
+  // reference gaps in search, a toggle from the watchdog (fdiv)
+  logic gap_s;
+  logic gap_last;
+  logic gap_seen;
+
+  rr_sync u_gap_sync (.clk(clk), .rst_n(rst_n), .d(gap), .q(gap_s));
+
+  assign gap_seen = gap_s != gap_last;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      gap_last <= 1'b0;
+      retried <= 1'b0;
       band <= 3'd0;
       busy <= 1'b0;
       done <= 1'b0;
       error <= 1'b0;
       timer <= '0;
       opened <= '0;
+      closed <= '0;
       step <= 2'd0;
       chosen <= 3'd0;
       have_below <= 1'b0;
@@ -86,6 +106,8 @@ module rr_band #(
     end else begin
       done <= 1'b0;
       error <= 1'b0;
+      retried <= 1'b0;
+      gap_last <= gap_s;
 
       if (abort) begin
         busy <= 1'b0;
@@ -99,11 +121,16 @@ module rr_band #(
       end else if (set && !busy) begin
         band <= set_band;
         done <= 1'b1;
+      end else if (busy && gap_seen) begin
+        // the count of a window that met a gap is too high: the same band again from its settling
+        timer <= '0;
+        retried <= 1'b1;
       end else if (busy) begin
         timer <= timer + 1'b1;
         if (timer == TIMER_BITS'(OPEN)) opened <= count;
+        if (timer == TIMER_BITS'(CLOSE)) closed <= count;
 
-        if (timer == TIMER_BITS'(CLOSE)) begin
+        if (timer == TIMER_BITS'(JUDGE)) begin
           chosen <= next_chosen;
           below <= next_below;
           above <= next_above;

@@ -29,8 +29,8 @@ module rr_ctrl (
   localparam int COUNT_BITS = 10;
 
   // resets: asserted at once, released on each domain's own clock. The fdiv domain is also held
-  // while en = 0 and wakes on the third fdiv edge after en, so the divider's first two periods,
-  // short from its unknown start, are never counted.
+  // while the en pin is low and wakes on the third fdiv edge after en, so the divider's first two
+  // periods, short from its unknown start, are never counted.
   logic pclk_rst_n;
   logic ref_rst_n;
   logic fdiv_rst_n;
@@ -44,6 +44,7 @@ module rr_ctrl (
 
   // registers
   logic        ctrl_en;
+  logic        seq_en;
   logic        calibrate;
   logic        relock;
   logic [2:0]  ratio;
@@ -61,9 +62,14 @@ module rr_ctrl (
   logic        near_edge;
   logic        lol_event;
   logic        cal_err_event;
+  logic        ref_gap_event;
+  logic        calibrate_seen;
+  logic        relock_seen;
+  logic        ratio_taken;
   logic        ratio_done;
 
   logic        wd_search_dead;
+  logic        wd_gap;
   logic        wd_missing;
   logic        wd_tripped;
   logic        wd_hold;
@@ -76,6 +82,8 @@ module rr_ctrl (
     .ctrl_en(ctrl_en), .calibrate(calibrate), .relock(relock), .ratio(ratio), .ratio_request(ratio_request),
     .seq_locked(seq_locked), .seq_cal_busy(cal_busy), .seq_near_edge(near_edge), .seq_band(band),
     .seq_lol(lol_event), .seq_cal_err(cal_err_event), .seq_ratio_done(ratio_done),
+    .seq_ratio_taken(ratio_taken), .seq_en(seq_en), .seq_ref_gap(ref_gap_event),
+    .seq_calibrate_seen(calibrate_seen), .seq_relock_seen(relock_seen),
     .wd_search_dead(wd_search_dead), .wd_missing(wd_missing), .wd_tripped(wd_tripped),
     .table_entries(table_entries), .table_write(table_write), .table_index(table_index),
     .table_entry(table_entry)
@@ -107,11 +115,12 @@ module rr_ctrl (
   logic [2:0]            band_set_value;
   logic                  band_done;
   logic                  band_error;
+  logic                  band_retried;
 
   rr_band #(.BITS(COUNT_BITS)) u_band (
     .clk(ref_clk), .rst_n(ref_rst_n), .count(count),
-    .start(band_start), .abort(band_abort), .set(band_set), .set_band(band_set_value),
-    .band(band), .done(band_done), .error(band_error)
+    .start(band_start), .abort(band_abort), .set(band_set), .set_band(band_set_value), .gap(wd_gap),
+    .band(band), .done(band_done), .error(band_error), .retried(band_retried)
   );
 
   // lock detector
@@ -148,25 +157,30 @@ module rr_ctrl (
     .wd_search_dead(wd_search_dead), .wd_tripped(wd_tripped),
     .table_entries(ref_entries), .table_found(table_found), .table_index(found_index),
     .band_start(band_start), .band_abort(band_abort), .band_set(band_set), .band_set_value(band_set_value),
-    .band(band), .band_done(band_done), .band_error(band_error),
+    .band(band), .band_done(band_done), .band_error(band_error), .band_retried(band_retried),
     .lock_enable(lock_enable), .lock_restart(lock_restart), .lock_mask(lock_mask),
     .lock_locked(lock_locked), .lock_settled(lock_settled), .lock_lost(lock_lost),
     .hop_clear(hop_clear), .hop_load(hop_load), .hop_ratio(hop_ratio), .hop_busy(hop_busy),
-    .en(en), .hold(seq_hold), .gate(gate), .searching(searching), .cal_busy(cal_busy),
+    .en(seq_en), .hold(seq_hold), .gate(gate), .searching(searching), .cal_busy(cal_busy),
     .locked(seq_locked), .near_edge(near_edge),
-    .lol_event(lol_event), .cal_err_event(cal_err_event), .ratio_done(ratio_done)
+    .lol_event(lol_event), .cal_err_event(cal_err_event), .ref_gap_event(ref_gap_event),
+    .calibrate_seen(calibrate_seen), .relock_seen(relock_seen),
+    .ratio_taken(ratio_taken), .ratio_done(ratio_done)
   );
 
   // watchdog: holdover and the gate's enable, from fdiv
   rr_watchdog u_watchdog (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fdiv(fdiv), .fdiv_rst_n(fdiv_rst_n),
     .searching(searching), .closed(!seq_hold), .open(gate),
-    .search_dead(wd_search_dead), .missing(wd_missing), .tripped(wd_tripped),
+    .search_dead(wd_search_dead), .gap(wd_gap), .missing(wd_missing), .tripped(wd_tripped),
     .hold(wd_hold), .clk_en(wd_clk_en)
   );
 
-  // either holds the loop: the sequencer, or the watchdog while ref is gone
-  assign hold = seq_hold || wd_hold;
+  // CTRL.en = 0 reaches en and hold from pclk as well, since a stopped ref freezes the sequencer
+  assign en = seq_en && ctrl_en;
+
+  // any holds the loop: the sequencer, the watchdog while ref is gone, or CTRL.en = 0
+  assign hold = seq_hold || wd_hold || !ctrl_en;
 
   // The gate opens from fdiv, after the sequencer's enable has crossed, and closes from whichever
   // domain closes it first: ref for band search and hops (fdiv may have stopped with a dead ring),

@@ -10,31 +10,47 @@ module rr_hop (
   output logic [2:0] p
 );
 
-  // request (ref): the ratio is held until the launch is acknowledged
+  // Request (ref): the ratio is held until the launch is acknowledged. A load that meets a launch
+  // still in flight waits in next and goes out after the acknowledge.
   logic [2:0] target;
+  logic [2:0] next;
+  logic       pending;
   logic       request;
   logic       done;
+  logic       in_flight;
   logic       seen;
   logic       acknowledge;
+
+  assign in_flight = request ^ done;
+  assign busy = pending || in_flight;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       target <= 3'd0;
+      next <= 3'd0;
+      pending <= 1'b0;
       request <= 1'b0;
     end else if (clear) begin
       // en = 0 resets the fdiv side to p = 0
       target <= 3'd0;
+      pending <= 1'b0;
       request <= 1'b0;
-    end else if (load && !busy) begin
+    end else if (load && !in_flight) begin
       target <= ratio;
       request <= ~request;
+      pending <= 1'b0;
+    end else if (load) begin
+      next <= ratio;
+      pending <= 1'b1;
+    end else if (pending && !in_flight) begin
+      target <= next;
+      request <= ~request;
+      pending <= 1'b0;
     end
   end
 
   // launch acknowledge, fdiv to ref
   rr_sync u_done_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(acknowledge), .q(done));
-
-  assign busy = request ^ done;
 
   // Launch (fdiv): p changes just after fdiv falls. The divider reads p0 at fdiv's fall, p1 at its
   // rise and p2 two cycles before the next rise, so only this edge reaches every cell in one period.

@@ -13,7 +13,7 @@ module rr_regs (
   output logic        pready,
   output logic        irq,
 
-  // to the sequencer (ref)
+  // to the sequencer (ref) and the macro's en and hold
   output logic        ctrl_en,
   output logic        calibrate,
   output logic        relock,
@@ -28,6 +28,11 @@ module rr_regs (
   input  logic        seq_lol,
   input  logic        seq_cal_err,
   input  logic        seq_ratio_done,
+  input  logic        seq_ratio_taken,
+  input  logic        seq_en,
+  input  logic        seq_ref_gap,
+  input  logic        seq_calibrate_seen,
+  input  logic        seq_relock_seen,
 
   // from the watchdog (fdiv)
   input  logic        wd_search_dead,
@@ -60,19 +65,27 @@ module rr_regs (
   assign table_index = paddr[4:2];
   assign table_entry = pwdata[3:0];
 
-  // levels from ref: locked, cal_busy, near_edge; toggles from ref: loss of lock, search error,
+  // levels from ref: locked, cal_busy, near_edge, the sequencer's en; toggles from ref: loss of lock,
+  // search error, reference gap in search; toggles echoed by ref: calibrate, relock, ratio taken,
   // ratio done
   logic locked_s;
   logic cal_busy_s;
   logic near_edge_s;
+  logic seq_en_s;
   logic lol_s;
   logic cal_err_s;
+  logic ref_gap_s;
+  logic calibrate_seen_s;
+  logic relock_seen_s;
+  logic ratio_taken_s;
   logic ratio_done_s;
 
-  rr_sync #(.WIDTH(6)) u_ref_sync (
+  rr_sync #(.WIDTH(11)) u_ref_sync (
     .clk(pclk), .rst_n(rst_n),
-    .d({seq_locked, seq_cal_busy, seq_near_edge, seq_lol, seq_cal_err, seq_ratio_done}),
-    .q({locked_s, cal_busy_s, near_edge_s, lol_s, cal_err_s, ratio_done_s})
+    .d({seq_locked, seq_cal_busy, seq_near_edge, seq_en, seq_lol, seq_cal_err, seq_ref_gap,
+        seq_calibrate_seen, seq_relock_seen, seq_ratio_taken, seq_ratio_done}),
+    .q({locked_s, cal_busy_s, near_edge_s, seq_en_s, lol_s, cal_err_s, ref_gap_s,
+        calibrate_seen_s, relock_seen_s, ratio_taken_s, ratio_done_s})
   );
 
   // band, ref to pclk: taken when two synchronised samples agree, so a read never mixes two codes
@@ -92,31 +105,49 @@ module rr_regs (
 
   // control and status
   logic       en;
+  logic       en_next;
+  logic       write_ctrl;
+  logic       calibrate_pending;
+  logic       relock_pending;
+  logic [2:0] ratio_written;
+  logic       ratio_pending;
+  logic       ratio_in_flight;
   logic       lol;
   logic       cal_err;
   logic       ref_lost;
   logic       hop_busy;
   logic       lol_last;
   logic       cal_err_last;
+  logic       ref_gap_last;
   logic       search_dead_last;
   logic       ref_gone_last;
 
-  assign ctrl_en = en;
-  // S4: set by the RATIO write itself, cleared only when the sequencer has locked at the new ratio
-  assign hop_busy = ratio_request ^ ratio_done_s;
+  assign write_ctrl = write && (paddr == CTRL);
+  assign en_next = write_ctrl ? pwdata[0] : en;
+
+  // The ratio in flight to ref is held until the sequencer has taken it, and a later write waits
+  // in ratio_written. S4: busy from the write itself until lock at the last ratio written.
+  assign ratio_in_flight = ratio_request != ratio_taken_s;
+  assign hop_busy = ratio_pending || (ratio_request != ratio_done_s);
 
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
       en <= 1'b0;
+      ctrl_en <= 1'b0;
       calibrate <= 1'b0;
       relock <= 1'b0;
+      calibrate_pending <= 1'b0;
+      relock_pending <= 1'b0;
       ratio <= 3'd0;
+      ratio_written <= 3'd0;
+      ratio_pending <= 1'b0;
       ratio_request <= 1'b0;
       lol <= 1'b0;
       cal_err <= 1'b0;
       ref_lost <= 1'b0;
       lol_last <= 1'b0;
       cal_err_last <= 1'b0;
+      ref_gap_last <= 1'b0;
       search_dead_last <= 1'b0;
       ref_gone_last <= 1'b0;
       band_last <= 3'd0;
@@ -125,20 +156,44 @@ module rr_regs (
     end else begin
       lol_last <= lol_s;
       cal_err_last <= cal_err_s;
+      ref_gap_last <= ref_gap_s;
       search_dead_last <= search_dead_s;
       ref_gone_last <= ref_gone_s;
       band_last <= band_s;
       if (band_s == band_last) band <= band_s;
 
-      // writes; calibrate and relock are toggles, taken once each
-      if (write && paddr == CTRL) begin
-        en <= pwdata[0];
-        if (pwdata[1]) calibrate <= ~calibrate;
-        if (pwdata[2]) relock <= ~relock;
+      // V3: en falls at once, also to the macro's pins, and rises again only after the sequencer
+      // has gone off, so it sees every en = 0 however short
+      en <= en_next;
+      ctrl_en <= en_next && (ctrl_en || !seq_en_s);
+
+      // calibrate and relock wait until the sequencer is on and has seen the last toggle, so none
+      // meets it off or cancels another
+      if (calibrate_pending && ctrl_en && seq_en_s && calibrate == calibrate_seen_s) begin
+        calibrate <= ~calibrate;
+        calibrate_pending <= 1'b0;
+      end
+      if (relock_pending && ctrl_en && seq_en_s && relock == relock_seen_s) begin
+        relock <= ~relock;
+        relock_pending <= 1'b0;
+      end
+      if (!en_next) begin
+        calibrate_pending <= 1'b0;
+        relock_pending <= 1'b0;
+      end else if (write_ctrl) begin
+        if (pwdata[1]) calibrate_pending <= 1'b1;
+        if (pwdata[2]) relock_pending <= 1'b1;
+      end
+
+      // V1: a new ratio is sent only while none is in flight
+      if (ratio_pending && !ratio_in_flight) begin
+        ratio <= ratio_written;
+        ratio_request <= ~ratio_request;
+        ratio_pending <= 1'b0;
       end
       if (write && paddr == RATIO) begin
-        ratio <= pwdata[2:0];
-        ratio_request <= ~ratio_request;
+        ratio_written <= pwdata[2:0];
+        ratio_pending <= 1'b1;
       end
 
       // sticky flags: set wins over a write of one to clear
@@ -148,7 +203,7 @@ module rr_regs (
       if (cal_err_s != cal_err_last || (search_dead_s && !search_dead_last)) cal_err <= 1'b1;
       else if (write_status && pwdata[3]) cal_err <= 1'b0;
 
-      if (ref_gone_s && !ref_gone_last) ref_lost <= 1'b1;
+      if ((ref_gone_s && !ref_gone_last) || ref_gap_s != ref_gap_last) ref_lost <= 1'b1;
       else if (write_status && pwdata[4]) ref_lost <= 1'b0;
 
       irq <= lol || cal_err || ref_lost;
@@ -161,13 +216,13 @@ module rr_regs (
   assign table_read = table_entries[paddr[4:2]*4 +: 4];
   // the watchdog's levels override what the sequencer last said, since a stopped ref froze it
   assign status = {25'd0, hop_busy, near_edge_s, ref_lost, cal_err, cal_busy_s && !search_dead_s, lol,
-                   locked_s && !hop_busy && !ref_gone_s};
+                   locked_s && !hop_busy && !ref_gone_s && ctrl_en};
 
   always_comb begin
     prdata = 32'd0;
     if (psel && !pwrite) begin
       if (paddr == CTRL) prdata = {31'd0, en};
-      else if (paddr == RATIO) prdata = {29'd0, ratio};
+      else if (paddr == RATIO) prdata = {29'd0, ratio_written};
       else if (paddr == STATUS) prdata = status;
       else if (paddr == BAND) prdata = {29'd0, band};
       else if (table_address) prdata = {28'd0, table_read};

@@ -30,6 +30,7 @@ module rr_seq (
   input  logic [2:0]  band,
   input  logic        band_done,
   input  logic        band_error,
+  input  logic        band_retried,
 
   // lock detector
   output logic        lock_enable,
@@ -55,6 +56,10 @@ module rr_seq (
   output logic        near_edge,
   output logic        lol_event,
   output logic        cal_err_event,
+  output logic        ref_gap_event,
+  output logic        calibrate_seen,
+  output logic        relock_seen,
+  output logic        ratio_taken,
   output logic        ratio_done
 );
 
@@ -154,6 +159,9 @@ module rr_seq (
   assign hop_ratio = load_ratio;
   assign table_index = ratio_now;
   assign cal_busy = searching || sweeping;
+  assign calibrate_seen = calibrate_last;
+  assign relock_seen = relock_last;
+  assign ratio_taken = request_taken;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -166,6 +174,7 @@ module rr_seq (
       near_edge <= 1'b0;
       lol_event <= 1'b0;
       cal_err_event <= 1'b0;
+      ref_gap_event <= 1'b0;
       ratio_done <= 1'b0;
       table_found <= 1'b0;
       band_start <= 1'b0;
@@ -200,6 +209,9 @@ module rr_seq (
       calibrate_last <= calibrate_s;
       relock_last <= relock_s;
       timer <= timer + 1'b1;
+
+      // a trial restarted after a reference gap is reported as a reference loss
+      if (band_retried) ref_gap_event <= ~ref_gap_event;
 
       if (!(near_lo_s || near_hi_s)) near_run <= 3'd0;
       else if (!near_flag) near_run <= near_run + 1'b1;

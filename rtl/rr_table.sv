@@ -51,7 +51,24 @@ module rr_table (
   end
 
   // Table, pclk to ref: every bit alone. An entry is written by the bus ahead of the ratio request
-  // that uses it, or by a search that has its own result at hand.
-  rr_sync #(.WIDTH(32)) u_entries_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(entries), .q(ref_entries));
+  // that uses it. A search's own result is read from the ref side until the copy holds it, because
+  // the sequencer may ask for it in the next cycle. The pclk side echoes the request when it has
+  // written the entry, and the echo passes one flop more than the entries.
+  logic [31:0] copy;
+  logic        stored_s;
+  logic        stored;
+
+  rr_sync #(.WIDTH(32)) u_entries_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(entries), .q(copy));
+  rr_sync u_stored_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(request_last), .q(stored_s));
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) stored <= 1'b0;
+    else stored <= stored_s;
+  end
+
+  always_comb begin
+    ref_entries = copy;
+    if (request != stored) ref_entries[held_index*4 +: 4] = {1'b1, held_band};
+  end
 
 endmodule

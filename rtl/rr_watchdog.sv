@@ -7,6 +7,7 @@ module rr_watchdog (
   input  logic closed,
   input  logic open,
   output logic search_dead,
+  output logic gap,
   output logic missing,
   output logic tripped,
   output logic hold,
@@ -88,6 +89,12 @@ module rr_watchdog (
 
       clk_en <= open_s && !tripped && !trip;
     end
+  end
+
+  // a short gap in band search, a toggle once a gap: the trial's count is too high
+  always_ff @(posedge fdiv or negedge fdiv_rst_n) begin
+    if (!fdiv_rst_n) gap <= 1'b0;
+    else if (searching_s && since == 9'(TRIP_EDGES)) gap <= ~gap;
   end
 
 endmodule

@@ -16,11 +16,13 @@ module rr_band_tb;
   logic abort = 1'b0;
   logic set = 1'b0;
   logic [2:0] set_band = 3'd0;
+  logic gap = 1'b0;
 
   logic [BITS-1:0] count;
   logic [2:0]      band;
   logic            done;
   logic            error;
+  logic            retried;
 
   rr_count #(.BITS(BITS)) u_count (
     .fdiv(fdiv), .fdiv_rst_n(rst_n), .ref_clk(ref_clk), .ref_rst_n(rst_n), .count(count)
@@ -28,7 +30,7 @@ module rr_band_tb;
 
   rr_band #(.BITS(BITS)) dut (
     .clk(ref_clk), .rst_n(rst_n), .count(count), .start(start), .abort(abort), .set(set),
-    .set_band(set_band), .band(band), .done(done), .error(error)
+    .set_band(set_band), .gap(gap), .band(band), .done(done), .error(error), .retried(retried)
   );
 
   always begin
@@ -81,7 +83,7 @@ module rr_band_tb;
       started = cycle;
       order.push_back(band);
     end
-    if (dut.busy && dut.timer == CLOSE) begin
+    if (dut.busy && dut.timer == dut.JUDGE) begin
       expected[band] = rises_at_fall[(started + SETTLE_CYCLES + WINDOW_CYCLES) % 65536]
                      - rises_at_fall[(started + SETTLE_CYCLES) % 65536];
       measured[band] = int'(dut.measured);
@@ -112,7 +114,7 @@ module rr_band_tb;
     @(negedge ref_clk) start = 1'b0;
     result = -1;
     failed = 1'b0;
-    repeat (6 * (CLOSE + 1)) begin
+    repeat (6 * (dut.JUDGE + 1)) begin
       @(posedge ref_clk);
       if (done) begin
         result = band;
@@ -190,6 +192,17 @@ module rr_band_tb;
       if (failed || result != model) fail($sformatf("scattered case %0d: band %0d, model %0d", trial, result, model));
     end
     spread = 0.0;
+
+    // a reference gap reported in the window of band 2: that trial again, then the same choice
+    counts = '{20, 24, 28, 31, 35, 39, 44, 50};
+    fork
+      known_case("gap in a window", 3, "4223");
+      begin
+        wait (dut.busy && band == 3'd2 && dut.timer == OPEN + 10);
+        @(negedge ref_clk) gap = ~gap;
+        @(posedge retried);
+      end
+    join
 
     // a set band is taken at once
     @(negedge ref_clk) begin

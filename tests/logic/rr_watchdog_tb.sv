@@ -12,6 +12,7 @@ module rr_watchdog_tb;
   logic open = 1'b0;
 
   logic search_dead;
+  logic gap;
   logic missing;
   logic tripped;
   logic hold;
@@ -20,7 +21,7 @@ module rr_watchdog_tb;
   rr_watchdog dut (
     .ref_clk(ref_clk), .ref_rst_n(rst_n), .fdiv(fdiv), .fdiv_rst_n(rst_n),
     .searching(searching), .closed(closed), .open(open),
-    .search_dead(search_dead), .missing(missing), .tripped(tripped), .hold(hold), .clk_en(clk_en)
+    .search_dead(search_dead), .gap(gap), .missing(missing), .tripped(tripped), .hold(hold), .clk_en(clk_en)
   );
 
   // ref rises at k TREF while it runs
@@ -62,6 +63,15 @@ module rr_watchdog_tb;
   // fdiv rises counted at the last reference rise
   always @(posedge ref_clk) rises_at_ref = fdiv_rises;
 
+  // reference gaps reported in search
+  int gaps = 0;
+  int gap_edges = 0;
+
+  always @(gap) if (rst_n) begin
+    gaps++;
+    gap_edges = fdiv_rises - rises_at_ref;
+  end
+
   int failures = 0;
 
   task automatic fail(input string what);
@@ -73,13 +83,15 @@ module rr_watchdog_tb;
     repeat (n) @(posedge fdiv);
   endtask
 
-  task automatic silent(input string name, input int n);
+  task automatic silent(input string name, input int n, input bit gaps_allowed = 1'b0);
     int flagged = 0;
+    int gaps_before = gaps;
     repeat (n) begin
       @(posedge fdiv);
       if (search_dead || missing || tripped || hold) flagged++;
     end
     if (flagged != 0) fail($sformatf("%s: flagged at %0d of %0d fdiv edges", name, flagged, n));
+    if (!gaps_allowed && gaps != gaps_before) fail($sformatf("%s: %0d reference gaps reported", name, gaps - gaps_before));
   endtask
 
   task automatic stop_ref();
@@ -105,25 +117,30 @@ module rr_watchdog_tb;
     rst_n = 1'b1;
     edges(4);
 
-    // band search sees fdiv at fref/2, fref/4 and 8 fref: no flag
+    // Band search sees fdiv at fref/2, fref/4, 4 fref and 8 fref: no flag. In search fdiv stays
+    // below 4 fref (the fastest band at N = 8), and at 8 fref a gap of 8 edges may be reported.
     searching = 1'b1;
     period = 2 * TREF;
     silent("search at fref/2", 3000);
     period = 4 * TREF;
     silent("search at fref/4", 3000);
+    period = TREF / 4;
+    silent("search at 4 fref", 3000);
     period = TREF / 8;
-    silent("search at 8 fref", 3000);
+    silent("search at 8 fref", 3000, 1'b1);
 
-    // ref stops during band search: the error after 256 fdiv edges, not before
+    // ref stops during band search: one gap reported after 8 fdiv edges, the error after 256
     period = 2 * TREF;
     edges(8);
+    gaps = 0;
     stop_ref();
     seen = 0;
     while (!search_dead && seen < 2000) begin
       @(posedge fdiv);
       seen = fdiv_rises - rises_at_ref;
     end
-    $display("search error after %0d fdiv edges without ref", seen);
+    $display("search error after %0d fdiv edges without ref, the gap after %0d", seen, gap_edges);
+    if (gaps != 1 || gap_edges < 8 || gap_edges > 14) fail($sformatf("%0d gaps reported, the last after %0d fdiv edges", gaps, gap_edges));
     if (seen < 256 || seen > 262) fail($sformatf("search error after %0d fdiv edges without ref, 256 expected", seen));
     if (!missing) fail("ref loss not reported");
     if (hold || clk_en) fail("hold or clk_en from the watchdog during band search");
