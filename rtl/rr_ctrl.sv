@@ -66,7 +66,7 @@ module rr_ctrl (
   logic        calibrate_seen;
   logic        relock_seen;
   logic        ratio_taken;
-  logic        ratio_done;
+  logic        ratio_open;
 
   logic        wd_search_dead;
   logic        wd_gap;
@@ -81,7 +81,7 @@ module rr_ctrl (
     .prdata(prdata), .pready(pready), .irq(irq),
     .ctrl_en(ctrl_en), .calibrate(calibrate), .relock(relock), .ratio(ratio), .ratio_request(ratio_request),
     .seq_locked(seq_locked), .seq_cal_busy(cal_busy), .seq_near_edge(near_edge), .seq_band(band),
-    .seq_lol(lol_event), .seq_cal_err(cal_err_event), .seq_ratio_done(ratio_done),
+    .seq_lol(lol_event), .seq_cal_err(cal_err_event), .seq_ratio_open(ratio_open),
     .seq_ratio_taken(ratio_taken), .seq_en(seq_en), .seq_ref_gap(ref_gap_event),
     .seq_calibrate_seen(calibrate_seen), .seq_relock_seen(relock_seen),
     .wd_search_dead(wd_search_dead), .wd_missing(wd_missing), .wd_tripped(wd_tripped),
@@ -165,7 +165,7 @@ module rr_ctrl (
     .locked(seq_locked), .near_edge(near_edge),
     .lol_event(lol_event), .cal_err_event(cal_err_event), .ref_gap_event(ref_gap_event),
     .calibrate_seen(calibrate_seen), .relock_seen(relock_seen),
-    .ratio_taken(ratio_taken), .ratio_done(ratio_done)
+    .ratio_taken(ratio_taken), .ratio_open(ratio_open)
   );
 
   // watchdog: holdover and the gate's enable, from fdiv

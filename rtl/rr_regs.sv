@@ -27,7 +27,7 @@ module rr_regs (
   input  logic [2:0]  seq_band,
   input  logic        seq_lol,
   input  logic        seq_cal_err,
-  input  logic        seq_ratio_done,
+  input  logic        seq_ratio_open,
   input  logic        seq_ratio_taken,
   input  logic        seq_en,
   input  logic        seq_ref_gap,
@@ -65,9 +65,9 @@ module rr_regs (
   assign table_index = paddr[4:2];
   assign table_entry = pwdata[3:0];
 
-  // levels from ref: locked, cal_busy, near_edge, the sequencer's en; toggles from ref: loss of lock,
-  // search error, reference gap in search; toggles echoed by ref: calibrate, relock, ratio taken,
-  // ratio done
+  // levels from ref: locked, cal_busy, near_edge, the sequencer's en, a ratio taken and not yet
+  // locked at; toggles from ref: loss of lock, search error, reference gap in search; toggles echoed
+  // by ref: calibrate, relock, ratio taken
   logic locked_s;
   logic cal_busy_s;
   logic near_edge_s;
@@ -78,14 +78,14 @@ module rr_regs (
   logic calibrate_seen_s;
   logic relock_seen_s;
   logic ratio_taken_s;
-  logic ratio_done_s;
+  logic ratio_open_s;
 
   rr_sync #(.WIDTH(11)) u_ref_sync (
     .clk(pclk), .rst_n(rst_n),
     .d({seq_locked, seq_cal_busy, seq_near_edge, seq_en, seq_lol, seq_cal_err, seq_ref_gap,
-        seq_calibrate_seen, seq_relock_seen, seq_ratio_taken, seq_ratio_done}),
+        seq_calibrate_seen, seq_relock_seen, seq_ratio_taken, seq_ratio_open}),
     .q({locked_s, cal_busy_s, near_edge_s, seq_en_s, lol_s, cal_err_s, ref_gap_s,
-        calibrate_seen_s, relock_seen_s, ratio_taken_s, ratio_done_s})
+        calibrate_seen_s, relock_seen_s, ratio_taken_s, ratio_open_s})
   );
 
   // band, ref to pclk: taken when two synchronised samples agree, so a read never mixes two codes
@@ -112,6 +112,7 @@ module rr_regs (
   logic [2:0] ratio_written;
   logic       ratio_pending;
   logic       ratio_in_flight;
+  logic       ratio_taken_last;
   logic       lol;
   logic       cal_err;
   logic       ref_lost;
@@ -126,9 +127,10 @@ module rr_regs (
   assign en_next = write_ctrl ? pwdata[0] : en;
 
   // The ratio in flight to ref is held until the sequencer has taken it, and a later write waits
-  // in ratio_written. S4: busy from the write itself until lock at the last ratio written.
+  // in ratio_written. S4: busy from the write itself until lock at the last ratio written. The
+  // taken toggle and the open level may cross a cycle apart, so the cycle after a change is busy.
   assign ratio_in_flight = ratio_request != ratio_taken_s;
-  assign hop_busy = ratio_pending || (ratio_request != ratio_done_s);
+  assign hop_busy = ratio_pending || ratio_in_flight || ratio_taken_s != ratio_taken_last || ratio_open_s;
 
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -148,6 +150,7 @@ module rr_regs (
       lol_last <= 1'b0;
       cal_err_last <= 1'b0;
       ref_gap_last <= 1'b0;
+      ratio_taken_last <= 1'b0;
       search_dead_last <= 1'b0;
       ref_gone_last <= 1'b0;
       band_last <= 3'd0;
@@ -157,6 +160,7 @@ module rr_regs (
       lol_last <= lol_s;
       cal_err_last <= cal_err_s;
       ref_gap_last <= ref_gap_s;
+      ratio_taken_last <= ratio_taken_s;
       search_dead_last <= search_dead_s;
       ref_gone_last <= ref_gone_s;
       band_last <= band_s;

@@ -60,7 +60,7 @@ module rr_seq (
   output logic        calibrate_seen,
   output logic        relock_seen,
   output logic        ratio_taken,
-  output logic        ratio_done
+  output logic        ratio_open
 );
 
   // the timing file holds every block's values
@@ -175,7 +175,7 @@ module rr_seq (
       lol_event <= 1'b0;
       cal_err_event <= 1'b0;
       ref_gap_event <= 1'b0;
-      ratio_done <= 1'b0;
+      ratio_open <= 1'b0;
       table_found <= 1'b0;
       band_start <= 1'b0;
       band_abort <= 1'b0;
@@ -223,8 +223,8 @@ module rr_seq (
       end
       if (relock_s != relock_last) force_search <= 1'b1;
 
-      // a ratio request is answered once the loop has locked at it, or at once while off or failed
-      if (state == OFF || state == ERROR || state == LOCKED) ratio_done <= request_taken;
+      // a ratio taken stays open until the loop has locked at it, or at once while off or failed
+      if (state == OFF || state == ERROR || state == LOCKED) ratio_open <= 1'b0;
 
       if (!ctrl_en_s) begin
         // en = 0 from any state: the safe state, the table and the sticky flags kept
@@ -242,6 +242,7 @@ module rr_seq (
         band_abort <= 1'b1;
         if (new_request) begin
           request_taken <= request_late;
+          ratio_open <= 1'b1;
           target <= ratio_s;
         end
       end else if (command && state != OFF && state != BIAS) begin
@@ -261,6 +262,7 @@ module rr_seq (
           OFF: begin
             if (new_request) begin
               request_taken <= request_late;
+              ratio_open <= 1'b1;
               target <= ratio_s;
             end
             en <= 1'b1;
@@ -363,6 +365,7 @@ module rr_seq (
               end
             end else if (new_request) begin
               request_taken <= request_late;
+              ratio_open <= 1'b1;
               target <= ratio_s;
               locked <= 1'b0;
               near_hold <= 1'b0;
@@ -423,6 +426,7 @@ module rr_seq (
             gate <= 1'b0;
             if (new_request) begin
               request_taken <= request_late;
+              ratio_open <= 1'b1;
               target <= ratio_s;
             end
           end

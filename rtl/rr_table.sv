@@ -68,7 +68,8 @@ module rr_table (
 
   always_comb begin
     ref_entries = copy;
-    if (request != stored) ref_entries[held_index*4 +: 4] = {1'b1, held_band};
+    if (found) ref_entries[found_index*4 +: 4] = {1'b1, found_band};
+    else if (request != stored) ref_entries[held_index*4 +: 4] = {1'b1, held_band};
   end
 
 endmodule

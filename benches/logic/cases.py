@@ -13,16 +13,18 @@ from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 from benches.logic import macro, measure
 from model import pll
+from model.timing import read_timing
 
 FOLDER = Path(os.environ.get("RR_LOGIC_DIR", "build/logic/closed"))
 FS = 1e-15
 
 CTRL, RATIO, STATUS, BAND, TABLE = 0x00, 0x04, 0x08, 0x0C, 0x20
 LOCKED, LOL, CAL_BUSY, CAL_ERR, REF_LOST, NEAR_EDGE, HOP_BUSY = range(7)
-EN, CALIBRATE = 1, 2
+EN, CALIBRATE, RELOCK = 1, 2, 4
 
 # bus clock, asynchronous to the reference
 PCLK_NS = 20.0
+PCLK_FAST_NS = 5.0
 PCLK_DELAY_NS = 3.7
 
 # checks
@@ -66,9 +68,10 @@ def level(handle):
 
 
 class Bench:
-    def __init__(self, dut, params):
+    def __init__(self, dut, params, pclk_ns=PCLK_NS):
         self.dut = dut
         self.params = params
+        self.pclk_ns = pclk_ns
         self.macro = macro.Macro(params)
         self.thresholds = macro.near_thresholds(params)
         self.offset = 0
@@ -78,6 +81,7 @@ class Bench:
         self.hold_rises = []
         self.gate_falls = []
         self.gate_rises = []
+        self.band_changes = []
         self.last = {}
         self.hop_from = None
 
@@ -109,7 +113,7 @@ class Bench:
 
     async def bus_clock(self):
         await Timer(PCLK_DELAY_NS, "ns")
-        await Clock(self.dut.pclk, PCLK_NS, "ns").start()
+        await Clock(self.dut.pclk, self.pclk_ns, "ns").start()
 
     async def drive(self):
         loop = self.macro
@@ -136,6 +140,8 @@ class Bench:
         loop.apply(now["en"], now["hold"], now["band"], now["p"])
         if now["hold"] and not self.last.get("hold", 0):
             self.hold_rises.append(loop.t)
+        if "band" in self.last and self.last["band"] != now["band"]:
+            self.band_changes.append((loop.t, now["band"]))
         if self.last.get("clk_en", 0) != now["clk_en"]:
             (self.gate_rises if now["clk_en"] else self.gate_falls).append(loop.t)
         # during a hop the clock may run at either ratio until lock is confirmed at the new one
@@ -244,8 +250,8 @@ class Bench:
         return dropped
 
 
-async def setup(dut, params):
-    bench = Bench(dut, params)
+async def setup(dut, params, pclk_ns=PCLK_NS):
+    bench = Bench(dut, params, pclk_ns)
     await bench.start()
     return bench
 
@@ -522,3 +528,207 @@ async def near_edge(dut):
     assert bit(status, LOCKED) and bit(status, NEAR_EDGE), f"STATUS {status:#x} 20 us later"
     settled, error = await bench.settled(n)
     assert settled, f"output {error * 100:.3f} % from N fref"
+
+
+# V1: RATIO writes back to back and during a hop
+
+# (first, last) written back to back at each phase of the bus clock against ref, from lock at 12
+RATIO_PAIRS = ((9, 11), (12, 10), (14, 13), (11, 15), (10, 8), (13, 12), (15, 9), (8, 14))
+
+
+def bit_names(status):
+    return f"{status:#04x} (locked {bit(status, LOCKED)}, hop_busy {bit(status, HOP_BUSY)})"
+
+
+async def until_locked_at(bench, last, problems, label):
+    """Poll STATUS after the last RATIO write: hop_busy must read 1 until STATUS shows lock, and lock
+    must come at the last ratio written, then hold N fref."""
+    dut = bench.dut
+    start = bench.now()
+    while (bench.now() - start) * FS < LOCK_LIMIT_US * 1e-6:
+        status = await bench.read(STATUS)
+        if bit(status, LOCKED) and not bit(status, CAL_BUSY):
+            break
+        if not bit(status, HOP_BUSY):
+            problems.append(f"{label}: STATUS {bit_names(status)} before lock at N = {last}")
+            return
+        await bench.wait_us(0.25)
+    else:
+        problems.append(f"{label}: no lock within {LOCK_LIMIT_US:g} us of the last write")
+        return
+    ratio = await bench.read(RATIO)
+    if level(dut.p) != last - 8 or ratio != last - 8:
+        problems.append(f"{label}: STATUS {bit_names(status)} with p = {level(dut.p)}, RATIO = {ratio}, "
+                        f"last written {last - 8}")
+        return
+    settled, error = await bench.settled(last)
+    if not settled:
+        problems.append(f"{label}: output {error * 100:.3f} % from {last} fref")
+
+
+async def write_pair_at_phase(bench, first, last, phase):
+    """Two RATIO writes back to back, the first taken by the bus at phase/8 of a reference period
+    after a reference rise."""
+    dut = bench.dut
+    loop = bench.macro
+    period_fs = round(bench.pclk_ns * 1e6)
+    while True:
+        await FallingEdge(dut.pclk)
+        # the write that starts at the next fall is taken at the rise 1.5 bus cycles after it
+        taken = (bench.now() + round(2.5 * period_fs) - bench.offset) * FS
+        if int(8 * (((taken - loop.t_ref0) / loop.tref) % 1.0)) == phase:
+            break
+    await bench.write(RATIO, first - 8)
+    await bench.write(RATIO, last - 8)
+
+
+async def ratio_pairs_at(dut, pclk_ns):
+    bench = await setup(dut, load("tt"), pclk_ns)
+    assert await bench.power_up(12, calibrate=True), "no lock after calibrate"
+    problems = []
+    for phase, (first, last) in enumerate(RATIO_PAIRS):
+        await write_pair_at_phase(bench, first, last, phase)
+        await until_locked_at(bench, last, problems, f"phase {phase}/8, {first} then {last}")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def ratio_pairs(dut):
+    await ratio_pairs_at(dut, PCLK_NS)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def ratio_pairs_fast(dut):
+    await ratio_pairs_at(dut, PCLK_FAST_NS)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def ratio_during_hop(dut):
+    bench = await setup(dut, load("tt"))
+    assert await bench.power_up(14, calibrate=True), "no lock after calibrate"
+    problems = []
+    # a band hop (14 -> 8), the second write while the loop settles at vpre
+    await bench.write(RATIO, 8 - 8)
+    await bench.wait_us(0.5)
+    await bench.write(RATIO, 10 - 8)
+    status = await bench.read(STATUS)
+    if not bit(status, HOP_BUSY) or bit(status, LOCKED):
+        problems.append(f"STATUS {bit_names(status)} right after the write during the hop")
+    await until_locked_at(bench, 10, problems, "8 then 10 during its hop")
+    assert not problems, "; ".join(problems)
+
+
+# V2: a valid stale entry, then calibrate: the band just found is used
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def stale_entry(dut):
+    params = load("tt")
+    n = 15
+    right = pll.band_search(params, n)
+    stale = next(band for band in (right + 1, right - 1)
+                 if 0 <= band <= 7 and params.vwlo <= pll.lock_point(params, n, band) <= params.vwhi)
+    bench = await setup(dut, params)
+    await bench.write(TABLE + 4 * (n - 8), 0x8 | stale)
+    assert await bench.power_up(n, calibrate=True), "no lock after calibrate"
+    entry = await bench.read(TABLE + 4 * (n - 8))
+    band = (await bench.read(BAND)) & 0x7
+    status = await bench.read(STATUS)
+    dut._log.info("N = %d: stale band %d, search %d, BAND %d, STATUS %#x", n, stale, entry & 0x7, band, status)
+    assert entry & 0x7 != stale, f"calibrate stored the stale band {stale} again"
+    assert band == entry & 0x7 and not bit(status, LOL), \
+        f"locked in band {band}, the new entry is {entry & 0x7} (stale {stale}), STATUS {status:#x}"
+
+
+# V3: en = 0 with ref stopped, then calibrate written with en
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def en_ref_stopped(dut):
+    bench = await setup(dut, load("tt"))
+    assert await bench.power_up(10), "no lock"
+    problems = []
+    bench.stop_ref()
+    await bench.wait_us(0.5)
+    await bench.write(CTRL, 0)
+    await bench.wait_us(0.5)
+    pins = {name: level(getattr(dut, name)) for name in ("en", "hold", "clk_en", "locked")}
+    if pins != {"en": 0, "hold": 1, "clk_en": 0, "locked": 0}:
+        problems.append(f"CTRL.en = 0 with ref stopped: pins {pins}")
+    await bench.write(CTRL, EN | CALIBRATE)
+    await bench.wait_us(0.5)
+    bench.start_ref()
+    found = await bench.wait_locked(CALIBRATE_LIMIT_US)
+    if not found:
+        problems.append("no lock after calibrate written with en")
+    else:
+        entries = [await bench.read(TABLE + 4 * k) for k in range(8)]
+        missing = [8 + k for k, entry in enumerate(entries) if not entry & 0x8]
+        if missing:
+            problems.append(f"calibrate written with en was lost: no entry for N = {missing}")
+    assert not problems, "; ".join(problems)
+
+
+# V4: a reference gap of 100 fdiv edges in the window of band search's second trial
+
+GAP_EDGES = 100
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def ref_gap_search(dut):
+    timing = read_timing()
+    n = 15
+    bench = await setup(dut, load("tt"))
+    loop = bench.macro
+    await bench.write(RATIO, n - 8)
+    await bench.write(CTRL, EN)
+    start = bench.now()
+    while len(bench.band_changes) < 2:
+        assert (bench.now() - start) * FS < 5e-6, "band search did not reach its second trial"
+        await bench.wait_us(0.01)
+    trial = bench.band_changes[1][1]
+    await Timer(round((timing.settle + 10) * loop.tref / FS), "fs")
+    bench.stop_ref()
+    rises = len(loop.fdiv_rises)
+    while len(loop.fdiv_rises) < rises + GAP_EDGES:
+        await bench.wait_us(0.01)
+    bench.start_ref()
+    found = await bench.wait_locked()
+    assert found, "no lock after the gap"
+    status = found[0]
+    stored = (await bench.read(TABLE + 4 * (n - 8))) & 0x7
+    right = pll.band_search(bench.params, n, timing)
+    dut._log.info("gap in the trial of band %d: band %d stored, %d by the model's search, STATUS %#x",
+                  trial, stored, right, status)
+    problems = []
+    if not bit(status, REF_LOST) or bit(status, CAL_ERR):
+        problems.append(f"STATUS {status:#x} after the gap: ref_lost clear or cal_err set")
+    if stored != right:
+        problems.append(f"band {stored} stored after the gap, {right} by the model's search")
+    assert not problems, "; ".join(problems)
+
+
+# V5: a hop issued while fdiv is stalled at the previous launch
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def fdiv_stall_hop(dut):
+    params = load("tt")
+    start, first, last = 10, 13, 14
+    bench = await setup(dut, params)
+    assert await bench.power_up(start), "no lock"
+    here = (await bench.read(BAND)) & 0x7
+    # first and last share a band other than the start's, so first is a band hop and last a same-band hop
+    shared_band = next(band for band in range(8) if band != here
+                       and all(params.vwlo <= pll.lock_point(params, n, band) <= params.vwhi for n in (first, last)))
+    for n in (first, last):
+        await bench.write(TABLE + 4 * (n - 8), 0x8 | shared_band)
+    holds = len(bench.hold_rises)
+    await bench.write(RATIO, first - 8)
+    while len(bench.hold_rises) == holds:
+        await bench.wait_us(0.005)
+    # fdiv stops before the divider takes the first ratio, and runs again once the second is issued
+    bench.macro.fdiv_stalled = True
+    await bench.write(RATIO, last - 8)
+    await bench.wait_us(1.0)
+    bench.macro.fdiv_stalled = False
+    problems = []
+    await until_locked_at(bench, last, problems, f"{first} then {last} with fdiv stalled")
+    assert not problems, "; ".join(problems)

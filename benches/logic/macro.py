@@ -99,6 +99,8 @@ class Macro(pll.Loop):
         self.powered = False
         self.dead = False
         self.ref_running = True
+        # the logic's fdiv pin kept at its level while the divider runs on
+        self.fdiv_stalled = False
         self.edge = None
 
     def set_params(self, params):
@@ -131,11 +133,13 @@ class Macro(pll.Loop):
 
     def on_fdiv_rise(self, index):
         super().on_fdiv_rise(index)
-        self.edge = ("fdiv", 1)
+        if not self.fdiv_stalled:
+            self.edge = ("fdiv", 1)
 
     def on_fdiv_fall(self, index):
         super().on_fdiv_fall(index)
-        self.edge = ("fdiv", 0)
+        if not self.fdiv_stalled:
+            self.edge = ("fdiv", 0)
 
     def next_edge(self, t_limit):
         """Run to the next edge of ref_clk or fdiv, or to t_limit; the edge, or None."""
