@@ -13,15 +13,15 @@ macro's `ref`.
 
 | module | clock | function |
 |---|---|---|
-| `rr_ctrl` | all | top level: resets, instances, the macro's `hold` and `clk_en` |
-| `rr_regs` | pclk | bus registers, sticky flags, interrupt |
+| `rr_ctrl` | all | top level: resets, instances, the macro's `en`, `hold` and `clk_en` |
+| `rr_regs` | pclk | bus registers, the ratio and command requests, sticky flags, interrupt |
 | `rr_table` | pclk, ref | eight band entries, one for each ratio, and their copy for the sequencer |
 | `rr_seq` | ref | the sequence from power-up to lock, hops, loss of lock, near-edge, errors |
-| `rr_band` | ref | the band register and band search |
+| `rr_band` | ref | the band register and band search, a trial restarted after a reference gap |
 | `rr_lock` | ref | lock and loss-of-lock detection from fdiv counts |
 | `rr_count` | fdiv, ref | Gray count of fdiv rises, captured on ref's falling edge |
 | `rr_hop` | ref, fdiv | ratio hand-over to the fdiv domain, launched at fdiv's falling edge |
-| `rr_watchdog` | fdiv, ref | fdiv edges without a reference edge: the search error and holdover |
+| `rr_watchdog` | fdiv, ref | fdiv edges without a reference edge: the search gap and error, holdover |
 | `rr_sync`, `rr_sync_fall` | any | two-flop synchronisers on the rising and on the falling edge |
 | `rr_reset` | any | reset synchroniser |
 
@@ -40,8 +40,8 @@ macro's `ref`.
 | `ref_clk` | in | 1 | | reference clock, the macro's `ref` |
 | `fdiv` | in | 1 | | divided output from the divider |
 | `near_lo`, `near_hi` | in | 1 | ref | window comparators, latched on ref |
-| `en` | out | 1 | ref | powers the macro |
-| `hold` | out | 1 | ref or fdiv | ties vctrl to vpre and clears the PFD |
+| `en` | out | 1 | ref and pclk | powers the macro |
+| `hold` | out | 1 | ref, fdiv or pclk | ties vctrl to vpre and clears the PFD |
 | `band` | out | 3 | ref | band code of the ring |
 | `p` | out | 3 | fdiv fall | divider ratio, N = 8 + p |
 | `clk_en` | out | 1 | ref or fdiv | enable of the output clock gate, retimed in `d2s` |
@@ -53,7 +53,7 @@ Out of reset the outputs are in the safe state: `en = 0`, `hold = 1`, `clk_en = 
 ## Clocks and resets
 
 `presetn` is asserted asynchronously in every domain and released through a reset synchroniser on
-each domain's own clock. The fdiv domain is also held in reset while `en = 0`. Its synchroniser
+each domain's own clock. The fdiv domain is also held in reset while the `en` pin is low. Its synchroniser
 releases it on the second fdiv edge after `en`, so the domain acts from the third edge. The TSPC
 divider has no reset and its first one or two periods after `en` can be short, so they are never
 counted.
@@ -63,15 +63,19 @@ until the crossing is acknowledged.
 
 | from | to | signals | scheme |
 |---|---|---|---|
-| pclk | ref | CTRL.en, calibrate and relock toggles, RATIO and its request toggle | two flops; the request toggle passes one flop more than the ratio |
+| pclk | ref | CTRL.en | two flops; rises again only after the sequencer's `en` has been seen low in pclk |
+| pclk | ref | calibrate and relock toggles | two flops; sent once the sequencer's `en` is seen high and its echo of the last toggle has returned |
+| pclk | ref | ratio and its request toggle | held in pclk until the request is taken, the taken toggle back through two flops; the request passes one flop more than the ratio |
 | pclk | ref | band table, 32 bits | two flops a bit; an entry is written ahead of the request that uses it |
-| ref | pclk | locked, cal_busy, near_edge; loss-of-lock, search-error and ratio-done toggles | two flops |
+| pclk | macro | CTRL.en to `en` and `hold` | gates the sequencer's levels, so `en = 0` reaches the pins with ref stopped |
+| ref | pclk | locked, cal_busy, near_edge, the sequencer's `en`, ratio open; loss-of-lock, search-error and gap toggles; echoes of calibrate, relock and the ratio request | two flops |
 | ref | pclk | band | two flops, taken when two samples agree |
-| ref | pclk | band search result | held in ref, request toggle through two flops |
-| ref | fdiv | ratio for the launch | held in ref, request toggle through two flops on fdiv's fall, acknowledge back through two flops |
+| ref | pclk | band search result | held in ref, request toggle through two flops; read from the ref side until the echo returns one flop after the entries |
+| ref | fdiv | ratio for the launch | held in ref, request toggle through two flops on fdiv's fall, acknowledge back through two flops; a later load waits in ref |
 | ref | fdiv | searching, loop closed, gate open | two flops |
 | ref | fdiv | reference edges | 8-bit Gray count through two flops |
 | fdiv | ref | fdiv rises | 10-bit Gray count captured on ref's fall, retimed at the rise |
+| fdiv | ref | reference gap in search | toggle through two flops |
 | fdiv | ref, pclk | search error, reference missing, holdover | two flops |
 
 ## Sequence
@@ -85,7 +89,8 @@ starts its first window at the fall before the release. After `LOCK_WINDOWS` goo
 the sequencer opens the gate and STATUS.locked is set.
 
 A ratio request is taken while the loop is acquiring or locked (or at once while off or failed, where
-it only sets the ratio for the next start). When the table puts the new ratio in the current band,
+it only sets the ratio for the next start). A request that arrives during a search, a settling or a
+hop waits until the loop is acquiring again. When the table puts the new ratio in the current band,
 the divider alone changes. The lock detector is masked until the launch has been acknowledged, then
 it starts afresh, and the gate stays open throughout. When the table names another band, or has no
 valid entry, the gate closes, the loop is held after 8 reference cycles, and the sequence continues
@@ -97,23 +102,37 @@ ratio. A second failed acquisition in a row ends in the error state with STATUS.
 
 CTRL.relock runs band search at the current ratio from any state, also out of the error state.
 CTRL.calibrate runs band search at every ratio from 8 to 15, filling the table, and then locks at
-the current ratio. Both are taken while `en = 1` and may be written together with CTRL.en. Writing
-CTRL.en = 0 returns every block to the safe state at once. The table and the sticky flags are kept.
+the current ratio, in the band its last search has just found. Both are taken while `en = 1` and
+may be written together with CTRL.en. The bus holds them until the sequencer has raised `en`, so
+neither meets it still off, and a write with en = 0 drops them.
+
+Writing CTRL.en = 0 lowers `en` and raises `hold` at once from pclk, also with ref stopped, and
+resets the fdiv domain. The sequencer returns to the safe state when it next sees ref. CTRL.en
+written back to 1 reaches the sequencer only after it has gone off, so it sees every en = 0,
+however short. The table and the sticky flags are kept.
 
 ### Band search
 
 `rr_band` owns the band register. For each candidate it sets the band and counts fdiv rises
 between two captures on ref's falling edge. The first capture is the fall `SETTLE_CYCLES` cycles
-after the band changed (the (S + 1)th fall), the second is `WINDOW_CYCLES` falls later, and the next
-candidate is set 1.5 cycles after it. One candidate takes S + W + 2 = 82 cycles.
+after the band changed (the (S + 1)th fall), the second is `WINDOW_CYCLES` falls later. The count is
+judged 12 cycles after the second capture and the next candidate is set then. One candidate takes
+S + W + 14 = 94 cycles.
 
 The choice is the model's. Bands 4, then 2 or 6, then the odd band are tried, and a trial whose count
 does not exceed W becomes the choice. If no trial does, band 0 is counted. The chosen band is then
 compared with the next one up (always the last trial that failed), and the one whose count is nearer
-W is taken, the lower one on a tie. A search takes three or four counts (3.8 to 5.1 µs).
+W is taken, the lower one on a tie. A search takes three or four counts (4.4 to 5.9 µs).
 
 A count below `COUNT_FLOOR` ends the search in its error at once. A stopped ring or a failing
 divider therefore never reads as a slow band.
+
+A reference gap inflates the count of the window it falls in. The watchdog reports a gap of 8 fdiv
+edges during a search (its short trip), and the trial under way starts again from its settling in
+the same band, with STATUS.ref_lost set. The 12 cycles before a count is judged cover the report,
+which can come up to three fdiv edges after ref is back and then crosses to ref. In search fdiv
+stays below 4 fref (the fastest band at N = 8), so the short trip never fires on a running
+reference.
 
 ### Lock detection
 
@@ -131,7 +150,9 @@ The divider reads p0 at fdiv's fall, p1 at fdiv's rise and p2 two output cycles 
 rise. `rr_hop` therefore launches `p` on fdiv's falling edge, just after cell 1 has read p0, so every
 cell reads the new ratio within the same division cycle. The period that follows the launch is the
 old ratio and every later period the new one, with no period of a third value. The ratio is held in
-the ref domain from the request until the launch is acknowledged.
+the ref domain from the request until the launch is acknowledged. A load that meets a launch still
+in flight (fdiv stalled or slow) waits in the ref domain and goes out after the acknowledge, and
+the sequencer's hop lasts until it has.
 
 ### Near-edge (S1)
 
@@ -150,6 +171,7 @@ the count floor. At fdiv = fref/2 and fref/4 it sees every reference edge.
 
 | condition | action |
 |---|---|
+| band search, 8 fdiv edges without a reference edge | gap: the trial restarts, STATUS.ref_lost set |
 | band search, 256 fdiv edges without a reference edge | search error: STATUS.cal_err and ref_lost set, cal_busy cleared, from pclk while ref is stopped |
 | loop closed, 8 fdiv edges without a reference edge | holdover: `clk_en` falls from the fdiv domain, `hold` rises three fdiv edges later, STATUS.ref_lost set, STATUS.locked cleared |
 | any state, 256 fdiv edges without a reference edge | STATUS.ref_lost set, STATUS.locked cleared |
@@ -166,13 +188,20 @@ for searches and hops, where fdiv may have stopped with a dead ring, fdiv in hol
 it through two flip-flops on its own clock, cleared by `en = 0`, before the kit's clock-gating cell
 (S3).
 
-### Ratio status (S4)
+### Ratio requests (S4)
 
-A RATIO write sets STATUS.hop_busy and clears STATUS.locked in the pclk domain at the edge of the
-write itself. Both are restored only after the sequencer has locked at the new ratio with fresh
-windows and its acknowledge has crossed back. The acknowledge comes at once while the macro is off
-or in the error state. A second RATIO write within three reference cycles of the first can launch a
-mixed ratio for one hop. The last write is always the one taken.
+RATIO is a request with an acknowledge. A write stores the ratio in the bus domain and marks it
+pending. A pending ratio is sent to ref, with a request toggle, only while no request is in flight,
+and a request stays in flight until the sequencer has taken it and its taken toggle has come back.
+The ratio that crosses therefore never changes under the sequencer, and a write during a flight
+waits for its end. Writes closer together than a flight are merged, so only the last one is sent.
+
+The sequencer keeps a taken ratio open until the loop has locked at it. STATUS.hop_busy is set at
+the edge of every RATIO write and stays set while a ratio is pending, in flight or open, so it falls
+only at lock on the last ratio written, and STATUS.locked is clear all that time. The sequencer
+closes a ratio at once while the macro is off or in the error state. The taken toggle and the open
+level may cross in different cycles, so hop_busy also holds for the cycle after the taken toggle
+has changed. RATIO reads the last ratio written.
 
 ## Registers
 
@@ -180,17 +209,17 @@ Addresses are byte addresses. Unlisted addresses read 0 and ignore writes. Every
 
 | address | register | bits | field | access | description |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | 0 | en | RW | powers the macro and starts the sequence |
-| | | 1 | calibrate | W | writing 1 runs band search at every ratio; reads 0 |
-| | | 2 | relock | W | writing 1 runs band search at the current ratio; reads 0 |
-| 0x04 | RATIO | 2:0 | ratio | RW | N − 8; every write requests a hop |
+| 0x00 | CTRL | 0 | en | RW | powers the macro and starts the sequence; 0 lowers `en` at once |
+| | | 1 | calibrate | W | writing 1 with en = 1 runs band search at every ratio; reads 0 |
+| | | 2 | relock | W | writing 1 with en = 1 runs band search at the current ratio; reads 0 |
+| 0x04 | RATIO | 2:0 | ratio | RW | N − 8; every write requests a hop; reads the last ratio written |
 | 0x08 | STATUS | 0 | locked | RO | lock confirmed at the current ratio |
 | | | 1 | lol | W1C | sticky: loss of lock or a failed acquisition |
 | | | 2 | cal_busy | RO | band search or calibration running |
 | | | 3 | cal_err | W1C | sticky: band search failed (count floor, no reference, divider not loading, two failed acquisitions) |
-| | | 4 | ref_lost | W1C | sticky: the watchdog saw no reference edge |
+| | | 4 | ref_lost | W1C | sticky: the watchdog saw no reference edge, or a reference gap restarted a search trial |
 | | | 5 | near_edge | RO | locked near a window end with no better band |
-| | | 6 | hop_busy | RO | a RATIO write not yet confirmed by lock |
+| | | 6 | hop_busy | RO | from a RATIO write until lock at the last ratio written |
 | 0x0c | BAND | 2:0 | band | RO | band code in use |
 | 0x20 + 4k | TABLE[k] | 2:0 | band | RW | band for N = 8 + k |
 | | | 3 | valid | RW | entry in use; set by band search |
@@ -210,11 +239,12 @@ the bus in the cycle that a search result arrives for the same entry takes the s
 | bias start-up | 64 | 1 µs | `rr_seq` |
 | gate closed before hold | 8 | 125 ns | `rr_seq` |
 | divider load, same-band hop limit | 64 | 1 µs | `rr_seq` |
+| count judged after the window | 12 | 188 ns | `rr_band` |
 | acquisition limit | 2560 | 40 µs | `rr_seq` |
 | near-edge samples | 4 | | `rr_seq` |
 | settled lock | 4 windows after lock | 2 µs | `rr_lock` |
 | watchdog in search | 256 fdiv edges | | `rr_watchdog` |
-| watchdog trip | 8 fdiv edges | | `rr_watchdog` |
+| watchdog trip, gap in search | 8 fdiv edges | | `rr_watchdog` |
 
 `rr_timing.svh` holds one `localparam int NAME = VALUE;` a line, which `model/timing.py` parses.
 Other values are kept in the module that uses them.
@@ -227,25 +257,26 @@ synthesis. Each testbench prints its failures and ends with a non-zero exit on a
 | testbench | covers |
 |---|---|
 | `tests/logic/rr_lock_tb.sv` | fdiv within ±300 ps of ref for 10,000 cycles (every window counts W, no loss of lock); N ± 2 at N = 8..15 never locks; W ± 1 locks and W ± 2 does not; loss of lock within two windows; no loss while masked and lock afresh after the mask |
-| `tests/logic/rr_band_tb.sv` | the choice in seven known cases and in twenty cases with fdiv periods scattered by ±30 % (against the model's rule on the testbench's own counts); each count against the fdiv rises between the falls S and S + W; a stopped ring and a count under the floor end in error, a count at the floor does not |
+| `tests/logic/rr_band_tb.sv` | the choice in seven known cases and in twenty cases with fdiv periods scattered by ±30 % (against the model's rule on the testbench's own counts); each count against the fdiv rises between the falls S and S + W; a stopped ring and a count under the floor end in error, a count at the floor does not; a gap reported in a window repeats that trial and keeps the choice |
 | `tests/logic/rr_hop_tb.sv` | `p` changes only just after fdiv falls; every adjacent hop in both directions through a divider that reads its bits as the cells do gives the old period, then the new one only; the same divider shows the six wrong-way hops of a launch at fdiv's rise |
-| `tests/logic/rr_watchdog_tb.sv` | silent in search at fdiv = fref/2, fref/4 and 8·fref and when locked with fdiv within ±300 ps; the search error at 256 to 262 fdiv edges after the last reference edge; in holdover the gate closes before hold and stays closed until the sequencer takes over |
+| `tests/logic/rr_watchdog_tb.sv` | silent in search at fdiv = fref/2, fref/4, 4·fref and (but for the gap) 8·fref, and when locked with fdiv within ±300 ps; one gap reported 8 to 14 fdiv edges and the search error 256 to 262 fdiv edges after the last reference edge; in holdover the gate closes before hold and stays closed until the sequencer takes over |
 | `tests/logic/rr_ctrl_tb.sv` | power-up to lock with a behavioural loop; S1 with a held near-edge flag; S4 at the write's edge and lock only after fresh windows; a same-band hop with the gate open; a band hop with a search; ref stopped while locked; ref stopped in search with STATUS read while stopped; a dead ring; calibrate; throughout, the gate is never open while held and the band never changes under an open gate |
 | `tests/logic/reset_tb.sv` | every output bit 0 or 1 during and after reset, with all inputs driven, pclk and ref running and every register read |
 
-At commit e2166ff every testbench passed with no failure (`make rtl-test`, RTL simulation). The
-watchdog's search error came 261 fdiv edges after the last reference edge, and in holdover the gate
-closed at the 12th fdiv edge and hold rose at the 15th. Verilator's `--lint-only -Wall` gave no
-warning. Yosys (`read_slang`, `synth -top rr_ctrl`) gave 1770 generic cells, 418 of them
-flip-flops. The reset test gave `reset_unknown_outputs = 0` (logic bench, `signoff sim` at tt).
+At commit dcee3c2 every testbench passed with no failure (`make rtl-test`, RTL simulation). The
+watchdog reported the gap 12 fdiv edges and the search error 261 fdiv edges after the last
+reference edge, and in holdover the gate closed at the 12th fdiv edge and hold rose at the 15th.
+Verilator's `--lint-only -Wall` gave no warning. Yosys (`read_slang`, `synth -top rr_ctrl`) gave
+2012 generic cells, 460 of them flip-flops. The reset test gave `reset_unknown_outputs = 0` (logic bench, `signoff sim` at tt).
 
 The `logic` bench (`python3 -m benches.logic`, run by `signoff sim signoff/rollingrate.toml logic`)
 has two parts. The first is the reset test, which prints `reset_unknown_outputs` for the
 specification's row `logic_reset`. The second runs `rr_ctrl` in Icarus under cocotb, closed around the
 edge-by-edge model (`benches/logic/cases.py`). The model's loop makes every reference and fdiv edge
 and takes `en`, `hold`, `band` and `p` from the logic as they change, and each divider cell reads its
-own bit of `p` at its own edge. The bench drives the bus on a 50 MHz `pclk` that is asynchronous to
-the reference, stops the reference where a case asks for it, and sets `near_lo` and `near_hi` at each
+own bit of `p` at its own edge. The bench drives the bus on a 50 MHz `pclk` (200 MHz in one case) that is
+asynchronous to the reference, stops the reference or holds the fdiv pin where a case asks for it,
+and sets `near_lo` and `near_hi` at each
 falling edge of ref from the model's vctrl. Until the window comparators exist on transistors, a
 flag is raised while vctrl lies within 10 % of the window from its end (`NEAR_SHARE` in
 `benches/logic/macro.py`).
@@ -269,6 +300,13 @@ from tt.
 | `lock_detector` | fdiv placed within ±300 ps of every reference rise for 10,000 cycles with `locked` high throughout, then fdiv at fref/2 and fref/4 for 1,000 cycles each with ref_lost clear (D8) |
 | `drift` | the table built on the -40 °C ring, which then warms to 125 °C over 20 µs while locked: lock at N with vctrl in the window, and any search reported in STATUS or the table; then a fresh start at 125 °C from the table's entry locks with vctrl in the window (D4) |
 | `near_edge` | N = 8 on a ring whose bands all run faster by one factor, so that band 0, the slowest, locks in the near zone: one search returns band 0, near_edge is set and no further search follows (S1) |
+| `ratio_pairs` | after calibrate, eight pairs of RATIO writes back to back at pclk 50 MHz, the first write taken by the bus at each eighth of a reference period after a reference rise: every STATUS read shows hop_busy until lock, lock comes with `p` and RATIO at the last ratio written, and 2 µs later the output is within 0.1 % of N·fref (V1) |
+| `ratio_pairs_fast` | the same at pclk 200 MHz, where both writes fall within one reference period (V1) |
+| `ratio_during_hop` | a band hop 14 → 8 and a write of 10 while the loop settles at vpre: hop_busy set right after the write and until lock, lock at 10 (V1) |
+| `stale_entry` | TABLE[7] valid with a neighbour of the model's band for N = 15 whose lock point lies in the window, then calibrate at N = 15: the new entry differs from the stale one, and the loop locks in the new entry's band with STATUS.lol clear (V2) |
+| `en_ref_stopped` | locked at N = 10, ref stopped, CTRL.en = 0: `en` 0, `hold` 1, `clk_en` and `locked` 0; then en and calibrate written together with ref still stopped, ref back: lock with every table entry valid (V3) |
+| `ref_gap_search` | N = 15 from power-up, ref stopped for 100 fdiv edges in the window of the search's second trial: STATUS.ref_lost set, cal_err clear, and the band stored is the model's (V4) |
+| `fdiv_stall_hop` | locked at N = 10, a band hop to 13 with the fdiv pin held from the hold that precedes its launch, a same-band write of 14 taken while it is held, and fdiv running again 1 µs later: lock at 14 as for `ratio_pairs` (V5) |
 
 The gated clock is the model's output gated by `clk_en` as `d2s` retimes it. Two flip-flops on the
 output clock delay the enable, so the gate opens between one and two output cycles after `clk_en`
@@ -282,11 +320,14 @@ The bench prints `failures` (the cases that failed, each named on stderr), `hops
 `logic_refstop`. A build that fails, a simulation that stops or a case that does not run ends the
 bench with an error. Each case has a limit in simulated time, so a hang fails the case.
 
-At commit 7164dc0 every case passed at tt (`signoff sim`, RTL with the model at tt parameters):
-`failures` = 0, `hops_checked` = 14 and `refstop_failed` = 1. Lock was confirmed at most 2.8 µs
-after each RATIO write, and 2 µs later the output was within 0.11 ppm of N'·fref. The shortest gated
-pulse was 48.1 % of the period. In holdover the gate closed 195 ns and `hold` rose 255 ns after the
+At commit dcee3c2 every case passed at tt (`signoff sim`, RTL with the model at tt parameters):
+`failures` = 0, `hops_checked` = 14 and `refstop_failed` = 1. Lock was confirmed at most 2.2 µs
+after each RATIO write, and 2 µs later the output was within 0.13 ppm of N'·fref. The shortest gated
+pulse was 47.9 % of the period. In holdover the gate closed 203 ns and `hold` rose 263 ns after the
 last reference edge. The warming tile kept band 1 at N = 8 without a search, since vctrl moved only
 from 0.61 to 0.79 of the window, and a fresh start at 125 °C locked at 0.79. The near-edge case
-needed a ring 2.52 times faster than the tt ring to put band 0 in the near zone at N = 8. The whole
-bench took 4.7 CPU-minutes, 3.9 of them in the fits.
+needed a ring 2.52 times faster than the tt ring to put band 0 in the near zone at N = 8. In
+`stale_entry` the search found band 3 for N = 15 over a stale band 4, and the loop locked in band 3.
+In `ref_gap_search` the gap fell in the trial of band 2 and band 3 was stored, as the model's
+search gives. The bench took 200 s and 3.9 CPU-minutes, 2.6 of them in the fits and 1.3
+in the cases.
