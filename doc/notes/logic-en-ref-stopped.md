@@ -5,7 +5,9 @@ stopped left the macro's `en` pin at 1 half a microsecond later, with the loop h
 
 Cause: en passed only through the ref-clocked sequencer, which a stopped reference freezes. The
 calibrate and relock toggles crossed beside en, and the sequencer clears a command while it reads en
-low, so a command that arrived a cycle before en would be lost.
+low, so a command that arrived a cycle before en would be lost. That loss was found by reading. The
+case's calibrate check passed on the old RTL too, because in Icarus the bits of one synchroniser
+always resolve in the same cycle.
 
 Fix: CTRL.en gates the sequencer's `en` and `hold` from a pclk flop. A rise of that flop waits until
 the sequencer has been seen off, so the sequencer meets every en = 0. Calibrate and relock are held
