@@ -134,6 +134,18 @@ module rr_hop_tb;
       if (!ok) fail($sformatf("%0d -> %0d: periods%s", n + 1, n, listed()));
     end
 
+    // a load that meets a launch in flight waits for its acknowledge, then goes out
+    request(3'd2);
+    @(negedge ref_clk);
+    ratio = 3'd5;
+    load = 1'b1;
+    @(negedge ref_clk);
+    load = 1'b0;
+    repeat (2) @(negedge ref_clk);
+    if (!busy) fail("not busy with a load waiting");
+    repeat (16) @(posedge fdiv);
+    if (busy || p != 3'd5) fail($sformatf("a load behind a launch in flight: p = %0d, busy %b", p, busy));
+
     // the same hops launched at fdiv's rise: the divider must show the review's six wrong-way periods
     from_rise = 1'b1;
     wrong_from_rise = 0;

@@ -258,7 +258,7 @@ synthesis. Each testbench prints its failures and ends with a non-zero exit on a
 |---|---|
 | `tests/logic/rr_lock_tb.sv` | fdiv within ±300 ps of ref for 10,000 cycles (every window counts W, no loss of lock); N ± 2 at N = 8..15 never locks; W ± 1 locks and W ± 2 does not; loss of lock within two windows; no loss while masked and lock afresh after the mask |
 | `tests/logic/rr_band_tb.sv` | the choice in seven known cases and in twenty cases with fdiv periods scattered by ±30 % (against the model's rule on the testbench's own counts); each count against the fdiv rises between the falls S and S + W; a stopped ring and a count under the floor end in error, a count at the floor does not; a gap reported in a window repeats that trial and keeps the choice |
-| `tests/logic/rr_hop_tb.sv` | `p` changes only just after fdiv falls; every adjacent hop in both directions through a divider that reads its bits as the cells do gives the old period, then the new one only; the same divider shows the six wrong-way hops of a launch at fdiv's rise |
+| `tests/logic/rr_hop_tb.sv` | `p` changes only just after fdiv falls; every adjacent hop in both directions through a divider that reads its bits as the cells do gives the old period, then the new one only; a load issued while a launch is in flight goes out after its acknowledge; the same divider shows the six wrong-way hops of a launch at fdiv's rise |
 | `tests/logic/rr_watchdog_tb.sv` | silent in search at fdiv = fref/2, fref/4, 4·fref and (but for the gap) 8·fref, and when locked with fdiv within ±300 ps; one gap reported 8 to 14 fdiv edges and the search error 256 to 262 fdiv edges after the last reference edge; in holdover the gate closes before hold and stays closed until the sequencer takes over |
 | `tests/logic/rr_ctrl_tb.sv` | power-up to lock with a behavioural loop; S1 with a held near-edge flag; S4 at the write's edge and lock only after fresh windows; a same-band hop with the gate open; a band hop with a search; ref stopped while locked; ref stopped in search with STATUS read while stopped; a dead ring; calibrate; throughout, the gate is never open while held and the band never changes under an open gate |
 | `tests/logic/reset_tb.sv` | every output bit 0 or 1 during and after reset, with all inputs driven, pclk and ref running and every register read |
