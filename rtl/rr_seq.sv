@@ -30,6 +30,7 @@ module rr_seq (
   input  logic [2:0]  band,
   input  logic        band_done,
   input  logic        band_error,
+  input  logic        band_retried,
 
   // lock detector
   output logic        lock_enable,
@@ -55,7 +56,11 @@ module rr_seq (
   output logic        near_edge,
   output logic        lol_event,
   output logic        cal_err_event,
-  output logic        ratio_done
+  output logic        ref_gap_event,
+  output logic        calibrate_seen,
+  output logic        relock_seen,
+  output logic        ratio_taken,
+  output logic        ratio_open
 );
 
   // the timing file holds every block's values
@@ -154,6 +159,9 @@ module rr_seq (
   assign hop_ratio = load_ratio;
   assign table_index = ratio_now;
   assign cal_busy = searching || sweeping;
+  assign calibrate_seen = calibrate_last;
+  assign relock_seen = relock_last;
+  assign ratio_taken = request_taken;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -166,7 +174,8 @@ module rr_seq (
       near_edge <= 1'b0;
       lol_event <= 1'b0;
       cal_err_event <= 1'b0;
-      ratio_done <= 1'b0;
+      ref_gap_event <= 1'b0;
+      ratio_open <= 1'b0;
       table_found <= 1'b0;
       band_start <= 1'b0;
       band_abort <= 1'b0;
@@ -201,6 +210,9 @@ module rr_seq (
       relock_last <= relock_s;
       timer <= timer + 1'b1;
 
+      // a trial restarted after a reference gap is reported as a reference loss
+      if (band_retried) ref_gap_event <= ~ref_gap_event;
+
       if (!(near_lo_s || near_hi_s)) near_run <= 3'd0;
       else if (!near_flag) near_run <= near_run + 1'b1;
 
@@ -211,8 +223,8 @@ module rr_seq (
       end
       if (relock_s != relock_last) force_search <= 1'b1;
 
-      // a ratio request is answered once the loop has locked at it, or at once while off or failed
-      if (state == OFF || state == ERROR || state == LOCKED) ratio_done <= request_taken;
+      // a ratio taken stays open until the loop has locked at it, or at once while off or failed
+      if (state == OFF || state == ERROR || state == LOCKED) ratio_open <= 1'b0;
 
       if (!ctrl_en_s) begin
         // en = 0 from any state: the safe state, the table and the sticky flags kept
@@ -230,6 +242,7 @@ module rr_seq (
         band_abort <= 1'b1;
         if (new_request) begin
           request_taken <= request_late;
+          ratio_open <= 1'b1;
           target <= ratio_s;
         end
       end else if (command && state != OFF && state != BIAS) begin
@@ -249,6 +262,7 @@ module rr_seq (
           OFF: begin
             if (new_request) begin
               request_taken <= request_late;
+              ratio_open <= 1'b1;
               target <= ratio_s;
             end
             en <= 1'b1;
@@ -351,6 +365,7 @@ module rr_seq (
               end
             end else if (new_request) begin
               request_taken <= request_late;
+              ratio_open <= 1'b1;
               target <= ratio_s;
               locked <= 1'b0;
               near_hold <= 1'b0;
@@ -411,6 +426,7 @@ module rr_seq (
             gate <= 1'b0;
             if (new_request) begin
               request_taken <= request_late;
+              ratio_open <= 1'b1;
               target <= ratio_s;
             end
           end
