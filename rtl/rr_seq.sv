@@ -70,6 +70,9 @@ module rr_seq (
 
   // bias generator start-up, 1 us
   localparam int BIAS_CYCLES = 64;
+  // A search sets its first band only after hold (or en) has tied vctrl to vpre for 6 us, five time
+  // constants of the hold network at ss_hot (1.17 us); a count on a moving vctrl can store a wrong band.
+  localparam int PRESET_CYCLES = 384;
   // d2s retimes clk_en through two flops on its own clock before hold may follow
   localparam int GATE_CYCLES = 8;
   // a ratio launch, a same-band hop and an acquisition must end within these
@@ -134,6 +137,7 @@ module rr_seq (
   logic [2:0]  near_run;
   logic        retried;
   logic [11:0] timer;
+  logic [8:0]  held;
 
   logic       command;
   logic       new_request;
@@ -141,6 +145,7 @@ module rr_seq (
   logic [3:0] entry_of_target;
   logic [3:0] entry_of_load;
   logic       same_band;
+  logic       search_due;
   logic       loop_closed;
   logic       near_flag;
 
@@ -150,6 +155,7 @@ module rr_seq (
   assign entry_of_target = table_entries[ratio_s*4 +: 4];
   assign entry_of_load = table_entries[load_ratio*4 +: 4];
   assign same_band = entry_of_target[3] && (entry_of_target[2:0] == band);
+  assign search_due = sweeping || force_search || !entry_of_load[3];
   assign loop_closed = (state == ACQUIRE) || (state == LOCKED) || (state == HOP);
   assign near_flag = near_run == 3'(NEAR_SAMPLES);
 
@@ -198,6 +204,7 @@ module rr_seq (
       near_run <= 3'd0;
       retried <= 1'b0;
       timer <= '0;
+      held <= '0;
     end else begin
       table_found <= 1'b0;
       band_start <= 1'b0;
@@ -209,6 +216,10 @@ module rr_seq (
       calibrate_last <= calibrate_s;
       relock_last <= relock_s;
       timer <= timer + 1'b1;
+
+      // cycles of vctrl tied to vpre since hold rose or en
+      if (!hold || state == OFF) held <= '0;
+      else if (held != 9'(PRESET_CYCLES)) held <= held + 1'b1;
 
       // a trial restarted after a reference gap is reported as a reference loss
       if (band_retried) ref_gap_event <= ~ref_gap_event;
@@ -280,11 +291,15 @@ module rr_seq (
 
           ENTRY: begin
             hold <= 1'b1;
-            if (!hop_busy) begin
+            if (search_due && held != 9'(PRESET_CYCLES)) begin
+              // vctrl still on its way to vpre; the load limit runs from the end of the wait
+              searching <= 1'b1;
+              timer <= '0;
+            end else if (!hop_busy) begin
               // the divider gets the ratio first; the settle time covers its launch
               hop_load <= 1'b1;
               ratio_now <= load_ratio;
-              if (sweeping || force_search || !entry_of_load[3]) begin
+              if (search_due) begin
                 band_start <= 1'b1;
                 searching <= 1'b1;
               end else begin

@@ -271,8 +271,10 @@ def table_bands(entries):
 async def calibrate(dut):
     params = load("tt")
     bench = await setup(dut, params)
+    started = bench.macro.t
     locked = await bench.power_up(8, calibrate=True)
     assert locked, "no lock after calibrate"
+    record("calibrate_lock_us", round((locked[1] - started) * 1e6, 3))
     bands = table_bands([await bench.read(TABLE + 4 * k) for k in range(8)])
     for n, band in bands.items():
         v = pll.lock_point(params, n, band)
@@ -682,7 +684,7 @@ async def ref_gap_search(dut):
     await bench.write(CTRL, EN)
     start = bench.now()
     while len(bench.band_changes) < 2:
-        assert (bench.now() - start) * FS < 5e-6, "band search did not reach its second trial"
+        assert (bench.now() - start) * FS < 10e-6, "band search did not reach its second trial"
         await bench.wait_us(0.01)
     trial = bench.band_changes[1][1]
     await Timer(round((timing.settle + 10) * loop.tref / FS), "fs")
@@ -731,4 +733,117 @@ async def fdiv_stall_hop(dut):
     bench.macro.fdiv_stalled = False
     problems = []
     await until_locked_at(bench, last, problems, f"{first} then {last} with fdiv stalled")
+    assert not problems, "; ".join(problems)
+
+
+# a search started with vctrl away from vpre: relock from each window end, start of a discharged filter
+
+# At N = 8 the tt bands 0 and 1 count 25 and 39, equally far from W, so that choice turns on the window's
+# phase and says nothing about settling.
+SEARCH_RATIOS = range(9, 16)
+# vctrl at the first window may move a count by at most this share of one count
+COUNT_SHARE = 0.25
+
+
+def offset_limit(params):
+    """The vctrl error that moves the first trial's count (band 4, at vpre) by COUNT_SHARE of a count."""
+    return COUNT_SHARE / (read_timing().window * abs(pll.dlnf_dv(params, 4, params.vpre)))
+
+
+def first_window_offset(bench, since):
+    """vctrl - vpre at the opening of the first window of the search whose band changes after since."""
+    loop = bench.macro
+    changes = [t for t, _ in bench.band_changes if t > since]
+    if not changes:
+        return None
+    opened = changes[0] + (read_timing().settle + 0.5) * loop.tref
+    rises = np.asarray(loop.ref_rises)
+    k = int(np.searchsorted(rises, opened))
+    if k >= len(rises):
+        return None
+    return loop.v_at_ref[k] - loop.p.vpre
+
+
+def record_worst(name, value):
+    path = FOLDER / "figures.json"
+    figures = json.loads(path.read_text()) if path.exists() else {}
+    record(name, max(figures.get(name, value), value))
+
+
+async def search_outcome(bench, n, label, right, since, problems, figure):
+    """After a search at N: the stored band must be the model's settled one and the loop must lock in it."""
+    found = await bench.wait_locked()
+    if found is not None:
+        record_worst(figure, round((found[1] - since) * 1e6, 3))
+    offset = first_window_offset(bench, since)
+    if offset is not None:
+        record_worst("search_offset_max_mv", round(abs(offset) * 1e3, 2))
+    shown = "unknown" if offset is None else f"{offset * 1e3:+.1f} mV"
+    limit = offset_limit(bench.params)
+    if offset is None or abs(offset) > limit:
+        problems.append(f"N = {n}, {label}: vctrl {shown} from vpre at the first window, over {limit * 1e3:.1f} mV")
+    if found is None:
+        problems.append(f"N = {n}, {label}: no lock within {LOCK_LIMIT_US:g} us")
+        return
+    stored = (await bench.read(TABLE + 4 * (n - 8))) & 0x7
+    band = (await bench.read(BAND)) & 0x7
+    bench.dut._log.info("N = %d, %s: vctrl %s from vpre at the first window, band %d stored, %d by the model",
+                        n, label, shown, stored, right)
+    if stored != right or band != right:
+        problems.append(f"N = {n}, {label}: band {stored} stored and {band} in use, {right} by the model's "
+                        f"settled search (vctrl {shown} from vpre at the first window)")
+        return
+    settled, error = await bench.settled(n)
+    if not settled:
+        problems.append(f"N = {n}, {label}: output {error * 100:.3f} % from N fref")
+
+
+async def after_hold(bench, holds, limit_us=5.0):
+    start = bench.now()
+    while len(bench.hold_rises) == holds:
+        if (bench.now() - start) * FS > limit_us * 1e-6:
+            return False
+        await bench.wait_us(0.01)
+    return True
+
+
+@cocotb.test(timeout_time=2 * CASE_LIMIT_US, timeout_unit="us")
+async def relock_window_ends(dut):
+    params = load("tt")
+    bench = await setup(dut, params)
+    assert await bench.power_up(SEARCH_RATIOS[0]), "no lock"
+    problems = []
+    for n in SEARCH_RATIOS:
+        right = pll.band_search(params, n)
+        if n != SEARCH_RATIOS[0]:
+            # a band hop to a ratio with no entry searches from the last lock point
+            since = bench.macro.t
+            await bench.write(RATIO, n - 8)
+            await search_outcome(bench, n, "hop with search", right, since, problems, "search_hop_lock_max_us")
+        for end, v in (("vwlo", params.vwlo), ("vwhi", params.vwhi)):
+            bench.macro.held_from = v
+            since, holds = bench.macro.t, len(bench.hold_rises)
+            await bench.write(CTRL, EN | RELOCK)
+            if not await after_hold(bench, holds):
+                problems.append(f"N = {n}: relock never held the loop")
+                continue
+            await search_outcome(bench, n, f"relock from {end}", right, since, problems, "relock_lock_max_us")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def discharged_start(dut):
+    params = load("tt")
+    bench = await setup(dut, params)
+    # the filter discharged to 0 V while en was low
+    bench.macro.start_v = 0.0
+    problems = []
+    for n in SEARCH_RATIOS:
+        await bench.write(CTRL, 0)
+        await bench.wait_us(1.0)
+        since = bench.macro.t
+        await bench.write(RATIO, n - 8)
+        await bench.write(CTRL, EN)
+        await search_outcome(bench, n, "start from 0 V", pll.band_search(params, n), since, problems,
+                             "start_lock_max_us")
     assert not problems, "; ".join(problems)

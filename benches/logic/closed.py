@@ -26,7 +26,8 @@ COLD, HOT = -40, 125
 FIGURES = ("failures", "hops_checked", "refstop_failed")
 CASES = ("calibrate", "hops", "gate_pulses", "refstop_search", "holdover", "status_ref_stopped", "dead_ring",
          "ratio_write", "lock_detector", "drift", "near_edge", "ratio_pairs", "ratio_pairs_fast", "ratio_during_hop",
-         "stale_entry", "en_ref_stopped", "ref_gap_search", "fdiv_stall_hop")
+         "stale_entry", "en_ref_stopped", "ref_gap_search", "fdiv_stall_hop", "relock_window_ends",
+         "discharged_start")
 
 
 class BenchError(Exception):

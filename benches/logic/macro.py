@@ -101,6 +101,9 @@ class Macro(pll.Loop):
         self.ref_running = True
         # the logic's fdiv pin kept at its level while the divider runs on
         self.fdiv_stalled = False
+        # vctrl of the filter when en rises (None: vpre), and once when hold next rises
+        self.start_v = None
+        self.held_from = None
         self.edge = None
 
     def set_params(self, params):
@@ -161,10 +164,14 @@ class Macro(pll.Loop):
 
     def apply(self, en, hold, band, p):
         if en and not self.powered:
-            # the bias generator starts the ring from vpre; the divider keeps its unknown count
-            self.x = [self.p.vpre] * 3
+            # the bias generator starts the ring from the filter's vctrl; the divider keeps its unknown count
+            self.x = [self.p.vpre if self.start_v is None else self.start_v] * 3
         self.powered = bool(en)
         if hold != self.hold:
+            if hold and self.held_from is not None:
+                # the loop was locked at held_from, so C1 and the bias follower are there as well
+                self.x = [self.held_from] * 3
+                self.held_from = None
             self.set_hold(bool(hold))
         self.band = band
         # each divider cell reads its own bit at its own edge
