@@ -83,8 +83,9 @@ until the crossing is acknowledged.
 With CTRL.en written to 1, the sequencer raises `en` and waits 64 reference cycles (1 µs) for the
 bias generator. It then loads the ratio into the divider and either sets the band from the table,
 when the entry for the ratio is valid, or runs band search. Band search writes its result into the
-table. The loop is held at vpre for `SETTLE_CYCLES` in the chosen band and released at the rising
-edge of ref after the (S + 1)th fall from the band's change, as in the model. The lock detector
+table, and it counts only once vctrl has settled at vpre (see below). The loop is held at vpre for
+`SETTLE_CYCLES` in the chosen band and released at the rising edge of ref after the (S + 1)th fall
+from the band's change, as in the model. The lock detector
 starts its first window at the fall before the release. After `LOCK_WINDOWS` good windows in a row
 the sequencer opens the gate and STATUS.locked is set.
 
@@ -123,6 +124,15 @@ The choice is the model's. Bands 4, then 2 or 6, then the odd band are tried, an
 does not exceed W becomes the choice. If no trial does, band 0 is counted. The chosen band is then
 compared with the next one up (always the last trial that failed), and the one whose count is nearer
 W is taken, the lower one on a tie. A search takes three or four counts (4.4 to 5.9 µs).
+
+With hold = 1, vctrl returns to vpre with a time constant of 0.71 to 1.17 µs over the corners
+(model), and a count taken on a moving vctrl can store a wrong band. The first band is therefore set
+only after hold, or en, has tied vctrl to vpre for `PRESET_CYCLES` = 384 cycles, 5.1 time constants
+at ss_hot, and its window opens 6.8 µs after hold. A search started from a window end or from a
+filter at 0 V then counts with vctrl within 1 mV of vpre (model, three corners). Later trials and
+the later searches of a calibration keep hold and do not wait again, so a search takes 10.4 to
+11.9 µs from hold and a calibration 5 µs more than before. STATUS.cal_busy is set for the wait. A hop
+to a valid table entry does not search and does not wait (`doc/notes/logic-search-preset.md`).
 
 A count below `COUNT_FLOOR` ends the search in its error at once. A stopped ring or a failing
 divider therefore never reads as a slow band.
@@ -237,6 +247,7 @@ the bus in the cycle that a search result arrives for the same entry takes the s
 | `LOCK_WINDOWS` | 2 windows | 1 µs | `rr_timing.svh` |
 | `LOCK_TOLERANCE` | ±1 count | | `rr_timing.svh` |
 | bias start-up | 64 | 1 µs | `rr_seq` |
+| vctrl held at vpre before a search's first band, from hold or en | 384 | 6 µs | `rr_seq` |
 | gate closed before hold | 8 | 125 ns | `rr_seq` |
 | divider load, same-band hop limit | 64 | 1 µs | `rr_seq` |
 | count judged after the window | 12 | 188 ns | `rr_band` |
@@ -307,6 +318,8 @@ from tt.
 | `en_ref_stopped` | locked at N = 10, ref stopped, CTRL.en = 0: `en` 0, `hold` 1, `clk_en` and `locked` 0; then en and calibrate written together with ref still stopped, ref back: lock with every table entry valid (V3) |
 | `ref_gap_search` | N = 15 from power-up, ref stopped for 100 fdiv edges in the window of the search's second trial: STATUS.ref_lost set, cal_err clear, and the band stored is the model's (V4) |
 | `fdiv_stall_hop` | locked at N = 10, a band hop to 13 with the fdiv pin held from the hold that precedes its launch, a same-band write of 14 taken while it is held, and fdiv running again 1 µs later: lock at 14 as for `ratio_pairs` (V5) |
+| `relock_window_ends` | at N = 9 to 15, a band hop to the ratio with no table entry, then CTRL.relock with the loop's vctrl and C1 at vwlo and again at vwhi: at the first window of each search vctrl within a quarter count of vpre (2.1 mV at tt), the band stored and used is the model's settled search's, and 2 µs after lock the output is within 0.1 % of N·fref |
+| `discharged_start` | at N = 9 to 15, CTRL.en = 0, then a start with the filter at 0 V and no table entry: the same checks |
 
 The gated clock is the model's output gated by `clk_en` as `d2s` retimes it. Two flip-flops on the
 output clock delay the enable, so the gate opens between one and two output cycles after `clk_en`
@@ -331,3 +344,13 @@ needed a ring 2.52 times faster than the tt ring to put band 0 in the near zone 
 In `ref_gap_search` the gap fell in the trial of band 2 and band 3 was stored, as the model's
 search gives. The bench took 200 s and 3.9 CPU-minutes, 2.6 of them in the fits and 1.3
 in the cases.
+
+At commit d798e05 every case passed at tt again (`signoff sim`, RTL with the model at tt parameters),
+with `failures` = 0, `hops_checked` = 14 and `refstop_failed` = 1. In `relock_window_ends` and
+`discharged_start` vctrl was at most 0.16 mV from vpre when the first window of a search opened, and
+every search stored the model's band. Lock was confirmed at most 14.1 µs after a relock write,
+12.7 µs after the RATIO write of a hop with a search and 14.0 µs after a start with the filter at 0 V,
+and 46.7 µs after the RATIO write in `calibrate`. The same cases on the RTL of 7a8674c, run with the
+CI run's tt fit, gave 44.4 mV at the first window and 8.1, 6.7, 9.2 and 41.9 µs. The bench took
+312 s and 5.8 CPU-minutes, 3.0 of them in the fits and 2.8 in the cases. Yosys gave 2046 generic
+cells, 469 of them flip-flops, and every unit testbench passed (`make rtl-test`).
