@@ -2,9 +2,10 @@
 
 Seen: on the RTL of 7a8674c a search set its first band as soon as hold rose (relock, near-edge,
 loss of lock, a hop to a ratio with no table entry), or 64 cycles after en at power-up, and its
-first window opened 49 falls later. In the logic bench at tt vctrl was still 44.4 mV from vpre at
-the opening of that window after a relock from either window end, and 38.5 mV below it after a
-start from a filter at 0 V (`relock_window_ends`, `discharged_start`).
+first window opened 49 falls later. The logic bench's cases `relock_window_ends` and
+`discharged_start`, run on that RTL at tt with the CI run's tt fit, found vctrl still 44.4 mV from
+vpre at the opening of that window after a relock from either window end, and 38.5 mV below it after
+a start from a filter at 0 V.
 
 Cause: with hold = 1 vctrl returns to vpre through the hold switch and the ladder's tap (r_hold) in
 series with R into C1. Its slow pole sets the time constant below. The other two poles, C2 through
@@ -47,5 +48,7 @@ same before and after (`band_hop_relock_us` 1.76 µs, `hop_settle_us` 0.87 µs, 
 | power-up from 0 V | −0.16 mV | −0.80 mV | −0.02 mV |
 
 A search now takes 10.4 to 11.9 µs from hold, in place of 4.4 to 5.9 µs, and a calibration from en
-5 µs longer, because the bias generator's 1 µs falls within the 6 µs. The logic bench at tt measured
-the offsets and times after the fix, which are given in `rtl/README.md`.
+5 µs longer, because the bias generator's 1 µs falls within the 6 µs. In the logic bench at tt a hop
+to a ratio with no table entry locked 12.7 µs after its RATIO write, in place of 6.7 µs, and a
+relock 14.1 µs after its write, in place of 8.1 µs. After calibration every entry is valid, so a
+band hop does not search. The other figures of that run are given in `rtl/README.md`.
