@@ -70,8 +70,8 @@ module rr_seq (
 
   // bias generator start-up, 1 us
   localparam int BIAS_CYCLES = 64;
-  // A search sets its first band only after hold (or en) has tied vctrl to vpre for 6 us, five time
-  // constants of the hold network at ss_hot (1.17 us); a count on a moving vctrl can store a wrong band.
+  // A search sets its first band only after hold, or en, has tied vctrl to vpre for 6 us, five time
+  // constants of the hold network at ss_hot (1.17 us). A count on a moving vctrl can store a wrong band.
   localparam int PRESET_CYCLES = 384;
   // d2s retimes clk_en through two flops on its own clock before hold may follow
   localparam int GATE_CYCLES = 8;
@@ -292,7 +292,7 @@ module rr_seq (
           ENTRY: begin
             hold <= 1'b1;
             if (search_due && held != 9'(PRESET_CYCLES)) begin
-              // vctrl still on its way to vpre; the load limit runs from the end of the wait
+              // vctrl still on its way to vpre, so the load limit runs from the end of the wait
               searching <= 1'b1;
               timer <= '0;
             end else if (!hop_busy) begin
