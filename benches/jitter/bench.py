@@ -23,7 +23,7 @@ CHARGE = 8e-15          # C a kick, 2 fC for each of the four device copies; che
 KICK_WIDTH = 20e-12
 KICKED = ["xvco.xring.n2p", "xvco.xring.n2n", "xvco.xring.t2"]
 VCTRL_STEP = 0.01       # V either side of the model's lock point
-BIAS_STEP = 0.005       # V on vbn or vbp for the ring's gain
+BIAS_STEP = 0.005       # V either side on vbn or vbp for the ring's gains
 
 # .noise through the cycle
 POINTS = 16
@@ -185,20 +185,26 @@ def main():
                      control=noise_control(held))
     gains = [Run(workdir, f"gain_{name}", "ring_gain.sp",
                  {**bits, **short, "vbn": vbn + dn, "vbp": vbp + dp})
-             for name, dn, dp in (("base", 0, 0), ("vbn", BIAS_STEP, 0), ("vbp", 0, BIAS_STEP))]
+             for name, dn, dp in (("base", 0, 0), ("vbn_up", BIAS_STEP, 0), ("vbn_down", -BIAS_STEP, 0),
+                                  ("vbp_up", 0, BIAS_STEP), ("vbp_down", 0, -BIAS_STEP))]
     pumps = [Run(workdir, f"pump_{name}", "pump_noise.sp", {"vc": v_lock, "on": on})
              for name, on in (("on", 1), ("off", 0))]
     filt = Run(workdir, "filter", "lf_ac.sp", {"vc": v_lock})
     run_all([ring_noise, *gains, *pumps, filt], CORES)
 
-    f_base, f_vbn, f_vbp = (ring_frequency(run, 4, period) for run in gains)
-    k_vbn = (f_vbn - f_base) / BIAS_STEP
-    k_vbp = (f_vbp - f_base) / BIAS_STEP
+    f_vbn_up, f_vbn_down, f_vbp_up, f_vbp_down = (ring_frequency(run, 4, period) for run in gains[1:])
+    k_vbn = (f_vbn_up - f_vbn_down) / (2 * BIAS_STEP)
+    k_vbp = (f_vbp_up - f_vbp_down) / (2 * BIAS_STEP)
     base = wave(gains[0])
     settled = base[:, 0] > 4 * period
     ring_power = isf.cycle_mean(base[settled, 0], base[settled, 1], base[settled, 2])
     bias = Run(workdir, "bias_noise", "bias_noise.sp", {"vc": v_lock, **bits, "kn": k_vbn, "kp": k_vbp})
     run_all([bias], CORES)
+
+    # V9: the bias share holds only if the ring's two gains through the generator add up to Kvco
+    dvbn, dvbp = need(bias, "dvbn_dvctrl", "dvbp_dvctrl")
+    gain_split = -(k_vbn * dvbn + k_vbp * dvbp)
+    split_error = 100 * abs(gain_split / gain - 1)
 
     # ring: classes of stage 2's noise through the cycle
     density = {}
@@ -287,9 +293,10 @@ def main():
         "bias_1m_nv": float(pn.loglog(1e6, f_bias, vbias)) * 1e9,
         "band": band, "vlock_v": v_lock, "vlock_model_v": v_model, "f_kicked_mhz": f_lock / 1e6,
         "kvco_ghz_v": gain / 1e9, "kvco_model_ghz_v": kvco(params, band, v_lock) / 1e9,
-        "kvco_bias_path_ghz_v": need(bias, "gain_hz_v") / 1e9,
         "ring_mw": ring_power * 1e3,
         "k_vbn_ghz_v": k_vbn / 1e9, "k_vbp_ghz_v": k_vbp / 1e9,
+        "dvbn_dvctrl": dvbn, "dvbp_dvctrl": dvbp,
+        "kvco_bias_path_ghz_v": gain_split / 1e9, "gain_split_error_pct": split_error,
         "icp_ua": icp * 1e6, "icp_model_ua": pump_current(params, v_lock) * 1e6,
         "t_rst_model_ps": params.t_rst * 1e12,
         "pump_duty_pct": 100 * duty,

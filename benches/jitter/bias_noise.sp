@@ -23,8 +23,10 @@ echo "vbn = $&x"
 let x = v(vbp)
 echo "vbp = $&x"
 ac lin 1 1e4 1e4
-let x = abs(v(fn))
-echo "gain_hz_v = $&x"
+let x = real(v(vbn))
+echo "dvbn_dvctrl = $&x"
+let x = real(v(vbp))
+echo "dvbp_dvctrl = $&x"
 noise v(fn) vc dec 10 1e4 1e8 1
 setplot previous
 wrdata bias_noise.txt onoise_spectrum

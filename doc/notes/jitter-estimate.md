@@ -41,10 +41,13 @@ the square of the mean of Γ_eff·√B (the effective ISF of Hajimiri and Lee, "
 Noise in Electrical Oscillators", with the noise-modulating function taken from .noise at each
 instant rather than from a fitted shape). S_φ(f) = (Σ⟨Γ_eff²A⟩ + Σ⟨Γ_eff√B⟩²/f)/(2πf)² and L = S_φ/2.
 
-Bias generator. Ring and d2s with vbn and vbp from sources give the ring's gains Kn and Kp (5 mV
-steps). A .noise of bias and ring at the lock point reads Kn·vbn + Kp·vbp, the ring's frequency
-deviation, and dividing it by Kvco refers it to vctrl (`bias_white_nv` at 32 MHz, `bias_1m_nv` at
-1 MHz). The AC gain of the same path (`kvco_bias_path_ghz_v`) is printed as a check on Kvco.
+Bias generator. Ring and d2s with vbn and vbp from sources give the ring's gains Kn and Kp (central
+differences, 5 mV either side; `doc/notes/jitter-gain-split.md`). A .noise of bias and ring at the
+lock point reads Kn·vbn + Kp·vbp, the ring's frequency deviation, and dividing it by Kvco refers it
+to vctrl (`bias_white_nv` at 32 MHz, `bias_1m_nv` at 1 MHz). An AC run of the same deck gives the
+generator's gains dvbn/dvctrl and dvbp/dvctrl, and the gain through the generator,
+−(Kn·dvbn/dvctrl + Kp·dvbp/dvctrl) (`kvco_bias_path_ghz_v`), must lie within 5 % of Kvco
+(`gain_split_error_pct`, row gain_split, review finding V9).
 
 Pump. A .noise of pump and bias with vctrl held at the lock point reads the current noise into vctrl
 with both pulses on and with both off. At lock the pump conducts only while up and dn overlap for
