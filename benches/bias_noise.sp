@@ -1,31 +1,17 @@
 bias_noise: the bias generator's noise referred to vctrl, with the ring's load as in the vco macro
-* bias and ring connected as in analog/vco.spice, each on its own supply so that the bias power reads
-* alone; the ring runs band 3 (N = 15 at tt). vctrl is an ideal source: .noise refers the noise at
-* vbn (the ring's tail bias) and at vbp (its load bias) to it, that is the node's noise divided by
-* the node's own gain from vctrl.
-* Figures (one "name = number" a line), at vpre - 40 mV, vpre and vpre + 40 mV (the N = 15 lock
-* region), the worst of the three:
-*   bias_white_nv   vbn referred to vctrl at 32 MHz, nV/rtHz
-*   bias_1m_nv      vbn referred to vctrl at 1 MHz, nV/rtHz
-*   vbp_white_nv, vbp_1m_nv   the same for vbp
-*   bias_track_mhz  lowest -3 dB frequency of vbn/vctrl (the replica loop's tracking)
-*   bias_peak_db    highest peaking of vbn/vctrl over its low-frequency value
-*   bias_power_mw   bias supply power, the highest of the three
-*   bias_power_window_mw   bias supply power at the window's fast end (vwlo), its highest
-* and a start-up from en = 0 at each end of the window, with the ring running:
-*   startup_ns      time from en until rep stays within 1 % of the swing of vctrl, the longer end
-*   startup_sx_mv   highest start-up sense node (the injector's gate) over the last 50 ns, where
-*                   the injector must be off
 .include $ROOT/analog/window.spice
 .param vpre={(kwlo+kwhi)/2*vdd}
 .csparam vpre={vpre}
 .csparam vwlo={kwlo*vdd}
 .csparam vwhi={kwhi*vdd}
 .csparam vddv={vdd}
+* bias and ring on own supplies, so the bias power reads alone
 VDDB vddb 0 {vdd}
 VDDR vddr 0 {vdd}
+* vctrl ideal: .noise refers vbn and vbp to it
 VC vctrl 0 DC {vpre} AC 1
 VEN en 0 DC {vdd} PULSE(0 {vdd} 2n 100p 100p 1 2)
+* band 3, N = 15 at tt
 VB0 band0 0 {vdd}
 VB1 band1 0 {vdd}
 VB2 band2 0 0
@@ -34,6 +20,7 @@ xring vbn vbp band0 band1 band2 ckp ckn vddr 0 ring
 
 .control
 set num_threads=1
+* the N = 15 lock region, the worst of its three points printed
 let vl = vector(3)
 let vl[0] = vpre - 0.04
 let vl[1] = vpre
@@ -52,6 +39,7 @@ while k < 3
   let pw[k] = -i(vddb)*vddv*1e3
   destroy all
 
+  * vbn and vbp referred to vctrl at 1 MHz and 32 MHz
   noise v(vbn) vc lin 2 1e6 32e6
   setplot previous
   let fn[k] = 1e9*inoise_spectrum[0]
@@ -92,8 +80,10 @@ let k = 0
 while k < 2
   alter vc dc = ve[k]
   tran 10p 150n 0 20p
+  * settled once rep stays within 1 % of the swing
   let err = abs(v(xbias.rep) - v(vctrl))/(vddv - ve[k])
   meas tran ts when err=0.01 fall=last
+  * injector's gate, which must be off by then
   meas tran sxmax max v(xbias.sx) from=100n to=150n
   let su[k] = (ts - 2e-9)*1e9
   let sxm[k] = sxmax*1e3

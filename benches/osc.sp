@@ -1,24 +1,11 @@
-osc: ring + replica bias, every band's frequency at both ends of the control window
-* The bias follows vctrl, which an ideal source holds at vwlo (fast end) and vwhi (slow end);
-* each of the 8 bands is run at both ends (16 short transients). At the nominal 1.2 V every band
-* is also run at five more points, vpre and two on either side of it, so its curve has 7 points
-* evenly spaced from vwlo to vwhi (56 transients). The ring's outputs carry the converter's load:
-* an instance of d2s (clk_en = 0, its clock gate closed) on its own supply, so i_mA in the table is
-* ring + bias. Writes tuning.txt (the per-band table) in the run folder and, at 1.2 V only,
-* tuning_curve.txt (one row a point), which benches/plot_tuning.py plots.
-* Frequency: rising crossings of ckp - ckn after 1.5 guessed cycles of settling, over 3 more, at
-* 55 steps a guessed cycle; each run's guess comes from the run before it (the tt ratios between
-* runs), and a run more than 10 % faster or 40 % slower than its guess is run again with the
-* new guess, so every measured cycle has >= 50 steps (printed: steps_per_cycle_min). The points
-* between the ends and vpre run last, each guessed from its measured neighbours (log-linear).
-* Replica swing error: (mean v(rep) - vctrl) / (vdd - vctrl), the replica's output against the
-* swing it must hold (vdd .. vctrl), in %.
+osc: ring and replica bias, every band's frequency at both ends of the control window
 .include $ROOT/analog/window.spice
 * plain Newton fails on every operating point of this deck and gmin stepping finds it: skip the
 * plain attempt (the same operating points within the tolerances, 6 % less run time)
 .option noopiter
 VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}
+* vctrl ideal, the bias following it
 VC vctrl 0 {kwlo*vdd}
 VEN en 0 {vdd}
 VB0 band0 0 0
@@ -32,6 +19,7 @@ VWH nwh 0 {kwhi*vdd}
 RWH nwh 0 1meg
 XB vctrl en vbn vbp vddb 0 bias
 XR vbn vbp band0 band1 band2 ckp ckn vddr 0 ring
+* converter load, gate closed, on its own supply so i_mA is ring and bias
 VDDD vddd 0 {vdd}
 XD ckp ckn 0 en ck ckd vddd 0 d2s
 .ic v(ckp)=1.2 v(ckn)=0.3
@@ -90,6 +78,7 @@ foreach i 6 13 20 27 34 41 48 55 52 45 38 31 24 17 10 3 0 7 14 21 28 35 42 49 1 
       let fg = (ftt[jlo]*(1 - t3) + ftt[jlo + 1]*t3)*corr*1e6
     end
   end
+  * between the ends only at 1.2 V, for the tuning curves
   let tries = 0
   let again = 1
   if e ne 0
@@ -100,6 +89,7 @@ foreach i 6 13 20 27 34 41 48 55 52 45 38 31 24 17 10 3 0 7 14 21 28 35 42 49 1 
     end
   end
   let fm = 0
+  * rising crossings of ckp - ckn after 1.5 guessed cycles, 55 steps a guessed cycle
   while again gt 0
     let tstp = 1/(55*fg)
     let tsto = 4.5/fg
@@ -123,6 +113,7 @@ foreach i 6 13 20 27 34 41 48 55 52 45 38 31 24 17 10 3 0 7 14 21 28 35 42 49 1 
     if nc gt 2.5
       let fm = (nc - 1)/(tl - tf)
     end
+    * again at the measured frequency when 10 % faster (under 50 steps a cycle) or 40 % slower
     let tries = tries + 1
     let again = 0
     if tries lt 4
@@ -152,6 +143,7 @@ foreach i 6 13 20 27 34 41 48 55 52 45 38 31 24 17 10 3 0 7 14 21 28 35 42 49 1 
   let vrep = mean(v(xb.rep)*w)*n/nw
   let fres[$i] = fm/1e6
   let vres[$i] = vcn
+  * replica swing error, % of vdd - vctrl
   let eres[$i] = 100*(vrep - vcn)/(vdn - vcn)
   let ires[$i] = -mean((i(vddr) + i(vddb))*w)*n/nw
   let amph[$i] = vecmax(v(ckp)*w)

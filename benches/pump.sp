@@ -1,17 +1,4 @@
 pump: charge per reference cycle, current and up/dn match of cp, driven by the pfd and biased by bias
-* ref and fdiv come from one 100 ps edge generator through 200 ohm and two kit inverters each, as the
-* pads and the divider drive the pfd; the pfd drives cp. vctrl is an ideal source, so its current is
-* the pump's output current. Each window point (vwlo, vpre, vwhi) is one transient of eight cycles:
-* cycles 0..5 aligned (equal up and dn pulses, the pfd's reset width), cycle 6 with fdiv late by dly
-* (up held on), cycle 7 with ref late by dly (dn held on).
-* Figures (one "name = number" a line):
-*   offset_ps     |net charge per reference cycle| / Icp over the aligned cycles 7..10 at vpre (D11)
-*   qnet_fc       that net charge per cycle, signed (positive: into vctrl, as a dn excess would give)
-*   icp_ua        Icp at vpre, the mean of Iup and Idn
-*   match_lo_pct, match_hi_pct   100*|Iup - Idn|/mean at vwlo and vwhi (D1, <= 10)
-*   swing_lo_pct, swing_hi_pct   |replica output - vctrl| as a % of the swing vdd - vctrl, at vwlo and vwhi (D1, <= 5)
-*   iup/idn at the window ends, idle current between pulses, output capacitance and the pump's own
-*   supply power, at vpre
 .include $ROOT/analog/window.spice
 * plain Newton fails on every operating point of this deck and gmin stepping finds it: skip the
 * plain attempt (the same operating points within the tolerances, 14 % less run time)
@@ -27,10 +14,12 @@ pump: charge per reference cycle, current and up/dn match of cp, driven by the p
 .csparam dly={dly}
 Vdd vdd 0 {vdd}
 Vddcp vddcp 0 {vdd}
+* vctrl ideal, so its current is the pump's output
 Vc vctrl 0 DC {vpre} AC 1
 Vhold hold 0 0
 
-* edge generator and the inputs' drivers
+* edge generator and the inputs' drivers, as pads and divider drive the pfd
+* cycle 1 with fdiv late by dly (up alone), cycle 2 with ref late by dly (dn alone), the rest aligned
 Vrs rs 0 PWL(0 0 {td0+0*tref} 0 {td0+0*tref+tedge} {vdd} {td0+0*tref+tref/2} {vdd} {td0+0*tref+tref/2+tedge} 0 {td0+1*tref} 0 {td0+1*tref+tedge} {vdd} {td0+1*tref+tref/2} {vdd} {td0+1*tref+tref/2+tedge} 0 {td0+2*tref+dly} 0 {td0+2*tref+dly+tedge} {vdd} {td0+2*tref+dly+tref/2} {vdd} {td0+2*tref+dly+tref/2+tedge} 0 {td0+3*tref} 0 {td0+3*tref+tedge} {vdd} {td0+3*tref+tref/2} {vdd} {td0+3*tref+tref/2+tedge} 0 {td0+4*tref} 0 {td0+4*tref+tedge} {vdd} {td0+4*tref+tref/2} {vdd} {td0+4*tref+tref/2+tedge} 0 {td0+5*tref} 0 {td0+5*tref+tedge} {vdd} {td0+5*tref+tref/2} {vdd} {td0+5*tref+tref/2+tedge} 0 {td0+6*tref} 0 {td0+6*tref+tedge} {vdd} {td0+6*tref+tref/2} {vdd} {td0+6*tref+tref/2+tedge} 0 {td0+7*tref} 0 {td0+7*tref+tedge} {vdd} {td0+7*tref+tref/2} {vdd} {td0+7*tref+tref/2+tedge} 0 {td0+8*tref} 0 {td0+8*tref+tedge} {vdd} {td0+8*tref+tref/2} {vdd} {td0+8*tref+tref/2+tedge} 0 {td0+9*tref} 0 {td0+9*tref+tedge} {vdd} {td0+9*tref+tref/2} {vdd} {td0+9*tref+tref/2+tedge} 0 {td0+10*tref} 0 {td0+10*tref+tedge} {vdd} {td0+10*tref+tref/2} {vdd} {td0+10*tref+tref/2+tedge} 0)
 Vfs fs 0 PWL(0 0 {td0+0*tref} 0 {td0+0*tref+tedge} {vdd} {td0+0*tref+tref/2} {vdd} {td0+0*tref+tref/2+tedge} 0 {td0+1*tref+dly} 0 {td0+1*tref+dly+tedge} {vdd} {td0+1*tref+dly+tref/2} {vdd} {td0+1*tref+dly+tref/2+tedge} 0 {td0+2*tref} 0 {td0+2*tref+tedge} {vdd} {td0+2*tref+tref/2} {vdd} {td0+2*tref+tref/2+tedge} 0 {td0+3*tref} 0 {td0+3*tref+tedge} {vdd} {td0+3*tref+tref/2} {vdd} {td0+3*tref+tref/2+tedge} 0 {td0+4*tref} 0 {td0+4*tref+tedge} {vdd} {td0+4*tref+tref/2} {vdd} {td0+4*tref+tref/2+tedge} 0 {td0+5*tref} 0 {td0+5*tref+tedge} {vdd} {td0+5*tref+tref/2} {vdd} {td0+5*tref+tref/2+tedge} 0 {td0+6*tref} 0 {td0+6*tref+tedge} {vdd} {td0+6*tref+tref/2} {vdd} {td0+6*tref+tref/2+tedge} 0 {td0+7*tref} 0 {td0+7*tref+tedge} {vdd} {td0+7*tref+tref/2} {vdd} {td0+7*tref+tref/2+tedge} 0 {td0+8*tref} 0 {td0+8*tref+tedge} {vdd} {td0+8*tref+tref/2} {vdd} {td0+8*tref+tref/2+tedge} 0 {td0+9*tref} 0 {td0+9*tref+tedge} {vdd} {td0+9*tref+tref/2} {vdd} {td0+9*tref+tref/2+tedge} 0 {td0+10*tref} 0 {td0+10*tref+tedge} {vdd} {td0+10*tref+tref/2} {vdd} {td0+10*tref+tref/2+tedge} 0)
 Rr rs r0 200
@@ -71,6 +60,7 @@ let ti1 = td0 + 8*tref + 12e-9
 let k = 0
 while k < 3
   alter vc dc = vl[k]
+  * vpre: eleven cycles, net charge over the aligned cycles 7..10
   if k = 1
     tran 1p $&tlong 0 40p
     meas tran qa integ i(vc) from=$&tq0 to=$&tq1
@@ -80,10 +70,12 @@ while k < 3
     let ri[k] = abs(ria)
     let pq[k] = -ps*vddv
   else
+    * window ends: to the end of the lone dn pulse
     tran 1p $&tshort 0 40p
   end
   meas tran iua avg i(vc) from=$&tu0 to=$&tu1
   meas tran ida avg i(vc) from=$&td0n to=$&td1n
+  * replica output half a cycle after the first edge
   meas tran rep avg v(xbias.rep) from=$&tr0 to=$&tr1
   let iu[k] = -iua
   let id[k] = ida
@@ -102,6 +94,7 @@ ac lin 1 1e6 1e6
 let cv = abs(imag(i(vc)))/(2*pi*1e6)
 
 let icp = (iu[1] + id[1])/2
+* offset: net charge per cycle over Icp (D11)
 let offs = 1e12*abs(q4/4)/icp
 let icpu = 1e6*icp
 let mlo = 100*abs(iu[0] - id[0])/((iu[0] + id[0])/2)
@@ -109,6 +102,7 @@ let mhi = 100*abs(iu[2] - id[2])/((iu[2] + id[2])/2)
 let swlo = sw[0]
 let swhi = sw[2]
 echo "offset_ps = $&offs"
+* positive into vctrl, as a dn excess gives
 let x = 1e15*q4/4
 echo "qnet_fc = $&x"
 echo "icp_ua = $&icpu"
