@@ -33,15 +33,40 @@ class Params:
 
 # tuning curve
 
+class Curve:
+    """ln f of one band in plain floats: the fitted polynomial inside its span, straight beyond."""
+
+    def __init__(self, params, band):
+        v_lo, v_hi, coeffs = params.ring[band]
+        self.v_lo, self.v_hi = float(v_lo), float(v_hi)
+        self.coeffs = [float(value) for value in coeffs]
+        degree = len(self.coeffs) - 1
+        self.slope = [(degree - k) * value for k, value in enumerate(self.coeffs[:-1])]
+        self.at_lo, self.at_hi = horner(self.coeffs, self.v_lo), horner(self.coeffs, self.v_hi)
+        self.slope_lo, self.slope_hi = horner(self.slope, self.v_lo), horner(self.slope, self.v_hi)
+
+    def ln_f(self, v):
+        # linear in ln f beyond the fitted span
+        if v < self.v_lo:
+            return self.at_lo + self.slope_lo * (v - self.v_lo)
+        if v > self.v_hi:
+            return self.at_hi + self.slope_hi * (v - self.v_hi)
+        return horner(self.coeffs, v)
+
+    def frequency(self, v):
+        return math.exp(self.ln_f(v))
+
+
+def horner(coeffs, v):
+    """In np.polyval's order, so the results match it to the bit."""
+    value = 0.0
+    for c in coeffs:
+        value = value * v + c
+    return value
+
+
 def ln_f(params, band, v):
-    v_lo, v_hi, coeffs = params.ring[band]
-    slope = np.polyder(coeffs)
-    # linear in ln f beyond the fitted span
-    if v < v_lo:
-        return np.polyval(coeffs, v_lo) + np.polyval(slope, v_lo) * (v - v_lo)
-    if v > v_hi:
-        return np.polyval(coeffs, v_hi) + np.polyval(slope, v_hi) * (v - v_hi)
-    return np.polyval(coeffs, v)
+    return Curve(params, band).ln_f(v)
 
 
 def ring_frequency(params, band, v):
@@ -109,16 +134,23 @@ class Network:
         self.lam = lam.real
         self.vec = vec.real
         self.inv = np.linalg.inv(self.vec)
+        self.lam_f = self.lam.tolist()
+        self.vec_f = self.vec.tolist()
+        self.inv_f = self.inv.tolist()
 
     def step(self, x, current, h):
-        b = np.array([current / self.c2 + self.source, 0.0, 0.0])
-        z = self.inv @ x
-        beta = self.inv @ b
-        lh = self.lam * h
-        grow = np.exp(lh)
-        small = np.abs(lh) < 1e-6
-        gain = np.where(small, h * (1 + 0.5 * lh), (grow - 1) / np.where(small, 1.0, self.lam))
-        return self.vec @ (z * grow + beta * gain)
+        # plain floats: numpy's overhead on 3 x 3 arrays would dominate the loop's run time
+        inv, vec = self.inv_f, self.vec_f
+        x0, x1, x2 = x
+        b0 = current / self.c2 + self.source
+        out = []
+        for i, lam in enumerate(self.lam_f):
+            z = inv[i][0] * x0 + inv[i][1] * x1 + inv[i][2] * x2
+            lh = lam * h
+            grow = math.exp(lh)
+            gain = h * (1 + 0.5 * lh) if abs(lh) < 1e-6 else (grow - 1) / lam
+            out.append(z * grow + inv[i][0] * b0 * gain)
+        return [row[0] * out[0] + row[1] * out[1] + row[2] * out[2] for row in vec]
 
 
 # loop
@@ -133,13 +165,14 @@ class Loop:
         self.next_ratio = None
         self.hold = hold
         self.networks = {False: Network(params, False), True: Network(params, True)}
+        self.curves = {band: Curve(params, band) for band in params.ring}
         tref = 1 / params.fref
         self.tref = tref
         self.ref_offset = ref_offset
         self.t_ref0 = tref if t_ref0 is None else t_ref0
         if v0 is None:
             v0 = lock_point(params, n, band)
-        self.x = np.array([v0, v0, v0])
+        self.x = [v0, v0, v0]
         self.t = 0.0
         self.h_max = tref / 10
 
@@ -176,7 +209,7 @@ class Loop:
     # ring and filter between events
 
     def frequency(self, x):
-        return ring_frequency(self.p, self.band, x[2])
+        return self.curves[self.band].frequency(x[2])
 
     def current(self):
         v = self.x[0]

@@ -121,22 +121,7 @@ def test_shortest_pulse_garbled(freqs, ratios, fref):
         measure.shortest_pulse([0.0, 1e-9], freqs, ratios, fref, [(0.0, 1.0)])
 
 
-# the macro's fast paths against the model
-
-def test_network_and_curve_agree_with_the_model():
-    params = synthetic()
-    rng = np.random.default_rng(3)
-    for hold in (False, True):
-        ours, model = macro.Network(params, hold), pll.Network(params, hold)
-        for _ in range(20):
-            x = rng.uniform(0.2, 0.6, 3)
-            current, h = rng.uniform(-5e-5, 5e-5), 10 ** rng.uniform(-16, -8)
-            assert np.allclose(ours.step(list(x), current, h), model.step(x, current, h), rtol=1e-12, atol=1e-15)
-    for band in params.ring:
-        curve = macro.Curve(params, band)
-        for v in (0.0, params.vwlo, params.vpre, params.vwhi, params.vdd):
-            assert curve.frequency(v) == pytest.approx(pll.ring_frequency(params, band, v), rel=1e-12)
-
+# the macro against the model
 
 def test_macro_edges_follow_the_model():
     """Released in lock in band 3 at N = 12, the macro's fdiv rises are the model's own loop's."""

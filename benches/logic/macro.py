@@ -44,51 +44,6 @@ def faster(params, factor):
     return dataclasses.replace(params, ring=ring)
 
 
-class Network(pll.Network):
-    """The model's filter network, stepped in plain floats: numpy's overhead on 3 x 3 arrays dominates
-    the bench's run time."""
-
-    def __init__(self, params, hold):
-        super().__init__(params, hold)
-        self.lam_f = [float(value) for value in self.lam]
-        self.vec_f = [[float(value) for value in row] for row in self.vec]
-        self.inv_f = [[float(value) for value in row] for row in self.inv]
-
-    def step(self, x, current, h):
-        inv, vec = self.inv_f, self.vec_f
-        b0 = current / self.c2 + self.source
-        out = []
-        for i, lam in enumerate(self.lam_f):
-            z = inv[i][0] * x[0] + inv[i][1] * x[1] + inv[i][2] * x[2]
-            beta = inv[i][0] * b0
-            lh = lam * h
-            grow = math.exp(lh)
-            gain = h * (1 + 0.5 * lh) if abs(lh) < 1e-6 else (grow - 1) / lam
-            out.append(z * grow + beta * gain)
-        return [vec[r][0] * out[0] + vec[r][1] * out[1] + vec[r][2] * out[2] for r in range(3)]
-
-
-class Curve:
-    """ln f of one band as pll.ln_f takes it: the quadratic inside the fitted span, straight beyond."""
-
-    def __init__(self, params, band):
-        v_lo, v_hi, coeffs = params.ring[band]
-        self.v_lo, self.v_hi = float(v_lo), float(v_hi)
-        self.a, self.b, self.c = (float(value) for value in coeffs)
-        self.at_lo, self.at_hi = self.value(self.v_lo), self.value(self.v_hi)
-        self.slope_lo, self.slope_hi = 2 * self.a * self.v_lo + self.b, 2 * self.a * self.v_hi + self.b
-
-    def value(self, v):
-        return (self.a * v + self.b) * v + self.c
-
-    def frequency(self, v):
-        if v < self.v_lo:
-            return math.exp(self.at_lo + self.slope_lo * (v - self.v_lo))
-        if v > self.v_hi:
-            return math.exp(self.at_hi + self.slope_hi * (v - self.v_hi))
-        return math.exp(self.value(v))
-
-
 class Macro(pll.Loop):
     """The model's loop driven by the logic's outputs: every reference and fdiv edge it makes is handed
     to the simulator in time order, and en, hold, band and p are applied as the logic sets them."""
@@ -105,8 +60,8 @@ class Macro(pll.Loop):
         if len(params.ring[0][2]) != 3:
             raise ValueError("the ring's curves must be quadratics")
         self.p = params
-        self.networks = {False: Network(params, False), True: Network(params, True)}
-        self.curves = {band: Curve(params, band) for band in params.ring}
+        self.networks = {False: pll.Network(params, False), True: pll.Network(params, True)}
+        self.curves = {band: pll.Curve(params, band) for band in params.ring}
 
     def frequency(self, x):
         if not self.powered or self.dead:
