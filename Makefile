@@ -7,6 +7,7 @@
 #   make tuning    the osc bench at tt, 1.2 V, 27 C and doc/plots/tuning.png (not in CI)
 #   make div-margin    the divider alone at CORNER and FCK (Hz): every ratio counted (not in CI)
 #   make div-hops-rise the ratio changes launched at fdiv's rise at CORNER: the six wrong-way periods (not in CI)
+#   make crossings each block's own bench once at the five crossings of signoff/crossings.toml, then doc/crossings.md (not in CI)
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
 #   make test      what CI runs (.ci/run calls it)
 
@@ -29,7 +30,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise rtl-test
+.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings rtl-test
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -107,6 +108,37 @@ div-hops-rise:
 behav:
 	cd benches/behav && ngspice -b loop.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	cd benches/behav && python3 ../loop_post.py
+
+# Each block's own bench (its cell's bench in the sign-off configuration) once at every crossing of
+# signoff/crossings.toml, JOBS runs at a time, then doc/crossings.md from the run folders. A run's exit
+# status is kept beside its log, so every run is made and recorded; the table's script then fails when
+# a run crashed or a row was not measured. A missed row is recorded and does not fail the target.
+CROSS_CONFIG := signoff/crossings.toml
+CROSS_DIR := build/crossings
+CROSS_CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c&&/^name/{gsub(/"/,"",$$3);print $$3;c=0}' $(CROSS_CONFIG))
+CROSS_BENCHES ?= $(shell awk '/^\[\[cell\]\]/{c=1;next} /^\[/{c=0} c&&/^bench/{gsub(/"/,"",$$3);print $$3}' $(CONFIG) | awk '!seen[$$0]++')
+JOBS ?= 2
+SAMPLES ?= 0
+# the divider's runs are the longest: they start first
+CROSS_FIRST = $(filter divck,$(CROSS_BENCHES)) $(filter-out divck,$(CROSS_BENCHES))
+
+# the osc rows sweep supply and temperature at every corner: a crossing is run at its own pair alone
+cross_at = $(if $(filter osc,$(1)),$(shell awk -v want=$(2) '/^\[/{c=0} /^\[\[corner\]\]/{c=1} \
+  c&&$$1=="name"{gsub(/"/,"",$$3);hit=($$3==want)} hit&&$$1=="vdd"{v=$$3} hit&&$$1=="temp"{t=$$3} \
+  END{printf "--at vdd=%s --at temp=%s", v, t}' $(CROSS_CONFIG)))
+
+crossings:
+	rm -rf $(CROSS_DIR)
+	@mkdir -p $(CROSS_DIR)
+	git describe --always --dirty --abbrev=12 > $(CROSS_DIR)/commit
+	$(MAKE) --no-print-directory -j $(JOBS) $(foreach bench,$(CROSS_FIRST),$(foreach corner,$(CROSS_CORNERS),$(CROSS_DIR)/$(bench)/$(corner).rc))
+	python3 benches/crossings_table.py $(CROSS_CONFIG) $(CROSS_DIR) doc/crossings.md
+
+# signoff sim exits non-zero on a missed row as on a crash: the status is written down, not acted on
+$(CROSS_DIR)/%.rc:
+	@mkdir -p $(@D)
+	signoff sim -j 1 --samples $(SAMPLES) --out $(CROSS_DIR)/$* $(CROSS_CONFIG) $(subst /, --corner ,$*) \
+	  $(call cross_at,$(word 1,$(subst /, ,$*)),$(word 2,$(subst /, ,$*))) > $(CROSS_DIR)/$*.log 2>&1; echo $$? > $@
 
 # The logic: each unit testbench (every one runs, the target fails if any did), the reset test as the
 # logic bench runs it, lint, and synthesis with its cell count.
