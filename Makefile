@@ -132,7 +132,7 @@ crossings:
 	@mkdir -p $(CROSS_DIR)
 	git describe --always --dirty --abbrev=12 > $(CROSS_DIR)/commit
 	$(MAKE) --no-print-directory -j $(JOBS) $(foreach bench,$(CROSS_FIRST),$(foreach corner,$(CROSS_CORNERS),$(CROSS_DIR)/$(bench)/$(corner).rc))
-	python3 benches/crossings_table.py $(CROSS_CONFIG) $(CROSS_DIR) doc/crossings.md
+	python3 benches/crossings_table.py $(CROSS_CONFIG) $(CROSS_DIR) doc/crossings.md $(SAMPLES)
 
 # signoff sim exits non-zero on a missed row as on a crash: the status is written down, not acted on
 $(CROSS_DIR)/%.rc:
