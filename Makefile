@@ -124,7 +124,7 @@ CROSS_FIRST = $(filter divck,$(CROSS_BENCHES)) $(filter-out divck,$(CROSS_BENCHE
 
 # the osc rows sweep supply and temperature at every corner: a crossing is run at its own pair alone
 cross_at = $(if $(filter osc,$(1)),$(shell awk -v want=$(2) '/^\[/{c=0} /^\[\[corner\]\]/{c=1} \
-  c&&$$1=="name"{gsub(/"/,"",$$3);hit=($$3==want)} hit&&$$1=="vdd"{v=$$3} hit&&$$1=="temp"{t=$$3} \
+  c&&$$1=="name"{gsub(/"/,"",$$3);hit=($$3==want)} c&&hit&&$$1=="vdd"{v=$$3} c&&hit&&$$1=="temp"{t=$$3} \
   END{printf "--at vdd=%s --at temp=%s", v, t}' $(CROSS_CONFIG)))
 
 crossings:
