@@ -10,8 +10,8 @@ ratio (at 2227, 2369 and 4449 MHz).
 Cause: the deck's DC problem, not the divider's function. Part 1 holds the ring's outputs at their `.ic`
 values (1.2 and 0.3 V) while the operating point is solved, so d2s drives a static clock into the
 divider, whose TSPC nodes then have no DC path but the deck's `.option rshunt=1e10`. At the two hot
-crossings, where the devices are strongest and leak most, that shunt was too weak. Copies of part 1 at
-ff_hot_low, solved by a short transient, showed the following
+crossings with the stronger drive (fast devices at 1.14 V, slow ones at 1.26 V) that shunt was too weak.
+Copies of part 1 at ff_hot_low, solved by a short transient, showed the following
 (build/crossings/divck/ff_hot_low/spec/divck/ff_hot_low/run.sp, control section replaced):
 
 | case | operating point |
