@@ -1,11 +1,11 @@
 # divck: no operating point at the hot crossings with the stronger devices
 
-Seen: in `make crossings` at 4e23e95 the divck bench voided its run at ff_hot_low (ff, 1.14 V,
-125 °C, bcs passives) and ss_hot_high (ss, 1.26 V, 125 °C, wcs passives). Dynamic gmin stepping,
-true gmin stepping, source stepping and the transient operating point all failed in part 1, every
-node came back as nan, and row div_count was not measured (build/crossings/divck/ff_hot_low and
-ss_hot_high, run.log). The same deck ran at ss_cold, ss_hot_bcs and ff_cold_wcs and counted every
-ratio (at 2227, 2369 and 4449 MHz).
+Seen: in `make crossings` (at 4e23e95, and again from a clean clone at c5ed785) the divck bench voided
+its run at ff_hot_low (ff, 1.14 V, 125 °C, bcs passives) and ss_hot_high (ss, 1.26 V, 125 °C, wcs
+passives). Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point
+all failed in part 1, every node came back as nan, and row div_count was not measured
+(build/crossings/divck/ff_hot_low and ss_hot_high, run.log). The same deck ran at ss_cold, ss_hot_bcs
+and ff_cold_wcs and counted every ratio (at 2227, 2369 and 4449 MHz).
 
 Cause: the deck's DC problem, not the divider's function. Part 1 holds the ring's outputs at their `.ic`
 values (1.2 and 0.3 V) while the operating point is solved, so d2s drives a static clock into the
