@@ -1,4 +1,4 @@
-# divck: no operating point at the hot crossings with the stronger devices
+# divck: no operating point at two hot crossings
 
 Seen: in `make crossings` (at 4e23e95, and again from a clean clone at c5ed785) the divck bench voided
 its run at ff_hot_low (ff, 1.14 V, 125 °C, bcs passives) and ss_hot_high (ss, 1.26 V, 125 °C, wcs
