@@ -41,8 +41,9 @@ VP1 p1 0 pwl(0 0 {ts2} 0 {ts2+tr} {vp} {ts4} {vp} {ts4+tr} 0 {ts6} 0 {ts6+tr} {v
 VP2 p2 0 pwl(0 0 {ts4} 0 {ts4+tr} {vp})
 XV ckd p0 p1 p2 fdiv vdd 0 div
 * The dynamic nodes of the TSPC divider and flops have no DC path with the clock static: without a
-* shunt the operating point of part 2 fails (doc/notes/divck-operating-point.md).
-.option rshunt=1e10
+* shunt the operating point of part 2 fails (doc/notes/divck-operating-point.md), and 1e10 was too
+* weak at the hot crossings (doc/notes/crossings-divck-operating-point.md).
+.option rshunt=1e8
 
 .control
 set num_threads=1

@@ -3,7 +3,8 @@ Design review table
 
 The plan was reviewed before any circuit was drawn (findings D1 to D15), cases were worked through
 the plan a second time by reading (S1 to S4), and the revised plan was reviewed again after the
-first transistor loop (R1 to R12). Each finding is listed with its failing case, its severity, the
+first transistor loop (R1 to R12) and after the jitter redesign and the logic (V1 to V9). N1 was
+found while V3 and V8 were repaired. Each finding is listed with its failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and its state. A state names the run
 that showed it. Open items carry their key in ``signoff/pending``.
 
@@ -237,3 +238,77 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - done: the step ran in band 3 / 5 / 1 at tt / ss_hot / ff_cold, N = 15's band, and every fdiv
        period counted 14 before it and 15 from it; agree_phase 3.6 / 5.0 / 2.5 %, agree_freq
        2.6 / 3.0 / 2.0 % (agree bench, CI run of ceb9c92)
+   * - V1
+     - RATIO's request was a bare toggle and RATIO was not held while it crossed. Two writes back to
+       back at 50 MHz pclk left hop_busy clear through both hops, and at 200 MHz two writes inside
+       one reference period could leave p at 15 while RATIO read 13 and STATUS showed locked.
+     - high
+     - RATIO is a request with an acknowledge. A written ratio waits in pclk until none is in
+       flight, the sequencer keeps a taken ratio open until lock at it, and hop_busy is set while a
+       ratio is pending, in flight or open.
+     - logic bench cases ``ratio_pairs`` (pclk 50 MHz), ``ratio_pairs_fast`` (200 MHz), each at
+       eight phases against ref, and ``ratio_during_hop``; ``rr_ctrl_tb``
+     - done: every case passes, failures 0 (logic bench at tt, ``signoff sim``). On the RTL of
+       cb3db74 all three fail: hop_busy clear before lock at the last ratio at every phase, and at
+       200 MHz phase 0 locked with p = 4 while RATIO read 3
+   * - V2
+     - After a calibration N = 15's band was read from the ref-side copy of the table before the
+       new entry arrived, so with a valid older entry the loop locked in the old band.
+     - medium
+     - ``rr_table`` hands the sequencer a search's own result until the ref-side copy holds it.
+     - logic bench case ``stale_entry`` (a valid stale entry for N = 15, then calibrate)
+     - done: locks in the new entry's band 3 (logic bench at tt). On cb3db74 it locked in the stale
+       band 4
+   * - V3
+     - CTRL.en = 0 passed only through the ref-clocked sequencer, so with ref stopped the macro
+       stayed on. A calibrate or relock written together with en could be dropped.
+     - medium
+     - CTRL.en gates the ``en`` and ``hold`` pins from pclk as well. En = 1 waits until the
+       sequencer has gone off, and commands wait until it is on and has echoed the last toggle.
+     - logic bench case ``en_ref_stopped`` (en = 0 with ref stopped, then calibrate written with en)
+     - done: the en pin falls with ref stopped and the calibration runs (logic bench at tt). On
+       cb3db74 the en pin stayed high. The calibrate check alone passes on cb3db74 as well, because
+       Icarus resolves every bit of one synchroniser in the same cycle, so that drop is covered by
+       reading only
+   * - V4
+     - A reference gap of 8 to 255 fdiv edges during band search inflated a trial's count, and a
+       wrong band was stored as valid with no flag.
+     - medium
+     - The watchdog reports a gap during search after 8 fdiv edges. ``rr_band`` restarts the trial
+       in the same band and STATUS.ref_lost is set.
+     - logic bench case ``ref_gap_search`` (a 100-edge gap in a trial at N = 15); ``rr_band_tb``,
+       ``rr_watchdog_tb``
+     - done: band 3 stored with ref_lost set (logic bench at tt). On cb3db74 band 1 was stored with
+       no flag
+   * - V5
+     - A hop's load was issued once. If the divider's previous launch was still unacknowledged, it
+       was dropped and the hop confirmed lock at the old ratio.
+     - medium
+     - A load that meets a launch in flight waits in ``rr_hop`` and goes out after the acknowledge.
+     - logic bench case ``fdiv_stall_hop``; ``rr_hop_tb``
+     - done: locks at N = 14 (logic bench at tt). On cb3db74 it locked at 13 with RATIO at 14
+@@V6-V8@@
+   * - V9
+     - The bias generator's jitter share rests on how the ring's gain splits between vbn and vbp,
+       and the jitter bench printed the combined gain without checking it.
+     - medium
+     - The bench prints k_vbn, k_vbp and the generator's gains dvbn/dvctrl and dvbp/dvctrl, and
+       checks their sum through the generator against Kvco. The ring's gains come from steps either
+       side of the lock point, because a single step up read k_vbn a third high.
+     - ``jitter`` bench at three corners, own row ``gain_split`` at most 5 %
+     - met: 0.33 / 0.10 / 0.24 % at tt / ss_hot / ff_cold, k_vbn 1.22 / 0.71 / 1.42 GHz/V, k_vbp
+       −2.93 / −3.11 / −2.33 GHz/V (jitter bench, ``signoff sim``, estimate)
+   * - N1
+     - A band search counted on a vctrl still returning to vpre. The hold network's time constant
+       is 0.9 to 1.2 µs and the first window opened about 0.8 µs after hold, with vctrl 44.5 mV
+       from vpre after a relock from a window end and 38.6 mV after a start from 0 V at tt, where a
+       quarter count is about 2 mV.
+     - medium
+     - ``rr_seq`` sets a search's first band only after hold or en has held vctrl at vpre for 384
+       reference cycles (6 µs, 5.1 time constants at ss_hot). A search takes 10.4 to 11.9 µs from
+       hold, a relock 14.1 µs to lock.
+     - logic bench cases ``relock_window_ends`` and ``discharged_start`` (vctrl within a quarter
+       count of vpre at the first window, the model's band stored, lock)
+     - met at tt: 0.16 mV at the first window and every band the model's (logic bench,
+       ``signoff sim``); both cases fail on the RTL before the change (44.4 and 38.5 mV). ss_hot and
+       ff_cold from the model alone (``doc/notes/logic-search-preset.md``)
