@@ -7,6 +7,8 @@
 #   make tuning    the osc bench at tt, 1.2 V, 27 C and doc/plots/tuning.png (not in CI)
 #   make div-margin    the divider alone at CORNER and FCK (Hz): every ratio counted (not in CI)
 #   make div-hops-rise the ratio changes launched at fdiv's rise at CORNER: the six wrong-way periods (not in CI)
+#   make ref-edge  the delays from the ref and fdiv pins to the PFD at CORNER for 0.1, 1 and 3 ns ref edges (not in CI)
+#   make ref-edge-loop the loop bench at CORNER with REF_EDGE (10-90 %) in place of the rated 1 ns (not in CI)
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
 #   make test      what CI runs (.ci/run calls it)
 
@@ -29,7 +31,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise rtl-test
+.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise ref-edge ref-edge-loop rtl-test
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -102,6 +104,23 @@ div-hops-rise:
 	$(check_corner)
 	-signoff sim -j 1 --out build/div_hops_rise/$(CORNER) $(CONFIG) divhop --corner $(CORNER) --at launch=1
 	python3 -m benches.divhop_post build/div_hops_rise/$(CORNER)/spec/divhop/$(CORNER)_launch_* --expect-wrong 6
+
+# The held macro at one corner: how far a slow ref edge moves the PFD's ref input against the pin.
+ref-edge:
+	$(check_corner)
+	python3 -m benches.ref_edge $(CORNER) build/ref_edge/$(CORNER)
+
+# The loop bench with another ref transition. The rated 1 ns is replaced in a copy of the tree, so the
+# committed bench and its rows never see it.
+REF_EDGE ?= 3n
+REF_EDGE_TREE := build/ref_edge_loop/$(CORNER)_$(REF_EDGE)
+ref-edge-loop:
+	$(check_corner)
+	rm -rf $(REF_EDGE_TREE) && mkdir -p $(REF_EDGE_TREE)/tree
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(REF_EDGE_TREE)/tree
+	sed -i 's/^\.param ref_edge=1n$$/.param ref_edge=$(REF_EDGE)/' $(REF_EDGE_TREE)/tree/benches/loop/macro.sp
+	grep -q '^\.param ref_edge=$(REF_EDGE)$$' $(REF_EDGE_TREE)/tree/benches/loop/macro.sp
+	cd $(REF_EDGE_TREE)/tree && signoff sim -j 1 --out ../run $(CONFIG) loop --corner $(CORNER)
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
 behav:

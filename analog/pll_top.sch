@@ -9,7 +9,10 @@ the differential pump (current mirrored from the ring's vbn) drives the filter (
 the vco (replica bias + three-stage ring, band-switched) feeds d2s, whose ungated ckd clocks the divider
 (N = 8 + p) and whose gated ck drives four sg13g2_buf_16 to clk_out0..3 (0.5 pF each in the benches).
 Polarity: an up pulse (ref leads) lowers vctrl, and lower vctrl is faster.
-win flags vctrl near either end of the window (near_lo, near_hi) for the logic, which re-runs band search.} -700 -330 0 0 0.3 0.3 {}
+win flags vctrl near either end of the window (near_lo, near_hi) for the logic, which re-runs band search.
+ref reaches the PFD and win through its own input stage (refb). The divider's output (fdivo) stays inside:
+a delay cell drives the PFD (fdivp) and a sg13g2_buf_8 drives the fdiv pin, so the pin's load does not
+move the lock point.} -700 -330 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 -160 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -700 -130 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} -700 -100 0 0 {name=p3 lab=ref sim_pinnumber=3}
@@ -31,8 +34,8 @@ C {devices/opin.sym} -600 50 0 0 {name=p16 lab=clk_out2 sim_pinnumber=18}
 C {devices/opin.sym} -600 80 0 0 {name=p17 lab=clk_out3 sim_pinnumber=19}
 T {PFD: kit flip-flops, 200 ps reset delay} -110 -110 0 0 0.2 0.2 {}
 C {pfd.sym} 0 0 0 0 {name=xpfd}
-C {devices/lab_pin.sym} -150 -50 0 0 {name=l1 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} -150 -30 0 0 {name=l2 sig_type=std_logic lab=fdiv}
+C {devices/lab_pin.sym} -150 -50 0 0 {name=l1 sig_type=std_logic lab=refb}
+C {devices/lab_pin.sym} -150 -30 0 0 {name=l2 sig_type=std_logic lab=fdivp}
 C {devices/lab_pin.sym} -150 -10 0 0 {name=l3 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 150 -50 0 1 {name=l4 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 150 -30 0 1 {name=l5 sig_type=std_logic lab=upb}
@@ -93,14 +96,14 @@ C {devices/lab_pin.sym} -150 370 0 0 {name=l46 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} -150 390 0 0 {name=l47 sig_type=std_logic lab=p0}
 C {devices/lab_pin.sym} -150 410 0 0 {name=l48 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} -150 430 0 0 {name=l49 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 150 370 0 1 {name=l50 sig_type=std_logic lab=fdiv}
+C {devices/lab_pin.sym} 150 370 0 1 {name=l50 sig_type=std_logic lab=fdivo}
 C {devices/lab_pin.sym} 150 390 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 150 410 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {ckd route d2s -> divider, about 100 um} 200 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 250 620 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 250 590 0 0 {name=l53 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 250 650 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {fdiv route divider -> PFD and out, about 150 um} 450 560 0 0 0.2 0.2 {}
+T {fdiv route pin driver -> macro edge, about 150 um} 450 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 500 620 0 0 {name=Cw3 model=cparasitic C=30f spiceprefix=X}
 C {devices/lab_pin.sym} 500 590 0 0 {name=l55 sig_type=std_logic lab=fdiv}
 C {devices/lab_pin.sym} 500 650 0 0 {name=l56 sig_type=std_logic lab=vss}
@@ -127,7 +130,7 @@ C {win.sym} 1200 -200 0 0 {name=xwin}
 C {devices/lab_pin.sym} 1050 -240 0 0 {name=l67 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1050 -220 0 0 {name=l68 sig_type=std_logic lab=vwlo}
 C {devices/lab_pin.sym} 1050 -200 0 0 {name=l69 sig_type=std_logic lab=vwhi}
-C {devices/lab_pin.sym} 1050 -180 0 0 {name=l70 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 1050 -180 0 0 {name=l70 sig_type=std_logic lab=refb}
 C {devices/lab_pin.sym} 1350 -240 0 1 {name=l71 sig_type=std_logic lab=near_lo}
 C {devices/lab_pin.sym} 1350 -220 0 1 {name=l72 sig_type=std_logic lab=near_hi}
 C {devices/lab_pin.sym} 1350 -180 0 1 {name=l73 sig_type=std_logic lab=vdd}
@@ -139,3 +142,30 @@ C {devices/lab_pin.sym} 1500 -210 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 -240 0 0 {name=Cw6 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -270 0 0 {name=l77 sig_type=std_logic lab=near_hi}
 C {devices/lab_pin.sym} 1600 -210 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {ref input stage: a rising edge as slow as 1 ns (10-90 %) is taken at about the same time as a fast one.
+The nor2's series pull-up sets its threshold near 0.4 V, which makes up for the lag of a slow input;
+a kit buffer alone is 145 ps later at 3 ns than at 1 ns. inv_2 drives the PFD, win and 20 fF of route.} -560 660 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -480 760 0 0 {name=xri VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} -540 740 0 0 {name=l79 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} -540 780 0 0 {name=l80 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} -420 760 0 1 {name=l81 sig_type=std_logic lab=refn}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -300 760 0 0 {name=xrb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} -340 760 0 0 {name=l82 sig_type=std_logic lab=refn}
+C {devices/lab_pin.sym} -260 760 0 1 {name=l83 sig_type=std_logic lab=refb}
+T {refb route to the PFD and win, about 100 um} -200 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -150 760 0 0 {name=Cw7 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} -150 730 0 0 {name=l84 sig_type=std_logic lab=refb}
+C {devices/lab_pin.sym} -150 790 0 0 {name=l85 sig_type=std_logic lab=vss}
+T {fdiv drivers beside the divider. The delay cell's rise (196 ps at tt) matches the ref stage's
+at 1 ns edges plus the pin driver's, so fdiv and ref line up at the pins rather than at the PFD.
+buf_8 drives the rated 100 fF and 30 fF of route in about 105 ps at tt.} -560 860 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} -440 960 0 0 {name=xfp VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} -480 960 0 0 {name=l86 sig_type=std_logic lab=fdivo}
+C {devices/lab_pin.sym} -400 960 0 1 {name=l87 sig_type=std_logic lab=fdivp}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} -440 1040 0 0 {name=xfo VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} -480 1040 0 0 {name=l88 sig_type=std_logic lab=fdivo}
+C {devices/lab_pin.sym} -400 1040 0 1 {name=l89 sig_type=std_logic lab=fdiv}
+T {fdivp route to the PFD, about 50 um} -200 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -150 960 0 0 {name=Cw8 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} -150 930 0 0 {name=l90 sig_type=std_logic lab=fdivp}
+C {devices/lab_pin.sym} -150 990 0 0 {name=l91 sig_type=std_logic lab=vss}

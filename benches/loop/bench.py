@@ -22,8 +22,8 @@ N = 15
 FULL_CORNERS = ("tt",)
 FULL_ECHOES = ("steps_final", "steps_total")
 PRESET_ECHOES = ("probe_fdiv_ns", "probe_ref_path_ps", "steps_final", "steps_total")
-KIT_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_nand2_1", "sg13g2_nand2b_1", "sg13g2_nor2_2",
-             "sg13g2_lgcp_1", "sg13g2_buf_16")
+KIT_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_nand2_1", "sg13g2_nand2b_1", "sg13g2_nor2_1", "sg13g2_nor2_2",
+             "sg13g2_lgcp_1", "sg13g2_buf_8", "sg13g2_buf_16", "sg13g2_dlygate4sd2_1")
 
 # model run
 MODEL_RUN = 6e-6          # after release
