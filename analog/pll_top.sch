@@ -143,7 +143,7 @@ C {sg13g2_pr/cap_cpara.sym} 1600 -240 0 0 {name=Cw6 model=cparasitic C=20f spice
 C {devices/lab_pin.sym} 1600 -270 0 0 {name=l77 sig_type=std_logic lab=near_hi}
 C {devices/lab_pin.sym} 1600 -210 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {ref input stage: a rising edge as slow as 1 ns (10-90 %) is taken at about the same time as a fast one.
-The nor2's series pull-up sets its threshold near 0.4 V, which makes up for the lag of a slow input;
+The nor2's series pull-ups set its threshold well below vdd/2, which makes up for the lag of a slow input;
 a kit buffer alone is 145 ps later at 3 ns than at 1 ns. inv_2 drives the PFD, win and 20 fF of route.} -560 660 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} -480 760 0 0 {name=xri VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -540 740 0 0 {name=l79 sig_type=std_logic lab=ref}

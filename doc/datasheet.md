@@ -16,15 +16,31 @@ model, an RTL simulation, or an estimate.
 | pin | dir | function |
 |---|---|---|
 | vdd, vss | supply | 1.14–1.26 V |
-| ref | in | 64 MHz reference (CMOS) |
+| ref | in | 64 MHz reference (CMOS), taken at its rising edge |
 | en | in | 1: bias, ring and converter on; 0: all off, clock gate cleared |
 | hold | in | 1: vctrl tied to vpre (filter preset) and both PFD flip-flops held in reset |
 | band2..0 | in | oscillator band (0 slowest, 7 fastest) |
 | p2..0 | in | divider ratio N = 8 + p; change just after fdiv's falling edge (every cell then reads it in the same division cycle) |
 | clk_en | in | output clock gate enable (any domain: retimed inside d2s) |
-| fdiv | out | divided clock (rises once every N output cycles), to the logic |
-| near_lo, near_hi | out | vctrl within about 40 mV of the window's fast (lo) or slow (hi) end; set at ref's fall, driven while ref is low and held while it is high, taken by the logic at ref's rise |
+| fdiv | out | divided clock (rises once every N output cycles), to the logic; driven by its own sg13g2_buf_8 |
+| near_lo, near_hi | out | vctrl within about 40 mV of the window's fast (lo) or slow (hi) end; set after ref's fall (the input stage adds up to 0.48 ns at rated edges), driven while ref is low and held while it is high, taken by the logic at ref's rise |
 | clk_out3..0 | out | four sg13g2_buf_16 outputs (rated for 0.5 pF each) |
+
+The macro is rated for the pin conditions below at every corner, and the loop bench runs at them.
+
+| pin | rating |
+|---|---|
+| ref | rise and fall times up to 1 ns (10–90 %) |
+| fdiv | load up to 100 fF |
+
+ref passes through an input stage of kit cells (a sg13g2_nor2_1 with its inputs tied, then a
+sg13g2_inv_2) before it reaches the PFD and the window comparators, and the divider's output drives
+the PFD and the fdiv pin through separate cells. The load on fdiv therefore changes only the pin
+driver's own delay (120 ps at tt at the rated load, ref-edge deck), not the lock point at the PFD.
+At the rated 1 ns edges and 100 fF, fdiv follows ref at the pins by 64.9 ps at tt, 80.3 ps at ss_hot
+and 44.4 ps at ff_cold (loop bench, schematic, commit 8f49028). Faster ref edges move fdiv earlier,
+by 78, 106 and 45 ps at 0.1 ns (ref-edge deck, `make ref-edge`, schematic). With 3 ns edges, outside
+the rating, the loop at tt locked at 71.7 ps (`make ref-edge-loop`).
 
 The control logic `rr_ctrl` drives en, hold, band, p and clk_en and reads fdiv, near_lo and near_hi;
 its bus registers and sequence are described in `rtl/README.md`. The safe state out of reset is en = 0, hold = 1, clk_en = 0. The divider has no reset, so the
