@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 420 60 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=M4 l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l19 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l20 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 420 190 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 190 0 0 {name=l21 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {Stage 1: 0.6/1.2 um, minimum L; small gate for low input capacitance,
 P twice N for a threshold near mid-supply} 0 240 0 0 0.2 0.2 {}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 760 320 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 420 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 420 0 0 {name=l59 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 760 390 0 0 {name=l60 sig_type=std_logic lab=zp}
-C {devices/lab_pin.sym} 760 450 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 450 0 0 {name=l61 sig_type=std_logic lab=zs}
 C {devices/lab_pin.sym} 760 420 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 320 0 0 {name=l63 sig_type=std_logic lab=zp}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 920 320 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 420 0 0 {name=l67 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 920 390 0 0 {name=l68 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 920 450 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 450 0 0 {name=l69 sig_type=std_logic lab=zs}
 C {devices/lab_pin.sym} 920 420 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {ckd driver 1.5/3 um: divider's first cell (about 15 fF) plus wire} 0 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 620 0 0 {name=M17 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -149,8 +149,9 @@ C {devices/lab_pin.sym} 480 690 0 0 {name=l92 sig_type=std_logic lab=dmy}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 720 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {clk_en retimed by two flip-flops (TSPC, below) on the gate's own clock (metastability); en = 0 clears
-the first at once and the second while clkg is high (rb2 = en | !clkg), so q2 never falls
-just before a clkg rise, when the lgcp latch closes (that race gave runts, see the note)} 0 800 0 0 0.2 0.2 {}
+the first at once and the second while clkg is high, so q2 never falls just before a clkg rise,
+when the lgcp latch closes (that race gave runts, see the note). Once the delayed en has fallen the ring
+has stopped, so q2 is cleared in either phase: rb2 = en | (!clkg & end)} 0 800 0 0 0.2 0.2 {}
 T {Flip-flops: TSPC, rising edge, active-low reset rb (pulls qb high, opens the last stack).
 Stage 1 P 0.6 / N 0.42 um, stages 2 and 3 N 0.6 um (three in series on the last), clocked P 0.6 um.
 Keeper 0.22/0.5 um on qb: with the clock stopped low, qb would float and leak q towards 1,
@@ -299,10 +300,11 @@ C {sg13g2_stdcells/sg13g2_lgcp_1.sym} 740 940 0 0 {name=x3 VDD=vdd VSS=vss prefi
 C {devices/lab_pin.sym} 650 930 0 0 {name=l105 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 650 950 0 0 {name=l106 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 830 930 0 0 {name=l107 sig_type=std_logic lab=gclk}
-C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 1000 940 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 940 920 0 0 {name=l128 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 940 960 0 0 {name=l129 sig_type=std_logic lab=clkg}
-C {devices/lab_pin.sym} 1060 940 0 0 {name=l130 sig_type=std_logic lab=rb2}
+C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 1000 940 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 920 900 0 0 {name=l128 sig_type=std_logic lab=clkg}
+C {devices/lab_pin.sym} 920 940 0 0 {name=l129 sig_type=std_logic lab=endb}
+C {devices/lab_pin.sym} 920 980 0 0 {name=l131 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1080 940 0 0 {name=l130 sig_type=std_logic lab=rb2}
 T {ck driver: 1.3/1.7 um then 4/8 um (fan-out about 4 each) for four buf_16
 inputs (about 18 fF each) and 20 fF of wire. The first stage's N is
 strong for its P: an early ck rise makes up the lgcp's slow GCLK rise
@@ -334,3 +336,68 @@ C {devices/lab_pin.sym} 460 1180 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 1150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 600 1120 0 0 {name=l126 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 600 1180 0 0 {name=l127 sig_type=std_logic lab=vss}
+T {standby: vb to vdd (xp, xn, clkg and ckd then rest low); footer 2/0.13 under the replica} 560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 60 0 0 {name=ldmpu0 sig_type=std_logic lab=end}
+C {devices/lab_pin.sym} 620 30 0 0 {name=ldmpu1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 90 0 0 {name=ldmpu2 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 620 60 0 0 {name=ldmpu3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=MFT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 160 0 0 {name=ldmft0 sig_type=std_logic lab=end}
+C {devices/lab_pin.sym} 620 130 0 0 {name=ldmft1 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} 620 190 0 0 {name=ldmft2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 160 0 0 {name=ldmft3 sig_type=std_logic lab=vss}
+T {delayed en: rises at once, falls about 100 ns after en (rhigh 408 kOhm, 340 fF), longer than the ring
+takes to stop and the coupling to settle at every corner} -40 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 2220 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 2220 0 0 {name=ldmd10 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -20 2190 0 0 {name=ldmd11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2250 0 0 {name=ldmd12 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -20 2220 0 0 {name=ldmd13 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 2220 0 0 {name=MD2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 2220 0 0 {name=ldmd20 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 140 2190 0 0 {name=ldmd21 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 140 2250 0 0 {name=ldmd22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 140 2220 0 0 {name=ldmd23 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 2220 0 0 {name=MD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2220 0 0 {name=ldmd30 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 300 2190 0 0 {name=ldmd31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 2250 0 0 {name=ldmd32 sig_type=std_logic lab=ens}
+C {devices/lab_pin.sym} 300 2220 0 0 {name=ldmd33 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 2220 0 0 {name=MD4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2220 0 0 {name=ldmd40 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 460 2190 0 0 {name=ldmd41 sig_type=std_logic lab=ens}
+C {devices/lab_pin.sym} 460 2250 0 0 {name=ldmd42 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 460 2220 0 0 {name=ldmd43 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 600 2220 0 0 {name=RD w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 2190 0 0 {name=ldrd0 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 600 2250 0 0 {name=ldrd1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 760 2220 0 0 {name=CD model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 2190 0 0 {name=ldcd0 sig_type=std_logic lab=ens}
+C {devices/lab_pin.sym} 760 2250 0 0 {name=ldcd1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 2220 0 0 {name=MD5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 2220 0 0 {name=ldmd50 sig_type=std_logic lab=ens}
+C {devices/lab_pin.sym} 940 2190 0 0 {name=ldmd51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 940 2250 0 0 {name=ldmd52 sig_type=std_logic lab=endb}
+C {devices/lab_pin.sym} 940 2220 0 0 {name=ldmd53 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2220 0 0 {name=MD6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2220 0 0 {name=ldmd60 sig_type=std_logic lab=ens}
+C {devices/lab_pin.sym} 1100 2190 0 0 {name=ldmd61 sig_type=std_logic lab=endb}
+C {devices/lab_pin.sym} 1100 2250 0 0 {name=ldmd62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 2220 0 0 {name=ldmd63 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2220 0 0 {name=MD7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2220 0 0 {name=ldmd70 sig_type=std_logic lab=endb}
+C {devices/lab_pin.sym} 1260 2190 0 0 {name=ldmd71 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 2250 0 0 {name=ldmd72 sig_type=std_logic lab=end}
+C {devices/lab_pin.sym} 1260 2220 0 0 {name=ldmd73 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2220 0 0 {name=MD8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 2220 0 0 {name=ldmd80 sig_type=std_logic lab=endb}
+C {devices/lab_pin.sym} 1420 2190 0 0 {name=ldmd81 sig_type=std_logic lab=end}
+C {devices/lab_pin.sym} 1420 2250 0 0 {name=ldmd82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 2220 0 0 {name=ldmd83 sig_type=std_logic lab=vss}
+T {standby: with vb at vdd both z nodes rest high, so the pair's N side is footed (1/0.13) to stop it fighting stage 2} 1060 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 420 0 0 {name=MFZ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 420 0 0 {name=lmfz0 sig_type=std_logic lab=end}
+C {devices/lab_pin.sym} 1120 390 0 0 {name=lmfz1 sig_type=std_logic lab=zs}
+C {devices/lab_pin.sym} 1120 450 0 0 {name=lmfz2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 420 0 0 {name=lmfz3 sig_type=std_logic lab=vss}

@@ -10,10 +10,11 @@ One rppd string vdd -> vss gives vwhi, vpre and vwlo at kwhi, (kwlo+kwhi)/2 and 
 hold = 1 ties vctrl to vpre through a transmission gate; its complement is made inside.} -100 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -100 -480 0 0 {name=p1 lab=vctrl sim_pinnumber=1}
 C {devices/ipin.sym} -100 -450 0 0 {name=p2 lab=hold sim_pinnumber=2}
-C {devices/opin.sym} -100 -420 0 0 {name=p3 lab=vwlo sim_pinnumber=3}
-C {devices/opin.sym} -100 -390 0 0 {name=p4 lab=vwhi sim_pinnumber=4}
-C {devices/iopin.sym} -100 -360 0 0 {name=p5 lab=vdd sim_pinnumber=5}
-C {devices/iopin.sym} -100 -330 0 0 {name=p6 lab=vss sim_pinnumber=6}
+C {devices/ipin.sym} -100 -300 0 0 {name=p7 lab=en sim_pinnumber=3}
+C {devices/opin.sym} -100 -420 0 0 {name=p3 lab=vwlo sim_pinnumber=4}
+C {devices/opin.sym} -100 -390 0 0 {name=p4 lab=vwhi sim_pinnumber=5}
+C {devices/iopin.sym} -100 -360 0 0 {name=p5 lab=vdd sim_pinnumber=6}
+C {devices/iopin.sym} -100 -330 0 0 {name=p6 lab=vss sim_pinnumber=7}
 T {RZ: 1.95 kOhm rppd, 2 x 14.7 um (35 Ohm heads + 260 Ohm/sq x 7.35 sq);
 wide for low flicker and matching.} 330 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -400 0 0 {name=RZ w=2e-6 l=14.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -42,9 +43,9 @@ C {devices/lab_pin.sym} 700 -350 0 0 {name=l10 lab=vpre}
 C {sg13g2_pr/rppd.sym} 700 -260 0 0 {name=RL2 w=1e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -290 0 0 {name=l11 lab=vpre}
 C {devices/lab_pin.sym} 700 -230 0 0 {name=l12 lab=vwlo}
-C {sg13g2_pr/rppd.sym} 700 -140 0 0 {name=RL1 w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -140 0 0 {name=RL1 w=1e-6 l=11.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -170 0 0 {name=l13 lab=vwlo}
-C {devices/lab_pin.sym} 700 -110 0 0 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 700 -110 0 0 {name=l14 lab=vlb}
 T {Hold switch: NMOS 2/0.13 (vpre 0.39 V: Vgs 0.8 V, about 0.4 kOhm)
 with PMOS 2/0.13 for the upper window; off leakage at 125 C
 is nA, far below Icp. Inverter 1/0.13 and 0.5/0.13 makes holdb.} 930 -460 0 0 0.2 0.2 {}
@@ -68,3 +69,10 @@ C {devices/lab_pin.sym} 1130 -200 0 0 {name=l27 lab=hold}
 C {devices/lab_pin.sym} 1170 -230 0 0 {name=l28 lab=holdb}
 C {devices/lab_pin.sym} 1170 -170 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1170 -200 0 0 {name=l30 lab=vss}
+T {ladder footer 16/0.13: en = 0 leaves the taps at vdd, so vctrl rests at vdd through hold
+and the comparators' tails (gate on vwlo) are off; RL1 is short by the footer's 40 Ohm} 730 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=MLF l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 20 0 0 {name=l31 lab=en}
+C {devices/lab_pin.sym} 720 -10 0 0 {name=l32 lab=vlb}
+C {devices/lab_pin.sym} 720 50 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 720 20 0 0 {name=l34 lab=vss}

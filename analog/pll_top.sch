@@ -55,6 +55,7 @@ T {Filter: R 6k + C1 55 pF, C2 5.5 pF to vdd;
 ladder gives vwlo, vpre, vwhi (window.spice)} 1090 -110 0 0 0.2 0.2 {}
 C {lf.sym} 1200 0 0 0 {name=xlf}
 C {devices/lab_pin.sym} 1050 -40 0 0 {name=l19 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1050 -20 0 0 {name=l80 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1350 -40 0 1 {name=l20 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1350 -20 0 1 {name=l21 sig_type=std_logic lab=vwlo}
 C {devices/lab_pin.sym} 1350 0 0 1 {name=l22 sig_type=std_logic lab=vwhi}
