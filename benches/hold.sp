@@ -23,7 +23,7 @@ xfdiva fdivm fdivr vddi 0 sg13g2_inv_2
 xfdivb fdiv fdivm vddi 0 sg13g2_inv_2
 Xpfd ref fdiv hold up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vctrl vbn vbp vdd 0 cp
-Xlf vctrl hold vwlo vwhi vdd 0 lf
+Xlf vctrl hold vdd vwlo vwhi vdd 0 lf
 Xbias vctrl vdd vbn vbp vdd 0 bias
 .ic v(vctrl)={vpre_decl} v(xlf.vc1)={vpre_decl}
 .control

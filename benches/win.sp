@@ -1,25 +1,10 @@
-win: thresholds, hysteresis and supply power of the window comparators near_lo and near_hi
-* vwlo and vwhi come from the loop filter's own ladder (lf, hold = 0); vctrl is an ideal source that steps
-* across each threshold at 1 mV a reference cycle, up over both thresholds, then down again. ref comes from
-* 100 ps edges behind 200 ohm through two kit inverters, as the pads drive the macro. Each flag leaves on
-* its route to the logic (20 fF) and is taken by a kit flop on ref's rise, as rr_seq's synchroniser does.
-* A threshold is read where that flop's output last changes in a sweep, at vctrl of the reference fall
-* that made the decision (half a period earlier).
-* Figures (one "name = number" a line):
-*   lo_threshold_mv   vctrl where near_lo sets (falling sweep) minus vwlo
-*   hi_threshold_mv   vwhi minus vctrl where near_hi sets (rising sweep)
-*   lo_hyst_mv, hi_hyst_mv   clearing threshold minus setting threshold, each towards the window's middle
-*   lo_band_mv, hi_band_mv   width over which a flag still changes in one sweep (first to last change)
-*   valid_ns          latest time from ref's fall to a flag's settled level, over the four last changes
-*   power_uw          the comparators' supply power, whole run
-*   kick_fc           largest charge that win draws from vctrl around one edge of ref (0.2 ns before to 4 ns
-*                     after it), early in the first sweep, far from both thresholds
-*   vwlo_v, vwhi_v    the ladder's taps, measured
+win: thresholds, hysteresis, kick and supply power of the window comparators near_lo and near_hi (D4)
 .include $ROOT/analog/window.spice
 .param vwlo={kwlo*vdd} vwhi={kwhi*vdd}
 .param tref=15.625n td0=2n step=1m
 .param span=120m tfast=100n tset=100n
 .param tramp={span/step*tref}
+* vctrl steps 1 mV a reference cycle across each threshold, up over both, then down
 * sweep corners: start, lo up, jump, hi up, hi down, jump, lo down
 .param t1={tset} t2={t1+tramp} t3={t2+tfast} t4={t3+tramp} t5={t4+tramp} t6={t5+tfast} t7={t6+tramp}
 .csparam tref={tref}
@@ -48,12 +33,13 @@ Rr rs r0 200
 xir1 r1 r0 vddr 0 sg13g2_inv_1
 xir2 ref r1 vddr 0 sg13g2_inv_2
 
-Xlf vctrl hold vwlo vwhi vdd 0 lf
+* taps from the filter's own ladder
+Xlf vctrl hold vdd vwlo vwhi vdd 0 lf
 * vctrl reaches win through a 0 V source that reads the comparators' own input current
 Vsense vctrl vctrlw 0
 Xwin vctrlw vwlo vwhi ref near_lo near_hi vddw 0 win
 
-* routes to the logic and its first flops
+* routes to the logic and its first flops, as rr_seq's synchroniser takes them on ref's rise
 XClo near_lo 0 cparasitic C=20f
 XChi near_hi 0 cparasitic C=20f
 xflo qlo qlob ref near_lo vddr vddr 0 sg13g2_dfrbp_1
@@ -80,7 +66,7 @@ meas tran thi_set1 when v(qhi)=vh rise=1 from=$&t3 to=$&t4
 meas tran thi_clr when v(qhi)=vh fall=LAST from=$&t4 to=$&t5
 meas tran thi_clr1 when v(qhi)=vh fall=1 from=$&t4 to=$&t5
 
-* vctrl at the deciding reference fall, half a period before the flop's change
+* threshold: vctrl at the deciding reference fall, half a period before the flop's last change
 let tx = tlo_clr - half
 meas tran vlo_clr find v(vctrl) at=$&tx
 let tx = tlo_clr1 - half
@@ -98,7 +84,7 @@ meas tran vhi_clr find v(vctrl) at=$&tx
 let tx = thi_clr1 - half
 meas tran vhi_clr1 find v(vctrl) at=$&tx
 
-* the flag's own change after the deciding fall of ref, ahead of the flop's edge
+* valid time: the flag's own change after the deciding fall of ref, worst of four
 let tw = tlo_clr - 1n
 meas tran rf1 when v(ref)=vh fall=LAST to=$&tw
 meas tran fl1 when v(near_lo)=vh fall=LAST to=$&tw
@@ -118,7 +104,7 @@ let dl[2] = fl3 - rf3
 let dl[3] = fl4 - rf4
 let valid_ns = 1e9*vecmax(dl)
 
-* charge drawn from vctrl around a fall and the next rise of ref
+* kick: charge drawn from vctrl around a fall and the next rise of ref, far from both thresholds
 let tk = t1 + 0.2u
 meas tran tkf when v(ref)=vh fall=1 from=$&tk
 meas tran tkr when v(ref)=vh rise=1 from=$&tkf
@@ -133,6 +119,7 @@ let kq[0] = abs(qkf)
 let kq[1] = abs(qkr)
 let kick_fc = 1e15*vecmax(kq)
 
+* thresholds from each window end, hysteresis towards the middle, band of changes in one sweep
 let lo_threshold_mv = 1000*(vlo_set - vwlo_v)
 let hi_threshold_mv = 1000*(vwhi_v - vhi_set)
 let lo_hyst_mv = 1000*(vlo_clr - vlo_set)
