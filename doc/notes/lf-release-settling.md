@@ -1,0 +1,20 @@
+# lf: with the ladder off in standby, vctrl is not at vpre when band search counts
+
+Seen (V8): the ladder (75 µA) is switched off with en by a footer (16/0.13, RL1 shortened by its
+40 Ω so the taps stay at 0.200, 0.325 and 0.450 of vdd). In standby every tap rests at vdd, and
+hold = 1 takes vctrl and C1 there too. When en rises, hold pulls vctrl from vdd to vpre (0.81 V)
+through the ladder's Thevenin resistance, the hold switch and RZ into C1, with a time constant of
+about 0.6 µs. The logic counts fdiv 64 + 48 reference cycles after en (1.75 µs), and vctrl is then
+still 44.8 mV above vpre (standby bench, tt, release copy of pfd, cp, lf, bias and win). With
+d ln f/dV about 4 /V at vpre, that moves the first trial's count by 4.07 fdiv edges over its 32-cycle
+window, against half an edge that band search tolerates.
+
+Cause: the filter's settling from a rail is about five time constants, and the logic's wait was
+sized for a start with vctrl already held at vpre.
+
+Fix: the first count must start at least 224 reference cycles after en (3.5 µs), the earliest
+8-cycle step whose window the settling moves by half an edge or less (standby bench, tt). This is a
+change of the logic's wait after en (BIAS_CYCLES 64 to 176, or an equal wait before the first
+trial), which is left to the logic. Until then the row release_count is missed and pending.
+A keep-alive ladder of 40 times the resistance (about 2.3 µW) would hold vpre in standby instead,
+but needs a switch at both ends of the main ladder and the comparators' own enable.
