@@ -30,6 +30,29 @@ The control logic `rr_ctrl` drives en, hold, band, p and clk_en and reads fdiv, 
 its bus registers and sequence are described in `rtl/README.md`. The safe state out of reset is en = 0, hold = 1, clk_en = 0. The divider has no reset, so the
 first two fdiv edges after en must be ignored.
 
+With en = 0 the macro is powered down: the bias generator, ring, converter, ladder and window
+comparators are off, the ladder's taps rest at VDD, so with hold = 1 vctrl rests there too, and the
+clock gate is cleared whatever state the stopped ring left it in. The converter and the gate follow a
+copy of en delayed inside `d2s` by 120 to 190 ns, so en must stay low at least 200 ns for the gate
+to be cleared in both phases of the stopped clock. The converter wakes within about 25 ns of en,
+and clk_en may open 40 ns after en at the earliest.
+
+| en = 0, hold = 1, ref at 64 MHz | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|
+| supply power (row standby_power: ≤ 10 µW at tt) | 0.67 µW | 1.37 µW | 0.69 µW | standby |
+
+When en rises, hold pulls vctrl from VDD to vpre through the ladder, the hold switch and RZ into C1.
+The logic's first band-search count starts 112 reference cycles after en, and the table gives
+vctrl's distance from vpre there, the error it makes in that 32-cycle count, and the earliest start
+that keeps the error within half an fdiv edge (standby bench, schematic). The row release_count is
+missed until the logic waits that long (`doc/notes/lf-release-settling.md`).
+
+| release of en | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|
+| vctrl − vpre at 112 cycles | 44.8 mV | 102.1 mV | 15.7 mV | standby |
+| error of the first count (row release_count: ≤ 0.5 edge) | 4.07 edges | 10.19 edges | 1.38 edges | standby |
+| first count start within 0.5 edge | 224 cycles | 312 cycles | 160 cycles | standby |
+
 ## Oscillator
 
 The ring has three symmetric-load cells, each a base segment and binary-weighted segments switched

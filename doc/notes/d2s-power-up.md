@@ -24,8 +24,10 @@ pulse of 36.7 % (gate bench, tt). The bench's first clk_en edge is now 40 period
 same phase; the logic opens the gate at least 112 reference cycles after en. Every pulse of the
 toggling case was then 49.1 % or more at tt (48.97 % with the old circuit).
 
-Figures: see the gate bench's pu_early_pulses and pu_min_pulse_pct (rows gate_power_up and
-gate_pulse) in the review table; the old d2s run by hand on the same case is recorded there.
+Figures (gate bench, `signoff sim` at commit 7be0c04, schematic): no pulse while the gate must be
+closed at tt, ss_hot and ff_cold (row gate_power_up), and the shortest power-up pulse 47.5, 48.6
+and 46.3 % of the period (row gate_pulse, which takes the shorter of both cases). The d2s of
+cb3db74, run by hand in the same deck at tt, let one pulse through (pu_early_pulses = 1).
 
 Note that an en low pulse shorter than the delay (about 120 ns at ff_cold) does not clear q2 in
 the low phase of clkg. The logic holds en low for at least one reference cycle, so such a pulse can

@@ -12,9 +12,13 @@ window, against half an edge that band search tolerates.
 Cause: the filter's settling from a rail is about five time constants, and the logic's wait was
 sized for a start with vctrl already held at vpre.
 
-Fix: the first count must start at least 224 reference cycles after en (3.5 µs), the earliest
-8-cycle step whose window the settling moves by half an edge or less (standby bench, tt). This is a
-change of the logic's wait after en (BIAS_CYCLES 64 to 176, or an equal wait before the first
-trial), which is left to the logic. Until then the row release_count is missed and pending.
+The other corners (standby bench, `signoff sim` at commit 7be0c04): 102.1 mV and 10.19 edges at
+ss_hot, 15.7 mV and 1.38 edges at ff_cold.
+
+Fix: the first count must start at least 312 reference cycles after en (4.9 µs) at ss_hot, 224 at
+tt and 160 at ff_cold, the earliest 8-cycle step whose window the settling moves by half an edge or
+less. This is a change of the logic's wait after en (BIAS_CYCLES 64 to at least 264, or an equal
+wait before the first trial), which is left to the logic. Until then the row release_count is
+missed and pending.
 A keep-alive ladder of 40 times the resistance (about 2.3 µW) would hold vpre in standby instead,
 but needs a switch at both ends of the main ladder and the comparators' own enable.
