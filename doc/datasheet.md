@@ -33,9 +33,11 @@ first two fdiv edges after en must be ignored.
 With en = 0 the macro is powered down: the bias generator, ring, converter, ladder and window
 comparators are off, the ladder's taps rest at VDD, so with hold = 1 vctrl rests there too, and the
 clock gate is cleared whatever state the stopped ring left it in. The converter and the gate follow a
-copy of en delayed inside `d2s` by 120 to 190 ns, so en must stay low at least 200 ns for the gate
-to be cleared in both phases of the stopped clock. The converter wakes within about 25 ns of en,
-and clk_en may open 40 ns after en at the earliest.
+copy of en delayed inside `d2s` by 120 to 190 ns over the corners (estimate from a transient of
+`d2s` alone), so en must stay low at least 200 ns for the gate to be cleared in both phases of the
+stopped clock. The converter wakes within about 25 ns of en (five time constants of its input
+coupling), and clk_en may open 40 ns after en at the earliest. The gate bench's power-up case
+opens it 60 ns after en with no pulse before and none under 46.3 % of the period after.
 
 | en = 0, hold = 1, ref at 64 MHz | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
