@@ -2,15 +2,16 @@ standby: supply power of the macro with en = 0, and the filter's settling after 
 .include $ROOT/analog/pll_top.spice
 .include $ROOT/analog/window.spice
 .param fref=64e6 tref={1/fref}
-* en rises on the release copy here; band search counts 64 + 48 cycles later, over 32 cycles
-.param trel=0.2u bias_cycles=64 settle_cycles=48 window_cycles=32
+* en rises on the release copy here; rr_seq holds vctrl at vpre for 384 cycles from en before a
+* search's first band, whose count starts 48 cycles later and lasts 32
+.param trel=0.2u bias_cycles=64 preset_cycles=384 settle_cycles=48 window_cycles=32
 * about the largest d ln f/dV at vpre over the bands (Kvco/f, osc and jitter benches), 1/V
 .param dlnf=4
 .csparam tref={tref}
 .csparam trel={trel}
 .csparam bias_cycles={bias_cycles}
 .csparam settle_cycles={settle_cycles}
-.csparam tcount={trel+(bias_cycles+settle_cycles)*tref}
+.csparam tcount={trel+(preset_cycles+settle_cycles)*tref}
 .csparam window_cycles={window_cycles}
 .csparam dlnf={dlnf}
 
@@ -56,7 +57,7 @@ XCwc vctrlc 0 cparasitic C=30f
 
 .control
 set num_threads=1
-let tstop = tcount + 408*tref
+let tstop = trel + 520*tref
 tran 1n $&tstop
 
 * standby power from the first reference edge on

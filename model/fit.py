@@ -173,10 +173,10 @@ FILTER = """
 Vdd vdd 0 {vdd}
 Vc vctrl 0 DC {vpre} AC 1
 Vh hold 0 0
-Xlf vctrl hold vwlo vwhi vdd 0 lf
+Xlf vctrl hold vdd vwlo vwhi vdd 0 lf
 * a second filter, its vctrl free, held: the ladder's taps and the hold voltage
 Vh2 hold2 0 {vdd}
-Xfree vfree hold2 vwlo2 vwhi2 vdd 0 lf
+Xfree vfree hold2 vdd vwlo2 vwhi2 vdd 0 lf
 """
 
 

@@ -4,7 +4,7 @@ jitter filter: the admittance of lf at vctrl, from which R, C1 and C2 are fitted
 Vdd vdd 0 {vdd}
 Vhold hold 0 0
 Vt vctrl 0 {vc} ac 1
-XL vctrl hold vwlo vwhi vdd 0 lf
+XL vctrl hold vdd vwlo vwhi vdd 0 lf
 
 .control
 set num_threads=1
