@@ -217,11 +217,11 @@ let puminw = 1
 let burst = 0
 while burst lt 4
   let before = time le burst*tpu + ton
-  let na = mean(before)*n
+  let na = floor(mean(before)*n + 0.5)
   let before = time le burst*tpu + toff + 40e-9
-  let nb = mean(before)*n
+  let nb = floor(mean(before)*n + 0.5)
   let tm = time[na,nb-1]
-  let m = nb - na
+  let m = length(tm)
   let ta = tm[0,m-2]
   let tb = tm[1,m-1]
   let s = v(pclk_out0)[na,nb-1] - vh

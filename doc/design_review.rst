@@ -203,7 +203,9 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - low
      - Headers trimmed, comments mostly short labels, documents cite committed runs.
      - reading at the next review
-     - done for the files of this state; the older notes were not all re-read
+     - done for the files of this state; the osc, pump, bias_noise, gate and win decks open with
+       their title line, their figures unchanged at tt (osc, pump and bias_noise rerun from both
+       versions); the older notes were not all re-read
    * - R9
      - The filter resistor's share, sqrt(kT·N·Kvco/Icp)/f0 whatever R is, is 5 to 8 ps with Icp at
        most 10 uA.
@@ -287,7 +289,52 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - A load that meets a launch in flight waits in ``rr_hop`` and goes out after the acknowledge.
      - logic bench case ``fdiv_stall_hop``; ``rr_hop_tb``
      - done: locks at N = 14 (logic bench at tt). On cb3db74 it locked at 13 with RATIO at 14
-@@V6-V8@@
+   * - V6
+     - ``ref`` drove the PFD's dynamic flop directly, which sets near 0.35 to 0.4 V, and ``fdiv``
+       drove the pin and the PFD from one small pair, so the lock point followed the source's edge
+       and the logic's load. With 3.0/2.1 ns ref edges and 100 fF on fdiv the static phase at the
+       pin moved from 41.6 to −128 ps at tt.
+     - high
+     - ``ref`` enters through a kit-cell input stage (``sg13g2_nor2_1`` with tied inputs, then
+       ``sg13g2_inv_2``) that feeds the PFD and ``win``. A plain ``sg13g2_buf_2`` was tried first and
+       moved the lock point by 145 ps between 1 and 3 ns edges, because its delay grows with the
+       input slope, while the nor's low switching point offsets that lag
+       (``doc/notes/ref-input-stage.md``). The divider's output drives the PFD through an
+       ``sg13g2_dlygate4sd2_1`` and the pin through an ``sg13g2_buf_8``. The datasheet rates ref
+       edges up to 1 ns (10 to 90 %) and an fdiv load up to 100 fF.
+     - ``loop`` bench with 1 ns ref edges and 100 fF on fdiv at three corners (benches/loop/macro.sp,
+       shared by the agree deck); ``make ref-edge-loop`` (the tt loop with 3 ns edges);
+       ``make ref-edge``
+     - done: every loop row met with the rated pins, static phase 64.9 / 80.3 / 44.4 ps at tt /
+       ss_hot / ff_cold (loop bench, ``signoff sim`` at 8f49028); with 3 ns edges the tt loop gives
+       71.7 ps against 64.9 (``make ref-edge-loop``)
+   * - V7
+     - With en = 0 the ring stops and ``clkg`` rests on mismatch. Resting low, the gate's flop was
+       never cleared, so at the first en rise a ``clkg`` high phase reached clk_out with clk_en = 0.
+     - high
+     - ``d2s`` delays en (about 120 to 190 ns at its fall) and, once the delayed en has fallen,
+       clears the gate's flop in either phase of ``clkg``. The converter rests with ``clkg`` low.
+     - ``gate`` bench power-up case: four power-ups after a stopped ring, the gate's flop and
+       ``clkg`` forced to each state; own row ``gate_power_up`` (no pulse while the gate must be
+       closed) and ``gate_pulse`` (the shorter pulse of both cases)
+     - done: no early pulse at three corners, shortest pulse 47.53 / 48.59 / 46.34 % at tt /
+       ss_hot / ff_cold (gate bench, ``signoff sim`` at 7be0c04). The d2s of cb3db74 lets one pulse
+       through at tt
+   * - V8
+     - en = 0 was not a power-down. The converter's threshold replica and first inverters, the
+       ladder (75 µA) and the comparators' tails drew about 0.25 to 0.4 mW a tile.
+     - medium
+     - The delayed en pulls the converter's bias to vdd and foots its threshold replica and its
+       cross-coupled pair. The ladder has a footer driven by a new ``en`` port of ``lf``, and with it
+       off the taps rest at vdd, which turns off the comparators' tails. The ladder then settles
+       again after en, which the search's wait of N1 covers.
+     - ``standby`` bench: own row ``standby_power`` at most 10 µW at tt, ``standby_power_corners``
+       printed at every corner, and ``release_count`` (the first count's error from vctrl's distance
+       to vpre, at most 0.5 fdiv edge)
+     - met at ss_hot on the merged circuit: 4.96 µW with ref running (the ref input stage of V6
+       switches in standby), release_count 0.09 edge with vctrl 0.86 mV from vpre when the first
+       count starts, 432 cycles after en (standby bench, ``signoff sim`` at 9f61751); before N1's
+       wait the first count came 112 cycles after en and missed by 10.19 edges at ss_hot
    * - V9
      - The bias generator's jitter share rests on how the ring's gain splits between vbn and vbp,
        and the jitter bench printed the combined gain without checking it.
