@@ -12,7 +12,9 @@ Polarity: an up pulse (ref leads) lowers vctrl, and lower vctrl is faster.
 win flags vctrl near either end of the window (near_lo, near_hi) for the logic, which re-runs band search.
 ref reaches the PFD and win through its own input stage (refb). The divider's output (fdivo) stays inside:
 a delay cell drives the PFD (fdivp) and a sg13g2_buf_8 drives the fdiv pin, so the pin's load does not
-move the lock point.} -700 -330 0 0 0.3 0.3 {}
+move the lock point.
+en = 0 powers the macro down: the bias and ring, d2s from a delayed copy of en (which also clears the clock
+gate in either phase of the stopped clock), and the ladder, whose taps then rest at vdd and turn off win's tails.} -700 -330 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 -160 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -700 -130 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} -700 -100 0 0 {name=p3 lab=ref sim_pinnumber=3}
@@ -43,7 +45,7 @@ C {devices/lab_pin.sym} 150 -10 0 1 {name=l6 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 150 10 0 1 {name=l7 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 150 30 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 150 50 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {Pump: Icp 8 uA at vpre, a fixed fraction of the ring's tail (D5)} 490 -110 0 0 0.2 0.2 {}
+T {Pump: Icp about 24 uA at vpre at tt, a fixed fraction of the ring's tail (D5)} 490 -110 0 0 0.2 0.2 {}
 C {cp.sym} 600 0 0 0 {name=xcp}
 C {devices/lab_pin.sym} 450 -50 0 0 {name=l10 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 450 -30 0 0 {name=l11 sig_type=std_logic lab=upb}
@@ -54,8 +56,8 @@ C {devices/lab_pin.sym} 450 50 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 750 -50 0 1 {name=l16 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 750 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 750 -10 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {Filter: R 6k + C1 55 pF, C2 5.5 pF to vdd;
-ladder gives vwlo, vpre, vwhi (window.spice)} 1090 -110 0 0 0.2 0.2 {}
+T {Filter: R 1.93k + C1 140 pF, C2 7.2 pF to vdd;
+ladder gives vwlo, vpre, vwhi (window.spice), footed by en} 1090 -110 0 0 0.2 0.2 {}
 C {lf.sym} 1200 0 0 0 {name=xlf}
 C {devices/lab_pin.sym} 1050 -40 0 0 {name=l19 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1050 -20 0 0 {name=l80 sig_type=std_logic lab=en}

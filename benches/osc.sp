@@ -4,8 +4,8 @@ osc: ring and replica bias, every band's frequency at both ends of the control w
 * plain attempt (the same operating points within the tolerances, 6 % less run time)
 .option noopiter
 * with d2s's standby footers no stepping finds the operating point at ss, 1.14 V, -40 C without a
-* shunt (doc/notes/osc-d2s-footer-op.md)
-.option rshunt=1e9
+* shunt, and with 1e9 or 1e10 one transient at tt, 1.14 V, 27 C stalls (doc/notes/osc-d2s-footer-op.md)
+.option rshunt=3e8
 VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}
 * vctrl ideal, the bias following it

@@ -4,7 +4,7 @@ Design review table
 The plan was reviewed before any circuit was drawn (findings D1 to D15), cases were worked through
 the plan a second time by reading (S1 to S4), and the revised plan was reviewed again after the
 first transistor loop (R1 to R12) and after the jitter redesign and the logic (V1 to V9). N1 was
-found while V3 and V8 were repaired. Each finding is listed with its failing case, its severity, the
+found while V3 and V8 were repaired, and C1 to C3 at the corner crossings (``doc/crossings.md``). Each finding is listed with its failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and its state. A state names the run
 that showed it. Open items carry their key in ``signoff/pending``.
 
@@ -359,3 +359,30 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - met at tt: 0.16 mV at the first window and every band the model's (logic bench,
        ``signoff sim``); both cases fail on the RTL before the change (44.4 and 38.5 mV). ss_hot and
        ff_cold from the model alone (``doc/notes/logic-search-preset.md``)
+   * - C1
+     - At ff_hot_low (ff, 1.14 V, 125 °C) and ss_hot_high (ss, 1.26 V, 125 °C) the divck bench found no
+       operating point, because with the ring's outputs held by ``.ic`` the divider's TSPC nodes had
+       only a 1e10 shunt to ground, so div_count was not measured there.
+     - low
+     - ``.option rshunt=1e8`` in the divck deck (``doc/notes/crossings-divck-operating-point.md``);
+       the ring's highest frequency at the sign-off corners is unchanged.
+     - ``make crossings``, divck bench
+     - done: every ratio counted at the five crossings (``make crossings`` at d4cf79b)
+   * - C2
+     - With d2s's standby footers (V8) the osc bench found no operating point at ss, 1.14 V, −40 °C,
+       a condition of the sign-off's own osc runs at ss_hot as well.
+     - medium
+     - ``.option rshunt=1e9`` in the osc deck, as the loop decks carry
+       (``doc/notes/osc-d2s-footer-op.md``).
+     - ``make crossings``, osc bench at ss_hot
+     - done: range rows met at the five crossings (``make crossings`` at d4cf79b) and at the six
+       conditions of ss_hot (osc bench, ``signoff sim``)
+   * - C3
+     - At ss_hot_bcs the gate bench's power-up case named a slice one point longer than its burst, and
+       the ngspice warning voided the run.
+     - low
+     - Both ends of each burst are rounded to whole points and its length is read from the slice
+       (``doc/notes/gate-burst-slice.md``).
+     - ``make crossings``, gate bench
+     - done: gate_pulse and gate_power_up met at the five crossings (``make crossings`` at d4cf79b),
+       the figures at tt unchanged

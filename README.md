@@ -13,8 +13,11 @@ jitter bench estimates the random jitter from impulse sensitivity functions and 
 rms at the worst corner against the 12 ps row. The model follows the whole transistor loop through
 a reference phase step and a ratio step within 5 % of each step at every corner. The control logic
 `rr_ctrl` (`rtl/`) is written in SystemVerilog, checked by its own testbenches and a reset test in
-Icarus, and closed around the model in a cocotb bench. The firmware, the logic's flow and the drawn
-oscillator come later (`signoff/pending` lists all that is not built or not met yet).
+Icarus, and closed around the model in a cocotb bench. The macro is rated for ref edges as slow as
+1 ns and 100 fF on fdiv, and the loop bench runs at those ratings. With en = 0 it draws a few
+microwatts. Each block's own bench has also been run at five crossings of the corners
+(`doc/crossings.md`). The firmware, the logic's flow and the drawn oscillator come later
+(`signoff/pending` lists all that is not built or not met yet).
 
 ## Block diagram
 
@@ -35,6 +38,9 @@ oscillator come later (`signoff/pending` lists all that is not built or not met 
 Blocks (one xschem schematic each in `analog/`, netlisted by `make netlist`): `pfd`, `cp`, `lf`,
 `bias`, `ring`, `d2s`, `div`, and `win`, two comparators that flag vctrl near either end of the
 control window for the logic. The levels above, `vco` and `pll_top`, are included by the benches.
+Inside `pll_top`, ref reaches the PFD and `win` through an input stage of kit cells, and the divider's
+output drives the PFD and the fdiv pin through separate cells, so neither the source's edge nor the
+pin's load moves the lock point.
 The control window is declared once, in `analog/window.spice`. The bias generator passes vctrl
 itself to the ring's loads as vbp and sets vbn with its replica, and the pump runs at three times
 the current of the first cut (about 24 µA at tt) into a filter of R 1.93 kΩ, C1 140 pF and C2 7.2 pF.
@@ -118,7 +124,9 @@ corner guard, then the whole sign-off with its CPU-minutes and wall time:
 agree bench at one corner and draws `doc/plots/agree.png`, and an unknown corner
 (e.g. `nokit`) is refused with the list of known ones. `make phase-noise` writes
 `doc/plots/phase_noise.png` from the jitter bench at tt, `make tuning` the tuning curves and
-`make div-margin` runs the divider alone above its rated frequency (none part of CI).
+`make div-margin` runs the divider alone above its rated frequency. `make crossings` runs each
+block's own bench at the five crossings and writes `doc/crossings.md`, and `make ref-edge` and
+`make ref-edge-loop` show how far the ref edge moves the lock point (none part of CI).
 
 The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem, Icarus, Verilator,
 Yosys (with `read_slang`) and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
@@ -133,4 +141,5 @@ into a venv that `.ci/run` makes.
   run that covers it, and its state.
 - `doc/notes/`: each design failure met, with its cause and fix, and each redesign attempt.
 - `model/README.md`: the edge-by-edge model and its fit.
-- `rtl/README.md`: rules for the logic still to be built.
+- `doc/crossings.md`: each block's own bench at the five crossings of the corners (generated).
+- `rtl/README.md`: the logic's manual, with its blocks, sequence, crossings and registers.

@@ -4,10 +4,11 @@ rollingrate is a per-tile clock PLL in IHP SG13G2 1.2 V core devices: an integer
 with fref = 64 MHz and fout = N·fref for N = 8..15 (512–960 MHz), from 1.14 to 1.26 V and −40 to
 125 °C. Every figure below comes from the schematic netlists with their estimated wire loads
 (`cparasitic`), because nothing is drawn or extracted yet. Unless a row says otherwise, a figure
-comes from the sign-off run of commit 819b513 that `.ci/run` made on a clean clone on
-2026-12-21 (`signoff run signoff/rollingrate.toml`, called "the CI run" below). The CI run of
-ceb9c92 on the same day added the agree bench and gave every row's worst figure and every figure of
-the loop bench to the same digits; the agreement figures come from it. Each figure names
+comes from the sign-off run of commit b5595b3 that `.ci/run` made on a clean clone on
+2026-12-21 (`signoff run signoff/rollingrate.toml`, called "the CI run" below). That run ended in
+SIGNOFF FAIL, because one of the osc bench's runs at tt (1.14 V, 27 °C) stalled and left the range
+rows unmeasured. The osc figures therefore come from `signoff sim` runs of the osc bench after its
+fix (`doc/notes/osc-d2s-footer-op.md`), and every other figure from the CI run. Each figure names
 its bench and says whether it is a transistor simulation of the schematic, a figure of the fitted
 model, an RTL simulation, or an estimate.
 
@@ -37,8 +38,8 @@ ref passes through an input stage of kit cells (a sg13g2_nor2_1 with its inputs 
 sg13g2_inv_2) before it reaches the PFD and the window comparators, and the divider's output drives
 the PFD and the fdiv pin through separate cells. The load on fdiv therefore changes only the pin
 driver's own delay (120 ps at tt at the rated load, ref-edge deck), not the lock point at the PFD.
-At the rated 1 ns edges and 100 fF, fdiv follows ref at the pins by 64.9 ps at tt, 80.3 ps at ss_hot
-and 44.4 ps at ff_cold (loop bench, schematic, commit 8f49028). Faster ref edges move fdiv earlier,
+At the rated 1 ns edges and 100 fF, fdiv follows ref at the pins by 64.4 ps at tt, 80.0 ps at ss_hot
+and 40.8 ps at ff_cold (loop bench, schematic, CI run). Faster ref edges move fdiv earlier,
 by 78, 106 and 45 ps at 0.1 ns (ref-edge deck, `make ref-edge`, schematic). With 3 ns edges, outside
 the rating, the loop at tt locked at 71.7 ps (`make ref-edge-loop`).
 
@@ -57,18 +58,22 @@ opens it 60 ns after en with no pulse before and none under 46.3 % of the period
 
 | en = 0, hold = 1, ref at 64 MHz | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| supply power (row standby_power: ≤ 10 µW at tt) | 0.67 µW | 1.37 µW | 0.69 µW | standby |
+| supply power (row standby_power: ≤ 10 µW at tt) | 4.49 µW | 4.96 µW | 4.84 µW | standby |
+
+Most of the standby power is ref's input stage and the comparators' clocked inputs switching at
+64 MHz, since ref keeps running. Without them the macro drew 0.67 µW at tt and 1.37 µW at ss_hot
+(standby bench, `signoff sim` at 7be0c04, before the input stage was merged).
 
 When en rises, hold pulls vctrl from VDD to vpre through the ladder, the hold switch and RZ into C1.
-The logic's first band-search count starts 112 reference cycles after en, and the table gives
-vctrl's distance from vpre there, the error it makes in that 32-cycle count, and the earliest start
-that keeps the error within half an fdiv edge (standby bench, schematic). The row release_count is
-missed until the logic waits that long (`doc/notes/lf-release-settling.md`).
+The logic holds vctrl at vpre for 384 reference cycles from en before a search's first band, so the
+first band-search count starts 432 cycles after en. The table gives vctrl's distance from vpre
+there, the error it makes in that 32-cycle count, and the earliest start that keeps the error within
+half an fdiv edge (standby bench, schematic, CI run; `doc/notes/lf-release-settling.md`).
 
 | release of en | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| vctrl − vpre at 112 cycles | 44.8 mV | 102.1 mV | 15.7 mV | standby |
-| error of the first count (row release_count: ≤ 0.5 edge) | 4.07 edges | 10.19 edges | 1.38 edges | standby |
+| vctrl − vpre at 432 cycles | 0.11 mV | 0.86 mV | 0.005 mV | standby |
+| error of the first count (row release_count: ≤ 0.5 edge) | 0.012 edge | 0.091 edge | 0.0006 edge | standby |
 | first count start within 0.5 edge | 224 cycles | 312 cycles | 160 cycles | standby |
 
 ## Oscillator
@@ -120,39 +125,41 @@ corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | band (the model's band search at the corner) | | 3 | 5 | 1 | loop |
-| model's settling run: lock / settled after release | | 0.99 / 1.16 µs | 0.99 / 1.48 µs | 0.99 / 0.97 µs | loop, model |
+| model's settling run: lock / settled after release | | 0.99 / 1.16 µs | 0.99 / 1.38 µs | 0.99 / 0.98 µs | loop, model |
 | lock_typical, lock_corners (locked) | 1 | 1 | 1 | 1 | loop |
-| lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.88 / 1.30 µs | 0.72 / 0.97 µs | 0.11 / 0.39 µs | loop |
-| start phase and first vctrl step (two runs) | | | −250 ps, +0.33 mV | −250 ps, +1.08 mV | loop |
+| lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.88 / 1.33 µs | 0.75 / 0.98 µs | 0.11 / 0.48 µs | loop |
+| start phase and first vctrl step (two runs) | | | −250 ps, +0.51 mV | −250 ps, +1.40 mV | loop |
 | first three fdiv periods | N = 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | loop |
-| spur_dbc | ≤ −32 (stretch −35) | −76.6 | −70.9 | −70.7 | loop |
-| tie_pp_ps | ≤ 20 | 3.1 | 3.2 | 1.7 | loop |
-| static_phase_ps | ≤ 150 | 41.6 | 57.4 | 18.6 | loop |
-| of it, PFD input skew / pump up-minus-dn width skew | | −35.3 / −6.3 ps | −50.6 / −6.8 ps | −25.7 / +7.1 ps | loop |
-| vctrl_ripple_mv (D13) | | 0.33 | 0.29 | 0.48 | loop |
-| power_mw | ≤ 14 (tt) | 9.99 | 8.90 | 11.60 | loop |
-| time steps, run time, cost of a step | | 98,231, 2287 s, 23.3 ms | 77,942, 1848 s, 23.2 ms | 68,182, 1769 s, 25.3 ms | loop |
-| fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 291.1 | 195.6 | 428.2 | osc |
-| fmax_mhz, lowest of the 6 | ≥ 960 | 2344.7 | 1820.0 | 3048.7 | osc |
-| overlap_min_pct, lowest of the 6 | ≥ 10 | 64.4 | 85.2 | 49.1 | osc |
+| spur_dbc | ≤ −32 (stretch −35) | −72.6 | −79.9 | −67.8 | loop |
+| tie_pp_ps | ≤ 20 | 1.5 | 2.2 | 4.2 | loop |
+| static_phase_ps (fdiv after ref at the pins) | ≤ 150 | 64.4 | 80.0 | 40.8 | loop |
+| of it, PFD input skew / pump up-minus-dn width skew | | +73.8 / −9.4 ps | +86.7 / −6.8 ps | +43.1 / −2.3 ps | loop |
+| vctrl_ripple_mv (D13) | | 0.31 | 0.29 | 0.43 | loop |
+| power_mw | ≤ 14 (tt) | 10.01 | 8.91 | 11.62 | loop |
+| time steps, run time, cost of a step | | 101,625, 2265 s, 22.3 ms | 80,605, 1737 s, 21.1 ms | 69,122, 1667 s, 23.6 ms | loop |
+| fmin_mhz, highest of the 6 supply and temperature conditions (osc bench after its fix, `signoff sim`) | ≤ 512 | 291.1 | 195.6 | 428.2 | osc |
+| fmax_mhz, lowest of the 6 | ≥ 960 | 2344.8 | 1820.2 | 3048.8 | osc |
+| overlap_min_pct, lowest of the 6 | ≥ 10 | 64.4 | 85.1 | 49.1 | osc |
 | bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.71 / 3.35 | 1.97 / 2.23 | 3.67 / 4.43 | model |
 | peaking_max_db | ≤ 3 | 1.85 | 1.99 | 1.77 | model |
 | hop_settle_us, slowest same-band hop | ≤ 3 | 0.87 | 1.11 | 0.72 | model |
 | band_hop_relock_us (stretch) | ≤ 8 | 1.76 | 1.76 | 1.76 | model |
-| phase_step_err_pct, model against transistors (CI run of ceb9c92) | ≤ 20 | 3.56 | 4.95 | 2.49 | agree |
-| freq_step_err_pct, model against transistors (CI run of ceb9c92) | ≤ 20 | 2.56 | 2.97 | 2.01 | agree |
-| rj_ps_rms (estimate, next section) | ≤ 12 | 6.4 | 9.2 | 4.0 | jitter |
+| phase_step_err_pct, model against transistors | ≤ 20 | 3.72 | 6.61 | 1.92 | agree |
+| freq_step_err_pct, model against transistors | ≤ 20 | 2.70 | 3.15 | 2.08 | agree |
+| rj_ps_rms (estimate, next section) | ≤ 12 | 6.3 | 9.1 | 4.0 | jitter |
+| gain through the bias generator against Kvco (V9, own row gain_split) | ≤ 5 % | 0.29 % | 0.10 % | 0.43 % | jitter |
 | offset_ps, 30 mismatch seeds (tt only) | ≤ 150 | 11.4 to 85.4 | | | pump |
 | up/dn match at vwlo, vwhi, worst seed (D1) | ≤ 10 % | 8.7 % | | | pump |
 | replica swing error at the window ends, worst seed (D1) | ≤ 5 % | 0.67 % | | | pump |
 | Icp at vpre over the 30 seeds | | 19.2 to 30.5 µA | | | pump |
-| drift_mv with hold = 1 (D3) | ≤ 5 | 0.0021 | 0.104 | 0.072 | hold |
+| drift_mv with hold = 1 (D3) | ≤ 5 | 0.0078 | 0.031 | 0.067 | hold |
 | miscounts at 1.2 × the ring's highest frequency (D12) | 0 | 0 at 3175 MHz | 0 at 2237 MHz | 0 at 4695 MHz | divck |
 | wrong-way periods over the 14 adjacent ratio changes launched at fdiv's fall (R11) | 0 | 0 | 0 | 0 | divhop |
-| near_lo sets above vwlo / near_hi sets below vwhi (D4) | 15–60 mV | 41.6 / 37.2 mV | 46.8 / 43.0 mV | 40.4 / 34.5 mV | win |
+| near_lo sets above vwlo / near_hi sets below vwhi (D4) | 15–60 mV | 41.5 / 37.2 mV | 47.2 / 43.4 mV | 40.5 / 35.4 mV | win |
 | win power / charge on vctrl at each ref edge | ≤ 100 µW / ≤ 1 fC | 8.8 µW / 0.07 fC | 5.9 µW / 0.08 fC | 14.0 µW / 0.03 fC | win |
-| shortest gated-clock pulse, % of period (D6) | ≥ 45 | 48.97 | 48.82 | 48.82 | gate |
-| duty at clk_out0 | 45–55 % | 50.9 | 51.1 | 51.1 | gate |
+| shortest gated-clock pulse, % of period, toggling and power-up cases (D6, V7) | ≥ 45 | 47.53 | 48.59 | 46.34 | gate |
+| clk_out pulses while the gate must be closed, four power-ups after a stopped ring (V7, own row gate_power_up) | 0 | 0 | 0 | 0 | gate |
+| duty at clk_out0 | 45–55 % | 50.8 | 50.9 | 51.0 | gate |
 
 The model's bandwidth spreads by at most 1.24:1 over N within a corner, because the pump's current
 follows the ring's tail current (D5), and by 2.2:1 over the corners, where Icp at vpre moves from

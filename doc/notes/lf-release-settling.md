@@ -15,10 +15,12 @@ sized for a start with vctrl already held at vpre.
 The other corners (standby bench, `signoff sim` at commit 7be0c04): 102.1 mV and 10.19 edges at
 ss_hot, 15.7 mV and 1.38 edges at ff_cold.
 
-Fix: the first count must start at least 312 reference cycles after en (4.9 µs) at ss_hot, 224 at
-tt and 160 at ff_cold, the earliest 8-cycle step whose window the settling moves by half an edge or
-less. This is a change of the logic's wait after en (BIAS_CYCLES 64 to at least 264, or an equal
-wait before the first trial), which is left to the logic. Until then the row release_count is
-missed and pending.
+The first count must start at least 312 reference cycles after en (4.9 µs) at ss_hot, 224 at tt and
+160 at ff_cold, the earliest 8-cycle step whose window the settling moves by half an edge or less.
+
+Fix: the logic now holds vctrl at vpre for 384 reference cycles from en before a search's first band
+(N1, `doc/notes/logic-search-preset.md`), so the first count starts 432 cycles after en. The standby
+bench counts there: 0.86 mV from vpre and 0.09 edge at ss_hot (standby bench, `signoff sim` at
+9f61751), and the row release_count is met.
 A keep-alive ladder of 40 times the resistance (about 2.3 µW) would hold vpre in standby instead,
 but needs a switch at both ends of the main ladder and the comparators' own enable.

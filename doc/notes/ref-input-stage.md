@@ -1,7 +1,7 @@
 # pll_top: a kit buffer on ref still follows the source's edge
 
-Seen: review item V6 asked for a kit buffer between the ref pin and the PFD. A scratch transient of
-the kit cells alone (linear ramps at the input, 20 fF at the output, schematic, tt) put the rising
+Seen: review item V6 asked for a kit buffer between the ref pin and the PFD. A transient of the kit
+cells alone, not kept in the project, (linear ramps at the input, 20 fF at the output, schematic, tt) put the rising
 delay of sg13g2_buf_2 at 104 ps for a 0.1 ns ramp (10–90 %), 252 ps for 1 ns and 397 ps for 3 ns
 (134, 313 and 492 ps at ss_hot). The lock point would have moved by +145 ps from 1 to 3 ns edges,
 as far as the −170 ps that the dynamic flop moved it by before. buf_1, buf_4 and buf_8 moved by 125
