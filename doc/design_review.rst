@@ -372,11 +372,14 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - With d2s's standby footers (V8) the osc bench found no operating point at ss, 1.14 V, −40 °C,
        a condition of the sign-off's own osc runs at ss_hot as well.
      - medium
-     - ``.option rshunt=1e9`` in the osc deck, as the loop decks carry
-       (``doc/notes/osc-d2s-footer-op.md``).
-     - ``make crossings``, osc bench at ss_hot
-     - done: range rows met at the five crossings (``make crossings`` at d4cf79b) and at the six
-       conditions of ss_hot (osc bench, ``signoff sim``)
+     - A shunt on every node of the osc deck. With 1e9 (``make crossings`` at d4cf79b: range rows
+       met at the five crossings) one transient at tt, 1.14 V, 27 °C stalled in the CI run of b5595b3
+       and voided the range rows, so the deck carries 3e8 (``doc/notes/osc-d2s-footer-op.md``). The
+       lasting fix is a DC path for d2s's bias diode.
+     - ``make crossings``, osc bench at three corners
+     - partly done: with 3e8 every range row met at the 18 conditions of tt, ss_hot and ff_cold and at
+       ss_cold (osc bench, ``signoff sim`` at d366fab's deck); the other four crossings ran with 1e9,
+       and the sign-off has not yet run with 3e8
    * - C3
      - At ss_hot_bcs the gate bench's power-up case named a slice one point longer than its burst, and
        the ngspice warning voided the run.

@@ -9,9 +9,9 @@ chosen by a band search with the filter held at a preset, cover the range at eve
 
 The whole analog loop is on transistors and locks at 960 MHz at every corner. An edge-by-edge model,
 fitted from block simulations at each corner, gives the loop's bandwidth, peaking and hops, and a
-jitter bench estimates the random jitter from impulse sensitivity functions and device noise: 9.2 ps
+jitter bench estimates the random jitter from impulse sensitivity functions and device noise: 9.1 ps
 rms at the worst corner against the 12 ps row. The model follows the whole transistor loop through
-a reference phase step and a ratio step within 5 % of each step at every corner. The control logic
+a reference phase step and a ratio step within 7 % of each step at every corner. The control logic
 `rr_ctrl` (`rtl/`) is written in SystemVerilog, checked by its own testbenches and a reset test in
 Icarus, and closed around the model in a cocotb bench. The macro is rated for ref edges as slow as
 1 ns and 100 fF on fdiv, and the loop bench runs at those ratings. With en = 0 it draws a few
@@ -54,44 +54,49 @@ sequence and register table, is `rtl/README.md`.
 
 Every figure is a transistor simulation of the schematic netlists with their estimated wire loads
 (nothing is drawn yet), a figure of the fitted model, an RTL simulation, or an estimate, as the table
-says. They come from the sign-off run of commit 819b513 that `.ci/run` made on a clean clone on
-2026-12-21 (`signoff run signoff/rollingrate.toml`: 49.5 min and 245.1 CPU-minutes on 8 cores, the
-whole of `.ci/run` 3267 s), except the agreement's, which come from the run of ceb9c92 on the same
-day (58.3 min and 345.4 CPU-minutes, `.ci/run` 3751 s). That run gave every other row's worst figure
-to the same digits. "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator
-rows over 1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt (from vpre in
-the band of the model's band search) and the specification's two runs (the model's settling run,
-then the transistor loop started in lock) at ss_hot and ff_cold. `doc/datasheet.md` gives every
-corner.
+says. They come from the sign-off run of commit b5595b3 that `.ci/run` made on a clean clone on
+2026-12-21 (`signoff run signoff/rollingrate.toml`: 58.6 min and 389.5 CPU-minutes on 8 cores, the
+whole of `.ci/run` 63.6 min). That run ended in SIGNOFF FAIL, because one of the osc bench's runs at
+tt stalled and left the three range rows unmeasured. Their figures come from the osc bench after its
+fix (`signoff sim` at three corners, `doc/notes/osc-d2s-footer-op.md`), and the sign-off has not been
+run again since. "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator rows over
+1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt (from vpre in the band
+of the model's band search) and the specification's two runs (the model's settling run, then the
+transistor loop started in lock) at ss_hot and ff_cold, with ref at its rated 1 ns edges and 100 fF
+on fdiv. `doc/datasheet.md` gives every corner.
 
 | row | limit | worst | where | bench, kind |
 |---|---|---|---|---|
 | range_low | ≤ 512 MHz | 428.2 MHz | ff_cold, 125 °C, 1.26 V | osc, schematic |
-| range_high | ≥ 960 MHz | 1820.0 MHz | ss_hot, 27 °C, 1.14 V | osc, schematic |
+| range_high | ≥ 960 MHz | 1820.2 MHz | ss_hot, 27 °C, 1.14 V | osc, schematic |
 | band_overlap | ≥ 10 % | 49.1 % | ff_cold, 125 °C, 1.26 V | osc, schematic |
 | lock_typical, lock_corners | 1 | 1 at every corner (tt 0.88 µs after hold release) | all | loop, schematic |
-| spur (stretch −35) | ≤ −32 dBc | −70.7 dBc | ff_cold | loop, schematic |
-| tie | ≤ 20 ps p-p | 3.2 ps | ss_hot | loop, schematic |
-| static_phase | ≤ 150 ps | 57.4 ps | ss_hot | loop, schematic |
-| power | ≤ 14 mW, tt | 9.99 mW | tt | loop, schematic |
+| spur (stretch −35) | ≤ −32 dBc | −67.8 dBc | ff_cold | loop, schematic |
+| tie | ≤ 20 ps p-p | 4.2 ps | ff_cold | loop, schematic |
+| static_phase | ≤ 150 ps | 80.0 ps | ss_hot | loop, schematic |
+| power | ≤ 14 mW, tt | 10.01 mW | tt | loop, schematic |
 | pump_offset | ≤ 150 ps, 30 seeds | 85.4 ps | tt | pump, schematic |
 | bw_low, bw_high | 1.5–5 MHz | 1.97 to 4.43 MHz | ss_hot, ff_cold | model |
 | peaking | ≤ 3 dB | 1.99 dB | ss_hot | model |
 | hop_settle | ≤ 3 µs | 1.11 µs | ss_hot | model |
 | band_hop (stretch) | ≤ 8 µs | 1.76 µs | all | model |
-| agree_phase, agree_freq | ≤ 20 % | 4.95 %, 2.97 % (CI run of ceb9c92) | ss_hot | agree, model against schematic |
-| jitter | ≤ 12 ps rms | 9.2 ps (6.4 at tt, 4.0 at ff_cold) | ss_hot | jitter, estimate |
+| agree_phase, agree_freq | ≤ 20 % | 6.61 %, 3.15 % | ss_hot | agree, model against schematic |
+| jitter | ≤ 12 ps rms | 9.1 ps (6.3 at tt, 4.0 at ff_cold) | ss_hot | jitter, estimate |
+| gain_split (own row, V9) | ≤ 5 % | 0.43 % | ff_cold | jitter, schematic |
 | logic_failures, logic_hops, logic_refstop | 0, ≥ 14, 1 | 0, 14, 1 | tt | logic, RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | | logic, RTL |
-| hold_drift (own row, D3) | ≤ 5 mV | 0.104 mV | ss_hot | hold, schematic |
+| hold_drift (own row, D3) | ≤ 5 mV | 0.067 mV | ff_cold | hold, schematic |
 | div_count (own row, D12) | 0 miscounts | 0 (at 3175 / 2237 / 4695 MHz) | all | divck, schematic |
 | div_hops (own row, R11) | 0 wrong-way periods | 0 over the 14 adjacent changes | all | divhop, schematic |
-| gate_pulse (own row, D6, S3) | ≥ 45 % | 48.8 % | ss_hot | gate, schematic |
-| win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.4 to 46.8, 34.5 to 43.0 mV | all | win, schematic |
+| gate_pulse (own row, D6, S3, V7) | ≥ 45 % | 46.3 % | ff_cold | gate, schematic |
+| gate_power_up (own row, V7) | 0 pulses | 0 | all | gate, schematic |
+| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 4.49 µW (4.96 at ss_hot) | tt | standby, schematic |
+| release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.091 edge | ss_hot | standby, schematic |
+| win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 47.2, 35.4 to 43.4 mV | all | win, schematic |
 | win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 14.0 µW, 0.08 fC | ff_cold, ss_hot | win, schematic |
 | firmware, flow, drawn vco | | not built yet | | pending |
 
-The jitter estimate at ss_hot is 7.3 ps from the ring, 4.5 from the filter resistor, 3.4 from the
+The jitter estimate at ss_hot is 7.2 ps from the ring, 4.5 from the filter resistor, 3.1 from the
 bias generator and 0.9 from the pump. The three planted faults (the pump's tail mismatch, C1 drawn at
 C2's size, and the watchdog raising hold together with closing the gate) are caught by pump_offset,
 peaking and logic_failures. The run-time budget (200 CPU-minutes and 45 minutes on 8 cores) is
@@ -101,9 +106,9 @@ beside every row not built yet.
 
 Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench,
 `make tuning`, drawn before the ring's four copies, which run 0.4 to 1.6 % faster),
-`doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold release at tt, loop bench, CI run of 819b513),
-`doc/plots/agree.png` (the model against the transistors on the phase step and the ratio step at
-ss_hot, agree bench, CI run of ceb9c92), `doc/plots/lock_behav.png` (the behavioural reference
+`doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold release at tt, loop bench, CI run of
+819b513, before the rated pins), `doc/plots/agree.png` (the model against the transistors on the
+phase step and the ratio step at ss_hot, agree bench, CI run of ceb9c92, before the rated pins), `doc/plots/lock_behav.png` (the behavioural reference
 deck), `doc/plots/gate.png` (the clock gate opening and closing, gate bench), `doc/plots/phase_noise.png` (output phase noise by source at tt,
 jitter bench, estimate).
 

@@ -173,25 +173,25 @@ The agree bench gives the model, fitted at the corner, and the whole transistor 
 steps in one transient from a locked start at N = 14 in N = 15's band: a reference phase step of
 Tref/8, then the ratio step 14 → 15 launched at fdiv's fall by a kit flip-flop. Each run lasts until
 the model's responses have stayed within 5 % of each step (`model/README.md`, section "Agreement
-with the transistors"). `doc/plots/agree.png` shows both loops at ss_hot. Every figure is from the
-CI run of ceb9c92, schematic against model.
+with the transistors"). `doc/plots/agree.png` shows both loops at ss_hot in the CI run of ceb9c92,
+before the rated pins. Every figure below is from the CI run, schematic against model, with ref at
+1 ns edges and 100 fF on fdiv.
 
 | quantity | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | band (N = 15's) | | 3 | 5 | 1 |
-| ring in the macro against the ring bench at the start (`level_pct`) | | −0.04 % | −0.26 % | +0.00 % |
-| largest difference before the step (`start_err_ps`) | | 4.6 ps | 10.3 ps | 2.1 ps |
-| agree_phase: worst difference, at reference edge | ≤ 20 % | 3.56 %, 50 | 4.95 %, 59 | 2.49 %, 7 |
-| phase at the request edge, model / transistors | | 57.7 / −11.4 ps | 69.4 / −24.5 ps | 59.6 / 18.6 ps |
-| agree_freq: worst difference, in reference cycle | ≤ 20 % | 2.56 %, 55 | 2.97 %, 69 | 2.01 %, 42 |
+| ring in the macro against the ring bench at the start (`level_pct`) | | −0.14 % | −0.35 % | −0.09 % |
+| largest difference before the step (`start_err_ps`) | | 13.2 ps | 17.7 ps | 8.1 ps |
+| agree_phase: worst difference, at reference edge | ≤ 20 % | 3.72 %, 18 | 6.61 %, 19 | 1.92 %, 20 |
+| phase at the request edge, model / transistors | | 57.6 / 97.8 ps | 69.3 / 118.0 ps | 59.6 / 92.0 ps |
+| agree_freq: worst difference, in reference cycle | ≤ 20 % | 2.70 %, 55 | 3.15 %, 68 | 2.08 %, 42 |
 | first fdiv period of N = 15 (request at edge) | | 52 (51) | 64 (63) | 40 (39) |
-| transient: reference edges, time steps | | 97, 81,003 | 122, 100,983 | 75, 63,500 |
+| transient: reference edges, time steps | | 97, 79,544 | 122, 99,683 | 75, 61,975 |
 
-At tt and ss_hot the phase step's largest difference lies at its last edge, where the model's phase
-is still 58 to 69 ps into the step's tail and the transistors' has come back to near their own
-static phase (the model leaves out the converter's delay and the PFD's input skew). At ff_cold it
-lies at the step's fourth edge. The transistors' fdiv periods counted 14 up to the launch and 15
-from the next period at every corner.
+With the rated pins the phase step's largest difference lies near its peak, 18 to 20 edges after
+the step, and the transistors' phase at the request edge sits 32 to 49 ps after the model's, which
+leaves out the ref input stage and the fdiv drivers. The transistors' fdiv periods counted 14 up to
+the launch and 15 from the next period at every corner.
 
 ## Random jitter (estimate)
 
@@ -200,19 +200,23 @@ functions (36 charge kicks in one transient at the lock point), the ring's devic
 at 16 instants of the cycle, and the pump's, the filter resistor's and the bias generator's noise at
 the lock point, all shaped by the model's closed loop at N = 15 and integrated from 10 kHz to
 32 MHz (`doc/notes/jitter-estimate.md`). ngspice has no periodic noise analysis, so every figure in
-this table is an estimate, from the CI run.
+this table is an estimate, from the CI run. The bias generator's share uses the ring's gains from
+vbn and vbp, each from steps either side of the lock point, and their sum through the generator
+is checked against Kvco (row gain_split).
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| rj_ps_rms (total) | ≤ 12 ps | 6.4 | 9.2 | 4.0 |
-| ring share | | 4.9 | 7.3 | 3.1 |
+| rj_ps_rms (total) | ≤ 12 ps | 6.3 | 9.1 | 4.0 |
+| ring share | | 4.9 | 7.2 | 3.1 |
 | filter resistor share | | 3.2 | 4.5 | 1.9 |
-| bias generator share | | 2.6 | 3.4 | 1.6 |
+| bias generator share | | 2.3 | 3.1 | 1.4 |
+| k_vbn / k_vbp at the lock point | | 1.22 / −2.93 GHz/V | 0.71 / −3.11 GHz/V | 1.42 / −2.33 GHz/V |
+| gain through the generator / Kvco | | 3.68 / 3.69 GHz/V | 3.60 / 3.61 GHz/V | 3.16 / 3.17 GHz/V |
 | pump share | | 0.7 | 0.9 | 0.5 |
 | ring, free-running, at 1 MHz offset | | −93.5 dBc/Hz | −91.7 dBc/Hz | −95.3 dBc/Hz |
-| bias generator, referred to vctrl through the ring's frequency, 32 MHz / 1 MHz | | 2.9 / 4.7 nV/√Hz | 3.6 / 4.9 nV/√Hz | 2.3 / 4.6 nV/√Hz |
+| bias generator, referred to vctrl through the ring's frequency, 32 MHz / 1 MHz | | 2.8 / 3.9 nV/√Hz | 3.6 / 4.3 nV/√Hz | 2.1 / 3.9 nV/√Hz |
 
-The row is met at every corner, with 2.8 ps to spare at ss_hot, the corner with the lowest pump
+The row is met at every corner, with 2.9 ps to spare at ss_hot, the corner with the lowest pump
 current and bandwidth. The ring's share is still the largest, above the architecture's 4 ps budget
 for it, and the filter resistor's share is 4.5 ps at ss_hot against its 4 ps. The estimate leaves out
 the converter, the divider and the buffers. `doc/plots/phase_noise.png` shows the output phase noise
@@ -237,26 +241,28 @@ of vbn's noise cancels, and reads it two to three times lower (previous section)
 
 ## What was run and what was not
 
-Run in the CI run of 819b513, at tt, ss_hot and ff_cold: the osc bench at 18 supply and temperature
-conditions a corner, the loop bench (tt: the full acquisition from vpre in the model's band; ss_hot
-and ff_cold: the two runs), the model bench with its block fits, the jitter bench, the hold, divck,
-divhop, gate and win benches, the pump bench over 30 mismatch seeds at tt, the logic bench at tt (the
-reset test and eleven cocotb cases of `rr_ctrl` in Icarus closed around the model fitted at tt, and
-at −40 and 125 °C for the ring alone), and the three planted faults (`cp_tail_mismatch`, caught by
-pump_offset; `lf_c1_small`, C1 drawn at C2's size, caught by peaking; `logic_hold_with_gate`, the
-watchdog raising hold together with closing the gate, caught by logic_failures). `make rtl-test`
-(the logic's unit testbenches, Verilator lint, Yosys synthesis to 1770 generic cells) ran before it.
-
-The CI run of ceb9c92 ran the same benches and the agree bench at the three corners.
+Run in the CI run of b5595b3, at tt, ss_hot and ff_cold: the osc bench at 18 supply and temperature
+conditions a corner (one of which stalled, see the first section), the loop bench (tt: the full
+acquisition from vpre in the model's band; ss_hot and ff_cold: the two runs) and the agree bench,
+both with ref at 1 ns edges and 100 fF on fdiv, the model bench with its block fits, the jitter bench,
+the hold, divck, divhop, gate, win and standby benches, the pump bench over 30 mismatch seeds at tt,
+the logic bench at tt (the reset test and twenty cocotb cases of `rr_ctrl` in Icarus closed around
+the model fitted at tt, and at −40 and 125 °C for the ring alone), and the three planted faults
+(`cp_tail_mismatch`, caught by pump_offset; `lf_c1_small`, C1 drawn at C2's size, caught by peaking;
+`logic_hold_with_gate`, the watchdog raising hold together with closing the gate, caught by
+logic_failures). `make rtl-test` (the logic's unit testbenches, Verilator lint, Yosys synthesis to
+2046 generic cells) ran before it. After it, the osc bench ran again at the three corners with its
+fix (`signoff sim`). Each block's own bench ran once at the five crossings of `doc/crossings.md`
+(`make crossings` at d4cf79b), with the pump's mismatch seeds left out there.
 
 Not run: anything extracted (nothing is drawn), the firmware and the logic's OpenROAD flow (neither
-is built yet), and the crossings of slow against fast corners. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI,
+is built yet), and a whole sign-off after the osc deck's fix. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI,
 on the ring of four copies and the previous divider, before win was added (`signoff sim` of the loop
 bench, 2026-12-21, locked at both; `doc/notes/ring-four-copies.md`). The jitter figures are
 estimates from impulse sensitivity and .noise, never from a noisy transient, and their decks do not
 hold win. The bias_noise bench ran only as `signoff sim` on the committed bench. The block powers of
 the architecture's budget are not measured one by one by a committed bench, except the ring's
-(jitter bench), the converter's and buffers' (gate bench, 0.26 and 1.40 mW at tt), the pump's (109 to
+(jitter bench), the converter's and buffers' (gate bench, 0.24 and 1.10 mW at tt), the pump's (109 to
 166 µW over the 30 seeds at tt, pump bench), the bias generator's (bias_noise bench) and win's (win
 bench). The pump's offset figure moves by up to some tens of picoseconds with the time step
 (`doc/notes/pump-offset-timestep.md`).
@@ -267,10 +273,15 @@ bench). The pump's offset figure moves by up to some tens of picoseconds with th
   power row is met with 9.99 mW at tt.
 - The bias generator's white noise is 9.06 nV/√Hz at ss_hot against its 8 nV/√Hz budget, and it
   draws 3.58 mW at the window's fast end at ff_cold against 3 mW.
-- The sign-off took 345.4 CPU-minutes and 58.3 min on 8 cores in the CI run of ceb9c92, against 200
-  and 45, of which the agree bench took 106 CPU-minutes (245.1 and 49.5 in the CI run of 819b513).
-  The full acquisition at tt took 39.6 min (23.3 ms a step) in the CI run of 819b513, and the two
-  runs at ss_hot and ff_cold 32.4 and 31.3 CPU-minutes (`doc/notes/run-time-budget.md`).
+- The sign-off took 389.5 CPU-minutes and 58.6 min on 8 cores in the CI run, against 200 and 45, of
+  which the agree bench took 101 CPU-minutes and the gate and standby benches 55. The full
+  acquisition at tt took 38.2 CPU-minutes (22.3 ms a step), and the two runs at ss_hot and ff_cold
+  30.1 and 29.1 (`doc/notes/run-time-budget.md`).
+- A band search now holds vctrl at vpre for 6 µs before its first count (N1), so a relock takes
+  14.1 µs to lock, a hop to a ratio with no table entry 12.7 µs and a calibration 46.7 µs at tt
+  (logic bench, RTL around the model).
+- The osc deck's convergence with the standby footers of d2s rests on a node shunt whose value was
+  chosen by trial (`doc/notes/osc-d2s-footer-op.md`).
 - The drift case of the logic bench (table built on the −40 °C ring, loop warmed to 125 °C) keeps
   its band and lock, because the tt ring drifts 14 to 18 % at vpre, so the logic's relock on a
   near-edge flag is covered only by the near-edge case, which scales the ring by 2.52.
