@@ -7,7 +7,7 @@
 #   make tuning    the osc bench at tt, 1.2 V, 27 C and doc/plots/tuning.png (not in CI)
 #   make div-margin    the divider alone at CORNER and FCK (Hz): every ratio counted (not in CI)
 #   make div-hops-rise the ratio changes launched at fdiv's rise at CORNER: the six wrong-way periods (not in CI)
-#   make crossings each block's own bench once at the five crossings of signoff/crossings.toml, then doc/crossings.md (not in CI)
+#   make crossings each block's own bench once at the five crossings of benches/crossings.toml, then doc/crossings.md (not in CI)
 #   make ref-edge  the delays from the ref and fdiv pins to the PFD at CORNER for 0.1, 1 and 3 ns ref edges (not in CI)
 #   make ref-edge-loop the loop bench at CORNER with REF_EDGE (10-90 %) in place of the rated 1 ns (not in CI)
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
@@ -129,10 +129,10 @@ behav:
 	cd benches/behav && python3 ../loop_post.py
 
 # Each block's own bench (its cell's bench in the sign-off configuration) once at every crossing of
-# signoff/crossings.toml, JOBS runs at a time, then doc/crossings.md from the run folders. A run's exit
+# benches/crossings.toml, JOBS runs at a time, then doc/crossings.md from the run folders. A run's exit
 # status is kept beside its log, so every run is made and recorded; the table's script then fails when
 # a run crashed or a row was not measured. A missed row is recorded and does not fail the target.
-CROSS_CONFIG := signoff/crossings.toml
+CROSS_CONFIG := benches/crossings.toml
 CROSS_DIR := build/crossings
 CROSS_CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c&&/^name/{gsub(/"/,"",$$3);print $$3;c=0}' $(CROSS_CONFIG))
 CROSS_BENCHES ?= $(shell awk '/^\[\[cell\]\]/{c=1;next} /^\[/{c=0} c&&/^bench/{gsub(/"/,"",$$3);print $$3}' $(CONFIG) | awk '!seen[$$0]++')

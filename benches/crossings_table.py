@@ -1,7 +1,7 @@
 """doc/crossings.md from the run folders of make crossings.
 
 Usage: python3 benches/crossings_table.py CONFIG RUN_FOLDER OUTPUT SAMPLES
-(for example signoff/crossings.toml build/crossings doc/crossings.md 0, SAMPLES as given to signoff sim)
+(for example benches/crossings.toml build/crossings doc/crossings.md 0, SAMPLES as given to signoff sim)
 
 Every figure and verdict is taken as signoff sim printed it in each run's log. The file is written
 first, then the script exits 1 when a run crashed, left a row unmeasured or left no record.
@@ -166,7 +166,7 @@ def main(argv):
     out.append("")
     out.append("The sign-off corners hold process, supply, temperature and passives at matching extremes. "
                "The conditions below cross them, and each block's own bench was run once at each. "
-               "The conditions are defined in signoff/crossings.toml, which adds them to the sign-off "
+               "The conditions are defined in benches/crossings.toml, which adds them to the sign-off "
                "configuration and changes nothing else. Every figure is from the schematic netlists, "
                "as signoff sim printed it (where signoff shortened its line, all are read from the run's "
                "ngspice log), and every verdict is signoff's own against the sign-off rows. "

@@ -329,8 +329,9 @@ or a mode change is at risk, and *low* where only the record or the run time is 
        off the taps rest at vdd, which turns off the comparators' tails. The ladder then settles
        again after en, which the search's wait of N1 covers.
      - ``standby`` bench: own row ``standby_power`` at most 10 µW at tt, ``standby_power_corners``
-       printed at every corner, and ``release_count`` (the first count's error from vctrl's distance
-       to vpre, at most 0.5 fdiv edge)
+       printed at every corner. ``release`` bench: ``release_count`` (the first count's error from
+       vctrl's distance to vpre, at most 0.5 fdiv edge), its counts held equal to
+       ``rtl/rr_timing.svh`` by ``tests/test_release_timing.py``
      - met at ss_hot on the merged circuit: 4.96 µW with ref running (the ref input stage of V6
        switches in standby), release_count 0.09 edge with vctrl 0.86 mV from vpre when the first
        count starts, 432 cycles after en (standby bench, ``signoff sim`` at 9f61751); before N1's

@@ -6,6 +6,8 @@ TIMING_FILE = Path(__file__).resolve().parent.parent / "rtl" / "rr_timing.svh"
 
 LINE = re.compile(r"^localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*(\d+)\s*;\s*(//.*)?$")
 NAMES = {
+    "BIAS_CYCLES": "bias",
+    "PRESET_CYCLES": "preset",
     "SETTLE_CYCLES": "settle",
     "WINDOW_CYCLES": "window",
     "COUNT_FLOOR": "floor",
@@ -16,6 +18,8 @@ NAMES = {
 
 @dataclass(frozen=True)
 class Timing:
+    bias: int
+    preset: int
     settle: int
     window: int
     floor: int

@@ -68,11 +68,6 @@ module rr_seq (
   `include "rr_timing.svh"
   /* verilator lint_on UNUSEDPARAM */
 
-  // bias generator start-up, 1 us
-  localparam int BIAS_CYCLES = 64;
-  // A search sets its first band only after hold, or en, has tied vctrl to vpre for 6 us, five time
-  // constants of the hold network at ss_hot (1.17 us). A count on a moving vctrl can store a wrong band.
-  localparam int PRESET_CYCLES = 384;
   // d2s retimes clk_en through two flops on its own clock before hold may follow
   localparam int GATE_CYCLES = 8;
   // a ratio launch, a same-band hop and an acquisition must end within these

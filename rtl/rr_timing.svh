@@ -1,5 +1,11 @@
 // band search and lock detection, in reference cycles
 
+// start-up: the bias generator's start, then vctrl tied to vpre before a search's first band
+localparam int BIAS_CYCLES = 64;
+// six us, five time constants of the hold network at ss_hot (1.17 us): a count taken on a moving
+// vctrl can store a wrong band
+localparam int PRESET_CYCLES = 384;
+
 // band search: hold at vpre, settle, then count fdiv edges
 localparam int SETTLE_CYCLES = 48;
 localparam int WINDOW_CYCLES = 32;

@@ -11,7 +11,7 @@ from model import pll  # noqa: E402
 from model.timing import Timing  # noqa: E402
 from model_synthetic import F_PRE, curve, params  # noqa: E402
 
-TIMING = Timing(settle=48, window=32, floor=4, lock_windows=2, tolerance=1)
+TIMING = Timing(bias=64, preset=384, settle=48, window=32, floor=4, lock_windows=2, tolerance=1)
 
 
 def test_lock_point_and_gain():

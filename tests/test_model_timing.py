@@ -18,11 +18,13 @@ def test_project_file():
 
 def test_values_read_as_written(tmp_path):
     path = tmp_path / "timing.svh"
-    path.write_text("// labels\nlocalparam int SETTLE_CYCLES = 7;\nlocalparam int WINDOW_CYCLES = 16;\n"
+    path.write_text("// labels\nlocalparam int BIAS_CYCLES = 9;\nlocalparam int PRESET_CYCLES = 40;\n"
+                    "localparam int SETTLE_CYCLES = 7;\nlocalparam int WINDOW_CYCLES = 16;\n"
                     "localparam int COUNT_FLOOR = 3; // floor\nlocalparam int LOCK_WINDOWS = 5;\n"
                     "localparam int LOCK_TOLERANCE = 2;\n")
     timing = read_timing(path)
-    assert (timing.settle, timing.window, timing.floor, timing.lock_windows, timing.tolerance) == (7, 16, 3, 5, 2)
+    assert (timing.bias, timing.preset, timing.settle, timing.window) == (9, 40, 7, 16)
+    assert (timing.floor, timing.lock_windows, timing.tolerance) == (3, 5, 2)
 
 
 @pytest.mark.parametrize("case", ["model_timing_garbled.svh", "model_timing_missing.svh", "no_such_file.svh"])

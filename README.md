@@ -90,8 +90,8 @@ on fdiv. `doc/datasheet.md` gives every corner.
 | div_hops (own row, R11) | 0 wrong-way periods | 0 over the 14 adjacent changes | all | divhop, schematic |
 | gate_pulse (own row, D6, S3, V7) | ≥ 45 % | 46.3 % | ff_cold | gate, schematic |
 | gate_power_up (own row, V7) | 0 pulses | 0 | all | gate, schematic |
-| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 4.49 µW (4.96 at ss_hot) | tt | standby, schematic |
-| release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.091 edge | ss_hot | standby, schematic |
+| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 4.82 µW | tt | standby, schematic, `signoff sim` at tt |
+| release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.091 edge | ss_hot | standby (now release), schematic, CI run of b5595b3 |
 | win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 47.2, 35.4 to 43.4 mV | all | win, schematic |
 | win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 14.0 µW, 0.08 fC | ff_cold, ss_hot | win, schematic |
 | firmware, flow, drawn vco | | not built yet | | pending |

@@ -58,23 +58,27 @@ opens it 60 ns after en with no pulse before and none under 46.3 % of the period
 
 | en = 0, hold = 1, ref at 64 MHz | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| supply power (row standby_power: ≤ 10 µW at tt) | 4.49 µW | 4.96 µW | 4.84 µW | standby |
+| supply power (row standby_power: ≤ 10 µW at tt) | 4.82 µW | | | standby |
 
-Most of the standby power is ref's input stage and the comparators' clocked inputs switching at
-64 MHz, since ref keeps running. Without them the macro drew 0.67 µW at tt and 1.37 µW at ss_hot
+The standby bench drives ref with the rated 1 ns edges and averages the supply current over 32
+reference cycles (tt: `signoff sim` at tt; the other corners are printed by the sign-off run). With
+100 ps edges behind two kit inverters, as the bench drove ref before, the macro drew 4.49, 4.96 and
+4.84 µW (CI run of b5595b3). Most of the standby power is ref's input stage and the comparators'
+clocked inputs switching at 64 MHz, since ref keeps running. Without them the macro drew 0.67 µW at tt and 1.37 µW at ss_hot
 (standby bench, `signoff sim` at 7be0c04, before the input stage was merged).
 
 When en rises, hold pulls vctrl from VDD to vpre through the ladder, the hold switch and RZ into C1.
 The logic holds vctrl at vpre for 384 reference cycles from en before a search's first band, so the
 first band-search count starts 432 cycles after en. The table gives vctrl's distance from vpre
 there, the error it makes in that 32-cycle count, and the earliest start that keeps the error within
-half an fdiv edge (standby bench, schematic, CI run; `doc/notes/lf-release-settling.md`).
+half an fdiv edge (release bench, schematic; ss_hot and ff_cold from the standby bench's CI run of
+b5595b3, which held the same blocks; `doc/notes/lf-release-settling.md`).
 
 | release of en | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| vctrl − vpre at 432 cycles | 0.11 mV | 0.86 mV | 0.005 mV | standby |
-| error of the first count (row release_count: ≤ 0.5 edge) | 0.012 edge | 0.091 edge | 0.0006 edge | standby |
-| first count start within 0.5 edge | 224 cycles | 312 cycles | 160 cycles | standby |
+| vctrl − vpre at 432 cycles | 0.10 mV | 0.86 mV | 0.005 mV | release |
+| error of the first count (row release_count: ≤ 0.5 edge) | 0.012 edge | 0.091 edge | 0.0006 edge | release |
+| first count start within 0.5 edge | 224 cycles | 312 cycles | 160 cycles | release |
 
 ## Oscillator
 

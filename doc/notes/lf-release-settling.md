@@ -24,3 +24,9 @@ bench counts there: 0.86 mV from vpre and 0.09 edge at ss_hot (standby bench, `s
 9f61751), and the row release_count is met.
 A keep-alive ladder of 40 times the resistance (about 2.3 µW) would hold vpre in standby instead,
 but needs a switch at both ends of the main ladder and the comparators' own enable.
+
+The release copy is now a bench of its own (`release`, `benches/release.sp`), so that the standby
+deck runs the whole macro for 34 reference cycles rather than 8.5 µs. Its counts come from
+`rtl/rr_timing.svh`, where the logic's start-up waits now live, and a test holds the deck's copy
+equal to them. At tt it reads 0.10 mV and 0.0115 edge with the first count within half an edge from
+224 cycles, as the combined deck did (release bench, `signoff sim` at tt).
