@@ -11,6 +11,7 @@
 #   make ref-edge  the delays from the ref and fdiv pins to the PFD at CORNER for 0.1, 1 and 3 ns ref edges (not in CI)
 #   make ref-edge-loop the loop bench at CORNER with REF_EDGE (10-90 %) in place of the rated 1 ns (not in CI)
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
+#   make fw        the firmware library, build/fw/librr_fw.so (FW_DIR), after a check that fw/rr_regs.h is current
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -32,7 +33,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test
+.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test fw
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -178,6 +179,16 @@ rtl-test:
 	  -p "read_slang -I $(CURDIR)/rtl $(addprefix $(CURDIR)/,$(RTL)) --top rr_ctrl; synth -top rr_ctrl; tee -o stat.txt stat"
 	@awk '$$2 == "cells" { print "synthesis: rr_ctrl, " $$1 " cells (yosys synth, generic gates)"; found = 1 } \
 	  END { exit !found }' $(LOGIC_BUILD)/stat.txt
+
+# The firmware library. Its register header is generated from the manual's register table and
+# committed; a header that no longer matches the table stops the build.
+FW_DIR ?= build/fw
+FW_CFLAGS := -std=c11 -Wall -Wextra -Werror -O2 -fPIC -shared
+fw:
+	@mkdir -p $(FW_DIR)
+	python3 fw/gen_regs.py $(FW_DIR)/rr_regs.h
+	@cmp -s $(FW_DIR)/rr_regs.h fw/rr_regs.h || { echo "fw/rr_regs.h differs from rtl/README.md's table: run python3 fw/gen_regs.py"; exit 1; }
+	gcc $(FW_CFLAGS) -Ifw -o $(FW_DIR)/librr_fw.so fw/rr_fw.c
 
 # What CI runs: generated files current, own unit tests, the logic's testbenches, the reference deck,
 # the corner guard, then the whole sign-off; the pending list is printed, and the verdict is the last line.
