@@ -140,8 +140,8 @@ def sources():
     return found
 
 
-def simulate(folder, design=None, testcase=None):
-    """Build rr_ctrl in Icarus and run the cases; the results file."""
+def simulate(folder, design=None, testcase=None, module=MODULE):
+    """Build rr_ctrl in Icarus and run the cases of module; the results file."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as why:
@@ -155,7 +155,7 @@ def simulate(folder, design=None, testcase=None):
         runner = get_runner("icarus")
         runner.build(sources=[str(path) for path in (design or sources())], includes=[str(RTL)], hdl_toplevel=TOP,
                      build_dir=build, always=True, timescale=("1ns", "1fs"), log_file=log.with_suffix(".build.log"))
-        return runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
+        return runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
                            extra_env=env, seed=1, log_file=log, testcase=testcase)
     except SystemExit as stop:
         raise BenchError(f"the simulation stopped: {stop.code} (see {log})") from None
