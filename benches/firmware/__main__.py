@@ -13,7 +13,7 @@ from model.spice import SimulationError, children_cpu
 ROOT = Path(__file__).resolve().parents[2]
 MODULE = "benches.firmware.cases"
 CASES = ("power_up", "table_build", "ratios", "recover_lol", "recover_ref_lost", "recover_cal_err",
-         "recover_dead_ring", "garbled_status", "ref_absent_start")
+         "recover_dead_ring", "near_edge", "garbled_status", "ref_absent_start")
 FIGURES = ("failures", "ratios_locked")
 
 

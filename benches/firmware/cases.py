@@ -257,6 +257,22 @@ async def recover_dead_ring(dut):
     run.finish()
 
 
+# near_edge: the logic's own search, no error; the lock after it is confirmed afresh
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def near_edge(dut):
+    typical = load("tt")
+    # the logic bench's near-edge tile: band 0 locks N = 8 in the near zone
+    params = macro.faster(typical, macro.near_edge_factor(typical, 8))
+    bench, run = await started(dut, 8, params)
+    report = await run.until(lambda r: r.state_name == "locked" and r.near_edge, LOCK_LIMIT_US,
+                             "lock with near_edge at N = 8")
+    assert report.confirmations == 2 and report.band == 0, \
+        f"{report.confirmations} confirmations, band {report.band}"
+    assert sum(report.branches) == 0 and sum(report.flags_seen) == 0, f"branches {list(report.branches)}"
+    run.finish()
+
+
 # garbled STATUS reads during a hop
 
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")

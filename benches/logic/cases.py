@@ -510,8 +510,7 @@ async def near_edge(dut):
     # No ratio's chosen band locks near a window end with the tt ring, so this tile's ring runs every
     # band faster by one factor: N = 8 then locks in band 0, the slowest, in the middle of the near zone.
     n = 8
-    v_target = typical.vwlo + (1 - macro.NEAR_SHARE / 2) * (typical.vwhi - typical.vwlo)
-    factor = n * typical.fref / pll.ring_frequency(typical, 0, v_target)
+    factor = macro.near_edge_factor(typical, n)
     record("near_edge_ring_factor", round(factor, 4))
     params = macro.faster(typical, factor)
     bench = await setup(dut, params)

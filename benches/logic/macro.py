@@ -16,6 +16,13 @@ def near_thresholds(params, share=NEAR_SHARE):
     return params.vwlo + share * span, params.vwhi - share * span
 
 
+def near_edge_factor(params, n):
+    """The factor on every band that puts band 0's lock point at N in the middle of the near zone at
+    the window's high end."""
+    v_target = params.vwlo + (1 - NEAR_SHARE / 2) * (params.vwhi - params.vwlo)
+    return n * params.fref / pll.ring_frequency(params, 0, v_target)
+
+
 def blend(cold, hot, weight):
     """Parameters between two temperatures: ln f of each band and every other value taken linearly."""
     if set(cold.ring) != set(hot.ring) or len(cold.pump_v) != len(hot.pump_v) or cold.div_high != hot.div_high:
