@@ -25,9 +25,10 @@ LOCK_LIMIT_US = 150.0
 TABLE_LIMIT_US = 300.0
 
 RATIO_WALK = (9, 10, 11, 12, 13, 14, 15, 8)
-# Every band 1.5 times faster at once: band 1 no longer reaches 10 fref within the window, so a lock
-# window fails. A step of 1.12 was taken up by vctrl without a failed window.
+# every band 1.5 times faster at once: band 1 cannot reach 10 fref within the window, so a lock window
+# fails (doc/notes/firmware-lol-ring-step.md)
 RING_STEP = 1.5
+# all ones, and locked with hop_busy, which the register never shows
 GARBLED_READS = (0xFFFFFFFF, 0x41)
 
 CTRL, STATUS = 0x00, 0x08
@@ -177,9 +178,9 @@ async def table_build(dut):
 
 @cocotb.test(timeout_time=2 * CASE_LIMIT_US, timeout_unit="us")
 async def ratios(dut):
+    record("ratios_locked", 0)
     bench, run = await started(dut, 8, table=True)
     await run.until(lambda r: r.state_name == "locked" and r.table_built, TABLE_LIMIT_US, "table build")
-    record("ratios_locked", 0)
     locked = set()
     for n in RATIO_WALK:
         checks = len(run.checked)
