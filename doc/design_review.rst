@@ -145,8 +145,8 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Firmware confirms lock at a new ratio from the old ratio's status.
      - medium
      - A RATIO write sets hop_busy and clears locked in the pclk domain in the same cycle.
-     - firmware bench checks the model's frequency at each confirmation
-     - logic: met, a STATUS read right after a RATIO write shows locked clear and hop_busy set (logic bench, ``rr_ctrl_tb``); the firmware bench's frequency check: open (``S4-ratio-status``)
+     - ``firmware`` bench: at each lock the firmware confirms, the model's output over the last lock window within the lock detector's tolerance (3.1 %) of N·fref; logic bench ``ratio_write``
+     - met: 24 confirmations, every ratio from 8 to 15 among them, at most 0.115 % from N·fref (firmware bench, ``signoff sim`` at tt on 96a5498); the firmware also reads RATIO back at each confirmation; logic: a STATUS read right after a RATIO write shows locked clear and hop_busy set (logic bench, ``rr_ctrl_tb``)
    * - R1
      - With fn 0.94 MHz and the bias generator's 24 nV/√Hz white and 77 nV/√Hz at 1 MHz, the bias
        alone gives about 36 ps rms against the 12 ps row.

@@ -16,7 +16,9 @@ a reference phase step and a ratio step within 7 % of each step at every corner.
 Icarus, and closed around the model in a cocotb bench. The macro is rated for ref edges as slow as
 1 ns and 100 fF on fdiv, and the loop bench runs at those ratings. With en = 0 it draws a few
 microwatts. Each block's own bench has also been run at five crossings of the corners
-(`doc/crossings.md`). The firmware, the logic's flow and the drawn oscillator come later
+(`doc/crossings.md`). The firmware (`fw/`, C11) drives the logic's registers as a tile's software
+would: a state machine that never blocks, stepped one bus access at a time against `rr_ctrl` and
+the model in a cocotb bench. The logic's flow and the drawn oscillator come later
 (`signoff/pending` lists all that is not built or not met yet).
 
 ## Block diagram
@@ -94,7 +96,8 @@ on fdiv. `doc/datasheet.md` gives every corner.
 | release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.091 edge | ss_hot | standby, schematic |
 | win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 47.2, 35.4 to 43.4 mV | all | win, schematic |
 | win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 14.0 µW, 0.08 fC | ff_cold, ss_hot | win, schematic |
-| firmware, flow, drawn vco | | not built yet | | pending |
+| firmware_failures, firmware_ratios | 0, ≥ 8 | 0, 8 (24 confirmations within 0.115 % of N·fref) | tt | firmware, RTL around the model (`signoff sim` on 96a5498) |
+| flow, drawn vco | | not built yet | | pending |
 
 The jitter estimate at ss_hot is 7.2 ps from the ring, 4.5 from the filter resistor, 3.1 from the
 bias generator and 0.9 from the pump. The three planted faults (the pump's tail mismatch, C1 drawn at
@@ -131,10 +134,12 @@ agree bench at one corner and draws `doc/plots/agree.png`, and an unknown corner
 `doc/plots/phase_noise.png` from the jitter bench at tt, `make tuning` the tuning curves and
 `make div-margin` runs the divider alone above its rated frequency. `make crossings` runs each
 block's own bench at the five crossings and writes `doc/crossings.md`, and `make ref-edge` and
-`make ref-edge-loop` show how far the ref edge moves the lock point (none part of CI).
+`make ref-edge-loop` show how far the ref edge moves the lock point (none part of CI). `make fw` builds
+the firmware library, as the firmware bench and the unit tests do for themselves (its manual is
+`fw/README.md`).
 
 The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem, Icarus, Verilator,
-Yosys (with `read_slang`) and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
+Yosys (with `read_slang`), gcc and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
 into a venv that `.ci/run` makes.
