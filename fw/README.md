@@ -47,11 +47,12 @@ Lock is confirmed when STATUS reads locked with hop_busy and cal_busy clear, RAT
 BAND has been read for the report. The logic sets hop_busy and clears locked at the edge of a RATIO
 write (S4), so a hop is never confirmed from the old ratio's status. RATIO reads the last ratio
 written, and a mismatch (a second writer, or a write that was lost) makes the machine write the
-ratio again, twice at most. CTRL.calibrate and CTRL.relock set nothing in STATUS at the write, and
-STATUS shows the old lock until the command has reached the sequencer, so after either command the
-machine first waits until it reads cal_busy set (`doc/notes/firmware-command-status.md`). Every
-entry of the table must read valid after a calibration, or the calibration is run again, twice in
-all.
+ratio again, twice at most, and then declare a fault with the cause garbled.
+
+CTRL.calibrate and CTRL.relock set nothing in STATUS at the write, and STATUS shows the old lock
+until the command has reached the sequencer. After either command the machine therefore first waits
+until it reads cal_busy set (`doc/notes/firmware-command-status.md`). Every entry of the table must
+read valid after a calibration, or the calibration is run again, twice in all.
 
 ## Error recovery
 
