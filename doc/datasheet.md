@@ -255,8 +255,9 @@ logic_failures). `make rtl-test` (the logic's unit testbenches, Verilator lint, 
 fix (`signoff sim`). Each block's own bench ran once at the five crossings of `doc/crossings.md`
 (`make crossings` at d4cf79b), with the pump's mismatch seeds left out there.
 
-Not run: anything extracted (nothing is drawn), the firmware and the logic's OpenROAD flow (neither
-is built yet), and a whole sign-off after the osc deck's fix. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI,
+Not run: anything extracted (nothing is drawn), the logic's OpenROAD flow (not built yet), the
+firmware bench in a whole sign-off (it was built later and run alone, `fw/README.md`), and a whole
+sign-off after the osc deck's fix. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI,
 on the ring of four copies and the previous divider, before win was added (`signoff sim` of the loop
 bench, 2026-12-21, locked at both; `doc/notes/ring-four-copies.md`). The jitter figures are
 estimates from impulse sensitivity and .noise, never from a noisy transient, and their decks do not

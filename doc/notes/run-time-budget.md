@@ -178,3 +178,6 @@ took 8.5 minutes. Every other figure of the run equals the run of 819b513's to t
 the loop's included, after the loop decks began to share `benches/loop/macro.sp`. `.ci/run` ended
 within the 75 minutes it may take on 8 cores, with 12.5 minutes to spare. Both budgets of R2 stay
 missed; the firmware and the extraction are still to come.
+
+The firmware bench, built since, took 125 s and 2.9 CPU-minutes on its own at tt, 1.9 of them in
+its fit of the model (`signoff sim` on 96a5498).
