@@ -212,21 +212,21 @@ C {devices/lab_pin.sym} 620 720 0 0 {name=l136 lab=vdd}
 T {wire loads (estimated routing): 140 fF on each ring node brings the schematic to about 0.7 of the bare ring;
 80 fF on the vbn and vbp distribution and on each segment's gate nets, which run through the same three cells;
 the node and distribution loads are four times the first ring's, whose devices now span four times the length} 780 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 720 0 0 {name=CWP[1:3] model=cparasitic C=140f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 720 0 0 {name=CWP[1:3] model=cparasitic C=140f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 800 690 0 0 {name=l137 lab=n1p,n2p,ckp}
 C {devices/lab_pin.sym} 800 750 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 720 0 0 {name=CWN[1:3] model=cparasitic C=140f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 720 0 0 {name=CWN[1:3] model=cparasitic C=140f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1000 690 0 0 {name=l139 lab=n1n,n2n,ckn}
 C {devices/lab_pin.sym} 1000 750 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 720 0 0 {name=CWB1 model=cparasitic C=80f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 720 0 0 {name=CWB1 model=cparasitic C=80f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1200 690 0 0 {name=l141 lab=vbn}
 C {devices/lab_pin.sym} 1200 750 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 720 0 0 {name=CWB2 model=cparasitic C=80f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 720 0 0 {name=CWB2 model=cparasitic C=80f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1400 690 0 0 {name=l143 lab=vbp}
 C {devices/lab_pin.sym} 1400 750 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 720 0 0 {name=CWSN[2:0] model=cparasitic C=80f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 720 0 0 {name=CWSN[2:0] model=cparasitic C=80f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 690 0 0 {name=l145 lab=vbn4,vbn2,vbn1}
 C {devices/lab_pin.sym} 1600 750 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 720 0 0 {name=CWSP[2:0] model=cparasitic C=80f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 720 0 0 {name=CWSP[2:0] model=cparasitic C=80f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1800 690 0 0 {name=l147 lab=vbp4,vbp2,vbp1}
 C {devices/lab_pin.sym} 1800 750 0 0 {name=l148 lab=vss}
