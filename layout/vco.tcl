@@ -207,7 +207,7 @@ foreach net {vctrl en band0 band1 band2 ckp ckn vbp} {
     if {$net ni $nets} {lappend nets $net}
 }
 set spine_x {}
-foreach net $nets {dict set spine_x $net [expr {$x_spine + [llength [dict keys $spine_x]]*0.7}]}
+foreach net $nets {dict set spine_x $net [expr {$x_spine + [llength [dict keys $spine_x]]*0.52}]}
 set spine_span {}
 
 # a band of tracks: every pin's stub meets its net's track, and each track runs to its spine
@@ -226,9 +226,9 @@ proc band {y0 nets pins direction} {
             if {$pin_net ne $net} continue
             set half [expr {$width/2}]
             if {$direction eq "down"} {
-                rect metal2 [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] $yp
+                rect metal2 [expr {$x - $half}] [expr {$y - 0.17}] [expr {$x + $half}] $yp
             } else {
-                rect metal2 [expr {$x - $half}] $yp [expr {$x + $half}] [expr {$y + 0.15}]
+                rect metal2 [expr {$x - $half}] $yp [expr {$x + $half}] [expr {$y + 0.17}]
             }
             rect via2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
         }
