@@ -10,6 +10,7 @@
 #   make crossings each block's own bench once at the five crossings of signoff/crossings.toml, then doc/crossings.md (not in CI)
 #   make ref-edge  the delays from the ref and fdiv pins to the PFD at CORNER for 0.1, 1 and 3 ns ref edges (not in CI)
 #   make ref-edge-loop the loop bench at CORNER with REF_EDGE (10-90 %) in place of the rated 1 ns (not in CI)
+#   make layout    the drawn vco: build/layout/vco.gds from layout/vco.tcl in Magic (lvs-netlist: its LVS netlist, layout-png: its picture)
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
 #   make test      what CI runs (.ci/run calls it)
 
@@ -213,3 +214,9 @@ layout: analog/lvs/vco.spice
 	  layout/vco.tcl build/layout/vco.gds > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/vco.gds
 	@grep '^vco:' build/layout/magic.log
+
+# A small picture of the drawn vco from build/layout/vco.gds, naming the commit.
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/vco.gds build/layout/vco_raw.png
+	python3 layout/plot.py build/layout/vco_raw.png doc/plots/vco_layout.png \
+	  "vco layout (layout/vco.tcl in Magic), make layout-png at commit $$(git describe --always --dirty)"
