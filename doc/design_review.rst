@@ -36,7 +36,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Each band spans at least 1.35:1 across the window, the schematic carries wire loads, and the
        band plan is re-centred after extraction.
      - ``osc`` rows range_low, range_high, band_overlap at 18 conditions a corner
-     - schematic: met at 18 conditions a corner (range_low 425.7 MHz, range_high 1795.0 MHz, overlap ≥ 49.1 %, osc bench, CI run); extracted: open (``vco-layout``)
+     - schematic: met at 18 conditions a corner (range_low 425.7 MHz, range_high 1795.0 MHz, overlap ≥ 49.1 %, osc bench, CI run); extracted vco alone: band 7 at the fast end 2403.8 / 1728.1 / 3478.7 MHz at tt / ss_hot / ff_cold, 0.87 to 0.95 of the schematic with its wire loads in bands 0 and 7 (vco bench, ``signoff run signoff/vco.toml``, doc/notes/vco-layout.md); the osc rows on the extraction: open (``vco-layout``)
    * - D3
      - With hold = 1 only the filter was held, so the PFD kept pumping 5 to 40 uA into the preset
        and biased band search.
