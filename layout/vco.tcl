@@ -32,8 +32,7 @@ proc mos {type w l nf drain gate source} {
         set x [expr {$x0 + $k*$pitch}]
         # a narrow finger's contact column is under Metal1's minimum area: widen it downwards
         if {$w < 0.5} {rect metal1 [expr {$x - 0.13}] [expr {$y_row + $dy - 0.1}] [expr {$x + 0.13}] [expr {$y_row + $dy + 0.44}]}
-        lappend pins_down [list [expr {$x0 + $k*$pitch}] [expr {$y_row + $dy + 0.3}] \
-            [expr {$k % 2 ? $source : $drain}] 0.2]
+        lappend pins_down [list $x [expr {$y_row + $dy + 0.3}] [expr {$k % 2 ? $source : $drain}] 0.2]
     }
     set xg [expr {$x0 + $pitch/2}]
     set yg [expr {$y_row + $dy + $w + 0.9}]
