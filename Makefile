@@ -20,6 +20,8 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/rollingrate.toml
+# the drawn vco alone; make test runs it beside the sign-off, whose verdict stays the last line
+DRAWN := signoff/vco.toml
 CORNER ?= tt
 
 ANALOG ?= analog
@@ -201,11 +203,16 @@ test:
 	$(MAKE) -s behav
 	@if $(MAKE) -s loop CORNER=nokit 2>build/nokit.err; then echo "corner nokit was accepted"; exit 1; fi
 	@grep -q "known corners are $(CORNERS)" build/nokit.err && echo "corner guard: nokit refused, known corners named"
+	$(MAKE) -s layout
 	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
+	signoff run $(DRAWN) > build/signoff-drawn.log 2>&1 & drawn=$$!; \
 	/usr/bin/time -f "%e %U %S" -o build/signoff-time.txt signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
 	  status=$${PIPESTATUS[0]}; \
+	  wait $$drawn; drawn_status=$$?; \
+	  echo "--- signoff run $(DRAWN) (exit $$drawn_status) ---"; cat build/signoff-drawn.log; \
 	  tail -n 1 build/signoff-time.txt | awk 'NF == 3 { printf "signoff run: %.1f min wall, %.1f CPU-minutes over its runs\n", $$1/60, ($$2+$$3)/60; ok = 1 } END { exit !ok }' \
 	  || { echo "signoff run: no time record"; exit 1; }; \
+	  [ $$drawn_status -eq 0 ] || exit $$drawn_status; \
 	  exit $$status
 
 # The drawn vco: the LVS netlist (the ring's wire loads left out by their lvs_ignore attribute), then
