@@ -65,6 +65,7 @@ module rr_ctrl (
   logic        ref_gap_event;
   logic        calibrate_seen;
   logic        relock_seen;
+  logic        command_open;
   logic        ratio_taken;
   logic        ratio_open;
 
@@ -74,6 +75,7 @@ module rr_ctrl (
   logic        wd_tripped;
   logic        wd_hold;
   logic        wd_clk_en;
+  logic        wd_beat;
 
   rr_regs u_regs (
     .pclk(pclk), .rst_n(pclk_rst_n),
@@ -83,8 +85,8 @@ module rr_ctrl (
     .seq_locked(seq_locked), .seq_cal_busy(cal_busy), .seq_near_edge(near_edge), .seq_band(band),
     .seq_lol(lol_event), .seq_cal_err(cal_err_event), .seq_ratio_open(ratio_open),
     .seq_ratio_taken(ratio_taken), .seq_en(seq_en), .seq_ref_gap(ref_gap_event),
-    .seq_calibrate_seen(calibrate_seen), .seq_relock_seen(relock_seen),
-    .wd_search_dead(wd_search_dead), .wd_missing(wd_missing), .wd_tripped(wd_tripped),
+    .seq_calibrate_seen(calibrate_seen), .seq_relock_seen(relock_seen), .seq_command_open(command_open),
+    .ref_beat(wd_beat), .wd_search_dead(wd_search_dead), .wd_missing(wd_missing), .wd_tripped(wd_tripped),
     .table_entries(table_entries), .table_write(table_write), .table_index(table_index),
     .table_entry(table_entry)
   );
@@ -164,7 +166,7 @@ module rr_ctrl (
     .en(seq_en), .hold(seq_hold), .gate(gate), .searching(searching), .cal_busy(cal_busy),
     .locked(seq_locked), .near_edge(near_edge),
     .lol_event(lol_event), .cal_err_event(cal_err_event), .ref_gap_event(ref_gap_event),
-    .calibrate_seen(calibrate_seen), .relock_seen(relock_seen),
+    .calibrate_seen(calibrate_seen), .relock_seen(relock_seen), .command_open(command_open),
     .ratio_taken(ratio_taken), .ratio_open(ratio_open)
   );
 
@@ -173,7 +175,7 @@ module rr_ctrl (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fdiv(fdiv), .fdiv_rst_n(fdiv_rst_n),
     .searching(searching), .closed(!seq_hold), .open(gate),
     .search_dead(wd_search_dead), .gap(wd_gap), .missing(wd_missing), .tripped(wd_tripped),
-    .hold(wd_hold), .clk_en(wd_clk_en)
+    .hold(wd_hold), .clk_en(wd_clk_en), .beat(wd_beat)
   );
 
   // CTRL.en = 0 reaches en and hold from pclk as well, since a stopped ref freezes the sequencer

@@ -59,6 +59,7 @@ module rr_seq (
   output logic        ref_gap_event,
   output logic        calibrate_seen,
   output logic        relock_seen,
+  output logic        command_open,
   output logic        ratio_taken,
   output logic        ratio_open
 );
@@ -177,6 +178,7 @@ module rr_seq (
       cal_err_event <= 1'b0;
       ref_gap_event <= 1'b0;
       ratio_open <= 1'b0;
+      command_open <= 1'b0;
       table_found <= 1'b0;
       band_start <= 1'b0;
       band_abort <= 1'b0;
@@ -229,8 +231,12 @@ module rr_seq (
       end
       if (relock_s != relock_last) force_search <= 1'b1;
 
-      // a ratio taken stays open until the loop has locked at it, or at once while off or failed
-      if (state == OFF || state == ERROR || state == LOCKED) ratio_open <= 1'b0;
+      // a command or a ratio taken stays open until the loop has locked, or at once while off or failed
+      if (state == OFF || state == ERROR || state == LOCKED) begin
+        ratio_open <= 1'b0;
+        command_open <= 1'b0;
+      end
+      if (command) command_open <= 1'b1;
 
       if (!ctrl_en_s) begin
         // en = 0 from any state: the safe state, the table and the sticky flags kept
@@ -245,6 +251,7 @@ module rr_seq (
         near_hold <= 1'b0;
         near_edge <= 1'b0;
         force_search <= 1'b0;
+        command_open <= 1'b0;
         band_abort <= 1'b1;
         if (new_request) begin
           request_taken <= request_late;

@@ -11,7 +11,8 @@ module rr_watchdog (
   output logic missing,
   output logic tripped,
   output logic hold,
-  output logic clk_en
+  output logic clk_en,
+  output logic beat
 );
 
   // fdiv edges without a reference edge: the end of band search, holdover when the loop is closed
@@ -36,6 +37,9 @@ module rr_watchdog (
       ref_gray <= (ref_edges + 1'b1) ^ ((ref_edges + 1'b1) >> 1);
     end
   end
+
+  // Changes every 8 reference cycles (125 ns), slow enough for any pclk above 8 MHz to see each level
+  assign beat = ref_edges[3];
 
   // Gray count of ref edges, fdiv
   logic [REF_BITS-1:0] ref_seen;

@@ -9,7 +9,7 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, ReadOnly, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from benches.logic import macro, measure
 from model import pll
@@ -567,9 +567,9 @@ async def until_locked_at(bench, last, problems, label):
         problems.append(f"{label}: output {error * 100:.3f} % from {last} fref")
 
 
-async def write_pair_at_phase(bench, first, last, phase):
-    """Two RATIO writes back to back, the first taken by the bus at phase/8 of a reference period
-    after a reference rise."""
+async def at_phase(bench, phase):
+    """Wait until a write started now is taken by the bus at phase/8 of a reference period after a
+    reference rise."""
     dut = bench.dut
     loop = bench.macro
     period_fs = round(bench.pclk_ns * 1e6)
@@ -579,6 +579,12 @@ async def write_pair_at_phase(bench, first, last, phase):
         taken = (bench.now() + round(2.5 * period_fs) - bench.offset) * FS
         if int(8 * (((taken - loop.t_ref0) / loop.tref) % 1.0)) == phase:
             break
+
+
+async def write_pair_at_phase(bench, first, last, phase):
+    """Two RATIO writes back to back, the first taken by the bus at phase/8 of a reference period
+    after a reference rise."""
+    await at_phase(bench, phase)
     await bench.write(RATIO, first - 8)
     await bench.write(RATIO, last - 8)
 
@@ -846,3 +852,139 @@ async def discharged_start(dut):
         await search_outcome(bench, n, "start from 0 V", pll.band_search(params, n), since, problems,
                              "start_lock_max_us")
     assert not problems, "; ".join(problems)
+
+
+# a calibrate or relock write: STATUS busy from the write's own edge until the command's lock
+
+COMMAND_RATIO = 12
+# calibrate at the first phase, relock at the others, written twice back to back at odd phases
+COMMANDS = (CALIBRATE,) + (RELOCK,) * 7
+# reads made back to back after the write, then one every 0.25 us
+BURST_US = 2.0
+
+
+async def command_at(bench, phase, command, problems):
+    label = f"phase {phase}/8, {'calibrate' if command == CALIBRATE else 'relock'}"
+    holds = len(bench.hold_rises)
+    await at_phase(bench, phase)
+    written = bench.now()
+    await bench.write(CTRL, EN | command)
+    if phase % 2:
+        await bench.write(CTRL, EN | command)
+    limit = CALIBRATE_LIMIT_US if command == CALIBRATE else LOCK_LIMIT_US
+    reads = 0
+    while True:
+        status = await bench.read(STATUS)
+        reads += 1
+        if bit(status, LOCKED) and not bit(status, CAL_BUSY) and not bit(status, HOP_BUSY):
+            break
+        if not bit(status, CAL_BUSY) or bit(status, LOCKED):
+            problems.append(f"{label}: read {reads} after the write shows STATUS {status:#04x} "
+                            f"(locked {bit(status, LOCKED)}, cal_busy {bit(status, CAL_BUSY)})")
+            return
+        if (bench.now() - written) * FS > limit * 1e-6:
+            problems.append(f"{label}: no lock within {limit:g} us")
+            return
+        if (bench.now() - written) * FS > BURST_US * 1e-6:
+            await bench.wait_us(0.25)
+    record_worst("command_lock_max_us", round((bench.now() - written) * FS * 1e6, 3))
+    if len(bench.hold_rises) == holds:
+        problems.append(f"{label}: read {reads} after the write shows the old lock, STATUS {status:#04x}")
+        return
+    band = (await bench.read(BAND)) & 0x7
+    right = pll.band_search(bench.params, COMMAND_RATIO)
+    if band != right:
+        problems.append(f"{label}: locked in band {band}, {right} by the model's search")
+    if command == CALIBRATE:
+        entries = [await bench.read(TABLE + 4 * k) for k in range(8)]
+        missing = [8 + k for k, entry in enumerate(entries) if not entry & 0x8]
+        if missing:
+            problems.append(f"{label}: no table entry for N = {missing}")
+    settled, error = await bench.settled(COMMAND_RATIO)
+    if not settled:
+        problems.append(f"{label}: output {error * 100:.3f} % from {COMMAND_RATIO} fref")
+
+
+async def command_status_at(dut, pclk_ns):
+    bench = await setup(dut, load("tt"), pclk_ns)
+    assert await bench.power_up(COMMAND_RATIO), "no lock"
+    problems = []
+    for phase, command in enumerate(COMMANDS):
+        await command_at(bench, phase, command, problems)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def command_status(dut):
+    await command_status_at(dut, PCLK_NS)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def command_status_fast(dut):
+    await command_status_at(dut, PCLK_FAST_NS)
+
+
+# no reference from reset: ref_lost and irq a stated count of pclk cycles after CTRL.en, then none
+# once the reference runs
+
+ABSENT_RATIO = 10
+# irq rises at this pclk edge after the edge that takes the CTRL.en write (rtl/README.md)
+ABSENT_IRQ_CYCLES = 65
+RUNNING_US = 20.0
+
+
+async def ref_absent_at(dut, pclk_ns):
+    bench = Bench(dut, load("tt"), pclk_ns)
+    bench.stop_ref()
+    await bench.start()
+    await bench.write(RATIO, ABSENT_RATIO - 8)
+    await bench.write(CTRL, EN)
+    # the write returns half a cycle after the edge that took it
+    cycles = 0
+    while cycles < 4 * ABSENT_IRQ_CYCLES:
+        await RisingEdge(dut.pclk)
+        cycles += 1
+        await ReadOnly()
+        if level(dut.irq) == 1:
+            break
+    record_worst("ref_absent_irq_cycles", cycles)
+    assert level(dut.irq) == 1, f"no irq {cycles} pclk cycles after CTRL.en with no reference"
+    status = await bench.read(STATUS)
+    dut._log.info("pclk %g ns: irq %d cycles after CTRL.en, STATUS %#04x", pclk_ns, cycles, status)
+    problems = []
+    if cycles > ABSENT_IRQ_CYCLES:
+        problems.append(f"irq {cycles} pclk cycles after CTRL.en, over {ABSENT_IRQ_CYCLES}")
+    if not bit(status, REF_LOST) or bit(status, LOCKED):
+        problems.append(f"STATUS {status:#04x} with no reference: ref_lost clear or locked set")
+
+    # cleared by the bus like any sticky flag
+    await bench.write(STATUS, 1 << REF_LOST)
+    status = await bench.read(STATUS)
+    if bit(status, REF_LOST) or level(dut.irq) != 0:
+        problems.append(f"STATUS {status:#04x}, irq {level(dut.irq)} after ref_lost was cleared")
+
+    # the reference starts: lock, and no flag while it runs
+    bench.start_ref()
+    found = await bench.wait_locked()
+    if not found:
+        problems.append("no lock once the reference runs")
+    else:
+        await bench.wait_us(RUNNING_US)
+        status = await bench.read(STATUS)
+        if status & ((1 << REF_LOST) | (1 << LOL) | (1 << CAL_ERR)) or level(dut.irq) != 0:
+            problems.append(f"STATUS {status:#04x}, irq {level(dut.irq)} with the reference running "
+                            f"{RUNNING_US:g} us after lock")
+        settled, error = await bench.settled(ABSENT_RATIO)
+        if not settled:
+            problems.append(f"output {error * 100:.3f} % from {ABSENT_RATIO} fref")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def ref_absent_start(dut):
+    await ref_absent_at(dut, PCLK_NS)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def ref_absent_start_fast(dut):
+    await ref_absent_at(dut, PCLK_FAST_NS)

@@ -27,7 +27,7 @@ FIGURES = ("failures", "hops_checked", "refstop_failed")
 CASES = ("calibrate", "hops", "gate_pulses", "refstop_search", "holdover", "status_ref_stopped", "dead_ring",
          "ratio_write", "lock_detector", "drift", "near_edge", "ratio_pairs", "ratio_pairs_fast", "ratio_during_hop",
          "stale_entry", "en_ref_stopped", "ref_gap_search", "fdiv_stall_hop", "relock_window_ends",
-         "discharged_start")
+         "discharged_start", "command_status", "command_status_fast", "ref_absent_start", "ref_absent_start_fast")
 
 
 class BenchError(Exception):
