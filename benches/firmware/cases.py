@@ -233,8 +233,11 @@ async def recover_cal_err(dut):
     await run.until(lambda r: r.status & CAL_BUSY, 20.0, "band search at power-up")
     await run.dwell(1.0)
     bench.stop_ref()
-    report = await run.until(lambda r: r.branch("cal_err") == 1, 30.0, "the cal_err branch with the reference stopped")
-    assert report.seen("ref_lost"), "ref_lost not seen with the reference stopped in search"
+    # ref_lost comes from pclk within 64 cycles and opens the recovery; the search error follows from
+    # the watchdog and climbs to the relock rung
+    report = await run.until(lambda r: r.seen("cal_err"), 30.0, "cal_err with the reference stopped")
+    assert report.branch("ref_lost") == 1 and report.faults == 0, \
+        f"branches {list(report.branches)}, faults {report.faults}"
     await run.dwell(2.0)
     bench.start_ref()
     report = await run.until(locked_at(15, recoveries=1), LOCK_LIMIT_US, "lock after the reference returned")
@@ -248,7 +251,7 @@ async def recover_dead_ring(dut):
     bench.macro.dead = True
     report = await run.until(lambda r: r.state_name == "fault", LOCK_LIMIT_US, "fault with a dead ring")
     assert report.branch("cal_err") == 1 and library.CAUSES[report.fault_cause] == "cal_err", \
-        f"branches {list(report.branches)}, fault {library.CAUSES[report.fault_cause]}"
+        f"branches {list(report.branches)}, faults {report.faults}"
     assert level(dut.en) == 0 and level(dut.hold) == 1, "the macro is not off after the fault"
     assert not bench.gate_rises, "the gate opened on a dead ring"
     # the ring runs again and the governor starts afresh
@@ -288,7 +291,12 @@ async def garbled_status(dut):
     run.finish()
 
 
-# no reference at power-up: no flag can be raised, so the firmware's own limit ends the wait
+# no reference at power-up: the logic's ref_lost opens the recovery, and every rung times out
+
+# three of the firmware's lock limits (192 us each at 16 reads a microsecond) and the flag's own delay
+ABSENT_FAULT_US = 700.0
+ABSENT_FLAG_US = 5.0
+
 
 @cocotb.test(timeout_time=2 * CASE_LIMIT_US, timeout_unit="us")
 async def ref_absent_start(dut):
@@ -297,11 +305,11 @@ async def ref_absent_start(dut):
     bench.stop_ref()
     run = Run(bench)
     assert run.fw.start(10) == 0
-    report = await run.until(lambda r: r.state_name == "fault", 2 * LOCK_LIMIT_US + 100, "fault with no reference")
+    await run.until(lambda r: r.seen("ref_lost"), ABSENT_FLAG_US, "ref_lost with no reference")
+    report = await run.until(lambda r: r.state_name == "fault", ABSENT_FAULT_US, "fault with no reference")
     cause = library.CAUSES[report.fault_cause]
-    assert report.branch("timeout") == 1 and cause == "timeout", f"branches {list(report.branches)}, fault {cause}"
-    # STATUS shows hop_busy alone: the ratio waits for a sequencer that never runs
-    assert sum(report.flags_seen) == 0 and report.status & ~HOP_BUSY == 0, f"STATUS {report.status:#x} with no reference"
+    assert report.branch("ref_lost") == 1 and cause == "ref_lost", f"branches {list(report.branches)}, fault {cause}"
+    assert report.branch("timeout") == 0 and not report.seen("cal_err"), f"branches {list(report.branches)}"
     assert level(dut.en) == 0, "en high with no reference"
     bench.start_ref()
     assert run.fw.start(10) == 0

@@ -283,6 +283,8 @@ module rr_ctrl_tb;
 
     // calibrate: a search at every ratio fills the table, then lock at the current ratio
     bus_write(CTRL, 32'h3);
+    if (!dut.u_regs.status[CAL_BUSY] || dut.u_regs.status[LOCKED])
+      fail("calibrate write: cal_busy not set or locked not cleared in the same cycle");
     #(1000.0);
     bus_read(STATUS, value);
     if (!value[CAL_BUSY]) fail("calibrate not busy");
