@@ -865,7 +865,7 @@ BURST_US = 2.0
 
 async def command_at(bench, phase, command, problems):
     label = f"phase {phase}/8, {'calibrate' if command == CALIBRATE else 'relock'}"
-    holds = len(bench.hold_rises)
+    holds, found = len(bench.hold_rises), len(problems)
     await at_phase(bench, phase)
     written = bench.now()
     await bench.write(CTRL, EN | command)
@@ -879,18 +879,22 @@ async def command_at(bench, phase, command, problems):
         if bit(status, LOCKED) and not bit(status, CAL_BUSY) and not bit(status, HOP_BUSY):
             break
         if not bit(status, CAL_BUSY) or bit(status, LOCKED):
-            problems.append(f"{label}: read {reads} after the write shows STATUS {status:#04x} "
-                            f"(locked {bit(status, LOCKED)}, cal_busy {bit(status, CAL_BUSY)})")
-            return
+            problems.append(f"{label}: read {reads} after the write, {(bench.now() - written) * FS * 1e6:.2f} us, "
+                            f"shows STATUS {status:#04x} (locked {bit(status, LOCKED)}, cal_busy {bit(status, CAL_BUSY)})")
+            break
         if (bench.now() - written) * FS > limit * 1e-6:
             problems.append(f"{label}: no lock within {limit:g} us")
             return
         if (bench.now() - written) * FS > BURST_US * 1e-6:
             await bench.wait_us(0.25)
-    record_worst("command_lock_max_us", round((bench.now() - written) * FS * 1e6, 3))
-    if len(bench.hold_rises) == holds:
+    if len(problems) == found and len(bench.hold_rises) == holds:
         problems.append(f"{label}: read {reads} after the write shows the old lock, STATUS {status:#04x}")
+    if len(problems) > found:
+        # the next phase starts from a lock all the same
+        await bench.wait_us(2.0)
+        await bench.wait_locked(limit)
         return
+    record_worst("command_lock_max_us", round((bench.now() - written) * FS * 1e6, 3))
     band = (await bench.read(BAND)) & 0x7
     right = pll.band_search(bench.params, COMMAND_RATIO)
     if band != right:
