@@ -4,7 +4,7 @@ Design review table
 The plan was reviewed before any circuit was drawn (findings D1 to D15), cases were worked through
 the plan a second time by reading (S1 to S4), and the revised plan was reviewed again after the
 first transistor loop (R1 to R12) and after the jitter redesign and the logic (V1 to V9). N1 was
-found while V3 and V8 were repaired, and C1 to C3 at the corner crossings (``doc/crossings.md``). Each finding is listed with its failing case, its severity, the
+found while V3 and V8 were repaired, C1 to C3 at the corner crossings (``doc/crossings.md``), and F1 and F2 by the firmware bench. Each finding is listed with its failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and its state. A state names the run
 that showed it. Open items carry their key in ``signoff/pending``.
 
@@ -390,3 +390,29 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - ``make crossings``, gate bench
      - done: gate_pulse and gate_power_up met at the five crossings (``make crossings`` at d4cf79b),
        the figures at tt unchanged
+   * - F1
+     - CTRL.calibrate and CTRL.relock set nothing in STATUS at the write. A read right after the write
+       showed the old lock with cal_busy clear, and after a relock had been taken STATUS read neither
+       locked nor cal_busy while the gate closed and while the loop acquired after its search.
+     - medium
+     - ``rr_regs`` sets cal_busy and clears locked at the write's edge and holds the bit until the
+       command's toggle has been echoed and the sequencer's open level, kept from the take to lock or
+       error, has fallen. The watchdog's search error ends it with ref stopped
+       (``doc/notes/logic-command-status.md``).
+     - logic bench cases ``command_status`` (pclk 50 MHz) and ``command_status_fast`` (200 MHz),
+       calibrate and relock at eight phases against ref with STATUS read back to back; ``rr_ctrl_tb``
+     - done: every read shows cal_busy set and locked clear until the command's lock (logic bench at
+       tt, ``signoff sim`` at ad1f987). On the RTL of 8fdf9f6 both fail: the first read showed the old
+       lock (0x01), and at 50 MHz after two writes back to back 0x00
+   * - F2
+     - With no reference at power-up no STATUS flag was ever set and ``irq`` stayed low, since the
+       macro stays off and the watchdog counts fdiv edges.
+     - medium
+     - A pclk counter, restarted by every change of a beat from ref (125 ns a level), sets
+       STATUS.ref_lost at 64 cycles with CTRL.en = 1, and ``irq`` follows a cycle later. The count
+       holds for pclk from 50 to 200 MHz (``doc/notes/logic-ref-absent.md``).
+     - logic bench cases ``ref_absent_start`` (pclk 50 MHz) and ``ref_absent_start_fast``
+       (200 MHz); firmware bench ``ref_absent_start``
+     - done: ``irq`` 65 pclk cycles after the CTRL.en write at both rates, and no flag 20 µs after
+       lock once the reference runs (logic bench at tt, ``signoff sim`` at ad1f987). On the RTL of
+       8fdf9f6 no ``irq`` came within 260 cycles

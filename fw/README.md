@@ -49,10 +49,12 @@ write (S4), so a hop is never confirmed from the old ratio's status. RATIO reads
 written, and a mismatch (a second writer, or a write that was lost) makes the machine write the
 ratio again, twice at most, and then declare a fault with the cause garbled.
 
-CTRL.calibrate and CTRL.relock set nothing in STATUS at the write, and STATUS shows the old lock
-until the command has reached the sequencer. After either command the machine therefore first waits
-until it reads cal_busy set (`doc/notes/firmware-command-status.md`). Every entry of the table must
-read valid after a calibration, or the calibration is run again, twice in all.
+The logic sets cal_busy at the edge of a CTRL.calibrate or CTRL.relock write and keeps it until
+the command has ended in lock or error. Before that change it set nothing at the write and showed
+the old lock until the command had reached the sequencer (`doc/notes/firmware-command-status.md`),
+so after either command the machine first waits until it reads cal_busy set. On the present logic
+that wait ends at the first read. Every entry of the table must read valid after a calibration, or
+the calibration is run again, twice in all.
 
 ## Error recovery
 
@@ -63,11 +65,11 @@ is confirmed at the ratio asked for.
 | seen in STATUS | what the logic has done | first rung |
 |---|---|---|
 | cal_err | band search failed (count floor, no reference in search, divider not loading, two failed acquisitions); the sequencer is in its error state, or off | relock |
-| ref_lost | the watchdog held the loop (holdover) or restarted a search trial; the logic relocks when the reference is back | wait |
+| ref_lost | the watchdog held the loop (holdover) or restarted a search trial, or no reference reached the bus for 64 pclk cycles; the logic relocks when the reference is back | wait |
 | lol | the logic searches again at the current ratio by itself | wait |
 | near_edge | not an error: the logic searched and kept its band | none; reported, and the lock after the search confirmed afresh |
 | a garbled value (a bit above 6 set, or locked with hop_busy) | nothing | none; read again, and the fourth garbled read in a row is a fault |
-| nothing, past a time limit | nothing, or a sequencer that cannot run (no reference at power-up) | relock |
+| nothing, past a time limit | nothing | relock |
 
 When cal_err and another flag are seen together, cal_err decides the branch, and ref_lost comes
 before lol.
@@ -111,17 +113,18 @@ off.
 | `ratios` | after the table, N = 9 to 15 and then 8, each confirmed with `p` at N − 8 (`ratios_locked`) |
 | `recover_lol` | locked at 10, every band of the ring 1.5 times faster: the lol branch, lock at 10 again |
 | `recover_ref_lost` | locked at 12, the reference stopped and back 2 µs after the firmware took the ref_lost branch: lock at 12 with no fault |
-| `recover_cal_err` | the reference stopped 1 µs into band search at power-up at 15: cal_err with ref_lost seen, the cal_err branch, lock at 15 once the reference is back |
+| `recover_cal_err` | the reference stopped 1 µs into band search at power-up at 15: the ref_lost branch, then cal_err seen and the relock rung, lock at 15 once the reference is back |
 | `recover_dead_ring` | a ring that does not run: the cal_err branch, each rung, a fault with `en` 0 and `hold` 1 and the gate never open; then the ring runs and `rr_start` locks at 11 |
 | `near_edge` | the logic bench's near-edge tile at 8: a second confirmation after the logic's own search, near_edge reported, no branch |
 | `garbled_status` | a hop 9 to 10 with two garbled STATUS reads: both read again, no branch, lock at 10 |
-| `ref_absent_start` | no reference from reset: no flag ever, the time-limit branch, each rung, a fault; then the reference and `rr_start` lock at 10 |
+| `ref_absent_start` | no reference from reset: ref_lost seen within 5 µs of `rr_start(10)`, the ref_lost branch, each rung, a fault with that cause and `en` 0; then the reference and `rr_start` lock at 10 |
 
 The bench prints `failures` (the cases that failed, each named on stderr) and `ratios_locked`, the
 figures of the rows `firmware_failures` and `firmware_ratios`, and beside them the number of
-confirmations checked, the worst output error at a confirmation and the most STATUS reads seen with
-the old lock after a calibrate or relock write. A build that fails, a simulation that stops or a case
-that does not run ends it with an error, and each case has a limit in simulated time.
+confirmations checked, the worst output error at a confirmation and, when there were any, the most
+STATUS reads seen with the old lock after a calibrate or relock write. A build that fails, a
+simulation that stops or a case that does not run ends it with an error, and each case has a limit
+in simulated time.
 
 At commit 96a5498 every case passed (`signoff sim signoff/rollingrate.toml firmware --out build/fw-sim`,
 RTL with the model at tt parameters): `failures` = 0 and `ratios_locked` = 8. The 24 confirmations
@@ -132,3 +135,11 @@ relocked in band 0, in `recover_dead_ring` cal_err was seen three times before t
 `ref_absent_start` STATUS read hop_busy alone until the fault, which came after two lock limits and
 the relock's 5 µs. The bench
 took 125 s and 2.9 CPU-minutes, 1.9 of them in the fit and 1.1 in the cases.
+
+At commit ad1f987, where the logic sets cal_busy at a command's write and ref_lost when no
+reference reaches the bus (`rtl/README.md`), every case passed again (same command): `failures` = 0
+and `ratios_locked` = 8, with 24 confirmations at most 0.115 % from N·fref. No STATUS read showed
+the old lock after a command. In `ref_absent_start` the firmware took the ref_lost branch, each
+rung ran to its time limit and the fault came with the cause ref_lost. In `recover_cal_err`
+ref_lost came ahead of the search error, and cal_err climbed to the relock rung. The bench took
+105 s and 2.6 CPU-minutes, 1.8 of them in the fit and 0.8 in the cases.

@@ -29,7 +29,7 @@ macro's `ref`.
 
 | port | direction | width | clock | description |
 |---|---|---|---|---|
-| `pclk` | in | 1 | | bus clock |
+| `pclk` | in | 1 | | bus clock, 50 to 200 MHz |
 | `presetn` | in | 1 | async | reset, active low |
 | `psel`, `penable`, `pwrite` | in | 1 | pclk | APB-style access |
 | `paddr` | in | 6 | pclk | byte address |
@@ -58,6 +58,9 @@ releases it on the second fdiv edge after `en`, so the domain acts from the thir
 divider has no reset and its first one or two periods after `en` can be short, so they are never
 counted.
 
+`pclk` may run at any frequency from 50 to 200 MHz, the range the logic bench drives, and has no
+phase relation to the reference. The count that reports an absent reference is set for this range.
+
 Every crossing is a two-flop synchroniser on a level, a toggle, a Gray count or data held stable
 until the crossing is acknowledged.
 
@@ -68,7 +71,7 @@ until the crossing is acknowledged.
 | pclk | ref | ratio and its request toggle | held in pclk until the request is taken, the taken toggle back through two flops; the request passes one flop more than the ratio |
 | pclk | ref | band table, 32 bits | two flops a bit; an entry is written ahead of the request that uses it |
 | pclk | macro | CTRL.en to `en` and `hold` | gates the sequencer's levels, so `en = 0` reaches the pins with ref stopped |
-| ref | pclk | locked, cal_busy, near_edge, the sequencer's `en`, ratio open; loss-of-lock, search-error and gap toggles; echoes of calibrate, relock and the ratio request | two flops |
+| ref | pclk | locked, cal_busy, near_edge, the sequencer's `en`, ratio open, command open; loss-of-lock, search-error and gap toggles; the reference's beat; echoes of calibrate, relock and the ratio request | two flops |
 | ref | pclk | band | two flops, taken when two samples agree |
 | ref | pclk | band search result | held in ref, request toggle through two flops; read from the ref side until the echo returns one flop after the entries |
 | ref | fdiv | ratio for the launch | held in ref, request toggle through two flops on fdiv's fall, acknowledge back through two flops; a later load waits in ref |
@@ -106,6 +109,16 @@ CTRL.calibrate runs band search at every ratio from 8 to 15, filling the table, 
 the current ratio, in the band its last search has just found. Both are taken while `en = 1` and
 may be written together with CTRL.en. The bus holds them until the sequencer has raised `en`, so
 neither meets it still off, and a write with en = 0 drops them.
+
+STATUS.cal_busy is set, and STATUS.locked cleared, at the edge of the write that carries either
+command, as hop_busy is at a RATIO write. The bit stays set while the command waits in the bus
+domain, while its toggle is in flight and from the sequencer's take until the loop has locked or
+the sequencer has entered its error state. The sequencer keeps a command open over that span, also
+through the gate's closing before the search, where its own cal_busy is still clear. The bus
+decides from the command's own toggle and echo, never from a level that may date from before the
+write. The echo and the open level can cross a cycle apart, so the cycle after the echo changes
+counts as busy. With ref stopped the sequencer cannot end a command, so the watchdog's search error
+ends it from pclk. CTRL.en = 0 drops the command and clears the bit.
 
 Writing CTRL.en = 0 lowers `en` and raises `hold` at once from pclk, also with ref stopped, and
 resets the fdiv domain. The sequencer returns to the safe state when it next sees ref. CTRL.en
@@ -198,6 +211,28 @@ for searches and hops, where fdiv may have stopped with a dead ring, fdiv in hol
 it through two flip-flops on its own clock, cleared by `en = 0`, before the kit's clock-gating cell
 (S3).
 
+### Absent reference
+
+The watchdog counts fdiv edges, which a macro that is off never makes, and with no reference the
+sequencer never raises `en`. The bus domain therefore watches the reference as well. Bit 3 of the
+watchdog's count of reference edges, the beat, changes every 8 reference cycles (125 ns) and
+reaches pclk through `rr_sync`. While CTRL.en = 1, every change of the beat restarts a pclk
+counter, and a count of 64 sets STATUS.ref_lost and clears STATUS.locked. `irq` rises one cycle
+after the flag.
+
+| case | STATUS.ref_lost set | `irq` |
+|---|---|---|
+| no reference since reset, CTRL.en written | 64 pclk cycles after the write's edge | 65 cycles after it |
+| reference stopped with CTRL.en = 1 | at most 68 pclk cycles after the last reference edge | one cycle later |
+
+The flag is set once for each stop and cleared by writing 1, as the other sticky flags are.
+Writing CTRL.en = 0 stops the counter.
+
+The count of 64 holds for every `pclk` from 50 to 200 MHz. At 200 MHz a level of the beat lasts at
+most 26 pclk cycles, the synchroniser's uncertainty included, so a running 64 MHz reference never
+reaches the count, which it would only above about 500 MHz. At 50 MHz, the slowest `pclk`, each
+level lasts six cycles and none is missed, and the flag comes 1.28 µs after the CTRL.en write.
+
 ### Ratio requests (S4)
 
 RATIO is a request with an acknowledge. A write stores the ratio in the bus domain and marks it
@@ -225,9 +260,9 @@ Addresses are byte addresses. Unlisted addresses read 0 and ignore writes. Every
 | 0x04 | RATIO | 2:0 | ratio | RW | N − 8; every write requests a hop; reads the last ratio written |
 | 0x08 | STATUS | 0 | locked | RO | lock confirmed at the current ratio |
 | | | 1 | lol | W1C | sticky: loss of lock or a failed acquisition |
-| | | 2 | cal_busy | RO | band search or calibration running |
+| | | 2 | cal_busy | RO | band search or calibration running, or a calibrate or relock from its write until lock or error |
 | | | 3 | cal_err | W1C | sticky: band search failed (count floor, no reference, divider not loading, two failed acquisitions) |
-| | | 4 | ref_lost | W1C | sticky: the watchdog saw no reference edge, or a reference gap restarted a search trial |
+| | | 4 | ref_lost | W1C | sticky: the watchdog saw no reference edge, a reference gap restarted a search trial, or no reference for 64 pclk cycles with en = 1 |
 | | | 5 | near_edge | RO | locked near a window end with no better band |
 | | | 6 | hop_busy | RO | from a RATIO write until lock at the last ratio written |
 | 0x0c | BAND | 2:0 | band | RO | band code in use |
@@ -256,6 +291,7 @@ the bus in the cycle that a search result arrives for the same entry takes the s
 | settled lock | 4 windows after lock | 2 µs | `rr_lock` |
 | watchdog in search | 256 fdiv edges | | `rr_watchdog` |
 | watchdog trip, gap in search | 8 fdiv edges | | `rr_watchdog` |
+| no reference with CTRL.en = 1 | 64 pclk cycles | 1.28 µs at 50 MHz pclk | `rr_regs` |
 
 `rr_timing.svh` holds one `localparam int NAME = VALUE;` a line, which `model/timing.py` parses.
 Other values are kept in the module that uses them.
@@ -271,7 +307,7 @@ synthesis. Each testbench prints its failures and ends with a non-zero exit on a
 | `tests/logic/rr_band_tb.sv` | the choice in seven known cases and in twenty cases with fdiv periods scattered by ±30 % (against the model's rule on the testbench's own counts); each count against the fdiv rises between the falls S and S + W; a stopped ring and a count under the floor end in error, a count at the floor does not; a gap reported in a window repeats that trial and keeps the choice |
 | `tests/logic/rr_hop_tb.sv` | `p` changes only just after fdiv falls; every adjacent hop in both directions through a divider that reads its bits as the cells do gives the old period, then the new one only; a load issued while a launch is in flight goes out after its acknowledge; the same divider shows the six wrong-way hops of a launch at fdiv's rise |
 | `tests/logic/rr_watchdog_tb.sv` | silent in search at fdiv = fref/2, fref/4, 4·fref and (but for the gap) 8·fref, and when locked with fdiv within ±300 ps; one gap reported 8 to 14 fdiv edges and the search error 256 to 262 fdiv edges after the last reference edge; in holdover the gate closes before hold and stays closed until the sequencer takes over |
-| `tests/logic/rr_ctrl_tb.sv` | power-up to lock with a behavioural loop; S1 with a held near-edge flag; S4 at the write's edge and lock only after fresh windows; a same-band hop with the gate open; a band hop with a search; ref stopped while locked; ref stopped in search with STATUS read while stopped; a dead ring; calibrate; throughout, the gate is never open while held and the band never changes under an open gate |
+| `tests/logic/rr_ctrl_tb.sv` | power-up to lock with a behavioural loop; S1 with a held near-edge flag; S4 at the write's edge and lock only after fresh windows; cal_busy set and locked cleared at a calibrate write's edge; a same-band hop with the gate open; a band hop with a search; ref stopped while locked; ref stopped in search with STATUS read while stopped; a dead ring; calibrate; throughout, the gate is never open while held and the band never changes under an open gate |
 | `tests/logic/reset_tb.sv` | every output bit 0 or 1 during and after reset, with all inputs driven, pclk and ref running and every register read |
 
 At commit dcee3c2 every testbench passed with no failure (`make rtl-test`, RTL simulation). The
@@ -285,7 +321,7 @@ has two parts. The first is the reset test, which prints `reset_unknown_outputs`
 specification's row `logic_reset`. The second runs `rr_ctrl` in Icarus under cocotb, closed around the
 edge-by-edge model (`benches/logic/cases.py`). The model's loop makes every reference and fdiv edge
 and takes `en`, `hold`, `band` and `p` from the logic as they change, and each divider cell reads its
-own bit of `p` at its own edge. The bench drives the bus on a 50 MHz `pclk` (200 MHz in one case) that is
+own bit of `p` at its own edge. The bench drives the bus on a 50 MHz `pclk` (200 MHz in three cases) that is
 asynchronous to the reference, stops the reference or holds the fdiv pin where a case asks for it,
 and sets `near_lo` and `near_hi` at each
 falling edge of ref from the model's vctrl. Until the window comparators exist on transistors, a
@@ -320,6 +356,10 @@ from tt.
 | `fdiv_stall_hop` | locked at N = 10, a band hop to 13 with the fdiv pin held from the hold that precedes its launch, a same-band write of 14 taken while it is held, and fdiv running again 1 µs later: lock at 14 as for `ratio_pairs` (V5) |
 | `relock_window_ends` | at N = 9 to 15, a band hop to the ratio with no table entry, then CTRL.relock with the loop's vctrl and C1 at vwlo and again at vwhi: at the first window of each search vctrl within a quarter count of vpre (2.1 mV at tt), the band stored and used is the model's settled search's, and 2 µs after lock the output is within 0.1 % of N·fref |
 | `discharged_start` | at N = 9 to 15, CTRL.en = 0, then a start with the filter at 0 V and no table entry: the same checks |
+| `command_status` | locked at N = 12, then CTRL.calibrate, and CTRL.relock seven times, each written at one eighth of a reference period after a reference rise (at odd eighths the same write twice, back to back), at pclk 50 MHz, with STATUS read back to back for 2 µs and every 0.25 µs after that: every read before lock shows cal_busy set and locked clear, a search has run when lock is shown, the band is the model's, after the calibration every entry is valid, and 2 µs later the output is within 0.1 % of 12·fref |
+| `command_status_fast` | the same at pclk 200 MHz |
+| `ref_absent_start` | no reference from reset, RATIO and CTRL.en written back to back at pclk 50 MHz: `irq` within 65 pclk cycles of the CTRL.en write with STATUS.ref_lost set and locked clear, ref_lost and `irq` cleared by a write of 1, then the reference starts: lock at N = 10, and 20 µs later no flag and `irq` low |
+| `ref_absent_start_fast` | the same at pclk 200 MHz |
 
 The gated clock is the model's output gated by `clk_en` as `d2s` retimes it. Two flip-flops on the
 output clock delay the enable, so the gate opens between one and two output cycles after `clk_en`
@@ -354,3 +394,15 @@ and 46.7 µs after the RATIO write in `calibrate`. The same cases on the RTL of 
 CI run's tt fit, gave 44.4 mV at the first window and 8.1, 6.7, 9.2 and 41.9 µs. The bench took
 312 s and 5.8 CPU-minutes, 3.0 of them in the fits and 2.8 in the cases. Yosys gave 2046 generic
 cells, 469 of them flip-flops, and every unit testbench passed (`make rtl-test`).
+
+At commit ad1f987 every case passed at tt (`signoff sim`, RTL with the model at tt parameters), with
+`failures` = 0, `hops_checked` = 14 and `refstop_failed` = 1 as before. In `command_status` and
+`command_status_fast` every STATUS read after a command's write showed cal_busy set and locked
+clear until the read that showed its lock, at most 46.7 µs after the write (the calibration). In
+`ref_absent_start` and `ref_absent_start_fast` `irq` rose 65 pclk cycles after the CTRL.en write at
+both rates, and no flag was set in the 20 µs after lock once the reference ran. The four cases fail
+on the RTL of 8fdf9f6, run with the same fit. The first read after a write showed the old lock
+(0x01), at 50 MHz after two writes back to back it read 0x00, and no `irq` came within 260 pclk
+cycles. The bench took 315 s and 6.0 CPU-minutes, 2.9 of them in the fits and 3.1 in the cases.
+Yosys gave 2125 generic cells, 485 of them flip-flops, and every unit testbench passed
+(`make rtl-test`).

@@ -13,6 +13,5 @@ its calibrate write, when cal_busy is already set.
 
 Fix: in the firmware. After either command it waits until it reads cal_busy set, which every band
 search holds for microseconds, and only then waits for lock. A command that is not seen within
-5 µs climbs the recovery ladder. The logic is not changed, and the finding stands as
-`logic-command-status` in `signoff/pending`: cal_busy (or a command-busy bit) set in pclk at the
-write, as for RATIO, would remove the wait.
+5 µs climbs the recovery ladder. The logic was then changed to set cal_busy at the write's edge
+(`doc/notes/logic-command-status.md`), and the wait, kept, passes at the first read.

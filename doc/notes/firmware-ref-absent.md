@@ -13,5 +13,9 @@ reports a reference lost after a start, never one that was absent before it.
 Fix: in the firmware, whose time limit opens the time-limit branch when no lock comes within 200 µs
 of STATUS reads. The relock is not seen within 5 µs, the restart times out as well, and the machine
 ends in its fault state with CTRL.en = 0. Once the reference runs, `rr_start` locks (at 10 on
-96a5498, firmware bench at tt). The case now expects hop_busy alone in STATUS. The logic is not
-changed, and the finding stands as `logic-ref-absent` in `signoff/pending`.
+96a5498, firmware bench at tt). The case then expected hop_busy alone in STATUS.
+
+The logic was then changed to set STATUS.ref_lost 64 pclk cycles after CTRL.en when no reference
+runs (`doc/notes/logic-ref-absent.md`). The firmware now takes the ref_lost branch at once, every
+rung times out in turn, and it ends in its fault state with the cause ref_lost, which the case
+expects.

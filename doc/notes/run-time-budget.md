@@ -181,3 +181,7 @@ missed; the firmware and the extraction are still to come.
 
 The firmware bench, built since, took 125 s and 2.9 CPU-minutes on its own at tt, 1.9 of them in
 its fit of the model (`signoff sim` on 96a5498).
+
+The four logic bench cases of F1 and F2 (`command_status` and `ref_absent_start` at pclk 50 and
+200 MHz) added 39 s of simulation (the run's cocotb log), about 0.7 CPU-minutes. Alone at tt the logic bench then took 315 s and 6.0
+CPU-minutes and the firmware bench 105 s and 2.6 (`signoff sim` on ad1f987).
