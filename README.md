@@ -18,8 +18,11 @@ Icarus, and closed around the model in a cocotb bench. The macro is rated for re
 microwatts. Each block's own bench has also been run at five crossings of the corners
 (`doc/crossings.md`). The firmware (`fw/`, C11) drives the logic's registers as a tile's software
 would: a state machine that never blocks, stepped one bus access at a time against `rr_ctrl` and
-the model in a cocotb bench. The logic's flow and the drawn oscillator come later
-(`signoff/pending` lists all that is not built or not met yet).
+the model in a cocotb bench. The `vco` (ring and replica bias) is drawn in Magic by
+`layout/vco.tcl` and signs off on its own in `signoff/vco.toml`: DRC clean in the kit's deck, an LVS
+match and its ring's range on the extracted netlist. The rest of the sign-off still simulates the
+schematics with estimated wire loads, so the extraction is not yet in the loop (`signoff/pending`
+lists all that is not built or not met yet).
 
 ## Block diagram
 
