@@ -11,6 +11,7 @@
 #   make ref-edge  the delays from the ref and fdiv pins to the PFD at CORNER for 0.1, 1 and 3 ns ref edges (not in CI)
 #   make ref-edge-loop the loop bench at CORNER with REF_EDGE (10-90 %) in place of the rated 1 ns (not in CI)
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
+#   make flow      the logic through the stock OpenROAD flow into build/flow: slack at both corners, DRC, LVS
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -32,7 +33,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test
+.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test flow
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -178,6 +179,10 @@ rtl-test:
 	  -p "read_slang -I $(CURDIR)/rtl $(addprefix $(CURDIR)/,$(RTL)) --top rr_ctrl; synth -top rr_ctrl; tee -o stat.txt stat"
 	@awk '$$2 == "cells" { print "synthesis: rr_ctrl, " $$1 " cells (yosys synth, generic gates)"; found = 1 } \
 	  END { exit !found }' $(LOGIC_BUILD)/stat.txt
+
+# The logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh), then its figures from the reports.
+flow:
+	python3 -m benches.flow build/flow
 
 # What CI runs: generated files current, own unit tests, the logic's testbenches, the reference deck,
 # the corner guard, then the whole sign-off; the pending list is printed, and the verdict is the last line.
