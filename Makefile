@@ -11,7 +11,7 @@
 #   make ref-edge  the delays from the ref and fdiv pins to the PFD at CORNER for 0.1, 1 and 3 ns ref edges (not in CI)
 #   make ref-edge-loop the loop bench at CORNER with REF_EDGE (10-90 %) in place of the rated 1 ns (not in CI)
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
-#   make flow      the logic through the stock OpenROAD flow into build/flow: slack at both corners, DRC, LVS
+#   make flow      the logic through the stock OpenROAD flow: slack at both corners, DRC, LVS, doc/plots/logic_layout.png
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -180,9 +180,12 @@ rtl-test:
 	@awk '$$2 == "cells" { print "synthesis: rr_ctrl, " $$1 " cells (yosys synth, generic gates)"; found = 1 } \
 	  END { exit !found }' $(LOGIC_BUILD)/stat.txt
 
-# The logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh), then its figures from the reports.
+# The logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh), its figures from the reports, then
+# doc/plots/logic_layout.png from the routed GDS.
 flow:
 	python3 -m benches.flow build/flow
+	$${PYTHON_EXE:-python3} benches/plot_flow_layout.py build/flow/results/ihp-sg13g2/rr_ctrl/base/6_final.gds \
+	  $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/plots/logic_layout.png
 
 # What CI runs: generated files current, own unit tests, the logic's testbenches, the reference deck,
 # the corner guard, then the whole sign-off; the pending list is printed, and the verdict is the last line.

@@ -16,8 +16,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 1700
 # repaired at both corners, as timed at sign-off
 export CORNERS = slow fast
 
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.5
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.52
 export TNS_END_PERCENT = 100
 export HOLD_SLACK_MARGIN = 0.05
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# rr_ctrl through the stock OpenROAD flow on ihp-sg13g2, then its timing at each corner alone, the
-# kit's DRC deck and the kit's LVS deck, all into OUT (default build/flow). Every step must succeed.
+# rr_ctrl from RTL to routed GDS and its sign-off reports, in OUT (default build/flow)
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD

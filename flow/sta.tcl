@@ -1,5 +1,4 @@
-# The routed block at one corner, loaded alone: its Liberty, its own extraction and the committed
-# constraints with every clock propagated.
+# one corner alone, as at sign-off
 foreach name {RESULTS LIB SDC RCX_RULES RC_SCALE REPORT} {
   if { ![info exists ::env($name)] } { error "sta.tcl: $name is not set" }
 }

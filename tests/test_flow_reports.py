@@ -122,3 +122,29 @@ def test_floorplan_known_answer():
 def test_missing_or_garbled_floorplan_fails(text):
     with pytest.raises(flow.ReportError):
         flow.floorplan(text)
+
+
+# the bench's reading of a run folder
+
+def test_empty_run_folder_fails(tmp_path):
+    with pytest.raises(flow.ReportError):
+        flow.measure(tmp_path)
+
+
+def test_run_folder_without_drc_fails(tmp_path, capsys):
+    (tmp_path / "sta").mkdir()
+    for corner in flow.CORNERS:
+        (tmp_path / f"sta/{corner}.slack").write_text(case(f"flow_{corner}.slack"))
+        (tmp_path / f"sta/{corner}.check").write_text("")
+    with pytest.raises(flow.ReportError):
+        flow.measure(tmp_path)
+    assert "slack_ns" not in capsys.readouterr().out
+
+
+def test_unclean_check_setup_fails(tmp_path):
+    (tmp_path / "sta").mkdir()
+    for corner in flow.CORNERS:
+        (tmp_path / f"sta/{corner}.slack").write_text(case(f"flow_{corner}.slack"))
+        (tmp_path / f"sta/{corner}.check").write_text("Warning: There are 2 unclocked register/latch pins.\n")
+    with pytest.raises(flow.ReportError):
+        flow.measure(tmp_path)
