@@ -23,7 +23,7 @@ def main(gds, properties, out):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.save_image(out, 900, 900)
+    view.save_image(out, 600, 600)
 
 
 if __name__ == "__main__":
