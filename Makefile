@@ -13,6 +13,7 @@
 #   make layout    the drawn vco: build/layout/vco.gds from layout/vco.tcl in Magic (lvs-netlist: its LVS netlist, layout-png: its picture)
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
 #   make fw        the firmware library, build/fw/librr_fw.so (FW_DIR), after a check that fw/rr_regs.h is current
+#   make flow      the logic through the stock OpenROAD flow: slack at both corners, DRC, LVS, doc/plots/logic_layout.png
 #   make test      what CI runs (.ci/run calls it)
 
 SHELL := /bin/bash
@@ -36,7 +37,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test fw
+.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test fw flow
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -192,6 +193,13 @@ fw:
 	python3 fw/gen_regs.py $(FW_DIR)/rr_regs.h
 	@cmp -s $(FW_DIR)/rr_regs.h fw/rr_regs.h || { echo "fw/rr_regs.h differs from rtl/README.md's table: run python3 fw/gen_regs.py"; exit 1; }
 	gcc $(FW_CFLAGS) -Ifw -o $(FW_DIR)/librr_fw.so fw/rr_fw.c
+
+# The logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh), its figures from the reports, then
+# doc/plots/logic_layout.png from the routed GDS.
+flow:
+	python3 -m benches.flow build/flow
+	$${PYTHON_EXE:-python3} benches/plot_flow_layout.py build/flow/results/ihp-sg13g2/rr_ctrl/base/6_final.gds \
+	  $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/plots/logic_layout.png
 
 # What CI runs: generated files current, own unit tests, the logic's testbenches, the reference deck,
 # the corner guard, then the whole sign-off; the pending list is printed, and the verdict is the last line.
