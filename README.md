@@ -13,7 +13,8 @@ jitter bench estimates the random jitter from impulse sensitivity functions and 
 rms at the worst corner against the 12 ps row. The model follows the whole transistor loop through
 a reference phase step and a ratio step within 7 % of each step at every corner. The control logic
 `rr_ctrl` (`rtl/`) is written in SystemVerilog, checked by its own testbenches and a reset test in
-Icarus, and closed around the model in a cocotb bench. The macro is rated for ref edges as slow as
+Icarus, closed around the model in a cocotb bench, and routed by the kit's stock OpenROAD flow with
+no negative slack at its slow and fast corners. The macro is rated for ref edges as slow as
 1 ns and 100 fF on fdiv, and the loop bench runs at those ratings. With en = 0 it draws a few
 microwatts. Each block's own bench has also been run at five crossings of the corners
 (`doc/crossings.md`). The firmware (`fw/`, C11) drives the logic's registers as a tile's software
@@ -99,8 +100,11 @@ on fdiv. `doc/datasheet.md` gives every corner.
 | release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.091 edge | ss_hot | standby (now release), schematic, CI run of b5595b3 |
 | win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 47.2, 35.4 to 43.4 mV | all | win, schematic |
 | win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 14.0 µW, 0.08 fC | ff_cold, ss_hot | win, schematic |
-| firmware_failures, firmware_ratios | 0, ≥ 8 | 0, 8 (24 confirmations within 0.115 % of N·fref) | tt | firmware, RTL around the model (`signoff sim` on 96a5498) |
-| flow, drawn vco | | not built yet | | pending |
+| firmware_failures, firmware_ratios | 0, ≥ 8 | 0, 8 (24 confirmations within 0.115 % of N·fref) | tt | firmware, RTL around the model (`signoff sim` at d982d6d) |
+| flow_setup, flow_hold | ≥ 0 ns | 0.0958 ns, 0.0548 ns | slow and fast Liberty | flow, routed logic (`signoff sim` at d982d6d) |
+| flow_drc, flow_lvs | 0, 0 | 0, 0 | | flow, routed logic (`signoff sim` at d982d6d) |
+| vco_fmax (own row, `signoff/vco.toml`) | ≥ 960 MHz | 1728.1 MHz | ss_hot | vco, extracted (`signoff run signoff/vco.toml`, SIGNOFF PASS) |
+| vco_area (stretch) | ≤ 12000 µm² | 28633 µm² (missed) | | vco, layout |
 
 The jitter estimate at ss_hot is 7.2 ps from the ring, 4.5 from the filter resistor, 3.1 from the
 bias generator and 0.9 from the pump. The three planted faults (the pump's tail mismatch, C1 drawn at
@@ -116,7 +120,8 @@ Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window
 819b513, before the rated pins), `doc/plots/agree.png` (the model against the transistors on the
 phase step and the ratio step at ss_hot, agree bench, CI run of ceb9c92, before the rated pins), `doc/plots/lock_behav.png` (the behavioural reference
 deck), `doc/plots/gate.png` (the clock gate opening and closing, gate bench), `doc/plots/phase_noise.png` (output phase noise by source at tt,
-jitter bench, estimate).
+jitter bench, estimate), `doc/plots/vco_layout.png` (the drawn vco, `make layout-png`) and
+`doc/plots/logic_layout.png` (the routed logic, `make flow`).
 
 ## Commands
 
@@ -127,7 +132,8 @@ vpre and the lock at N = 15 on transistors, `doc/plots/lock.png`):
 
 The tests (what `.ci/run` runs): netlists current, unit tests, the logic's testbenches
 (`make rtl-test`: Icarus, Verilator lint, Yosys synthesis), the behavioural reference loop, the
-corner guard, then the whole sign-off with its CPU-minutes and wall time:
+corner guard, the drawn vco (`make layout`), then the whole sign-off with its CPU-minutes and wall
+time and, beside it, the drawn vco's own sign-off (`signoff run signoff/vco.toml`):
 
     make test
 
@@ -139,10 +145,14 @@ agree bench at one corner and draws `doc/plots/agree.png`, and an unknown corner
 block's own bench at the five crossings and writes `doc/crossings.md`, and `make ref-edge` and
 `make ref-edge-loop` show how far the ref edge moves the lock point (none part of CI). `make fw` builds
 the firmware library, as the firmware bench and the unit tests do for themselves (its manual is
-`fw/README.md`).
+`fw/README.md`). `make layout` draws the vco into build/layout/vco.gds and `make layout-png` its
+picture, and `make flow` takes the logic through the OpenROAD flow and draws
+`doc/plots/logic_layout.png`.
 
-The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem, Icarus, Verilator,
-Yosys (with `read_slang`), gcc and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
+The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem, Magic, Netgen,
+KLayout (and `PYTHON_EXE`, a Python with its `klayout` module), OpenROAD with its flow under
+`FLOW_HOME`, Icarus, Verilator, Yosys (with `read_slang`), gcc and the IHP SG13G2 kit under
+`PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
 into a venv that `.ci/run` makes.

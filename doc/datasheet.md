@@ -94,6 +94,26 @@ one in frequency.
 | ring supply at the N = 15 lock point, converter on its own supply | 4.51 mW | 4.32 mW | 4.58 mW | jitter |
 | highest ring frequency (band 7, window's fast end) | 2646 MHz | 1864 MHz | 3912 MHz | divck |
 
+### Drawn vco
+
+The ring and its replica bias are drawn in Magic (`layout/vco.tcl`, `doc/plots/vco_layout.png`) and
+signed off alone by `signoff run signoff/vco.toml`: no DRC error in the kit's deck, an LVS match
+against `analog/lvs/vco.spice` (the schematic without its estimated wire loads), and the row below
+on the capacitance-only extraction (SIGNOFF PASS, 2026-12-22, `doc/notes/vco-layout.md`). The
+extracted ring runs at 0.87 to 0.95 of the schematic with its wire loads, because its nodes carry
+249 to 313 fF of wiring against the 140 fF estimated. Every other figure of this datasheet still
+comes from the schematic, since the models configuration does not yet read the extraction.
+
+| quantity | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| band 7 at the window's fast end (own row vco_fmax), extracted | ≥ 960 MHz | 2403.8 MHz | 1728.1 MHz | 3478.7 MHz | vco |
+| the same on the schematic with its wire loads | | 2668.7 MHz | 1884.0 MHz | 3940.0 MHz | vco |
+| wiring capacitance, extracted | | 4411 fF | | | vco |
+| area (stretch row vco_area) | ≤ 12000 µm² | 28633 µm² | | | vco |
+
+The area misses the stretch row, because every net of a device row runs on its own Metal3 track
+across the block's width to its spine.
+
 ## Loop
 
 The loop values are the ones that the model bench measured in the CI run by simulating each block
@@ -225,6 +245,39 @@ current and bandwidth. The ring's share is still the largest, above the architec
 for it, and the filter resistor's share is 4.5 ps at ss_hot against its 4 ps. The estimate leaves out
 the converter, the divider and the buffers. `doc/plots/phase_noise.png` shows the output phase noise
 by source at tt (`make phase-noise`).
+
+## Logic and firmware
+
+`rr_ctrl` runs its bus at pclk from 50 to 200 MHz. The ratio (RATIO), calibrate and relock are
+requests: STATUS.hop_busy is set at a RATIO write and STATUS.cal_busy at a calibrate or relock write,
+each on the write's own pclk edge, and either clears only at lock on what was asked for or at an
+error. With CTRL.en = 1 and no reference, STATUS.ref_lost and irq are set within 65 pclk cycles. The
+manual is `rtl/README.md`, and the firmware's is `fw/README.md`.
+
+The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, `make flow`,
+`doc/plots/logic_layout.png`), timed in OpenSTA at the slow and fast Liberty corners, each loaded
+alone on its own extraction of the routed layout, with a 5 % derate. pclk is timed at 200 MHz, ref at
+64 MHz, and fdiv at the divider's highest output at the matching ring corner (3.5 ns at the slow
+corner, 1.7 ns at the fast one), with 1.5 ns of the tile's bus on either side of the block
+(`doc/notes/logic-flow.md`). Figures from the flow bench, `signoff sim` at d982d6d:
+
+| quantity | limit | figure |
+|---|---|---|
+| worst setup slack, slow and fast corners (row flow_setup) | ≥ 0 ns | 0.0958 ns |
+| worst hold slack (row flow_hold) | ≥ 0 ns | 0.0548 ns |
+| violations of the kit's KLayout DRC deck, its main rules (row flow_drc) | 0 | 0 |
+| LVS errors, the kit's KLayout deck (row flow_lvs) | 0 | 0 |
+| die / core / cell area | | 121,292 / 97,005 / 51,086 µm² |
+
+The DRC figure leaves out the deck's density rules, which judge a filled chip, and its extra
+(maximal) rules, which took longer than the flow and were run once by hand on an earlier layout,
+with no finding.
+
+The firmware bench steps the C11 firmware (`fw/`) through ctypes against `rr_ctrl` in Icarus,
+closed around the model fitted at tt: power-up, the band table, each ratio N = 8..15 with its lock
+confirmed and the model's output checked against N·fref, and recovery from each STATUS error flag.
+`signoff sim` at d982d6d: failures 0 (row firmware_failures), 8 ratios locked (row firmware_ratios),
+24 confirmations within 0.115 % of N·fref, 149.5 s.
 
 ## Bias generator
 
