@@ -107,9 +107,10 @@ on fdiv. `doc/datasheet.md` gives every corner.
 | vco_area (stretch) | ≤ 12000 µm² | 28633 µm² (missed) | | vco, layout |
 
 The jitter estimate at ss_hot is 7.2 ps from the ring, 4.5 from the filter resistor, 3.1 from the
-bias generator and 0.9 from the pump. The three planted faults (the pump's tail mismatch, C1 drawn at
-C2's size, and the watchdog raising hold together with closing the gate) are caught by pump_offset,
-peaking and logic_failures. The run-time budget (200 CPU-minutes and 45 minutes on 8 cores) is
+bias generator and 0.9 from the pump. The four planted faults (the pump's tail mismatch, C1 drawn at
+C2's size, the watchdog raising hold together with closing the gate, and in the drawn vco a tail's
+drain stubs taken to the neighbouring stage's track) are caught by pump_offset, peaking,
+logic_failures and the vco's LVS. The run-time budget (200 CPU-minutes and 45 minutes on 8 cores) is
 missed, and so are the architecture's budgets for the ring's power and share, the filter resistor's
 share and the bias generator's noise and power. All stand in `signoff/pending` with their figures,
 beside every row not built yet.
