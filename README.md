@@ -58,14 +58,12 @@ sequence and register table, is `rtl/README.md`.
 
 ## Results
 
-Every figure is a transistor simulation of the schematic netlists with their estimated wire loads
-(nothing is drawn yet), a figure of the fitted model, an RTL simulation, or an estimate, as the table
-says. They come from the sign-off run of commit b5595b3 that `.ci/run` made on a clean clone on
-2026-12-21 (`signoff run signoff/rollingrate.toml`: 58.6 min and 389.5 CPU-minutes on 8 cores, the
-whole of `.ci/run` 63.6 min). That run ended in SIGNOFF FAIL, because one of the osc bench's runs at
-tt stalled and left the three range rows unmeasured. Their figures come from the osc bench after its
-fix (`signoff sim` at three corners, `doc/notes/osc-d2s-footer-op.md`), and the sign-off has not been
-run again since. "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator rows over
+Every figure is a transistor simulation of the schematic netlists with their estimated wire loads,
+a figure of the fitted model, an RTL simulation, the routed logic's reports, or an estimate, as the
+table says. The drawn vco's extraction is judged only in its own configuration so far. The figures
+come from the sign-off run of commit a7faa78 that `.ci/run` made on a clean clone on 2026-12-22 (`signoff run signoff/rollingrate.toml`: 53.9 min and 367.0 CPU-minutes on
+8 cores, the whole of `.ci/run` 57.1 min), which ended in SIGNOFF PASS, and from
+`signoff run signoff/vco.toml` beside it (SIGNOFF PASS: DRC, LVS, extraction, vco_fmax and the planted layout fault). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator rows over
 1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt (from vpre in the band
 of the model's band search) and the specification's two runs (the model's settling run, then the
 transistor loop started in lock) at ss_hot and ff_cold, with ref at its rated 1 ns edges and 100 fF
@@ -96,14 +94,14 @@ on fdiv. `doc/datasheet.md` gives every corner.
 | div_hops (own row, R11) | 0 wrong-way periods | 0 over the 14 adjacent changes | all | divhop, schematic |
 | gate_pulse (own row, D6, S3, V7) | ≥ 45 % | 46.3 % | ff_cold | gate, schematic |
 | gate_power_up (own row, V7) | 0 pulses | 0 | all | gate, schematic |
-| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 4.82 µW | tt | standby, schematic, `signoff sim` at tt |
-| release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.091 edge | ss_hot | standby (now release), schematic, CI run of b5595b3 |
+| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 4.82 µW (5.79 at ff_cold) | tt | standby, schematic |
+| release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.091 edge | ss_hot | release, schematic |
 | win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 47.2, 35.4 to 43.4 mV | all | win, schematic |
 | win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 14.0 µW, 0.08 fC | ff_cold, ss_hot | win, schematic |
-| firmware_failures, firmware_ratios | 0, ≥ 8 | 0, 8 (24 confirmations within 0.115 % of N·fref) | tt | firmware, RTL around the model (`signoff sim` at d982d6d) |
-| flow_setup, flow_hold | ≥ 0 ns | 0.0958 ns, 0.0548 ns | slow and fast Liberty | flow, routed logic (`signoff sim` at d982d6d) |
-| flow_drc, flow_lvs | 0, 0 | 0, 0 | | flow, routed logic (`signoff sim` at d982d6d) |
-| vco_fmax (own row, `signoff/vco.toml`) | ≥ 960 MHz | 1728.1 MHz | ss_hot | vco, extracted (`signoff run signoff/vco.toml`, SIGNOFF PASS) |
+| firmware_failures, firmware_ratios | 0, ≥ 8 | 0, 8 (24 confirmations within 0.115 % of N·fref) | tt | firmware, RTL around the model |
+| flow_setup, flow_hold | ≥ 0 ns | 0.0958 ns, 0.0548 ns | slow and fast Liberty | flow, routed logic |
+| flow_drc, flow_lvs | 0, 0 | 0, 0 | | flow, routed logic |
+| vco_fmax (own row, `signoff/vco.toml`) | ≥ 960 MHz | 1728.1 MHz | ss_hot | vco, extracted |
 | vco_area (stretch) | ≤ 12000 µm² | 28633 µm² (missed) | | vco, layout |
 
 The jitter estimate at ss_hot is 7.2 ps from the ring, 4.5 from the filter resistor, 3.1 from the

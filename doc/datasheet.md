@@ -3,14 +3,12 @@
 rollingrate is a per-tile clock PLL in IHP SG13G2 1.2 V core devices: an integer-N charge-pump loop
 with fref = 64 MHz and fout = N·fref for N = 8..15 (512–960 MHz), from 1.14 to 1.26 V and −40 to
 125 °C. Every figure below comes from the schematic netlists with their estimated wire loads
-(`cparasitic`), because nothing is drawn or extracted yet. Unless a row says otherwise, a figure
-comes from the sign-off run of commit b5595b3 that `.ci/run` made on a clean clone on
-2026-12-21 (`signoff run signoff/rollingrate.toml`, called "the CI run" below). That run ended in
-SIGNOFF FAIL, because one of the osc bench's runs at tt (1.14 V, 27 °C) stalled and left the range
-rows unmeasured. The osc figures therefore come from `signoff sim` runs of the osc bench after its
-fix (`doc/notes/osc-d2s-footer-op.md`), and every other figure from the CI run. Each figure names
-its bench and says whether it is a transistor simulation of the schematic, a figure of the fitted
-model, an RTL simulation, or an estimate.
+(`cparasitic`), except those of the drawn vco's own section, which come from its extraction. Unless
+a row says otherwise, a figure comes from the sign-off run of commit a7faa78 that `.ci/run` made on a clean clone on 2026-12-22 (`signoff run signoff/rollingrate.toml`, called "the
+CI run" below, SIGNOFF PASS), or, for the drawn vco, from `signoff run signoff/vco.toml` in the same
+CI run. Each figure names its bench and says whether it is a transistor simulation of the schematic
+or of the extraction, a figure of the fitted model, an RTL simulation, the routed logic's reports,
+or an estimate.
 
 ## Macro pins (`analog/pll_top`)
 
@@ -58,10 +56,10 @@ opens it 60 ns after en with no pulse before and none under 46.3 % of the period
 
 | en = 0, hold = 1, ref at 64 MHz | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| supply power (row standby_power: ≤ 10 µW at tt) | 4.82 µW | | | standby |
+| supply power (row standby_power: ≤ 10 µW at tt) | 4.82 µW | 5.14 µW | 5.79 µW | standby |
 
 The standby bench drives ref with the rated 1 ns edges and averages the supply current over 32
-reference cycles (tt: `signoff sim` at tt; the other corners are printed by the sign-off run). With
+reference cycles. With
 100 ps edges behind two kit inverters, as the bench drove ref before, the macro drew 4.49, 4.96 and
 4.84 µW (CI run of b5595b3). Most of the standby power is ref's input stage and the comparators'
 clocked inputs switching at 64 MHz, since ref keeps running. Without them the macro drew 0.67 µW at tt and 1.37 µW at ss_hot
@@ -71,8 +69,7 @@ When en rises, hold pulls vctrl from VDD to vpre through the ladder, the hold sw
 The logic holds vctrl at vpre for 384 reference cycles from en before a search's first band, so the
 first band-search count starts 432 cycles after en. The table gives vctrl's distance from vpre
 there, the error it makes in that 32-cycle count, and the earliest start that keeps the error within
-half an fdiv edge (release bench, schematic; ss_hot and ff_cold from the standby bench's CI run of
-b5595b3, which held the same blocks; `doc/notes/lf-release-settling.md`).
+half an fdiv edge (release bench, schematic, CI run; `doc/notes/lf-release-settling.md`).
 
 | release of en | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
@@ -161,7 +158,7 @@ corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-
 | vctrl_ripple_mv (D13) | | 0.31 | 0.29 | 0.43 | loop |
 | power_mw | ≤ 14 (tt) | 10.01 | 8.91 | 11.62 | loop |
 | time steps, run time, cost of a step | | 101,625, 2265 s, 22.3 ms | 80,605, 1737 s, 21.1 ms | 69,122, 1667 s, 23.6 ms | loop |
-| fmin_mhz, highest of the 6 supply and temperature conditions (osc bench after its fix, `signoff sim`) | ≤ 512 | 291.1 | 195.6 | 428.2 | osc |
+| fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 291.1 | 195.6 | 428.2 | osc |
 | fmax_mhz, lowest of the 6 | ≥ 960 | 2344.8 | 1820.2 | 3048.8 | osc |
 | overlap_min_pct, lowest of the 6 | ≥ 10 | 64.4 | 85.1 | 49.1 | osc |
 | bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.71 / 3.35 | 1.97 / 2.23 | 3.67 / 4.43 | model |
@@ -259,7 +256,7 @@ The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, `make flow`
 alone on its own extraction of the routed layout, with a 5 % derate. pclk is timed at 200 MHz, ref at
 64 MHz, and fdiv at the divider's highest output at the matching ring corner (3.5 ns at the slow
 corner, 1.7 ns at the fast one), with 1.5 ns of the tile's bus on either side of the block
-(`doc/notes/logic-flow.md`). Figures from the flow bench, `signoff sim` at d982d6d:
+(`doc/notes/logic-flow.md`). Figures from the flow bench, CI run:
 
 | quantity | limit | figure |
 |---|---|---|
@@ -276,8 +273,8 @@ with no finding.
 The firmware bench steps the C11 firmware (`fw/`) through ctypes against `rr_ctrl` in Icarus,
 closed around the model fitted at tt: power-up, the band table, each ratio N = 8..15 with its lock
 confirmed and the model's output checked against N·fref, and recovery from each STATUS error flag.
-`signoff sim` at d982d6d: failures 0 (row firmware_failures), 8 ratios locked (row firmware_ratios),
-24 confirmations within 0.115 % of N·fref, 149.5 s.
+CI run: failures 0 (row firmware_failures), 8 ratios locked (row firmware_ratios); 24 confirmations
+within 0.115 % of N·fref (`signoff sim` at d982d6d).
 
 ## Bias generator
 
@@ -298,25 +295,28 @@ of vbn's noise cancels, and reads it two to three times lower (previous section)
 
 ## What was run and what was not
 
-Run in the CI run of b5595b3, at tt, ss_hot and ff_cold: the osc bench at 18 supply and temperature
-conditions a corner (one of which stalled, see the first section), the loop bench (tt: the full
-acquisition from vpre in the model's band; ss_hot and ff_cold: the two runs) and the agree bench,
-both with ref at 1 ns edges and 100 fF on fdiv, the model bench with its block fits, the jitter bench,
-the hold, divck, divhop, gate, win and standby benches, the pump bench over 30 mismatch seeds at tt,
-the logic bench at tt (the reset test and twenty cocotb cases of `rr_ctrl` in Icarus closed around
-the model fitted at tt, and at −40 and 125 °C for the ring alone), and the three planted faults
-(`cp_tail_mismatch`, caught by pump_offset; `lf_c1_small`, C1 drawn at C2's size, caught by peaking;
-`logic_hold_with_gate`, the watchdog raising hold together with closing the gate, caught by
-logic_failures). `make rtl-test` (the logic's unit testbenches, Verilator lint, Yosys synthesis to
-2046 generic cells) ran before it. After it, the osc bench ran again at the three corners with its
-fix (`signoff sim`). Each block's own bench ran once at the five crossings of `doc/crossings.md`
-(`make crossings` at d4cf79b), with the pump's mismatch seeds left out there.
+Run in the CI run of a7faa78, at tt, ss_hot and ff_cold: the osc bench at 18 supply and temperature
+conditions a corner, the loop bench (tt: the full acquisition from vpre in the model's band; ss_hot
+and ff_cold: the two runs) and the agree bench, both with ref at 1 ns edges and 100 fF on fdiv, the
+model bench with its block fits, the jitter bench, the hold, divck, divhop, gate, win, standby and
+release benches, the pump bench over 30 mismatch seeds at tt, the logic bench at tt (the reset test
+and 24 cocotb cases of `rr_ctrl` in Icarus closed around the model fitted at tt, and at −40 and
+125 °C for the ring alone), the firmware bench, the flow bench, and the three planted faults of the
+models configuration (`cp_tail_mismatch`, caught by pump_offset; `lf_c1_small`, C1 drawn at C2's
+size, caught by peaking; `logic_hold_with_gate`, the watchdog raising hold together with closing the
+gate, caught by logic_failures). Beside it, `signoff run signoff/vco.toml` ran the drawn vco's DRC,
+LVS, extraction and row at the three corners, and its planted fault `tail_wrong_track`, caught by
+LVS. `make rtl-test` (the logic's unit testbenches, Verilator lint, Yosys synthesis to 2125 generic
+cells) and `make layout` ran before them. Each block's own bench ran once at the five crossings of
+`doc/crossings.md` (`make crossings` at d4cf79b, on the schematic), with the pump's mismatch seeds
+left out there.
 
-Not run: anything extracted (nothing is drawn), the logic's OpenROAD flow (not built yet), the
-firmware bench in a whole sign-off (it was built later and run alone, `fw/README.md`), and a whole
-sign-off after the osc deck's fix. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI,
-on the ring of four copies and the previous divider, before win was added (`signoff sim` of the loop
-bench, 2026-12-21, locked at both; `doc/notes/ring-four-copies.md`). The jitter figures are
+Not run: the loop, agree, jitter, model and every other bench of the models configuration on the
+drawn vco's extraction (it is prepared on a branch and read so far at tt only, outside CI), the
+crossings after d4cf79b, the flow's DRC density and extra rules on the final layout, and
+`signoff run --release`. The full acquisition on transistors ran at ss_hot and ff_cold only outside
+CI, on the ring of four copies and the previous divider, before win was added (`signoff sim` of the
+loop bench, 2026-12-21, locked at both; `doc/notes/ring-four-copies.md`). The jitter figures are
 estimates from impulse sensitivity and .noise, never from a noisy transient, and their decks do not
 hold win. The bias_noise bench ran only as `signoff sim` on the committed bench. The block powers of
 the architecture's budget are not measured one by one by a committed bench, except the ring's
@@ -331,10 +331,9 @@ bench). The pump's offset figure moves by up to some tens of picoseconds with th
   power row is met with 9.99 mW at tt.
 - The bias generator's white noise is 9.06 nV/√Hz at ss_hot against its 8 nV/√Hz budget, and it
   draws 3.58 mW at the window's fast end at ff_cold against 3 mW.
-- The sign-off took 389.5 CPU-minutes and 58.6 min on 8 cores in the CI run, against 200 and 45, of
-  which the agree bench took 101 CPU-minutes and the gate and standby benches 55. The full
-  acquisition at tt took 38.2 CPU-minutes (22.3 ms a step), and the two runs at ss_hot and ff_cold
-  30.1 and 29.1 (`doc/notes/run-time-budget.md`).
+- The sign-off took 367.0 CPU-minutes and 53.9 min on 8 cores in the CI run, against 200 and 45
+  (`.ci/run` 57.1 min in all); the agree and loop benches take about 100 CPU-minutes each
+  (`doc/notes/run-time-budget.md`).
 - A band search now holds vctrl at vpre for 6 µs before its first count (N1), so a relock takes
   14.1 µs to lock, a hop to a ratio with no table entry 12.7 µs and a calibration 46.7 µs at tt
   (logic bench, RTL around the model).

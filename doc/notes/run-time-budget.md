@@ -185,3 +185,18 @@ its fit of the model (`signoff sim` on 96a5498).
 The four logic bench cases of F1 and F2 (`command_status` and `ref_absent_start` at pclk 50 and
 200 MHz) added 39 s of simulation (the run's cocotb log), about 0.7 CPU-minutes. Alone at tt the logic bench then took 315 s and 6.0
 CPU-minutes and the firmware bench 105 s and 2.6 (`signoff sim` on ad1f987).
+
+## The CI run with the flow, the firmware and the drawn vco
+
+The sign-off run that `.ci/run` made on a clean clone of a7faa78 on 2026-12-22, on a quiet machine,
+took 53.9 minutes and 367.0 CPU-minutes on 8 cores (`.ci/run` 3426 s) and ended in SIGNOFF PASS.
+New since the run of b5595b3 are the flow bench (about 11 minutes on two cores), the firmware bench
+(about 2.5 minutes), four logic cases, and the standby bench split in two: the macro at en = 0 runs
+34 reference cycles, and the released copy of the blocks on vctrl runs on its own as the release
+bench. That split saved more than the new benches cost. The drawn vco's own sign-off
+(`signoff run signoff/vco.toml`, about 3 minutes) ran beside it. The plain decks were started after
+every command bench, whatever their order in the configuration, so the release bench's three runs
+began about 38 minutes in and the faults (411 s) followed them. An earlier CI run of 44c21c2 that
+shared the machine with a helper's simulations for its first 45 minutes stopped the flow bench at
+its 20-minute time-out, which is now 45 minutes.
+
