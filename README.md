@@ -153,7 +153,9 @@ KLayout (and `PYTHON_EXE`, a Python with its `klayout` module), OpenROAD with it
 `FLOW_HOME`, Icarus, Verilator, Yosys (with `read_slang`), gcc and the IHP SG13G2 kit under
 `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-(`signoff/pending`), which CI prints. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
+(`signoff/pending`), which CI prints. Both configurations now end in SIGNOFF PASS, yet the pending
+list still holds what the sign-off does not judge yet (the drawn vco's extraction in the loop) and
+the architecture's budgets that are missed. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
 into a venv that `.ci/run` makes.
 
 ## Documents
