@@ -51,13 +51,7 @@ def main():
         raise closed.BenchError("the cases wrote no ratios_locked")
     failed = sorted(name for name, passed in cases.items() if not passed)
     found["failures"] = len(failed)
-    for name in failed:
-        print(f"failed case: {name}", file=sys.stderr)
-    for name in FIGURES:
-        print(f"{name} = {found[name]}", flush=True)
-    for name, value in sorted(found.items()):
-        if name not in FIGURES:
-            print(f"{name} = {value}", flush=True)
+    closed.report(found, failed, FIGURES)
     print(f"fit_cpu_min = {fit_cpu / 60:.3f}", flush=True)
     print(f"cases_cpu_min = {(children_cpu() - cpu - fit_cpu) / 60:.3f}", flush=True)
     print(f"wall_s = {time.monotonic() - started:.1f}", flush=True)

@@ -198,6 +198,17 @@ def figures(folder, cases):
     return found, failed
 
 
+def report(found, failed, names):
+    """The failed cases on stderr, then the named figures first and every other after them."""
+    for name in failed:
+        print(f"failed case: {name}", file=sys.stderr)
+    for name in names:
+        print(f"{name} = {found[name]}", flush=True)
+    for name, value in sorted(found.items()):
+        if name not in names:
+            print(f"{name} = {value}", flush=True)
+
+
 def closed_loop(workdir):
     from model.timing import read_timing
 
@@ -219,12 +230,6 @@ def closed_loop(workdir):
     fit_cpu = children_cpu() - cpu
 
     found, failed = figures(folder, results(simulate(folder)))
-    for name in failed:
-        print(f"failed case: {name}", file=sys.stderr)
-    for name in FIGURES:
-        print(f"{name} = {found[name]}", flush=True)
-    for name, value in sorted(found.items()):
-        if name not in FIGURES:
-            print(f"{name} = {value}", flush=True)
+    report(found, failed, FIGURES)
     print(f"fit_cpu_min = {fit_cpu / 60:.3f}", flush=True)
     print(f"cases_cpu_min = {(children_cpu() - cpu - fit_cpu + time.process_time() - started) / 60:.3f}", flush=True)
