@@ -11,6 +11,7 @@
 #   make ref-edge  the delays from the ref and fdiv pins to the PFD at CORNER for 0.1, 1 and 3 ns ref edges (not in CI)
 #   make ref-edge-loop the loop bench at CORNER with REF_EDGE (10-90 %) in place of the rated 1 ns (not in CI)
 #   make layout    the drawn vco: build/layout/vco.gds from layout/vco.tcl in Magic (lvs-netlist: its LVS netlist, layout-png: its picture)
+#   make extract   the drawn vco's extraction, its fingers merged: build/layout/vco_merged.spice, which every bench simulates
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
 #   make fw        the firmware library, build/fw/librr_fw.so (FW_DIR), after a check that fw/rr_regs.h is current
 #   make flow      the logic through the stock OpenROAD flow: slack at both corners, DRC, LVS, doc/plots/logic_layout.png
@@ -37,7 +38,7 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test fw flow
+.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test fw flow extract
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -50,18 +51,18 @@ $(ANALOG)/%.spice: $(ANALOG)/%.sch $(wildcard $(ANALOG)/*.sch) $(wildcard $(ANAL
 	  -e '/^\*\* s[cy][hm]_path: /d' $@
 
 # The main job: the transistor loop at one corner (the model's band, acquisition from vpre, lock at N = 15), then its plot.
-loop:
+loop: extract
 	$(check_corner)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	python3 benches/plot_lock.py build/signoff/rollingrate.sim.loop/spec/loop/$(CORNER) doc/plots/lock.png
 
 # The edge-by-edge model at one corner, fitted from its own block simulations.
-model:
+model: extract
 	$(check_corner)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The model against the transistor loop on a phase step and a ratio step at one corner, then its plot.
-agree:
+agree: extract
 	$(check_corner)
 	signoff sim $(CONFIG) agree --corner $(CORNER)
 	python3 benches/plot_agree.py build/signoff/rollingrate.sim.agree/spec/agree/$(CORNER) doc/plots/agree.png \
@@ -70,14 +71,14 @@ agree:
 # Output phase noise by source at tt from the jitter bench (an estimate; not run by CI).
 # signoff sim exits non-zero while the row is missed; the plot reads what this run wrote (the run
 # folder is emptied first) and fails if the bench wrote nothing.
-phase-noise:
+phase-noise: extract
 	-signoff sim $(CONFIG) jitter --corner tt
 	python3 -m benches.jitter.plot build/signoff/rollingrate.sim.jitter/spec/jitter/tt doc/plots/phase_noise.png
 
 # The tuning curves: the osc bench at the nominal condition alone, where it runs every band at seven
 # points across the window, then the plot, which names the commit (-dirty when files were changed).
 TUNING_RUN := build/tuning/spec/osc/tt_temp_27.0_vdd_1.2
-tuning:
+tuning: extract
 	signoff sim -j 1 --out build/tuning $(CONFIG) osc --corner tt --at vdd=1.2 --at temp=27
 	python3 benches/plot_tuning.py $(TUNING_RUN)/tuning_curve.txt doc/plots/tuning.png \
 	  "osc bench (benches/osc.sp), schematic, make tuning at commit $$(git describe --always --dirty)"
@@ -112,7 +113,7 @@ div-hops-rise:
 	python3 -m benches.divhop_post build/div_hops_rise/$(CORNER)/spec/divhop/$(CORNER)_launch_* --expect-wrong 6
 
 # The held macro at one corner: how far a slow ref edge moves the PFD's ref input against the pin.
-ref-edge:
+ref-edge: extract
 	$(check_corner)
 	python3 -m benches.ref_edge $(CORNER) build/ref_edge/$(CORNER)
 
@@ -120,10 +121,11 @@ ref-edge:
 # committed bench and its rows never see it.
 REF_EDGE ?= 3n
 REF_EDGE_TREE := build/ref_edge_loop/$(CORNER)_$(REF_EDGE)
-ref-edge-loop:
+ref-edge-loop: extract
 	$(check_corner)
 	rm -rf $(REF_EDGE_TREE) && mkdir -p $(REF_EDGE_TREE)/tree
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(REF_EDGE_TREE)/tree
+	mkdir -p $(REF_EDGE_TREE)/tree/build && cp -r build/layout $(REF_EDGE_TREE)/tree/build/
 	sed -i 's/^\.param ref_edge=1n$$/.param ref_edge=$(REF_EDGE)/' $(REF_EDGE_TREE)/tree/benches/loop/macro.sp
 	grep -q '^\.param ref_edge=$(REF_EDGE)$$' $(REF_EDGE_TREE)/tree/benches/loop/macro.sp
 	cd $(REF_EDGE_TREE)/tree && signoff sim -j 1 --out ../run $(CONFIG) loop --corner $(CORNER)
@@ -151,7 +153,7 @@ cross_at = $(if $(filter osc,$(1)),$(shell awk -v want=$(2) '/^\[/{c=0} /^\[\[co
   c&&$$1=="name"{gsub(/"/,"",$$3);hit=($$3==want)} c&&hit&&$$1=="vdd"{v=$$3} c&&hit&&$$1=="temp"{t=$$3} \
   END{printf "--at vdd=%s --at temp=%s", v, t}' $(CROSS_CONFIG)))
 
-crossings:
+crossings: extract
 	rm -rf $(CROSS_DIR)
 	@mkdir -p $(CROSS_DIR)
 	git describe --always --dirty --abbrev=12 > $(CROSS_DIR)/commit
@@ -211,7 +213,7 @@ test:
 	$(MAKE) -s behav
 	@if $(MAKE) -s loop CORNER=nokit 2>build/nokit.err; then echo "corner nokit was accepted"; exit 1; fi
 	@grep -q "known corners are $(CORNERS)" build/nokit.err && echo "corner guard: nokit refused, known corners named"
-	$(MAKE) -s layout
+	$(MAKE) -s extract
 	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
 	signoff run $(DRAWN) > build/signoff-drawn.log 2>&1 & drawn=$$!; \
 	/usr/bin/time -f "%e %U %S" -o build/signoff-time.txt signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
@@ -240,6 +242,13 @@ layout: analog/lvs/vco.spice
 	  layout/vco.tcl build/layout/vco.gds > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/vco.gds
 	@grep '^vco:' build/layout/magic.log
+
+# The drawn vco's extraction for the models configuration: Magic's capacitance-only netlist from the
+# sign-off's own match (build/extracted/vco.spice), then its parallel fingers merged into one instance
+# each (layout/reduce.py), which signoff/rollingrate.toml names as the vco's extracted netlist.
+extract: layout
+	signoff extract $(DRAWN) vco
+	python3 layout/reduce.py build/extracted/vco.spice build/layout/vco_merged.spice
 
 # A small picture of the drawn vco from build/layout/vco.gds, naming the commit.
 layout-png: layout

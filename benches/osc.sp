@@ -1,4 +1,4 @@
-osc: ring and replica bias, every band's frequency at both ends of the control window
+osc: the vco (ring and replica bias), every band's frequency at both ends of the control window
 .include $ROOT/analog/window.spice
 * plain Newton fails on every operating point of this deck and gmin stepping finds it: skip the
 * plain attempt (the same operating points within the tolerances, 6 % less run time)
@@ -7,7 +7,6 @@ osc: ring and replica bias, every band's frequency at both ends of the control w
 * shunt, and with 1e9 or 1e10 one transient at tt, 1.14 V, 27 C stalls (doc/notes/osc-d2s-footer-op.md)
 .option rshunt=3e8
 VDDR vddr 0 {vdd}
-VDDB vddb 0 {vdd}
 * vctrl ideal, the bias following it
 VC vctrl 0 {kwlo*vdd}
 VEN en 0 {vdd}
@@ -20,9 +19,9 @@ VWL nwl 0 {kwlo*vdd}
 RWL nwl 0 1meg
 VWH nwh 0 {kwhi*vdd}
 RWH nwh 0 1meg
-XB vctrl en vbn vbp vddb 0 bias
-XR vbn vbp band0 band1 band2 ckp ckn vddr 0 ring
-* converter load, gate closed, on its own supply so i_mA is ring and bias
+* the ring and its bias generator share one supply in the drawn vco, so i_mA is both
+XV vctrl en band0 band1 band2 ckp ckn vbn vbp vddr 0 vco
+* converter load, gate closed, on its own supply so i_mA is the vco's alone
 VDDD vddd 0 {vdd}
 XD ckp ckn 0 en ck ckd vddd 0 d2s
 .ic v(ckp)=1.2 v(ckn)=0.3
@@ -143,12 +142,12 @@ foreach i 6 13 20 27 34 41 48 55 52 45 38 31 24 17 10 3 0 7 14 21 28 35 42 49 1 
   let nw = mean(w)*n
   let vcn = mean(v(vctrl))
   let vdn = mean(v(vddr))
-  let vrep = mean(v(xb.rep)*w)*n/nw
+  let vrep = mean(v(xv.xbias.rep)*w)*n/nw
   let fres[$i] = fm/1e6
   let vres[$i] = vcn
   * replica swing error, % of vdd - vctrl
   let eres[$i] = 100*(vrep - vcn)/(vdn - vcn)
-  let ires[$i] = -mean((i(vddr) + i(vddb))*w)*n/nw
+  let ires[$i] = -mean(i(vddr)*w)*n/nw
   let amph[$i] = vecmax(v(ckp)*w)
   let ampl[$i] = vecmin(v(ckp)*w + (1 - w)*10)
   if fm gt 0

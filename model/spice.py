@@ -28,6 +28,30 @@ def deck_text(title, body):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
+def vco_flat(netlist=None):
+    """True when the netlist holds the vco as one flat subcircuit, as the extraction writes it."""
+    path = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise SimulationError("SIGNOFF_NETLIST must name the corner's cells")
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "vco"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return False
+        elif inside and words[:1] and words[0][0] == "x" and words[-1] in ("ring", "bias"):
+            return False
+        elif inside and any(word.startswith(("xring_", "xbias_")) for word in words[1:]):
+            return True
+    raise SimulationError(f"no vco subcircuit in {path}")
+
+
+def vco_net(inner, netlist=None):
+    """The name of a net inside the vco (xring.n2p) as the netlist has it: xring_n2p once it is flat."""
+    return inner.replace(".", "_") if vco_flat(netlist) else inner
+
+
 class Session:
     """One ngspice process in pipe mode: the deck is loaded once and commands are sent one batch at a time."""
 
