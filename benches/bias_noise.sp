@@ -1,13 +1,13 @@
-bias_noise: the bias generator's noise referred to vctrl, with the ring's load as in the vco macro
+bias_noise: the vco's bias generator, its noise referred to vctrl, with the drawn ring as its load
 .include $ROOT/analog/window.spice
 .param vpre={(kwlo+kwhi)/2*vdd}
 .csparam vpre={vpre}
 .csparam vwlo={kwlo*vdd}
 .csparam vwhi={kwhi*vdd}
 .csparam vddv={vdd}
-* bias and ring on own supplies, so the bias power reads alone
-VDDB vddb 0 {vdd}
-VDDR vddr 0 {vdd}
+* the drawn vco has one supply: its power at the operating point is the generator's and the
+* ring's standing current together
+VDDS vdds 0 {vdd}
 * vctrl ideal: .noise refers vbn and vbp to it
 VC vctrl 0 DC {vpre} AC 1
 VEN en 0 DC {vdd} PULSE(0 {vdd} 2n 100p 100p 1 2)
@@ -15,8 +15,7 @@ VEN en 0 DC {vdd} PULSE(0 {vdd} 2n 100p 100p 1 2)
 VB0 band0 0 {vdd}
 VB1 band1 0 {vdd}
 VB2 band2 0 0
-xbias vctrl en vbn vbp vddb 0 bias
-xring vbn vbp band0 band1 band2 ckp ckn vddr 0 ring
+xvco vctrl en band0 band1 band2 ckp ckn vbn vbp vdds 0 vco
 
 .control
 set num_threads=1
@@ -36,7 +35,7 @@ let k = 0
 while k < 3
   alter vc dc = vl[k]
   op
-  let pw[k] = -i(vddb)*vddv*1e3
+  let pw[k] = -i(vdds)*vddv*1e3
   destroy all
 
   * vbn and vbp referred to vctrl at 1 MHz and 32 MHz
@@ -66,8 +65,8 @@ end
 
 alter vc dc = vwlo
 op
-let pwl = -i(vddb)*vddv*1e3
-echo "bias_power_window_mw = $&pwl"
+let pwl = -i(vdds)*vddv*1e3
+echo "vco_power_window_mw = $&pwl"
 destroy all
 
 * start-up at both ends of the window
@@ -81,10 +80,10 @@ while k < 2
   alter vc dc = ve[k]
   tran 10p 150n 0 20p
   * settled once rep stays within 1 % of the swing
-  let err = abs(v(xbias.rep) - v(vctrl))/(vddv - ve[k])
+  let err = abs(v(xvco.xbias.rep) - v(vctrl))/(vddv - ve[k])
   meas tran ts when err=0.01 fall=last
   * injector's gate, which must be off by then
-  meas tran sxmax max v(xbias.sx) from=100n to=150n
+  meas tran sxmax max v(xvco.xbias.sx) from=100n to=150n
   let su[k] = (ts - 2e-9)*1e9
   let sxm[k] = sxmax*1e3
   destroy all
@@ -108,6 +107,6 @@ echo "bias_track_mhz = $&x"
 let x = vecmax(tp)
 echo "bias_peak_db = $&x"
 let x = vecmax(pw)
-echo "bias_power_mw = $&x"
+echo "vco_power_mw = $&x"
 .endc
 .end

@@ -10,15 +10,14 @@ divck: d2s and the divider count every ratio at 1.2 times the ring's highest fre
 .include $ROOT/analog/window.spice
 .param ringon=1 ftest=2e9 vhi=1.2 vlo=0.3
 
-* part 2 drops the ring and the bias from the circuit: they would cost 40 % of every time step
+* part 2 drops the vco from the circuit: it would cost 40 % of every time step
 .if (ringon == 1)
-* ring and bias (part 1)
+* the vco (part 1)
 VDDR vddr 0 {vdd}
 VEN en 0 {vdd}
 VC vctrl 0 {kwlo*vdd}
 VB7 band 0 {vdd}
-XB vctrl en vbn vbp vddr 0 bias
-XR vbn vbp band band band ckp ckn vddr 0 ring
+XVCO vctrl en band band band ckp ckn vbn vbp vddr 0 vco
 .ic v(ckp)=1.2 v(ckn)=0.3
 .else
 * differential sine with the ring's levels behind 200 ohm (part 2)

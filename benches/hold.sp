@@ -1,6 +1,6 @@
 hold: D3 - with hold = 1 and ref != fdiv, the PFD pumps nothing and the filter holds vctrl at vpre
-* pfd, cp, lf and bias connected as in the loop (pump's vctrl = filter's vctrl = bias's vctrl; vbn, vbp
-* from the bias). hold = 1 throughout; ref at 64 MHz and fdiv at 56 MHz, each from 100 ps edges behind
+* pfd, cp, lf and the vco connected as in the loop (pump's vctrl = filter's vctrl = vco's vctrl; vbn, vbp
+* from the vco's bias generator, its ring held still). hold = 1 throughout; ref at 64 MHz and fdiv at 56 MHz, each from 100 ps edges behind
 * 100 ohm through two kit inverters, 1 us (eight beats of the two); vctrl starts at the declared vpre (.ic).
 * Figures (one "name = number" a line):
 *   drift_mv     largest |vctrl - vpre| after the first 0.2 us, vpre the ladder's tap (D3, row hold_drift <= 5 mV)
@@ -24,7 +24,7 @@ xfdivb fdiv fdivm vddi 0 sg13g2_inv_2
 Xpfd ref fdiv hold up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vctrl vbn vbp vdd 0 cp
 Xlf vctrl hold vdd vwlo vwhi vdd 0 lf
-Xbias vctrl vdd vbn vbp vdd 0 bias
+Xvco vctrl vdd 0 0 0 vdd vdd vbn vbp vdd 0 vco
 .ic v(vctrl)={vpre_decl} v(xlf.vc1)={vpre_decl}
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-pump: charge per reference cycle, current and up/dn match of cp, driven by the pfd and biased by bias
+pump: charge per reference cycle, current and up/dn match of cp, driven by the pfd and biased by the vco's generator
 .include $ROOT/analog/window.spice
 * plain Newton fails on every operating point of this deck and gmin stepping finds it: skip the
 * plain attempt (the same operating points within the tolerances, 14 % less run time)
@@ -30,7 +30,8 @@ xif1 f1 f0 vdd 0 sg13g2_inv_1
 xif2 fdiv f1 vdd 0 sg13g2_inv_2
 
 xpfd ref fdiv hold up upb dn dnb vdd 0 pfd
-xbias vctrl vdd vbn vbp vdd 0 bias
+* the vco for its bias generator, the ring held still (ckp and ckn tied high, band 0)
+xvco vctrl vdd 0 0 0 vdd vdd vbn vbp vdd 0 vco
 xcp up upb dn dnb vctrl vbn vbp vddcp 0 cp
 
 .control
@@ -76,7 +77,7 @@ while k < 3
   meas tran iua avg i(vc) from=$&tu0 to=$&tu1
   meas tran ida avg i(vc) from=$&td0n to=$&td1n
   * replica output half a cycle after the first edge
-  meas tran rep avg v(xbias.rep) from=$&tr0 to=$&tr1
+  meas tran rep avg v(xvco.xbias.rep) from=$&tr0 to=$&tr1
   let iu[k] = -iua
   let id[k] = ida
   let sw[k] = 100*abs(rep - vl[k])/(vddv - vl[k])

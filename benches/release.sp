@@ -29,14 +29,15 @@ Bref_slew 0 refr I = {ref_slew}*tanh((v(refs) - v(refr))/20m)
 Cref_slew refr 0 1p
 Eref ref 0 refr 0 1
 
-* the blocks on vctrl while hold = 1 (the ring and converter do not load it), fdiv held low
+* the blocks on vctrl while hold = 1, fdiv held low; the vco's ring is held still (ckp and ckn tied
+* high, band 0), since it does not load vctrl and would cost most of every step
 Ven en 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
 Vhold hold 0 {vdd}
 Vfdiv fdiv 0 0
 Xpfd ref fdiv hold up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vctrl vbn vbp vdd 0 cp
 Xlf vctrl hold en vwlo vwhi vdd 0 lf
-Xbias vctrl en vbn vbp vdd 0 bias
+Xvco vctrl en 0 0 0 vdd vdd vbn vbp vdd 0 vco
 Xwin vctrl vwlo vwhi ref near_lo near_hi vdd 0 win
 XCw vctrl 0 cparasitic C=30f
 

@@ -36,11 +36,10 @@ def pwl(edges, vdd, width, slew=100e-12):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-# ring with its bias and converter: f_b(v) and the bias generator's lag
+# the vco (ring and bias) with its converter: f_b(v) and the bias generator's lag
 
 RING = """
 Vddr vddr 0 {vdd}
-Vddb vddb 0 {vdd}
 Vddd vddd 0 {vdd}
 Ven en 0 {vdd}
 Vcb vcb 0 {vpre}
@@ -50,8 +49,7 @@ Bvc vctrl 0 V = v(vcb) + v(sel)*v(stp)
 Vb0 band0 0 0
 Vb1 band1 0 0
 Vb2 band2 0 0
-XB vctrl en vbn vbp vddb 0 bias
-XR vbn vbp band0 band1 band2 ckp ckn vddr 0 ring
+XV vctrl en band0 band1 band2 ckp ckn vbn vbp vddr 0 vco
 * converter as in the macro, its gate closed
 XD ckp ckn 0 en ck ckd vddd 0 d2s
 .ic v(ckp)={vdd} v(ckn)={vlo}
@@ -61,7 +59,7 @@ XD ckp ckn 0 en ck ckd vddd 0 d2s
 class Ring:
     def __init__(self, folder, vdd, vpre):
         self.vdd = vdd
-        self.session = Session(folder, "ring", "model fit: ring with bias and d2s",
+        self.session = Session(folder, "ring", "model fit: vco and d2s",
                                RING.format(vdd=vdd, vpre=vpre, vlo=0.25 * vdd, step=STEP))
 
     def set(self, band, v, step=False):
@@ -128,12 +126,13 @@ def fit_lag(start, end, freq, f_before, t0):
     return best[1], best[2]
 
 
-# pump with its bias: Iup, Idn and the idle current over the window
+# pump with the vco's bias generator: Iup, Idn and the idle current over the window
 
 PUMP = """
 Vdd vdd 0 {vdd}
 Vc vctrl 0 {vpre}
-Xbias vctrl vdd vbn vbp vdd 0 bias
+* the vco for its bias generator, the ring held still (ckp and ckn tied high, band 0)
+XV vctrl vdd 0 0 0 vdd vdd vbn vbp vdd 0 vco
 Xcp up upb dn dnb vctrl vbn vbp vdd 0 cp
 Vup up 0 0
 Vupb upb 0 {vdd}
@@ -238,7 +237,8 @@ Xf2 fdiv fb vdd 0 sg13g2_inv_2
 Vh hold 0 0
 Xpfd ref fdiv hold up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vctrl vbn vbp vdd 0 cp
-Xbias vctrl vdd vbn vbp vdd 0 bias
+* the vco for its bias generator, the ring held still (ckp and ckn tied high, band 0)
+XV vctrl vdd 0 0 0 vdd vdd vbn vbp vdd 0 vco
 Vc vctrl 0 {vpre}
 """
 

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.fit import divider_timing, fit_lag, reset_width  # noqa: E402
-from model.spice import SimulationError, crossings, read_table  # noqa: E402
+from model.spice import SimulationError, crossings, read_table, vco_net  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -91,3 +91,18 @@ def test_fit_lag_known(tau):
     fitted, amplitude = fit_lag(start, end, 1 / (end - start), f1, t0)
     assert fitted == pytest.approx(tau, rel=0.1)
     assert amplitude == pytest.approx(f2 - f1, rel=0.02)
+
+
+def test_vco_net_follows_the_netlist(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt vco vctrl en band0 band1 band2 ckp ckn vbn vbp vdd vss\n"
+                    "X0 xring_n2p vbp vdd vdd sg13_lv_pmos w=0.7u l=0.26u\n.ends\n")
+    nested = tmp_path / "nested.spice"
+    nested.write_text(".subckt vco vctrl en band0 band1 band2 ckp ckn vbn vbp vdd vss\n"
+                      "xbias vctrl en vbn vbp vdd vss bias\n"
+                      "xring vbn vbp band0 band1 band2 ckp ckn vdd vss ring\n.ends\n")
+    assert vco_net("xring.n2p", flat) == "xring_n2p"
+    assert vco_net("xbias.rep", nested) == "xbias.rep"
+    (tmp_path / "none.spice").write_text(".subckt cp up dn vdd vss\n.ends\n")
+    with pytest.raises(SimulationError):
+        vco_net("xring.n2p", tmp_path / "none.spice")

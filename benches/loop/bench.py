@@ -32,10 +32,10 @@ LOCK_CYCLES = 20          # cycles averaged for the lock state
 
 # transistor run: fdiv ahead of ref by PHASE_ERROR at the first comparison
 PHASE_ERROR = 250e-12
-# state run for the preset: every node of the ring, the converter with its clock gate, and the divider
+# state run for the preset: every node of the ring (flat in the vco's extraction), the converter with its clock gate, and the divider
 STATE_RUN = 45e-9
 STATE_STEP = 20e-12
-STATE_NODES = re.compile(r"^(xpll\.(xvco\.xring|xd2s|xdiv)\.\S+|xpll\.(ckp|ckn|ck|ckd)|fdiv|clk_out[0-3]|xpll\.xb[0-3]\.net1)$")
+STATE_NODES = re.compile(r"^(xpll\.xvco\.xring[._]\S+|xpll\.(xd2s|xdiv)\.\S+|xpll\.(ckp|ckn|ck|ckd)|fdiv|clk_out[0-3]|xpll\.xb[0-3]\.net1)$")
 MIN_STATE_NODES = 100
 
 
