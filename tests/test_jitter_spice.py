@@ -84,3 +84,47 @@ def test_linearity_needs_a_kicked_setup(tmp_path):
     (tmp_path / "isf_plus" / "setup.spice").write_text(".param tmax=1.3e-11\n.param vc=0.4\n")
     with pytest.raises(SimulationError):
         linearity.main(tmp_path)
+
+
+FLAT = """.subckt vco vctrl en band0 band1 band2 ckp ckn vbn vbp vdd vss
+X0 xring_n2p xring_n2p xring_sd4 vdd sg13_lv_pmos w=0.7u l=0.26u m=32
+X1 xbias_rep xbias_rep xbias_sdr vdd sg13_lv_pmos w=0.7u l=0.26u m=24
+.ends
+"""
+NESTED = """.subckt vco vctrl en band0 band1 band2 ckp ckn vbn vbp vdd vss
+xbias vctrl en vbn vbp vdd vss bias
+xring vbn vbp band0 band1 band2 ckp ckn vdd vss ring
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, flat", [(FLAT, True), (NESTED, False)])
+def test_inner_nets_follow_the_netlist(tmp_path, text, flat):
+    from benches.jitter.spice import inner_nets
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    line = "wrdata wave.txt v(xvco.xring.n2p) v(xvco.xbias.rep) v(ckp) v(xpll.xring.n2p)"
+    expected = ("wrdata wave.txt v(xvco.xring_n2p) v(xvco.xbias_rep) v(ckp) v(xpll.xring.n2p)" if flat else line)
+    assert inner_nets(line, netlist) == expected
+
+
+def test_decks_hold_the_vco_alone():
+    decks = sorted((Path(__file__).resolve().parents[1] / "benches" / "jitter").glob("*.sp"))
+    for deck in decks:
+        for line in deck.read_text().splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX":
+                assert words[-1] not in ("ring", "bias"), f"{deck.name}: {line}"
+
+
+def test_linearity_kicks_keep_the_finished_names():
+    from benches.jitter.bench import kick_lines
+    from benches.jitter.linearity import renamed
+    setup = [".param tmax=1e-11"] + [f"Ik{node} 0 xvco.xring_{node} pwl(0 0)" for node in ("n2p", "n2n", "t2")]
+    kicks = kick_lines([1e-9], ["xvco.xring.n2p"], 1e-15)
+    lines = renamed(setup, kicks)
+    assert lines[0].startswith("Ikn2p 0 xvco.xring_n2p pwl(0 0 ")
+    assert lines[0].split()[3:] == kicks[0].split()[3:]
+    assert lines[2] == "Ikt2 0 xvco.xring_t2 pwl(0 0)"
+    with pytest.raises(SimulationError):
+        renamed(setup[:3], kicks)

@@ -21,6 +21,7 @@ PHASES = 12             # kicks on each of stage 2's three nodes
 STEPS = 80              # time steps a period while kicking
 CHARGE = 8e-15          # C a kick, 2 fC for each of the four device copies; checked for linearity at twice this
 KICK_WIDTH = 20e-12
+# schematic names: Run renames them as the simulated netlist has them
 KICKED = ["xvco.xring.n2p", "xvco.xring.n2n", "xvco.xring.t2"]
 VCTRL_STEP = 0.01       # V either side of the model's lock point
 BIAS_STEP = 0.005       # V either side on vbn or vbp for the ring's gains
@@ -29,7 +30,7 @@ BIAS_STEP = 0.005       # V either side on vbn or vbp for the ring's gains
 POINTS = 16
 NOISE_LOW, NOISE_HIGH = 1e5, 1e8
 HOLDS = ["vh1p", "vh1n", "vh1t", "vh2p", "vh2n", "vh2t", "vh3p", "vh3n", "vh3t"]
-WAVE = ["diff", "n1p", "n1n", "t1", "n2p", "n2n", "t2", "ckp", "ckn", "t3", "vbn", "vbp"]
+WAVE = ["diff", "n1p", "n1n", "t1", "n2p", "n2n", "t2", "ckp", "ckn", "t3", "vbn", "vbp", "power"]
 
 
 def column(name):
@@ -41,7 +42,7 @@ def band_bits(band):
 
 
 def wave(run):
-    return run.table("wave.txt", {"ring.sp": 1 + len(WAVE), "ring_gain.sp": 3}[run.deck])
+    return run.table("wave.txt", {"ring.sp": 1 + len(WAVE), "ring_gain.sp": 2}[run.deck])
 
 
 def ring_frequency(run, skip_periods, period_guess):
@@ -179,6 +180,8 @@ def main():
             for t in instants]
     vbn = float(np.mean(steady[steady[:, 0] > start, column("vbn")]))
     vbp = float(np.mean(steady[steady[:, 0] > start, column("vbp")]))
+    settled = steady[steady[:, 0] > 4 * period]
+    vco_power = isf.cycle_mean(settled[:, 0], settled[:, 1], settled[:, column("power")])
 
     # .noise, ring gains, pump, filter, reset pulse
     ring_noise = Run(workdir, "ring_noise", "ring_noise.sp", {**bits, "vbn": vbn, "vbp": vbp},
@@ -192,12 +195,9 @@ def main():
     filt = Run(workdir, "filter", "lf_ac.sp", {"vc": v_lock})
     run_all([ring_noise, *gains, *pumps, filt], CORES)
 
-    f_vbn_up, f_vbn_down, f_vbp_up, f_vbp_down = (ring_frequency(run, 4, period) for run in gains[1:])
+    f_forced, f_vbn_up, f_vbn_down, f_vbp_up, f_vbp_down = (ring_frequency(run, 4, period) for run in gains)
     k_vbn = (f_vbn_up - f_vbn_down) / (2 * BIAS_STEP)
     k_vbp = (f_vbp_up - f_vbp_down) / (2 * BIAS_STEP)
-    base = wave(gains[0])
-    settled = base[:, 0] > 4 * period
-    ring_power = isf.cycle_mean(base[settled, 0], base[settled, 1], base[settled, 2])
     bias = Run(workdir, "bias_noise", "bias_noise.sp", {"vc": v_lock, **bits, "kn": k_vbn, "kp": k_vbp})
     run_all([bias], CORES)
 
@@ -292,8 +292,9 @@ def main():
         "bias_white_nv": float(pn.loglog(32e6, f_bias, vbias)) * 1e9,
         "bias_1m_nv": float(pn.loglog(1e6, f_bias, vbias)) * 1e9,
         "band": band, "vlock_v": v_lock, "vlock_model_v": v_model, "f_kicked_mhz": f_lock / 1e6,
+        "f_forced_mhz": f_forced / 1e6,
         "kvco_ghz_v": gain / 1e9, "kvco_model_ghz_v": kvco(params, band, v_lock) / 1e9,
-        "ring_mw": ring_power * 1e3,
+        "vco_mw": vco_power * 1e3,
         "k_vbn_ghz_v": k_vbn / 1e9, "k_vbp_ghz_v": k_vbp / 1e9,
         "dvbn_dvctrl": dvbn, "dvbp_dvctrl": dvbp,
         "kvco_bias_path_ghz_v": gain_split / 1e9, "gain_split_error_pct": split_error,

@@ -1,4 +1,4 @@
-jitter bias noise: the vco level's bias generator noise as the ring's frequency deviation, through vbn and vbp
+jitter bias noise: the vco's bias generator noise as the ring's frequency deviation, through vbn and vbp
 * kn and kp are the ring's measured gains from vbn and vbp (Hz/V); the ring loads both nodes at rest.
 .include setup.spice
 

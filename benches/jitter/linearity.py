@@ -18,7 +18,7 @@ PARAMETER = re.compile(r"^\.param (\w+)=(\S+)$")
 
 
 class Rerun(Run):
-    """A kicked ring run on a finished run's setup, with its own kick sources."""
+    """A kicked ring run on a finished run's setup and deck, with its own kick sources."""
 
     def __init__(self, workdir, name, setup, lines):
         super().__init__(workdir, name, "ring.sp", {}, lines)
@@ -27,9 +27,21 @@ class Rerun(Run):
     def write(self):
         self.folder.mkdir(parents=True, exist_ok=True)
         kept = [line for line in self.setup if not line.startswith("Ik")]
-        (self.folder / "setup.spice").write_text("\n".join(kept + self.lines) + "\n")
+        (self.folder / "setup.spice").write_text("\n".join(kept + renamed(self.setup, self.lines)) + "\n")
         (self.folder / "control.spice").write_text(".control\n.endc\n")
-        (self.folder / "deck.sp").write_text((Path(__file__).resolve().parent / "ring.sp").read_text())
+        (self.folder / "deck.sp").write_text((self.folder.parent / "isf_plus" / "deck.sp").read_text())
+
+
+def renamed(setup, lines):
+    """Kick sources on the nodes that the finished run's own sources named (the netlist's names)."""
+    nodes = {line.split()[0]: line.split()[2] for line in setup if line.startswith("Ik")}
+    out = []
+    for line in lines:
+        words = line.split(" ", 3)
+        if words[0] not in nodes:
+            raise SimulationError(f"{words[0]}: no such kick source in the finished run")
+        out.append(" ".join([words[0], words[1], nodes[words[0]], words[3]]))
+    return out
 
 
 def sensitivity(plus, minus, kicks, charge):

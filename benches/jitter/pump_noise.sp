@@ -1,10 +1,13 @@
-jitter pump noise: bias and pump with vctrl held at the lock point, both pulses on (on = 1) or off
+jitter pump noise: the vco's bias generator and the pump with vctrl held at the lock point, both pulses on (on = 1) or off
 .include setup.spice
 
 Vdd vdd 0 {vdd}
 Vc vctrl 0 {vc} ac 1
 Ven en 0 {vdd}
-XB vctrl en vbn vbp vdd 0 bias
+
+* the vco for its bias generator, the ring held still with ckp and ckn tied high and every band
+* bit low, as in the model's pump fit
+xvco vctrl en 0 0 0 vdd vdd vbn vbp vdd 0 vco
 XC up upb dn dnb vctrl vbn vbp vdd 0 cp
 Vup up 0 {on*vdd}
 Vupb upb 0 {(1-on)*vdd}

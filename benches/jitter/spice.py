@@ -1,15 +1,15 @@
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from model.spice import SimulationError
+from model.spice import SimulationError, vco_net
 
 DECKS = Path(__file__).resolve().parent
+INNER = re.compile(r"\bxvco\.(x(?:ring|bias)\.\w+)", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"(?i)(^|\s)(error|aborted|singular|timestep too small|without convergence)")
 
@@ -33,7 +33,6 @@ class Run:
             "* parameters and sources of this run",
             f".include {header}",
             f".include {netlist}",
-            f".include {root / 'analog' / 'vco.spice'}",
             f".include {root / 'analog' / 'window.spice'}",
             ".csparam vdd_c={vdd}",
         ]
@@ -41,10 +40,10 @@ class Run:
             setup.append(f".param {key}={value:.12g}")
             setup.append(f".csparam {key}_c={{{key}}}")
         setup += self.lines
-        (self.folder / "setup.spice").write_text("\n".join(setup) + "\n")
+        (self.folder / "setup.spice").write_text(inner_nets("\n".join(setup), netlist) + "\n")
         control = self.control if self.control is not None else [".control", ".endc"]
         (self.folder / "control.spice").write_text("\n".join(control) + "\n")
-        shutil.copy(DECKS / self.deck, self.folder / "deck.sp")
+        (self.folder / "deck.sp").write_text(inner_nets((DECKS / self.deck).read_text(), netlist))
 
     def run(self):
         self.write()
@@ -61,6 +60,11 @@ class Run:
 
     def table(self, name, columns):
         return read_table(self.folder / name, columns)
+
+
+def inner_nets(text, netlist):
+    """Nets inside the vco instance xvco, written as in the schematic (xvco.xring.n2p), renamed as the netlist has them."""
+    return INNER.sub(lambda match: "xvco." + vco_net(match.group(1), netlist), text)
 
 
 def check_log(text, name):
