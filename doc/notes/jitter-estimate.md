@@ -25,9 +25,9 @@ period later (differential symmetry, residual printed as `isf_symmetry_pct`). St
 taken as stage 2 shifted in phase, so the ring's total is three times stage 2's. Stage 3 also drives
 d2s, which this ignores.
 
-Device noise through the cycle. At 16 instants of one unkicked period, the ring alone is held with
+Device noise through the cycle. At 16 instants of one unkicked period, the vco's ring is held with
 voltage sources on all nine of its nodes (six outputs, three tails) at their values at that instant,
-with vbn and vbp held at their mean at lock. Three .noise analyses at each instant read the hold
+with vbn and vbp held on the vco's ports at their mean at lock and vctrl at vbp. Three .noise analyses at each instant read the hold
 currents at n2p, at t2, and their sum, at 100 kHz and 100 MHz. The input device between n2p and t2
 is the only device in both holds, with opposite signs, so it drops out of the sum, and the stage
 splits into its loads, its input device and its tail (the other input device is the first half a
@@ -41,15 +41,15 @@ the square of the mean of Γ_eff·√B (the effective ISF of Hajimiri and Lee, "
 Noise in Electrical Oscillators", with the noise-modulating function taken from .noise at each
 instant rather than from a fitted shape). S_φ(f) = (Σ⟨Γ_eff²A⟩ + Σ⟨Γ_eff√B⟩²/f)/(2πf)² and L = S_φ/2.
 
-Bias generator. Ring and d2s with vbn and vbp from sources give the ring's gains Kn and Kp (central
-differences, 5 mV either side; `doc/notes/jitter-gain-split.md`). A .noise of bias and ring at the
+Bias generator. The vco and d2s with vbn and vbp held on the vco's ports give the ring's gains Kn and Kp (central
+differences, 5 mV either side; `doc/notes/jitter-gain-split.md`). A .noise of the vco at the
 lock point reads Kn·vbn + Kp·vbp, the ring's frequency deviation, and dividing it by Kvco refers it
 to vctrl (`bias_white_nv` at 32 MHz, `bias_1m_nv` at 1 MHz). An AC run of the same deck gives the
 generator's gains dvbn/dvctrl and dvbp/dvctrl, and the gain through the generator,
 −(Kn·dvbn/dvctrl + Kp·dvbp/dvctrl) (`kvco_bias_path_ghz_v`), must lie within 5 % of Kvco
 (`gain_split_error_pct`, row gain_split, review finding V9).
 
-Pump. A .noise of pump and bias with vctrl held at the lock point reads the current noise into vctrl
+Pump. A .noise of the pump and the vco, its ring held still, with vctrl held at the lock point reads the current noise into vctrl
 with both pulses on and with both off. At lock the pump conducts only while up and dn overlap for
 the reset pulse, so the on density is weighted by t_rst/Tref and the off density by the rest
 (t_rst is the reset pulse that the model's fit measures with the `pfd` driving the `cp` through kit
@@ -66,7 +66,7 @@ divider. The shares and the total are integrated over 10 kHz to 32 MHz.
 ## First figures
 
 These are the figures of the first ring. The ring of four copies and its figures are in the note on
-the ring's four copies.
+the ring's four copies, and the drawn vco's in `doc/notes/jitter-drawn-vco.md`.
 
 The jitter bench at each corner with the model merged (`signoff sim signoff/rollingrate.toml jitter
 --corner CORNER`, schematic netlists, estimate). Earlier runs of the same circuit gave the same
