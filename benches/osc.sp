@@ -24,7 +24,9 @@ XV vctrl en band0 band1 band2 ckp ckn vbn vbp vddr 0 vco
 * converter load, gate closed, on its own supply so i_mA is the vco's alone
 VDDD vddd 0 {vdd}
 XD ckp ckn 0 en ck ckd vddd 0 d2s
-.ic v(ckp)=1.2 v(ckn)=0.3
+* the start lies inside the supply: from ckp = 1.2 V at 1.14 V a transient stalled on the extraction
+* (doc/notes/osc-extraction-start.md)
+.ic v(ckp)={vdd} v(ckn)=0.3
 
 .control
 set num_threads=1
