@@ -66,7 +66,7 @@ agree: extract
 	$(check_corner)
 	signoff sim $(CONFIG) agree --corner $(CORNER)
 	python3 benches/plot_agree.py build/signoff/rollingrate.sim.agree/spec/agree/$(CORNER) doc/plots/agree.png \
-	  "agree bench at $(CORNER), schematic, make agree at commit $$(git describe --always --dirty)"
+	  "agree bench at $(CORNER), vco extracted, make agree at commit $$(git describe --always --dirty)"
 
 # Output phase noise by source at tt from the jitter bench (an estimate; not run by CI).
 # signoff sim exits non-zero while the row is missed; the plot reads what this run wrote (the run
@@ -81,7 +81,7 @@ TUNING_RUN := build/tuning/spec/osc/tt_temp_27.0_vdd_1.2
 tuning: extract
 	signoff sim -j 1 --out build/tuning $(CONFIG) osc --corner tt --at vdd=1.2 --at temp=27
 	python3 benches/plot_tuning.py $(TUNING_RUN)/tuning_curve.txt doc/plots/tuning.png \
-	  "osc bench (benches/osc.sp), schematic, make tuning at commit $$(git describe --always --dirty)"
+	  "osc bench (benches/osc.sp), vco extracted, make tuning at commit $$(git describe --always --dirty)"
 
 # The divider alone above divck's frequency, from the corner's entry in the locked limits (not in CI).
 FCK ?= 3.7e9

@@ -106,7 +106,7 @@ def plot(curves, out, run):
     ax.set_ylim(0, None)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f (MHz)")
-    ax.set_title("ring tuning at tt, 1.2 V, 27 °C (schematic, wire loads)", fontsize=9)
+    ax.set_title("vco tuning at tt, 1.2 V, 27 °C (extracted vco)", fontsize=9)
     ax.grid(True, lw=0.3)
     handles, labels = ax.get_legend_handles_labels()
     ax.legend(handles[::-1], labels[::-1], title="Kvco at vpre", title_fontsize=7, fontsize=7,

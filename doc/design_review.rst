@@ -28,7 +28,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The window is where up and dn match within 10 % and the replica holds the swing within
        5 %, declared once in ``analog/window.spice``.
      - ``pump`` bench (match and swing at vwlo and vwhi), ``osc`` bench (swing)
-     - met: over 30 seeds at tt up/dn match ≤ 8.7 % and swing ≤ 0.67 % at both window ends (pump bench, CI run); swing ≤ 0.37 % over 18 conditions of 8 bands (osc bench, CI run)
+     - met: over 30 seeds at tt up/dn match ≤ 9.7 % and swing ≤ 0.56 % at both window ends with the vco's extracted bias generator (pump bench, CI run of 2dc576b); swing ≤ 0.37 % over 18 conditions of 8 bands (osc bench, schematic, CI run of a7faa78)
    * - D2
      - Range and overlap at ss_hot against ff_cold, with an extracted ring at 0.45 to 0.8 of its
        schematic, need about 7:1 in all.
@@ -36,7 +36,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Each band spans at least 1.35:1 across the window, the schematic carries wire loads, and the
        band plan is re-centred after extraction.
      - ``osc`` rows range_low, range_high, band_overlap at 18 conditions a corner
-     - schematic: met at 18 conditions a corner (range_low 425.7 MHz, range_high 1795.0 MHz, overlap ≥ 49.1 %, osc bench, CI run); extracted vco alone: band 7 at the fast end 2403.8 / 1728.1 / 3478.7 MHz at tt / ss_hot / ff_cold, 0.87 to 0.95 of the schematic with its wire loads in bands 0 and 7 (vco bench, ``signoff run signoff/vco.toml``, doc/notes/vco-layout.md); the osc rows on the extraction: open (``vco-layout``)
+     - met on the extraction at 18 conditions a corner without re-centring the bands: range_low 370.5 MHz, range_high 1671.5 MHz, overlap ≥ 46.9 % (osc bench, CI run of 2dc576b; schematic: 425.7 MHz, 1795.0 MHz, ≥ 49.1 %); the extracted ring runs at 0.87 to 0.95 of the schematic with its wire loads in bands 0 and 7 (vco bench, ``signoff run signoff/vco.toml``, doc/notes/vco-layout.md)
    * - D3
      - With hold = 1 only the filter was held, so the PFD kept pumping 5 to 40 uA into the preset
        and biased band search.
@@ -108,13 +108,13 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - medium
      - Kvco times the ripple at most 2 MHz, C2 of C1/20 to C1/10.
      - rows ``spur`` and ``tie``; the loop bench prints the ripple
-     - met: spur ≤ −70.3 dBc, TIE ≤ 5.3 ps, ripple ≤ 0.43 mV at three corners (loop bench, CI run)
+     - met: spur ≤ −64.4 dBc, TIE ≤ 3.0 ps, ripple ≤ 0.75 mV at three corners on the extraction (loop bench, CI run of 2dc576b)
    * - D14
      - Pump, R and bias noise flow all the time, 5 to 12 ps together against the 3 ps budgeted.
      - high
      - Budget per source, bias amplifier noise bounded.
      - ``jitter`` bench with each source's share
-     - met for the row: shares at ss_hot ring 7.25, R 4.49, bias 3.44, pump 0.91 ps, total 9.24 ps (jitter bench, CI run, estimate); the ring is above the 6 ps of this budget (``ring-jitter-share``), R within its 5 ps
+     - met for the row: shares at ss_hot ring 6.81, R 4.11, bias 2.42, pump 0.88 ps, total 8.36 ps on the extraction (jitter bench, CI run of 2dc576b, estimate); the ring is above the 6 ps of this budget (``ring-jitter-share``), R within its 5 ps
    * - D15
      - The locked transistor loop needs about 0.5 M steps a corner, within 20 minutes only at
        2.4 ms a step.
@@ -122,7 +122,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Step cost measured first; lock shortened only by the preset, never by the step.
      - the loop bench prints steps, seconds and step cost; ``.ci/run`` prints the sign-off's
        CPU-minutes and wall time
-     - missed: 446 devices (537, then 447; the divider 127 to 98; win 28), 23.3 ms a step and 38 min for the full acquisition at tt in the CI run of 819b513; ss_hot and ff_cold take the two runs (R10); ``D15-loop-runtime``
+     - met in time: the full acquisition at tt took 1065 s (82,503 steps at 12.9 ms) and the two runs 997 s and 917 s at ss_hot and ff_cold, each within 20 minutes, on the vco's extraction (CI run of 2dc576b); the cost of a step is still above 2.4 ms. Before: 23.3 ms a step and 38 min at tt on the schematic (CI run of 819b513)
    * - S1
      - A near-edge flag restarts band search forever when no better band exists.
      - medium
@@ -154,7 +154,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Jitter bench before layout; bias generator to at most 8 nV/√Hz white and 20 nV/√Hz at
        1 MHz within 3 mW; fn as high as the bandwidth row allows.
      - ``jitter`` bench at three corners with each source's share; ``bias_noise`` bench
-     - met for the row: jitter 6.4 / 9.2 / 4.0 ps at tt / ss_hot / ff_cold after the bias generator, pump current and filter redesign and the ring of four copies (jitter bench, CI run, estimate); bias white noise 9.06 nV/√Hz at ss_hot against 8 (``bias-noise``), ring share over its 4 ps (``ring-jitter-share``)
+     - met for the row: jitter 5.8 / 8.4 / 3.5 ps at tt / ss_hot / ff_cold on the extraction (jitter bench, CI run of 2dc576b, estimate); bias white noise 9.77 nV/√Hz at ss_hot against 8 on the extraction (bias_noise bench, ``signoff sim`` at 2dc576b) (``bias-noise``), ring share over its 4 ps (``ring-jitter-share``)
    * - R2
      - At 16.4 to 17.7 ms a step the sign-off comes to about 390 CPU-minutes with the benches
        still to come, so CI on a 2-core machine passes its 120 minutes.
@@ -162,7 +162,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Whole sign-off within 200 CPU-minutes and 45 minutes on 8 cores; step cost halved; every
        run only as long as its figures need.
      - ``.ci/run`` prints the sign-off's CPU-minutes; the loop bench prints its step cost
-     - missed after four recorded attempts: the sign-off took 345.4 CPU-minutes and 58.3 min on 8 cores in the CI run of ceb9c92, with the agree bench at three corners (106 CPU-minutes), and ``.ci/run`` 62.5 min; before it 245.1 and 49.5 in the CI run of 819b513 (226.3 and 53.0 before that), with the logic bench, the win and divhop benches and the logic fault added; with the cuts without a change of design (doc/notes/run-time-budget.md) the benches that both runs hold took 185 minutes summed over their runs against 202, and the loop at tt 39.6 min against 45.4, with win's 28 devices now in every loop deck; ``R2-signoff-budget``
+     - met in wall time, missed in CPU-minutes after five recorded attempts: the sign-off took 229.9 CPU-minutes and 37.1 min on 8 cores with the vco's extraction in every bench that holds it, and ``.ci/run`` 39.7 min (CI run of 2dc576b); before it 367.0 and 53.9 in the CI run of a7faa78 and 345.4 and 58.3 in that of ceb9c92 (doc/notes/run-time-budget.md); ``R2-signoff-budget``
    * - R3
      - The loop and pump benches were driven by ideal 10 ps and 30 ps pulses that the macro never
        sees.
@@ -212,7 +212,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - Icp 20 to 30 uA, C1 and C2 scaled up and R down to keep fn and zeta.
      - ``jitter`` bench, share ``rj_r_ps`` at most 4 ps at every corner
-     - partly met: Icp 23.2 µA at the tt lock point (15.7 to 43.3 µA over corners), R 1.93 kΩ, C1 140 pF, C2 7.24 pF, MIM 97,600 µm²; resistor share 3.2 / 4.5 / 1.9 ps, over 4 at ss_hot (jitter bench, CI run, estimate); the jitter row is met; ``R9-resistor-share``
+     - partly met: Icp 26.6 µA at the tt lock point (17.6 to 51.1 µA over corners), R 1.93 kΩ, C1 140 pF, C2 7.24 pF, MIM 97,600 µm²; resistor share 2.9 / 4.1 / 1.7 ps on the extraction, over 4 at ss_hot (jitter bench, CI run of 2dc576b, estimate); the jitter row is met; ``R9-resistor-share``
    * - R10
      - Ten reference cycles on transistors started in lock cannot give the loop rows: the divider
        has no reset and a 0.3 % frequency error still leaves 79 ps after 0.5 us.
@@ -379,8 +379,11 @@ or a mode change is at risk, and *low* where only the record or the run time is 
        lasting fix is a DC path for d2s's bias diode.
      - ``make crossings``, osc bench at three corners
      - partly done: with 3e8 every range row met at the 18 conditions of tt, ss_hot and ff_cold and at
-       ss_cold (osc bench, ``signoff sim`` at d366fab's deck); the other four crossings ran with 1e9,
-       and the sign-off has not yet run with 3e8
+       ss_cold (osc bench, ``signoff sim`` at d366fab's deck), and in the CI runs of b5595b3 to
+       a7faa78. On the extraction the same tt, 1.14 V, 27 °C run stalled again in a whole sign-off
+       (2026-12-22): the deck started ckp at 1.2 V, above the 1.14 V supply. It now starts at vdd
+       (``doc/notes/osc-extraction-start.md``), and every range row is met at the 18 conditions (CI
+       run of 2dc576b). The other four crossings ran with 1e9
    * - C3
      - At ss_hot_bcs the gate bench's power-up case named a slice one point longer than its burst, and
        the ngspice warning voided the run.

@@ -7,11 +7,12 @@ rollingrate is a per-tile clock PLL for the compute tiles of a many-core acceler
 charge pump takes its current from the same Vbn, so the loop gain does not follow N. Eight bands,
 chosen by a band search with the filter held at a preset, cover the range at every corner.
 
-The whole analog loop is on transistors and locks at 960 MHz at every corner. An edge-by-edge model,
-fitted from block simulations at each corner, gives the loop's bandwidth, peaking and hops, and a
-jitter bench estimates the random jitter from impulse sensitivity functions and device noise: 9.1 ps
-rms at the worst corner against the 12 ps row. The model follows the whole transistor loop through
-a reference phase step and a ratio step within 7 % of each step at every corner. The control logic
+The whole analog loop is on transistors, with the drawn vco's extraction in it, and locks at
+960 MHz at every corner. An edge-by-edge model, fitted from block simulations at each corner, gives
+the loop's bandwidth, peaking and hops, and a jitter bench estimates the random jitter from impulse
+sensitivity functions and device noise: 8.4 ps rms at the worst corner against the 12 ps row. The
+model follows the whole transistor loop through a reference phase step and a ratio step within 5 %
+of each step at every corner. The control logic
 `rr_ctrl` (`rtl/`) is written in SystemVerilog, checked by its own testbenches and a reset test in
 Icarus, closed around the model in a cocotb bench, and routed by the kit's stock OpenROAD flow with
 no negative slack at its slow and fast corners. The macro is rated for ref edges as slow as
@@ -52,77 +53,81 @@ output drives the PFD and the fdiv pin through separate cells, so neither the so
 pin's load moves the lock point.
 The control window is declared once, in `analog/window.spice`. The bias generator passes vctrl
 itself to the ring's loads as vbp and sets vbn with its replica, and the pump runs at three times
-the current of the first cut (about 24 µA at tt) into a filter of R 1.93 kΩ, C1 140 pF and C2 7.2 pF.
-Every ring device is four parallel copies of the first cut's (6 dB less phase noise at the same
-frequencies, 4.5 mW), and the divider's 2/3 cells keep two TSPC flip-flops and a latch each.
+the current of the first cut (about 25 µA at vpre at tt) into a filter of R 1.93 kΩ, C1 140 pF and
+C2 7.2 pF. Every ring device is four parallel copies of the first cut's (6 dB less phase noise at
+the same frequencies; the drawn vco draws 6.6 mW at the tt lock point, ring and bias generator
+together), and the divider's 2/3 cells keep two TSPC flip-flops and a latch each.
 The model is in `model/` (its page is `model/README.md`), and the search and lock timing that it
 shares with the logic is declared in `rtl/rr_timing.svh`. The logic's manual, with its blocks,
 sequence and register table, is `rtl/README.md`.
 
 ## Results
 
-Every figure is a transistor simulation of the schematic netlists with their estimated wire loads,
-a figure of the fitted model, an RTL simulation, the routed logic's reports, or an estimate, as the
-table says. The drawn vco's extraction is judged only in its own configuration so far. The figures
-come from the sign-off run of commit a7faa78 that `.ci/run` made on a clean clone on 2026-12-22 (`signoff run signoff/rollingrate.toml`: 53.9 min and 367.0 CPU-minutes on
-8 cores, the whole of `.ci/run` 57.1 min), which ended in SIGNOFF PASS, and from
-`signoff run signoff/vco.toml` beside it (SIGNOFF PASS: DRC, LVS, extraction, vco_fmax and the planted layout fault). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator rows over
-1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt (from vpre in the band
-of the model's band search) and the specification's two runs (the model's settling run, then the
-transistor loop started in lock) at ss_hot and ff_cold, with ref at its rated 1 ns edges and 100 fF
-on fdiv. `doc/datasheet.md` gives every corner.
+The drawn vco is simulated from its capacitance-only extraction in every bench that holds it (kind
+"extraction" below), and the other blocks from their schematics with estimated wire loads. The
+other kinds are a figure of the fitted model, an RTL simulation, the routed logic's reports, or an
+estimate, as the table says. The figures come from the sign-off run of commit 2dc576b that
+`.ci/run` made on a clean clone on 2026-12-22 (`signoff run signoff/rollingrate.toml`: 37.1 min
+and 229.9 CPU-minutes on 8 cores, the whole of `.ci/run` 39.7 min), which ended in SIGNOFF PASS,
+and from `signoff run signoff/vco.toml` beside it (SIGNOFF PASS: DRC, LVS, extraction, vco_fmax and
+the planted layout fault). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator
+rows over 1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt (from vpre in
+the band of the model's band search) and the specification's two runs (the model's settling run,
+then the transistor loop started in lock) at ss_hot and ff_cold, with ref at its rated 1 ns edges
+and 100 fF on fdiv. `doc/datasheet.md` gives every corner.
 
 | row | limit | worst | where | bench, kind |
 |---|---|---|---|---|
-| range_low | ≤ 512 MHz | 428.2 MHz | ff_cold, 125 °C, 1.26 V | osc, schematic |
-| range_high | ≥ 960 MHz | 1820.2 MHz | ss_hot, 27 °C, 1.14 V | osc, schematic |
-| band_overlap | ≥ 10 % | 49.1 % | ff_cold, 125 °C, 1.26 V | osc, schematic |
-| lock_typical, lock_corners | 1 | 1 at every corner (tt 0.88 µs after hold release) | all | loop, schematic |
-| spur (stretch −35) | ≤ −32 dBc | −67.8 dBc | ff_cold | loop, schematic |
-| tie | ≤ 20 ps p-p | 4.2 ps | ff_cold | loop, schematic |
-| static_phase | ≤ 150 ps | 80.0 ps | ss_hot | loop, schematic |
-| power | ≤ 14 mW, tt | 10.01 mW | tt | loop, schematic |
-| pump_offset | ≤ 150 ps, 30 seeds | 85.4 ps | tt | pump, schematic |
-| bw_low, bw_high | 1.5–5 MHz | 1.97 to 4.43 MHz | ss_hot, ff_cold | model |
-| peaking | ≤ 3 dB | 1.99 dB | ss_hot | model |
-| hop_settle | ≤ 3 µs | 1.11 µs | ss_hot | model |
-| band_hop (stretch) | ≤ 8 µs | 1.76 µs | all | model |
-| agree_phase, agree_freq | ≤ 20 % | 6.61 %, 3.15 % | ss_hot | agree, model against schematic |
-| jitter | ≤ 12 ps rms | 9.1 ps (6.3 at tt, 4.0 at ff_cold) | ss_hot | jitter, estimate |
-| gain_split (own row, V9) | ≤ 5 % | 0.43 % | ff_cold | jitter, schematic |
+| range_low | ≤ 512 MHz | 370.5 MHz | ff_cold, 125 °C, 1.26 V | osc, extraction |
+| range_high | ≥ 960 MHz | 1671.5 MHz | ss_hot, 27 °C, 1.14 V | osc, extraction |
+| band_overlap | ≥ 10 % | 46.9 % | ff_cold, 125 °C, 1.26 V | osc, extraction |
+| lock_typical, lock_corners | 1 | 1 at every corner (tt 0.86 µs after hold release) | all | loop, extraction |
+| spur (stretch −35) | ≤ −32 dBc | −64.4 dBc | ff_cold | loop, extraction |
+| tie | ≤ 20 ps p-p | 3.0 ps | ff_cold | loop, extraction |
+| static_phase | ≤ 150 ps | 85.4 ps | ss_hot | loop, extraction |
+| power | ≤ 14 mW, tt | 10.74 mW | tt | loop, extraction |
+| pump_offset | ≤ 150 ps, 30 seeds | 109.4 ps | tt | pump, extraction |
+| bw_low, bw_high | 1.5–5 MHz | 1.99 to 4.31 MHz | ss_hot, ff_cold | model, fitted from the extraction |
+| peaking | ≤ 3 dB | 1.98 dB | ss_hot | model, fitted from the extraction |
+| hop_settle | ≤ 3 µs | 1.11 µs | ss_hot | model, fitted from the extraction |
+| band_hop (stretch) | ≤ 8 µs | 1.76 µs | all | model, fitted from the extraction |
+| agree_phase, agree_freq | ≤ 20 % | 4.04 %, 2.79 % | ss_hot | agree, model against the extraction |
+| jitter | ≤ 12 ps rms | 8.4 ps (5.8 at tt, 3.5 at ff_cold) | ss_hot | jitter, estimate on the extraction |
+| gain_split (own row, V9) | ≤ 5 % | 0.23 % | tt | jitter, extraction |
 | logic_failures, logic_hops, logic_refstop | 0, ≥ 14, 1 | 0, 14, 1 | tt | logic, RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | | logic, RTL |
-| hold_drift (own row, D3) | ≤ 5 mV | 0.067 mV | ff_cold | hold, schematic |
-| div_count (own row, D12) | 0 miscounts | 0 (at 3175 / 2237 / 4695 MHz) | all | divck, schematic |
+| hold_drift (own row, D3) | ≤ 5 mV | 0.067 mV | ff_cold | hold, extraction |
+| div_count (own row, D12) | 0 miscounts | 0 (at 2852 / 2047 / 4141 MHz) | all | divck, extraction |
 | div_hops (own row, R11) | 0 wrong-way periods | 0 over the 14 adjacent changes | all | divhop, schematic |
 | gate_pulse (own row, D6, S3, V7) | ≥ 45 % | 46.3 % | ff_cold | gate, schematic |
 | gate_power_up (own row, V7) | 0 pulses | 0 | all | gate, schematic |
-| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 4.82 µW (5.79 at ff_cold) | tt | standby, schematic |
-| release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.091 edge | ss_hot | release, schematic |
+| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 4.87 µW (5.80 at ff_cold) | tt | standby, extraction |
+| release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.092 edge | ss_hot | release, extraction |
 | win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 47.2, 35.4 to 43.4 mV | all | win, schematic |
 | win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 14.0 µW, 0.08 fC | ff_cold, ss_hot | win, schematic |
-| firmware_failures, firmware_ratios | 0, ≥ 8 | 0, 8 (24 confirmations within 0.115 % of N·fref) | tt | firmware, RTL around the model |
+| firmware_failures, firmware_ratios | 0, ≥ 8 | 0, 8 | tt | firmware, RTL around the model |
 | flow_setup, flow_hold | ≥ 0 ns | 0.0958 ns, 0.0548 ns | slow and fast Liberty | flow, routed logic |
 | flow_drc, flow_lvs | 0, 0 | 0, 0 | | flow, routed logic |
-| vco_fmax (own row, `signoff/vco.toml`) | ≥ 960 MHz | 1728.1 MHz | ss_hot | vco, extracted |
+| vco_fmax (own row, `signoff/vco.toml`) | ≥ 960 MHz | 1728.1 MHz | ss_hot | vco, extraction |
 | vco_area (stretch) | ≤ 12000 µm² | 28633 µm² (missed) | | vco, layout |
 
-The jitter estimate at ss_hot is 7.2 ps from the ring, 4.5 from the filter resistor, 3.1 from the
+The jitter estimate at ss_hot is 6.8 ps from the ring, 4.1 from the filter resistor, 2.4 from the
 bias generator and 0.9 from the pump. The four planted faults (the pump's tail mismatch, C1 drawn at
 C2's size, the watchdog raising hold together with closing the gate, and in the drawn vco a tail's
 drain stubs taken to the neighbouring stage's track) are caught by pump_offset, peaking,
-logic_failures and the vco's LVS. The run-time budget (200 CPU-minutes and 45 minutes on 8 cores) is
-missed, and so are the architecture's budgets for the ring's power and share, the filter resistor's
-share and the bias generator's noise and power. All stand in `signoff/pending` with their figures,
-beside every row not built yet.
+logic_failures and the vco's LVS. The run-time budget is met in wall time (37.1 of 45 minutes on 8 cores)
+and missed in CPU-minutes (229.9 against 200), and the architecture's budgets for the vco's power, the ring's and the filter resistor's
+jitter shares and the bias generator's noise are missed. All stand in `signoff/pending` with their
+figures, beside every row not built yet. `signoff run --release` was tried (RELEASE_STATE).
 
-Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench,
-`make tuning`, drawn before the ring's four copies, which run 0.4 to 1.6 % faster),
-`doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold release at tt, loop bench, CI run of
-819b513, before the rated pins), `doc/plots/agree.png` (the model against the transistors on the
-phase step and the ratio step at ss_hot, agree bench, CI run of ceb9c92, before the rated pins), `doc/plots/lock_behav.png` (the behavioural reference
-deck), `doc/plots/gate.png` (the clock gate opening and closing, gate bench), `doc/plots/phase_noise.png` (output phase noise by source at tt,
-jitter bench, estimate), `doc/plots/vco_layout.png` (the drawn vco, `make layout-png`) and
+Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench
+on the extraction, `make tuning`), `doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold
+release at tt, loop bench on the extraction, CI run of 2dc576b), `doc/plots/agree.png` (the model
+against the transistors on the phase step and the ratio step at ss_hot, agree bench on the
+extraction, CI run of 2dc576b), `doc/plots/lock_behav.png` (the behavioural reference deck),
+`doc/plots/gate.png` (the clock gate opening and closing, gate bench, schematic),
+`doc/plots/phase_noise.png` (output phase noise by source at tt, jitter bench on the extraction,
+estimate, `make phase-noise`), `doc/plots/vco_layout.png` (the drawn vco, `make layout-png`) and
 `doc/plots/logic_layout.png` (the routed logic, `make flow`).
 
 ## Commands
@@ -156,9 +161,8 @@ KLayout (and `PYTHON_EXE`, a Python with its `klayout` module), OpenROAD with it
 `FLOW_HOME`, Icarus, Verilator, Yosys (with `read_slang`), gcc and the IHP SG13G2 kit under
 `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-(`signoff/pending`), which CI prints. Both configurations now end in SIGNOFF PASS, yet the pending
-list still holds what the sign-off does not judge yet (the drawn vco's extraction in the loop) and
-the architecture's budgets that are missed. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
+(`signoff/pending`), which CI prints. Both configurations end in SIGNOFF PASS, yet the pending list
+still holds the architecture's budgets that are missed and the work not built yet. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
 into a venv that `.ci/run` makes.
 
 ## Documents

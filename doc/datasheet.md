@@ -2,13 +2,15 @@
 
 rollingrate is a per-tile clock PLL in IHP SG13G2 1.2 V core devices: an integer-N charge-pump loop
 with fref = 64 MHz and fout = N·fref for N = 8..15 (512–960 MHz), from 1.14 to 1.26 V and −40 to
-125 °C. Every figure below comes from the schematic netlists with their estimated wire loads
-(`cparasitic`), except those of the drawn vco's own section, which come from its extraction. Unless
-a row says otherwise, a figure comes from the sign-off run of commit a7faa78 that `.ci/run` made on a clean clone on 2026-12-22 (`signoff run signoff/rollingrate.toml`, called "the
-CI run" below, SIGNOFF PASS), or, for the drawn vco, from `signoff run signoff/vco.toml` in the same
-CI run. Each figure names its bench and says whether it is a transistor simulation of the schematic
-or of the extraction, a figure of the fitted model, an RTL simulation, the routed logic's reports,
-or an estimate.
+125 °C. The drawn vco (ring and bias generator) is simulated from its capacitance-only extraction
+in every bench that holds it, and the other blocks from their schematic netlists with their
+estimated wire loads (`cparasitic`). A figure is marked "extraction" when its bench holds the vco
+and "schematic" when it does not. Unless a row says otherwise, a figure comes from the sign-off run
+of commit 2dc576b that `.ci/run` made on a clean clone on 2026-12-22 (`signoff run
+signoff/rollingrate.toml`, called "the CI run" below), or, for the drawn vco alone, from
+`signoff run signoff/vco.toml` in the same CI run. Each figure names its bench and says whether it
+is a transistor simulation, a figure of the fitted model, an RTL simulation, the routed logic's
+reports, or an estimate.
 
 ## Macro pins (`analog/pll_top`)
 
@@ -36,10 +38,10 @@ ref passes through an input stage of kit cells (a sg13g2_nor2_1 with its inputs 
 sg13g2_inv_2) before it reaches the PFD and the window comparators, and the divider's output drives
 the PFD and the fdiv pin through separate cells. The load on fdiv therefore changes only the pin
 driver's own delay (120 ps at tt at the rated load, ref-edge deck), not the lock point at the PFD.
-At the rated 1 ns edges and 100 fF, fdiv follows ref at the pins by 64.4 ps at tt, 80.0 ps at ss_hot
-and 40.8 ps at ff_cold (loop bench, schematic, CI run). Faster ref edges move fdiv earlier,
-by 78, 106 and 45 ps at 0.1 ns (ref-edge deck, `make ref-edge`, schematic). With 3 ns edges, outside
-the rating, the loop at tt locked at 71.7 ps (`make ref-edge-loop`).
+At the rated 1 ns edges and 100 fF, fdiv follows ref at the pins by 65.8 ps at tt, 85.4 ps at ss_hot
+and 47.1 ps at ff_cold (loop bench, extraction, CI run). Faster ref edges move fdiv earlier,
+by 78, 106 and 45 ps at 0.1 ns (ref-edge deck, `make ref-edge`, schematic, before the extraction). With
+3 ns edges, outside the rating, the loop at tt locked at 71.7 ps (`make ref-edge-loop`, schematic).
 
 The control logic `rr_ctrl` drives en, hold, band, p and clk_en and reads fdiv, near_lo and near_hi;
 its bus registers and sequence are described in `rtl/README.md`. The safe state out of reset is en = 0, hold = 1, clk_en = 0. The divider has no reset, so the
@@ -56,12 +58,12 @@ opens it 60 ns after en with no pulse before and none under 46.3 % of the period
 
 | en = 0, hold = 1, ref at 64 MHz | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| supply power (row standby_power: ≤ 10 µW at tt) | 4.82 µW | 5.14 µW | 5.79 µW | standby |
+| supply power (row standby_power: ≤ 10 µW at tt) | 4.87 µW | 5.19 µW | 5.80 µW | standby, extraction |
 
 The standby bench drives ref with the rated 1 ns edges and averages the supply current over 32
 reference cycles. With
 100 ps edges behind two kit inverters, as the bench drove ref before, the macro drew 4.49, 4.96 and
-4.84 µW (CI run of b5595b3). Most of the standby power is ref's input stage and the comparators'
+4.84 µW (CI run of b5595b3, schematic). Most of the standby power is ref's input stage and the comparators'
 clocked inputs switching at 64 MHz, since ref keeps running. Without them the macro drew 0.67 µW at tt and 1.37 µW at ss_hot
 (standby bench, `signoff sim` at 7be0c04, before the input stage was merged).
 
@@ -69,12 +71,12 @@ When en rises, hold pulls vctrl from VDD to vpre through the ladder, the hold sw
 The logic holds vctrl at vpre for 384 reference cycles from en before a search's first band, so the
 first band-search count starts 432 cycles after en. The table gives vctrl's distance from vpre
 there, the error it makes in that 32-cycle count, and the earliest start that keeps the error within
-half an fdiv edge (release bench, schematic, CI run; `doc/notes/lf-release-settling.md`).
+half an fdiv edge (release bench, extraction, CI run; `doc/notes/lf-release-settling.md`).
 
 | release of en | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| vctrl − vpre at 432 cycles | 0.10 mV | 0.86 mV | 0.005 mV | release |
-| error of the first count (row release_count: ≤ 0.5 edge) | 0.012 edge | 0.091 edge | 0.0006 edge | release |
+| vctrl − vpre at 432 cycles | 0.10 mV | 0.87 mV | 0.006 mV | release |
+| error of the first count (row release_count: ≤ 0.5 edge) | 0.011 edge | 0.092 edge | 0.0004 edge | release |
 | first count start within 0.5 edge | 224 cycles | 312 cycles | 160 cycles | release |
 
 ## Oscillator
@@ -82,14 +84,14 @@ half an fdiv edge (release bench, schematic, CI run; `doc/notes/lf-release-settl
 The ring has three symmetric-load cells, each a base segment and binary-weighted segments switched
 by band[2:0], and every device is four parallel copies of the first cut's, which lowers the ring's
 phase noise by 6 dB at the same frequencies. `doc/plots/tuning.png` shows the eight bands at seven
-points across the window at tt, 1.2 V and 27 °C (osc bench, `make tuning`, schematic). There Kvco
-at vpre rises from 1.5 GHz/V in band 0 to 6.1 GHz/V in band 7, and every band spans about three to
-one in frequency.
+points across the window at tt, 1.2 V and 27 °C (osc bench, `make tuning`, extraction). There Kvco at vpre rises
+from 1.4 GHz/V in band 0 to 5.6 GHz/V in band 7, and every band spans about three to one in
+frequency.
 
 | quantity | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| ring supply at the N = 15 lock point, converter on its own supply | 4.51 mW | 4.32 mW | 4.58 mW | jitter |
-| highest ring frequency (band 7, window's fast end) | 2646 MHz | 1864 MHz | 3912 MHz | divck |
+| vco supply (ring and bias generator) at the N = 15 lock point, converter on its own supply | 6.62 mW | 5.78 mW | 7.99 mW | jitter, extraction |
+| highest ring frequency (band 7, window's fast end) | 2377.0 MHz | 1705.8 MHz | 3450.7 MHz | divck, extraction |
 
 ### Drawn vco
 
@@ -98,8 +100,10 @@ signed off alone by `signoff run signoff/vco.toml`: no DRC error in the kit's de
 against `analog/lvs/vco.spice` (the schematic without its estimated wire loads), and the row below
 on the capacitance-only extraction (SIGNOFF PASS, 2026-12-22, `doc/notes/vco-layout.md`). The
 extracted ring runs at 0.87 to 0.95 of the schematic with its wire loads, because its nodes carry
-249 to 313 fF of wiring against the 140 fF estimated. Every other figure of this datasheet still
-comes from the schematic, since the models configuration does not yet read the extraction.
+249 to 313 fF of wiring against the 140 fF estimated. The models configuration simulates this
+extraction in every bench that holds the vco, with each device's fingers merged into one instance
+(`make extract`, `doc/notes/vco-extraction-models.md`). The bands were not re-centred: on the
+extraction every row of the oscillator bench is met at its 18 conditions (next section).
 
 | quantity | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -114,19 +118,19 @@ across the block's width to its spine.
 ## Loop
 
 The loop values are the ones that the model bench measured in the CI run by simulating each block
-at the corner (an AC run of `lf`, operating points of `cp` with `bias`, a transient of `pfd` driving
-`cp` through kit inverters). The lock point at 960 MHz comes from the jitter bench's own ring
-transients in the same run.
+at the corner (an AC run of `lf`, operating points of `cp` with the vco's bias generator, a transient
+of `pfd` driving `cp` through kit inverters, and the vco's bands). The lock point at 960 MHz comes
+from the jitter bench's own ring transients in the same run. Both hold the vco's extraction.
 
 | quantity | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| Icp at vpre | 25.2 µA | 16.5 µA | 43.9 µA | model (fit) |
-| Icp at the N = 15 lock point | 23.2 µA | 15.7 µA | 43.3 µA | jitter |
+| Icp at vpre | 25.2 µA | 16.4 µA | 43.9 µA | model (fit) |
+| Icp at the N = 15 lock point | 26.6 µA | 17.6 µA | 51.1 µA | jitter |
 | R | 1.93 kΩ | 2.16 kΩ | 1.73 kΩ | model (fit) |
 | C1, C2 | 139.9, 7.24 pF | 153.9, 7.97 pF | 126.0, 6.52 pF | model (fit) |
 | PFD reset pulse with the pump as load | 198 ps | 245 ps | 157 ps | model (fit) |
-| bias tracking lag | 0.74 ns | 1.21 ns | 0.50 ns | model (fit) |
-| N = 15: band, lock vctrl, Kvco | 3, 0.407 V, 3.69 GHz/V | 5, 0.379 V, 3.61 GHz/V | 1, 0.414 V, 3.17 GHz/V | jitter |
+| bias tracking lag | 0.89 ns | 1.26 ns | 0.66 ns | model (fit) |
+| N = 15: band, lock vctrl, Kvco | 3, 0.379 V, 3.40 GHz/V | 5, 0.357 V, 3.37 GHz/V | 1, 0.373 V, 2.84 GHz/V | jitter |
 
 The filter is rppd and cap_cmim, both capacitors returned to VDD: C1 is 232 and C2 is 12 units of
 20 × 20 µm (97,600 µm² of MIM, `analog/lf.sch`). The control window runs from 0.20·VDD (fast end) to
@@ -134,7 +138,7 @@ The filter is rppd and cap_cmim, both capacitors returned to VDD: C1 is 232 and 
 vctrl through the bias generator's pass gate and add 0.2 to 0.64 pF to C2, which the model's fit of
 `lf` alone does not see (estimate: under 0.5 % on the bandwidth).
 
-## Specification rows (CI run, schematic)
+## Specification rows (CI run, extraction)
 
 The loop bench makes a full acquisition at tt: the model, fitted at the corner, makes the band
 search at vpre, and the transistor loop, held at vpre in that band, is released and acquires lock,
@@ -146,45 +150,46 @@ corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | band (the model's band search at the corner) | | 3 | 5 | 1 | loop |
-| model's settling run: lock / settled after release | | 0.99 / 1.16 µs | 0.99 / 1.38 µs | 0.99 / 0.98 µs | loop, model |
+| model's settling run: lock / settled after release | | 0.99 / 1.14 µs | 0.99 / 1.80 µs | 0.99 / 1.03 µs | loop, model |
 | lock_typical, lock_corners (locked) | 1 | 1 | 1 | 1 | loop |
-| lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.88 / 1.33 µs | 0.75 / 0.98 µs | 0.11 / 0.48 µs | loop |
-| start phase and first vctrl step (two runs) | | | −250 ps, +0.51 mV | −250 ps, +1.40 mV | loop |
+| lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.86 / 0.99 µs | 0.70 / 0.92 µs | 0.40 / 0.58 µs | loop |
+| start phase and first vctrl step (two runs) | | | −250 ps, +0.52 mV | −251 ps, +1.53 mV | loop |
 | first three fdiv periods | N = 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | loop |
-| spur_dbc | ≤ −32 (stretch −35) | −72.6 | −79.9 | −67.8 | loop |
-| tie_pp_ps | ≤ 20 | 1.5 | 2.2 | 4.2 | loop |
-| static_phase_ps (fdiv after ref at the pins) | ≤ 150 | 64.4 | 80.0 | 40.8 | loop |
-| of it, PFD input skew / pump up-minus-dn width skew | | +73.8 / −9.4 ps | +86.7 / −6.8 ps | +43.1 / −2.3 ps | loop |
-| vctrl_ripple_mv (D13) | | 0.31 | 0.29 | 0.43 | loop |
-| power_mw | ≤ 14 (tt) | 10.01 | 8.91 | 11.62 | loop |
-| time steps, run time, cost of a step | | 101,625, 2265 s, 22.3 ms | 80,605, 1737 s, 21.1 ms | 69,122, 1667 s, 23.6 ms | loop |
-| fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 291.1 | 195.6 | 428.2 | osc |
-| fmax_mhz, lowest of the 6 | ≥ 960 | 2344.8 | 1820.2 | 3048.8 | osc |
-| overlap_min_pct, lowest of the 6 | ≥ 10 | 64.4 | 85.1 | 49.1 | osc |
-| bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.71 / 3.35 | 1.97 / 2.23 | 3.67 / 4.43 | model |
-| peaking_max_db | ≤ 3 | 1.85 | 1.99 | 1.77 | model |
-| hop_settle_us, slowest same-band hop | ≤ 3 | 0.87 | 1.11 | 0.72 | model |
+| spur_dbc | ≤ −32 (stretch −35) | −73.4 | −77.9 | −64.4 | loop |
+| tie_pp_ps | ≤ 20 | 0.9 | 1.7 | 3.0 | loop |
+| static_phase_ps (fdiv after ref at the pins) | ≤ 150 | 65.8 | 85.4 | 47.1 | loop |
+| of it, PFD input skew / pump up-minus-dn width skew | | +72.9 / −7.2 ps | +83.8 / +1.6 ps | +40.5 / +6.6 ps | loop |
+| vctrl_ripple_mv (D13) | | 0.38 | 0.37 | 0.75 | loop |
+| power_mw | ≤ 14 (tt) | 10.74 | 9.44 | 12.73 | loop |
+| time steps, run time, cost of a step | | 82,503, 1065 s, 12.9 ms | 78,226, 997 s, 12.5 ms | 68,912, 917 s, 13.0 ms | loop |
+| fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 260.2 | 181.4 | 370.5 | osc |
+| fmax_mhz, lowest of the 6 | ≥ 960 | 2094.9 | 1671.5 | 2658.1 | osc |
+| overlap_min_pct, lowest of the 6 | ≥ 10 | 62.4 | 83.0 | 46.9 | osc |
+| bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.74 / 3.08 | 1.99 / 2.17 | 3.58 / 4.31 | model |
+| peaking_max_db | ≤ 3 | 1.84 | 1.98 | 1.80 | model |
+| hop_settle_us, slowest same-band hop | ≤ 3 | 0.89 | 1.11 | 0.72 | model |
 | band_hop_relock_us (stretch) | ≤ 8 | 1.76 | 1.76 | 1.76 | model |
-| phase_step_err_pct, model against transistors | ≤ 20 | 3.72 | 6.61 | 1.92 | agree |
-| freq_step_err_pct, model against transistors | ≤ 20 | 2.70 | 3.15 | 2.08 | agree |
-| rj_ps_rms (estimate, next section) | ≤ 12 | 6.3 | 9.1 | 4.0 | jitter |
-| gain through the bias generator against Kvco (V9, own row gain_split) | ≤ 5 % | 0.29 % | 0.10 % | 0.43 % | jitter |
-| offset_ps, 30 mismatch seeds (tt only) | ≤ 150 | 11.4 to 85.4 | | | pump |
-| up/dn match at vwlo, vwhi, worst seed (D1) | ≤ 10 % | 8.7 % | | | pump |
-| replica swing error at the window ends, worst seed (D1) | ≤ 5 % | 0.67 % | | | pump |
-| Icp at vpre over the 30 seeds | | 19.2 to 30.5 µA | | | pump |
-| drift_mv with hold = 1 (D3) | ≤ 5 | 0.0078 | 0.031 | 0.067 | hold |
-| miscounts at 1.2 × the ring's highest frequency (D12) | 0 | 0 at 3175 MHz | 0 at 2237 MHz | 0 at 4695 MHz | divck |
-| wrong-way periods over the 14 adjacent ratio changes launched at fdiv's fall (R11) | 0 | 0 | 0 | 0 | divhop |
-| near_lo sets above vwlo / near_hi sets below vwhi (D4) | 15–60 mV | 41.5 / 37.2 mV | 47.2 / 43.4 mV | 40.5 / 35.4 mV | win |
-| win power / charge on vctrl at each ref edge | ≤ 100 µW / ≤ 1 fC | 8.8 µW / 0.07 fC | 5.9 µW / 0.08 fC | 14.0 µW / 0.03 fC | win |
-| shortest gated-clock pulse, % of period, toggling and power-up cases (D6, V7) | ≥ 45 | 47.53 | 48.59 | 46.34 | gate |
-| clk_out pulses while the gate must be closed, four power-ups after a stopped ring (V7, own row gate_power_up) | 0 | 0 | 0 | 0 | gate |
-| duty at clk_out0 | 45–55 % | 50.8 | 50.9 | 51.0 | gate |
+| phase_step_err_pct, model against transistors | ≤ 20 | 2.61 | 4.04 | 1.89 | agree |
+| freq_step_err_pct, model against transistors | ≤ 20 | 1.78 | 2.79 | 1.80 | agree |
+| rj_ps_rms (estimate, next section) | ≤ 12 | 5.8 | 8.4 | 3.5 | jitter |
+| gain through the bias generator against Kvco (V9, own row gain_split) | ≤ 5 % | 0.23 % | 0.15 % | 0.07 % | jitter |
+| offset_ps, 30 mismatch seeds (tt only) | ≤ 150 | 7.7 to 109.4 | | | pump |
+| up/dn match at vwlo, vwhi, worst seed (D1) | ≤ 10 % | 9.7 % | | | pump |
+| replica swing error at the window ends, worst seed (D1) | ≤ 5 % | 0.56 % | | | pump |
+| Icp at vpre over the 30 seeds | | 18.9 to 30.8 µA | | | pump |
+| drift_mv with hold = 1 (D3) | ≤ 5 | 0.0076 | 0.032 | 0.067 | hold |
+| miscounts at 1.2 × the ring's highest frequency (D12) | 0 | 0 at 2852 MHz | 0 at 2047 MHz | 0 at 4141 MHz | divck |
+| wrong-way periods over the 14 adjacent ratio changes launched at fdiv's fall (R11), schematic | 0 | 0 | 0 | 0 | divhop |
+| near_lo sets above vwlo / near_hi sets below vwhi (D4), schematic | 15–60 mV | 41.5 / 37.2 mV | 47.2 / 43.4 mV | 40.5 / 35.4 mV | win |
+| win power / charge on vctrl at each ref edge, schematic | ≤ 100 µW / ≤ 1 fC | 8.8 µW / 0.07 fC | 5.9 µW / 0.08 fC | 14.0 µW / 0.03 fC | win |
+| shortest gated-clock pulse, % of period, toggling and power-up cases (D6, V7), schematic | ≥ 45 | 47.53 | 48.59 | 46.34 | gate |
+| clk_out pulses while the gate must be closed, four power-ups after a stopped ring (V7, own row gate_power_up), schematic | 0 | 0 | 0 | 0 | gate |
+| duty at clk_out0, schematic | 45–55 % | 50.8 | 50.9 | 51.0 | gate |
 
-The model's bandwidth spreads by at most 1.24:1 over N within a corner, because the pump's current
+The divhop, win and gate benches hold no vco, so their rows are simulations of the schematic. The
+model's bandwidth spreads by at most 1.20:1 over N within a corner, because the pump's current
 follows the ring's tail current (D5), and by 2.2:1 over the corners, where Icp at vpre moves from
-16.5 to 43.9 µA. The model's s-domain cross-check reads 3 to 6 % narrower than its modulation
+16.4 to 43.9 µA. The model's s-domain cross-check reads 3 to 6 % narrower than its modulation
 measure, the pump's sampling lag (D9). band_hop_relock_us is the lock detector's least time
 (settle plus two windows), because the loop acquires inside its first two windows.
 
@@ -194,24 +199,24 @@ The agree bench gives the model, fitted at the corner, and the whole transistor 
 steps in one transient from a locked start at N = 14 in N = 15's band: a reference phase step of
 Tref/8, then the ratio step 14 → 15 launched at fdiv's fall by a kit flip-flop. Each run lasts until
 the model's responses have stayed within 5 % of each step (`model/README.md`, section "Agreement
-with the transistors"). `doc/plots/agree.png` shows both loops at ss_hot in the CI run of ceb9c92,
-before the rated pins. Every figure below is from the CI run, schematic against model, with ref at
-1 ns edges and 100 fF on fdiv.
+with the transistors"). `doc/plots/agree.png` shows both loops at ss_hot in the CI run. Every
+figure below is from the CI run, the transistor loop on the vco's extraction against the model
+fitted from it, with ref at 1 ns edges and 100 fF on fdiv.
 
 | quantity | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | band (N = 15's) | | 3 | 5 | 1 |
-| ring in the macro against the ring bench at the start (`level_pct`) | | −0.14 % | −0.35 % | −0.09 % |
-| largest difference before the step (`start_err_ps`) | | 13.2 ps | 17.7 ps | 8.1 ps |
-| agree_phase: worst difference, at reference edge | ≤ 20 % | 3.72 %, 18 | 6.61 %, 19 | 1.92 %, 20 |
-| phase at the request edge, model / transistors | | 57.6 / 97.8 ps | 69.3 / 118.0 ps | 59.6 / 92.0 ps |
-| agree_freq: worst difference, in reference cycle | ≤ 20 % | 2.70 %, 55 | 3.15 %, 68 | 2.08 %, 42 |
-| first fdiv period of N = 15 (request at edge) | | 52 (51) | 64 (63) | 40 (39) |
-| transient: reference edges, time steps | | 97, 79,544 | 122, 99,683 | 75, 61,975 |
+| ring in the macro against the ring bench at the start (`level_pct`) | | −0.07 % | −0.21 % | −0.12 % |
+| largest difference before the step (`start_err_ps`) | | 6.7 ps | 9.7 ps | 7.7 ps |
+| agree_phase: worst difference, at reference edge | ≤ 20 % | 2.61 %, 19 | 4.04 %, 19 | 1.89 %, 6 |
+| phase at the request edge, model / transistors | | 64.0 / 107.0 ps | 71.2 / 118.5 ps | 60.5 / 91.2 ps |
+| agree_freq: worst difference, in reference cycle | ≤ 20 % | 1.78 %, 53 | 2.79 %, 67 | 1.80 %, 41 |
+| first fdiv period of N = 15 (request at edge) | | 50 (49) | 63 (62) | 39 (38) |
+| transient: reference edges, time steps | | 95, 78,776 | 120, 98,903 | 74, 61,948 |
 
-With the rated pins the phase step's largest difference lies near its peak, 18 to 20 edges after
-the step, and the transistors' phase at the request edge sits 32 to 49 ps after the model's, which
-leaves out the ref input stage and the fdiv drivers. The transistors' fdiv periods counted 14 up to
+With the rated pins the phase step's largest difference lies near its peak, 19 edges after the step
+at tt and ss_hot, and the transistors' phase at the request edge sits 31 to 47 ps after the
+model's, which leaves out the ref input stage and the fdiv drivers. The transistors' fdiv periods counted 14 up to
 the launch and 15 from the next period at every corner.
 
 ## Random jitter (estimate)
@@ -220,26 +225,29 @@ The jitter bench estimates the random jitter at 960 MHz from the ring's impulse 
 functions (36 charge kicks in one transient at the lock point), the ring's device noise from .noise
 at 16 instants of the cycle, and the pump's, the filter resistor's and the bias generator's noise at
 the lock point, all shaped by the model's closed loop at N = 15 and integrated from 10 kHz to
-32 MHz (`doc/notes/jitter-estimate.md`). ngspice has no periodic noise analysis, so every figure in
-this table is an estimate, from the CI run. The bias generator's share uses the ring's gains from
+32 MHz (`doc/notes/jitter-estimate.md`, `doc/notes/jitter-drawn-vco.md`). Every deck holds the
+vco's extraction. ngspice has no periodic noise analysis, so every figure in this table is an
+estimate, from the CI run. The bias generator's share uses the ring's gains from
 vbn and vbp, each from steps either side of the lock point, and their sum through the generator
 is checked against Kvco (row gain_split).
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| rj_ps_rms (total) | ≤ 12 ps | 6.3 | 9.1 | 4.0 |
-| ring share | | 4.9 | 7.2 | 3.1 |
-| filter resistor share | | 3.2 | 4.5 | 1.9 |
-| bias generator share | | 2.3 | 3.1 | 1.4 |
-| k_vbn / k_vbp at the lock point | | 1.22 / −2.93 GHz/V | 0.71 / −3.11 GHz/V | 1.42 / −2.33 GHz/V |
-| gain through the generator / Kvco | | 3.68 / 3.69 GHz/V | 3.60 / 3.61 GHz/V | 3.16 / 3.17 GHz/V |
+| rj_ps_rms (total) | ≤ 12 ps | 5.8 | 8.4 | 3.5 |
+| ring share | | 4.7 | 6.8 | 2.9 |
+| filter resistor share | | 2.9 | 4.1 | 1.7 |
+| bias generator share | | 1.7 | 2.4 | 1.0 |
+| k_vbn / k_vbp at the lock point | | 0.77 / −2.91 GHz/V | 0.29 / −3.15 GHz/V | 0.95 / −2.27 GHz/V |
+| gain through the generator / Kvco | | 3.39 / 3.40 GHz/V | 3.36 / 3.37 GHz/V | 2.84 / 2.84 GHz/V |
 | pump share | | 0.7 | 0.9 | 0.5 |
-| ring, free-running, at 1 MHz offset | | −93.5 dBc/Hz | −91.7 dBc/Hz | −95.3 dBc/Hz |
-| bias generator, referred to vctrl through the ring's frequency, 32 MHz / 1 MHz | | 2.8 / 3.9 nV/√Hz | 3.6 / 4.3 nV/√Hz | 2.1 / 3.9 nV/√Hz |
+| ring, free-running, at 1 MHz offset | | −93.6 dBc/Hz | −92.0 dBc/Hz | −95.6 dBc/Hz |
+| bias generator, referred to vctrl through the ring's frequency, 32 MHz / 1 MHz | | 2.7 / 3.2 nV/√Hz | 3.5 / 3.7 nV/√Hz | 2.0 / 3.2 nV/√Hz |
 
-The row is met at every corner, with 2.9 ps to spare at ss_hot, the corner with the lowest pump
-current and bandwidth. The ring's share is still the largest, above the architecture's 4 ps budget
-for it, and the filter resistor's share is 4.5 ps at ss_hot against its 4 ps. The estimate leaves out
+The row is met at every corner, with 3.6 ps to spare at ss_hot, the corner with the lowest pump
+current and bandwidth. On the extraction the ring locks 22 to 41 mV lower than on the schematic,
+with a Kvco 7 to 10 % lower and more pump current, so every share falls. The ring's share is still
+the largest, above the architecture's 4 ps budget for it, and the filter resistor's share is 4.1 ps
+at ss_hot against its 4 ps. The estimate leaves out
 the converter, the divider and the buffers. `doc/plots/phase_noise.png` shows the output phase noise
 by source at tt (`make phase-noise`).
 
@@ -279,66 +287,67 @@ within 0.115 % of N·fref (`signoff sim` at d982d6d).
 ## Bias generator
 
 The `bias_noise` bench refers the noise at vbn to vctrl through vbn's own gain from vctrl, the
-measure of the architecture's budget. Its figures come from `signoff sim signoff/rollingrate.toml
-bias_noise` runs of the committed bench with the ring of four copies on 2026-12-21 (the bench has no
-row, so the CI run does not run it).
+measure of the architecture's budget, with the drawn vco's extraction. Its figures come from
+`signoff sim signoff/rollingrate.toml bias_noise` runs of the committed bench at 2dc576b on
+2026-12-22 (the bench has no row, so the CI run does not run it). The drawn vco has one supply, so
+the power in the table is the generator's and the ring's standing current together, at the
+operating point, and the generator's 3 mW budget can no longer be read alone.
 
 | figure | budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| white noise (32 MHz) | ≤ 8 nV/√Hz | 6.2 | **9.06** | 4.6 |
-| noise at 1 MHz | ≤ 20 nV/√Hz | 15.2 | 18.4 | 13.3 |
-| power in the lock region / at vwlo | ≤ 3 mW | 1.66 / 2.27 mW | 1.13 / 1.51 mW | 2.64 / **3.58** mW |
-| tracking bandwidth | ≥ 10 × the loop's | 94 MHz | 37 MHz | 195 MHz |
+| white noise (32 MHz) | ≤ 8 nV/√Hz | 6.50 | **9.77** | 4.74 |
+| noise at 1 MHz | ≤ 20 nV/√Hz | 15.2 | 18.5 | 13.3 |
+| vco power at the operating point, in the lock region / at vwlo | | 7.30 / 10.91 mW | 4.80 / 7.12 mW | 12.01 / 17.73 mW |
+| tracking bandwidth, its peaking | ≥ 10 × the loop's | 85 MHz, 2.2 dB | 44 MHz, 0.5 dB | 136 MHz, 4.7 dB |
 
 The jitter bench refers the same noise through the ring's frequency, where vbp follows vctrl and part
 of vbn's noise cancels, and reads it two to three times lower (previous section).
 
 ## What was run and what was not
 
-Run in the CI run of a7faa78, at tt, ss_hot and ff_cold: the osc bench at 18 supply and temperature
-conditions a corner, the loop bench (tt: the full acquisition from vpre in the model's band; ss_hot
-and ff_cold: the two runs) and the agree bench, both with ref at 1 ns edges and 100 fF on fdiv, the
-model bench with its block fits, the jitter bench, the hold, divck, divhop, gate, win, standby and
-release benches, the pump bench over 30 mismatch seeds at tt, the logic bench at tt (the reset test
-and 24 cocotb cases of `rr_ctrl` in Icarus closed around the model fitted at tt, and at −40 and
-125 °C for the ring alone), the firmware bench, the flow bench, and the three planted faults of the
-models configuration (`cp_tail_mismatch`, caught by pump_offset; `lf_c1_small`, C1 drawn at C2's
-size, caught by peaking; `logic_hold_with_gate`, the watchdog raising hold together with closing the
-gate, caught by logic_failures). Beside it, `signoff run signoff/vco.toml` ran the drawn vco's DRC,
-LVS, extraction and row at the three corners, and its planted fault `tail_wrong_track`, caught by
-LVS. `make rtl-test` (the logic's unit testbenches, Verilator lint, Yosys synthesis to 2125 generic
-cells) and `make layout` ran before them. Each block's own bench ran once at the five crossings of
-`doc/crossings.md` (`make crossings` at d4cf79b, on the schematic), with the pump's mismatch seeds
-left out there.
+Run in the CI run of 2dc576b, at tt, ss_hot and ff_cold, with the drawn vco's extraction in every
+bench that holds it: the osc bench at 18 supply and temperature conditions a corner, the loop bench
+(tt: the full acquisition from vpre in the model's band; ss_hot and ff_cold: the two runs) and the
+agree bench, both with ref at 1 ns edges and 100 fF on fdiv, the model bench with its block fits,
+the jitter bench, the hold, divck, standby and release benches, the pump bench over 30 mismatch
+seeds at tt, and on the schematic the divhop, gate and win benches. Also run: the logic bench at tt
+(the reset test and 24 cocotb cases of `rr_ctrl` in Icarus closed around the model fitted at tt, and
+at −40 and 125 °C for the ring alone), the firmware bench, the flow bench, and the three planted
+faults of the models configuration (`cp_tail_mismatch`, caught by pump_offset; `lf_c1_small`, C1
+drawn at C2's size, caught by peaking; `logic_hold_with_gate`, the watchdog raising hold together
+with closing the gate, caught by logic_failures). Beside it, `signoff run signoff/vco.toml` ran the
+drawn vco's DRC, LVS, extraction and row at the three corners, and its planted fault
+`tail_wrong_track`, caught by LVS. `make rtl-test` (the logic's unit testbenches, Verilator lint,
+Yosys synthesis to 2125 generic cells) and `make extract` ran before them. RELEASE_RUN_SENTENCE
 
-Not run: the loop, agree, jitter, model and every other bench of the models configuration on the
-drawn vco's extraction (it is prepared on a branch and read so far at tt only, outside CI), the
-crossings after d4cf79b, the flow's DRC density and extra rules on the final layout, and
-`signoff run --release`. The full acquisition on transistors ran at ss_hot and ff_cold only outside
-CI, on the ring of four copies and the previous divider, before win was added (`signoff sim` of the
-loop bench, 2026-12-21, locked at both; `doc/notes/ring-four-copies.md`). The jitter figures are
-estimates from impulse sensitivity and .noise, never from a noisy transient, and their decks do not
-hold win. The bias_noise bench ran only as `signoff sim` on the committed bench. The block powers of
-the architecture's budget are not measured one by one by a committed bench, except the ring's
-(jitter bench), the converter's and buffers' (gate bench, 0.24 and 1.10 mW at tt), the pump's (109 to
-166 µW over the 30 seeds at tt, pump bench), the bias generator's (bias_noise bench) and win's (win
-bench). The pump's offset figure moves by up to some tens of picoseconds with the time step
-(`doc/notes/pump-offset-timestep.md`).
+Not run: the other analog blocks' layouts (only the vco is drawn), the crossings on the extraction
+(`doc/crossings.md` is from `make crossings` at d4cf79b, on the schematic, with the pump's mismatch
+seeds left out), the ref-edge decks on the extraction, and the flow's DRC density and extra rules on
+the final layout. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI, on
+the schematic (`signoff sim` of the loop bench, 2026-12-21, locked at both;
+`doc/notes/ring-four-copies.md`). The jitter figures are estimates from impulse sensitivity and
+.noise, never from a noisy transient, and their decks do not hold win. The bias_noise bench ran only
+as `signoff sim` on the committed bench. The block powers of the architecture's budget are not
+measured one by one by a committed bench, except the vco's (jitter bench, ring and bias generator
+together), the converter's and buffers' (gate bench, 0.24 and 1.10 mW at tt), the pump's (107 to
+168 µW over the 30 seeds at tt, pump bench) and win's (win bench). The pump's offset figure moves by
+up to some tens of picoseconds with the time step (`doc/notes/pump-offset-timestep.md`).
 
 ## Known limits
 
-- The ring draws 4.5 mW against its 3 mW budget, the price of its lower phase noise; the loop's
-  power row is met with 9.99 mW at tt.
-- The bias generator's white noise is 9.06 nV/√Hz at ss_hot against its 8 nV/√Hz budget, and it
-  draws 3.58 mW at the window's fast end at ff_cold against 3 mW.
-- The sign-off took 367.0 CPU-minutes and 53.9 min on 8 cores in the CI run, against 200 and 45
-  (`.ci/run` 57.1 min in all); the agree and loop benches take about 100 CPU-minutes each
+- The vco draws 6.62 mW at the tt lock point against the ring's and the bias generator's 3 mW
+  budgets together (7.99 mW at ff_cold), the price of the ring's four copies and their lower phase
+  noise; the loop's power row is met with 10.74 mW at tt.
+- The bias generator's white noise is 9.77 nV/√Hz at ss_hot against its 8 nV/√Hz budget, on the
+  extraction (9.06 on the schematic).
+- The sign-off took 229.9 CPU-minutes and 37.1 min on 8 cores in the CI run, against 200 and 45
+  (`.ci/run` 39.7 min in all); the agree and loop benches take about 50 CPU-minutes each
   (`doc/notes/run-time-budget.md`).
-- A band search now holds vctrl at vpre for 6 µs before its first count (N1), so a relock takes
+- A band search holds vctrl at vpre for 6 µs before its first count (N1), so a relock takes
   14.1 µs to lock, a hop to a ratio with no table entry 12.7 µs and a calibration 46.7 µs at tt
   (logic bench, RTL around the model).
 - The osc deck's convergence with the standby footers of d2s rests on a node shunt whose value was
-  chosen by trial (`doc/notes/osc-d2s-footer-op.md`).
+  chosen by trial (`doc/notes/osc-d2s-footer-op.md`, `doc/notes/osc-extraction-start.md`).
 - The drift case of the logic bench (table built on the −40 °C ring, loop warmed to 125 °C) keeps
   its band and lock, because the tt ring drifts 14 to 18 % at vpre, so the logic's relock on a
   near-edge flag is covered only by the near-edge case, which scales the ring by 2.52.

@@ -43,10 +43,10 @@ Nothing is read from netlist text, and nothing is stored between runs.
 
 | parameter | block and run |
 |---|---|
-| f_b(vpre) of every band | ring with bias and d2s, one short transient per band (1.5 cycles settling, 3 counted, 55 steps a cycle) |
+| f_b(vpre) of every band | the vco (ring and bias generator, its extraction in the sign-off) with d2s, one short transient per band (1.5 cycles settling, 3 counted, 55 steps a cycle) |
 | f_b(v) at vwlo and vwhi | the same, for the bands that bracket N·fref at vpre for some N. The other bands keep their own vpre frequency and borrow the shape of the nearest fitted band. |
 | τ of the bias | the same circuit, vctrl stepped 20 mV toward the fast end. A lag is fitted to the cycle-by-cycle frequency. |
-| Iup, Idn, i_idle | cp with bias, operating points at five vctrl values across the window |
+| Iup, Idn, i_idle | cp with the vco's bias generator (its ring held still), operating points at five vctrl values across the window |
 | R, C1, C2, leakage | lf, AC admittance at vctrl from 10 kHz to 200 MHz, linear least squares |
 | R_hold, vpre, vwlo, vwhi | lf with hold asserted: admittance at 100 Hz and the ladder's taps |
 | t_rst | pfd with the pump as load, inputs through kit inverters, fdiv 1 ns late and then 1 ns early |

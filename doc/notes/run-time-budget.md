@@ -200,3 +200,25 @@ began about 38 minutes in and the faults (411 s) followed them. An earlier CI ru
 shared the machine with a helper's simulations for its first 45 minutes stopped the flow bench at
 its 20-minute time-out, which is now 45 minutes.
 
+
+## The CI run with the vco's extraction
+
+The sign-off run that `.ci/run` made on a clean clone of 2dc576b on 2026-12-22, on a quiet machine,
+took 37.1 minutes and 229.9 CPU-minutes on 8 cores (`.ci/run` 2381 s) and ended in SIGNOFF PASS.
+The drawn vco's extraction, its fingers merged (`doc/notes/vco-extraction-models.md`), now stands
+in every bench that holds the vco in place of the ring's and the bias generator's schematics. The
+loop and agree decks read 11.9 to 13.5 ms a step against 21.1 to 25.8 ms in the CI runs of
+ceb9c92 and a7faa78, with about the same number of steps:
+
+| corner | loop: steps, deck time, cost of a step | agree: steps, deck time, cost of a step |
+|---|---|---|
+| tt | 82,503, 1065 s, 12.9 ms | 78,776, 1034 s, 13.1 ms |
+| ss_hot | 78,226, 997 s, 12.5 ms | 98,903, 1179 s, 11.9 ms |
+| ff_cold | 68,912, 917 s, 13.0 ms | 61,948, 837 s, 13.5 ms |
+
+The loop took 49.1 CPU-minutes over its three corners and the agree bench 53.6, against about 100
+each before, and the specification's benches ended after 30.7 minutes (1843 s), the faults after
+another 6.4. The cause of the cheaper step was not measured apart. The merged extraction has about
+as many MOS instances as the schematic it replaces (124) and no `cparasitic` subcircuits on the
+ring's nodes. A `signoff sim` of the loop at tt on the extraction, with four other single-core runs
+beside it, read 10.0 ms a step (2026-12-22). The wall time is now within its 45 minutes; the CPU-minutes still miss the 200.
