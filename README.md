@@ -118,7 +118,10 @@ drain stubs taken to the neighbouring stage's track) are caught by pump_offset, 
 logic_failures and the vco's LVS. The run-time budget is met in wall time (37.1 of 45 minutes on 8 cores)
 and missed in CPU-minutes (229.9 against 200), and the architecture's budgets for the vco's power, the ring's and the filter resistor's
 jitter shares and the bias generator's noise are missed. All stand in `signoff/pending` with their
-figures, beside every row not built yet. `signoff run --release` was tried (RELEASE_STATE).
+figures, beside every row not built yet. `signoff run --release` was tried on both
+configurations on the clean clone of 2dc576b and ended in SIGNOFF PASS (the models configuration in 34.8 min
+and 208.1 CPU-minutes). It judges the specification's rows and checks; the architecture's missed budgets
+above are the project's own and stand beside it.
 
 Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench
 on the extraction, `make tuning`), `doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold

@@ -318,7 +318,10 @@ drawn at C2's size, caught by peaking; `logic_hold_with_gate`, the watchdog rais
 with closing the gate, caught by logic_failures). Beside it, `signoff run signoff/vco.toml` ran the
 drawn vco's DRC, LVS, extraction and row at the three corners, and its planted fault
 `tail_wrong_track`, caught by LVS. `make rtl-test` (the logic's unit testbenches, Verilator lint,
-Yosys synthesis to 2125 generic cells) and `make extract` ran before them. RELEASE_RUN_SENTENCE
+Yosys synthesis to 2125 generic cells) and `make extract` ran before them. After the CI run,
+`signoff run --release` ran both configurations on the same clean clone and ended in SIGNOFF
+PASS (the models configuration: spec 39 of 39, faults 3 of 3, 34.8 min and 208.1 CPU-minutes on 8
+cores; the vco's: DRC, LVS, extraction, its row and its fault).
 
 Not run: the other analog blocks' layouts (only the vco is drawn), the crossings on the extraction
 (`doc/crossings.md` is from `make crossings` at d4cf79b, on the schematic, with the pump's mismatch
