@@ -20,6 +20,15 @@
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+# the layout's scripts need a Python with KLayout's module, and the flow its platform files
+export PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
+
+# The project's Python packages live in its own venv, made by the first target that runs Python.
+# Every recipe, and every bench command that signoff starts from one, finds that venv's python3 first.
+VENV := $(CURDIR)/build/venv
+PY_PACKAGES := numpy matplotlib pytest cocotb
+export PATH := $(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/rollingrate.toml
 # the drawn vco alone; make test runs it beside the sign-off, whose verdict stays the last line
@@ -38,7 +47,14 @@ define check_corner
   echo "unknown corner '$(CORNER)': the known corners are $(CORNERS)" >&2; exit 2; fi
 endef
 
-.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test fw flow extract
+.PHONY: netlist loop model agree behav test phase-noise tuning div-margin div-hops-rise crossings ref-edge ref-edge-loop rtl-test fw flow extract venv lock-plot-check
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PY_PACKAGES)
+	touch $@
+
 netlist: $(NETLISTS)
 
 # xschem netlists one schematic as a subcircuit; the first line is replaced by a note saying so, and
@@ -85,7 +101,7 @@ tuning: extract
 
 # The divider alone above divck's frequency, from the corner's entry in the locked limits (not in CI).
 FCK ?= 3.7e9
-div-margin:
+div-margin: venv
 	$(check_corner)
 	@mkdir -p build/div_margin/$(CORNER)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/div_margin/$(CORNER)/
@@ -107,7 +123,7 @@ div-margin:
 
 # The divhop bench with the flip-flops clocked by fdiv's rise (not in CI). Its row fails by design, so the
 # result is judged by the post: exactly the six wrong-way periods that the cells' read edges predict.
-div-hops-rise:
+div-hops-rise: venv
 	$(check_corner)
 	-signoff sim -j 1 --out build/div_hops_rise/$(CORNER) $(CONFIG) divhop --corner $(CORNER) --at launch=1
 	python3 -m benches.divhop_post build/div_hops_rise/$(CORNER)/spec/divhop/$(CORNER)_launch_* --expect-wrong 6
@@ -131,9 +147,15 @@ ref-edge-loop: extract
 	cd $(REF_EDGE_TREE)/tree && signoff sim -j 1 --out ../run $(CONFIG) loop --corner $(CORNER)
 
 # The behavioural reference loop (ideal blocks, no kit), judged by the same post script.
-behav:
+behav: venv
 	cd benches/behav && ngspice -b loop.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	cd benches/behav && python3 ../loop_post.py
+
+# make loop's Python steps without the kit: the venv, the loop bench's imports, the post script on the
+# behavioural deck and the lock plot (.ci/run runs it in a fresh clone, which has no venv)
+lock-plot-check: behav
+	python3 -c "import benches.loop.bench"
+	python3 benches/plot_lock.py benches/behav build/lock_check.png
 
 # Each block's own bench (its cell's bench in the sign-off configuration) once at every crossing of
 # benches/crossings.toml, JOBS runs at a time, then doc/crossings.md from the run folders. A run's exit
@@ -171,7 +193,7 @@ $(CROSS_DIR)/%.rc:
 RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_BUILD := build/logic
 UNIT_TESTS := rr_lock rr_band rr_hop rr_watchdog rr_ctrl
-rtl-test:
+rtl-test: venv
 	@mkdir -p $(LOGIC_BUILD)
 	@failed=""; for test in $(UNIT_TESTS); do \
 	  if iverilog -g2012 -I rtl -s $${test}_tb -o $(LOGIC_BUILD)/$$test.vvp $(RTL) tests/logic/$${test}_tb.sv \
@@ -190,7 +212,7 @@ rtl-test:
 # committed; a header that no longer matches the table stops the build.
 FW_DIR ?= build/fw
 FW_CFLAGS := -std=c11 -Wall -Wextra -Werror -O2 -fPIC -shared
-fw:
+fw: venv
 	@mkdir -p $(FW_DIR)
 	python3 fw/gen_regs.py $(FW_DIR)/rr_regs.h
 	@cmp -s $(FW_DIR)/rr_regs.h fw/rr_regs.h || { echo "fw/rr_regs.h differs from rtl/README.md's table: run python3 fw/gen_regs.py"; exit 1; }
@@ -198,14 +220,14 @@ fw:
 
 # The logic through the stock OpenROAD flow on ihp-sg13g2 (flow/run.sh), its figures from the reports, then
 # doc/plots/logic_layout.png from the routed GDS.
-flow:
+flow: venv
 	python3 -m benches.flow build/flow
 	$${PYTHON_EXE:-python3} benches/plot_flow_layout.py build/flow/results/ihp-sg13g2/rr_ctrl/base/6_final.gds \
 	  $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/plots/logic_layout.png
 
 # What CI runs: generated files current, own unit tests, the logic's testbenches, the reference deck,
 # the corner guard, then the whole sign-off; the pending list is printed, and the verdict is the last line.
-test:
+test: venv
 	@mkdir -p build
 	tests/check_netlists.sh
 	python3 -m pytest -q tests
@@ -246,12 +268,12 @@ layout: analog/lvs/vco.spice
 # The drawn vco's extraction for the models configuration: Magic's capacitance-only netlist from the
 # sign-off's own match (build/extracted/vco.spice), then its parallel fingers merged into one instance
 # each (layout/reduce.py), which signoff/rollingrate.toml names as the vco's extracted netlist.
-extract: layout
+extract: layout venv
 	signoff extract $(DRAWN) vco
 	python3 layout/reduce.py build/extracted/vco.spice build/layout/vco_merged.spice
 
 # A small picture of the drawn vco from build/layout/vco.gds, naming the commit.
-layout-png: layout
+layout-png: layout venv
 	$(PYTHON_EXE) layout/render.py build/layout/vco.gds build/layout/vco_raw.png
 	python3 layout/plot.py build/layout/vco_raw.png doc/plots/vco_layout.png \
 	  "vco layout (layout/vco.tcl in Magic), make layout-png at commit $$(git describe --always --dirty)"

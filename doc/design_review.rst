@@ -4,7 +4,9 @@ Design review table
 The plan was reviewed before any circuit was drawn (findings D1 to D15), cases were worked through
 the plan a second time by reading (S1 to S4), and the revised plan was reviewed again after the
 first transistor loop (R1 to R12) and after the jitter redesign and the logic (V1 to V9). N1 was
-found while V3 and V8 were repaired, C1 to C3 at the corner crossings (``doc/crossings.md``), and F1 and F2 by the firmware bench. Each finding is listed with its failing case, its severity, the
+found while V3 and V8 were repaired, C1 to C3 at the corner crossings (``doc/crossings.md``), and F1 and F2 by the firmware bench.
+P1 to P7 come from the review of the plan after the brief: P3 and P4 belong to the drawn leaves and
+the macro, P2 and P7 to the gain calibration, and P1, P5 and P6 to the tracking mode. Each finding is listed with its failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and its state. A state names the run
 that showed it. Open items carry their key in ``signoff/pending``.
 
@@ -419,3 +421,51 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - done: ``irq`` 65 pclk cycles after the CTRL.en write at both rates, and no flag 20 µs after
        lock once the reference runs (logic bench at tt, ``signoff sim`` at ad1f987). On the RTL of
        8fdf9f6 no ``irq`` came within 260 cycles
+   * - P1
+     - A ``track`` write while locked moves a share of C1 and C2 between the rails, so vctrl steps by
+       more than the window.
+     - high
+     - ``track`` changes like a band: gate closed, filter held, code switched under hold.
+     - logic and gate benches of the tracking mode
+     - open: belongs to the tracking mode, not built
+   * - P2
+     - Counting the ring at two presets measures Kvco, but the gain's spread lies in Icp.
+     - high
+     - Measure Icp·Kvco/(C1 + C2) with the pump ramping vctrl and fdiv blocked at the PFD.
+     - model bench: bandwidth at every N and corner with the code in place
+     - open: belongs to the gain calibration, not built
+   * - P3
+     - ``lf``'s hold cannot settle vctrl to vpre within 1 µs: τ is about 0.86 µs.
+     - medium
+     - The row is vctrl within 1 mV of vpre 384 reference cycles after hold rises, from either window
+       end.
+     - ``lf``'s own row on its extraction at three corners (``signoff/lf.toml``)
+     - open: ``lf`` is not drawn yet; the release bench shows the same settling on the schematic
+       filter, 0.10 / 0.87 / 0.006 mV at 432 cycles (CI run of 2dc576b)
+   * - P4
+     - The macro's area budget is spent before the top is drawn, and one macro's MIM is about
+       100,600 µm² against the kit's recommended 174,800 µm² a chip (MIM.gR).
+     - medium
+     - A budget of 170,000 µm² from the parts; the datasheet states the MIM against MIM.gR; a
+       calibrated gain allows C1 near 80 pF.
+     - ``signoff/pll_top.toml`` prints the macro's area; the datasheet's MIM line
+     - open: the macro is not assembled yet; the drawn vco is 28633 µm² (``signoff run
+       signoff/vco.toml``, CI run of 2dc576b)
+   * - P5
+     - The kit's cells slow by 2.0 to 2.3 %/% of VDD near each corner's supply, not 1 %/%.
+     - low
+     - The tracking share set from a measured chain of kit cells.
+     - tracking rows against that chain
+     - open: belongs to the tracking mode, not built
+   * - P6
+     - Tracking makes droops longer than about 2/ωn worse, by about 17 % overshoot.
+     - low
+     - Droop rows at 10 ns, 2/ωn and 3 µs.
+     - tracking bench at three droop lengths
+     - open: belongs to the tracking mode, not built
+   * - P7
+     - The calibration's preset moves take 4 to 5 µs, so a 48-cycle settle leaves half the move.
+     - low
+     - The ramp, its counts and the settling go into the logic's timing table.
+     - logic bench: search and calibration times printed
+     - open: belongs to the gain calibration, not built

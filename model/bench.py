@@ -45,12 +45,11 @@ def hop(params, a, b, bands, timing):
     return pll.band_hop(params, a, bands[a], b, bands[b], timing)
 
 
-def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+def fitted(folder):
+    """The blocks fitted at the corner, their values printed, and the logic's timing."""
     timing = read_timing()
-
     cpu = children_cpu()
-    params = fit(folder / "fit")
+    params = fit(Path(folder) / "fit")
     fit_cpu = children_cpu() - cpu
     started = time.process_time() + children_cpu()
 
@@ -67,14 +66,13 @@ def main(argv):
     figure("tau_bias_ns", params.tau_bias * 1e9)
     figure("vpre_v", params.vpre)
     figure("fit_cpu_min", fit_cpu / 60)
+    return params, timing, started
 
-    # the agree bench goes on from the same fit to the transistor deck
-    if argv == ["agree"]:
-        from benches.agree.bench import run
-        run(folder, params, timing)
-        return
+
+def main(argv):
     if argv:
-        sys.exit(f"model: unknown arguments {argv} (none, or agree)")
+        sys.exit(f"model: unknown arguments {argv}")
+    params, timing, started = fitted(Path(os.environ.get("SIGNOFF_DIR", "build/model")))
 
     bands = pll.table(params, timing)
     freqs = np.concatenate([np.linspace(10e3, 1e6, 100), np.linspace(1e6, params.fref / 2, 2000)[1:]])

@@ -4,8 +4,11 @@ rollingrate is a per-tile clock PLL for the compute tiles of a many-core acceler
 1.2 V CMOS: an integer-N charge-pump PLL that multiplies a 64 MHz reference to 512–960 MHz in
 64 MHz steps (N = 8..15), from 1.14 to 1.26 V and −40 to 125 °C. Its oscillator is a self-biased
 (Maneatis) ring of symmetric-load differential cells with a replica-feedback bias. The differential
-charge pump takes its current from the same Vbn, so the loop gain does not follow N. Eight bands,
-chosen by a band search with the filter held at a preset, cover the range at every corner.
+charge pump takes its current from the same Vbn, so the loop gain follows N only a little: over
+N = 8..15 the model's bandwidth spans 2.74 to 3.08 MHz at tt, 1.99 to 2.17 MHz at ss_hot and 3.58
+to 4.31 MHz at ff_cold, at most 1.20 to 1 within a corner, while it spreads 2.2 to 1 over the
+corners (model bench, fitted from the extraction, CI run of 2dc576b). Eight bands, chosen by a band
+search with the filter held at a preset, cover the range at every corner.
 
 The whole analog loop is on transistors, with the drawn vco's extraction in it, and locks at
 960 MHz at every corner. An edge-by-edge model, fitted from block simulations at each corner, gives
@@ -166,7 +169,9 @@ KLayout (and `PYTHON_EXE`, a Python with its `klayout` module), OpenROAD with it
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints. Both configurations end in SIGNOFF PASS, yet the pending list
 still holds the architecture's budgets that are missed and the work not built yet. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
-into a venv that `.ci/run` makes.
+into the project's venv (build/venv), which every make target that runs Python makes where it is
+missing, so `make loop` and `make test` each do their own set-up on a fresh machine (with
+python3-venv installed).
 
 ## Documents
 

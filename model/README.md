@@ -92,7 +92,7 @@ point and d ln f/dV of every N, and then these figures.
 
 ## Agreement with the transistors
 
-`python3 -m model.bench agree` is the `agree` bench. After the same fit it runs the model and then
+`python3 -m benches.agree` is the `agree` bench. After the same fit it runs the model and then
 the corner's whole transistor deck (`benches/agree/step.sp`) through the same two steps, and
 compares them edge for edge.
 
