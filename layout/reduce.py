@@ -1,7 +1,7 @@
 """Merge the parallel fingers of an extracted netlist into one instance each.
 
-Magic writes every finger of the drawn vco as its own transistor (1528 of them), which makes a
-transient step cost about 3.5 times the schematic's. Fingers that share gate, bulk, model, w and l
+Magic writes every finger of the drawn vco as its own transistor (1528 of them), which made a
+loop step cost about 3.5 times the schematic's (doc/notes/vco-extraction-models.md). Fingers that share gate, bulk, model, w and l
 and join the same two nets (in either order) are one device of m fingers: this writes them as one
 instance with m = their count and each finger's mean junction areas and perimeters, oriented as the
 first finger found. Resistors, capacitors and the extracted wiring capacitors are kept as written.

@@ -10,7 +10,8 @@ the segment nets) leave the simulation with it.
 
 Magic writes each finger as its own transistor: 1528 MOS instances, 10 rppd segments, the 45 um
 MIM and 662 wiring capacitors. Simulated as written, a loop step cost about 3.5 times the
-schematic's. `layout/reduce.py` (run by `make extract` after `signoff extract`) merges fingers that
+schematic's (a `signoff sim` of the loop on an earlier branch of this work, 2026-12-22, whose run
+folders were not kept; not rerun since). `layout/reduce.py` (run by `make extract` after `signoff extract`) merges fingers that
 share gate, bulk, model, w and l and join the same two nets in either order into one instance with
 m = their count and each finger's mean junction areas and perimeters. It gives 124 instances, and
 the signoff configuration names the result as the vco's `extracted` netlist. The wiring capacitors
@@ -18,8 +19,9 @@ and the resistor segments are kept as Magic wrote them, so the netlist holds all
 capacitance.
 
 A second reason for the merge: `.option rshunt` adds its resistor at every device node, so the
-1528-instance netlist reads vctrl 4.75 mV low through the vco bench's 6 kOhm source, against
-0.33 mV with the merged or schematic netlist.
+1528-instance netlist read vctrl 4.75 mV low through the vco bench's 6 kOhm source, against
+0.33 mV with the merged or schematic netlist (vco bench runs on the same earlier branch, not rerun
+since).
 
 ## One supply
 
