@@ -269,15 +269,15 @@ C {devices/lab_pin.sym} 3100 -70 0 0 {name=l197 lab=dump}
 C {devices/lab_pin.sym} 3100 -10 0 0 {name=l198 lab=vss}
 T {Estimated wire loads: the switch nodes are local (2 fF),
 dump runs to A2 and Cd (5 fF), vctrl to the filter (10 fF).} 600 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 880 0 0 {name=Cw1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 880 0 0 {name=Cw1 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 700 850 0 0 {name=l199 lab=zn}
 C {devices/lab_pin.sym} 700 910 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 880 0 0 {name=Cw2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 880 0 0 {name=Cw2 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 900 850 0 0 {name=l201 lab=zp}
 C {devices/lab_pin.sym} 900 910 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 880 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 880 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1100 850 0 0 {name=l203 lab=dump}
 C {devices/lab_pin.sym} 1100 910 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 880 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 880 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1300 850 0 0 {name=l205 lab=vctrl}
 C {devices/lab_pin.sym} 1300 910 0 0 {name=l206 lab=vss}

@@ -330,10 +330,10 @@ C {devices/lab_pin.sym} 280 1190 0 0 {name=l121 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 280 1250 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1220 0 0 {name=l123 sig_type=std_logic lab=vss}
 T {wire loads: ck runs to four buffers (20 fF), ckd to the divider (5 fF)} 420 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 1150 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 460 1150 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 460 1120 0 0 {name=l124 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 460 1180 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 1150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 600 1120 0 0 {name=l126 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 600 1180 0 0 {name=l127 sig_type=std_logic lab=vss}
 T {standby: vb to vdd (xp, xn, clkg and ckd then rest low); footer 2/0.13 under the replica} 560 -20 0 0 0.2 0.2 {}

@@ -75,6 +75,6 @@ C {devices/lab_pin.sym} 880 130 0 0 {name=l43 sig_type=std_logic lab=fdiv}
 C {devices/lab_pin.sym} 880 190 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 160 0 0 {name=l45 sig_type=std_logic lab=vss}
 T {wire load: fdiv runs to the PFD (10 fF)} 1000 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 70 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1040 70 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1040 40 0 0 {name=l46 sig_type=std_logic lab=fdiv}
 C {devices/lab_pin.sym} 1040 100 0 0 {name=l47 sig_type=std_logic lab=vss}

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Each committed analog/NAME.spice must equal what xschem makes now from analog/NAME.sch, and so must
-# analog/lvs/vco.spice.
+# each analog/lvs/NAME.spice.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/netlist-check
@@ -17,12 +17,15 @@ for sch in analog/*.sch; do
 done
 [ "$n" -gt 0 ] || { echo "no schematic found under analog/"; exit 1; }
 
-# the drawn vco's LVS netlist, written with lvs_ignore set
-make -s --no-print-directory ANALOG="$out" "$out/lvs/vco.spice" >/dev/null
-if ! diff -q "$out/lvs/vco.spice" analog/lvs/vco.spice >/dev/null; then
-  echo "netlist out of date: analog/lvs/vco.spice (run make lvs-netlist)"; bad=$((bad+1))
-fi
-grep -q cparasitic "$out/lvs/vco.spice" && { echo "analog/lvs/vco.spice keeps a wire load"; bad=$((bad+1)); }
-n=$((n+1))
+# each drawn block's LVS netlist, written with lvs_ignore set
+for lvs in analog/lvs/*.spice; do
+  name=$(basename "$lvs" .spice)
+  make -s --no-print-directory ANALOG="$out" "$out/lvs/$name.spice" >/dev/null
+  if ! diff -q "$out/lvs/$name.spice" "$lvs" >/dev/null; then
+    echo "netlist out of date: $lvs (run make lvs-netlist)"; bad=$((bad+1))
+  fi
+  grep -q cparasitic "$out/lvs/$name.spice" && { echo "$lvs keeps a wire load"; bad=$((bad+1)); }
+  n=$((n+1))
+done
 echo "netlists: $n checked, $bad out of date"
 [ "$bad" -eq 0 ]
