@@ -13,13 +13,16 @@ X1 b g a vss sg13_lv_nmos ad=0.6p pd=3u as=0.2p ps=1u w=1u l=0.13u pre_layout=0
 X2 a g b vss sg13_lv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=2u l=0.13u pre_layout=0
 X3 a g vdd vdd sg13_lv_pmos ad=0.2p pd=1u as=0.2p ps=1u w=1u l=0.13u pre_layout=0
 X4 a b vss rppd l=8u w=0.5u
+X5 c vdd cap_cmim l=20u w=20u
+X6 c vdd cap_cmim l=20u w=20u
+X7 vdd c cap_cmim l=20u w=20u
 Cw0 a b 1e-15
 .ends
 """
 
 
 def test_parallel_fingers_merge_in_either_orientation():
-    out, fingers, devices = reduce_netlist(EXTRACTED.splitlines(True))
+    out, fingers, devices, _, _ = reduce_netlist(EXTRACTED.splitlines(True))
     assert (fingers, devices) == (4, 3)
     merged = [line for line in out if line.startswith("X0 ")]
     assert len(merged) == 1
@@ -32,7 +35,7 @@ def test_parallel_fingers_merge_in_either_orientation():
 
 
 def test_other_sizes_and_elements_are_kept():
-    out, _, _ = reduce_netlist(EXTRACTED.splitlines(True))
+    out, _, _, _, _ = reduce_netlist(EXTRACTED.splitlines(True))
     assert any(line.startswith("X2 ") and " w=2u " in line and line.endswith("m=1 pre_layout=0") for line in out)
     assert "X4 a b vss rppd l=8u w=0.5u" in out
     assert "Cw0 a b 1e-15" in out
@@ -42,3 +45,11 @@ def test_other_sizes_and_elements_are_kept():
 def test_a_finger_with_m_fails():
     with pytest.raises(ValueError):
         reduce_netlist(["X0 a g b vss sg13_lv_nmos w=1u l=0.13u m=2\n"])
+
+
+def test_mim_units_between_the_same_plates_merge():
+    out, _, _, units, caps = reduce_netlist(EXTRACTED.splitlines(True))
+    assert (units, caps) == (3, 2)
+    assert "X5 c vdd cap_cmim w=20u l=20u m=2" in out
+    # the top plate stays first: a unit drawn the other way round is another group
+    assert "X7 vdd c cap_cmim w=20u l=20u m=1" in out
