@@ -1,7 +1,7 @@
 # cp: charge pump, drawn with the kit's generators and explicit wires (make layout)
 # Rows of devices as in the vco. Sources and drains leave on Metal2 down to Metal3 tracks in the
 # channel below the row, gates up to the channel above. A net seen in one band only stays on its
-# tracks; every other net meets its Metal4 spine on the right, under the two MIM plates.
+# tracks; every other net meets its own Metal4 riser, and the two MIM plates lie over the rows.
 
 set out [lindex $argv end]
 set track_pitch 0.6
@@ -161,7 +161,6 @@ set count 0
 # bands in order: channel c holds the gates of row c-1 (up) below the sources and drains of row c (down)
 set band_list [list {}]
 foreach {down up} $bands {lappend band_list $down $up}
-set band_list [lrange $band_list 0 end]
 set seen {}
 for {set b 0} {$b < [llength $band_list]} {incr b} {
     foreach pin [lindex $band_list $b] {dict lappend seen [lindex $pin 2] $b}
@@ -211,18 +210,18 @@ dict for {net wish} $prefer {
     }
     dict set risers $net [list $try $low $high]
 }
-set spine_x {}
-dict for {net riser} $risers {dict set spine_x $net [lindex $riser 0]}
-set spine_nets [dict keys $risers]
+set riser_x {}
+dict for {net riser} $risers {dict set riser_x $net [lindex $riser 0]}
+set riser_nets [dict keys $risers]
 set left_nets {up upb dn dnb vbn}
 
 # tracks packed from the left: a net's span covers its pins and its riser
 proc pack {pins} {
-    global spine_x left_nets
+    global riser_x left_nets
     set spans {}
     foreach net [lsort -unique [lmap pin $pins {lindex $pin 2}]] {
         set xs [lmap pin $pins {if {[lindex $pin 2] eq $net} {lindex $pin 0} else continue}]
-        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
+        if {[dict exists $riser_x $net]} {lappend xs [dict get $riser_x $net]}
         set xs [lsort -real $xs]
         set x1 [expr {[lindex $xs 0] - 0.15}]
         set x2 [expr {[lindex $xs end] + 0.15}]
@@ -268,8 +267,8 @@ for {set r 0} {$r <= $nrows} {incr r} {
     set y_top [expr {$y_row + [lindex $heights $r]}]
 }
 
-# tracks on Metal3, stubs on Metal2, and a via to the spine where the net has one
-set spine_span {}
+# tracks on Metal3, stubs on Metal2, and a via to the riser where the net has one
+set riser_span {}
 set left_ends {}
 foreach channel $channels {
     lassign $channel y0 tracks pins direction
@@ -288,14 +287,14 @@ foreach channel $channels {
             }
             rect via2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
         }
-        if {[dict exists $spine_x $net]} {
-            set xn [dict get $spine_x $net]
+        if {[dict exists $riser_x $net]} {
+            set xn [dict get $riser_x $net]
             rect via3 [expr {$xn - 0.15}] [expr {$y - 0.15}] [expr {$xn + 0.15}] [expr {$y + 0.15}]
-            if {[dict exists $spine_span $net]} {
-                lassign [dict get $spine_span $net] low high
-                dict set spine_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+            if {[dict exists $riser_span $net]} {
+                lassign [dict get $riser_span $net] low high
+                dict set riser_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
             } else {
-                dict set spine_span $net [list $y $y]
+                dict set riser_span $net [list $y $y]
             }
         }
         if {$net in $left_nets} {dict set left_ends $net $y}
@@ -310,25 +309,25 @@ foreach {top bottom x} [list vpc cz $plate_x dump vss [expr {$plate_x + 19.8}]] 
     rect metal5 $x $plate_y [expr {$x + 19.2}] $plate_top
     rect mimcap [expr {$x + 0.6}] [expr {$plate_y + 0.6}] [expr {$x + 18.6}] [expr {$plate_y + 18.6}]
     rect mimcc [expr {$x + 0.8}] [expr {$plate_y + 0.8}] [expr {$x + 18.4}] [expr {$plate_y + 18.4}]
-    set xv [dict get $spine_x $top]
+    set xv [dict get $riser_x $top]
     set yi [expr {$plate_top + 2.3}]
     rect metal6 [expr {$xv - 1.2}] [expr {$plate_top - 4.0}] [expr {$xv + 1.2}] [expr {$yi + 1.6}]
     rect metal5 [expr {$xv - 1.0}] [expr {$yi - 1.0}] [expr {$xv + 1.0}] [expr {$yi + 1.0}]
     rect via5 [expr {$xv - 0.6}] [expr {$yi - 0.6}] [expr {$xv + 0.6}] [expr {$yi + 0.6}]
     rect via4 [expr {$xv - 0.15}] [expr {$yi - 0.15}] [expr {$xv + 0.15}] [expr {$yi + 0.15}]
-    lassign [dict get $spine_span $top] low high
-    dict set spine_span $top [list $low [expr {max($high, $yi)}]]
-    set xb [dict get $spine_x $bottom]
-    lassign [dict get $spine_span $bottom] low high
+    lassign [dict get $riser_span $top] low high
+    dict set riser_span $top [list $low [expr {max($high, $yi)}]]
+    set xb [dict get $riser_x $bottom]
+    lassign [dict get $riser_span $bottom] low high
     set yb [expr {max(min($high, $plate_top - 1.0), $plate_y + 1.0)}]
     rect via4 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
-    dict set spine_span $bottom [list [expr {min($low, $yb)}] [expr {max($high, $yb)}]]
+    dict set riser_span $bottom [list [expr {min($low, $yb)}] [expr {max($high, $yb)}]]
 }
 
 # risers, and the ports: supplies and vctrl at the risers' tops, inputs at the left edge
-foreach net $spine_nets {
-    set x [dict get $spine_x $net]
-    lassign [dict get $spine_span $net] low high
+foreach net $riser_nets {
+    set x [dict get $riser_x $net]
+    lassign [dict get $riser_span $net] low high
     if {$net in {vdd vss vctrl}} {set low 0.0; set high $y_top} else {set low [expr {$low - 0.45}]; set high [expr {$high + 0.45}]}
     rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
     if {$net in {vdd vss vctrl}} {
@@ -350,6 +349,6 @@ label vbp c metal2
 port make
 
 select top cell
-puts "cp: [llength $spine_nets] risers, box [box values]"
+puts "cp: [llength $riser_nets] risers, box [box values]"
 gds write $out
 quit -noprompt
