@@ -11,6 +11,7 @@
 #   make ref-edge  the delays from the ref and fdiv pins to the PFD at CORNER for 0.1, 1 and 3 ns ref edges (not in CI)
 #   make ref-edge-loop the loop bench at CORNER with REF_EDGE (10-90 %) in place of the rated 1 ns (not in CI)
 #   make layout    every drawn leaf: build/layout/NAME.gds from layout/NAME.tcl in Magic (lvs-netlist: their LVS netlists, layout-png: the vco's picture)
+#   make lef       the macro pll_top from the drawn leaves, and its LEF build/layout/pll_top.lef (macro-png: its picture)
 #   make extract   every drawn leaf's extraction, its fingers merged: build/layout/NAME_merged.spice, which every bench simulates
 #   make rtl-test  the logic: unit testbenches and the reset test in Icarus, Verilator lint, Yosys synthesis
 #   make fw        the firmware library, build/fw/librr_fw.so (FW_DIR), after a check that fw/rr_regs.h is current
@@ -237,7 +238,7 @@ test: venv
 	$(MAKE) -s behav
 	@if $(MAKE) -s loop CORNER=nokit 2>build/nokit.err; then echo "corner nokit was accepted"; exit 1; fi
 	@grep -q "known corners are $(CORNERS)" build/nokit.err && echo "corner guard: nokit refused, known corners named"
-	$(MAKE) -s extract
+	$(MAKE) -s extract lef
 	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
 	{ drawn_status=0; for config in $(DRAWN); do \
 	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || drawn_status=1; \
@@ -255,7 +256,7 @@ test: venv
 
 # The drawn leaves: each one's LVS netlist (wire loads left out by their lvs_ignore attribute), then
 # its layout from layout/NAME.tcl in Magic, with the kit's generators and cells, into build/layout/NAME.gds.
-.PHONY: layout lvs-netlist layout-png
+.PHONY: layout lvs-netlist layout-png lef macro-png
 lvs-netlist: $(patsubst signoff/%.toml,analog/lvs/%.spice,$(DRAWN))
 $(ANALOG)/lvs/%.spice: $(wildcard analog/*.sch) $(wildcard analog/*.sym)
 	@mkdir -p $(HOME)/.xschem $(@D)
@@ -265,6 +266,9 @@ $(ANALOG)/lvs/%.spice: $(wildcard analog/*.sch) $(wildcard analog/*.sym)
 	  -e '/^\*\* s[cy][hm]_path: /d' $@
 
 layout: $(LEAVES:%=build/layout/%.gds)
+
+# the macro places every drawn leaf's GDS
+build/layout/pll_top.gds: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl analog/lvs/%.spice
 	@mkdir -p build/layout
@@ -287,3 +291,19 @@ layout-png: layout venv
 	$(PYTHON_EXE) layout/render.py build/layout/vco.gds build/layout/vco_raw.png
 	python3 layout/plot.py build/layout/vco_raw.png doc/plots/vco_layout.png \
 	  "vco layout (layout/vco.tcl in Magic), make layout-png at commit $$(git describe --always --dirty)"
+
+# The macro's abstract for the tile, written by Magic from its GDS: the pins as labelled, every other
+# shape under an obstruction.
+lef: build/layout/pll_top.lef
+
+build/layout/pll_top.lef: build/layout/pll_top.gds
+	printf 'gds readonly true\ngds read %s\nload pll_top\nlef write %s -hide\nquit -noprompt\n' $< $@ \
+	  | magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  > build/layout/pll_top_lef.log 2>&1 || { tail -20 build/layout/pll_top_lef.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/pll_top_lef.log; exit 1; }
+
+# A small picture of the macro from build/layout/pll_top.gds, naming the commit.
+macro-png: build/layout/pll_top.gds | venv
+	$(PYTHON_EXE) layout/render.py build/layout/pll_top.gds build/layout/pll_top_raw.png
+	python3 layout/plot.py build/layout/pll_top_raw.png doc/plots/macro_layout.png \
+	  "pll_top layout (layout/pll_top.tcl in Magic), make macro-png at commit $$(git describe --always --dirty)"

@@ -1,0 +1,259 @@
+# pll_top: the macro, its drawn leaves and the top's kit cells placed and wired (make lef)
+# The filter's MIM array takes most of the area. Its Metal5 sheet at vdd lies over every leaf that
+# stops at Metal4 (pfd, div, the kit cells and the left of the vco), and the leaves with MIM of their
+# own (cp, win, d2s and the vco's decoupling) stand in the column to its right.
+
+set out [lindex $argv end]
+set ports {
+    vco {vctrl en band0 band1 band2 ckp ckn vbn vbp vdd vss}
+    lf {vctrl hold en vwlo vwhi vdd vss}
+    cp {up upb dn dnb vctrl vbn vbp vdd vss}
+    pfd {ref fdiv hold up upb dn dnb vdd vss}
+    d2s {ckp ckn clk_en en ck ckd vdd vss}
+    div {ckd p0 p1 p2 fdiv vdd vss}
+    win {vctrl vwlo vwhi ref near_lo near_hi vdd vss}
+}
+set leaves [dict keys $ports]
+
+proc box_um {x1 y1 x2 y2} {
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+gds readonly true
+gds noduplicates true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+foreach leaf $leaves {gds read build/layout/$leaf.gds}
+
+# every leaf's port labels: centre and layer in the leaf's own coordinates
+set labels {}
+foreach leaf $leaves {
+    load $leaf
+    box values 0 0 0 0
+    foreach net [dict get $ports $leaf] {
+        findlabel $net
+        lassign [box values] x1 y1 x2 y2
+        select area label
+        set layer [lindex [setlabel layer] [lsearch -exact [setlabel text] $net]]
+        dict set labels $leaf $net [list [expr {($x1 + $x2)/2}] [expr {($y1 + $y2)/2}] $layer]
+        select clear
+    }
+    select top cell
+    dict set labels $leaf bbox [box values]
+}
+
+load pll_top -silent
+box values 0 0 0 0
+
+# placement: the leaf's origin at x y, mirrored by v (in y) or h (in x)
+set placed {}
+proc place {cell x y {orient 0}} {
+    global placed
+    box values 0 0 0 0
+    if {$orient eq "0"} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    }
+    dict set placed $cell [list $x $y [expr {$orient in {h 180} ? -1 : 1}] [expr {$orient in {v 180} ? -1 : 1}]]
+}
+
+# a leaf's pin in the macro's coordinates: x y layer
+proc pin {cell net} {
+    global placed labels
+    lassign [dict get $placed $cell] x0 y0 sx sy
+    lassign [dict get $labels $cell $net] x y layer
+    list [expr {$x0 + $sx*$x}] [expr {$y0 + $sy*$y}] $layer
+}
+
+# a leaf's bounding box in the macro's coordinates: x1 y1 x2 y2
+proc extent {cell} {
+    global placed labels
+    lassign [dict get $placed $cell] x0 y0 sx sy
+    lassign [dict get $labels $cell bbox] x1 y1 x2 y2
+    set xs [lsort -real [list [expr {$x0 + $sx*$x1}] [expr {$x0 + $sx*$x2}]]]
+    set ys [lsort -real [list [expr {$y0 + $sy*$y1}] [expr {$y0 + $sy*$y2}]]]
+    list [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]
+}
+
+# wires: a path of straight segments, each on its own metal, with a via stack at every change
+set width 0.3
+proc level {layer} {string index $layer end}
+
+proc stack {x y from to} {
+    set a [expr {min([level $from], [level $to])}]
+    set b [expr {max([level $from], [level $to])}]
+    for {set k $a} {$k < $b} {incr k} {
+        rect via$k [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        # a pad for the minimum area of a metal that only passes through
+        if {$k > $a} {rect metal$k [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]}
+    }
+}
+
+proc segment {layer x1 y1 x2 y2 {w 0}} {
+    global width
+    if {$w == 0} {set w $width}
+    set h [expr {$w/2}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# path {x0 y0 layer0 x1 y1 layer1 x2 y2 ...}: segment k from point k to point k+1 on layer k
+proc path {points} {
+    set n [expr {([llength $points] - 2)/3}]
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lrange $points [expr {3*$k}] [expr {3*$k + 4}]] x1 y1 layer x2 y2
+        segment $layer $x1 $y1 $x2 $y2
+        if {$k > 0} {
+            set before [lindex $points [expr {3*$k - 1}]]
+            if {$before ne $layer} {stack $x1 $y1 $before $layer}
+        }
+    }
+}
+
+# from a leaf's pin: along its own metal to y (a vertical stub), then on
+proc from_pin {cell net y_end args} {
+    lassign [pin $cell $net] x y layer
+    path [concat [list $x $y $layer $x $y_end] $args]
+}
+
+# a pin of the macro: its wire's last micron at the edge, labelled
+proc port_at {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box_um $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make
+}
+
+# floorplan: the rings' inner edge at margin, the filter in the corner, the column on its right
+set ring_w 4.0
+set ring_gap 1.5
+set margin [expr {2*$ring_w + 2*$ring_gap}]
+set channel 12.0
+set column_gap 2.6
+set gap 2.0
+
+set lf_x $margin
+set lf_y [expr {$margin + $channel}]
+place lf $lf_x $lf_y
+lassign [extent lf] - - lf_right lf_top
+set column_x [expr {$lf_right + $column_gap}]
+
+# cp and win side by side on the channel, their vctrl pins facing each other across a gap
+place cp $column_x $lf_y
+lassign [extent cp] - - cp_right cp_top
+lassign [dict get $labels win bbox] win_x1 win_y1
+place win [expr {$cp_right + 3.0 - $win_x1}] [expr {$lf_y - $win_y1}]
+lassign [extent win] win_left - win_right win_top
+
+# the vco mirrored in y over them: its decoupling MIM clear of the filter's sheet, its right edge
+# over win's, three tracks between
+set vco_x [expr {max($lf_right + 0.6 - 109.5, $win_right - 176.53)}]
+set low_tracks [expr {max($cp_top, $win_top) + 0.8}]
+set vco_y [expr {$low_tracks + 3*0.8 + 163.25}]
+place vco $vco_x $vco_y v
+lassign [extent vco] - vco_bottom vco_right vco_top
+place d2s $column_x [expr {$vco_top + $gap}]
+lassign [extent d2s] - - - d2s_top
+
+# kit cells in rows, abutted, each cell's pins at the via1 places below (cell coordinates)
+set cell_pins {
+    sg13g2_nor2_1 {A {0.515 1.685} B {1.41 1.685} Y {1.41 2.7}}
+    sg13g2_inv_2 {A {0.445 1.685} Y {1.23 1.685}}
+    sg13g2_dlygate4sd2_1 {A {0.52 1.685} X {3.35 1.24}}
+    sg13g2_buf_8 {A {1.04 1.68} X {5.6 1.68}}
+    sg13g2_buf_16 {A {10.85 1.685} X {2.43 1.685}}
+}
+set cell_width {sg13g2_nor2_1 1.92 sg13g2_inv_2 1.92 sg13g2_dlygate4sd2_1 3.84 sg13g2_buf_8 6.24 sg13g2_buf_16 12.0}
+set kit_pins {}
+
+# row {name cell ...} from x y: each pin gets a via1 and is recorded as name.pin
+proc row {x y cells} {
+    global cell_pins cell_width kit_pins
+    foreach {name cell} $cells {
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${x}um ${y}um
+        identify $name
+        dict for {pin place} [dict get $cell_pins $cell] {
+            lassign $place px py
+            set px [expr {$x + $px}]
+            set py [expr {$y + $py}]
+            rect via1 [expr {$px - 0.15}] [expr {$py - 0.1}] [expr {$px + 0.15}] [expr {$py + 0.1}]
+            dict set kit_pins $name.$pin [list $px $py metal2]
+        }
+        set x [expr {$x + [dict get $cell_width $cell]}]
+    }
+    return $x
+}
+
+set width_macro [expr {$vco_right + 2.0 + $margin}]
+set height_macro [expr {$lf_top + $margin}]
+
+# supply rings: vss outside, vdd inside, Metal5 across and Metal4 up the sides
+foreach {net offset} [list vss 0 vdd [expr {$ring_w + $ring_gap}]] {
+    set x1 $offset
+    set y1 $offset
+    set x2 [expr {$width_macro - $offset}]
+    set y2 [expr {$height_macro - $offset}]
+    rect metal5 $x1 $y1 $x2 [expr {$y1 + $ring_w}]
+    rect metal5 $x1 [expr {$y2 - $ring_w}] $x2 $y2
+    rect metal4 $x1 $y1 [expr {$x1 + $ring_w}] $y2
+    rect metal4 [expr {$x2 - $ring_w}] $y1 $x2 $y2
+    foreach {cx cy} [list $x1 $y1 [expr {$x2 - $ring_w}] $y1 $x1 [expr {$y2 - $ring_w}] [expr {$x2 - $ring_w}] [expr {$y2 - $ring_w}]] {
+        rect via4 [expr {$cx + 0.3}] [expr {$cy + 0.3}] [expr {$cx + $ring_w - 0.3}] [expr {$cy + $ring_w - 0.3}]
+    }
+    box_um $x1 [expr {$y2 - $ring_w}] $x2 $y2
+    label $net c metal5
+    port make
+}
+
+# the vco's supplies: vdd straps on Metal5 from the east ring to its spine below the decoupling MIM,
+# vss straps onto that MIM's plate, which is on vss
+set vdd_ring_x [expr {$width_macro - 2*$ring_w - $ring_gap}]
+set vss_ring_x [expr {$width_macro - $ring_w}]
+lassign [pin vco vdd] x_vdd
+foreach local {56 66 76 86} {
+    set y [expr {$vco_y - $local}]
+    rect metal5 [expr {$x_vdd - 0.5}] [expr {$y - 0.5}] [expr {$vdd_ring_x + $ring_w}] [expr {$y + 0.5}]
+    stack $x_vdd $y metal4 metal5
+    rect via4 [expr {$vdd_ring_x + 0.3}] [expr {$y - 0.35}] [expr {$vdd_ring_x + $ring_w - 0.3}] [expr {$y + 0.35}]
+}
+foreach local {115 127 151} {
+    set y [expr {$vco_y - $local}]
+    rect metal5 [expr {$vco_x + 154.7}] [expr {$y - 0.5}] [expr {$vss_ring_x + $ring_w}] [expr {$y + 0.5}]
+    rect via4 [expr {$vss_ring_x + 0.3}] [expr {$y - 0.35}] [expr {$vss_ring_x + $ring_w - 0.3}] [expr {$y + 0.35}]
+}
+
+# band0..2 and en leave the vco's spines eastwards on Metal5, clear of its decoupling MIM, as pins
+foreach {net local} {band0 97.0 band1 98.2 band2 99.4 en 140.0} {
+    lassign [pin vco $net] x
+    set y [expr {$vco_y - $local}]
+    stack $x $y metal4 metal5
+    segment metal5 $x $y [expr {$width_macro - 0.5}] $y
+    port_at $net metal5 [expr {$width_macro - 1.0}] [expr {$y - 0.15}] $width_macro [expr {$y + 0.15}]
+}
+
+# under the vco: vbn and vbp west to cp's left edge, vctrl east from cp to the vco
+set track_vbp $low_tracks
+set track_vbn [expr {$low_tracks + 0.8}]
+set track_vctrl [expr {$low_tracks + 1.6}]
+lassign [pin cp vbn] - y_bias
+set x_vbn [expr {$column_x - 1.0}]
+set x_vbp [expr {$column_x - 1.8}]
+lassign [pin vco vbn] x
+path [list $x $vco_bottom metal4 $x $track_vbn metal3 $x_vbn $track_vbn metal4 $x_vbn $y_bias metal3 [expr {$column_x + 0.3}] $y_bias]
+lassign [pin vco vbp] x
+path [list $x [expr {$vco_bottom + 2.5}] metal4 $x $track_vbp metal3 $x_vbp $track_vbp metal4 $x_vbp $y_bias metal2 [expr {$column_x + 0.3}] $y_bias]
+lassign [pin cp vctrl] x_cp y_cp
+lassign [pin vco vctrl] x_vco
+set x_win_vctrl [expr {$cp_right + 0.56}]
+path [list $x_cp $y_cp metal4 $x_cp $track_vctrl metal3 $x_vco $track_vctrl metal4 $x_vco [expr {$vco_bottom + 2.0}]]
+
+select top cell
+puts "pll_top: box [box values]"
+gds write $out
+quit -noprompt
