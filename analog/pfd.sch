@@ -7,7 +7,7 @@ E {}
 T {pfd: tri-state phase-frequency detector. ref sets the up flop, fdiv the dn flop (dynamic, D = 1).
 When both are set, NAND + INV + RC + NOR pull rstb low and clear both flops; hold = 1 also holds rstb low (D3: a held loop pumps nothing).
 The outputs are gated by rstb (up = qu AND rstb): the pulse ends when the reset starts, not after the flops clear.
-Reset pulse (coincident edges, 20 fF loads): 219 ps tt, 273 ps ss_hot, 174 ps ff_cold. Complement: TG + INV on the true side matches INV + INV.} -100 -700 0 0 0.3 0.3 {}
+Reset pulse on the drawn layout (benches/drawn/pfd.sp, coincident edges, the pump as load), up/dn: 221/220 ps tt, 274/280 ps ss_hot, 169/169 ps ff_cold. Complement: TG + INV on the true side matches INV + INV.} -100 -700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -100 -480 0 0 {name=p1 lab=ref sim_pinnumber=1}
 C {devices/ipin.sym} -100 -450 0 0 {name=p2 lab=fdiv sim_pinnumber=2}
 C {devices/ipin.sym} -100 -420 0 0 {name=p3 lab=hold sim_pinnumber=3}
@@ -106,9 +106,9 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 -60 0 0 {name=xir VDD=vdd VSS=vss pref
 C {devices/lab_pin.sym} -940 -60 0 0 {name=lr65 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} -860 -60 0 0 {name=lr66 sig_type=std_logic lab=rst}
 T {Reset delay: NAND + INV_2 (drives the RC) + RC + NOR_2 (drives rstb fast).
-RD 4.25 kOhm rppd into MC (1x1 um NMOS gate, about 10 fF): the RC part varies
+RD 4.25 kOhm rppd into MC (0.74x0.34 um NMOS gate) and about 6 fF of drawn wiring: the RC part varies
 about 1.3:1 over corners (rppd up, gate cap down at ss) against 2:1 for gates,
-so the pulse stays in 150-300 ps at every corner.} 400 -520 0 0 0.2 0.2 {}
+so the pulse on the extraction stays in 150-300 ps at every corner.} 400 -520 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 500 -400 0 0 {name=xna VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 440 -420 0 0 {name=l11 lab=qu}
 C {devices/lab_pin.sym} 440 -380 0 0 {name=l12 lab=qd}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 540 -300 0 0 {name=l15 lab=d0}
 C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RD w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l16 lab=d0}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l17 lab=dr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MC l=0.34u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l18 lab=dr}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l20 lab=vss}
