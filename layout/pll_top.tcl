@@ -85,13 +85,14 @@ proc extent {cell} {
 set width 0.3
 proc level {layer} {string index $layer end}
 
-proc stack {x y from to} {
+proc stack {x y from to {pad {-0.25 -0.25 0.25 0.25}}} {
     set a [expr {min([level $from], [level $to])}]
     set b [expr {max([level $from], [level $to])}]
     for {set k $a} {$k < $b} {incr k} {
         rect via$k [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         # a pad for the minimum area of a metal that only passes through
-        if {$k > $a} {rect metal$k [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]}
+        lassign $pad dx1 dy1 dx2 dy2
+        if {$k > $a} {rect metal$k [expr {$x + $dx1}] [expr {$y + $dy1}] [expr {$x + $dx2}] [expr {$y + $dy2}]}
     }
 }
 
@@ -134,7 +135,7 @@ set ring_w 4.0
 set ring_gap 1.5
 set margin [expr {2*$ring_w + 2*$ring_gap}]
 set channel 12.0
-set column_gap 2.6
+set column_gap 5.6
 set gap 2.0
 
 set lf_x $margin
@@ -142,6 +143,14 @@ set lf_y [expr {$margin + $channel}]
 place lf $lf_x $lf_y
 lassign [extent lf] - - lf_right lf_top
 set column_x [expr {$lf_right + $column_gap}]
+
+# the gap between the filter and cp: a Metal4 riser a net, refb and hold up from the channel to the
+# pfd's left pins, the pfd's outputs to cp's left edge, vbp and vbn down from under the vco
+set k 0
+foreach net {refb hold up upb dn dnb vbp vbn} {
+    dict set x_gap_of $net [expr {$lf_right + 0.8 + 0.6*$k}]
+    incr k
+}
 
 # cp and win side by side on the channel, their vctrl pins facing each other across a gap
 place cp $column_x $lf_y
@@ -242,16 +251,147 @@ set track_vbp $low_tracks
 set track_vbn [expr {$low_tracks + 0.8}]
 set track_vctrl [expr {$low_tracks + 1.6}]
 lassign [pin cp vbn] - y_bias
-set x_vbn [expr {$column_x - 1.0}]
-set x_vbp [expr {$column_x - 1.8}]
+set x_vbn [dict get $x_gap_of vbn]
+set x_vbp [dict get $x_gap_of vbp]
 lassign [pin vco vbn] x
 path [list $x $vco_bottom metal4 $x $track_vbn metal3 $x_vbn $track_vbn metal4 $x_vbn $y_bias metal3 [expr {$column_x + 0.3}] $y_bias]
 lassign [pin vco vbp] x
-path [list $x [expr {$vco_bottom + 2.5}] metal4 $x $track_vbp metal3 $x_vbp $track_vbp metal4 $x_vbp $y_bias metal2 [expr {$column_x + 0.3}] $y_bias]
+path [list $x [expr {$vco_bottom + 2.5}] metal4 $x $track_vbp metal3 $x_vbp $track_vbp metal4 $x_vbp $y_bias]
+stack $x_vbp $y_bias metal4 metal2 {-0.45 -0.15 0.15 0.15}
+segment metal2 $x_vbp $y_bias [expr {$column_x + 0.3}] $y_bias
 lassign [pin cp vctrl] x_cp y_cp
 lassign [pin vco vctrl] x_vco
 set x_win_vctrl [expr {$cp_right + 0.56}]
 path [list $x_cp $y_cp metal4 $x_cp $track_vctrl metal3 $x_vco $track_vctrl metal4 $x_vco [expr {$vco_bottom + 2.0}]]
+
+# the channel under the filter: its ports drop on Metal4 to Metal3 tracks, vctrl on the top track
+# and ref's two nets at the bottom, with the ref input stage in a row beneath them
+set channel_tracks {vctrl vwlo vwhi hold en refb ref}
+set k 0
+foreach net $channel_tracks {
+    dict set track $net [expr {$lf_y - 1.6 - 0.8*$k}]
+    incr k
+}
+lassign [pin lf vss] x y
+path [list $x $y metal4 $x [expr {$ring_w/2}]]
+stack $x [expr {$ring_w/2}] metal4 metal5
+lassign [pin lf vdd] x y
+path [list $x $y metal4 $x [expr {$ring_w*1.5 + $ring_gap}]]
+stack $x [expr {$ring_w*1.5 + $ring_gap}] metal4 metal5
+
+# vctrl, vwlo and vwhi rise in the gap between cp and win, vctrl on to its track under the vco
+set x_gap [expr {$cp_right + 0.56}]
+foreach net {vctrl vwlo vwhi} {
+    lassign [pin lf $net] x y
+    lassign [pin win $net] - y_win
+    set y_end [expr {$net eq "vctrl" ? $track_vctrl : $y_win}]
+    path [list $x $y metal4 $x [dict get $track $net] metal3 $x_gap [dict get $track $net] metal4 $x_gap $y_end]
+    path [list $x_gap $y_win metal5 [expr {$win_left + 0.3}] $y_win]
+    stack $x_gap $y_win metal4 metal5
+    set x_gap [expr {$x_gap + 0.6}]
+}
+
+# en: the filter's port joins the vco's en pin right of win, beside refb, which rises to win's ref
+set x_east [expr {$win_right + 1.2}]
+set x_corridor [dict get $x_gap_of refb]
+lassign [pin lf en] x y
+path [list $x $y metal4 $x [dict get $track en] metal3 $x_east [dict get $track en] metal4 $x_east [expr {$vco_y - 140.0}]]
+stack $x_east [expr {$vco_y - 140.0}] metal4 metal5
+lassign [pin win ref] - y_ref
+path [list [expr {$x_east + 0.8}] [dict get $track refb] metal4 [expr {$x_east + 0.8}] $y_ref metal5 [expr {$win_right - 0.3}] $y_ref]
+
+# near_lo and near_hi leave win eastwards on Metal5 as pins
+foreach net {near_lo near_hi} {
+    lassign [pin win $net] x y
+    segment metal5 [expr {$win_right - 0.3}] $y [expr {$width_macro - 0.5}] $y
+    port_at $net metal5 [expr {$width_macro - 1.0}] [expr {$y - 0.15}] $width_macro [expr {$y + 0.15}]
+}
+
+# ref's input stage in the channel under win, its rails on the rings below
+set y_row [expr {$ring_w*2 + $ring_gap + 1.0}]
+set x_row [expr {$win_left + 8.0}]
+row $x_row $y_row {xri sg13g2_nor2_1 xrb sg13g2_inv_2}
+rect metal1 [expr {$x_row - 0.8}] [expr {$y_row - 0.22}] $x_row [expr {$y_row + 0.22}]
+rect via1 [expr {$x_row - 0.65}] [expr {$y_row - 0.15}] [expr {$x_row - 0.35}] [expr {$y_row + 0.15}]
+path [list [expr {$x_row - 0.5}] $y_row metal2 [expr {$x_row - 0.5}] [expr {$ring_w/2}]]
+stack [expr {$x_row - 0.5}] [expr {$ring_w/2}] metal2 metal5
+set x [expr {$x_row + 4.3}]
+set y [expr {$y_row + 3.78}]
+rect metal1 [expr {$x_row + 3.84}] [expr {$y - 0.22}] [expr {$x + 0.3}] [expr {$y + 0.22}]
+rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+path [list $x $y metal2 $x [expr {$ring_w*1.5 + $ring_gap}]]
+stack $x [expr {$ring_w*1.5 + $ring_gap}] metal2 metal5
+
+lassign [dict get $kit_pins xri.A] x_ref y
+lassign [dict get $kit_pins xri.B] x
+segment metal2 $x_ref $y $x $y
+path [list $x_ref $y metal2 $x_ref [dict get $track ref]]
+stack $x_ref [dict get $track ref] metal2 metal3
+lassign [dict get $kit_pins xri.Y] x1 y1
+lassign [dict get $kit_pins xrb.A] x2 y2
+path [list $x1 $y1 metal2 $x2 $y1 metal2 $x2 $y2]
+lassign [dict get $kit_pins xrb.Y] x y
+path [list $x $y metal2 $x [dict get $track refb]]
+stack $x [dict get $track refb] metal2 metal3
+segment metal3 $x_corridor [dict get $track refb] [expr {$x_east + 0.8}] [dict get $track refb]
+
+# hold and ref come in on their tracks
+foreach net {hold ref} {
+    set y [dict get $track $net]
+    segment metal3 [expr {$net eq "hold" ? [lindex [pin lf hold] 0] : $x_ref}] $y [expr {$width_macro - 0.5}] $y
+    port_at $net metal3 [expr {$width_macro - 1.0}] [expr {$y - 0.15}] $width_macro [expr {$y + 0.15}]
+}
+lassign [pin lf hold] x y
+path [list $x $y metal4 $x [dict get $track hold]]
+stack $x [dict get $track hold] metal4 metal3
+
+# the pfd under the filter's sheet, left of the gap and above the filter's device strip
+lassign [dict get $labels pfd bbox] x1 - x2
+place pfd [expr {$lf_right - 0.4 - $x2}] [expr {$lf_y + 9.0}]
+lassign [extent pfd] pfd_left pfd_bottom pfd_right pfd_top
+
+# its outputs rise on their own stubs to rows clear of its Metal3, then cross the gap to cp
+set k 0
+foreach net {up upb dn dnb} {
+    lassign [pin pfd $net] x y
+    lassign [pin cp $net] - y_cp
+    set y_exit [expr {$pfd_bottom + 24.4 + 0.8*$k}]
+    set x_riser [dict get $x_gap_of $net]
+    path [list $x $y metal4 $x $y_exit metal3 $x_riser $y_exit metal4 $x_riser $y_cp metal3 [expr {$column_x + 0.3}] $y_cp]
+    incr k
+}
+
+# ref, hold and fdiv come in over its top
+set y_over [expr {$pfd_top + 1.3}]
+foreach {net from y} [list ref refb $y_over hold hold [expr {$y_over + 0.8}]] {
+    lassign [pin pfd $net] x y_pin
+    set x_riser [dict get $x_gap_of $from]
+    path [list $x $y_pin metal4 $x $y metal3 $x_riser $y metal4 $x_riser [dict get $track $from]]
+    stack $x_riser [dict get $track $from] metal4 metal3
+}
+set y_fdivp [expr {$y_over + 1.6}]
+
+# supply straps: the filter's sheet onto the top of the vdd ring, cp's risers down to the rings,
+# win's rails east on Metal5
+set y_vdd_ring [expr {$ring_w*1.5 + $ring_gap}]
+set y_vss_ring [expr {$ring_w/2}]
+rect metal5 $lf_x [expr {$lf_top - 1.0}] $lf_right [expr {$height_macro - $ring_w - $ring_gap - 1.0}]
+lassign [pin cp vdd] x y
+path [list $x $y metal4 $x $y_vdd_ring]
+stack $x $y_vdd_ring metal4 metal5
+lassign [pin cp vss] x y
+path [list $x $y metal4 $x $y_vss_ring]
+stack $x $y_vss_ring metal4 metal5
+foreach {net y_ring} [list vdd $y_vdd_ring vss $y_vss_ring] {
+    lassign [pin pfd $net] x y
+    path [list $x $y metal4 $x $y_ring]
+    stack $x $y_ring metal4 metal5
+}
+foreach {net x_ring} [list vdd $vdd_ring_x vss $vss_ring_x] {
+    lassign [pin win $net] - y
+    rect metal5 [expr {$win_right - 1.0}] [expr {$y - 0.5}] [expr {$x_ring + $ring_w}] [expr {$y + 0.5}]
+    rect via4 [expr {$x_ring + 0.3}] [expr {$y - 0.35}] [expr {$x_ring + $ring_w - 0.3}] [expr {$y + 0.35}]
+}
 
 select top cell
 puts "pll_top: box [box values]"
