@@ -286,6 +286,7 @@ foreach net {vctrl vwlo vwhi} {
     lassign [pin win $net] - y_win
     set y_end [expr {$net eq "vctrl" ? $track_vctrl : $y_win}]
     path [list $x $y metal4 $x [dict get $track $net] metal3 $x_gap [dict get $track $net] metal4 $x_gap $y_end]
+    if {$net eq "vctrl"} {stack $x_gap $y_end metal4 metal3}
     path [list $x_gap $y_win metal5 [expr {$win_left + 0.3}] $y_win]
     stack $x_gap $y_win metal4 metal5
     set x_gap [expr {$x_gap + 0.6}]
@@ -299,6 +300,7 @@ path [list $x $y metal4 $x [dict get $track en] metal3 $x_east [dict get $track 
 stack $x_east [expr {$vco_y - 140.0}] metal4 metal5
 lassign [pin win ref] - y_ref
 path [list [expr {$x_east + 0.8}] [dict get $track refb] metal4 [expr {$x_east + 0.8}] $y_ref metal5 [expr {$win_right - 0.3}] $y_ref]
+stack [expr {$x_east + 0.8}] [dict get $track refb] metal4 metal3
 
 # near_lo and near_hi leave win eastwards on Metal5 as pins
 foreach net {near_lo near_hi} {
