@@ -50,35 +50,41 @@ foreach leaf $leaves {
 load pll_top -silent
 box values 0 0 0 0
 
-# placement: the leaf's origin at x y, mirrored by v (in y) or h (in x)
+# placement: the leaf's origin at x y, mirrored by v (in y) or h (in x), or turned by 90, 180 or 270
+# (clockwise); each orientation's matrix takes the leaf's x y to the macro's
 set placed {}
+set orients {0 {1 0 0 1} h {-1 0 0 1} v {1 0 0 -1} 180 {-1 0 0 -1} 90 {0 1 -1 0} 270 {0 -1 1 0}}
 proc place {cell x y {orient 0}} {
-    global placed
+    global placed orients
     box values 0 0 0 0
     if {$orient eq "0"} {
         getcell $cell child 0 0 parent ${x}um ${y}um
     } else {
         getcell $cell $orient child 0 0 parent ${x}um ${y}um
     }
-    dict set placed $cell [list $x $y [expr {$orient in {h 180} ? -1 : 1}] [expr {$orient in {v 180} ? -1 : 1}]]
+    dict set placed $cell [concat $x $y [dict get $orients $orient]]
+}
+
+proc transform {cell x y} {
+    global placed
+    lassign [dict get $placed $cell] x0 y0 a b c d
+    list [expr {$x0 + $a*$x + $b*$y}] [expr {$y0 + $c*$x + $d*$y}]
 }
 
 # a leaf's pin in the macro's coordinates: x y layer
 proc pin {cell net} {
-    global placed labels
-    lassign [dict get $placed $cell] x0 y0 sx sy
+    global labels
     lassign [dict get $labels $cell $net] x y layer
-    list [expr {$x0 + $sx*$x}] [expr {$y0 + $sy*$y}] $layer
+    concat [transform $cell $x $y] $layer
 }
 
 # a leaf's bounding box in the macro's coordinates: x1 y1 x2 y2
 proc extent {cell} {
-    global placed labels
-    lassign [dict get $placed $cell] x0 y0 sx sy
+    global labels
     lassign [dict get $labels $cell bbox] x1 y1 x2 y2
-    set xs [lsort -real [list [expr {$x0 + $sx*$x1}] [expr {$x0 + $sx*$x2}]]]
-    set ys [lsort -real [list [expr {$y0 + $sy*$y1}] [expr {$y0 + $sy*$y2}]]]
-    list [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]
+    lassign [transform $cell $x1 $y1] xa ya
+    lassign [transform $cell $x2 $y2] xb yb
+    list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
 }
 
 # wires: a path of straight segments, each on its own metal, with a via stack at every change
@@ -159,15 +165,23 @@ lassign [dict get $labels win bbox] win_x1 win_y1
 place win [expr {$cp_right + 3.0 - $win_x1}] [expr {$lf_y - $win_y1}]
 lassign [extent win] win_left - win_right win_top
 
-# the vco mirrored in y over them: its decoupling MIM clear of the filter's sheet, its right edge
-# over win's, three tracks between
-set vco_x [expr {max($lf_right + 0.6 - 109.5, $win_right - 176.53)}]
+# the vco mirrored in y over them, its decoupling MIM clear of the filter's sheet, with its ckp and
+# ckn spines midway under d2s's inputs; d2s is turned with those inputs down and its right edge on
+# win's; three tracks under the vco, the pair's jog over it
+lassign [dict get $labels d2s ckp] - y_ckp
+lassign [dict get $labels d2s ckn] - y_ckn
+lassign [dict get $labels vco ckp] x_ckp
+lassign [dict get $labels vco ckn] x_ckn
+set y_ckp_spine 13.25
+set vco_x [expr {max($lf_right + 0.6 - 109.5, $win_right - ($y_ckp + $y_ckn)/2 - ($x_ckp + $x_ckn)/2)}]
 set low_tracks [expr {max($cp_top, $win_top) + 0.8}]
 set vco_y [expr {$low_tracks + 3*0.8 + 163.25}]
 place vco $vco_x $vco_y v
 lassign [extent vco] - vco_bottom vco_right vco_top
-place d2s $column_x [expr {$vco_top + $gap}]
-lassign [extent d2s] - - - d2s_top
+set y_jog [expr {$vco_top + 1.0}]
+set d2s_y [expr {$vco_top + 5.4}]
+place d2s $win_right $d2s_y 270
+lassign [extent d2s] d2s_left - - d2s_top
 
 # kit cells in rows, abutted, each cell's pins at the via1 places below (cell coordinates)
 set cell_pins {
@@ -192,6 +206,7 @@ proc row {x y cells} {
             set px [expr {$x + $px}]
             set py [expr {$y + $py}]
             rect via1 [expr {$px - 0.15}] [expr {$py - 0.1}] [expr {$px + 0.15}] [expr {$py + 0.1}]
+            rect metal2 [expr {$px - 0.15}] [expr {$py - 0.25}] [expr {$px + 0.15}] [expr {$py + 0.25}]
             dict set kit_pins $name.$pin [list $px $py metal2]
         }
         set x [expr {$x + [dict get $cell_width $cell]}]
@@ -199,7 +214,7 @@ proc row {x y cells} {
     return $x
 }
 
-set width_macro [expr {$vco_right + 2.0 + $margin}]
+set width_macro [expr {max($vco_right, $win_right) + 2.0 + $margin}]
 set height_macro [expr {$lf_top + $margin}]
 
 # supply rings: vss outside, vdd inside, Metal5 across and Metal4 up the sides
@@ -372,6 +387,130 @@ foreach {net from y} [list ref refb $y_over hold hold [expr {$y_over + 0.8}]] {
     stack $x_riser [dict get $track $from] metal4 metal3
 }
 set y_fdivp [expr {$y_over + 1.6}]
+
+# ckp and ckn: up from the vco's spines, each jogged on Metal3 by the same length away from the
+# other, up to TopMetal1 at d2s's inputs; both start level with ckp's spine end
+set y_start [expr {$vco_y - $y_ckp_spine}]
+foreach net {ckp ckn} {
+    lassign [pin vco $net] x_spine
+    lassign [pin d2s $net] x_pin
+    set y_via [expr {$d2s_y - 1.0}]
+    path [list $x_spine $y_start metal4 $x_spine $y_jog metal3 $x_pin $y_jog metal4 $x_pin $y_via]
+    rect via4 [expr {$x_pin - 0.15}] [expr {$y_via - 0.15}] [expr {$x_pin + 0.15}] [expr {$y_via + 0.15}]
+    rect via5 [expr {$x_pin - 0.31}] [expr {$y_via - 0.31}] [expr {$x_pin + 0.31}] [expr {$y_via + 0.31}]
+    rect metal6 [expr {$x_pin - 0.82}] [expr {$y_via - 0.82}] [expr {$x_pin + 0.82}] [expr {$d2s_y + 0.6}]
+}
+
+# en and clk_en leave d2s's spines eastwards on Metal5, over its vss bar: en to its riser, clk_en as
+# a pin
+lassign [pin d2s en] x y
+stack $x $y metal4 metal5
+segment metal5 $x $y $x_east $y
+path [list $x_east [expr {$vco_y - 140.0}] metal4 $x_east $y]
+stack $x_east $y metal4 metal5
+lassign [pin d2s clk_en] x y
+stack $x $y metal4 metal5
+segment metal5 $x $y [expr {$width_macro - 0.5}] $y
+port_at clk_en metal5 [expr {$width_macro - 1.0}] [expr {$y - 0.15}] $width_macro [expr {$y + 0.15}]
+
+# d2s's supplies: its vss bar east to the ring, its vdd bar west to the filter's sheet
+foreach local {5.0 20.0 30.0} {
+    set y [expr {$d2s_y + $local}]
+    rect metal5 [expr {$win_right - 0.8}] [expr {$y - 0.5}] [expr {$vss_ring_x + $ring_w}] [expr {$y + 0.5}]
+    rect via4 [expr {$win_right - 0.65}] [expr {$y - 0.35}] [expr {$win_right - 0.35}] [expr {$y + 0.35}]
+    rect via4 [expr {$vss_ring_x + 0.3}] [expr {$y - 0.35}] [expr {$vss_ring_x + $ring_w - 0.3}] [expr {$y + 0.35}]
+}
+foreach local {5.0 20.0} {
+    set y [expr {$d2s_y + $local}]
+    rect metal5 [expr {$lf_right - 1.0}] [expr {$y - 0.5}] [expr {$d2s_left + 0.8}] [expr {$y + 0.5}]
+    rect via4 [expr {$d2s_left + 0.35}] [expr {$y - 0.35}] [expr {$d2s_left + 0.65}] [expr {$y + 0.35}]
+}
+
+# the divider turned (180) left of d2s under the sheet, its ckd level with d2s's, its ratio pins up
+lassign [pin d2s ckd] x_ckd y_ckd
+lassign [dict get $labels div ckd] - y_local
+set div_x [expr {$d2s_left - 2.0}]
+set div_y [expr {$y_ckd + $y_local}]
+place div $div_x $div_y 180
+lassign [extent div] div_left - - div_top
+stack $x_ckd $y_ckd metal4 metal5
+lassign [pin div ckd] x
+path [list $x_ckd $y_ckd metal5 [expr {$div_x + 1.0}] $y_ckd metal3 $x $y_ckd]
+stack [expr {$div_x + 1.0}] $y_ckd metal5 metal3
+
+# fdiv's two drivers in a row left of the divider, on its output's level
+lassign [pin div fdiv] x_fdivo y_fdivo
+set x_row [expr {$div_left - 1.5 - 3.84 - 6.24}]
+set y_row [expr {$y_fdivo - 1.685}]
+row $x_row $y_row {xfp sg13g2_dlygate4sd2_1 xfo sg13g2_buf_8}
+lassign [dict get $kit_pins xfp.A] x
+segment metal3 $x $y_fdivo $x_fdivo $y_fdivo
+foreach name {xfp.A xfo.A} {
+    lassign [dict get $kit_pins $name] x y
+    stack $x $y metal2 metal3
+}
+
+# the four clock buffers in a row over d2s, ck on Metal3 along their inputs
+set x_buf [expr {$win_right - 48.0}]
+set y_buf [expr {$d2s_top + 1.0}]
+row $x_buf $y_buf {xb0 sg13g2_buf_16 xb1 sg13g2_buf_16 xb2 sg13g2_buf_16 xb3 sg13g2_buf_16}
+lassign [pin d2s ck] x y
+lassign [dict get $kit_pins xb3.A] x_last y_a
+path [list $x $y metal4 $x $y_a metal3 $x_last $y_a]
+stack $x $y_a metal4 metal3
+foreach k {0 1 2 3} {
+    lassign [dict get $kit_pins xb$k.A] x y
+    stack $x $y metal2 metal3
+}
+
+# the top channel: the clock outputs, fdiv and the ratio pins east to the edge
+set y_top_channel [expr {max($y_buf + 3.78, $div_top) + 1.4}]
+set k 0
+foreach net {clk_out0 clk_out1 clk_out2 clk_out3 fdiv p0 p1 p2} {
+    set y [expr {$y_top_channel + 0.8*$k}]
+    switch -glob $net {
+        clk_out* {lassign [dict get $kit_pins xb[string index $net end].X] x y_pin; set layer metal2}
+        fdiv {lassign [dict get $kit_pins xfo.X] x y_pin; set layer metal2}
+        default {lassign [pin div $net] x y_pin; set layer metal4}
+    }
+    path [list $x $y_pin $layer $x $y metal3 [expr {$width_macro - 0.5}] $y]
+    port_at $net metal3 [expr {$width_macro - 1.0}] [expr {$y - 0.15}] $width_macro [expr {$y + 0.15}]
+    incr k
+}
+
+# fdivp west of the vco and down to the pfd's fdiv pin over its top
+lassign [dict get $kit_pins xfp.X] x y
+set x_west [expr {$vco_x - 5.0}]
+lassign [pin pfd fdiv] x_pfd y_pfd
+path [list $x $y metal2 $x [expr {$y_row - 1.0}] metal3 $x_west [expr {$y_row - 1.0}] metal4 $x_west $y_fdivp metal3 $x_pfd $y_fdivp metal4 $x_pfd $y_pfd]
+
+# supplies of the upper blocks: the divider's vss up to the top ring and its vdd west to the sheet,
+# the drivers' row up into the sheet and to the top ring, the buffers' rails doubled on Metal5 to
+# the east ring
+set y_vss_top [expr {$height_macro - $ring_w/2}]
+lassign [pin div vss] x y
+path [list $x $y metal3 [expr {$div_x + 0.5}] $y metal4 [expr {$div_x + 0.5}] $y_vss_top]
+stack [expr {$div_x + 0.5}] $y_vss_top metal4 metal5
+lassign [pin div vdd] x y
+path [list $x $y metal3 [expr {$div_x + 0.5}] $y]
+stack [expr {$div_x + 0.5}] $y metal3 metal5
+rect metal5 [expr {$lf_right - 1.0}] [expr {$y - 0.5}] [expr {$div_x + 0.8}] [expr {$y + 0.5}]
+
+set y [expr {$y_row + 3.78}]
+rect metal1 [expr {$x_row - 0.9}] [expr {$y - 0.22}] $x_row [expr {$y + 0.22}]
+stack [expr {$x_row - 0.6}] $y metal1 metal5
+rect metal1 [expr {$x_row - 1.7}] [expr {$y_row - 0.22}] $x_row [expr {$y_row + 0.22}]
+stack [expr {$x_row - 1.4}] $y_row metal1 metal4
+path [list [expr {$x_row - 1.4}] $y_row metal4 [expr {$x_row - 1.4}] $y_vss_top]
+stack [expr {$x_row - 1.4}] $y_vss_top metal4 metal5
+
+rect metal1 [expr {$x_buf + 47.0}] [expr {$y_buf - 0.22}] [expr {$x_buf + 48.5}] [expr {$y_buf + 0.22}]
+rect metal1 [expr {$x_buf + 47.0}] [expr {$y_buf + 3.56}] [expr {$x_buf + 48.5}] [expr {$y_buf + 4.0}]
+foreach {y x_ring} [list $y_buf $vss_ring_x [expr {$y_buf + 3.78}] $vdd_ring_x] {
+    rect metal5 $x_buf [expr {$y - 0.5}] [expr {$x_ring + $ring_w}] [expr {$y + 0.5}]
+    rect via4 [expr {$x_ring + 0.3}] [expr {$y - 0.35}] [expr {$x_ring + $ring_w - 0.3}] [expr {$y + 0.35}]
+    foreach k {0 1 2 3 4} {stack [expr {$x_buf + 12.0*$k + 0.2*($k == 0) - 0.2*($k == 4)}] $y metal1 metal5}
+}
 
 # supply straps: the filter's sheet onto the top of the vdd ring, cp's risers down to the rings,
 # win's rails east on Metal5

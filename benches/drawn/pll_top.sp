@@ -2,8 +2,10 @@ pll_top standby: supply power of the extracted macro with en = 0, hold = 1 and r
 .param fref=64e6 tref={1/fref}
 .csparam tref={tref}
 
-* the dynamic nodes of the divider and the flops have no DC path with their clocks static
-.option rshunt=1e9
+* The dynamic nodes of the divider and the flops have no DC path with their clocks static. The shunt is
+* 1e12 rather than the schematic bench's 1e9 because the flat extraction has over a thousand nodes near
+* vdd, and at 1e9 their shunts alone drew 1.7 uA.
+.option rshunt=1e12
 
 Vvdd vdd 0 {vdd}
 
@@ -32,9 +34,8 @@ Cl2 clk_out2 0 0.5p
 Cl3 clk_out3 0 0.5p
 XCfdiv fdiv 0 cparasitic C=100f
 
-* Six reference cycles, averaged over the last four. The macro starts from its operating point, where
-* nothing but ref's input stage and the comparators' clocked inputs moves, so the schematic's 32-cycle
-* average is met within a cycle's rounding by four.
+* Six reference cycles, averaged over the last four, since the extracted macro is large. On the
+* schematic at tt these four read 4.87 uW against 4.86 uW over the 32 cycles of benches/standby.sp.
 .control
 set num_threads=1
 let tstop = 6*tref
