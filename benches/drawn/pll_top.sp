@@ -3,9 +3,10 @@ pll_top standby: supply power of the extracted macro with en = 0, hold = 1 and r
 .csparam tref={tref}
 
 * The dynamic nodes of the divider and the flops have no DC path with their clocks static. The shunt is
-* 1e12 rather than the schematic bench's 1e9 because the flat extraction has over a thousand nodes near
-* vdd, and at 1e9 their shunts alone drew 1.7 uA.
-.option rshunt=1e12
+* 1e10 rather than the schematic bench's 1e9, since the flat extraction has over a thousand nodes near
+* vdd: at 1e9 the shunts of the macro without d2s and the divider drew 1.7 uA. At 1e11 the operating
+* point fails.
+.option rshunt=1e10
 
 Vvdd vdd 0 {vdd}
 
