@@ -122,12 +122,6 @@ proc path {points} {
     }
 }
 
-# from a leaf's pin: along its own metal to y (a vertical stub), then on
-proc from_pin {cell net y_end args} {
-    lassign [pin $cell $net] x y layer
-    path [concat [list $x $y $layer $x $y_end] $args]
-}
-
 # a pin of the macro: its wire's last micron at the edge, labelled
 proc port_at {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -142,7 +136,6 @@ set ring_gap 1.5
 set margin [expr {2*$ring_w + 2*$ring_gap}]
 set channel 12.0
 set column_gap 5.6
-set gap 2.0
 
 set lf_x $margin
 set lf_y [expr {$margin + $channel}]
@@ -172,6 +165,7 @@ lassign [dict get $labels d2s ckp] - y_ckp
 lassign [dict get $labels d2s ckn] - y_ckn
 lassign [dict get $labels vco ckp] x_ckp
 lassign [dict get $labels vco ckn] x_ckn
+# ckp's spine ends 13.25 um into the vco, ckn's 0.6 um nearer its edge
 set y_ckp_spine 13.25
 set vco_x [expr {max($lf_right + 0.6 - 109.5, $win_right - ($y_ckp + $y_ckn)/2 - ($x_ckp + $x_ckn)/2)}]
 set low_tracks [expr {max($cp_top, $win_top) + 0.8}]
@@ -276,7 +270,6 @@ stack $x_vbp $y_bias metal4 metal2 {-0.45 -0.15 0.15 0.15}
 segment metal2 $x_vbp $y_bias [expr {$column_x + 0.3}] $y_bias
 lassign [pin cp vctrl] x_cp y_cp
 lassign [pin vco vctrl] x_vco
-set x_win_vctrl [expr {$cp_right + 0.56}]
 path [list $x_cp $y_cp metal4 $x_cp $track_vctrl metal3 $x_vco $track_vctrl metal4 $x_vco [expr {$vco_bottom + 2.0}]]
 
 # the channel under the filter: its ports drop on Metal4 to Metal3 tracks, vctrl on the top track
