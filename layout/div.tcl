@@ -1,0 +1,351 @@
+# div: the three 2/3 cells and the fdiv stage, drawn flat with the kit's generators and explicit wires
+# (make layout). All NMOS stand in one row and all PMOS in the row above, cell 1 at the left beside
+# ckd, then the fdiv stage, cell 2 and the end cell. Sources and drains leave on Metal2 downwards and
+# gates upwards to Metal3 tracks in the channels between the rows. A track runs only between its own
+# pins, and a net found in more than one band of tracks joins them with a Metal4 jumper.
+
+set out [lindex $argv end]
+set track_pitch 0.6
+set jumper_pitch 1.04
+
+proc box_um {x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# one device as a row of fingers; with draw 0 only its pins are recorded
+proc mos {type w l nf drain gate source} {
+    global x_cursor y_row pins_down pins_up count draw
+    set pitch [expr {$l + 0.38}]
+    if {$type eq "pmos"} {set dx 0.31; set dy 0.13} else {set dx 0.0; set dy 0.0}
+    if {$draw} {
+        box_um $x_cursor $y_row $x_cursor $y_row
+        magic::gencell sg13g2::sg13_lv_$type m[incr count] w $w l $l nf $nf guard 0 botc 0 \
+            conn_gates 1 viagate 0
+    }
+    set x0 [expr {$x_cursor + $dx + 0.15}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k*$pitch}]
+        lappend pins_down [list $x [expr {$y_row + $dy + 0.3}] [expr {$k % 2 ? $source : $drain}] 0.2]
+    }
+    set xg [expr {$x0 + $pitch/2}]
+    set yg [expr {$y_row + $dy + $w + 0.9}]
+    if {$draw} {
+        rect metal1 [expr {$xg - 0.15}] [expr {$y_row + $dy + $w + 0.32}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
+        rect via1 [expr {$xg - 0.15}] [expr {$yg - 0.15}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
+    }
+    lappend pins_up [list $xg $yg $gate 0.3]
+    set x_cursor [expr {$x_cursor + 0.56 + $nf*$pitch}]
+}
+
+# substrate or well tap under a row, its pins beyond both ends of the devices
+proc tap {type net x1 x2 top} {
+    global y_row pins_down draw
+    set y1 [expr {$y_row - 1.0}]
+    set x3 [expr {$x2 + 1.2}]
+    if {$draw} {
+        if {$type eq "pmos"} {
+            rect nwell [expr {$x1 - 1.6}] [expr {$y1 - 0.4}] [expr {$x3 + 0.4}] $top
+            rect nsd [expr {$x1 - 1.2}] $y1 $x3 [expr {$y1 + 0.4}]
+            rect nsc [expr {$x1 - 1.13}] [expr {$y1 + 0.07}] [expr {$x3 - 0.07}] [expr {$y1 + 0.33}]
+        } else {
+            rect psd [expr {$x1 - 1.2}] $y1 $x3 [expr {$y1 + 0.4}]
+            rect psc [expr {$x1 - 1.13}] [expr {$y1 + 0.07}] [expr {$x3 - 0.07}] [expr {$y1 + 0.33}]
+        }
+        rect metal1 [expr {$x1 - 1.2}] $y1 $x3 [expr {$y1 + 0.4}]
+    }
+    foreach x [list [expr {$x1 - 0.8}] [expr {$x3 - 0.4}]] {
+        if {$draw} {rect via1 [expr {$x - 0.15}] [expr {$y1 + 0.05}] [expr {$x + 0.15}] [expr {$y1 + 0.35}]}
+        lappend pins_down [list $x [expr {$y1 + 0.35}] $net 0.3]
+    }
+    return $x3
+}
+
+# a cell's stages, each its NMOS and its PMOS, in an order that keeps the busiest nets short (ab, fo,
+# the flip-flops' inner nodes) and puts fo next to the cell that it clocks; wide devices have two fingers
+proc stages {order stage_list} {
+    return [lmap name $order {dict get $stage_list $name}]
+}
+
+# the 2/3 cell with its latch
+proc div23 {c ck p fi li fo lo} {
+    dict set s A1 [list \
+        [list [list nmos 1.2 0.13 1 ${c}na ${c}bb vss] [list nmos 1.2 0.13 1 ${c}a1 ${c}ab ${c}na]] \
+        [list [list pmos 0.9 0.13 2 ${c}pa $ck vdd] [list pmos 0.9 0.13 1 ${c}a1 ${c}ab ${c}pa] \
+            [list pmos 0.9 0.13 1 ${c}a1 ${c}bb ${c}pa]]]
+    dict set s A2 [list \
+        [list [list nmos 1.2 0.13 1 ${c}b1 ${c}a1 ${c}nb1] [list nmos 1.2 0.13 1 ${c}nb1 $ck vss]] \
+        [list [list pmos 0.9 0.13 1 ${c}b1 $ck vdd]]]
+    dict set s A3 [list \
+        [list [list nmos 0.9 0.13 2 ${c}ab $ck ${c}nc1] [list nmos 0.9 0.13 2 ${c}nc1 ${c}b1 vss]] \
+        [list [list pmos 1.5 0.13 1 ${c}ab ${c}b1 vdd]]]
+    dict set s I [list [list [list nmos 1.0 0.13 2 $fo ${c}ab vss]] [list [list pmos 1.5 0.13 2 $fo ${c}ab vdd]]]
+    dict set s L [list \
+        [list [list nmos 1.2 0.13 1 ${c}n2l ${c}ab vss] [list nmos 1.2 0.13 1 ${c}n1l $li ${c}n2l] \
+            [list nmos 1.2 0.13 1 ${c}lb $fi ${c}n1l] [list nmos 0.6 0.13 1 $lo ${c}lb vss]] \
+        [list [list pmos 0.9 0.13 2 ${c}pu $fo vdd] [list pmos 1.2 0.13 1 ${c}lb $fi ${c}pu] \
+            [list pmos 1.2 0.13 1 ${c}lb $li ${c}pu] [list pmos 0.9 0.13 1 $lo ${c}lb vdd]]]
+    dict set s B1 [list \
+        [list [list nmos 0.9 0.13 2 ${c}n2b $p vss] [list nmos 0.9 0.13 2 ${c}n1b $fo ${c}n2b] \
+            [list nmos 0.9 0.13 2 ${c}a2 $lo ${c}n1b]] \
+        [list [list pmos 1.2 0.13 2 ${c}pb $ck vdd] [list pmos 0.9 0.13 1 ${c}a2 $lo ${c}pb] \
+            [list pmos 1.5 0.13 1 ${c}a2 $fo ${c}pb] [list pmos 0.9 0.13 1 ${c}a2 $p ${c}pb]]]
+    dict set s B2 [list \
+        [list [list nmos 1.2 0.13 1 ${c}b2 ${c}a2 ${c}nb2] [list nmos 1.2 0.13 1 ${c}nb2 $ck vss]] \
+        [list [list pmos 0.9 0.13 1 ${c}b2 $ck vdd]]]
+    dict set s B3 [list \
+        [list [list nmos 1.2 0.13 1 ${c}bb $ck ${c}nc2] [list nmos 1.2 0.13 1 ${c}nc2 ${c}b2 vss]] \
+        [list [list pmos 0.9 0.13 1 ${c}bb ${c}b2 vdd]]]
+    return [stages {A2 A3 A1 I L B1 B2 B3} $s]
+}
+
+# the end cell: no latch, its end-of-cycle signal is fo
+proc div23e {c ck p fo} {
+    dict set s A1 [list \
+        [list [list nmos 1.2 0.13 1 ${c}na ${c}bb vss] [list nmos 1.2 0.13 1 ${c}a1 ${c}ab ${c}na]] \
+        [list [list pmos 0.9 0.13 2 ${c}pa $ck vdd] [list pmos 0.9 0.13 1 ${c}a1 ${c}ab ${c}pa] \
+            [list pmos 0.9 0.13 1 ${c}a1 ${c}bb ${c}pa]]]
+    dict set s A2 [list \
+        [list [list nmos 1.2 0.13 1 ${c}b1 ${c}a1 ${c}nb1] [list nmos 1.2 0.13 1 ${c}nb1 $ck vss]] \
+        [list [list pmos 0.9 0.13 1 ${c}b1 $ck vdd]]]
+    dict set s A3 [list \
+        [list [list nmos 1.2 0.13 1 ${c}ab $ck ${c}nc1] [list nmos 1.2 0.13 1 ${c}nc1 ${c}b1 vss]] \
+        [list [list pmos 0.9 0.13 1 ${c}ab ${c}b1 vdd]]]
+    dict set s I [list [list [list nmos 1.2 0.13 1 $fo ${c}ab vss]] [list [list pmos 0.9 0.13 2 $fo ${c}ab vdd]]]
+    dict set s B1 [list \
+        [list [list nmos 1.2 0.13 1 ${c}n1b $p vss] [list nmos 1.2 0.13 1 ${c}a2 $fo ${c}n1b]] \
+        [list [list pmos 0.9 0.13 2 ${c}pb $ck vdd] [list pmos 0.9 0.13 1 ${c}a2 $fo ${c}pb] \
+            [list pmos 0.9 0.13 1 ${c}a2 $p ${c}pb]]]
+    dict set s B2 [list \
+        [list [list nmos 1.2 0.13 1 ${c}b2 ${c}a2 ${c}nb2] [list nmos 1.2 0.13 1 ${c}nb2 $ck vss]] \
+        [list [list pmos 0.9 0.13 1 ${c}b2 $ck vdd]]]
+    dict set s B3 [list \
+        [list [list nmos 1.2 0.13 1 ${c}bb $ck ${c}nc2] [list nmos 1.2 0.13 1 ${c}nc2 ${c}b2 vss]] \
+        [list [list pmos 0.9 0.13 1 ${c}bb ${c}b2 vdd]]]
+    return [stages {A2 A3 A1 I B1 B2 B3} $s]
+}
+
+set fdiv_stage {
+    {{nmos 1.0 0.13 1 fdb f1 nf} {nmos 1.0 0.13 1 nf l1 vss} {nmos 1.0 0.13 1 fdiv fdb vss}}
+    {{pmos 1.0 0.13 1 fdb f1 vdd} {pmos 1.0 0.13 1 fdb l1 vdd} {pmos 1.0 0.13 2 fdiv fdb vdd}}}
+set chain [concat [div23 x1_ ckd p0 f2 l2 f1 l1] [list $fdiv_stage] [div23 x2_ f1 p1 f3 vdd f2 l2] \
+    [div23e x3_ f2 p2 f3]]
+set rows {nmos pmos}
+
+# each stage's NMOS and PMOS start at the same x
+set stage_x {}
+set x 1.6
+foreach stage $chain {
+    lappend stage_x $x
+    set n_width 0
+    foreach device [lindex $stage 0] {set n_width [expr {$n_width + 0.56 + [lindex $device 3]*([lindex $device 2] + 0.38)}]}
+    set p_width 0
+    foreach device [lindex $stage 1] {set p_width [expr {$p_width + 0.56 + [lindex $device 3]*([lindex $device 2] + 0.38)}]}
+    set x [expr {$x + max($n_width, $p_width)}]
+}
+
+# the pins of a row's devices and tap, drawn or not
+proc place_row {type} {
+    global x_cursor y_row pins_down pins_up chain stage_x
+    set pins_down {}
+    set pins_up {}
+    set height 0
+    foreach stage $chain x $stage_x {
+        set x_cursor $x
+        foreach device [lindex $stage [expr {$type eq "pmos"}]] {
+            mos {*}$device
+            set height [expr {max($height, [lindex $device 1] + 1.2)}]
+        }
+    }
+    set x_end [tap $type [expr {$type eq "pmos" ? "vdd" : "vss"}] 1.6 $x_cursor [expr {$y_row + $height}]]
+    return [list $x_end $height $pins_down $pins_up]
+}
+
+# dry run: the pins' x, which set the tracks and so the rows' heights
+set draw 0
+set y_row 0
+set width 0
+set bands {}
+set below_up {}
+foreach row $rows {
+    lassign [place_row $row] x_end height pins_down pins_up
+    set width [expr {max($width, $x_end + 0.5)}]
+    lappend bands $below_up $pins_down
+    set below_up $pins_up
+}
+lappend bands $below_up
+set bands [lrange $bands 1 end]
+set band_dirs {down up down up}
+
+# the supplies are full-width rails at the outer edges; ckd leaves at the left and fdiv at the right
+set x_left 0.3
+set x_right [expr {$width - 0.3}]
+set extra [list [list [list $x_left 0 vss 0] [list $x_right 0 vss 0] [list $x_right 0 fdiv 0]] \
+    [list [list $x_left 0 ckd 0]] {} [list [list $x_left 0 vdd 0] [list $x_right 0 vdd 0]]]
+set bands [lmap pins $bands more $extra {concat $pins $more}]
+
+# a Metal4 jumper for every net in more than one band, in its own column above its pins in the band
+# where it has the fewest
+set net_pins {}
+set index 0
+foreach pins $bands {
+    foreach pin $pins {dict lappend net_pins [lindex $pin 2] [list $index [lindex $pin 0]]}
+    incr index
+}
+set jumper_x {}
+set taken {}
+dict for {net pins} $net_pins {
+    set used [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+    if {[llength $used] < 2 && $net ni {p0 p1 p2}} continue
+    set fewest {}
+    foreach k $used {
+        set xs [lsort -real [lmap pin $pins {if {[lindex $pin 0] == $k} {lindex $pin 1} else continue}]]
+        if {![llength $fewest] || [llength $xs] < [llength $fewest]} {set fewest $xs}
+    }
+    set want [expr {round([lindex $fewest [expr {[llength $fewest]/2}]]/$jumper_pitch)}]
+    set column $want
+    for {set step 1} {$column in $taken || $column*$jumper_pitch < 1.0 || $column*$jumper_pitch > $width - 1.0} {incr step} {
+        set column [expr {$want + ($step % 2 ? 1 : -1)*(($step + 1)/2)}]
+    }
+    lappend taken $column
+    dict set jumper_x $net [expr {$column*$jumper_pitch}]
+}
+
+# tracks: each net's span in a band, packed from the left onto the fewest tracks, the first nearest
+# the row; a rail keeps the outermost track
+proc pack {pins rail} {
+    global jumper_x
+    set spans {}
+    foreach pin $pins {
+        lassign $pin x y net
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set order {}
+    dict for {net span} $spans {
+        lassign $span low high
+        if {[dict exists $jumper_x $net]} {
+            set xj [dict get $jumper_x $net]
+            set low [expr {min($low, $xj)}]
+            set high [expr {max($high, $xj)}]
+        }
+        if {$high - $low < 0.7} {set high [expr {$low + 0.7}]}
+        lappend order [list $net $low $high]
+    }
+    set ends {}
+    set tracks {}
+    foreach span [lsort -real -index 1 $order] {
+        lassign $span net low high
+        if {$net eq $rail} continue
+        set track [llength $ends]
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 0.8 < $low} {set track $t; break}
+        }
+        if {$track == [llength $ends]} {lappend ends $high} else {lset ends $track $high}
+        lappend tracks [list $net $low $high $track]
+    }
+    set count [llength $ends]
+    if {[dict exists $spans $rail]} {
+        lassign [lsearch -index 0 -inline $order $rail] net low high
+        lappend tracks [list $rail $low $high $count]
+        incr count
+    }
+    return [list $count $tracks]
+}
+
+set packed [lmap pins $bands rail {vss - - vdd} {pack $pins $rail}]
+foreach b $packed k {0 1 2 3} {foreach t [lindex $b 1] {if {[string match x1_* [lindex $t 0]] || [lindex $t 0] in {ckd f1 l1}} {puts "DBG $k $t"}}}
+lassign [lmap b $packed {lindex $b 0}] n0 n1 n2 n3
+
+load div -silent
+box_um 0 0 0 0
+set draw 1
+set count 0
+
+# rows and their channels from the bottom
+set y_row 0
+set y_band0 0.9
+set y_row [expr {$y_band0 + $n0*$track_pitch + 0.9}]
+lassign [place_row [lindex $rows 0]] x_end height down0 up0
+set y_band1 [expr {$y_row + $height + 0.9}]
+set y_band2 [expr {$y_band1 + $n1*$track_pitch + 0.6}]
+set y_row [expr {$y_band2 + $n2*$track_pitch + 0.9}]
+lassign [place_row [lindex $rows 1]] x_end height down1 up1
+set y_band3 [expr {$y_row + $height + 0.9}]
+set y_top [expr {$y_band3 + ($n3 - 1)*$track_pitch + 0.9}]
+
+set jumper_span {}
+set port_y {}
+foreach k {0 1 2 3} y0 [list $y_band0 $y_band1 $y_band2 $y_band3] pins [list $down0 $up0 $down1 $up1] {
+    set direction [lindex $band_dirs $k]
+    foreach track [lindex $packed $k 1] {
+        lassign $track net low high index
+        if {$direction eq "down"} {set index [expr {[lindex $packed $k 0] - 1 - $index}]}
+        set yt [expr {$y0 + $index*$track_pitch}]
+        rect metal3 [expr {$low - 0.15}] [expr {$yt - 0.15}] [expr {$high + 0.15}] [expr {$yt + 0.15}]
+        foreach pin $pins {
+            lassign $pin x yp pin_net width
+            if {$pin_net ne $net} continue
+            set half [expr {$width/2}]
+            if {$direction eq "down"} {
+                rect metal2 [expr {$x - $half}] [expr {$yt - 0.17}] [expr {$x + $half}] $yp
+            } else {
+                rect metal2 [expr {$x - $half}] $yp [expr {$x + $half}] [expr {$yt + 0.17}]
+            }
+            rect via2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+        }
+        if {[dict exists $jumper_x $net]} {
+            set xj [dict get $jumper_x $net]
+            rect via3 [expr {$xj - 0.15}] [expr {$yt - 0.15}] [expr {$xj + 0.15}] [expr {$yt + 0.15}]
+            if {[dict exists $jumper_span $net]} {
+                lassign [dict get $jumper_span $net] a b
+                dict set jumper_span $net [list [expr {min($a, $yt)}] [expr {max($b, $yt)}]]
+            } else {
+                dict set jumper_span $net [list $yt $yt]
+            }
+        }
+        dict set port_y $k $net $yt
+    }
+}
+
+# p0..p2 leave at the bottom edge on their jumpers
+foreach net {p0 p1 p2} {
+    lassign [dict get $jumper_span $net] a b
+    dict set jumper_span $net [list 0.45 $b]
+}
+dict for {net span} $jumper_span {
+    lassign $span a b
+    set xj [dict get $jumper_x $net]
+    rect metal4 [expr {$xj - 0.15}] [expr {$a - 0.45}] [expr {$xj + 0.15}] [expr {$b + 0.45}]
+}
+
+# rails, widened outwards to the cell's edges
+set y_vss [dict get $port_y 0 vss]
+set y_vdd [dict get $port_y 3 vdd]
+rect metal3 0 0 $width [expr {$y_vss + 0.15}]
+rect metal3 0 [expr {$y_vdd - 0.15}] $width $y_top
+
+# ports
+proc port_label {net layer x y} {
+    box_um [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $net c $layer
+    port make
+}
+port_label vss metal3 [expr {$width/2}] [expr {$y_vss - 0.3}]
+port_label vdd metal3 [expr {$width/2}] [expr {$y_vdd + 0.3}]
+port_label ckd metal3 $x_left [dict get $port_y 1 ckd]
+port_label fdiv metal3 $x_right [dict get $port_y 0 fdiv]
+foreach net {p0 p1 p2} {port_label $net metal4 [dict get $jumper_x $net] 0.3}
+
+select top cell
+puts "div: [dict size $jumper_x] jumpers, tracks [lmap b $packed {lindex $b 0}], box [box values]"
+gds write $out
+quit -noprompt
