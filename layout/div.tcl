@@ -216,9 +216,11 @@ dict for {net pins} $net_pins {
 }
 
 # tracks: each net's span in a band, packed from the left onto the fewest tracks, the first nearest
-# the row; a rail keeps the outermost track
+# the row; a rail keeps the outermost track. The clocks and cell 1's fastest nets get no neighbour
+# on the tracks beside them, which would add coupling that the swallow path cannot afford.
+set quiet {ckd f1 f2 l1}
 proc pack {pins rail} {
-    global jumper_x
+    global jumper_x quiet
     set spans {}
     foreach pin $pins {
         lassign $pin x y net
@@ -240,18 +242,28 @@ proc pack {pins rail} {
         if {$high - $low < 0.7} {set high [expr {$low + 0.7}]}
         lappend order [list $net $low $high]
     }
-    set ends {}
+    set used {}
     set tracks {}
     foreach span [lsort -real -index 1 $order] {
         lassign $span net low high
         if {$net eq $rail} continue
-        set track [llength $ends]
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 0.8 < $low} {set track $t; break}
+        set near [expr {$net in $quiet ? {-1 0 1} : {0}}]
+        for {set t 0} {1} {incr t} {
+            set free 1
+            foreach k $near {
+                if {![dict exists $used [expr {$t + $k}]]} continue
+                foreach taken [dict get $used [expr {$t + $k}]] {
+                    lassign $taken a b kind
+                    if {$a < $high + 0.8 && $b + 0.8 > $low && ($k == 0 || $kind eq "net")} {set free 0}
+                }
+            }
+            if {$free} break
         }
-        if {$track == [llength $ends]} {lappend ends $high} else {lset ends $track $high}
-        lappend tracks [list $net $low $high $track]
+        foreach k $near {dict lappend used [expr {$t + $k}] [list $low $high [expr {$k ? "guard" : "net"}]]}
+        lappend tracks [list $net $low $high $t]
     }
+    set ends [lmap t $tracks {lindex $t 3}]
+    set ends [lrepeat [expr {[tcl::mathfunc::max -1 {*}$ends] + 1}] 0]
     set count [llength $ends]
     if {[dict exists $spans $rail]} {
         lassign [lsearch -index 0 -inline $order $rail] net low high
@@ -262,7 +274,6 @@ proc pack {pins rail} {
 }
 
 set packed [lmap pins $bands rail {vss - - vdd} {pack $pins $rail}]
-foreach b $packed k {0 1 2 3} {foreach t [lindex $b 1] {if {[string match x1_* [lindex $t 0]] || [lindex $t 0] in {ckd f1 l1}} {puts "DBG $k $t"}}}
 lassign [lmap b $packed {lindex $b 0}] n0 n1 n2 n3
 
 load div -silent
@@ -273,13 +284,13 @@ set count 0
 # rows and their channels from the bottom
 set y_row 0
 set y_band0 0.9
-set y_row [expr {$y_band0 + $n0*$track_pitch + 0.9}]
+set y_row [expr {$y_band0 + ($n0 - 1)*$track_pitch + 0.7}]
 lassign [place_row [lindex $rows 0]] x_end height down0 up0
-set y_band1 [expr {$y_row + $height + 0.9}]
+set y_band1 [expr {$y_row + $height + 0.3}]
 set y_band2 [expr {$y_band1 + $n1*$track_pitch + 0.6}]
-set y_row [expr {$y_band2 + $n2*$track_pitch + 0.9}]
+set y_row [expr {$y_band2 + ($n2 - 1)*$track_pitch + 0.7}]
 lassign [place_row [lindex $rows 1]] x_end height down1 up1
-set y_band3 [expr {$y_row + $height + 0.9}]
+set y_band3 [expr {$y_row + $height + 0.3}]
 set y_top [expr {$y_band3 + ($n3 - 1)*$track_pitch + 0.9}]
 
 set jumper_span {}
@@ -296,7 +307,7 @@ foreach k {0 1 2 3} y0 [list $y_band0 $y_band1 $y_band2 $y_band3] pins [list $do
             if {$pin_net ne $net} continue
             set half [expr {$width/2}]
             if {$direction eq "down"} {
-                rect metal2 [expr {$x - $half}] [expr {$yt - 0.17}] [expr {$x + $half}] $yp
+                rect metal2 [expr {$x - $half}] [expr {min($yt - 0.17, $yp - 0.5)}] [expr {$x + $half}] [expr {max($yp, $yt + 0.17)}]
             } else {
                 rect metal2 [expr {$x - $half}] $yp [expr {$x + $half}] [expr {$yt + 0.17}]
             }
