@@ -181,7 +181,7 @@ lappend bands $below_up
 set bands [lrange $bands 1 end]
 set band_dirs {down up down up}
 
-# the supplies are full-width rails at the outer edges; ckd leaves at the left and fdiv at the right
+# supply rails at the outer edges, ckd out at the left and fdiv at the right
 set x_left 0.3
 set x_right [expr {$width - 0.3}]
 set extra [list [list [list $x_left 0 vss 0] [list $x_right 0 vss 0] [list $x_right 0 fdiv 0]] \
