@@ -406,8 +406,9 @@ stack $x $y metal4 metal5
 segment metal5 $x $y [expr {$width_macro - 0.5}] $y
 port_at clk_en metal5 [expr {$width_macro - 1.0}] [expr {$y - 0.15}] $width_macro [expr {$y + 0.15}]
 
-# d2s's supplies: its vss bar east to the ring, its vdd bar west to the filter's sheet
-foreach local {5.0 20.0 30.0} {
+# d2s's supplies: its vss bar east to the ring clear of en and clk_en, its vdd bar west to the
+# filter's sheet
+foreach local {12.0 20.0 30.0} {
     set y [expr {$d2s_y + $local}]
     rect metal5 [expr {$win_right - 0.8}] [expr {$y - 0.5}] [expr {$vss_ring_x + $ring_w}] [expr {$y + 0.5}]
     rect via4 [expr {$win_right - 0.65}] [expr {$y - 0.35}] [expr {$win_right - 0.35}] [expr {$y + 0.35}]
