@@ -29,7 +29,8 @@ stop at Metal4 are placed beneath it. The leaves with MIM of their own stand in 
 The vco is placed so that its ckp and ckn spines stand midway under d2s's two inputs, which are 5.09
 um apart against the spines' 0.52 um. Each wire of the pair rises on Metal4 from the same height,
 jogs 2.285 um on Metal3 away from the other, and rises again to a TopMetal1 pad on its input, so both
-have the same length on the same layers.
+have the same length on the same layers. The extraction gives the pair 6.7 fF (ckp) and 7.7 fF (ckn)
+of top wiring on nodes of about 255 fF.
 
 The filter's ports drop on Metal4 to a channel of Metal3 tracks under it, with vctrl on the track
 nearest the filter and ref's two nets on the lowest. vctrl rises between cp and win to win's input and
@@ -66,14 +67,14 @@ extract` of the macro and of each leaf):
 
 | net | estimate (fF) | top wires, extracted (fF) |
 |---|---|---|
-| vctrl | 30 | 21.4 |
-| ckd | 20 | 2.9 |
-| fdiv | 30 | 24.2 |
-| ck | 40 | 10.7 |
+| vctrl | 30 | 21.5 |
+| ckd | 20 | 3.2 |
+| fdiv | 30 | 24.7 |
+| ck | 40 | 10.8 |
 | near_lo | 20 | 3.7 |
 | near_hi | 20 | 3.9 |
 | refb | 20 | 42.1 |
-| fdivp | 10 | 56.2 |
+| fdivp | 10 | 55.6 |
 
 refb and fdivp run far beyond their estimates. refb joins the pfd's left edge to win's right edge,
 and fdivp runs from the drivers over the vco down its left side to the pfd. The ring's nodes gain 7
