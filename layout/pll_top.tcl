@@ -408,7 +408,9 @@ port_at clk_en metal5 [expr {$width_macro - 1.0}] [expr {$y - 0.15}] $width_macr
 
 # d2s's supplies: its vss bar east to the ring clear of en and clk_en, its vdd bar west to the
 # filter's sheet
-foreach local {12.0 20.0 30.0} {
+set busy [lmap net {en clk_en} {lindex [dict get $labels d2s $net] 0}]
+foreach local {8.0 12.0 20.0 30.0} {
+    if {[llength [lmap x $busy {if {abs($x - $local) < 1.5} {set x} else continue}]]} continue
     set y [expr {$d2s_y + $local}]
     rect metal5 [expr {$win_right - 0.8}] [expr {$y - 0.5}] [expr {$vss_ring_x + $ring_w}] [expr {$y + 0.5}]
     rect via4 [expr {$win_right - 0.65}] [expr {$y - 0.35}] [expr {$win_right - 0.35}] [expr {$y + 0.35}]
