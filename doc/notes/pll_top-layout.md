@@ -6,7 +6,8 @@ cells after `gds readonly true`, places them as subcells and draws the top's wir
 leaf pin is found by its label, so a leaf redrawn with its ports on the same edges needs no change
 to the script. `signoff/pll_top.toml` signs the macro off: DRC in the kit's deck, LVS against
 analog/lvs/pll_top.spice, capacitance-only extraction, the LEF check, the area and the standby power
-of the extracted macro.
+of the extracted macro. Its planted fault crosses the pfd's up and upb risers on their way to cp
+(tests/faults/pll_top_up_crossed.patch), which LVS must catch.
 
 ## Floorplan
 
