@@ -61,7 +61,8 @@ itself. The clock buffers' rails are doubled on Metal5 with a via stack at every
 
 ## Extraction
 
-The macro is 383.3 um by 434.4 um (166,500 um² against the 170,000 um² budget). The top's own wiring
+The macro is 383.3 um by 434.4 um (166,500 um² against the 170,000 um² budget). It holds 100,564 um²
+of MIM, 57.5 % of the 174,800 um² that rule MIM.gR recommends for a chip (layout/mim_area.py). The top's own wiring
 on the nets that pll_top.sch loads with an estimated cparasitic is the macro's extracted capacitance
 on the net less the leaves' own (`python3 layout/wire_loads.py build/extracted` after `signoff
 extract` of the macro and of each leaf):
