@@ -62,9 +62,10 @@ itself. The clock buffers' rails are doubled on Metal5 with a via stack at every
 ## Extraction
 
 The macro is 383.3 um by 434.4 um (166,500 um² against the 170,000 um² budget). It holds 100,564 um²
-of MIM, 57.5 % of the 174,800 um² that rule MIM.gR recommends for a chip (layout/mim_area.py). The top's own wiring
-on the nets that pll_top.sch loads with an estimated cparasitic is the macro's extracted capacitance
-on the net less the leaves' own (`python3 layout/wire_loads.py build/extracted` after `signoff
+of MIM, 57.5 % of the 174,800 um² that rule MIM.gR recommends for a chip (layout/mim_area.py).
+
+The top's own wiring on the nets that pll_top.sch loads with an estimated cparasitic is the macro's
+extracted capacitance on the net less the leaves' own (`python3 layout/wire_loads.py build/extracted` after `signoff
 extract` of the macro and of each leaf):
 
 | net | estimate (fF) | top wires, extracted (fF) |
@@ -79,7 +80,7 @@ extract` of the macro and of each leaf):
 | fdivp | 10 | 55.6 |
 
 refb and fdivp run far beyond their estimates. refb joins the pfd's left edge to win's right edge,
-and fdivp runs from the drivers over the vco down its left side to the pfd. The ring's nodes gain 7
+and fdivp runs from the drivers down the vco's left side to the pfd. The ring's nodes gain 7
 to 16 fF in the macro over the vco's own extraction (n1p and n1n the most, their stage lying under
 the sheet), which the loop, simulating the leaf's extraction, does not see.
 
