@@ -406,8 +406,7 @@ stack $x $y metal4 metal5
 segment metal5 $x $y [expr {$width_macro - 0.5}] $y
 port_at clk_en metal5 [expr {$width_macro - 1.0}] [expr {$y - 0.15}] $width_macro [expr {$y + 0.15}]
 
-# d2s's supplies: its vss bar east to the ring clear of en and clk_en, its vdd bar west to the
-# filter's sheet
+# d2s's vss bar east to the ring, clear of en and clk_en
 set busy [lmap net {en clk_en} {lindex [dict get $labels d2s $net] 0}]
 foreach local {8.0 12.0 20.0 30.0} {
     if {[llength [lmap x $busy {if {abs($x - $local) < 1.5} {set x} else continue}]]} continue
@@ -415,11 +414,6 @@ foreach local {8.0 12.0 20.0 30.0} {
     rect metal5 [expr {$win_right - 0.8}] [expr {$y - 0.5}] [expr {$vss_ring_x + $ring_w}] [expr {$y + 0.5}]
     rect via4 [expr {$win_right - 0.65}] [expr {$y - 0.35}] [expr {$win_right - 0.35}] [expr {$y + 0.35}]
     rect via4 [expr {$vss_ring_x + 0.3}] [expr {$y - 0.35}] [expr {$vss_ring_x + $ring_w - 0.3}] [expr {$y + 0.35}]
-}
-foreach local {5.0 20.0} {
-    set y [expr {$d2s_y + $local}]
-    rect metal5 [expr {$lf_right - 1.0}] [expr {$y - 0.5}] [expr {$d2s_left + 0.8}] [expr {$y + 0.5}]
-    rect via4 [expr {$d2s_left + 0.35}] [expr {$y - 0.35}] [expr {$d2s_left + 0.65}] [expr {$y + 0.35}]
 }
 
 # the divider turned (180) left of d2s under the sheet, its ckd level with d2s's, its ratio pins up
@@ -491,6 +485,15 @@ lassign [pin div vdd] x y
 path [list $x $y metal3 [expr {$div_x + 0.5}] $y]
 stack [expr {$div_x + 0.5}] $y metal3 metal5
 rect metal5 [expr {$lf_right - 1.0}] [expr {$y - 0.5}] [expr {$div_x + 0.8}] [expr {$y + 0.5}]
+set y_div_vdd $y
+
+# d2s's vdd bar west to the sheet, clear of the divider's strap and ckd
+foreach local {5.0 12.0 20.0 30.0} {
+    set y [expr {$d2s_y + $local}]
+    if {abs($y - $y_div_vdd) < 1.5 || abs($y - $y_ckd) < 1.5} continue
+    rect metal5 [expr {$lf_right - 1.0}] [expr {$y - 0.5}] [expr {$d2s_left + 0.8}] [expr {$y + 0.5}]
+    rect via4 [expr {$d2s_left + 0.35}] [expr {$y - 0.35}] [expr {$d2s_left + 0.65}] [expr {$y + 0.35}]
+}
 
 set y [expr {$y_row + 3.78}]
 rect metal1 [expr {$x_row - 0.9}] [expr {$y - 0.22}] $x_row [expr {$y + 0.22}]
