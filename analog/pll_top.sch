@@ -66,8 +66,8 @@ C {devices/lab_pin.sym} 1350 -20 0 1 {name=l21 sig_type=std_logic lab=vwlo}
 C {devices/lab_pin.sym} 1350 0 0 1 {name=l22 sig_type=std_logic lab=vwhi}
 C {devices/lab_pin.sym} 1350 20 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1350 40 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {vctrl route: pump, filter and the bias's input, about 150 um of metal} 1460 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -40 0 0 {name=Cw1 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
+T {vctrl route: pump, filter, win and the bias's input (macro extraction)} 1460 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 -40 0 0 {name=Cw1 model=cparasitic C=21.5f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 -70 0 0 {name=l25 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1500 -10 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {VCO: replica bias + ring (bands 0..7)} 490 290 0 0 0.2 0.2 {}
@@ -102,16 +102,16 @@ C {devices/lab_pin.sym} -150 430 0 0 {name=l49 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 150 370 0 1 {name=l50 sig_type=std_logic lab=fdivo}
 C {devices/lab_pin.sym} 150 390 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 150 410 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {ckd route d2s -> divider, about 100 um} 200 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 250 620 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+T {ckd route d2s -> divider (macro extraction)} 200 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 250 620 0 0 {name=Cw2 model=cparasitic C=3.2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 250 590 0 0 {name=l53 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 250 650 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {fdiv route pin driver -> macro edge, about 150 um} 450 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 620 0 0 {name=Cw3 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
+T {fdiv route pin driver -> macro edge (macro extraction)} 450 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 620 0 0 {name=Cw3 model=cparasitic C=24.7f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 500 590 0 0 {name=l55 sig_type=std_logic lab=fdiv}
 C {devices/lab_pin.sym} 500 650 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {ck route d2s -> the four buffers, about 200 um} 700 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 620 0 0 {name=Cw4 model=cparasitic C=40f spiceprefix=X lvs_ignore=open}
+T {ck route d2s -> the four buffers (macro extraction)} 700 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 750 620 0 0 {name=Cw4 model=cparasitic C=10.8f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 750 590 0 0 {name=l57 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 750 650 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {Clock buffers: sg13g2_buf_16, one per tile output,
@@ -138,11 +138,11 @@ C {devices/lab_pin.sym} 1350 -240 0 1 {name=l71 sig_type=std_logic lab=near_lo}
 C {devices/lab_pin.sym} 1350 -220 0 1 {name=l72 sig_type=std_logic lab=near_hi}
 C {devices/lab_pin.sym} 1350 -180 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1350 -160 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {near_lo, near_hi routes to the logic, about 100 um each} 1460 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -240 0 0 {name=Cw5 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+T {near_lo, near_hi routes to the macro edge (macro extraction)} 1460 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 -240 0 0 {name=Cw5 model=cparasitic C=3.7f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 -270 0 0 {name=l75 sig_type=std_logic lab=near_lo}
 C {devices/lab_pin.sym} 1500 -210 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 -240 0 0 {name=Cw6 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1600 -240 0 0 {name=Cw6 model=cparasitic C=3.9f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 -270 0 0 {name=l77 sig_type=std_logic lab=near_hi}
 C {devices/lab_pin.sym} 1600 -210 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {ref input stage: a rising edge as slow as 1 ns (10-90 %) is taken at about the same time as a fast one.
@@ -155,8 +155,8 @@ C {devices/lab_pin.sym} -420 760 0 1 {name=l81 sig_type=std_logic lab=refn}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -300 760 0 0 {name=xrb VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -340 760 0 0 {name=l82 sig_type=std_logic lab=refn}
 C {devices/lab_pin.sym} -260 760 0 1 {name=l83 sig_type=std_logic lab=refb}
-T {refb route to the PFD and win, about 100 um} -200 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -150 760 0 0 {name=Cw7 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+T {refb route to the PFD and win (macro extraction)} -200 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -150 760 0 0 {name=Cw7 model=cparasitic C=42.1f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} -150 730 0 0 {name=l84 sig_type=std_logic lab=refb}
 C {devices/lab_pin.sym} -150 790 0 0 {name=l85 sig_type=std_logic lab=vss}
 T {fdiv drivers beside the divider. The delay cell's rise (196 ps at tt) matches the ref stage's
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} -400 960 0 1 {name=l87 sig_type=std_logic lab=fdivp}
 C {sg13g2_stdcells/sg13g2_buf_8.sym} -440 1040 0 0 {name=xfo VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -480 1040 0 0 {name=l88 sig_type=std_logic lab=fdivo}
 C {devices/lab_pin.sym} -400 1040 0 1 {name=l89 sig_type=std_logic lab=fdiv}
-T {fdivp route to the PFD, about 50 um} -200 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -150 960 0 0 {name=Cw8 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+T {fdivp route to the PFD (macro extraction)} -200 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -150 960 0 0 {name=Cw8 model=cparasitic C=55.6f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} -150 930 0 0 {name=l90 sig_type=std_logic lab=fdivp}
 C {devices/lab_pin.sym} -150 990 0 0 {name=l91 sig_type=std_logic lab=vss}
