@@ -2,7 +2,8 @@
 # (make layout). All NMOS stand in one row and all PMOS in the row above, cell 1 at the left beside
 # ckd, then the fdiv stage, cell 2 and the end cell. Sources and drains leave on Metal2 downwards and
 # gates upwards to Metal3 tracks in the channels between the rows. A track runs only between its own
-# pins, and a net found in more than one band of tracks joins them with a Metal4 jumper.
+# pins, and a net found in more than one band of tracks joins them with a Metal4 jumper. Series
+# devices of equal width abut, so most inner nodes of the stacks need no wire.
 
 set out [lindex $argv end]
 set track_pitch 0.6
@@ -17,26 +18,35 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# one device as a row of fingers; with draw 0 only its pins are recorded
-proc mos {type w l nf drain gate source} {
+# one device as a row of fingers; with draw 0 only its pins are recorded. An abutted device shares
+# its first strip with the last strip of the device before it. Every finger gets its own narrow gate
+# pad, since the generator's pad spans both strips and would short the gates of two abutted devices.
+proc mos {type w l nf drain gate source {abut 0}} {
     global x_cursor y_row pins_down pins_up count draw
     set pitch [expr {$l + 0.38}]
     if {$type eq "pmos"} {set dx 0.31; set dy 0.13} else {set dx 0.0; set dy 0.0}
-    if {$draw} {
-        box_um $x_cursor $y_row $x_cursor $y_row
-        magic::gencell sg13g2::sg13_lv_$type m[incr count] w $w l $l nf $nf guard 0 botc 0 \
-            conn_gates 1 viagate 0
-    }
+    if {$abut} {set x_cursor [expr {$x_cursor - 0.56}]}
     set x0 [expr {$x_cursor + $dx + 0.15}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$x0 + $k*$pitch}]
-        lappend pins_down [list $x [expr {$y_row + $dy + 0.3}] [expr {$k % 2 ? $source : $drain}] 0.2]
-    }
     set xg [expr {$x0 + $pitch/2}]
     set yg [expr {$y_row + $dy + $w + 0.9}]
     if {$draw} {
-        rect metal1 [expr {$xg - 0.15}] [expr {$y_row + $dy + $w + 0.32}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
+        box_um $x_cursor $y_row $x_cursor $y_row
+        magic::gencell sg13g2::sg13_lv_$type m[incr count] w $w l $l nf $nf guard 0 botc 0 topc 0 \
+            conn_gates 0 viagate 0
+        set y_pad [expr {$y_row + $dy + 0.18 + $w + 0.11}]
+        set x_end [expr {$xg + ($nf - 1)*$pitch}]
+        rect poly [expr {$xg - 0.15}] $y_pad [expr {$x_end + 0.15}] [expr {$y_pad + 0.3}]
+        rect metal1 [expr {$xg - 0.15}] $y_pad [expr {$x_end + 0.15}] [expr {$y_pad + 0.3}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set x [expr {$xg + $k*$pitch}]
+            rect pc [expr {$x - 0.15}] $y_pad [expr {$x + 0.15}] [expr {$y_pad + 0.3}]
+        }
+        rect metal1 [expr {$xg - 0.15}] $y_pad [expr {$xg + 0.15}] [expr {$yg + 0.15}]
         rect via1 [expr {$xg - 0.15}] [expr {$yg - 0.15}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
+    }
+    for {set k [expr {$abut ? 1 : 0}]} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k*$pitch}]
+        lappend pins_down [list $x [expr {$y_row + $dy + 0.3}] [expr {$k % 2 ? $source : $drain}] 0.2]
     }
     lappend pins_up [list $xg $yg $gate 0.3]
     set x_cursor [expr {$x_cursor + 0.56 + $nf*$pitch}]
@@ -71,34 +81,35 @@ proc stages {order stage_list} {
     return [lmap name $order {dict get $stage_list $name}]
 }
 
-# the 2/3 cell with its latch
+# the 2/3 cell with its latch; series devices of equal width abut, so their inner nodes need no wire
 proc div23 {c ck p fi li fo lo} {
     dict set s A1 [list \
-        [list [list nmos 1.2 0.13 1 ${c}na ${c}bb vss] [list nmos 1.2 0.13 1 ${c}a1 ${c}ab ${c}na]] \
-        [list [list pmos 0.9 0.13 2 ${c}pa $ck vdd] [list pmos 0.9 0.13 1 ${c}a1 ${c}ab ${c}pa] \
-            [list pmos 0.9 0.13 1 ${c}a1 ${c}bb ${c}pa]]]
+        [list [list nmos 1.2 0.13 1 ${c}a1 ${c}ab ${c}na] [list nmos 1.2 0.13 1 ${c}na ${c}bb vss 1]] \
+        [list [list pmos 0.9 0.13 1 ${c}a1 ${c}ab ${c}pa] [list pmos 0.9 0.13 2 ${c}pa $ck vdd 1] \
+            [list pmos 0.9 0.13 1 ${c}pa ${c}bb ${c}a1 1]]]
     dict set s A2 [list \
-        [list [list nmos 1.2 0.13 1 ${c}b1 ${c}a1 ${c}nb1] [list nmos 1.2 0.13 1 ${c}nb1 $ck vss]] \
+        [list [list nmos 1.2 0.13 1 ${c}b1 ${c}a1 ${c}nb1] [list nmos 1.2 0.13 1 ${c}nb1 $ck vss 1]] \
         [list [list pmos 0.9 0.13 1 ${c}b1 $ck vdd]]]
     dict set s A3 [list \
-        [list [list nmos 0.9 0.13 2 ${c}ab $ck ${c}nc1] [list nmos 0.9 0.13 2 ${c}nc1 ${c}b1 vss]] \
+        [list [list nmos 0.9 0.13 2 ${c}nc1 ${c}b1 vss] [list nmos 0.9 0.13 2 ${c}nc1 $ck ${c}ab 1]] \
         [list [list pmos 1.5 0.13 1 ${c}ab ${c}b1 vdd]]]
     dict set s I [list [list [list nmos 1.0 0.13 2 $fo ${c}ab vss]] [list [list pmos 1.5 0.13 2 $fo ${c}ab vdd]]]
     dict set s L [list \
-        [list [list nmos 1.2 0.13 1 ${c}n2l ${c}ab vss] [list nmos 1.2 0.13 1 ${c}n1l $li ${c}n2l] \
-            [list nmos 1.2 0.13 1 ${c}lb $fi ${c}n1l] [list nmos 0.6 0.13 1 $lo ${c}lb vss]] \
-        [list [list pmos 0.9 0.13 2 ${c}pu $fo vdd] [list pmos 1.2 0.13 1 ${c}lb $fi ${c}pu] \
-            [list pmos 1.2 0.13 1 ${c}lb $li ${c}pu] [list pmos 0.9 0.13 1 $lo ${c}lb vdd]]]
+        [list [list nmos 1.2 0.13 1 ${c}lb $fi ${c}n1l] [list nmos 1.2 0.13 1 ${c}n1l $li ${c}n2l 1] \
+            [list nmos 1.2 0.13 1 ${c}n2l ${c}ab vss 1] [list nmos 0.6 0.13 1 $lo ${c}lb vss]] \
+        [list [list pmos 0.9 0.13 1 $lo ${c}lb vdd] [list pmos 0.9 0.13 2 vdd $fo ${c}pu 1] \
+            [list pmos 1.2 0.13 1 ${c}lb $fi ${c}pu] [list pmos 1.2 0.13 1 ${c}pu $li ${c}lb 1]]]
     dict set s B1 [list \
-        [list [list nmos 0.9 0.13 2 ${c}n2b $p vss] [list nmos 0.9 0.13 2 ${c}n1b $fo ${c}n2b] \
-            [list nmos 0.9 0.13 2 ${c}a2 $lo ${c}n1b]] \
+        [list [list nmos 0.9 0.13 1 ${c}a2 $lo ${c}n1b] [list nmos 0.9 0.13 1 ${c}n1b $fo ${c}n2b 1] \
+            [list nmos 0.9 0.13 1 ${c}n2b $p vss 1] [list nmos 0.9 0.13 1 vss $p ${c}n2b 1] \
+            [list nmos 0.9 0.13 1 ${c}n2b $fo ${c}n1b 1] [list nmos 0.9 0.13 1 ${c}n1b $lo ${c}a2 1]] \
         [list [list pmos 1.2 0.13 2 ${c}pb $ck vdd] [list pmos 0.9 0.13 1 ${c}a2 $lo ${c}pb] \
-            [list pmos 1.5 0.13 1 ${c}a2 $fo ${c}pb] [list pmos 0.9 0.13 1 ${c}a2 $p ${c}pb]]]
+            [list pmos 0.9 0.13 1 ${c}pb $p ${c}a2 1] [list pmos 1.5 0.13 1 ${c}a2 $fo ${c}pb]]]
     dict set s B2 [list \
-        [list [list nmos 1.2 0.13 1 ${c}b2 ${c}a2 ${c}nb2] [list nmos 1.2 0.13 1 ${c}nb2 $ck vss]] \
+        [list [list nmos 1.2 0.13 1 ${c}b2 ${c}a2 ${c}nb2] [list nmos 1.2 0.13 1 ${c}nb2 $ck vss 1]] \
         [list [list pmos 0.9 0.13 1 ${c}b2 $ck vdd]]]
     dict set s B3 [list \
-        [list [list nmos 1.2 0.13 1 ${c}bb $ck ${c}nc2] [list nmos 1.2 0.13 1 ${c}nc2 ${c}b2 vss]] \
+        [list [list nmos 1.2 0.13 1 ${c}bb $ck ${c}nc2] [list nmos 1.2 0.13 1 ${c}nc2 ${c}b2 vss 1]] \
         [list [list pmos 0.9 0.13 1 ${c}bb ${c}b2 vdd]]]
     return [stages {A2 A3 A1 I L B1 B2 B3} $s]
 }
@@ -106,35 +117,40 @@ proc div23 {c ck p fi li fo lo} {
 # the end cell: no latch, its end-of-cycle signal is fo
 proc div23e {c ck p fo} {
     dict set s A1 [list \
-        [list [list nmos 1.2 0.13 1 ${c}na ${c}bb vss] [list nmos 1.2 0.13 1 ${c}a1 ${c}ab ${c}na]] \
-        [list [list pmos 0.9 0.13 2 ${c}pa $ck vdd] [list pmos 0.9 0.13 1 ${c}a1 ${c}ab ${c}pa] \
-            [list pmos 0.9 0.13 1 ${c}a1 ${c}bb ${c}pa]]]
+        [list [list nmos 1.2 0.13 1 ${c}a1 ${c}ab ${c}na] [list nmos 1.2 0.13 1 ${c}na ${c}bb vss 1]] \
+        [list [list pmos 0.9 0.13 1 ${c}a1 ${c}ab ${c}pa] [list pmos 0.9 0.13 2 ${c}pa $ck vdd 1] \
+            [list pmos 0.9 0.13 1 ${c}pa ${c}bb ${c}a1 1]]]
     dict set s A2 [list \
-        [list [list nmos 1.2 0.13 1 ${c}b1 ${c}a1 ${c}nb1] [list nmos 1.2 0.13 1 ${c}nb1 $ck vss]] \
+        [list [list nmos 1.2 0.13 1 ${c}b1 ${c}a1 ${c}nb1] [list nmos 1.2 0.13 1 ${c}nb1 $ck vss 1]] \
         [list [list pmos 0.9 0.13 1 ${c}b1 $ck vdd]]]
     dict set s A3 [list \
-        [list [list nmos 1.2 0.13 1 ${c}ab $ck ${c}nc1] [list nmos 1.2 0.13 1 ${c}nc1 ${c}b1 vss]] \
+        [list [list nmos 1.2 0.13 1 ${c}ab $ck ${c}nc1] [list nmos 1.2 0.13 1 ${c}nc1 ${c}b1 vss 1]] \
         [list [list pmos 0.9 0.13 1 ${c}ab ${c}b1 vdd]]]
     dict set s I [list [list [list nmos 1.2 0.13 1 $fo ${c}ab vss]] [list [list pmos 0.9 0.13 2 $fo ${c}ab vdd]]]
     dict set s B1 [list \
-        [list [list nmos 1.2 0.13 1 ${c}n1b $p vss] [list nmos 1.2 0.13 1 ${c}a2 $fo ${c}n1b]] \
-        [list [list pmos 0.9 0.13 2 ${c}pb $ck vdd] [list pmos 0.9 0.13 1 ${c}a2 $fo ${c}pb] \
-            [list pmos 0.9 0.13 1 ${c}a2 $p ${c}pb]]]
+        [list [list nmos 1.2 0.13 1 ${c}a2 $fo ${c}n1b] [list nmos 1.2 0.13 1 ${c}n1b $p vss 1]] \
+        [list [list pmos 0.9 0.13 1 ${c}a2 $fo ${c}pb] [list pmos 0.9 0.13 2 ${c}pb $ck vdd 1] \
+            [list pmos 0.9 0.13 1 ${c}pb $p ${c}a2 1]]]
     dict set s B2 [list \
-        [list [list nmos 1.2 0.13 1 ${c}b2 ${c}a2 ${c}nb2] [list nmos 1.2 0.13 1 ${c}nb2 $ck vss]] \
+        [list [list nmos 1.2 0.13 1 ${c}b2 ${c}a2 ${c}nb2] [list nmos 1.2 0.13 1 ${c}nb2 $ck vss 1]] \
         [list [list pmos 0.9 0.13 1 ${c}b2 $ck vdd]]]
     dict set s B3 [list \
-        [list [list nmos 1.2 0.13 1 ${c}bb $ck ${c}nc2] [list nmos 1.2 0.13 1 ${c}nc2 ${c}b2 vss]] \
+        [list [list nmos 1.2 0.13 1 ${c}bb $ck ${c}nc2] [list nmos 1.2 0.13 1 ${c}nc2 ${c}b2 vss 1]] \
         [list [list pmos 0.9 0.13 1 ${c}bb ${c}b2 vdd]]]
     return [stages {A2 A3 A1 I B1 B2 B3} $s]
 }
 
 set fdiv_stage {
-    {{nmos 1.0 0.13 1 fdb f1 nf} {nmos 1.0 0.13 1 nf l1 vss} {nmos 1.0 0.13 1 fdiv fdb vss}}
-    {{pmos 1.0 0.13 1 fdb f1 vdd} {pmos 1.0 0.13 1 fdb l1 vdd} {pmos 1.0 0.13 2 fdiv fdb vdd}}}
+    {{nmos 1.0 0.13 1 fdb f1 nf} {nmos 1.0 0.13 1 nf l1 vss 1} {nmos 1.0 0.13 1 vss fdb fdiv 1}}
+    {{pmos 1.0 0.13 1 fdb f1 vdd} {pmos 1.0 0.13 1 vdd l1 fdb 1} {pmos 1.0 0.13 2 fdiv fdb vdd}}}
 set chain [concat [div23 x1_ ckd p0 f2 l2 f1 l1] [list $fdiv_stage] [div23 x2_ f1 p1 f3 vdd f2 l2] \
     [div23e x3_ f2 p2 f3]]
 set rows {nmos pmos}
+
+proc device_width {device} {
+    lassign $device type w l nf drain gate source abut
+    return [expr {($abut eq "1" ? 0 : 0.56) + $nf*($l + 0.38)}]
+}
 
 # each stage's NMOS and PMOS start at the same x
 set stage_x {}
@@ -142,9 +158,9 @@ set x 1.6
 foreach stage $chain {
     lappend stage_x $x
     set n_width 0
-    foreach device [lindex $stage 0] {set n_width [expr {$n_width + 0.56 + [lindex $device 3]*([lindex $device 2] + 0.38)}]}
+    foreach device [lindex $stage 0] {set n_width [expr {$n_width + [device_width $device]}]}
     set p_width 0
-    foreach device [lindex $stage 1] {set p_width [expr {$p_width + 0.56 + [lindex $device 3]*([lindex $device 2] + 0.38)}]}
+    foreach device [lindex $stage 1] {set p_width [expr {$p_width + [device_width $device]}]}
     set x [expr {$x + max($n_width, $p_width)}]
 }
 
@@ -187,6 +203,11 @@ set x_right [expr {$width - 0.3}]
 set extra [list [list [list $x_left 0 vss 0] [list $x_right 0 vss 0] [list $x_right 0 fdiv 0]] \
     [list [list $x_left 0 ckd 0]] {} [list [list $x_left 0 vdd 0] [list $x_right 0 vdd 0]]]
 set bands [lmap pins $bands more $extra {concat $pins $more}]
+
+# a net left with one pin lives inside an abutted strip and needs no wire
+set pin_count {}
+foreach pins $bands {foreach pin $pins {dict incr pin_count [lindex $pin 2]}}
+set bands [lmap pins $bands {lmap pin $pins {expr {[dict get $pin_count [lindex $pin 2]] > 1 ? $pin : [continue]}}}]
 
 # a Metal4 jumper for every net in more than one band, in its own column above its pins in the band
 # where it has the fewest
