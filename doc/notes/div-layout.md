@@ -112,8 +112,9 @@ again. No schematic change was made.
 | no empty tracks beside the clocks | height 31.1 to 23.9 µm, cell 1's inner nets 89 fF, f1 36 fF |
 | the clocks packed last in every band | cell 1's inner nets 85 fF, f1 33 fF, l1 17 fF |
 | track pitch 0.8 µm | cell 1's inner nets 89 fF |
+| stages as B1 B2 B3 A1 A2 A3 I L, every flip-flop net between neighbours | the A and B flip-flops 73.2 fF (ab 13.4 fF, bb 8.8 fF) |
 
-The last three were measured on the extraction only and not kept. The height of the bands is not what
+The last four were measured on the extraction only and not kept. The height of the bands is not what
 sets the wiring, since a cell 7 µm lower gave the same capacitance.
 
 ## Open
