@@ -1,9 +1,11 @@
 # div: the three 2/3 cells and the fdiv stage, drawn flat with the kit's generators and explicit wires
-# (make layout). All NMOS stand in one row and all PMOS in the row above, cell 1 at the left beside
-# ckd, then the fdiv stage, cell 2 and the end cell. Sources and drains leave on Metal2 downwards and
-# gates upwards to Metal3 tracks in the channels between the rows. A track runs only between its own
-# pins, and a net found in more than one band of tracks joins them with a Metal4 jumper. Series
-# devices of equal width abut, so most inner nodes of the stacks need no wire.
+# (make layout). Cell 1 stands at the left beside ckd, drawn layer by layer as a standard cell, since
+# its two flip-flops carry the swallow path and cannot afford long wires. The fdiv stage, cell 2 and
+# the end cell follow in two rows, all NMOS in one and all PMOS in the row above. Their sources and
+# drains leave on Metal2 downwards and gates upwards to Metal3 tracks in the channels between the
+# rows. A track runs only between its own pins, and a net found in more than one band of tracks joins
+# them with a Metal4 jumper. Series devices of equal width abut, so most inner nodes of the stacks
+# need no wire.
 
 set out [lindex $argv end]
 set track_pitch 0.6
@@ -143,8 +145,112 @@ proc div23e {c ck p fo} {
 set fdiv_stage {
     {{nmos 1.0 0.13 1 fdb f1 nf} {nmos 1.0 0.13 1 nf l1 vss 1} {nmos 1.0 0.13 1 vss fdb fdiv 1}}
     {{pmos 1.0 0.13 1 fdb f1 vdd} {pmos 1.0 0.13 1 vdd l1 fdb 1} {pmos 1.0 0.13 2 fdiv fdb vdd}}}
-set chain [concat [div23 x1_ ckd p0 f2 l2 f1 l1] [list $fdiv_stage] [div23 x2_ f1 p1 f3 vdd f2 l2] \
-    [div23e x3_ f2 p2 f3]]
+# cell 1 is drawn as a standard cell: every stage's PMOS stands above its NMOS on one column grid,
+# a gate that both rows share is one poly column, and series devices share one strip. Every net of
+# the cell has one Metal1 track in the gap between the rows, which gates reach on poly and sources
+# and drains on Metal2. A row is a list of slots, a node (a net, or . for no diffusion) then a gate
+# (net:width, or | for a break). A node with no other pin gets no contact.
+set cell1_stages {
+    {{. | x1_a2 l1:1.8 x1_n1b f1:1.8 x1_n2b p0:1.8 vss}
+     {vdd ckd:2.4 x1_pb l1:0.9 x1_a2 f1:1.5 x1_pb p0:0.9 x1_a2}}
+    {{x1_b2 x1_a2:1.2 x1_nb2 ckd:1.2 vss} {. | x1_b2 ckd:0.9 vdd}}
+    {{vss x1_b2:1.2 x1_nc2 ckd:1.2 x1_bb} {vdd x1_b2:0.9 x1_bb | .}}
+    {{. | x1_a1 x1_ab:1.2 x1_na x1_bb:1.2 vss} {vdd ckd:1.8 x1_pa x1_ab:0.9 x1_a1 x1_bb:0.9 x1_pa}}
+    {{x1_b1 x1_a1:1.2 x1_nb1 ckd:1.2 vss} {. | x1_b1 ckd:0.9 vdd}}
+    {{vss x1_b1:1.8 x1_nc1 ckd:1.8 x1_ab} {vdd x1_b1:1.5 x1_ab | .}}
+    {{f1 x1_ab:1.0 vss x1_ab:1.0 f1} {f1 x1_ab:1.5 vdd x1_ab:1.5 f1}}
+    {{. | x1_lb f2:1.2 x1_n1l l2:1.2 x1_n2l x1_ab:1.2 vss x1_lb:0.6 l1}
+     {vdd f1:1.8 x1_pu f2:1.2 x1_lb l2:1.2 x1_pu | vdd x1_lb:0.9 l1}}
+}
+set slot 0.255
+set cell1_x0 2.4
+set cell1_pitch 0.52
+
+# slots of both rows, a break between stages
+set rows1 {{} {}}
+foreach stage $cell1_stages {
+    foreach r {0 1} {
+        set row [lindex $rows1 $r]
+        if {[llength $row]} {lappend row |}
+        lset rows1 $r [concat $row [lindex $stage $r]]
+    }
+}
+set slots [llength [lindex $rows1 0]]
+set cell1_end [expr {$cell1_x0 + ($slots - 1)*$slot}]
+
+# pins of every net: side 0 is the NMOS row, 1 the PMOS row; kind sd or gate
+set uses {}
+foreach r {0 1} {
+    foreach token [lindex $rows1 $r] {
+        set net [lindex [split $token :] 0]
+        if {$net ni {. |}} {dict incr uses $net}
+    }
+}
+set exits [dict create ckd 0.15 p0 1.2]
+foreach net {f1 l1 f2 l2} k {0 1 2 3} {dict set exits $net [expr {$cell1_end + 0.75 + $k*0.6}]}
+set cell1_pins {}
+set column_nets {}
+foreach r {0 1} {
+    set i 0
+    foreach token [lindex $rows1 $r] {
+        set net [lindex [split $token :] 0]
+        set x [expr {$cell1_x0 + $i*$slot}]
+        if {$net ni {. | vdd vss} && ([dict get $uses $net] > 1 || [dict exists $exits $net])} {
+            dict lappend cell1_pins $net $x
+            dict set column_nets $i $r $net
+        }
+        incr i
+    }
+}
+dict for {net x} $exits {dict lappend cell1_pins $net $x}
+
+# tracks from the bottom: a net whose NMOS pin shares a column with another net's PMOS pin lies below it
+set below {}
+dict for {i sides} $column_nets {
+    if {[dict size $sides] == 2 && [dict get $sides 0] ne [dict get $sides 1]} {
+        dict lappend below [dict get $sides 1] [dict get $sides 0]
+    }
+}
+set track1 {}
+set left [dict keys $cell1_pins]
+for {set t 0} {[llength $left]} {incr t} {
+    set ready {}
+    foreach net $left {
+        set ok 1
+        if {[dict exists $below $net]} {
+            foreach other [dict get $below $net] {
+                if {![dict exists $track1 $other] || [dict get $track1 $other] >= $t} {set ok 0}
+            }
+        }
+        if {$ok} {
+            set xs [dict get $cell1_pins $net]
+            lappend ready [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+    }
+    if {![llength $ready]} {error "cell 1: cyclic track order among $left"}
+    set reach -100
+    foreach span [lsort -real -index 1 $ready] {
+        lassign $span net low high
+        if {$low < $reach + 0.6} continue
+        dict set track1 $net $t
+        set reach $high
+        set left [lsearch -all -inline -not -exact $left $net]
+    }
+}
+set tracks1 $t
+
+# heights: vss rail, NMOS row aligned at its top, tracks, PMOS row aligned at its bottom, vdd rail
+set y_ntop 3.1
+proc track_y {net} {
+    global y_ntop cell1_pitch track1
+    return [expr {$y_ntop + 0.6 + [dict get $track1 $net]*$cell1_pitch}]
+}
+set y_pbot [expr {$y_ntop + 1.2 + ($tracks1 - 1)*$cell1_pitch}]
+set y_ptop [expr {$y_pbot + 2.4}]
+set cell1_top [expr {$y_ptop + 1.0}]
+
+set chain [concat [list $fdiv_stage] [div23 x2_ f1 p1 f3 vdd f2 l2] [div23e x3_ f2 p2 f3]]
+set frame_x0 [expr {[dict get $exits l2] + 2.2}]
 set rows {nmos pmos}
 
 proc device_width {device} {
@@ -154,7 +260,7 @@ proc device_width {device} {
 
 # each stage's NMOS and PMOS start at the same x
 set stage_x {}
-set x 1.6
+set x $frame_x0
 foreach stage $chain {
     lappend stage_x $x
     set n_width 0
@@ -166,7 +272,7 @@ foreach stage $chain {
 
 # the pins of a row's devices and tap, drawn or not
 proc place_row {type} {
-    global x_cursor y_row pins_down pins_up chain stage_x
+    global x_cursor y_row pins_down pins_up chain stage_x frame_x0
     set pins_down {}
     set pins_up {}
     set height 0
@@ -177,7 +283,7 @@ proc place_row {type} {
             set height [expr {max($height, [lindex $device 1] + 1.2)}]
         }
     }
-    set x_end [tap $type [expr {$type eq "pmos" ? "vdd" : "vss"}] 1.6 $x_cursor [expr {$y_row + $height}]]
+    set x_end [tap $type [expr {$type eq "pmos" ? "vdd" : "vss"}] $frame_x0 $x_cursor [expr {$y_row + $height}]]
     return [list $x_end $height $pins_down $pins_up]
 }
 
@@ -200,8 +306,9 @@ set band_dirs {down up down up}
 # supply rails at the outer edges, ckd out at the left and fdiv at the right
 set x_left 0.3
 set x_right [expr {$width - 0.3}]
-set extra [list [list [list $x_left 0 vss 0] [list $x_right 0 vss 0] [list $x_right 0 fdiv 0]] \
-    [list [list $x_left 0 ckd 0]] {} [list [list $x_left 0 vdd 0] [list $x_right 0 vdd 0]]]
+set extra [list [list [list $x_left 0 vss 0] [list $x_right 0 vss 0] [list $x_right 0 fdiv 0]] {} \
+    [lmap net {f1 l1 f2 l2} {list [dict get $exits $net] [track_y $net] $net 0.3}] \
+    [list [list $x_left 0 vdd 0] [list $x_right 0 vdd 0]]]
 set bands [lmap pins $bands more $extra {concat $pins $more}]
 
 # a net left with one pin lives inside an abutted strip and needs no wire
@@ -229,7 +336,7 @@ dict for {net pins} $net_pins {
     }
     set want [expr {round([lindex $fewest [expr {[llength $fewest]/2}]]/$jumper_pitch)}]
     set column $want
-    for {set step 1} {$column in $taken || $column*$jumper_pitch < 1.0 || $column*$jumper_pitch > $width - 1.0} {incr step} {
+    for {set step 1} {$column in $taken || $column*$jumper_pitch < $cell1_end + 0.5 || $column*$jumper_pitch > $width - 1.0} {incr step} {
         set column [expr {$want + ($step % 2 ? 1 : -1)*(($step + 1)/2)}]
     }
     lappend taken $column
@@ -324,9 +431,9 @@ foreach k {0 1 2 3} y0 [list $y_band0 $y_band1 $y_band2 $y_band3] pins [list $do
         set yt [expr {$y0 + $index*$track_pitch}]
         rect metal3 [expr {$low - 0.15}] [expr {$yt - 0.15}] [expr {$high + 0.15}] [expr {$yt + 0.15}]
         foreach pin $pins {
-            lassign $pin x yp pin_net width
+            lassign $pin x yp pin_net pin_width
             if {$pin_net ne $net} continue
-            set half [expr {$width/2}]
+            set half [expr {$pin_width/2}]
             if {$direction eq "down"} {
                 rect metal2 [expr {$x - $half}] [expr {min($yt - 0.17, $yp - 0.5)}] [expr {$x + $half}] [expr {max($yp, $yt + 0.17)}]
             } else {
@@ -349,7 +456,7 @@ foreach k {0 1 2 3} y0 [list $y_band0 $y_band1 $y_band2 $y_band3] pins [list $do
 }
 
 # p0..p2 leave at the bottom edge on their jumpers
-foreach net {p0 p1 p2} {
+foreach net {p1 p2} {
     lassign [dict get $jumper_span $net] a b
     dict set jumper_span $net [list 0.45 $b]
 }
@@ -358,6 +465,97 @@ dict for {net span} $jumper_span {
     set xj [dict get $jumper_x $net]
     rect metal4 [expr {$xj - 0.15}] [expr {$a - 0.45}] [expr {$xj + 0.15}] [expr {$b + 0.45}]
 }
+
+# cell 1: devices, contacts and stubs row by row
+proc draw_cell1 {} {
+    global rows1 cell1_x0 slot y_ntop y_pbot y_ptop cell1_end uses exits track1
+    rect nwell 0 [expr {$y_pbot - 0.5}] [expr {$cell1_end + 0.6}] [expr {$y_ptop + 1.3}]
+    foreach r {0 1} diff {ndiff pdiff} dc {ndc pdc} {
+        set row [lindex $rows1 $r]
+        set last [expr {[llength $row] - 1}]
+        for {set i 1} {$i < $last} {incr i 2} {
+            set token [lindex $row $i]
+            if {$token eq "|"} continue
+            lassign [split $token :] net w
+            set x [expr {$cell1_x0 + $i*$slot}]
+            set x1 [expr {$x - ($i < 2 || [lindex $row [expr {$i - 2}]] eq "|" ? $slot + 0.15 : 0.295)}]
+            set x2 [expr {$x + ($i > $last - 2 || [lindex $row [expr {$i + 2}]] eq "|" ? $slot + 0.15 : 0.295)}]
+            set yt [track_y $net]
+            if {$r == 0} {
+                rect $diff $x1 [expr {$y_ntop - $w}] $x2 $y_ntop
+                rect poly [expr {$x - 0.065}] [expr {$y_ntop - $w - 0.18}] [expr {$x + 0.065}] $yt
+            } else {
+                rect $diff $x1 $y_pbot $x2 [expr {$y_pbot + $w}]
+                rect poly [expr {$x - 0.065}] $yt [expr {$x + 0.065}] [expr {$y_pbot + $w + 0.18}]
+            }
+            rect pc [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+        }
+        for {set i 0} {$i <= $last} {incr i 2} {
+            set net [lindex $row $i]
+            if {$net eq "." || !($net in {vdd vss} || [dict get $uses $net] > 1 || [dict exists $exits $net])} continue
+            set widths {}
+            foreach k [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$k > 0 && $k < $last && [lindex $row $k] ne "|"} {lappend widths [lindex [split [lindex $row $k] :] 1]}
+            }
+            set w [tcl::mathfunc::min {*}$widths]
+            set x [expr {$cell1_x0 + $i*$slot}]
+            if {$r == 0} {set y1 [expr {$y_ntop - $w}]; set y2 $y_ntop; set yv [expr {$y_ntop - 0.2}]} \
+            else {set y1 $y_pbot; set y2 [expr {$y_pbot + $w}]; set yv [expr {$y_pbot + 0.2}]}
+            rect $dc [expr {$x - 0.08}] [expr {$y1 + 0.07}] [expr {$x + 0.08}] [expr {$y2 - 0.07}]
+            rect metal1 [expr {$x - 0.11}] [expr {$y1 + 0.02}] [expr {$x + 0.11}] [expr {$y2 - 0.02}]
+            if {$net eq "vss"} {
+                rect metal1 [expr {$x - 0.11}] 0.5 [expr {$x + 0.11}] $y2
+            } elseif {$net eq "vdd"} {
+                rect metal1 [expr {$x - 0.11}] $y1 [expr {$x + 0.11}] [expr {$y_ptop + 0.7}]
+            } else {
+                set yt [track_y $net]
+                rect via1 [expr {$x - 0.15}] [expr {$yv - 0.15}] [expr {$x + 0.15}] [expr {$yv + 0.15}]
+                rect metal2 [expr {$x - 0.1}] [expr {min($yv, $yt)}] [expr {$x + 0.1}] [expr {max($yv, $yt)}]
+                rect via1 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+            }
+        }
+    }
+
+    # tracks
+    dict for {net t} $track1 {
+        set xs [dict get $::cell1_pins $net]
+        set yt [track_y $net]
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yt - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yt + 0.15}]
+    }
+    foreach net {f1 l1 f2 l2} {
+        set x [dict get $exits $net]
+        set yt [track_y $net]
+        set yb [dict get $::port_y 2 $net]
+        rect via1 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+        rect metal2 [expr {$x - 0.15}] [expr {min($yt, $yb) - 0.17}] [expr {$x + 0.15}] [expr {max($yt, $yb) + 0.17}]
+        rect via2 [expr {$x - 0.1}] [expr {$yb - 0.15}] [expr {$x + 0.1}] [expr {$yb + 0.15}]
+    }
+
+    # p0 leaves at the bottom edge on Metal2
+    set x [dict get $exits p0]
+    set yt [track_y p0]
+    rect via1 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+    rect metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $yt
+
+    # rails and taps; vss drops to the block's Metal3 rail, vdd rises to it at the left edge
+    rect metal1 0 0.2 [expr {$cell1_end + 0.4}] 0.8
+    rect psd 1.6 0.3 [expr {$cell1_end + 0.3}] 0.7
+    rect psc 1.67 0.37 [expr {$cell1_end + 0.23}] 0.63
+    rect metal1 0 [expr {$y_ptop + 0.4}] [expr {$cell1_end + 0.4}] [expr {$y_ptop + 1.0}]
+    rect nsd 0.4 [expr {$y_ptop + 0.5}] [expr {$cell1_end + 0.2}] [expr {$y_ptop + 0.9}]
+    rect nsc 0.47 [expr {$y_ptop + 0.57}] [expr {$cell1_end + 0.13}] [expr {$y_ptop + 0.83}]
+    for {set x [expr {$cell1_x0 + 0.5}]} {$x < $cell1_end - 0.5} {set x [expr {$x + 3.0}]} {
+        rect via1 [expr {$x - 0.15}] 0.35 [expr {$x + 0.15}] 0.65
+        rect metal2 [expr {$x - 0.15}] 0.35 [expr {$x + 0.6}] 0.65
+        rect via2 [expr {$x + 0.35}] 0.35 [expr {$x + 0.55}] 0.65
+    }
+    rect via1 0.15 [expr {$y_ptop + 0.55}] 0.45 [expr {$y_ptop + 0.85}]
+    set y_vdd [dict get $::port_y 3 vdd]
+    rect metal2 0.15 [expr {$y_ptop + 0.55}] 0.45 [expr {$y_vdd + 0.17}]
+    rect via2 0.2 [expr {$y_vdd - 0.15}] 0.4 [expr {$y_vdd + 0.15}]
+}
+draw_cell1
 
 # rails, widened outwards to the cell's edges
 set y_vss [dict get $port_y 0 vss]
@@ -373,9 +571,10 @@ proc port_label {net layer x y} {
 }
 port_label vss metal3 [expr {$width/2}] [expr {$y_vss - 0.3}]
 port_label vdd metal3 [expr {$width/2}] [expr {$y_vdd + 0.3}]
-port_label ckd metal3 $x_left [dict get $port_y 1 ckd]
+port_label ckd metal1 0.15 [track_y ckd]
+port_label p0 metal2 [dict get $exits p0] 0.3
 port_label fdiv metal3 $x_right [dict get $port_y 0 fdiv]
-foreach net {p0 p1 p2} {port_label $net metal4 [dict get $jumper_x $net] 0.3}
+foreach net {p1 p2} {port_label $net metal4 [dict get $jumper_x $net] 0.3}
 
 select top cell
 puts "div: [dict size $jumper_x] jumpers, tracks [lmap b $packed {lindex $b 0}], box [box values]"
