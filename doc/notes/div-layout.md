@@ -1,12 +1,12 @@
-# div: the drawn divider misses D12 on its extraction
+# div: D12 missed on the drawn divider's extraction until cell 1 was redrawn
 
-The divider is drawn by `layout/div.tcl` in Magic (`make build/layout/div.gds`) with the kit's MOS
-generator and explicit wires, flat, and signed off alone by `signoff/div.toml`. DRC in the kit's deck
-is clean, LVS matches analog/lvs/div.spice, and the area is 1811.6 µm² (58.25 µm by 31.1 µm) against
-the budget of 3000 µm². The row div_count is not met: on the extraction every odd ratio is miscounted
-at all three corners. The schematic is unchanged and counts every ratio.
+The divider is drawn by `layout/div.tcl` in Magic (`make build/layout/div.gds`), flat, and signed off
+alone by `signoff/div.toml`. The first two drawings (commits 2ca290c and 126554c) were clean in DRC
+and matched in LVS, but on their extraction every odd ratio was miscounted at all three corners. The
+third drawing (commit ee6f7bd) draws cell 1 as a standard cell and meets D12 at every corner. The
+schematic is unchanged.
 
-## Floorplan
+## Floorplan of the first two drawings
 
 All NMOS stand in one row and all PMOS in the row above, in stages, each stage's NMOS and PMOS
 starting at the same x. From the left: cell 1 beside ckd, the fdiv stage, cell 2 and the end cell.
@@ -30,6 +30,8 @@ through 0..7 in one transient, each ratio held for 6·N input cycles, the first 
 later period judged against N within a quarter cycle. A ratio with fewer than four fdiv edges in its
 window fails with no period checked. The input frequency is 1.2 times the drawn vco's band-7
 frequency at the fast end of the window.
+
+The figures below are for the second drawing.
 
 | corner | fck | failures | periods checked | N = 9 | N = 11 | N = 13 | N = 15 |
 |---|---|---|---|---|---|---|---|
@@ -117,9 +119,44 @@ again. No schematic change was made.
 The last four were measured on the extraction only and not kept. The height of the bands is not what
 sets the wiring, since a cell 7 µm lower gave the same capacitance.
 
-## Open
+## Fix: cell 1 as a standard cell
 
-The row needs the two flip-flops of cell 1 at about two thirds of their present wiring. The four-band
-style cannot give that, because every stage output must reach both rows' drains and both rows' gates.
-A compact cell 1 is needed, in which each stage's NMOS and PMOS face each other across a short gap and
-are joined by local Metal1 and Metal2, with tracks only for the nets that leave the stage.
+Cell 1 is drawn layer by layer at the left of the divider, beside ckd, and the fdiv stage, cell 2 and
+the end cell keep the two-row style to its right. Every stage's PMOS stands directly above its NMOS on
+one column grid of 0.255 µm, a gate that both rows share is one poly column, and series devices share
+one strip with no contact on their inner nodes. The stage order is B1 B2 B3 A1 A2 A3 I L. Every net of
+the cell has one Metal1 track in the 4.3 µm gap between the rows (seven tracks at 0.52 µm). Gates
+reach their track on poly and sources and drains on Metal2, and a net whose NMOS pin shares a column
+with another net's PMOS pin takes the lower track. Only ckd (left edge), p0 (bottom edge, Metal2) and
+f1, l1, f2 and l2 (to the Metal3 tracks of the rows at the right) leave the cell. Cell 1 is 17.8 µm wide
+(19.9 µm with its exits) and 11.1 µm high, and the divider 59.3 µm by 28.7 µm, or 1702.5 µm².
+
+| net | commit 126554c | commit ee6f7bd |
+|---|---|---|
+| f1 | 31.8 fF | 23.5 fF |
+| l1 | 14.5 fF | 15.3 fF |
+| ckd | 11.2 fF | 5.3 fF |
+| x1/ab | 11.1 fF | 6.0 fF |
+| x1/a2 | 9.6 fF | 3.7 fF |
+| x1/bb | 11.0 fF | 2.3 fF |
+| cell 1's A flip-flop | 30.2 fF | 13.2 fF |
+| cell 1's B flip-flop | 43.2 fF | 11.0 fF |
+| cell 1's latch | 13.7 fF | 6.3 fF |
+| cell 1's inner nets, summed | 87.2 fF | 30.5 fF |
+| whole divider | 276.4 fF | 231.5 fF |
+
+The two flip-flops now carry 24.2 fF, half of the 48 fF that the probes asked for. f2 and l2, which
+reach cell 1 through its exit stubs and a Metal4 jumper, carry 35.3 fF and 20.3 fF.
+
+| corner | fck | failures | periods checked |
+|---|---|---|---|
+| tt | 2884.5 MHz | 0 | 24 |
+| ss_hot | 2073.7 MHz | 0 | 24 |
+| ff_cold | 4174.5 MHz | 0 | 24 |
+
+Run: `signoff run signoff/div.toml` on commit ee6f7bd, SIGNOFF PASS (DRC clean, LVS match, the
+planted fault caught), 86 s wall and about 4 CPU-minutes.
+
+While cell 1 was added, the Metal3 rails were found not to reach the cell's edges as the script
+meant, because a loop variable overwrote the cell's width. The variable is renamed, so the rails now
+span the full width.
