@@ -150,6 +150,8 @@ set fdiv_stage {
 # the cell has one Metal1 track in the gap between the rows, which gates reach on poly and sources
 # and drains on Metal2. A row is a list of slots, a node (a net, or . for no diffusion) then a gate
 # (net:width, or | for a break). A node with no other pin gets no contact.
+
+# stages B1 B2 B3 A1 A2 A3 I L, so that every flip-flop net runs between neighbours
 set cell1_stages {
     {{. | x1_a2 l1:1.8 x1_n1b f1:1.8 x1_n2b p0:1.8 vss}
      {vdd ckd:2.4 x1_pb l1:0.9 x1_a2 f1:1.5 x1_pb p0:0.9 x1_a2}}
@@ -178,7 +180,7 @@ foreach stage $cell1_stages {
 set slots [llength [lindex $rows1 0]]
 set cell1_end [expr {$cell1_x0 + ($slots - 1)*$slot}]
 
-# pins of every net: side 0 is the NMOS row, 1 the PMOS row; kind sd or gate
+# pins of every net, and the nets on each column (0 the NMOS row, 1 the PMOS row)
 set uses {}
 foreach r {0 1} {
     foreach token [lindex $rows1 $r] {
