@@ -424,9 +424,8 @@ set div_y [expr {$y_ckd + $y_local}]
 place div $div_x $div_y 180
 lassign [extent div] div_left - - div_top
 stack $x_ckd $y_ckd metal4 metal5
-lassign [pin div ckd] x
-path [list $x_ckd $y_ckd metal5 [expr {$div_x + 1.0}] $y_ckd metal3 $x $y_ckd]
-stack [expr {$div_x + 1.0}] $y_ckd metal5 metal3
+lassign [pin div ckd] x - layer
+path [list $x_ckd $y_ckd metal5 [expr {$div_x + 1.0}] $y_ckd $layer $x $y_ckd]
 
 # fdiv's two drivers in a row left of the divider, on its output's level
 lassign [pin div fdiv] x_fdivo y_fdivo
@@ -461,7 +460,7 @@ foreach net {clk_out0 clk_out1 clk_out2 clk_out3 fdiv p0 p1 p2} {
     switch -glob $net {
         clk_out* {lassign [dict get $kit_pins xb[string index $net end].X] x y_pin; set layer metal2}
         fdiv {lassign [dict get $kit_pins xfo.X] x y_pin; set layer metal2}
-        default {lassign [pin div $net] x y_pin; set layer metal4}
+        default {lassign [pin div $net] x y_pin layer}
     }
     path [list $x $y_pin $layer $x $y metal3 [expr {$width_macro - 0.5}] $y]
     port_at $net metal3 [expr {$width_macro - 1.0}] [expr {$y - 0.15}] $width_macro [expr {$y + 0.15}]
@@ -474,23 +473,21 @@ set x_west [expr {$vco_x - 5.0}]
 lassign [pin pfd fdiv] x_pfd y_pfd
 path [list $x $y metal2 $x [expr {$y_row - 1.0}] metal3 $x_west [expr {$y_row - 1.0}] metal4 $x_west $y_fdivp metal3 $x_pfd $y_fdivp metal4 $x_pfd $y_pfd]
 
-# supplies of the upper blocks: the divider's vss up to the top ring and its vdd west to the sheet,
-# the drivers' row up into the sheet and to the top ring, the buffers' rails doubled on Metal5 to
-# the east ring
+# supplies of the upper blocks: the divider's vss rail up to the top ring and its vdd rail straight
+# into the sheet, the drivers' row up into the sheet and to the top ring, the buffers' rails doubled
+# on Metal5 to the east ring
 set y_vss_top [expr {$height_macro - $ring_w/2}]
 lassign [pin div vss] x y
-path [list $x $y metal3 [expr {$div_x + 0.5}] $y metal4 [expr {$div_x + 0.5}] $y_vss_top]
-stack [expr {$div_x + 0.5}] $y_vss_top metal4 metal5
+stack $x $y metal3 metal4
+path [list $x $y metal4 $x $y_vss_top]
+stack $x $y_vss_top metal4 metal5
 lassign [pin div vdd] x y
-path [list $x $y metal3 [expr {$div_x + 0.5}] $y]
-stack [expr {$div_x + 0.5}] $y metal3 metal5
-rect metal5 [expr {$lf_right - 1.0}] [expr {$y - 0.5}] [expr {$div_x + 0.8}] [expr {$y + 0.5}]
-set y_div_vdd $y
+stack $x $y metal3 metal5
 
-# d2s's vdd bar west to the sheet, clear of the divider's strap and ckd
+# d2s's vdd bar west to the sheet, clear of ckd
 foreach local {5.0 12.0 20.0 30.0} {
     set y [expr {$d2s_y + $local}]
-    if {abs($y - $y_div_vdd) < 1.5 || abs($y - $y_ckd) < 1.5} continue
+    if {abs($y - $y_ckd) < 1.5} continue
     rect metal5 [expr {$lf_right - 1.0}] [expr {$y - 0.5}] [expr {$d2s_left + 0.8}] [expr {$y + 0.5}]
     rect via4 [expr {$d2s_left + 0.35}] [expr {$y - 0.35}] [expr {$d2s_left + 0.65}] [expr {$y + 0.35}]
 }
