@@ -56,8 +56,8 @@ fdiv, p0, p1, p2).
 The rings are 4 um wide, vss outside. The filter's sheet is strapped to the vdd ring along its whole
 top edge, and the vco's vdd spine takes four 1 um Metal5 straps from the east ring below its
 decoupling MIM, whose plate takes three vss straps. The blocks under the sheet reach vss through
-Metal4 to the rings, and the divider, d2s's vdd bar and the drivers' row take vdd from the sheet
-itself. The clock buffers' rails are doubled on Metal5 with a via stack at every cell boundary.
+Metal4 to the rings, and the divider's vdd rail, d2s's vdd bar and the drivers' row take vdd from
+the sheet itself. The clock buffers' rails are doubled on Metal5 with a via stack at every cell boundary.
 
 ## Extraction
 
@@ -71,13 +71,13 @@ extract` of the macro and of each leaf):
 | net | estimate (fF) | top wires, extracted (fF) |
 |---|---|---|
 | vctrl | 30 | 21.5 |
-| ckd | 20 | 3.2 |
-| fdiv | 30 | 24.7 |
+| ckd | 20 | 1.4 |
+| fdiv | 30 | 22.9 |
 | ck | 40 | 10.8 |
 | near_lo | 20 | 3.7 |
 | near_hi | 20 | 3.9 |
 | refb | 20 | 42.1 |
-| fdivp | 10 | 55.6 |
+| fdivp | 10 | 56.7 |
 
 refb and fdivp run far beyond their estimates. refb joins the pfd's left edge to win's right edge,
 and fdivp runs from the drivers down the vco's left side to the pfd. The ring's nodes gain 7
