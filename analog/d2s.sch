@@ -14,12 +14,12 @@ C {devices/opin.sym} 60 -240 0 0 {name=p5 lab=ck sim_pinnumber=5}
 C {devices/opin.sym} 60 -210 0 0 {name=p6 lab=ckd sim_pinnumber=6}
 C {devices/iopin.sym} 60 -180 0 0 {name=p7 lab=vdd sim_pinnumber=7}
 C {devices/iopin.sym} 60 -150 0 0 {name=p8 lab=vss sim_pinnumber=8}
-T {Input coupling: 4.5 x 4.5 um MIM = 31 fF; in series with the inverter's gate
-the ring sees about 5 fF per side; 85 % of the swing reaches the gate} 200 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 220 -180 0 0 {name=C1 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {coupling 7 x 7 um MIM (about 75 fF): stage 1 and 10 fF of wiring on xp still leave
+70 % of the swing at the gate} 200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 -180 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -210 0 0 {name=l1 sig_type=std_logic lab=ckp}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l2 sig_type=std_logic lab=xp}
-C {sg13g2_pr/cap_cmim.sym} 360 -180 0 0 {name=C2 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 -180 0 0 {name=C2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -210 0 0 {name=l3 sig_type=std_logic lab=ckn}
 C {devices/lab_pin.sym} 360 -150 0 0 {name=l4 sig_type=std_logic lab=xn}
 T {vb decoupling, 5 x 5 um (38 fF):
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 500 -210 0 0 {name=l5 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 500 -150 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {Bias resistors: rhigh 0.5 x 10 um, 3 bends, about 125 kOhm (linear: a MOS
 pseudo-resistor rectifies the swing and walked the duty from 49 to 58 %);
-RC with 31 fF about 4.5 ns: corner 36 MHz, far below 400 MHz.
+RC with 75 fF about 9 ns: corner 17 MHz, far below 400 MHz.
 Biased from vb, not from the own output, so the duty does not servo the bias} 0 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 60 80 0 0 {name=R1 w=0.5e-6 l=10e-6 model=rhigh body=vss spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 60 50 0 0 {name=l8 sig_type=std_logic lab=xp}
@@ -37,114 +37,112 @@ C {devices/lab_pin.sym} 60 110 0 0 {name=l9 sig_type=std_logic lab=vb}
 C {sg13g2_pr/rhigh.sym} 220 80 0 0 {name=R2 w=0.5e-6 l=10e-6 model=rhigh body=vss spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 220 50 0 0 {name=l12 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 220 110 0 0 {name=l13 sig_type=std_logic lab=vb}
-T {Threshold replica: input tied to output gives vb = the inverters' own
-switching point; about half the width of stage 1, same length (tracks corners);
-N 0.33 um (not 0.3) centres ckd's duty at 50 % over the corners} 360 -60 0 0 0.2 0.2 {}
+T {threshold replica: vb at the inverters' own switching point. N 0.44 um (P/N 1.4, not
+stage 1's 2) centres ckd over the corners; ckd moves by about 2 % for each 0.01 um} 360 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 60 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l15 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l17 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l18 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=M4 l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=M4 l=0.13u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l19 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l20 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 420 190 0 0 {name=l21 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {Stage 1: 0.6/1.2 um, minimum L; small gate for low input capacitance,
-P twice N for a threshold near mid-supply} 0 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 320 0 0 {name=M5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stage 1: 1.6/3.2 um, to drive stage 2 and 8 fF of wiring within a
+quarter period at 4.2 GHz} 0 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 320 0 0 {name=M5 l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 320 0 0 {name=l23 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 80 290 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 350 0 0 {name=l25 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 80 320 0 0 {name=l26 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 420 0 0 {name=M6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 420 0 0 {name=M6 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 420 0 0 {name=l27 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 80 390 0 0 {name=l28 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 80 450 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 420 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 320 0 0 {name=M7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 320 0 0 {name=M7 l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 320 0 0 {name=l31 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 240 290 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 350 0 0 {name=l33 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 240 320 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 420 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 420 0 0 {name=M8 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 420 0 0 {name=l35 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 240 390 0 0 {name=l36 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 240 450 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 420 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {Stage 2: 0.8/1.6 um, gain to full CMOS levels} 360 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M9 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stage 2: 2/4 um into stage 3, the pair and 15 fF of wiring} 360 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l39 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l41 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 420 320 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M10 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 420 0 0 {name=l43 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l44 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 320 0 0 {name=M11 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 320 0 0 {name=M11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 320 0 0 {name=l47 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 580 290 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 350 0 0 {name=l49 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 580 320 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 420 0 0 {name=M12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 420 0 0 {name=M12 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 420 0 0 {name=l51 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 580 390 0 0 {name=l52 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 420 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {Weak cross-coupled pair 0.3/0.6 um: holds zp, zn complementary
-without fighting stage 2 (about 1/3 of its drive)} 700 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 320 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled pair 0.5/1 um, a quarter of stage 2: keeps zp, zn complementary} 700 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 320 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l55 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 760 290 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 350 0 0 {name=l57 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 760 320 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 420 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 420 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 420 0 0 {name=l59 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 760 390 0 0 {name=l60 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 760 450 0 0 {name=l61 sig_type=std_logic lab=zs}
 C {devices/lab_pin.sym} 760 420 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 320 0 0 {name=l63 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 350 0 0 {name=l65 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 920 320 0 0 {name=l66 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 420 0 0 {name=l67 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 920 390 0 0 {name=l68 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 920 450 0 0 {name=l69 sig_type=std_logic lab=zs}
 C {devices/lab_pin.sym} 920 420 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {ckd driver 1.5/3 um: divider's first cell (about 15 fF) plus wire} 0 540 0 0 0.2 0.2 {}
+T {ckd driver 1.5/3 um: the divider's first cell and its wire} 0 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 620 0 0 {name=M17 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 620 0 0 {name=l71 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 40 620 0 0 {name=l71 sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 80 590 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 650 0 0 {name=l73 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 80 620 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 720 0 0 {name=M18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 720 0 0 {name=l75 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 40 720 0 0 {name=l75 sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 80 690 0 0 {name=l76 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 80 750 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 720 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {gate clock 1/2 um: lgcp and two flip-flops (about 6 fF)} 220 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 620 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 240 620 0 0 {name=l79 sig_type=std_logic lab=zn}
+T {gate clock 3/6 um: two flip-flops, lgcp, o21ai and about 30 fF of wire} 220 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 620 0 0 {name=M19 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 620 0 0 {name=l79 sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 280 590 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l81 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 280 620 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 240 720 0 0 {name=l83 sig_type=std_logic lab=zn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=M20 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 720 0 0 {name=l83 sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 280 690 0 0 {name=l84 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 720 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {dummy 2.5/5 um on zp: same load as zn carries (ckd + gate clock drivers)} 420 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 620 0 0 {name=M21 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 620 0 0 {name=l87 sig_type=std_logic lab=zp}
+T {dummy 4.5/9 um on wp: the load of the ckd and gate clock drivers on wn} 420 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 620 0 0 {name=M21 l=0.13u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 620 0 0 {name=l87 sig_type=std_logic lab=wp}
 C {devices/lab_pin.sym} 480 590 0 0 {name=l88 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 650 0 0 {name=l89 sig_type=std_logic lab=dmy}
 C {devices/lab_pin.sym} 480 620 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 720 0 0 {name=M22 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 720 0 0 {name=l91 sig_type=std_logic lab=zp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 720 0 0 {name=M22 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 720 0 0 {name=l91 sig_type=std_logic lab=wp}
 C {devices/lab_pin.sym} 480 690 0 0 {name=l92 sig_type=std_logic lab=dmy}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 720 0 0 {name=l94 sig_type=std_logic lab=vss}
@@ -305,26 +303,25 @@ C {devices/lab_pin.sym} 920 900 0 0 {name=l128 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 920 940 0 0 {name=l129 sig_type=std_logic lab=endb}
 C {devices/lab_pin.sym} 920 980 0 0 {name=l131 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1080 940 0 0 {name=l130 sig_type=std_logic lab=rb2}
-T {ck driver: 1.3/1.7 um then 4/8 um (fan-out about 4 each) for four buf_16
-inputs (about 18 fF each) and 20 fF of wire. The first stage's N is
-strong for its P: an early ck rise makes up the lgcp's slow GCLK rise
-(its NAND), which alone took 2.6 % off the duty} 0 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1120 0 0 {name=M23 l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 1120 0 0 {name=l108 sig_type=std_logic lab=gclk}
+T {ck driver: 0.8/1, 1.5/3, 2/4 then 7.6/10 um for four buf_16 inputs and 20 fF of wire.
+M35 and M36 sit beside the lgcp, since its weak GCLK into 14 fF of wire lost up to 9 % of duty at ff_cold.
+M26 sets ck's duty, about 1 % lower for each 0.2 um of its 4 fingers} 0 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1120 0 0 {name=M23 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 1120 0 0 {name=l108 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 80 1090 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 1150 0 0 {name=l110 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 80 1120 0 0 {name=l111 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1220 0 0 {name=M24 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 40 1220 0 0 {name=l112 sig_type=std_logic lab=gclk}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1220 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 1220 0 0 {name=l112 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 80 1190 0 0 {name=l113 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 80 1250 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 1220 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1120 0 0 {name=M25 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1120 0 0 {name=M25 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 240 1120 0 0 {name=l116 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 280 1090 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1150 0 0 {name=l118 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 280 1120 0 0 {name=l119 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1220 0 0 {name=M26 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1220 0 0 {name=M26 l=0.13u w=7.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 240 1220 0 0 {name=l120 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 280 1190 0 0 {name=l121 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 280 1250 0 0 {name=l122 sig_type=std_logic lab=vss}
@@ -336,7 +333,7 @@ C {devices/lab_pin.sym} 460 1180 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 1150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 600 1120 0 0 {name=l126 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 600 1180 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {standby: vb to vdd (xp, xn, clkg and ckd then rest low); footer 2/0.13 under the replica} 560 -20 0 0 0.2 0.2 {}
+T {standby: vb to vdd, so xp, xn rest high and clkg, ckd high; footer 2/0.13 under the replica} 560 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 60 0 0 {name=ldmpu0 sig_type=std_logic lab=end}
 C {devices/lab_pin.sym} 620 30 0 0 {name=ldmpu1 sig_type=std_logic lab=vdd}
@@ -401,3 +398,71 @@ C {devices/lab_pin.sym} 1080 420 0 0 {name=lmfz0 sig_type=std_logic lab=end}
 C {devices/lab_pin.sym} 1120 390 0 0 {name=lmfz1 sig_type=std_logic lab=zs}
 C {devices/lab_pin.sym} 1120 450 0 0 {name=lmfz2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 420 0 0 {name=lmfz3 sig_type=std_logic lab=vss}
+T {stage 3: 3/6 um, a buffer that keeps the drivers' gates and wiring off zp and zn} 700 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 620 0 0 {name=M27 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 620 0 0 {name=lm270 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 760 590 0 0 {name=lm271 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 650 0 0 {name=lm272 sig_type=std_logic lab=wn}
+C {devices/lab_pin.sym} 760 620 0 0 {name=lm273 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 720 0 0 {name=M28 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 720 0 0 {name=lm280 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 760 690 0 0 {name=lm281 sig_type=std_logic lab=wn}
+C {devices/lab_pin.sym} 760 750 0 0 {name=lm282 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 720 0 0 {name=lm283 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 620 0 0 {name=M29 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 880 620 0 0 {name=lm290 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 920 590 0 0 {name=lm291 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 650 0 0 {name=lm292 sig_type=std_logic lab=wp}
+C {devices/lab_pin.sym} 920 620 0 0 {name=lm293 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 720 0 0 {name=M30 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 880 720 0 0 {name=lm300 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 920 690 0 0 {name=lm301 sig_type=std_logic lab=wp}
+C {devices/lab_pin.sym} 920 750 0 0 {name=lm302 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 720 0 0 {name=lm303 sig_type=std_logic lab=vss}
+T {cross-coupled pair 0.5/1 um on wn, wp: corrects the duty that stages 2 and 3 add} 1060 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 620 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 620 0 0 {name=lm310 sig_type=std_logic lab=wn}
+C {devices/lab_pin.sym} 1120 590 0 0 {name=lm311 sig_type=std_logic lab=ws}
+C {devices/lab_pin.sym} 1120 650 0 0 {name=lm312 sig_type=std_logic lab=wp}
+C {devices/lab_pin.sym} 1120 620 0 0 {name=lm313 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 720 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 720 0 0 {name=lm320 sig_type=std_logic lab=wn}
+C {devices/lab_pin.sym} 1120 690 0 0 {name=lm321 sig_type=std_logic lab=wp}
+C {devices/lab_pin.sym} 1120 750 0 0 {name=lm322 sig_type=std_logic lab=zs}
+C {devices/lab_pin.sym} 1120 720 0 0 {name=lm323 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 620 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 620 0 0 {name=lm330 sig_type=std_logic lab=wp}
+C {devices/lab_pin.sym} 1280 590 0 0 {name=lm331 sig_type=std_logic lab=ws}
+C {devices/lab_pin.sym} 1280 650 0 0 {name=lm332 sig_type=std_logic lab=wn}
+C {devices/lab_pin.sym} 1280 620 0 0 {name=lm333 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 720 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 720 0 0 {name=lm340 sig_type=std_logic lab=wp}
+C {devices/lab_pin.sym} 1280 690 0 0 {name=lm341 sig_type=std_logic lab=wn}
+C {devices/lab_pin.sym} 1280 750 0 0 {name=lm342 sig_type=std_logic lab=zs}
+C {devices/lab_pin.sym} 1280 720 0 0 {name=lm343 sig_type=std_logic lab=vss}
+T {standby: wn and wp rest low, so this pair's P side is headed by endb} 1400 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 620 0 0 {name=MHW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 620 0 0 {name=lmhw0 sig_type=std_logic lab=endb}
+C {devices/lab_pin.sym} 1460 590 0 0 {name=lmhw1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1460 650 0 0 {name=lmhw2 sig_type=std_logic lab=ws}
+C {devices/lab_pin.sym} 1460 620 0 0 {name=lmhw3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 1120 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -360 1120 0 0 {name=lm350 sig_type=std_logic lab=gclk}
+C {devices/lab_pin.sym} -320 1090 0 0 {name=lm351 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -320 1150 0 0 {name=lm352 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} -320 1120 0 0 {name=lm353 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 1220 0 0 {name=M36 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -360 1220 0 0 {name=lm360 sig_type=std_logic lab=gclk}
+C {devices/lab_pin.sym} -320 1190 0 0 {name=lm361 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} -320 1250 0 0 {name=lm362 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -320 1220 0 0 {name=lm363 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 1120 0 0 {name=M37 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -200 1120 0 0 {name=lm370 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} -160 1090 0 0 {name=lm371 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -160 1150 0 0 {name=lm372 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} -160 1120 0 0 {name=lm373 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 1220 0 0 {name=M38 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -200 1220 0 0 {name=lm380 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} -160 1190 0 0 {name=lm381 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} -160 1250 0 0 {name=lm382 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -160 1220 0 0 {name=lm383 sig_type=std_logic lab=vss}

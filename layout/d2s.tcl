@@ -155,28 +155,36 @@ set rows {
         {mos pmos 0.5 0.13 1 enb en vdd} {mos pmos 1 0.13 1 ens enb vdd}
         {mos pmos 0.5 0.13 1 endb ens vdd} {mos pmos 0.5 0.13 1 end endb vdd}}}}
     {nmos {vss 1.6 {{res 0.5 12.5 12 dr vss} {res 0.5 10.89 4 xp vb} {res 0.5 10.89 4 xn vb}}}}
-    {nmos {none 1.6 {
-        {cell sg13g2_lgcp_1 7.2 {{q2 1.44 1.945} {clkg 4.8175 2.05} {gclk 6.67 2.46}
-            {vss 0.5 0} {vdd 0.5 3.78}}}
-        {cell sg13g2_o21ai_1 2.4 {{clkg 0.42 1.72} {endb 0.94 1.72} {enb 1.44 1.72}
-            {rb2 1.905 0.895}}}}}
-     {vss 13.2 {
-        {mos nmos 0.6 0.13 1 yp xp vss} {mos nmos 0.8 0.13 1 zp yp vss}
-        {mos nmos 0.3 0.13 1 zp zn zs} {mos nmos 0.3 0.13 1 zn zp zs}
-        {mos nmos 0.8 0.13 1 zn yn vss} {mos nmos 0.6 0.13 1 yn xn vss}
-        {mos nmos 1 0.13 1 zs end vss} {mos nmos 0.33 0.13 1 vb vb vbs}
+    {nmos {vss 1.6 {
+        {mos nmos 1.6 0.13 1 yp xp vss} {mos nmos 1 0.13 2 zp yp vss}
+        {mos nmos 0.5 0.13 1 zp zn zs} {mos nmos 0.5 0.13 1 zn zp zs}
+        {mos nmos 1 0.13 2 zn yn vss} {mos nmos 1.6 0.13 1 yn xn vss}
+        {mos nmos 1 0.13 1 zs end vss} {mos nmos 0.44 0.13 1 vb vb vbs}
         {mos nmos 2 0.13 1 vbs end vss}
-        {mos nmos 1.5 0.13 1 ckd zn vss} {mos nmos 1 0.13 1 clkg zn vss}
-        {mos nmos 2.5 0.13 1 dmy zp vss} {mos nmos 1.3 0.13 1 gb gclk vss}
-        {mos nmos 1 0.13 4 ck gb vss}}}}
-    {pmos {vdd 13.2 {
-        {mos pmos 1.2 0.13 1 yp xp vdd} {mos pmos 1.6 0.13 1 zp yp vdd}
-        {mos pmos 0.6 0.13 1 zp zn vdd} {mos pmos 0.6 0.13 1 zn zp vdd}
-        {mos pmos 1.6 0.13 1 zn yn vdd} {mos pmos 1.2 0.13 1 yn xn vdd}
+        {mos nmos 1.5 0.13 2 wn zp vss} {mos nmos 0.5 0.13 1 wp wn zs}
+        {mos nmos 0.5 0.13 1 wn wp zs} {mos nmos 1.5 0.13 2 wp zn vss}
+        {mos nmos 1.5 0.13 1 ckd wn vss} {mos nmos 1.5 0.13 2 clkg wn vss}
+        {mos nmos 2.25 0.13 2 dmy wp vss}}}
+     {none 26.0 {
+        {cell sg13g2_o21ai_1 2.4 {{clkg 0.42 1.72} {endb 0.94 1.72} {enb 1.44 1.72}
+            {rb2 1.905 0.895}}}
+        {cell sg13g2_lgcp_1 7.2 {{q2 1.44 1.945} {clkg 4.8175 2.05} {gclk 6.67 2.46}
+            {vss 0.5 0} {vdd 0.5 3.78}}}}}
+     {vss 37.6 {
+        {mos nmos 0.8 0.13 1 g1 gclk vss} {mos nmos 1.5 0.13 1 g2 g1 vss}
+        {mos nmos 2 0.13 1 gb g2 vss} {mos nmos 1.9 0.13 4 ck gb vss}}}}
+    {pmos {vdd 1.6 {
+        {mos pmos 1.6 0.13 2 yp xp vdd} {mos pmos 2 0.13 2 zp yp vdd}
+        {mos pmos 1 0.13 1 zp zn vdd} {mos pmos 1 0.13 1 zn zp vdd}
+        {mos pmos 2 0.13 2 zn yn vdd} {mos pmos 1.6 0.13 2 yn xn vdd}
         {mos pmos 0.6 0.13 1 vb vb vdd} {mos pmos 0.3 0.13 1 vb end vdd}
-        {mos pmos 1.5 0.13 2 ckd zn vdd} {mos pmos 2 0.13 1 clkg zn vdd}
-        {mos pmos 2.5 0.13 2 dmy zp vdd} {mos pmos 1.7 0.13 1 gb gclk vdd}
-        {mos pmos 2 0.13 4 ck gb vdd}}}}
+        {mos pmos 2 0.13 3 wn zp vdd} {mos pmos 1 0.13 1 wp wn ws}
+        {mos pmos 1 0.13 1 wn wp ws} {mos pmos 2 0.13 3 wp zn vdd}
+        {mos pmos 2 0.13 1 ws endb vdd}
+        {mos pmos 1.5 0.13 2 ckd wn vdd} {mos pmos 2 0.13 3 clkg wn vdd}
+        {mos pmos 2.25 0.13 4 dmy wp vdd}
+        {mos pmos 1 0.13 1 g1 gclk vdd} {mos pmos 1.5 0.13 2 g2 g1 vdd}
+        {mos pmos 2 0.13 2 gb g2 vdd} {mos pmos 2.5 0.13 4 ck gb vdd}}}}
 }
 
 
@@ -287,8 +295,8 @@ set taken {}
 set spine_x {}
 # No two spines are neighbours, and two of the converter's nets keep two free slots between them: side
 # by side over 30 um, two spines couple by several fF, which latched the converter on the extraction.
-set quiet {xp xn yp yn zp zn vb}
-set first [concat {ck ckd} $quiet {vss ens vdd}]
+set quiet {xp xn yp yn zp zn wn wp vb}
+set first [concat {ck ckd gclk g1} $quiet {vss ens vdd}]
 set order [concat $first [lmap net $spine_nets {if {$net in $first} continue; set net}]]
 foreach net $order {
     set want [expr {round([dict get $preferred $net]/$spine_pitch)}]
@@ -434,14 +442,16 @@ proc reach {net y} {
     dict set spine_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
 
-# the coupling capacitors side by side over xp and xn, as low as both spines allow
+# the coupling capacitors side by side, each reaching outwards from its spine, as low as both spines allow
 lassign [dict get $spine_span xp] low_p high_p
 lassign [dict get $spine_span xn] low_n high_n
+set cap_size 7
 set cap_y [expr {max($low_p, $low_n) + 0.5}]
-set mid [expr {$cap_y + 2.85}]
-foreach net {xp xn} {
+set mid [expr {$cap_y + $cap_size/2.0 + 0.6}]
+set outward [expr {[dict get $spine_x xp] < [dict get $spine_x xn] ? {xp xn} : {xn xp}}]
+foreach net $outward side {left right} {
     set x [dict get $spine_x $net]
-    mim [expr {$x - 2.85}] $cap_y 4.5
+    mim [expr {$side eq "left" ? $x - $cap_size - 0.6 : $x - 0.6}] $cap_y $cap_size
     via4 $x $mid
     reach $net $mid
 }
@@ -450,7 +460,7 @@ foreach net {xp xn} {
 set x_p [dict get $spine_x xp]
 set x_n [dict get $spine_x xn]
 rect metal6 0 [expr {$mid - 1.0}] [expr {$x_p - 1.0}] [expr {$mid + 1.0}]
-set y_ckn [expr {$cap_y + 5.3 + 1.64 + 1.0}]
+set y_ckn [expr {$cap_y + $cap_size + 0.8 + 1.64 + 1.0}]
 rect metal6 [expr {$x_n - 1.0}] [expr {$cap_y + 2.0}] [expr {$x_n + 1.0}] [expr {$y_ckn + 1.0}]
 rect metal6 0 [expr {$y_ckn - 1.0}] [expr {$x_n + 1.0}] [expr {$y_ckn + 1.0}]
 
