@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} 920 900 0 0 {name=l128 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 920 940 0 0 {name=l129 sig_type=std_logic lab=endb}
 C {devices/lab_pin.sym} 920 980 0 0 {name=l131 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1080 940 0 0 {name=l130 sig_type=std_logic lab=rb2}
-T {ck driver: 0.8/1, 1.5/3, 2/4 then 7.6/10 um for four buf_16 inputs and 20 fF of wire.
+T {ck driver: 0.8/1, 1.5/3, 2/4 then 8/10 um for four buf_16 inputs and 20 fF of wire.
 M35 and M36 sit beside the lgcp, since its weak GCLK into 14 fF of wire lost up to 9 % of duty at ff_cold.
 M26 sets ck's duty, about 1 % lower for each 0.2 um of its 4 fingers} 0 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 1120 0 0 {name=M23 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -321,7 +321,7 @@ C {devices/lab_pin.sym} 240 1120 0 0 {name=l116 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 280 1090 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1150 0 0 {name=l118 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 280 1120 0 0 {name=l119 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1220 0 0 {name=M26 l=0.13u w=7.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1220 0 0 {name=M26 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 240 1220 0 0 {name=l120 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 280 1190 0 0 {name=l121 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 280 1250 0 0 {name=l122 sig_type=std_logic lab=vss}
@@ -333,7 +333,7 @@ C {devices/lab_pin.sym} 460 1180 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 1150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 600 1120 0 0 {name=l126 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 600 1180 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {standby: vb to vdd, so xp, xn rest high and clkg, ckd high; footer 2/0.13 under the replica} 560 -20 0 0 0.2 0.2 {}
+T {standby: vb to vdd (xp, xn rest high, clkg and ckd low); footer 2/0.13 under the replica} 560 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 60 0 0 {name=MPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 60 0 0 {name=ldmpu0 sig_type=std_logic lab=end}
 C {devices/lab_pin.sym} 620 30 0 0 {name=ldmpu1 sig_type=std_logic lab=vdd}
@@ -398,31 +398,32 @@ C {devices/lab_pin.sym} 1080 420 0 0 {name=lmfz0 sig_type=std_logic lab=end}
 C {devices/lab_pin.sym} 1120 390 0 0 {name=lmfz1 sig_type=std_logic lab=zs}
 C {devices/lab_pin.sym} 1120 450 0 0 {name=lmfz2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 420 0 0 {name=lmfz3 sig_type=std_logic lab=vss}
-T {stage 3: 3/6 um, a buffer that keeps the drivers' gates and wiring off zp and zn} 700 540 0 0 0.2 0.2 {}
+T {stage 3: 4/6 um, a buffer that keeps the drivers' gates and wiring off zp and zn.
+N is wide for its P to make up for the standby footer in its source} 700 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 620 0 0 {name=M27 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 620 0 0 {name=lm270 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 760 590 0 0 {name=lm271 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 650 0 0 {name=lm272 sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 760 620 0 0 {name=lm273 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 720 0 0 {name=M28 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 720 0 0 {name=M28 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 720 0 0 {name=lm280 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 760 690 0 0 {name=lm281 sig_type=std_logic lab=wn}
-C {devices/lab_pin.sym} 760 750 0 0 {name=lm282 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 750 0 0 {name=lm282 sig_type=std_logic lab=wf}
 C {devices/lab_pin.sym} 760 720 0 0 {name=lm283 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 620 0 0 {name=M29 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 620 0 0 {name=lm290 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 920 590 0 0 {name=lm291 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 650 0 0 {name=lm292 sig_type=std_logic lab=wp}
 C {devices/lab_pin.sym} 920 620 0 0 {name=lm293 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 720 0 0 {name=M30 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 720 0 0 {name=M30 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 720 0 0 {name=lm300 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 920 690 0 0 {name=lm301 sig_type=std_logic lab=wp}
-C {devices/lab_pin.sym} 920 750 0 0 {name=lm302 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 750 0 0 {name=lm302 sig_type=std_logic lab=wf}
 C {devices/lab_pin.sym} 920 720 0 0 {name=lm303 sig_type=std_logic lab=vss}
 T {cross-coupled pair 0.5/1 um on wn, wp: corrects the duty that stages 2 and 3 add} 1060 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 620 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 620 0 0 {name=lm310 sig_type=std_logic lab=wn}
-C {devices/lab_pin.sym} 1120 590 0 0 {name=lm311 sig_type=std_logic lab=ws}
+C {devices/lab_pin.sym} 1120 590 0 0 {name=lm311 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 650 0 0 {name=lm312 sig_type=std_logic lab=wp}
 C {devices/lab_pin.sym} 1120 620 0 0 {name=lm313 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 720 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -432,7 +433,7 @@ C {devices/lab_pin.sym} 1120 750 0 0 {name=lm322 sig_type=std_logic lab=zs}
 C {devices/lab_pin.sym} 1120 720 0 0 {name=lm323 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 620 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 620 0 0 {name=lm330 sig_type=std_logic lab=wp}
-C {devices/lab_pin.sym} 1280 590 0 0 {name=lm331 sig_type=std_logic lab=ws}
+C {devices/lab_pin.sym} 1280 590 0 0 {name=lm331 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 650 0 0 {name=lm332 sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 1280 620 0 0 {name=lm333 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 720 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -440,12 +441,7 @@ C {devices/lab_pin.sym} 1240 720 0 0 {name=lm340 sig_type=std_logic lab=wp}
 C {devices/lab_pin.sym} 1280 690 0 0 {name=lm341 sig_type=std_logic lab=wn}
 C {devices/lab_pin.sym} 1280 750 0 0 {name=lm342 sig_type=std_logic lab=zs}
 C {devices/lab_pin.sym} 1280 720 0 0 {name=lm343 sig_type=std_logic lab=vss}
-T {standby: wn and wp rest low, so this pair's P side is headed by endb} 1400 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 620 0 0 {name=MHW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 620 0 0 {name=lmhw0 sig_type=std_logic lab=endb}
-C {devices/lab_pin.sym} 1460 590 0 0 {name=lmhw1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1460 650 0 0 {name=lmhw2 sig_type=std_logic lab=ws}
-C {devices/lab_pin.sym} 1460 620 0 0 {name=lmhw3 sig_type=std_logic lab=vdd}
+T {standby: stage 3 is footed (8/0.13) and wn, wp are pulled high, so clkg and ckd rest low as before} 1400 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 1120 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -360 1120 0 0 {name=lm350 sig_type=std_logic lab=gclk}
 C {devices/lab_pin.sym} -320 1090 0 0 {name=lm351 sig_type=std_logic lab=vdd}
@@ -466,3 +462,18 @@ C {devices/lab_pin.sym} -200 1220 0 0 {name=lm380 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} -160 1190 0 0 {name=lm381 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} -160 1250 0 0 {name=lm382 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -160 1220 0 0 {name=lm383 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 620 0 0 {name=MPW1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 620 0 0 {name=lmpw10 sig_type=std_logic lab=end}
+C {devices/lab_pin.sym} 1460 590 0 0 {name=lmpw11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1460 650 0 0 {name=lmpw12 sig_type=std_logic lab=wn}
+C {devices/lab_pin.sym} 1460 620 0 0 {name=lmpw13 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=MPW2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 620 0 0 {name=lmpw20 sig_type=std_logic lab=end}
+C {devices/lab_pin.sym} 1620 590 0 0 {name=lmpw21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 650 0 0 {name=lmpw22 sig_type=std_logic lab=wp}
+C {devices/lab_pin.sym} 1620 620 0 0 {name=lmpw23 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 720 0 0 {name=MFW l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 720 0 0 {name=lmfw0 sig_type=std_logic lab=end}
+C {devices/lab_pin.sym} 1460 690 0 0 {name=lmfw1 sig_type=std_logic lab=wf}
+C {devices/lab_pin.sym} 1460 750 0 0 {name=lmfw2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 720 0 0 {name=lmfw3 sig_type=std_logic lab=vss}

@@ -161,26 +161,27 @@ set rows {
         {mos nmos 1 0.13 2 zn yn vss} {mos nmos 1.6 0.13 1 yn xn vss}
         {mos nmos 1 0.13 1 zs end vss} {mos nmos 0.44 0.13 1 vb vb vbs}
         {mos nmos 2 0.13 1 vbs end vss}
-        {mos nmos 1.5 0.13 2 wn zp vss} {mos nmos 0.5 0.13 1 wp wn zs}
-        {mos nmos 0.5 0.13 1 wn wp zs} {mos nmos 1.5 0.13 2 wp zn vss}
+        {mos nmos 2 0.13 2 wn zp wf} {mos nmos 0.5 0.13 1 wp wn zs}
+        {mos nmos 0.5 0.13 1 wn wp zs} {mos nmos 2 0.13 2 wp zn wf}
+        {mos nmos 2 0.13 4 wf end vss}
         {mos nmos 1.5 0.13 1 ckd wn vss} {mos nmos 1.5 0.13 2 clkg wn vss}
         {mos nmos 2.25 0.13 2 dmy wp vss}}}
-     {none 26.0 {
+     {none 28.8 {
         {cell sg13g2_o21ai_1 2.4 {{clkg 0.42 1.72} {endb 0.94 1.72} {enb 1.44 1.72}
             {rb2 1.905 0.895}}}
         {cell sg13g2_lgcp_1 7.2 {{q2 1.44 1.945} {clkg 4.8175 2.05} {gclk 6.67 2.46}
             {vss 0.5 0} {vdd 0.5 3.78}}}}}
-     {vss 37.6 {
+     {vss 40.4 {
         {mos nmos 0.8 0.13 1 g1 gclk vss} {mos nmos 1.5 0.13 1 g2 g1 vss}
-        {mos nmos 2 0.13 1 gb g2 vss} {mos nmos 1.9 0.13 4 ck gb vss}}}}
+        {mos nmos 2 0.13 1 gb g2 vss} {mos nmos 2 0.13 4 ck gb vss}}}}
     {pmos {vdd 1.6 {
         {mos pmos 1.6 0.13 2 yp xp vdd} {mos pmos 2 0.13 2 zp yp vdd}
         {mos pmos 1 0.13 1 zp zn vdd} {mos pmos 1 0.13 1 zn zp vdd}
         {mos pmos 2 0.13 2 zn yn vdd} {mos pmos 1.6 0.13 2 yn xn vdd}
         {mos pmos 0.6 0.13 1 vb vb vdd} {mos pmos 0.3 0.13 1 vb end vdd}
-        {mos pmos 2 0.13 3 wn zp vdd} {mos pmos 1 0.13 1 wp wn ws}
-        {mos pmos 1 0.13 1 wn wp ws} {mos pmos 2 0.13 3 wp zn vdd}
-        {mos pmos 2 0.13 1 ws endb vdd}
+        {mos pmos 2 0.13 3 wn zp vdd} {mos pmos 1 0.13 1 wp wn vdd}
+        {mos pmos 1 0.13 1 wn wp vdd} {mos pmos 2 0.13 3 wp zn vdd}
+        {mos pmos 0.5 0.13 1 wn end vdd} {mos pmos 0.5 0.13 1 wp end vdd}
         {mos pmos 1.5 0.13 2 ckd wn vdd} {mos pmos 2 0.13 3 clkg wn vdd}
         {mos pmos 2.25 0.13 4 dmy wp vdd}
         {mos pmos 1 0.13 1 g1 gclk vdd} {mos pmos 1.5 0.13 2 g2 g1 vdd}
