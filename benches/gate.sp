@@ -87,7 +87,8 @@ CLP0 pclk_out0 0 0.5p
 CLP1 pclk_out1 0 0.5p
 CLP2 pclk_out2 0 0.5p
 CLP3 pclk_out3 0 0.5p
-* forcing: q2 = 1, 1, 0, 0 (its qb low, low, high, high) and clkg low, high, low, high (zn high, low)
+* forcing: q2 = 1, 1, 0, 0 (its qb low, low, high, high) and clkg low, high, low, high (wn, the
+* input of clkg's driver, high, low)
 VFQ fq 0 pwl(0 0 {2*tpu} 0 {2*tpu+tr} {vdd})
 VFZ fz 0 pwl(0 {vdd} {tpu} {vdd} {tpu+tr} 0 {2*tpu} 0 {2*tpu+tr} {vdd} {3*tpu} {vdd} {3*tpu+tr} 0)
 VFON fon 0 pwl(0 1 {ten-50n} 1 {ten-50n+tr} 0
@@ -95,7 +96,7 @@ VFON fon 0 pwl(0 1 {ten-50n} 1 {ten-50n+tr} 0
 + {2*tpu+100n} 0 {2*tpu+100n+tr} 1 {2*tpu+ten-50n} 1 {2*tpu+ten-50n+tr} 0
 + {3*tpu+100n} 0 {3*tpu+100n+tr} 1 {3*tpu+ten-50n} 1 {3*tpu+ten-50n+tr} 0)
 SFQ xp.f2qb fq fon 0 force
-SFZ xp.zn fz fon 0 force
+SFZ xp.wn fz fon 0 force
 .model force sw(vt=0.5 vh=0.1 ron=50 roff=1e12)
 * 1 while the gate must stay closed: all but clk_en's rise to 10 ns after its fall
 VCLOSED closed 0 pwl(0 1 {ton} 1 {ton+tr} 0 {toff+10n} 0 {toff+10n+tr} 1
