@@ -30,7 +30,7 @@ stop at Metal4 are placed beneath it. The leaves with MIM of their own stand in 
 The vco is placed so that its ckp and ckn spines stand midway under d2s's two inputs, which are 5.09
 um apart against the spines' 0.52 um. Each wire of the pair rises on Metal4 from the same height,
 jogs 2.285 um on Metal3 away from the other, and rises again to a TopMetal1 pad on its input, so both
-have the same length on the same layers. The extraction gives the pair 6.7 fF (ckp) and 7.7 fF (ckn)
+have the same length on the same layers. The extraction gives the pair 7.7 fF (ckp) and 9.0 fF (ckn)
 of top wiring on nodes of about 255 fF.
 
 The filter's ports drop on Metal4 to a channel of Metal3 tracks under it, with vctrl on the track
@@ -70,18 +70,18 @@ extract` of the macro and of each leaf):
 
 | net | estimate (fF) | top wires, extracted (fF) |
 |---|---|---|
-| vctrl | 30 | 21.5 |
+| vctrl | 30 | 21.3 |
 | ckd | 20 | 1.4 |
-| fdiv | 30 | 22.9 |
-| ck | 40 | 10.8 |
+| fdiv | 30 | 23.3 |
+| ck | 40 | 11.0 |
 | near_lo | 20 | 3.7 |
 | near_hi | 20 | 3.9 |
 | refb | 20 | 42.1 |
-| fdivp | 10 | 56.7 |
+| fdivp | 10 | 59.2 |
 
 refb and fdivp run far beyond their estimates. refb joins the pfd's left edge to win's right edge,
 and fdivp runs from the drivers down the vco's left side to the pfd. The ring's nodes gain 7
-to 16 fF in the macro over the vco's own extraction (n1p and n1n the most, their stage lying under
+to 17 fF in the macro over the vco's own extraction (n1p and n1n the most, their stage lying under
 the sheet), which the loop, simulating the leaf's extraction, does not see.
 
 The standby bench (benches/drawn/pll_top.sp) reads 7.97 uW at tt on the extraction, against 4.87 uW
