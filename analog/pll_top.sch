@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1350 0 0 1 {name=l22 sig_type=std_logic lab=vwhi}
 C {devices/lab_pin.sym} 1350 20 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1350 40 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {vctrl route: pump, filter, win and the bias's input (macro extraction)} 1460 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -40 0 0 {name=Cw1 model=cparasitic C=21.5f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1500 -40 0 0 {name=Cw1 model=cparasitic C=21.3f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 -70 0 0 {name=l25 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1500 -10 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {VCO: replica bias + ring (bands 0..7)} 490 290 0 0 0.2 0.2 {}
@@ -103,15 +103,15 @@ C {devices/lab_pin.sym} 150 370 0 1 {name=l50 sig_type=std_logic lab=fdivo}
 C {devices/lab_pin.sym} 150 390 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 150 410 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {ckd route d2s -> divider (macro extraction)} 200 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 250 620 0 0 {name=Cw2 model=cparasitic C=3.2f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 250 620 0 0 {name=Cw2 model=cparasitic C=1.4f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 250 590 0 0 {name=l53 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 250 650 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {fdiv route pin driver -> macro edge (macro extraction)} 450 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 620 0 0 {name=Cw3 model=cparasitic C=24.7f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 500 620 0 0 {name=Cw3 model=cparasitic C=23.3f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 500 590 0 0 {name=l55 sig_type=std_logic lab=fdiv}
 C {devices/lab_pin.sym} 500 650 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {ck route d2s -> the four buffers (macro extraction)} 700 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 620 0 0 {name=Cw4 model=cparasitic C=10.8f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 750 620 0 0 {name=Cw4 model=cparasitic C=11.0f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 750 590 0 0 {name=l57 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 750 650 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {Clock buffers: sg13g2_buf_16, one per tile output,
@@ -169,6 +169,6 @@ C {sg13g2_stdcells/sg13g2_buf_8.sym} -440 1040 0 0 {name=xfo VDD=vdd VSS=vss pre
 C {devices/lab_pin.sym} -480 1040 0 0 {name=l88 sig_type=std_logic lab=fdivo}
 C {devices/lab_pin.sym} -400 1040 0 1 {name=l89 sig_type=std_logic lab=fdiv}
 T {fdivp route to the PFD (macro extraction)} -200 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -150 960 0 0 {name=Cw8 model=cparasitic C=55.6f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} -150 960 0 0 {name=Cw8 model=cparasitic C=59.2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} -150 930 0 0 {name=l90 sig_type=std_logic lab=fdivp}
 C {devices/lab_pin.sym} -150 990 0 0 {name=l91 sig_type=std_logic lab=vss}
