@@ -440,8 +440,8 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The row is vctrl within 1 mV of vpre 384 reference cycles after hold rises, from either window
        end.
      - ``lf``'s own row on its extraction at three corners (``signoff/lf.toml``)
-     - open: ``lf`` is not drawn yet; the release bench shows the same settling on the schematic
-       filter, 0.10 / 0.87 / 0.006 mV at 432 cycles (CI run of 2dc576b)
+     - closed: lf_hold 0.039 / 0.180 / 0.012 mV at tt / ss_hot / ff_cold on the drawn filter's
+       extraction (``signoff run signoff/lf.toml``, CI run of eb65da5)
    * - P4
      - The macro's area budget is spent before the top is drawn, and one macro's MIM is about
        100,600 µm² against the kit's recommended 174,800 µm² a chip (MIM.gR).
@@ -449,8 +449,9 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - A budget of 170,000 µm² from the parts; the datasheet states the MIM against MIM.gR; a
        calibrated gain allows C1 near 80 pF.
      - ``signoff/pll_top.toml`` prints the macro's area; the datasheet's MIM line
-     - open: the macro is not assembled yet; the drawn vco is 28633 µm² (``signoff run
-       signoff/vco.toml``, CI run of 2dc576b)
+     - closed: the macro is 166,500 µm² of 170,000 and holds 100,564 µm² of MIM, 57.5 % of MIM.gR's
+       recommendation for a chip (``signoff run signoff/pll_top.toml``, CI run of eb65da5;
+       ``layout/mim_area.py``); the datasheet states what a macro in every tile means
    * - P5
      - The kit's cells slow by 2.0 to 2.3 %/% of VDD near each corner's supply, not 1 %/%.
      - low

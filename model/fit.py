@@ -320,8 +320,14 @@ def fit_divider(folder, vdd, n=14):
     return divider_timing(data[:, 0], data[:, 1], data[:, 2], vdd, fck, t_start)
 
 
-def divider_timing(t, ckd, fdiv, vdd, fck, t_start, expected=(13, 12, 14, 13)):
-    """Periods in input cycles; their runs must follow the bits' read edges (a wrong-way 12 first)."""
+# runs of periods for 13 -> 14 launched at fdiv's rise, then 14 -> 13 at its fall: p1 read at the
+# launch's own rise gives a wrong-way 12 first; the drawn divider at ss_hot reads it after the launch
+# flip-flop's output, so the new ratio starts one period later. Either way a fall launch is read new.
+DIVIDER_RUNS = ((13, 12, 14, 13), (13, 14, 13))
+
+
+def divider_timing(t, ckd, fdiv, vdd, fck, t_start, expected=DIVIDER_RUNS):
+    """Periods in input cycles; their runs must follow one of the bits' read orders."""
     clock = crossings(t, ckd, vdd / 2, True)
     rises = crossings(t, fdiv, vdd / 2, True)
     falls = crossings(t, fdiv, vdd / 2, False)
@@ -333,12 +339,13 @@ def divider_timing(t, ckd, fdiv, vdd, fck, t_start, expected=(13, 12, 14, 13)):
     if np.any(np.abs(periods - counts) > 0.25):
         raise SimulationError(f"divider: periods {periods} are not whole input cycles")
     runs = [int(c) for i, c in enumerate(counts) if i == 0 or c != counts[i - 1]]
-    if tuple(runs) != tuple(expected):
-        raise SimulationError(f"divider: periods {counts.astype(int).tolist()}, expected runs {list(expected)}")
+    if tuple(runs) not in expected:
+        raise SimulationError(f"divider: periods {counts.astype(int).tolist()}, expected runs "
+                              f"{' or '.join(str(list(e)) for e in expected)}")
     delay = float(np.mean([r - clock[clock < r][-1] for r in rises]))
     highs = [falls[falls > r][0] - r for r in rises if np.any(falls > r)]
     high = int(round(np.mean(highs) * fck))
-    if not 1 <= high <= min(expected) - 4:
+    if not 1 <= high <= min(min(e) for e in expected) - 4:
         raise SimulationError(f"divider: fdiv high for {high} cycles")
     return delay, high
 

@@ -56,15 +56,19 @@ def divider_record(periods, fck=896e6, delay=300e-12, high=1):
     return t, ckd, fdiv
 
 
-def test_divider_timing_known():
-    t, ckd, fdiv = divider_record([13, 13, 12, 14, 14, 14, 13, 13])
+@pytest.mark.parametrize("periods", [
+    [13, 13, 12, 14, 14, 14, 13, 13],      # p1 read at the launch's own rise: a wrong-way 12 first
+    [13, 13, 14, 14, 14, 13, 13],          # p1 read after the launch flip-flop's output (drawn, ss_hot)
+])
+def test_divider_timing_known(periods):
+    t, ckd, fdiv = divider_record(periods)
     delay, high = divider_timing(t, ckd, fdiv, VDD, 896e6, t_start=1e-9)
     assert delay == pytest.approx(300e-12, abs=2e-12)
     assert high == 1
 
 
 @pytest.mark.parametrize("periods", [
-    [13, 13, 14, 14, 14, 13, 13],          # no wrong-way period: the bits read at other edges
+    [13, 13, 15, 14, 14, 13, 13],          # a period that no read order gives
     [13, 13, 12, 14, 14, 15, 13, 13],      # a wrong-way period after the launch at fall
     [13, 13, 12, 14, 14, 14.5, 13, 13],    # not a whole number of cycles
 ])

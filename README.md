@@ -23,12 +23,14 @@ no negative slack at its slow and fast corners. The macro is rated for ref edges
 microwatts. Each block's own bench has also been run at five crossings of the corners
 (`doc/crossings.md`). The firmware (`fw/`, C11) drives the logic's registers as a tile's software
 would: a state machine that never blocks, stepped one bus access at a time against `rr_ctrl` and
-the model in a cocotb bench. The `vco` (ring and replica bias) is drawn in Magic by
-`layout/vco.tcl`, signs off on its own in `signoff/vco.toml` (DRC clean in the kit's deck, an LVS
-match, its ring's range), and its capacitance-only extraction stands in every bench of the sign-off
-that holds it, the loop, the model's fit, agree and jitter included. The other blocks are still
-simulated from their schematics with estimated wire loads (`signoff/pending` lists all that is not
-built or not met yet).
+the model in a cocotb bench. Every analog leaf (`vco`, `pfd`, `cp`, `lf`, `d2s`, `div`, `win`) is
+drawn in Magic by its own script, `layout/NAME.tcl`, and signs off on its own in
+`signoff/NAME.toml` (DRC clean in the kit's deck, an LVS match and its own row on its extraction
+at three corners). Their capacitance-only extractions stand in every bench of the sign-off. The
+macro, `pll_top`, is assembled from the drawn leaves and the kit's own cell layouts by
+`layout/pll_top.tcl`, with its LEF (`make lef`), and signs off in `signoff/pll_top.toml`; its top
+wires enter the benches as the wire loads that its extraction gives. `signoff/pending` lists all
+that is not built or not met yet.
 
 ## Block diagram
 
@@ -48,9 +50,10 @@ built or not met yet).
 
 Blocks (one xschem schematic each in `analog/`, netlisted by `make netlist`): `pfd`, `cp`, `lf`,
 `bias`, `ring`, `d2s`, `div`, and `win`, two comparators that flag vctrl near either end of the
-control window for the logic. `vco` holds `bias` and `ring` and is drawn (`layout/vco.tcl`), and
-the benches simulate its extraction (`make extract`); `pll_top`, the level above, is included by the
-benches.
+control window for the logic. `vco` holds `bias` and `ring`. The leaves `vco`, `pfd`, `cp`, `lf`,
+`d2s`, `div` and `win` are drawn (`make layout`), the benches simulate their extractions
+(`make extract`), and `pll_top`, the level above, is included by the benches and drawn from the
+leaves (`make lef`, `doc/plots/macro_layout.png`).
 Inside `pll_top`, ref reaches the PFD and `win` through an input stage of kit cells, and the divider's
 output drives the PFD and the fdiv pin through separate cells, so neither the source's edge nor the
 pin's load moves the lock point.
@@ -145,8 +148,9 @@ vpre and the lock at N = 15 on transistors, `doc/plots/lock.png`):
 
 The tests (what `.ci/run` runs): netlists current, unit tests, the logic's testbenches
 (`make rtl-test`: Icarus, Verilator lint, Yosys synthesis), the behavioural reference loop, the
-corner guard, the drawn vco and its extraction (`make extract`), then the whole sign-off with its CPU-minutes and wall
-time and, beside it, the drawn vco's own sign-off (`signoff run signoff/vco.toml`):
+corner guard, the drawn leaves and their extractions (`make extract`) and the macro with its LEF
+(`make lef`), then the whole sign-off with its CPU-minutes and wall time and, beside it, each drawn
+block's own sign-off (`signoff run signoff/NAME.toml` for the seven leaves and `pll_top`):
 
     make test
 
@@ -158,8 +162,10 @@ agree bench at one corner and draws `doc/plots/agree.png`, and an unknown corner
 block's own bench at the five crossings and writes `doc/crossings.md`, and `make ref-edge` and
 `make ref-edge-loop` show how far the ref edge moves the lock point (none part of CI). `make fw` builds
 the firmware library, as the firmware bench and the unit tests do for themselves (its manual is
-`fw/README.md`). `make layout` draws the vco into build/layout/vco.gds, `make extract` extracts it
-for the benches (every bench target runs it first) and `make layout-png` draws its picture, and `make flow` takes the logic through the OpenROAD flow and draws
+`fw/README.md`). `make layout` draws every leaf into build/layout/NAME.gds, `make extract` extracts
+them for the benches (every bench target runs it first), `make lef` assembles the macro and writes
+build/layout/pll_top.lef, `make layout-png` and `make macro-png` draw the vco's and the macro's
+pictures, and `make flow` takes the logic through the OpenROAD flow and draws
 `doc/plots/logic_layout.png`.
 
 The project needs `signoff`, its sign-off command, on PATH, with ngspice, xschem, Magic, Netgen,

@@ -2,15 +2,15 @@
 
 rollingrate is a per-tile clock PLL in IHP SG13G2 1.2 V core devices: an integer-N charge-pump loop
 with fref = 64 MHz and fout = N·fref for N = 8..15 (512–960 MHz), from 1.14 to 1.26 V and −40 to
-125 °C. The drawn vco (ring and bias generator) is simulated from its capacitance-only extraction
-in every bench that holds it, and the other blocks from their schematic netlists with their
-estimated wire loads (`cparasitic`). A figure is marked "extraction" when its bench holds the vco
-and "schematic" when it does not. Unless a row says otherwise, a figure comes from the sign-off run
-of commit 2dc576b that `.ci/run` made on a clean clone on 2026-12-22 (`signoff run
-signoff/rollingrate.toml`, called "the CI run" below), or, for the drawn vco alone, from
-`signoff run signoff/vco.toml` in the same CI run. Each figure names its bench and says whether it
-is a transistor simulation, a figure of the fitted model, an RTL simulation, the routed logic's
-reports, or an estimate.
+125 °C. Every analog leaf is drawn and is simulated from its capacitance-only extraction in every
+bench that holds it, and the top's own wires are the wire loads that the assembled macro's
+extraction gives. A transistor figure is therefore marked "extraction", and kit cells are
+simulated from the kit's netlists. Unless a row says otherwise, a figure comes from the sign-off
+run of commit eb65da5 that `.ci/run` made on a clean clone on 2026-12-22 (`signoff run
+signoff/rollingrate.toml`, called "the CI run" below), or, for a drawn block alone, from `signoff
+run signoff/NAME.toml` in the same CI run. Each figure names its bench and says whether it is a
+transistor simulation, a figure of the fitted model, an RTL simulation, the routed logic's reports,
+or an estimate.
 
 ## Macro pins (`analog/pll_top`)
 
@@ -98,7 +98,7 @@ frequency.
 The ring and its replica bias are drawn in Magic (`layout/vco.tcl`, `doc/plots/vco_layout.png`) and
 signed off alone by `signoff run signoff/vco.toml`: no DRC error in the kit's deck, an LVS match
 against `analog/lvs/vco.spice` (the schematic without its estimated wire loads), and the row below
-on the capacitance-only extraction (SIGNOFF PASS, 2026-12-22, `doc/notes/vco-layout.md`). The
+on the capacitance-only extraction (SIGNOFF PASS in the CI run, `doc/notes/vco-layout.md`). The
 extracted ring runs at 0.87 to 0.95 of the schematic with its wire loads, because its nodes carry
 249 to 313 fF of wiring against the 140 fF estimated. The models configuration simulates this
 extraction in every bench that holds the vco, with each device's fingers merged into one instance
@@ -107,8 +107,8 @@ extraction every row of the oscillator bench is met at its 18 conditions (next s
 
 | quantity | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| band 7 at the window's fast end (own row vco_fmax), extracted | ≥ 960 MHz | 2403.8 MHz | 1728.1 MHz | 3478.7 MHz | vco |
-| the same on the schematic with its wire loads | | 2668.7 MHz | 1884.0 MHz | 3940.0 MHz | vco |
+| band 7 at the window's fast end (own row vco_fmax), extracted | ≥ 960 MHz | 2398.1 MHz | 1724.2 MHz | 3470.0 MHz | vco |
+| the same on the schematic with its wire loads, before d2s's converter grew (CI run of 2dc576b) | | 2668.7 MHz | 1884.0 MHz | 3940.0 MHz | vco |
 | wiring capacitance, extracted | | 4411 fF | | | vco |
 | area (stretch row vco_area) | ≤ 12000 µm² | 28633 µm² | | | vco |
 

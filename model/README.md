@@ -13,7 +13,7 @@ is solved in closed form and only the ring's phase is integrated numerically.
 | filter | C2·dv/dt = i − (v − v1)/R − g·(v − vpre) and C1·dv1/dt = (v − v1)/R, with g = 1/R_hold while hold is asserted and the fitted leakage otherwise. C1 and C2 return to VDD. |
 | bias | the ring sees vb, a first-order lag of vctrl: τ·dvb/dt = v − vb. |
 | ring | ln f_b(v) is a quadratic in v over the window and continues linearly in ln f beyond it. The phase is integrated by Simpson's rule over at most Tref/10, and an output edge is placed where the phase reaches an integer. |
-| divider | fdiv rises `t_div` after the output edge that completes the count and stays high for `div_high` output cycles. The period that begins at fdiv's rise k counts 8 + p0 + 2·p1 + 4·p2, with p0 read at fdiv's fall k, p1 at fdiv's rise k and p2 two output cycles before rise k. |
+| divider | fdiv rises `t_div` after the output edge that completes the count and stays high for `div_high` output cycles. The period that begins at fdiv's rise k counts 8 + p0 + 2·p1 + 4·p2, with p0 read at fdiv's fall k, p1 at fdiv's rise k and p2 two output cycles before rise k. On the drawn divider at ss_hot p1 is read just after the output of a flip-flop clocked at rise k, so a change launched at that rise takes effect one period later; a change launched at fdiv's fall, as the logic makes it, is read new either way. |
 
 The filter, the bias lag and the pump form a linear system x' = A·x + b for x = (vctrl, v(C1), vb).
 It is diagonalised once for each state of hold, so a step of any length is exact.
