@@ -441,7 +441,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
        end.
      - ``lf``'s own row on its extraction at three corners (``signoff/lf.toml``)
      - closed: lf_hold 0.039 / 0.180 / 0.012 mV at tt / ss_hot / ff_cold on the drawn filter's
-       extraction (``signoff run signoff/lf.toml``, CI run of eb65da5)
+       extraction (``signoff run signoff/lf.toml``, CI run of b6afaef)
    * - P4
      - The macro's area budget is spent before the top is drawn, and one macro's MIM is about
        100,600 µm² against the kit's recommended 174,800 µm² a chip (MIM.gR).
@@ -450,7 +450,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
        calibrated gain allows C1 near 80 pF.
      - ``signoff/pll_top.toml`` prints the macro's area; the datasheet's MIM line
      - closed: the macro is 166,500 µm² of 170,000 and holds 100,564 µm² of MIM, 57.5 % of MIM.gR's
-       recommendation for a chip (``signoff run signoff/pll_top.toml``, CI run of eb65da5;
+       recommendation for a chip (``signoff run signoff/pll_top.toml``, CI run of b6afaef;
        ``layout/mim_area.py``); the datasheet states what a macro in every tile means
    * - P5
      - The kit's cells slow by 2.0 to 2.3 %/% of VDD near each corner's supply, not 1 %/%.

@@ -5,9 +5,9 @@ rollingrate is a per-tile clock PLL for the compute tiles of a many-core acceler
 64 MHz steps (N = 8..15), from 1.14 to 1.26 V and −40 to 125 °C. Its oscillator is a self-biased
 (Maneatis) ring of symmetric-load differential cells with a replica-feedback bias. The differential
 charge pump takes its current from the same Vbn, so the loop gain follows N only a little: over
-N = 8..15 the model's bandwidth spans 2.74 to 3.08 MHz at tt, 1.99 to 2.17 MHz at ss_hot and 3.58
-to 4.31 MHz at ff_cold, at most 1.20 to 1 within a corner, while it spreads 2.2 to 1 over the
-corners (model bench, fitted from the extraction, CI run of 2dc576b). Eight bands, chosen by a band
+N = 8..15 the model's bandwidth spans 2.67 to 3.09 MHz at tt, 2.00 to 2.19 MHz at ss_hot and 3.60
+to 4.32 MHz at ff_cold, at most 1.20 to 1 within a corner, while it spreads 2.2 to 1 over the
+corners (model bench, fitted from the extraction, CI run of b6afaef). Eight bands, chosen by a band
 search with the filter held at a preset, cover the range at every corner.
 
 The whole analog loop is on transistors, with the drawn vco's extraction in it, and locks at
@@ -69,14 +69,15 @@ sequence and register table, is `rtl/README.md`.
 
 ## Results
 
-The drawn vco is simulated from its capacitance-only extraction in every bench that holds it (kind
-"extraction" below), and the other blocks from their schematics with estimated wire loads. The
+Every drawn leaf is simulated from its capacitance-only extraction in every bench that holds it
+(kind "extraction" below), with the macro's extracted top wires. The
 other kinds are a figure of the fitted model, an RTL simulation, the routed logic's reports, or an
-estimate, as the table says. The figures come from the sign-off run of commit 2dc576b that
-`.ci/run` made on a clean clone on 2026-12-22 (`signoff run signoff/rollingrate.toml`: 37.1 min
-and 229.9 CPU-minutes on 8 cores, the whole of `.ci/run` 39.7 min), which ended in SIGNOFF PASS,
-and from `signoff run signoff/vco.toml` beside it (SIGNOFF PASS: DRC, LVS, extraction, vco_fmax and
-the planted layout fault). "Worst" is over the corners tt, ss_hot and ff_cold, and the oscillator
+estimate, as the table says. The figures come from the sign-off run of commit b6afaef that
+`.ci/run` made on a clean clone on 2026-12-23 (`signoff run signoff/rollingrate.toml`: 38.8 min
+and 238.2 CPU-minutes on 8 cores, the whole of `.ci/run` 41.8 min), which ended in SIGNOFF OPEN
+(logic_failures missed and pending, every other row met), and from `signoff run signoff/NAME.toml`
+of each drawn block beside it (SIGNOFF PASS for all but d2s, which is OPEN on its area). "Worst" is
+over the corners tt, ss_hot and ff_cold, and the oscillator
 rows over 1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt (from vpre in
 the band of the model's band search) and the specification's two runs (the model's settling run,
 then the transistor loop started in lock) at ss_hot and ff_cold, with ref at its rated 1 ns edges
@@ -84,50 +85,51 @@ and 100 fF on fdiv. `doc/datasheet.md` gives every corner.
 
 | row | limit | worst | where | bench, kind |
 |---|---|---|---|---|
-| range_low | ≤ 512 MHz | 370.5 MHz | ff_cold, 125 °C, 1.26 V | osc, extraction |
-| range_high | ≥ 960 MHz | 1671.5 MHz | ss_hot, 27 °C, 1.14 V | osc, extraction |
-| band_overlap | ≥ 10 % | 46.9 % | ff_cold, 125 °C, 1.26 V | osc, extraction |
-| lock_typical, lock_corners | 1 | 1 at every corner (tt 0.86 µs after hold release) | all | loop, extraction |
-| spur (stretch −35) | ≤ −32 dBc | −64.4 dBc | ff_cold | loop, extraction |
-| tie | ≤ 20 ps p-p | 3.0 ps | ff_cold | loop, extraction |
-| static_phase | ≤ 150 ps | 85.4 ps | ss_hot | loop, extraction |
-| power | ≤ 14 mW, tt | 10.74 mW | tt | loop, extraction |
-| pump_offset | ≤ 150 ps, 30 seeds | 109.4 ps | tt | pump, extraction |
-| bw_low, bw_high | 1.5–5 MHz | 1.99 to 4.31 MHz | ss_hot, ff_cold | model, fitted from the extraction |
-| peaking | ≤ 3 dB | 1.98 dB | ss_hot | model, fitted from the extraction |
+| range_low | ≤ 512 MHz | 367.1 MHz | ff_cold, 125 °C, 1.26 V | osc, extraction |
+| range_high | ≥ 960 MHz | 1656.6 MHz | ss_hot, 27 °C, 1.14 V | osc, extraction |
+| band_overlap | ≥ 10 % | 46.8 % | ff_cold, 125 °C, 1.26 V | osc, extraction |
+| lock_typical, lock_corners | 1 | 1 at every corner | all | loop, extraction |
+| spur (stretch −35) | ≤ −32 dBc | −65.2 dBc | ff_cold | loop, extraction |
+| tie | ≤ 20 ps p-p | 3.9 ps | ff_cold | loop, extraction |
+| static_phase | ≤ 150 ps | 53.7 ps | ss_hot | loop, extraction |
+| power | ≤ 14 mW, tt | 11.32 mW | tt | loop, extraction |
+| pump_offset | ≤ 150 ps, 30 seeds | 38.6 ps | tt | pump, extraction |
+| bw_low, bw_high | 1.5–5 MHz | 2.00 to 4.32 MHz | ss_hot, ff_cold | model, fitted from the extraction |
+| peaking | ≤ 3 dB | 1.97 dB | ss_hot | model, fitted from the extraction |
 | hop_settle | ≤ 3 µs | 1.11 µs | ss_hot | model, fitted from the extraction |
 | band_hop (stretch) | ≤ 8 µs | 1.76 µs | all | model, fitted from the extraction |
-| agree_phase, agree_freq | ≤ 20 % | 4.04 %, 2.79 % | ss_hot | agree, model against the extraction |
-| jitter | ≤ 12 ps rms | 8.4 ps (5.8 at tt, 3.5 at ff_cold) | ss_hot | jitter, estimate on the extraction |
-| gain_split (own row, V9) | ≤ 5 % | 0.23 % | tt | jitter, extraction |
-| logic_failures, logic_hops, logic_refstop | 0, ≥ 14, 1 | 0, 14, 1 | tt | logic, RTL around the model |
+| agree_phase, agree_freq | ≤ 20 % | 6.69 %, 1.64 % | ss_hot | agree, model against the extraction |
+| jitter | ≤ 12 ps rms | 8.2 ps (5.8 at tt, 3.5 at ff_cold) | ss_hot | jitter, estimate on the extraction |
+| gain_split (own row, V9) | ≤ 5 % | 0.21 % | ss_hot | jitter, extraction |
+| logic_failures, logic_hops, logic_refstop | 0, ≥ 14, 1 | **2** (missed, pending), 14, 1 | tt | logic, RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | | logic, RTL |
 | hold_drift (own row, D3) | ≤ 5 mV | 0.067 mV | ff_cold | hold, extraction |
-| div_count (own row, D12) | 0 miscounts | 0 (at 2852 / 2047 / 4141 MHz) | all | divck, extraction |
-| div_hops (own row, R11) | 0 wrong-way periods | 0 over the 14 adjacent changes | all | divhop, schematic |
-| gate_pulse (own row, D6, S3, V7) | ≥ 45 % | 46.3 % | ff_cold | gate, schematic |
-| gate_power_up (own row, V7) | 0 pulses | 0 | all | gate, schematic |
-| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 4.87 µW (5.80 at ff_cold) | tt | standby, extraction |
-| release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.092 edge | ss_hot | release, extraction |
-| win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 47.2, 35.4 to 43.4 mV | all | win, schematic |
-| win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 14.0 µW, 0.08 fC | ff_cold, ss_hot | win, schematic |
+| div_count (own row, D12) | 0 miscounts | 0 | all | divck, extraction |
+| div_hops (own row, R11) | 0 wrong-way periods | 0 over the 14 adjacent changes | all | divhop, extraction |
+| gate_pulse (own row, D6, S3, V7) | ≥ 45 % | 46.6 % | tt | gate, extraction |
+| gate_power_up (own row, V7) | 0 pulses | 0 | all | gate, extraction |
+| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 8.38 µW (9.32 at ff_cold) | tt | standby, extraction |
+| release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.093 edge | ss_hot | release, extraction |
+| win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 46.2, 33.4 to 40.4 mV | all | win, extraction |
+| win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 17.3 µW, 0.064 fC | ff_cold, ss_hot | win, extraction |
 | firmware_failures, firmware_ratios | 0, ≥ 8 | 0, 8 | tt | firmware, RTL around the model |
 | flow_setup, flow_hold | ≥ 0 ns | 0.0958 ns, 0.0548 ns | slow and fast Liberty | flow, routed logic |
 | flow_drc, flow_lvs | 0, 0 | 0, 0 | | flow, routed logic |
-| vco_fmax (own row, `signoff/vco.toml`) | ≥ 960 MHz | 1728.1 MHz | ss_hot | vco, extraction |
+| vco_fmax (own row, `signoff/vco.toml`) | ≥ 960 MHz | 1724.2 MHz | ss_hot | vco, extraction |
+| the leaves' own rows (`signoff/NAME.toml`: pfd, cp, lf, d2s, div, win) | the datasheet's Layout section | met at every corner | all | leaf benches, extraction |
+| d2s_area (architecture's budget) | ≤ 3000 µm² | 3834 µm² (missed) | | d2s, layout |
+| pll_top_area, standby_power of the extracted macro (`signoff/pll_top.toml`) | ≤ 170000 µm², ≤ 10 µW | 166501 µm², 7.97 µW | tt | pll_top, layout and extraction |
 | vco_area (stretch) | ≤ 12000 µm² | 28633 µm² (missed) | | vco, layout |
 
-The jitter estimate at ss_hot is 6.8 ps from the ring, 4.1 from the filter resistor, 2.4 from the
-bias generator and 0.9 from the pump. The four planted faults (the pump's tail mismatch, C1 drawn at
-C2's size, the watchdog raising hold together with closing the gate, and in the drawn vco a tail's
-drain stubs taken to the neighbouring stage's track) are caught by pump_offset, peaking,
-logic_failures and the vco's LVS. The run-time budget is met in wall time (37.1 of 45 minutes on 8 cores)
-and missed in CPU-minutes (229.9 against 200), and the architecture's budgets for the vco's power, the ring's and the filter resistor's
-jitter shares and the bias generator's noise are missed. All stand in `signoff/pending` with their
-figures, beside every row not built yet. `signoff run --release` was tried on both
-configurations on the clean clone of 2dc576b and ended in SIGNOFF PASS (the models configuration in 34.8 min
-and 208.1 CPU-minutes). It judges the specification's rows and checks; the architecture's missed budgets
-above are the project's own and stand beside it.
+The planted faults of the models configuration are caught by pump_offset (the pump's tail widened
+in schematic and drawing) and peaking (C1 drawn at C2's size); the third (the watchdog raising hold
+together with closing the gate) cannot catch while logic_failures fails without it. Each drawn block
+catches its planted layout fault by LVS. The run-time budget is met in wall time (38.8 of 45 minutes
+on 8 cores) and missed in CPU-minutes (238.2 against 200), and the architecture's budgets for the
+d2s's area, the vco's area and power, the ring's and the filter resistor's jitter shares and the
+bias generator's noise are missed. All stand in `signoff/pending` with their figures, beside every
+row not built yet. `signoff run --release` was last tried on the clean clone of 2dc576b, before the
+leaves were drawn, and ended in SIGNOFF PASS; it was not run on b6afaef.
 
 Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench
 on the extraction, `make tuning`), `doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold
@@ -173,8 +175,9 @@ KLayout (and `PYTHON_EXE`, a Python with its `klayout` module), OpenROAD with it
 `FLOW_HOME`, Icarus, Verilator, Yosys (with `read_slang`), gcc and the IHP SG13G2 kit under
 `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-(`signoff/pending`), which CI prints. Both configurations end in SIGNOFF PASS, yet the pending list
-still holds the architecture's budgets that are missed and the work not built yet. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
+(`signoff/pending`), which CI prints. At b6afaef the models configuration ends in SIGNOFF OPEN
+(logic_failures), d2s's in SIGNOFF OPEN (its area) and every other drawn block's in SIGNOFF PASS,
+and the pending list also holds the architecture's budgets that are missed and the work not built yet. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
 into the project's venv (build/venv), which every make target that runs Python makes where it is
 missing, so `make loop` and `make test` each do their own set-up on a fresh machine (with
 python3-venv installed).

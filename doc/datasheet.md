@@ -6,7 +6,7 @@ with fref = 64 MHz and fout = N·fref for N = 8..15 (512–960 MHz), from 1.14 t
 bench that holds it, and the top's own wires are the wire loads that the assembled macro's
 extraction gives. A transistor figure is therefore marked "extraction", and kit cells are
 simulated from the kit's netlists. Unless a row says otherwise, a figure comes from the sign-off
-run of commit eb65da5 that `.ci/run` made on a clean clone on 2026-12-22 (`signoff run
+run of commit b6afaef that `.ci/run` made on a clean clone on 2026-12-23 (`signoff run
 signoff/rollingrate.toml`, called "the CI run" below), or, for a drawn block alone, from `signoff
 run signoff/NAME.toml` in the same CI run. Each figure names its bench and says whether it is a
 transistor simulation, a figure of the fitted model, an RTL simulation, the routed logic's reports,
@@ -303,38 +303,129 @@ operating point, and the generator's 3 mW budget can no longer be read alone.
 The jitter bench refers the same noise through the ring's frequency, where vbp follows vctrl and part
 of vbn's noise cancels, and reads it two to three times lower (previous section).
 
+## Layout
+
+Every analog leaf is drawn in Magic by its own script, `layout/NAME.tcl` (`make layout`), with the
+kit's device generators and explicit wires, and the kit's standard cells inside a leaf are placed
+from the kit's own layout. Each leaf signs off alone in `signoff/NAME.toml`: no DRC error in the kit's
+deck, an LVS match against `analog/lvs/NAME.spice` (the schematic without its estimated wire loads),
+a capacitance-only extraction, and its own row at tt, ss_hot and ff_cold on that extraction. The
+models configuration simulates each leaf's extraction, with parallel fingers and MIM units merged
+(`make extract`), in every bench that holds it. The figures below are from `signoff run
+signoff/NAME.toml` in the CI run.
+
+| leaf | own row on the extraction | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| pfd | up / dn pulse at zero phase error | 150–300 ps | 221.0 / 219.6 ps | 273.8 / 279.8 ps | 169.4 / 169.1 ps |
+| pfd | up and dn widths apart | ≤ 20 ps | 1.4 ps | 6.0 ps | 0.3 ps |
+| cp | up/dn match at vwlo / vwhi (D1), driven by the drawn pfd | ≤ 10 % | 0.71 / 0.80 % | 1.91 / 4.23 % | 3.66 / 0.23 % |
+| lf | zero 1/(2πR·C1) against the schematic's | ±10 % | 0.25 % | 0.22 % | 0.27 % |
+| lf | vctrl − vpre 384 reference cycles after hold, worse window end (P3) | ≤ 1 mV | 0.039 mV | 0.180 mV | 0.012 mV |
+| d2s | ck's duty at 1.2 × the ring's top, four buf_16 with 0.5 pF each | 45–55 % | 53.0 % | 53.9 % | 47.4 % |
+| div | miscounted ratios at 1.2 × the ring's top (D12), periods judged | 0, ≥ 24 | 0, 24 | 0, 24 | 0, 24 |
+| win | near_lo / near_hi threshold inside the window (D4) | 15–60 mV | 41.7 / 35.1 mV | 46.7 / 41.1 mV | 40.7 / 34.1 mV |
+| vco | band 7 at the window's fast end, with d2s and div as its load | ≥ 960 MHz | 2398.1 MHz | 1724.2 MHz | 3470.0 MHz |
+
+d2s and div are tested at 1.2 times the ring's top at each corner as the vco's own bench read it
+before d2s's converter grew (2403.8, 1728.1 and 3478.7 MHz in the CI run of f5bc9f7), at 2884.5,
+2073.7 and 4174.5 MHz. With the larger converter as its load the ring's top is now 0.2 to 0.3 %
+lower, so the test frequencies stand a little above 1.2 times it.
+
+| leaf | size | area | budget | wiring on the extraction |
+|---|---|---|---|---|
+| pfd | 34.5 × 34.1 µm | 1,176 µm² | 1,500 µm² | 135 fF |
+| cp | 47.2 × 52.4 µm | 2,470 µm² | 2,500 µm² | 357 fF |
+| lf | 268.4 × 400.4 µm | 107,467 µm² | 108,000 µm² | 1,200 fF |
+| d2s | 47.9 × 80.0 µm | **3,834 µm²** | 3,000 µm² | 440 fF |
+| div | 59.3 × 28.7 µm | 1,702 µm² | 3,000 µm² | 232 fF |
+| win | 35.1 × 39.7 µm | 1,393 µm² | 1,500 µm² | 140 fF |
+| vco | 176.5 × 162.2 µm | **28,633 µm²** | 12,000 µm² (stretch) | 4,411 fF |
+
+Three leaves needed more than a drawing to meet their rows on the extraction. The converter in d2s
+did not toggle at 1.2 times the ring's top once its nodes carried their wiring, so it gained larger
+first stages and coupling capacitors and a third stage with its own cross-coupled pair, which
+carries the ck, ckd and gate drivers. This is why it is 28 % over its area budget
+(`doc/notes/d2s-layout.md`). The divider's first 2/3 cell miscounted every odd ratio until it was
+drawn as a standard cell, with each stage's PMOS over its NMOS, which took its flip-flops' wiring
+from 73 to 24 fF (`doc/notes/div-layout.md`). The PFD's reset capacitor was shrunk from 1 × 1 µm to
+0.74 × 0.34 µm, because the drawn reset loop had lengthened the pulse to 358 ps at ss_hot
+(`doc/notes/pfd-layout.md`).
+
+### Macro
+
+`layout/pll_top.tcl` places the drawn leaves and the kit cells of `pll_top` (ref's input stage,
+fdiv's two drivers and the four buf_16, from the kit's own layouts), wires the top's nets
+explicitly and labels the pins on metal at the macro's edge (`doc/plots/macro_layout.png`,
+`doc/notes/pll_top-layout.md`). The filter's MIM array fills the left of the macro, and its Metal5
+sheet, the vdd bottom plate of every unit, lies over the pfd, the divider, fdiv's drivers and part
+of the vco, which stop at Metal4. Every signal pin is on the east edge, clk_out0..3 side by side,
+and the supplies are two 4 µm rings (vss outside) strapped into every leaf. ckp and ckn run from the
+vco to d2s as a matched pair of equal length on the same layers, and vctrl's top wiring is 21 fF,
+away from ck. `signoff/pll_top.toml` signs the macro off: no DRC error in the kit's deck, an LVS
+match against `analog/lvs/pll_top.spice`, the LEF that Magic writes (`make lef`,
+build/layout/pll_top.lef, which carries no pin direction or use), its area and its standby power
+on the extraction.
+
+| macro | limit | figure |
+|---|---|---|
+| size | | 383.3 × 434.4 µm |
+| area | ≤ 170,000 µm² | 166,500 µm² |
+| MIM area (`layout/mim_area.py`) | | 100,564 µm², 57.5 % of MIM.gR's 174,800 µm² a chip |
+| standby power, en = 0, hold = 1, ref at 64 MHz, extraction (row standby_power, tt) | ≤ 10 µW | 7.97 µW |
+
+The kit recommends at most 174,800 µm² of MIM on a chip (rule MIM.gR, which its main DRC deck does
+not run). One macro holds 100,564 µm², so a chip stays within the recommendation with one macro,
+and a chip with a macro in every one of n tiles holds n times that: 16 tiles would place 1.61 mm²,
+9.2 times the recommendation. The gain calibration of the architecture's next step is the way to a
+smaller C1.
+
+The top's own wires enter the benches as pll_top's `cparasitic` values, each the macro's extracted
+capacitance on the net less the leaves' own (`layout/wire_loads.py` after `signoff extract` of the
+macro and of every leaf, at b6afaef):
+
+| net | estimate before | extracted |
+|---|---|---|
+| vctrl | 30 fF | 21.3 fF |
+| ckd | 20 fF | 1.4 fF |
+| fdiv | 30 fF | 23.3 fF |
+| ck | 40 fF | 11.0 fF |
+| near_lo, near_hi | 20 fF each | 3.7, 3.9 fF |
+| refb | 20 fF | 42.1 fF |
+| fdivp | 10 fF | 59.2 fF |
+
+refb and fdivp are long because the vco stands between the divider and the PFD. The ring's own
+nodes gain 7 to 17 fF in the macro over the vco's extraction alone (its first stage lies under the
+filter's sheet), which the benches, simulating the leaf's extraction, do not see.
+
 ## What was run and what was not
 
-Run in the CI run of 2dc576b, at tt, ss_hot and ff_cold, with the drawn vco's extraction in every
-bench that holds it: the osc bench at 18 supply and temperature conditions a corner, the loop bench
-(tt: the full acquisition from vpre in the model's band; ss_hot and ff_cold: the two runs) and the
-agree bench, both with ref at 1 ns edges and 100 fF on fdiv, the model bench with its block fits,
-the jitter bench, the hold, divck, standby and release benches, the pump bench over 30 mismatch
-seeds at tt, and on the schematic the divhop, gate and win benches. Also run: the logic bench at tt
+Run in the CI run of b6afaef, at tt, ss_hot and ff_cold, with every drawn
+leaf's extraction in every bench that holds it: the osc bench at 18 supply and temperature
+conditions a corner, the loop bench (tt: the full acquisition from vpre in the model's band; ss_hot
+and ff_cold: the two runs) and the agree bench, both with ref at 1 ns edges and 100 fF on fdiv, the
+model bench with its block fits, the jitter bench, the hold, divck, divhop, gate, win, standby and
+release benches, and the pump bench over 30 mismatch seeds at tt. Also run: the logic bench at tt
 (the reset test and 24 cocotb cases of `rr_ctrl` in Icarus closed around the model fitted at tt, and
-at −40 and 125 °C for the ring alone), the firmware bench, the flow bench, and the three planted
-faults of the models configuration (`cp_tail_mismatch`, caught by pump_offset; `lf_c1_small`, C1
-drawn at C2's size, caught by peaking; `logic_hold_with_gate`, the watchdog raising hold together
-with closing the gate, caught by logic_failures). Beside it, `signoff run signoff/vco.toml` ran the
-drawn vco's DRC, LVS, extraction and row at the three corners, and its planted fault
-`tail_wrong_track`, caught by LVS. `make rtl-test` (the logic's unit testbenches, Verilator lint,
-Yosys synthesis to 2125 generic cells) and `make extract` ran before them. After the CI run,
-`signoff run --release` ran both configurations on the same clean clone and ended in SIGNOFF
-PASS (the models configuration: spec 39 of 39, faults 3 of 3, 34.8 min and 208.1 CPU-minutes on 8
-cores; the vco's: DRC, LVS, extraction, its row and its fault).
+at −40 and 125 °C for the ring alone), the firmware bench, the flow bench, and the planted faults of
+the models configuration (`cp_tail_mismatch`, MN1 widened in the schematic and the drawing alike,
+caught by pump_offset; `lf_c1_small`, C1 drawn at C2's size, caught by peaking;
+`logic_hold_with_gate`, which cannot catch while logic_failures fails without it). Beside it,
+`signoff run signoff/NAME.toml` ran each drawn block's DRC, LVS, extraction, rows and planted fault
+(the seven leaves and `pll_top`, whose LEF passed its check). `make rtl-test` (the logic's unit
+testbenches, Verilator lint, Yosys synthesis), `make extract` and `make lef` ran before them.
 
-Not run: the other analog blocks' layouts (only the vco is drawn), the crossings on the extraction
-(`doc/crossings.md` is from `make crossings` at d4cf79b, on the schematic, with the pump's mismatch
-seeds left out), the ref-edge decks on the extraction, and the flow's DRC density and extra rules on
-the final layout. The full acquisition on transistors ran at ss_hot and ff_cold only outside CI, on
-the schematic (`signoff sim` of the loop bench, 2026-12-21, locked at both;
-`doc/notes/ring-four-copies.md`). The jitter figures are estimates from impulse sensitivity and
-.noise, never from a noisy transient, and their decks do not hold win. The bias_noise bench ran only
-as `signoff sim` on the committed bench. The block powers of the architecture's budget are not
-measured one by one by a committed bench, except the vco's (jitter bench, ring and bias generator
-together), the converter's and buffers' (gate bench, 0.24 and 1.10 mW at tt), the pump's (107 to
-168 µW over the 30 seeds at tt, pump bench) and win's (win bench). The pump's offset figure moves by
-up to some tens of picoseconds with the time step (`doc/notes/pump-offset-timestep.md`).
+Not run: the crossings on the extraction (`doc/crossings.md` is from `make crossings` at d4cf79b, on
+the schematic, with the pump's mismatch seeds left out), the ref-edge decks on the extraction, the
+release on this commit, antenna rules on any layout, and the flow's DRC density and extra rules on
+the final layout. The benches simulate each leaf's own extraction, so the 7 to 17 fF that the
+ring's nodes gain in the macro are not in them. The jitter figures are estimates from impulse
+sensitivity and .noise, never from a noisy transient, and their decks do not hold win. The
+bias_noise bench ran only as `signoff sim` on the committed bench, on the vco as drawn then, which
+has not changed. The block powers of the architecture's budget are not measured one by one by a
+committed bench, except the vco's (jitter bench, ring and bias generator together), the
+converter's and buffers' (gate bench), the pump's (pump bench) and win's (win bench). The pump's
+offset figure moves by up to some tens of picoseconds with the time step
+(`doc/notes/pump-offset-timestep.md`).
 
 ## Known limits
 
@@ -354,3 +445,11 @@ up to some tens of picoseconds with the time step (`doc/notes/pump-offset-timest
 - The drift case of the logic bench (table built on the −40 °C ring, loop warmed to 125 °C) keeps
   its band and lock, because the tt ring drifts 14 to 18 % at vpre, so the logic's relock on a
   near-edge flag is covered only by the near-edge case, which scales the ring by 2.52.
+- The drawn d2s is 3,834 µm² against its 3,000 µm² budget, the cost of the third converter stage
+  that lets ck toggle at 1.2 times the ring's top on the extraction.
+- One macro holds 100,564 µm² of MIM, 57.5 % of the kit's recommendation for a whole chip
+  (MIM.gR), so only one macro fits a chip within it until C1 shrinks.
+- The LEF that Magic writes from the macro carries no pin direction or use.
+- At tt the logic stores band 2 for N = 13 where the model's settled search chooses band 3: the
+  two bands lie within one count of the tie between them on the drawn leaves' fit (logic bench).
+  Both lock.

@@ -27,3 +27,7 @@ point back by about as much as the pump's charge moved it. On the same leaves th
 (`signoff sim signoff/rollingrate.toml loop --corner C`, 2026-12-22, pfd, cp, lf, win and vco
 drawn, d2s and div on their schematics.) The lock point now depends on fdivp's route in the macro, so
 a change of that route must be followed by the loop at three corners.
+
+The final top wires from the macro with the redrawn d2s and divider (fdivp 59.2 fF, refb 42.1 fF)
+and every leaf drawn give static_phase 13.7 / 53.7 / 6.4 ps at tt / ss_hot / ff_cold (loop bench,
+CI run of b6afaef).
