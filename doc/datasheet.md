@@ -38,8 +38,8 @@ ref passes through an input stage of kit cells (a sg13g2_nor2_1 with its inputs 
 sg13g2_inv_2) before it reaches the PFD and the window comparators, and the divider's output drives
 the PFD and the fdiv pin through separate cells. The load on fdiv therefore changes only the pin
 driver's own delay (120 ps at tt at the rated load, ref-edge deck), not the lock point at the PFD.
-At the rated 1 ns edges and 100 fF, fdiv follows ref at the pins by 65.8 ps at tt, 85.4 ps at ss_hot
-and 47.1 ps at ff_cold (loop bench, extraction, CI run). Faster ref edges move fdiv earlier,
+At the rated 1 ns edges and 100 fF, fdiv follows ref at the pins by 13.7 ps at tt, 53.7 ps at ss_hot
+and 6.4 ps at ff_cold (loop bench, extraction, CI run; `doc/notes/static-phase-drawn-pump.md`). Faster ref edges move fdiv earlier,
 by 78, 106 and 45 ps at 0.1 ns (ref-edge deck, `make ref-edge`, schematic, before the extraction). With
 3 ns edges, outside the rating, the loop at tt locked at 71.7 ps (`make ref-edge-loop`, schematic).
 
@@ -58,7 +58,7 @@ opens it 60 ns after en with no pulse before and none under 46.3 % of the period
 
 | en = 0, hold = 1, ref at 64 MHz | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| supply power (row standby_power: ≤ 10 µW at tt) | 4.87 µW | 5.19 µW | 5.80 µW | standby, extraction |
+| supply power (row standby_power: ≤ 10 µW at tt) | 8.38 µW | 8.62 µW | 9.32 µW | standby, extraction |
 
 The standby bench drives ref with the rated 1 ns edges and averages the supply current over 32
 reference cycles. With
@@ -76,7 +76,7 @@ half an fdiv edge (release bench, extraction, CI run; `doc/notes/lf-release-sett
 | release of en | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
 | vctrl − vpre at 432 cycles | 0.10 mV | 0.87 mV | 0.006 mV | release |
-| error of the first count (row release_count: ≤ 0.5 edge) | 0.011 edge | 0.092 edge | 0.0004 edge | release |
+| error of the first count (row release_count: ≤ 0.5 edge) | 0.012 edge | 0.093 edge | 0.0005 edge | release |
 | first count start within 0.5 edge | 224 cycles | 312 cycles | 160 cycles | release |
 
 ## Oscillator
@@ -117,6 +117,8 @@ across the block's width to its spine.
 
 ## Loop
 
+The tables of this section, but for the rows of the specification that the previous table repeats, are from the CI run of 2dc576b, before every leaf was drawn, and were not refreshed from the CI run of b6afaef.
+
 The loop values are the ones that the model bench measured in the CI run by simulating each block
 at the corner (an AC run of `lf`, operating points of `cp` with the vco's bias generator, a transient
 of `pfd` driving `cp` through kit inverters, and the vco's bands). The lock point at 960 MHz comes
@@ -147,6 +149,10 @@ more than 30 minutes, it makes the specification's two runs: the model's settlin
 corner, then the transistor loop started in lock in the model's band, 250 ps of phase error
 corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-run.md`).
 
+In this table the rows that the specification, the models configuration or a review names are
+from the CI run of b6afaef. The band, lock and settling times, start phase, vctrl ripple, time
+steps and the osc rows per corner are from the CI run of 2dc576b and were not refreshed.
+
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | band (the model's band search at the corner) | | 3 | 5 | 1 | loop |
@@ -155,35 +161,35 @@ corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-
 | lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.86 / 0.99 µs | 0.70 / 0.92 µs | 0.40 / 0.58 µs | loop |
 | start phase and first vctrl step (two runs) | | | −250 ps, +0.52 mV | −251 ps, +1.53 mV | loop |
 | first three fdiv periods | N = 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | loop |
-| spur_dbc | ≤ −32 (stretch −35) | −73.4 | −77.9 | −64.4 | loop |
-| tie_pp_ps | ≤ 20 | 0.9 | 1.7 | 3.0 | loop |
-| static_phase_ps (fdiv after ref at the pins) | ≤ 150 | 65.8 | 85.4 | 47.1 | loop |
+| spur_dbc | ≤ −32 (stretch −35) | −68.7 | −72.3 | −65.2 | loop |
+| tie_pp_ps | ≤ 20 | 1.1 | 1.3 | 3.9 | loop |
+| static_phase_ps (fdiv after ref at the pins) | ≤ 150 | 13.7 | 53.7 | 6.4 | loop |
 | of it, PFD input skew / pump up-minus-dn width skew | | +72.9 / −7.2 ps | +83.8 / +1.6 ps | +40.5 / +6.6 ps | loop |
 | vctrl_ripple_mv (D13) | | 0.38 | 0.37 | 0.75 | loop |
-| power_mw | ≤ 14 (tt) | 10.74 | 9.44 | 12.73 | loop |
+| power_mw | ≤ 14 (tt) | 11.32 | | | loop |
 | time steps, run time, cost of a step | | 82,503, 1065 s, 12.9 ms | 78,226, 997 s, 12.5 ms | 68,912, 917 s, 13.0 ms | loop |
 | fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 260.2 | 181.4 | 370.5 | osc |
 | fmax_mhz, lowest of the 6 | ≥ 960 | 2094.9 | 1671.5 | 2658.1 | osc |
 | overlap_min_pct, lowest of the 6 | ≥ 10 | 62.4 | 83.0 | 46.9 | osc |
-| bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.74 / 3.08 | 1.99 / 2.17 | 3.58 / 4.31 | model |
-| peaking_max_db | ≤ 3 | 1.84 | 1.98 | 1.80 | model |
+| bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.67 / 3.09 | 2.00 / 2.19 | 3.60 / 4.32 | model |
+| peaking_max_db | ≤ 3 | 1.87 | 1.97 | 1.79 | model |
 | hop_settle_us, slowest same-band hop | ≤ 3 | 0.89 | 1.11 | 0.72 | model |
 | band_hop_relock_us (stretch) | ≤ 8 | 1.76 | 1.76 | 1.76 | model |
-| phase_step_err_pct, model against transistors | ≤ 20 | 2.61 | 4.04 | 1.89 | agree |
-| freq_step_err_pct, model against transistors | ≤ 20 | 1.78 | 2.79 | 1.80 | agree |
-| rj_ps_rms (estimate, next section) | ≤ 12 | 5.8 | 8.4 | 3.5 | jitter |
-| gain through the bias generator against Kvco (V9, own row gain_split) | ≤ 5 % | 0.23 % | 0.15 % | 0.07 % | jitter |
-| offset_ps, 30 mismatch seeds (tt only) | ≤ 150 | 7.7 to 109.4 | | | pump |
+| phase_step_err_pct, model against transistors | ≤ 20 | 3.32 | 6.69 | 1.78 | agree |
+| freq_step_err_pct, model against transistors | ≤ 20 | 1.40 | 1.64 | 1.42 | agree |
+| rj_ps_rms (estimate, next section) | ≤ 12 | 5.8 | 8.2 | 3.5 | jitter |
+| gain through the bias generator against Kvco (V9, own row gain_split) | ≤ 5 % | 0.20 % | 0.21 % | 0.08 % | jitter |
+| offset_ps, 30 mismatch seeds (tt only) | ≤ 150 | 0.8 to 38.6 | | | pump |
 | up/dn match at vwlo, vwhi, worst seed (D1) | ≤ 10 % | 9.7 % | | | pump |
 | replica swing error at the window ends, worst seed (D1) | ≤ 5 % | 0.56 % | | | pump |
 | Icp at vpre over the 30 seeds | | 18.9 to 30.8 µA | | | pump |
 | drift_mv with hold = 1 (D3) | ≤ 5 | 0.0076 | 0.032 | 0.067 | hold |
-| miscounts at 1.2 × the ring's highest frequency (D12) | 0 | 0 at 2852 MHz | 0 at 2047 MHz | 0 at 4141 MHz | divck |
-| wrong-way periods over the 14 adjacent ratio changes launched at fdiv's fall (R11), schematic | 0 | 0 | 0 | 0 | divhop |
-| near_lo sets above vwlo / near_hi sets below vwhi (D4), schematic | 15–60 mV | 41.5 / 37.2 mV | 47.2 / 43.4 mV | 40.5 / 35.4 mV | win |
-| win power / charge on vctrl at each ref edge, schematic | ≤ 100 µW / ≤ 1 fC | 8.8 µW / 0.07 fC | 5.9 µW / 0.08 fC | 14.0 µW / 0.03 fC | win |
-| shortest gated-clock pulse, % of period, toggling and power-up cases (D6, V7), schematic | ≥ 45 | 47.53 | 48.59 | 46.34 | gate |
-| clk_out pulses while the gate must be closed, four power-ups after a stopped ring (V7, own row gate_power_up), schematic | 0 | 0 | 0 | 0 | gate |
+| miscounts at 1.2 × the ring's highest frequency (D12) | 0 | 0 | 0 | 0 | divck |
+| wrong-way periods over the 14 adjacent ratio changes launched at fdiv's fall (R11) | 0 | 0 | 0 | 0 | divhop |
+| near_lo sets above vwlo / near_hi sets below vwhi (D4) | 15–60 mV | 41.5 / 35.2 mV | 46.2 / 40.4 mV | 40.5 / 33.4 mV | win |
+| win power / charge on vctrl at each ref edge | ≤ 100 µW / ≤ 1 fC | 11.8 µW / 0.064 fC | 8.4 µW / 0.064 fC | 17.3 µW / 0.040 fC | win |
+| shortest gated-clock pulse, % of period, toggling and power-up cases (D6, V7) | ≥ 45 | 46.60 | 47.54 | 47.31 | gate |
+| clk_out pulses while the gate must be closed, four power-ups after a stopped ring (V7, own row gate_power_up) | 0 | 0 | 0 | 0 | gate |
 | duty at clk_out0, schematic | 45–55 % | 50.8 | 50.9 | 51.0 | gate |
 
 The divhop, win and gate benches hold no vco, so their rows are simulations of the schematic. The
@@ -194,6 +200,8 @@ measure, the pump's sampling lag (D9). band_hop_relock_us is the lock detector's
 (settle plus two windows), because the loop acquires inside its first two windows.
 
 ## Agreement of the model with the transistor loop
+
+The tables of this section, but for the rows of the specification that the previous table repeats, are from the CI run of 2dc576b, before every leaf was drawn, and were not refreshed from the CI run of b6afaef.
 
 The agree bench gives the model, fitted at the corner, and the whole transistor deck the same two
 steps in one transient from a locked start at N = 14 in N = 15's band: a reference phase step of
@@ -220,6 +228,8 @@ model's, which leaves out the ref input stage and the fdiv drivers. The transist
 the launch and 15 from the next period at every corner.
 
 ## Random jitter (estimate)
+
+The tables of this section, but for the rows of the specification that the previous table repeats, are from the CI run of 2dc576b, before every leaf was drawn, and were not refreshed from the CI run of b6afaef.
 
 The jitter bench estimates the random jitter at 960 MHz from the ring's impulse sensitivity
 functions (36 charge kicks in one transient at the lock point), the ring's device noise from .noise
