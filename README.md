@@ -133,7 +133,7 @@ leaves were drawn, and ended in SIGNOFF PASS; it was not run on b6afaef.
 
 Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench
 on the extraction, `make tuning`), `doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold
-release at tt, loop bench on the extraction, CI run of 2dc576b), `doc/plots/agree.png` (the model
+release at tt, loop bench on the extraction, CI run of b6afaef), `doc/plots/agree.png` (the model
 against the transistors on the phase step and the ratio step at ss_hot, agree bench on the
 extraction, CI run of 2dc576b), `doc/plots/lock_behav.png` (the behavioural reference deck),
 `doc/plots/gate.png` (the clock gate opening and closing, gate bench, schematic),
