@@ -138,7 +138,7 @@ against the transistors on the phase step and the ratio step at ss_hot, agree be
 extraction, CI run of 2dc576b), `doc/plots/lock_behav.png` (the behavioural reference deck),
 `doc/plots/gate.png` (the clock gate opening and closing, gate bench, schematic),
 `doc/plots/phase_noise.png` (output phase noise by source at tt, jitter bench on the extraction,
-estimate, `make phase-noise`), `doc/plots/vco_layout.png` (the drawn vco, `make layout-png`) and
+estimate, `make phase-noise`), `doc/plots/vco_layout.png` (the drawn vco, `make layout-png`), `doc/plots/macro_layout.png` (the assembled macro, `make macro-png`) and
 `doc/plots/logic_layout.png` (the routed logic, `make flow`).
 
 ## Commands
