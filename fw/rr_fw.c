@@ -4,8 +4,9 @@
 
 #include "rr_regs.h"
 
-/* Limits in STATUS reads, from the rate the host issues them. A calibration takes about 50 us and
- * the logic gives up on its own after two failed acquisitions of 40 us, so 200 us is only a backstop.
+/* Limits in STATUS reads, from the rate the host issues them. A calibration takes about 50 us, and
+ * 14 us more for each ratio whose two nearest bands tie (165 us if all eight did). The logic gives up
+ * on its own after two failed acquisitions of 40 us, so 200 us is only a backstop.
  * A calibrate or relock command reaches the sequencer within a microsecond. */
 #define RR_LOCK_US 200u
 #define RR_SEEN_US 5u

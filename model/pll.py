@@ -347,20 +347,24 @@ def run_to_fall(loop, index):
         loop.run(loop.t + loop.tref)
 
 
-def band_count(loop, band, timing):
-    """Hold at vpre with the candidate band, settle, then count fdiv edges over one window."""
+def band_count(loop, band, timing, window=None):
+    """Hold at vpre with the candidate band, settle, then count fdiv edges over one window (W cycles
+    unless another window is given)."""
+    window = window or timing.window
     loop.band = band
     loop.set_hold(True)
     start = len(loop.ref_falls) + timing.settle
-    run_to_fall(loop, start + timing.window)
-    count = loop.fdiv_count(loop.ref_falls[start], loop.ref_falls[start + timing.window])
+    run_to_fall(loop, start + window)
+    count = loop.fdiv_count(loop.ref_falls[start], loop.ref_falls[start + window])
     if count < timing.floor:
         raise RuntimeError(f"band {band}: count {count} below the floor {timing.floor}")
     return count
 
 
 def band_search(params, n, timing=None, loop=None):
-    """Binary search for the fastest band not above N*fref, then the nearer of it and the next."""
+    """Binary search for the fastest band not above N*fref, then the nearer of it and the next: the
+    upper one when the two counts sum to less than 2 W. Within TIE_COUNTS of 2 W both are counted
+    again over FINE_CYCLES and compared with 2 FINE_CYCLES in the same way; a tie keeps the lower."""
     timing = timing or read_timing()
     if loop is None:
         loop = Loop(params, 0, n, v0=params.vpre, hold=True)
@@ -377,7 +381,13 @@ def band_search(params, n, timing=None, loop=None):
         if count(trial) <= timing.window:
             chosen = trial
     if chosen < 7 and count(chosen) <= timing.window:
-        if abs(count(chosen + 1) - timing.window) < abs(count(chosen) - timing.window):
+        pair = count(chosen) + count(chosen + 1)
+        if abs(pair - 2 * timing.window) <= timing.tie:
+            pair = (band_count(loop, chosen, timing, timing.fine)
+                    + band_count(loop, chosen + 1, timing, timing.fine))
+            if pair < 2 * timing.fine:
+                chosen += 1
+        elif pair < 2 * timing.window:
             chosen += 1
     return chosen
 

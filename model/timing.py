@@ -10,6 +10,8 @@ NAMES = {
     "PRESET_CYCLES": "preset",
     "SETTLE_CYCLES": "settle",
     "WINDOW_CYCLES": "window",
+    "TIE_COUNTS": "tie",
+    "FINE_CYCLES": "fine",
     "COUNT_FLOOR": "floor",
     "LOCK_WINDOWS": "lock_windows",
     "LOCK_TOLERANCE": "tolerance",
@@ -22,6 +24,8 @@ class Timing:
     preset: int
     settle: int
     window: int
+    tie: int
+    fine: int
     floor: int
     lock_windows: int
     tolerance: int
@@ -46,6 +50,7 @@ def read_timing(path=TIMING_FILE):
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     timing = Timing(**{NAMES[name]: value for name, value in values.items()})
-    if timing.window < 1 or timing.lock_windows < 1 or timing.floor >= timing.window:
+    if (timing.window < 1 or timing.lock_windows < 1 or timing.floor >= timing.window
+            or timing.fine <= timing.window or timing.tie < 0):
         raise ValueError(f"{path}: inconsistent values {timing}")
     return timing

@@ -23,12 +23,14 @@ module rr_band #(
   // the window opens at the (S + 1)th fall after the band changes; the count lags two cycles
   localparam int OPEN = SETTLE_CYCLES + 1;
   localparam int CLOSE = SETTLE_CYCLES + WINDOW_CYCLES + 1;
+  localparam int FINE_CLOSE = SETTLE_CYCLES + FINE_CYCLES + 1;
   // The trial is judged this many cycles after its window closes. The watchdog can report a short
   // reference gap up to three fdiv edges after ref is back (nine cycles at fref/3), and the report
   // takes three more to cross.
   localparam int GAP_CYCLES = 12;
   localparam int JUDGE = CLOSE + GAP_CYCLES;
-  localparam int TIMER_BITS = $clog2(JUDGE + 1);
+  localparam int FINE_JUDGE = FINE_CLOSE + GAP_CYCLES;
+  localparam int TIMER_BITS = $clog2(FINE_JUDGE + 1);
 
   logic                  busy;
   logic [TIMER_BITS-1:0] timer;
@@ -39,6 +41,8 @@ module rr_band #(
   logic                  have_below;
   logic [BITS-1:0]       below;
   logic [BITS-1:0]       above;
+  // the two candidates of a near tie are being counted over FINE_CYCLES
+  logic                  fine;
 
   logic [BITS-1:0] measured;
   logic            slow;
@@ -47,6 +51,11 @@ module rr_band #(
   logic [BITS-1:0] next_above;
   logic            next_have_below;
   logic [2:0]      result;
+  logic            near_tie;
+  logic [BITS:0]   pair;
+  logic [BITS:0]   fine_pair;
+  logic [TIMER_BITS-1:0] close_at;
+  logic [TIMER_BITS-1:0] judge_at;
 
   assign measured = closed - opened;
   assign slow = measured <= BITS'(WINDOW_CYCLES);
@@ -76,7 +85,18 @@ module rr_band #(
     result = next_chosen;
     if (next_chosen != 3'd7 && next_have_below && distance(next_above) < distance(next_below))
       result = next_chosen + 3'd1;
+
+    // the nearer of the two is nearer W when their counts sum to less than 2 W
+    pair = {1'b0, next_below} + {1'b0, next_above};
+    near_tie = next_chosen != 3'd7 && next_have_below
+               && pair + (BITS+1)'(TIE_COUNTS) >= (BITS+1)'(2 * WINDOW_CYCLES)
+               && pair <= (BITS+1)'(2 * WINDOW_CYCLES + TIE_COUNTS);
   end
+
+  // the fine count of the upper candidate against the lower one's, on the tie the lower band
+  assign fine_pair = {1'b0, below} + {1'b0, measured};
+  assign close_at = fine ? TIMER_BITS'(FINE_CLOSE) : TIMER_BITS'(CLOSE);
+  assign judge_at = fine ? TIMER_BITS'(FINE_JUDGE) : TIMER_BITS'(JUDGE);
 
   // reference gaps in search, a toggle from the watchdog (fdiv)
   logic gap_s;
@@ -103,6 +123,7 @@ module rr_band #(
       have_below <= 1'b0;
       below <= '0;
       above <= '0;
+      fine <= 1'b0;
     end else begin
       done <= 1'b0;
       error <= 1'b0;
@@ -118,6 +139,7 @@ module rr_band #(
         step <= 2'd0;
         chosen <= 3'd0;
         have_below <= 1'b0;
+        fine <= 1'b0;
       end else if (set && !busy) begin
         band <= set_band;
         done <= 1'b1;
@@ -128,9 +150,23 @@ module rr_band #(
       end else if (busy) begin
         timer <= timer + 1'b1;
         if (timer == TIMER_BITS'(OPEN)) opened <= count;
-        if (timer == TIMER_BITS'(CLOSE)) closed <= count;
+        if (timer == close_at) closed <= count;
 
-        if (timer == TIMER_BITS'(JUDGE)) begin
+        if (timer == judge_at && fine) begin
+          timer <= '0;
+          if (measured < BITS'(COUNT_FLOOR)) begin
+            busy <= 1'b0;
+            error <= 1'b1;
+          end else if (band == chosen) begin
+            // the lower candidate's fine count, then the upper one
+            below <= measured;
+            band <= chosen + 3'd1;
+          end else begin
+            band <= (fine_pair < (BITS+1)'(2 * FINE_CYCLES)) ? chosen + 3'd1 : chosen;
+            busy <= 1'b0;
+            done <= 1'b1;
+          end
+        end else if (timer == judge_at) begin
           chosen <= next_chosen;
           below <= next_below;
           above <= next_above;
@@ -151,6 +187,10 @@ module rr_band #(
             // no trial was slow enough: band 0 is measured for the last comparison
             band <= 3'd0;
             step <= 2'd3;
+          end else if (near_tie) begin
+            // both candidates again over the fine window, the lower one first
+            band <= next_chosen;
+            fine <= 1'b1;
           end else begin
             band <= result;
             busy <= 1'b0;

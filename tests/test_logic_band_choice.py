@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -9,14 +10,14 @@ from model import pll  # noqa: E402
 from model.timing import read_timing  # noqa: E402
 
 TESTBENCH = Path(__file__).resolve().parent / "logic" / "rr_band_tb.sv"
-CASE = re.compile(r"counts = '\{([\d, ]+)\};\s*known_case\(\"([^\"]+)\", (\d), \"(\d+)\"\);")
+CASE = re.compile(r"counts = '\{([\d., ]+)\};\s*known_case\(\"([^\"]+)\", (\d), \"(\d+)\"\);")
 
 
 def known_cases():
     cases = CASE.findall(TESTBENCH.read_text())
     if len(cases) < 7:
         raise ValueError(f"{TESTBENCH}: {len(cases)} known cases read, 7 expected")
-    return [(name, [int(c) for c in counts.split(",")], int(band), order) for counts, name, band, order in cases]
+    return [(name, [float(c) for c in counts.split(",")], int(band), order) for counts, name, band, order in cases]
 
 
 @pytest.mark.parametrize("name, counts, band, order", known_cases())
@@ -24,9 +25,10 @@ def test_testbench_expects_the_model(monkeypatch, name, counts, band, order):
     """The RTL testbench's expected band and measurement order are the model's band search."""
     measured = []
 
-    def band_count(loop, candidate, timing):
+    def band_count(loop, candidate, timing, window=None):
+        # the testbench's fdiv runs counts[band] periods in W cycles, evenly spaced, from a fall
         measured.append(candidate)
-        return counts[candidate]
+        return math.floor(counts[candidate] * (window or timing.window) / timing.window)
 
     monkeypatch.setattr(pll, "band_count", band_count)
     assert pll.band_search(None, 15, read_timing(), loop=object()) == band

@@ -11,7 +11,8 @@ from model import pll  # noqa: E402
 from model.timing import Timing  # noqa: E402
 from model_synthetic import F_PRE, curve, params  # noqa: E402
 
-TIMING = Timing(bias=64, preset=384, settle=48, window=32, floor=4, lock_windows=2, tolerance=1)
+TIMING = Timing(bias=64, preset=384, settle=48, window=32, tie=1, fine=384, floor=4, lock_windows=2,
+                tolerance=1)
 
 
 def test_lock_point_and_gain():
@@ -86,6 +87,25 @@ def test_band_search_picks_the_nearest_band():
     assert pll.band_search(p, 10, TIMING) == 1
     assert pll.band_search(p, 13, TIMING) == 2
     assert pll.band_search(p, 15, TIMING) == 3
+
+
+@pytest.mark.parametrize("total, band", [(63.8, 3), (64.2, 2)])
+def test_near_tie_follows_the_true_counts(monkeypatch, total, band):
+    """Bands 2 and 3 at N = 13 whose counts over W sum to 0.2 from 2 W: the choice is the true one."""
+    f_pre = list(F_PRE)
+    f_pre[2] = 28.3 * 13 * 64e6 / TIMING.window
+    f_pre[3] = (total - 28.3) * 13 * 64e6 / TIMING.window
+    p = params(ring={b: (0.24, 0.54, curve(f)) for b, f in enumerate(f_pre)})
+    windows = []
+    count = pll.band_count
+
+    def recorded(loop, candidate, timing, window=None):
+        windows.append((candidate, window))
+        return count(loop, candidate, timing, window)
+
+    monkeypatch.setattr(pll, "band_count", recorded)
+    assert pll.band_search(p, 13, TIMING) == band
+    assert [w for w in windows if w[1] is not None] in ([], [(2, TIMING.fine), (3, TIMING.fine)])
 
 
 def test_dead_ring_is_an_error():

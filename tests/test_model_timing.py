@@ -13,6 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_project_file():
     timing = read_timing()
     assert timing.window > timing.floor > 0
+    assert timing.fine > timing.window and timing.tie >= 0
     assert timing.lock_windows >= 1 and timing.tolerance >= 0
 
 
@@ -20,11 +21,13 @@ def test_values_read_as_written(tmp_path):
     path = tmp_path / "timing.svh"
     path.write_text("// labels\nlocalparam int BIAS_CYCLES = 9;\nlocalparam int PRESET_CYCLES = 40;\n"
                     "localparam int SETTLE_CYCLES = 7;\nlocalparam int WINDOW_CYCLES = 16;\n"
+                    "localparam int TIE_COUNTS = 2;\nlocalparam int FINE_CYCLES = 64;\n"
                     "localparam int COUNT_FLOOR = 3; // floor\nlocalparam int LOCK_WINDOWS = 5;\n"
                     "localparam int LOCK_TOLERANCE = 2;\n")
     timing = read_timing(path)
     assert (timing.bias, timing.preset, timing.settle, timing.window) == (9, 40, 7, 16)
     assert (timing.floor, timing.lock_windows, timing.tolerance) == (3, 5, 2)
+    assert (timing.tie, timing.fine) == (2, 64)
 
 
 @pytest.mark.parametrize("case", ["model_timing_garbled.svh", "model_timing_missing.svh", "no_such_file.svh"])

@@ -88,13 +88,20 @@ def drift_ratio(cold_pre, hot_pre, timing):
     """The ratio whose cold band, chosen as band search would from the vpre frequencies, runs furthest
     from N fref once hot."""
     def band_of(f_pre, n):
-        counts = {band: round(timing.window * f / (n * FREF)) for band, f in enumerate(f_pre)}
+        def counts(window):
+            return {band: round(window * f / (n * FREF)) for band, f in enumerate(f_pre)}
+
+        coarse = counts(timing.window)
         chosen = 0
         for step in (4, 2, 1):
-            if counts[chosen | step] <= timing.window:
+            if coarse[chosen | step] <= timing.window:
                 chosen |= step
-        if chosen < 7 and counts[chosen] <= timing.window:
-            if abs(counts[chosen + 1] - timing.window) < abs(counts[chosen] - timing.window):
+        if chosen < 7 and coarse[chosen] <= timing.window:
+            window, pair = timing.window, coarse[chosen] + coarse[chosen + 1]
+            if abs(pair - 2 * window) <= timing.tie:
+                fine = counts(timing.fine)
+                window, pair = timing.fine, fine[chosen] + fine[chosen + 1]
+            if pair < 2 * window:
                 chosen += 1
         return chosen
 

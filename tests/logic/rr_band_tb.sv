@@ -7,7 +7,6 @@ module rr_band_tb;
   localparam real TREF = 15.625;
   localparam int BITS = 10;
   localparam int OPEN = SETTLE_CYCLES + 1;
-  localparam int CLOSE = SETTLE_CYCLES + WINDOW_CYCLES + 1;
 
   logic ref_clk = 1'b0;
   logic fdiv = 1'b0;
@@ -40,7 +39,7 @@ module rr_band_tb;
 
   // fdiv of the band in use: counts[band] rises in W reference cycles, each period moved by up to
   // +-spread when it is set; a count of 0 is a stopped ring
-  int  counts [8];
+  real counts [8];
   real spread = 0.0;
   int  seed = 11;
 
@@ -70,6 +69,8 @@ module rr_band_tb;
   int started;
   int measured [8];
   int expected [8];
+  int expected_fine [8];
+  bit fine_done [8];
   int order [$];
 
   task automatic fail(input string what);
@@ -83,38 +84,53 @@ module rr_band_tb;
       started = cycle;
       order.push_back(band);
     end
-    if (dut.busy && dut.timer == dut.JUDGE) begin
+    if (dut.busy && !dut.fine && dut.timer == dut.JUDGE) begin
       expected[band] = rises_at_fall[(started + SETTLE_CYCLES + WINDOW_CYCLES) % 65536]
                      - rises_at_fall[(started + SETTLE_CYCLES) % 65536];
       measured[band] = int'(dut.measured);
       if (measured[band] != expected[band])
         fail($sformatf("band %0d counted %0d, %0d rises between the falls S and S + W", band, measured[band], expected[band]));
     end
+    if (dut.busy && dut.fine && dut.timer == dut.FINE_JUDGE) begin
+      expected_fine[band] = rises_at_fall[(started + SETTLE_CYCLES + FINE_CYCLES) % 65536]
+                          - rises_at_fall[(started + SETTLE_CYCLES) % 65536];
+      fine_done[band] = 1'b1;
+      if (int'(dut.measured) != expected_fine[band])
+        fail($sformatf("band %0d counted %0d over the fine window, %0d rises between the falls S and S + F",
+                       band, int'(dut.measured), expected_fine[band]));
+    end
   end
 
-  // the model's choice from the tb's own counts
+  // the model's choice from the tb's own counts: the upper band when the pair sums to less than 2 W,
+  // counted again over the fine window when the sum is within TIE_COUNTS of 2 W
   function automatic int model_choice();
     int chosen = 0;
+    int pair;
     bit known [8];
     foreach (order[i]) known[order[i]] = 1'b1;
     for (int bit_value = 4; bit_value >= 1; bit_value /= 2)
       if (expected[chosen | bit_value] <= WINDOW_CYCLES) chosen = chosen | bit_value;
     if (chosen < 7 && expected[chosen] <= WINDOW_CYCLES) begin
       if (!known[chosen + 1]) return -1;
-      if ((expected[chosen + 1] - WINDOW_CYCLES) * (expected[chosen + 1] - WINDOW_CYCLES)
-          < (expected[chosen] - WINDOW_CYCLES) * (expected[chosen] - WINDOW_CYCLES))
+      pair = expected[chosen] + expected[chosen + 1];
+      if (pair >= 2 * WINDOW_CYCLES - TIE_COUNTS && pair <= 2 * WINDOW_CYCLES + TIE_COUNTS) begin
+        if (!fine_done[chosen] || !fine_done[chosen + 1]) return -1;
+        if (expected_fine[chosen] + expected_fine[chosen + 1] < 2 * FINE_CYCLES) chosen = chosen + 1;
+      end else if (pair < 2 * WINDOW_CYCLES) begin
         chosen = chosen + 1;
+      end
     end
     return chosen;
   endfunction
 
   task automatic search(output int result, output bit failed);
     order.delete();
+    foreach (fine_done[b]) fine_done[b] = 1'b0;
     @(negedge ref_clk) start = 1'b1;
     @(negedge ref_clk) start = 1'b0;
     result = -1;
     failed = 1'b0;
-    repeat (6 * (dut.JUDGE + 1)) begin
+    repeat (6 * (dut.JUDGE + 1) + 2 * (dut.FINE_JUDGE + 1)) begin
       @(posedge ref_clk);
       if (done) begin
         result = band;
@@ -157,21 +173,28 @@ module rr_band_tb;
     rst_n = 1'b1;
     repeat (4) @(posedge ref_clk);
 
-    // counts of bands 0..7, the model's choice, the bands measured in order
+    // counts of bands 0..7, the model's choice, the bands measured in order; a pair of candidates
+    // whose counts sum to within TIE_COUNTS of 2 W is counted again over the fine window
+    counts = '{20, 24, 28, 30, 37, 39, 44, 50};
+    known_case("slower band nearer, no tie", 3, "423");
+    counts = '{20, 24, 26, 27, 34, 40, 44, 50};
+    known_case("faster band nearer, no tie", 4, "423");
     counts = '{20, 24, 28, 31, 35, 39, 44, 50};
     known_case("slowest above N fref", 3, "423");
     counts = '{20, 24, 28, 30, 33, 36, 40, 44};
-    known_case("next band nearer", 4, "423");
+    known_case("next band nearer", 4, "42334");
     counts = '{20, 24, 28, 31, 33, 36, 40, 44};
-    known_case("a tie keeps the slower", 3, "423");
+    known_case("a tie keeps the slower", 3, "42334");
+    counts = '{20, 24, 28, 29.4, 34.4, 39, 44, 50};
+    known_case("near tie decided by the fine count", 4, "42334");
     counts = '{36, 38, 40, 42, 44, 46, 48, 50};
     known_case("every band fast, band 0 far", 0, "4210");
     counts = '{30, 33, 36, 40, 44, 48, 52, 56};
-    known_case("every trial fast, band 1 nearer", 1, "4210");
+    known_case("every trial fast, band 1 nearer", 1, "421001");
     counts = '{10, 12, 14, 16, 18, 20, 22, 24};
     known_case("every band slow", 7, "467");
     counts = '{10, 12, 14, 16, 26, 31, 34, 40};
-    known_case("odd band chosen", 5, "465");
+    known_case("odd band chosen", 5, "46556");
 
     // count floor: a stopped ring and a count under the floor end in error, the floor itself does not
     counts = '{0, 0, 0, 0, 0, 0, 0, 0};

@@ -12,6 +12,10 @@ module rr_ctrl_tb;
   localparam real BAND_STEP = 1.12;
   localparam real ACQUIRE_NS = 1500.0;
   localparam real HOP_NS = 1000.0;
+  // the longest calibration: the start and the preset, then at every ratio four counts and the two
+  // fine counts of a near tie, each trial its settling, its window and 14 cycles to its judgement
+  localparam real CALIBRATE_US = TREF * 1.0e-3 * (BIAS_CYCLES + PRESET_CYCLES
+      + 8 * (4 * (SETTLE_CYCLES + WINDOW_CYCLES + 14) + 2 * (SETTLE_CYCLES + FINE_CYCLES + 14)));
 
   localparam logic [5:0] CTRL = 6'h00;
   localparam logic [5:0] RATIO = 6'h04;
@@ -288,8 +292,9 @@ module rr_ctrl_tb;
     #(1000.0);
     bus_read(STATUS, value);
     if (!value[CAL_BUSY]) fail("calibrate not busy");
-    wait_status(CAL_BUSY, 1'b0, 80.0, "calibrate");
+    wait_status(CAL_BUSY, 1'b0, CALIBRATE_US, "calibrate");
     wait_status(LOCKED, 1'b1, 20.0, "lock after calibrate");
+    $display("calibrate: limit %0.1f us, the longest search at every ratio", CALIBRATE_US);
     for (int k = 0; k < 8; k++) begin
       bus_read(TABLE + 6'(4 * k), entry);
       if (!entry[3] || !reachable(entry[2:0], 8 + k)) fail($sformatf("TABLE[%0d] = %h after calibrate", k, entry));

@@ -26,13 +26,17 @@ The logic's timing is read from `rtl/rr_timing.svh`, and a line that cannot be r
 |---|---|
 | `SETTLE_CYCLES` | reference cycles held at vpre before a count, and before a hop's release |
 | `WINDOW_CYCLES` | reference cycles in one count of fdiv edges |
+| `TIE_COUNTS` | how far from 2 W the two last candidates' counts may sum before both are counted again |
+| `FINE_CYCLES` | reference cycles in each of those two counts |
 | `COUNT_FLOOR` | a count below this ends band search in its error (dead ring or failing divider) |
 | `LOCK_WINDOWS` | windows in a row within the tolerance for lock |
 | `LOCK_TOLERANCE` | allowed difference between the count and `WINDOW_CYCLES` |
 
 Band search holds vctrl at vpre and counts fdiv edges for each candidate band between captures on
 ref's falling edge. A binary search finds the fastest band whose count does not exceed the window,
-and the nearer of it and the next band is chosen. A ratio within one band is launched at fdiv's
+and the nearer of it and the next band is chosen: the upper one when their counts sum to less than
+2 W. When the sum lies within `TIE_COUNTS` of 2 W, both are counted again over `FINE_CYCLES` and
+compared with 2 `FINE_CYCLES` in the same way, the lower one on a tie. A ratio within one band is launched at fdiv's
 falling edge. A ratio in another band asserts hold, switches band and ratio, waits
 `SETTLE_CYCLES`, releases hold and waits for the lock detector.
 

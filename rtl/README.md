@@ -136,7 +136,16 @@ S + W + 14 = 94 cycles.
 The choice is the model's. Bands 4, then 2 or 6, then the odd band are tried, and a trial whose count
 does not exceed W becomes the choice. If no trial does, band 0 is counted. The chosen band is then
 compared with the next one up (always the last trial that failed), and the one whose count is nearer
-W is taken, the lower one on a tie. A search takes three or four counts (4.4 to 5.9 µs).
+W is taken, the lower one on a tie. This is the upper band exactly when the two counts sum to less
+than 2 W.
+
+Each count is one fdiv edge either side of its true value, depending on where the window falls in
+fdiv's period. When the sum lies within `TIE_COUNTS` = 1 of 2 W, the comparison could therefore go
+either way, and both bands are counted again, the lower first, over `FINE_CYCLES` = 384 cycles
+(twelve windows) and their sum is compared with 2 × 384. That choice can differ from the one made on
+the true frequencies only when their sum lies within 1/6 of a count of 2 W. A sum outside the zone
+already decides as the true frequencies would. A search takes three or four counts (4.4 to 5.9 µs),
+and 13.9 µs more at a near tie (`doc/notes/logic-band-tie.md`).
 
 With hold = 1, vctrl returns to vpre with a time constant of 0.71 to 1.17 µs over the corners
 (model), and a count taken on a moving vctrl can store a wrong band. The first band is therefore set
@@ -144,8 +153,9 @@ only after hold, or en, has tied vctrl to vpre for `PRESET_CYCLES` = 384 cycles,
 at ss_hot, and its window opens 6.8 µs after hold. A search started from a window end or from a
 filter at 0 V then counts with vctrl within 1 mV of vpre (model, three corners). Later trials and
 the later searches of a calibration keep hold and do not wait again, so a search takes 10.4 to
-11.9 µs from hold and a calibration 5 µs more than before. STATUS.cal_busy is set for the wait. A hop
-to a valid table entry does not search and does not wait (`doc/notes/logic-search-preset.md`).
+11.9 µs from hold (24.3 to 25.8 µs at a near tie) and a calibration 5 µs more than before.
+STATUS.cal_busy is set for the wait. A hop to a valid table entry does not search and does not wait
+(`doc/notes/logic-search-preset.md`).
 
 A count below `COUNT_FLOOR` ends the search in its error at once. A stopped ring or a failing
 divider therefore never reads as a slow band.
