@@ -293,14 +293,25 @@ layout-png: layout venv
 	  "vco layout (layout/vco.tcl in Magic), make layout-png at commit $$(git describe --always --dirty)"
 
 # The macro's abstract for the tile, written by Magic from its GDS: the pins as labelled, every other
-# shape under an obstruction.
+# shape under an obstruction. Each pin's direction is its pin symbol's in analog/pll_top.sch; ref,
+# fdiv and the clock outputs are clocks.
 lef: build/layout/pll_top.lef
 
-build/layout/pll_top.lef: build/layout/pll_top.gds
-	printf 'gds readonly true\ngds read %s\nload pll_top\nlef write %s -hide\nquit -noprompt\n' $< $@ \
+PIN_USE := awk 'match($$0, /devices\/(i|o|io)pin\.sym/) && match($$0, /lab=[a-z_0-9]+/) { \
+  net = substr($$0, RSTART + 4, RLENGTH - 4); \
+  class = /iopin/ ? "inout" : /opin/ ? "output" : "input"; \
+  use = net == "vdd" ? "power" : net == "vss" ? "ground" : net ~ /^(ref|fdiv|clk_out[0-9])$$/ ? "clock" : "signal"; \
+  printf "findlabel %s\nport class %s\nport use %s\n", net, class, use; n++ } END { exit !n }'
+
+build/layout/pll_top.lef: build/layout/pll_top.gds analog/pll_top.sch
+	{ printf 'gds readonly true\ngds read %s\nload pll_top\nselect top cell\n' $<; \
+	  $(PIN_USE) analog/pll_top.sch; printf 'lef write %s -hide\nquit -noprompt\n' $@; } \
 	  | magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  > build/layout/pll_top_lef.log 2>&1 || { tail -20 build/layout/pll_top_lef.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/pll_top_lef.log; exit 1; }
+	@pins=$$(grep -c '^  PIN ' $@); directions=$$(grep -c '^    DIRECTION ' $@); \
+	  test "$$pins" -gt 0 -a "$$pins" -eq "$$directions" \
+	  || { echo "$@: $$pins pins, $$directions with a direction"; rm -f $@; exit 1; }
 
 # A small picture of the macro from build/layout/pll_top.gds, naming the commit.
 macro-png: build/layout/pll_top.gds | venv
