@@ -4,7 +4,7 @@
 # placed over the rows near their pins. The MIM capacitors sit on Metal5 over the rows.
 
 set out [lindex $argv end]
-set track_pitch 0.6
+set track_pitch 0.52
 set spine_pitch 0.52
 
 proc box_um {x1 y1 x2 y2} {
@@ -22,7 +22,7 @@ set pins_up {}
 set count 0
 set dry 1
 
-# one transistor as a row of fingers
+# one transistor as a row of fingers; a finger on the row's tap net is strapped to the tap in Metal1
 proc mos {type w l nf drain gate source} {
     global x_cursor y_row pins_down pins_up count
     # the generator spaces long gates wider
@@ -44,7 +44,13 @@ proc mos {type w l nf drain gate source} {
             set top [expr {$y_row + $dy + min(0.44, $w + 0.14)}]
             rect metal1 [expr {$x - 0.13}] [expr {$top - 0.54}] [expr {$x + 0.13}] $top
         }
-        lappend pins_down [list $x [expr {$y_row + $dy + 0.3}] [expr {$k % 2 ? $source : $drain}] 0.2]
+        set net [expr {$k % 2 ? $source : $drain}]
+        if {$net eq $::tap_net} {
+            rect metal1 [expr {$x - 0.13}] [expr {$y_row - 0.8}] [expr {$x + 0.13}] [expr {$y_row + $dy + 0.3}]
+            rect metal2 [expr {$x - 0.1}] [expr {$y_row - 0.4}] [expr {$x + 0.1}] [expr {$y_row + $dy + 0.3}]
+        } else {
+            lappend pins_down [list $x [expr {$y_row + $dy + 0.3}] $net 0.2]
+        }
     }
     set xg [expr {$x0 + $pitch/2}]
     set yg [expr {$y_row + $dy + $w + 0.9}]
@@ -142,7 +148,10 @@ set rows {
         {mos nmos 0.6 0.13 1 f2s3 f2y f2s4} {mos nmos 0.6 0.13 1 f2s4 rb2 vss}
         {mos nmos 0.55 0.13 1 q2 f2qb vss}
         {mos nmos 0.3 0.13 1 enb en vss} {mos nmos 0.3 0.13 1 ens enb dr}
-        {mos nmos 0.3 0.13 1 endb ens vss} {mos nmos 0.3 0.13 1 end endb vss}}}}
+        {mos nmos 0.3 0.13 1 endb ens vss} {mos nmos 0.3 0.13 1 end endb vss}}}
+     {vss 33.6 {
+        {mos nmos 0.8 0.13 1 g1 gclk vss} {mos nmos 1.5 0.13 1 g2 g1 vss}
+        {mos nmos 2 0.13 1 gb g2 vss} {mos nmos 2 0.13 4 ck gb vss}}}}
     {pmos {vdd 1.6 {
         {mos pmos 0.6 0.13 1 f1s1 clk_en vdd} {mos pmos 0.6 0.13 1 f1x clkg f1s1}
         {mos pmos 0.6 0.13 1 f1y clkg vdd} {mos pmos 0.6 0.13 1 f1qb f1y vdd}
@@ -153,8 +162,9 @@ set rows {
         {mos pmos 0.42 0.13 1 f2qb rb2 vdd} {mos pmos 0.22 0.5 1 f2qb q2 vdd}
         {mos pmos 0.84 0.13 1 q2 f2qb vdd}
         {mos pmos 0.5 0.13 1 enb en vdd} {mos pmos 1 0.13 1 ens enb vdd}
-        {mos pmos 0.5 0.13 1 endb ens vdd} {mos pmos 0.5 0.13 1 end endb vdd}}}}
-    {nmos {vss 1.6 {{res 0.5 12.5 12 dr vss} {res 0.5 10.89 4 xp vb} {res 0.5 10.89 4 xn vb}}}}
+        {mos pmos 0.5 0.13 1 endb ens vdd} {mos pmos 0.5 0.13 1 end endb vdd}
+        {mos pmos 1 0.13 1 g1 gclk vdd} {mos pmos 1.5 0.13 2 g2 g1 vdd}
+        {mos pmos 2 0.13 2 gb g2 vdd} {mos pmos 2.5 0.13 4 ck gb vdd}}}}
     {nmos {vss 1.6 {
         {mos nmos 1.6 0.13 1 yp xp vss} {mos nmos 1 0.13 2 zp yp vss}
         {mos nmos 0.5 0.13 1 zp zn zs} {mos nmos 0.5 0.13 1 zn zp zs}
@@ -170,10 +180,7 @@ set rows {
         {cell sg13g2_o21ai_1 2.4 {{clkg 0.42 1.72} {endb 0.94 1.72} {enb 1.44 1.72}
             {rb2 1.905 0.895}}}
         {cell sg13g2_lgcp_1 7.2 {{q2 1.44 1.945} {clkg 4.8175 2.05} {gclk 6.67 2.46}
-            {vss 0.5 0} {vdd 0.5 3.78}}}}}
-     {vss 40.4 {
-        {mos nmos 0.8 0.13 1 g1 gclk vss} {mos nmos 1.5 0.13 1 g2 g1 vss}
-        {mos nmos 2 0.13 1 gb g2 vss} {mos nmos 2 0.13 4 ck gb vss}}}}
+            {vss 0.5 0} {vdd 0.5 3.78}}}}}}
     {pmos {vdd 1.6 {
         {mos pmos 1.6 0.13 2 yp xp vdd} {mos pmos 2 0.13 2 zp yp vdd}
         {mos pmos 1 0.13 1 zp zn vdd} {mos pmos 1 0.13 1 zn zp vdd}
@@ -183,9 +190,8 @@ set rows {
         {mos pmos 1 0.13 1 wn wp vdd} {mos pmos 2 0.13 3 wp zn vdd}
         {mos pmos 0.5 0.13 1 wn end vdd} {mos pmos 0.5 0.13 1 wp end vdd}
         {mos pmos 1.5 0.13 2 ckd wn vdd} {mos pmos 2 0.13 3 clkg wn vdd}
-        {mos pmos 2.25 0.13 4 dmy wp vdd}
-        {mos pmos 1 0.13 1 g1 gclk vdd} {mos pmos 1.5 0.13 2 g2 g1 vdd}
-        {mos pmos 2 0.13 2 gb g2 vdd} {mos pmos 2.5 0.13 4 ck gb vdd}}}}
+        {mos pmos 2.25 0.13 4 dmy wp vdd}}}}
+    {nmos {vss 1.6 {{res 0.5 9.38 16 dr vss} {res 0.5 10.89 4 xp vb} {res 0.5 10.89 4 xn vb}}}}
 }
 
 
@@ -223,7 +229,7 @@ load d2s
 
 # one row's devices and taps at y_row; returns its pins and height
 proc place_row {row} {
-    global x_cursor y_row pins_down pins_up
+    global x_cursor y_row pins_down pins_up tap_net
     set type [lindex $row 0]
     set pins_down {}
     set pins_up {}
@@ -290,7 +296,6 @@ foreach net $spine_nets {
 }
 dict set preferred ckd [expr {$x_right - 1.0}]
 dict set preferred ck [expr {$x_right}]
-dict set preferred vss [expr {([dict get $preferred vb] + [dict get $preferred ens])/2}]
 set slot_count [expr {int(($x_right + 2.0)/$spine_pitch)}]
 set taken {}
 set spine_x {}
@@ -300,6 +305,8 @@ set quiet {xp xn yp yn zp zn wn wp vb}
 set first [concat {ck ckd gclk g1} $quiet {vss ens vdd}]
 set order [concat $first [lmap net $spine_nets {if {$net in $first} continue; set net}]]
 foreach net $order {
+    # vss next to vb, since vb's filter capacitor reaches both
+    if {$net eq "vss"} {dict set preferred vss [expr {[dict get $spine_x vb] + 2*$spine_pitch}]}
     set want [expr {round([dict get $preferred $net]/$spine_pitch)}]
     set reach [expr {$net in $quiet ? 2 : 1}]
     for {set d 0} {$d < 2*$slot_count} {incr d} {
@@ -359,24 +366,26 @@ foreach band $bands {
 # second pass: the rows at their heights
 set dry 0
 set y_bar 1.0
-set y_top [expr {$y_bar + 0.6}]
+set y_top [expr {$y_bar + 0.4}]
 set band_y {}
 set bands {}
 set below_up {}
 for {set i 0} {$i < $count_rows} {incr i} {
-    set y_lower [expr {$y_top + 0.6}]
-    set y_upper [expr {$y_lower + [lindex $band_size [expr {2*$i}]]*$track_pitch + 0.6}]
-    set y_row [expr {$y_upper + [lindex $band_size [expr {2*$i + 1}]]*$track_pitch + 1.2}]
+    # A gate stub ending on the lower band and a drain stub ending on the upper one can share a
+    # column, so the two bands stand 0.6 um apart to keep their Metal2 spaced.
+    set y_lower [expr {$y_top + 0.1}]
+    set y_upper [expr {$y_lower + [lindex $band_size [expr {2*$i}]]*$track_pitch + 0.08}]
+    set y_row [expr {$y_upper + [lindex $band_size [expr {2*$i + 1}]]*$track_pitch + 0.6}]
     lassign [place_row [lindex $rows $i]] down up height
     lappend band_y [expr {$y_lower + 0.3}] [expr {$y_upper + 0.3}]
     lappend bands $below_up $down
     set below_up $up
     set y_top [expr {$y_row + $height}]
 }
-set y_lower [expr {$y_top + 0.6}]
+set y_lower [expr {$y_top + 0.1}]
 lappend band_y [expr {$y_lower + 0.3}] 0
 lappend bands $below_up {}
-set y_top [expr {$y_lower + [lindex $band_size end-1]*$track_pitch + 0.6}]
+set y_top [expr {$y_lower + [lindex $band_size end-1]*$track_pitch + 0.2}]
 set spine_span {}
 
 # a band of tracks: every pin's stub meets its net's track, and a track with a spine meets it
