@@ -452,24 +452,27 @@ proc reach {net y} {
     dict set spine_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
 
-# the coupling capacitors side by side, each reaching outwards from its spine, as low as both spines allow
+# The coupling capacitors stand side by side, each reaching outwards and down from the lower end of its
+# spine, which meets the plate at its top. ckp leaves XC1's lower edge straight to the left, and ckn
+# goes up and over XC1. The macro centres the vco's outputs under these two labels, which it can only
+# do while they stay low in the cell.
 lassign [dict get $spine_span xp] low_p high_p
 lassign [dict get $spine_span xn] low_n high_n
 set cap_size 7
-set cap_y [expr {max($low_p, $low_n) + 0.5}]
-set mid [expr {$cap_y + $cap_size/2.0 + 0.6}]
+set y_via [expr {max($low_p, $low_n) + 0.5}]
+set cap_y [expr {$y_via - $cap_size - 0.75}]
 set outward [expr {[dict get $spine_x xp] < [dict get $spine_x xn] ? {xp xn} : {xn xp}}]
 foreach net $outward side {left right} {
     set x [dict get $spine_x $net]
     mim [expr {$side eq "left" ? $x - $cap_size - 0.6 : $x - 0.6}] $cap_y $cap_size
-    via4 $x $mid
-    reach $net $mid
+    via4 $x $y_via
+    reach $net $y_via
 }
 
-# ckp straight out to the left edge, ckn up and over XC1
 set x_p [dict get $spine_x xp]
 set x_n [dict get $spine_x xn]
-rect metal6 0 [expr {$mid - 1.0}] [expr {$x_p - 1.0}] [expr {$mid + 1.0}]
+set y_ckp [expr {$cap_y + 1.8}]
+rect metal6 0 [expr {$y_ckp - 1.0}] [expr {$x_p - 1.0}] [expr {$y_ckp + 1.0}]
 set y_ckn [expr {$cap_y + $cap_size + 0.8 + 1.64 + 1.0}]
 rect metal6 [expr {$x_n - 1.0}] [expr {$cap_y + 2.0}] [expr {$x_n + 1.0}] [expr {$y_ckn + 1.0}]
 rect metal6 0 [expr {$y_ckn - 1.0}] [expr {$x_n + 1.0}] [expr {$y_ckn + 1.0}]
@@ -488,6 +491,18 @@ reach vb [expr {$cap_y3 + 6.2 + 2.3}]
 # the en delay's capacitor over the lower rows, its plate over vss
 set x_ens [dict get $spine_x ens]
 set cap_x [expr {($x_ens + $x_vss)/2 - 8.1}]
+
+# The macro takes en and clk_en from their labels to the vss edge on Metal5, straight over the lower
+# rows, so the plate is moved clear of both spines (M5.f asks 0.6 um beside a wide plate).
+foreach net {en clk_en} {
+    set x [dict get $spine_x $net]
+    if {$x > $cap_x - 0.9 && $x < $cap_x + 17.1} {
+        set cap_x [expr {$x > $cap_x + 8.1 ? $x - 17.1 : $x + 0.9}]
+    }
+}
+if {$x_vss < $cap_x + 0.5 || $x_vss > $cap_x + 15.7 || $x_ens < $cap_x + 1.9 || $x_ens > $cap_x + 14.3} {
+    error "d2s: the en delay's capacitor misses the vss or ens spine"
+}
 set cap_yd [expr {$y_bar + 1.6}]
 mim $cap_x $cap_yd 15
 via4 $x_vss [expr {$cap_yd + 8.1}]
@@ -517,7 +532,7 @@ foreach {net y} [list vss [expr {$y_bar/2}] vdd [expr {$y_vdd + 0.5}]] {
     label $net c metal4
     port make
 }
-foreach {net y} [list ckp $mid ckn $y_ckn] {
+foreach {net y} [list ckp $y_ckp ckn $y_ckn] {
     box_um 0.2 [expr {$y - 0.5}] 1.2 [expr {$y + 0.5}]
     label $net c metal6
     port make

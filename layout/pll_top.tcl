@@ -444,8 +444,10 @@ set x_buf [expr {$win_right - 48.0}]
 set y_buf [expr {$d2s_top + 1.0}]
 row $x_buf $y_buf {xb0 sg13g2_buf_16 xb1 sg13g2_buf_16 xb2 sg13g2_buf_16 xb3 sg13g2_buf_16}
 lassign [pin d2s ck] x y
+lassign [dict get $kit_pins xb0.A] x_first
 lassign [dict get $kit_pins xb3.A] x_last y_a
 path [list $x $y metal4 $x $y_a metal3 $x_last $y_a]
+segment metal3 $x_first $y_a $x $y_a
 stack $x $y_a metal4 metal3
 foreach k {0 1 2 3} {
     lassign [dict get $kit_pins xb$k.A] x y
