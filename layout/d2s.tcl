@@ -22,7 +22,7 @@ set pins_up {}
 set count 0
 set dry 1
 
-# one transistor as a row of fingers; a finger on the row's tap net is strapped to the tap in Metal1
+# one transistor as a row of fingers, those on the row's tap net strapped to the tap in Metal1
 proc mos {type w l nf drain gate source} {
     global x_cursor y_row pins_down pins_up count
     # the generator spaces long gates wider

@@ -94,3 +94,73 @@ no longer sets clkg at all, and the bench's clkg-high cases no longer force what
 
 Fix: not made here. The bench must force wn (the node that clkg now follows) in place of zn, and
 only once end has fallen. benches/gate.sp belongs to the loop's configuration and is left as it is.
+
+## The area budget, second attempt
+
+The redesign above left the cell at 47.92 x 80 um (3833.6 um2) against the architecture's 3,000 um2.
+Most of its height was Metal3 channel (64 tracks at 0.6 um and 2.4 um of clearance in each of the six
+channels, against 25 um of devices), and its width was set by the converter's rows, which also
+carried the ck driver. The second attempt changed the drawing only. The schematic is unchanged.
+
+| Part | Before | After |
+|------|--------|-------|
+| track pitch | 0.6 um | 0.52 um (Metal3 0.3 um wide, 0.22 um apart) |
+| clearance in a channel | 2.4 um | 0.78 um |
+| fingers on the row's tap net | stub to a vss or vdd track | Metal1 strap to the tap |
+| ck driver (four inverters) | right end of the converter rows | right end of the flip-flop rows, under the lgcp |
+| rows from the bottom | flip-flops, resistors, converter | flip-flops, converter, resistors |
+| XRD | 12 segments of 12.5 um | 16 segments of 9.38 um (150.08 um) |
+
+In a channel the first track now sits 0.4 um above the row below and the last one under the tap of
+the row above, since nothing else in the cell uses Metal3. The two bands of a channel stay 0.6 um
+apart because a gate stub ending on the lower band and a drain stub ending on the upper one may
+share a column. The pitch and clearances alone gave 47.92 x 65.68 um (3147.4 um2). Moving the ck
+driver took the widest row from 46.8 to 40.9 um, and the cell to 41.68 um. The spines then fill
+almost every slot, so they stand further from their pins and the channels need 67 tracks. With the
+resistors on top, xp and xn reach stage 1 across one row instead of across the resistor row. The
+lgcp stays at the right end of the converter's N row, so GCLK crosses only the flip-flops' P row.
+XRD's 150.08 um matches the schematic's 150 um in LVS.
+
+| Net | Wiring before | Wiring after |
+|-----|---------------|--------------|
+| xp, xn | 12.1, 12.9 fF | 14.9, 13.8 fF |
+| GCLK | 5.6 fF | 6.1 fF |
+| clkg | 36.9 fF | 44.3 fF |
+| ck | 15.3 fF | 10.7 fF |
+
+Result, `signoff run signoff/d2s.toml` at commit d8ff622:
+
+| Corner | ck duty | ckd duty |
+|--------|---------|----------|
+| tt | 50.66 % | 50.87 % |
+| ss_hot | 51.15 % | 51.76 % |
+| ff_cold | 47.55 % | 49.01 % |
+
+The cell is 41.68 x 68.28 um (2845.9 um2), within the budget. DRC, LVS and the planted fault pass.
+The verdict stays SIGNOFF FAIL only because `signoff/pending` still lists d2s:spec:d2s_area, which
+now excuses nothing. With that row removed (tried on a scratch copy) the verdict is SIGNOFF PASS.
+
+## The macro's wiring after the smaller d2s
+
+Seen: with the new cell, `signoff run signoff/pll_top.toml` failed DRC (M3.d at two buffer inputs,
+M5.f beside d2s) and LVS (ckp shorted to ckn).
+
+Cause: `layout/pll_top.tcl` reads d2s's labels but relied on three features of the old drawing.
+
+- It ran ck on Metal3 from the ck pin to the last buffer, which reaches every buffer only while ck
+  is labelled left of the first one. The ck spine now ends low in the cell, so the label falls
+  between the buffers and xb0 and xb1 were left open.
+- It takes en and clk_en from their labels to d2s's vss edge on Metal5, straight over the lower
+  rows. clk_en's strip came 0.59 um from the plate of the en delay's capacitor.
+- It centres the vco's ckp and ckn spines under d2s's ckp and ckn labels and jogs them apart on one
+  Metal3 track. The vco cannot be placed left of x = 170.5 um, where its decoupling MIM meets the
+  filter's sheet, so the labels' mean must lie at most 39.8 um into d2s. With the coupling capacitors higher in
+  the cell it was 46.2 um, the vco stopped 6.4 um short of the centre, and the two jogs overlapped.
+
+Fix: in `layout/pll_top.tcl` one Metal3 segment joins the first buffer's input to the ck riser. In
+`layout/d2s.tcl` the en delay's capacitor moves until it is 0.9 um clear of the en and clk_en spines,
+and the coupling capacitors hang below the lower ends of their spines with ckp leaving along XC1's
+lower edge. The labels' mean is 37.3 um (38.3 um before the change), and the vco is centred again,
+at x = 172.98 um (172.02 um before). Note that ckn must stay above ckp in the cell, in the order of the vco's spines, or the
+jogs cross again. `signoff run signoff/pll_top.toml` at commit d8ff622 then gives SIGNOFF PASS
+(standby 7.97 uW at tt, 166,501 um2).
