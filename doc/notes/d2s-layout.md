@@ -92,8 +92,9 @@ q2, so the lgcp latch passes q2 = 1 before clkg rises. Before the change clkg wa
 inverter and rose first. In standby (end low) stage 3 is footed and wn is held high, so forcing zn
 no longer sets clkg at all, and the bench's clkg-high cases no longer force what they name.
 
-Fix: not made here. The bench must force wn (the node that clkg now follows) in place of zn, and
-only once end has fallen. benches/gate.sp belongs to the loop's configuration and is left as it is.
+Fix: `benches/gate.sp` forces wn, the node that clkg's driver now follows, in place of zn. The
+gate bench, which simulates the extracted d2s, then met gate_pulse and gate_power_up at every
+corner in the CI run of b6afaef.
 
 ## The area budget, second attempt
 
