@@ -30,7 +30,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The window is where up and dn match within 10 % and the replica holds the swing within
        5 %, declared once in ``analog/window.spice``.
      - ``pump`` bench (match and swing at vwlo and vwhi), ``osc`` bench (swing)
-     - met: over 30 seeds at tt up/dn match ≤ 9.7 % and swing ≤ 0.56 % at both window ends with the vco's extracted bias generator (pump bench, CI run of 2dc576b); swing ≤ 0.37 % over 18 conditions of 8 bands (osc bench, schematic, CI run of a7faa78)
+     - met: over 30 seeds at tt up/dn match ≤ 8.5 % and swing ≤ 0.76 % at both window ends on the extraction of the pump, the pfd and the vco's bias generator (pump bench, CI run of efd7768); swing ≤ 0.37 % over 18 conditions of 8 bands (osc bench, schematic, CI run of a7faa78)
    * - D2
      - Range and overlap at ss_hot against ff_cold, with an extracted ring at 0.45 to 0.8 of its
        schematic, need about 7:1 in all.
@@ -38,7 +38,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Each band spans at least 1.35:1 across the window, the schematic carries wire loads, and the
        band plan is re-centred after extraction.
      - ``osc`` rows range_low, range_high, band_overlap at 18 conditions a corner
-     - met on the extraction at 18 conditions a corner without re-centring the bands: range_low 370.5 MHz, range_high 1671.5 MHz, overlap ≥ 46.9 % (osc bench, CI run of 2dc576b; schematic: 425.7 MHz, 1795.0 MHz, ≥ 49.1 %); the extracted ring runs at 0.87 to 0.95 of the schematic with its wire loads in bands 0 and 7 (vco bench, ``signoff run signoff/vco.toml``, doc/notes/vco-layout.md)
+     - met on the extraction at 18 conditions a corner without re-centring the bands: range_low 366.6 MHz, range_high 1654.6 MHz, overlap ≥ 46.8 % (osc bench, CI run of efd7768 with every leaf drawn; schematic: 425.7 MHz, 1795.0 MHz, ≥ 49.1 %); the extracted ring runs at 0.87 to 0.95 of the schematic with its wire loads in bands 0 and 7 (vco bench, ``signoff run signoff/vco.toml``, doc/notes/vco-layout.md)
    * - D3
      - With hold = 1 only the filter was held, so the PFD kept pumping 5 to 40 uA into the preset
        and biased band search.
@@ -110,13 +110,13 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - medium
      - Kvco times the ripple at most 2 MHz, C2 of C1/20 to C1/10.
      - rows ``spur`` and ``tie``; the loop bench prints the ripple
-     - met: spur ≤ −64.4 dBc, TIE ≤ 3.0 ps, ripple ≤ 0.75 mV at three corners on the extraction (loop bench, CI run of 2dc576b)
+     - met: spur ≤ −71.0 dBc, TIE ≤ 5.7 ps, ripple ≤ 0.53 mV at three corners on the extraction of every leaf (loop bench, CI run of efd7768)
    * - D14
      - Pump, R and bias noise flow all the time, 5 to 12 ps together against the 3 ps budgeted.
      - high
      - Budget per source, bias amplifier noise bounded.
      - ``jitter`` bench with each source's share
-     - met for the row: shares at ss_hot ring 6.81, R 4.11, bias 2.42, pump 0.88 ps, total 8.36 ps on the extraction (jitter bench, CI run of 2dc576b, estimate); the ring is above the 6 ps of this budget (``ring-jitter-share``), R within its 5 ps
+     - met for the row: shares at ss_hot ring 6.91, R 4.07, bias 2.37, pump 0.57 ps, total 8.38 ps on the extraction (jitter bench, CI run of efd7768, estimate); the ring is above the 6 ps of this budget (``ring-jitter-share``), R within its 5 ps
    * - D15
      - The locked transistor loop needs about 0.5 M steps a corner, within 20 minutes only at
        2.4 ms a step.
@@ -124,7 +124,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Step cost measured first; lock shortened only by the preset, never by the step.
      - the loop bench prints steps, seconds and step cost; ``.ci/run`` prints the sign-off's
        CPU-minutes and wall time
-     - met in time: the full acquisition at tt took 1065 s (82,503 steps at 12.9 ms) and the two runs 997 s and 917 s at ss_hot and ff_cold, each within 20 minutes, on the vco's extraction (CI run of 2dc576b); the cost of a step is still above 2.4 ms. Before: 23.3 ms a step and 38 min at tt on the schematic (CI run of 819b513)
+     - met in time: the full acquisition at tt took 1456 s (92,568 steps at 15.7 ms) and the two runs 1216 s and 1146 s at ss_hot and ff_cold, each within the specification's 30 minutes a corner, on every leaf's extraction (CI run of efd7768); the cost of a step is still above 2.4 ms. Before: 23.3 ms a step and 38 min at tt on the schematic (CI run of 819b513)
    * - S1
      - A near-edge flag restarts band search forever when no better band exists.
      - medium
@@ -156,7 +156,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Jitter bench before layout; bias generator to at most 8 nV/√Hz white and 20 nV/√Hz at
        1 MHz within 3 mW; fn as high as the bandwidth row allows.
      - ``jitter`` bench at three corners with each source's share; ``bias_noise`` bench
-     - met for the row: jitter 5.8 / 8.4 / 3.5 ps at tt / ss_hot / ff_cold on the extraction (jitter bench, CI run of 2dc576b, estimate); bias white noise 9.77 nV/√Hz at ss_hot against 8 on the extraction (bias_noise bench, ``signoff sim`` at 2dc576b) (``bias-noise``), ring share over its 4 ps (``ring-jitter-share``)
+     - met for the row: jitter 5.8 / 8.4 / 3.5 ps at tt / ss_hot / ff_cold on the extraction (jitter bench, CI run of efd7768, estimate); bias white noise 9.77 nV/√Hz at ss_hot against 8 on the extraction (bias_noise bench, ``signoff sim`` at 2dc576b) (``bias-noise``), ring share over its 4 ps (``ring-jitter-share``)
    * - R2
      - At 16.4 to 17.7 ms a step the sign-off comes to about 390 CPU-minutes with the benches
        still to come, so CI on a 2-core machine passes its 120 minutes.
@@ -164,7 +164,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - Whole sign-off within 200 CPU-minutes and 45 minutes on 8 cores; step cost halved; every
        run only as long as its figures need.
      - ``.ci/run`` prints the sign-off's CPU-minutes; the loop bench prints its step cost
-     - met in wall time, missed in CPU-minutes after five recorded attempts: the sign-off took 229.9 CPU-minutes and 37.1 min on 8 cores with the vco's extraction in every bench that holds it, and ``.ci/run`` 39.7 min (CI run of 2dc576b); before it 367.0 and 53.9 in the CI run of a7faa78 and 345.4 and 58.3 in that of ceb9c92 (doc/notes/run-time-budget.md); ``R2-signoff-budget``
+     - met in wall time, missed in CPU-minutes after five recorded attempts: the sign-off took 272.9 CPU-minutes and 44.8 min on 8 cores with every leaf's extraction in every bench that holds it, and ``.ci/run`` 47.9 min (CI run of efd7768); 229.9 and 37.1 with the vco's extraction alone (CI run of 2dc576b); before it 367.0 and 53.9 in the CI run of a7faa78 and 345.4 and 58.3 in that of ceb9c92 (doc/notes/run-time-budget.md); ``R2-signoff-budget``
    * - R3
      - The loop and pump benches were driven by ideal 10 ps and 30 ps pulses that the macro never
        sees.
@@ -214,7 +214,7 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - Icp 20 to 30 uA, C1 and C2 scaled up and R down to keep fn and zeta.
      - ``jitter`` bench, share ``rj_r_ps`` at most 4 ps at every corner
-     - partly met: Icp 26.6 µA at the tt lock point (17.6 to 51.1 µA over corners), R 1.93 kΩ, C1 140 pF, C2 7.24 pF, MIM 97,600 µm²; resistor share 2.9 / 4.1 / 1.7 ps on the extraction, over 4 at ss_hot (jitter bench, CI run of 2dc576b, estimate); the jitter row is met; ``R9-resistor-share``
+     - partly met: Icp 27.0 µA at the tt lock point (17.9 to 51.8 µA over corners), R 1.93 kΩ, C1 140 pF, C2 7.29 pF, MIM 97,600 µm²; resistor share 2.9 / 4.1 / 1.7 ps on the extraction, over 4 at ss_hot (jitter bench, CI run of efd7768, estimate); the jitter row is met; ``R9-resistor-share``
    * - R10
      - Ten reference cycles on transistors started in lock cannot give the loop rows: the divider
        has no reset and a 0.3 % frequency error still leaves 79 ps after 0.5 us.

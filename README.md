@@ -5,9 +5,9 @@ rollingrate is a per-tile clock PLL for the compute tiles of a many-core acceler
 64 MHz steps (N = 8..15), from 1.14 to 1.26 V and −40 to 125 °C. Its oscillator is a self-biased
 (Maneatis) ring of symmetric-load differential cells with a replica-feedback bias. The differential
 charge pump takes its current from the same Vbn, so the loop gain follows N only a little: over
-N = 8..15 the model's bandwidth spans 2.67 to 3.09 MHz at tt, 2.00 to 2.19 MHz at ss_hot and 3.60
-to 4.32 MHz at ff_cold, at most 1.20 to 1 within a corner, while it spreads 2.2 to 1 over the
-corners (model bench, fitted from the extraction, CI run of b6afaef). Eight bands, chosen by a band
+N = 8..15 the model's bandwidth spans 2.67 to 3.10 MHz at tt, 2.01 to 2.19 MHz at ss_hot and 3.61
+to 4.33 MHz at ff_cold, at most 1.20 to 1 within a corner, while it spreads 2.2 to 1 over the
+corners (model bench, fitted from the extraction, CI run of efd7768). Eight bands, chosen by a band
 search with the filter held at a preset, cover the range at every corner.
 
 The whole analog loop is on transistors, with the drawn vco's extraction in it, and locks at
@@ -61,7 +61,7 @@ The control window is declared once, in `analog/window.spice`. The bias generato
 itself to the ring's loads as vbp and sets vbn with its replica, and the pump runs at three times
 the current of the first cut (about 25 µA at vpre at tt) into a filter of R 1.93 kΩ, C1 140 pF and
 C2 7.2 pF. Every ring device is four parallel copies of the first cut's (6 dB less phase noise at
-the same frequencies; the drawn vco draws 6.6 mW at the tt lock point, ring and bias generator
+the same frequencies; the drawn vco draws 6.7 mW at the tt lock point, ring and bias generator
 together), and the divider's 2/3 cells keep two TSPC flip-flops and a latch each.
 The model is in `model/` (its page is `model/README.md`), and the search and lock timing that it
 shares with the logic is declared in `rtl/rr_timing.svh`. The logic's manual, with its blocks,
@@ -72,11 +72,11 @@ sequence and register table, is `rtl/README.md`.
 Every drawn leaf is simulated from its capacitance-only extraction in every bench that holds it
 (kind "extraction" below), with the macro's extracted top wires. The
 other kinds are a figure of the fitted model, an RTL simulation, the routed logic's reports, or an
-estimate, as the table says. The figures come from the sign-off run of commit b6afaef that
-`.ci/run` made on a clean clone on 2026-12-23 (`signoff run signoff/rollingrate.toml`: 38.8 min
-and 238.2 CPU-minutes on 8 cores, the whole of `.ci/run` 41.8 min), which ended in SIGNOFF OPEN
-(logic_failures missed and pending, every other row met), and from `signoff run signoff/NAME.toml`
-of each drawn block beside it (SIGNOFF PASS for all but d2s, which is OPEN on its area). "Worst" is
+estimate, as the table says. The figures come from the sign-off run of commit efd7768 that
+`.ci/run` made on a clean clone on 2026-12-23 (`signoff run signoff/rollingrate.toml`: 44.8 min
+and 272.9 CPU-minutes on 8 cores, the whole of `.ci/run` 47.9 min), which ended in SIGNOFF PASS,
+and from `signoff run signoff/NAME.toml` of each drawn block beside it (SIGNOFF PASS for every
+one). "Worst" is
 over the corners tt, ss_hot and ff_cold, and the oscillator
 rows over 1.14/1.26 V and −40/27/125 °C at each. The loop ran a full acquisition at tt (from vpre in
 the band of the model's band search) and the specification's two runs (the model's settling run,
@@ -85,57 +85,57 @@ and 100 fF on fdiv. `doc/datasheet.md` gives every corner.
 
 | row | limit | worst | where | bench, kind |
 |---|---|---|---|---|
-| range_low | ≤ 512 MHz | 367.1 MHz | ff_cold, 125 °C, 1.26 V | osc, extraction |
-| range_high | ≥ 960 MHz | 1656.6 MHz | ss_hot, 27 °C, 1.14 V | osc, extraction |
+| range_low | ≤ 512 MHz | 366.6 MHz | ff_cold, 125 °C, 1.26 V | osc, extraction |
+| range_high | ≥ 960 MHz | 1654.6 MHz | ss_hot, 27 °C, 1.14 V | osc, extraction |
 | band_overlap | ≥ 10 % | 46.8 % | ff_cold, 125 °C, 1.26 V | osc, extraction |
 | lock_typical, lock_corners | 1 | 1 at every corner | all | loop, extraction |
-| spur (stretch −35) | ≤ −32 dBc | −65.2 dBc | ff_cold | loop, extraction |
-| tie | ≤ 20 ps p-p | 3.9 ps | ff_cold | loop, extraction |
-| static_phase | ≤ 150 ps | 53.7 ps | ss_hot | loop, extraction |
-| power | ≤ 14 mW, tt | 11.32 mW | tt | loop, extraction |
+| spur (stretch −35) | ≤ −32 dBc | −71.0 dBc | tt | loop, extraction |
+| tie | ≤ 20 ps p-p | 5.7 ps | ff_cold | loop, extraction |
+| static_phase | ≤ 150 ps | 53.1 ps | ss_hot | loop, extraction |
+| power | ≤ 14 mW, tt | 11.31 mW | tt | loop, extraction |
 | pump_offset | ≤ 150 ps, 30 seeds | 38.6 ps | tt | pump, extraction |
-| bw_low, bw_high | 1.5–5 MHz | 2.00 to 4.32 MHz | ss_hot, ff_cold | model, fitted from the extraction |
+| bw_low, bw_high | 1.5–5 MHz | 2.01 to 4.33 MHz | ss_hot, ff_cold | model, fitted from the extraction |
 | peaking | ≤ 3 dB | 1.97 dB | ss_hot | model, fitted from the extraction |
 | hop_settle | ≤ 3 µs | 1.11 µs | ss_hot | model, fitted from the extraction |
 | band_hop (stretch) | ≤ 8 µs | 1.76 µs | all | model, fitted from the extraction |
-| agree_phase, agree_freq | ≤ 20 % | 6.69 %, 1.64 % | ss_hot | agree, model against the extraction |
-| jitter | ≤ 12 ps rms | 8.2 ps (5.8 at tt, 3.5 at ff_cold) | ss_hot | jitter, estimate on the extraction |
-| gain_split (own row, V9) | ≤ 5 % | 0.21 % | ss_hot | jitter, extraction |
-| logic_failures, logic_hops, logic_refstop | 0, ≥ 14, 1 | **2** (missed, pending), 14, 1 | tt | logic, RTL around the model |
+| agree_phase, agree_freq | ≤ 20 % | 6.74 %, 1.59 % | ss_hot | agree, model against the extraction |
+| jitter | ≤ 12 ps rms | 8.4 ps (5.8 at tt, 3.5 at ff_cold) | ss_hot | jitter, estimate on the extraction |
+| gain_split (own row, V9) | ≤ 5 % | 0.22 % | ss_hot | jitter, extraction |
+| logic_failures, logic_hops, logic_refstop | 0, ≥ 14, 1 | 0, 14, 1 | tt | logic, RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | | logic, RTL |
 | hold_drift (own row, D3) | ≤ 5 mV | 0.067 mV | ff_cold | hold, extraction |
 | div_count (own row, D12) | 0 miscounts | 0 | all | divck, extraction |
 | div_hops (own row, R11) | 0 wrong-way periods | 0 over the 14 adjacent changes | all | divhop, extraction |
-| gate_pulse (own row, D6, S3, V7) | ≥ 45 % | 46.6 % | tt | gate, extraction |
+| gate_pulse (own row, D6, S3, V7) | ≥ 45 % | 45.8 % | tt | gate, extraction |
 | gate_power_up (own row, V7) | 0 pulses | 0 | all | gate, extraction |
 | standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 8.38 µW (9.32 at ff_cold) | tt | standby, extraction |
 | release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.093 edge | ss_hot | release, extraction |
 | win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 46.2, 33.4 to 40.4 mV | all | win, extraction |
 | win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 17.3 µW, 0.064 fC | ff_cold, ss_hot | win, extraction |
 | firmware_failures, firmware_ratios | 0, ≥ 8 | 0, 8 | tt | firmware, RTL around the model |
-| flow_setup, flow_hold | ≥ 0 ns | 0.0958 ns, 0.0548 ns | slow and fast Liberty | flow, routed logic |
+| flow_setup, flow_hold | ≥ 0 ns | 0.0882 ns, 0.0764 ns | slow and fast Liberty | flow, routed logic |
 | flow_drc, flow_lvs | 0, 0 | 0, 0 | | flow, routed logic |
 | vco_fmax (own row, `signoff/vco.toml`) | ≥ 960 MHz | 1724.2 MHz | ss_hot | vco, extraction |
 | the leaves' own rows (`signoff/NAME.toml`: pfd, cp, lf, d2s, div, win) | the datasheet's Layout section | met at every corner | all | leaf benches, extraction |
-| d2s_area (architecture's budget) | ≤ 3000 µm² | 3834 µm² (missed) | | d2s, layout |
+| d2s_area (architecture's budget) | ≤ 3000 µm² | 2846 µm² | | d2s, layout |
 | pll_top_area, standby_power of the extracted macro (`signoff/pll_top.toml`) | ≤ 170000 µm², ≤ 10 µW | 166501 µm², 7.97 µW | tt | pll_top, layout and extraction |
 | vco_area (stretch) | ≤ 12000 µm² | 28633 µm² (missed) | | vco, layout |
 
 The planted faults of the models configuration are caught by pump_offset (the pump's tail widened
-in schematic and drawing) and peaking (C1 drawn at C2's size); the third (the watchdog raising hold
-together with closing the gate) cannot catch while logic_failures fails without it. Each drawn block
-catches its planted layout fault by LVS. The run-time budget is met in wall time (38.8 of 45 minutes
-on 8 cores) and missed in CPU-minutes (238.2 against 200), and the architecture's budgets for the
-d2s's area, the vco's area and power, the ring's and the filter resistor's jitter shares and the
-bias generator's noise are missed. All stand in `signoff/pending` with their figures, beside every
-row not built yet. `signoff run --release` was last tried on the clean clone of 2dc576b, before the
-leaves were drawn, and ended in SIGNOFF PASS; it was not run on b6afaef.
+in schematic and drawing), peaking (C1 drawn at C2's size) and logic_failures (the watchdog raising
+hold at the trip, together with closing the gate). Each drawn block catches its planted layout
+fault by LVS. The run-time budget is met in wall time (44.8 of 45 minutes on 8 cores) and missed
+in CPU-minutes (272.9 against 200), and the architecture's budgets for the vco's area and power,
+the ring's and the filter resistor's jitter shares and the bias generator's noise are missed. All
+stand in `signoff/pending` with their figures, beside every row not built yet. `signoff run
+--release` was tried on the clean clone of efd7768 after the CI run and ended in SIGNOFF PASS for
+the models configuration (42.2 min, 253.2 CPU-minutes) and for every drawn block's.
 
 Plots: `doc/plots/tuning.png` (the eight bands at seven points across the window at tt, osc bench
 on the extraction, `make tuning`), `doc/plots/lock.png` (vctrl and the ref-to-fdiv phase from hold
-release at tt, loop bench on the extraction, CI run of b6afaef), `doc/plots/agree.png` (the model
+release at tt, loop bench on the extraction, CI run of efd7768), `doc/plots/agree.png` (the model
 against the transistors on the phase step and the ratio step at ss_hot, agree bench on the
-extraction, CI run of 2dc576b), `doc/plots/lock_behav.png` (the behavioural reference deck),
+extraction, CI run of efd7768), `doc/plots/lock_behav.png` (the behavioural reference deck),
 `doc/plots/gate.png` (the clock gate opening and closing, gate bench, schematic),
 `doc/plots/phase_noise.png` (output phase noise by source at tt, jitter bench on the extraction,
 estimate, `make phase-noise`), `doc/plots/vco_layout.png` (the drawn vco, `make layout-png`), `doc/plots/macro_layout.png` (the assembled macro, `make macro-png`) and
@@ -175,10 +175,10 @@ KLayout (and `PYTHON_EXE`, a Python with its `klayout` module), OpenROAD with it
 `FLOW_HOME`, Icarus, Verilator, Yosys (with `read_slang`), gcc and the IHP SG13G2 kit under
 `PDK_ROOT`. `signoff run signoff/rollingrate.toml` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-(`signoff/pending`), which CI prints. At b6afaef the models configuration ends in SIGNOFF OPEN
-(logic_failures), d2s's in SIGNOFF OPEN (its area) and every other drawn block's in SIGNOFF PASS,
-and the pending list also holds the architecture's budgets that are missed and the work not built yet. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI
-into the project's venv (build/venv), which every make target that runs Python makes where it is
+(`signoff/pending`), which CI prints. At efd7768 the models configuration and every drawn block's
+end in SIGNOFF PASS, and the pending list holds the architecture's budgets that are missed and the
+work not built yet. The Python packages (numpy, matplotlib, pytest, cocotb) come from PyPI into the
+project's venv (build/venv), which every make target that runs Python makes where it is
 missing, so `make loop` and `make test` each do their own set-up on a fresh machine (with
 python3-venv installed).
 

@@ -6,7 +6,7 @@ with fref = 64 MHz and fout = N·fref for N = 8..15 (512–960 MHz), from 1.14 t
 bench that holds it, and the top's own wires are the wire loads that the assembled macro's
 extraction gives. A transistor figure is therefore marked "extraction", and kit cells are
 simulated from the kit's netlists. Unless a row says otherwise, a figure comes from the sign-off
-run of commit b6afaef that `.ci/run` made on a clean clone on 2026-12-23 (`signoff run
+run of commit efd7768 that `.ci/run` made on a clean clone on 2026-12-23 (`signoff run
 signoff/rollingrate.toml`, called "the CI run" below), or, for a drawn block alone, from `signoff
 run signoff/NAME.toml` in the same CI run. Each figure names its bench and says whether it is a
 transistor simulation, a figure of the fitted model, an RTL simulation, the routed logic's reports,
@@ -54,7 +54,7 @@ copy of en delayed inside `d2s` by 120 to 190 ns over the corners (estimate from
 `d2s` alone), so en must stay low at least 200 ns for the gate to be cleared in both phases of the
 stopped clock. The converter wakes within about 25 ns of en (five time constants of its input
 coupling), and clk_en may open 40 ns after en at the earliest. The gate bench's power-up case
-opens it 60 ns after en with no pulse before and none under 46.3 % of the period after.
+opens it 60 ns after en with no pulse before and none under 45.8 % of the period after.
 
 | en = 0, hold = 1, ref at 64 MHz | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ half an fdiv edge (release bench, extraction, CI run; `doc/notes/lf-release-sett
 
 | release of en | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| vctrl − vpre at 432 cycles | 0.10 mV | 0.87 mV | 0.006 mV | release |
+| vctrl − vpre at 432 cycles | 0.15 mV | 0.96 mV | 0.004 mV | release |
 | error of the first count (row release_count: ≤ 0.5 edge) | 0.012 edge | 0.093 edge | 0.0005 edge | release |
 | first count start within 0.5 edge | 224 cycles | 312 cycles | 160 cycles | release |
 
@@ -90,8 +90,8 @@ frequency.
 
 | quantity | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| vco supply (ring and bias generator) at the N = 15 lock point, converter on its own supply | 6.62 mW | 5.78 mW | 7.99 mW | jitter, extraction |
-| highest ring frequency (band 7, window's fast end) | 2377.0 MHz | 1705.8 MHz | 3450.7 MHz | divck, extraction |
+| vco supply (ring and bias generator) at the N = 15 lock point, converter on its own supply | 6.70 mW | 5.86 mW | 8.09 mW | jitter, extraction |
+| highest ring frequency (band 7, window's fast end) | 2354.6 MHz | 1689.3 MHz | 3420.0 MHz | divck, extraction |
 
 ### Drawn vco
 
@@ -117,8 +117,6 @@ across the block's width to its spine.
 
 ## Loop
 
-The tables of this section, but for the rows of the specification that the previous table repeats, are from the CI run of 2dc576b, before every leaf was drawn, and were not refreshed from the CI run of b6afaef.
-
 The loop values are the ones that the model bench measured in the CI run by simulating each block
 at the corner (an AC run of `lf`, operating points of `cp` with the vco's bias generator, a transient
 of `pfd` driving `cp` through kit inverters, and the vco's bands). The lock point at 960 MHz comes
@@ -127,12 +125,12 @@ from the jitter bench's own ring transients in the same run. Both hold the vco's
 | quantity | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
 | Icp at vpre | 25.2 µA | 16.4 µA | 43.9 µA | model (fit) |
-| Icp at the N = 15 lock point | 26.6 µA | 17.6 µA | 51.1 µA | jitter |
+| Icp at the N = 15 lock point | 27.0 µA | 17.9 µA | 51.8 µA | jitter |
 | R | 1.93 kΩ | 2.16 kΩ | 1.73 kΩ | model (fit) |
-| C1, C2 | 139.9, 7.24 pF | 153.9, 7.97 pF | 126.0, 6.52 pF | model (fit) |
-| PFD reset pulse with the pump as load | 198 ps | 245 ps | 157 ps | model (fit) |
-| bias tracking lag | 0.89 ns | 1.26 ns | 0.66 ns | model (fit) |
-| N = 15: band, lock vctrl, Kvco | 3, 0.379 V, 3.40 GHz/V | 5, 0.357 V, 3.37 GHz/V | 1, 0.373 V, 2.84 GHz/V | jitter |
+| C1, C2 | 140.2, 7.29 pF | 154.2, 8.02 pF | 126.3, 6.57 pF | model (fit) |
+| PFD reset pulse with the pump as load | 119 ps | 96 ps | 102 ps | model (fit) |
+| bias tracking lag | 0.93 ns | 1.26 ns | 0.66 ns | model (fit) |
+| N = 15: band, lock vctrl, Kvco | 3, 0.376 V, 3.37 GHz/V | 5, 0.354 V, 3.34 GHz/V | 1, 0.369 V, 2.81 GHz/V | jitter |
 
 The filter is rppd and cap_cmim, both capacitors returned to VDD: C1 is 232 and C2 is 12 units of
 20 × 20 µm (97,600 µm² of MIM, `analog/lf.sch`). The control window runs from 0.20·VDD (fast end) to
@@ -149,59 +147,55 @@ more than 30 minutes, it makes the specification's two runs: the model's settlin
 corner, then the transistor loop started in lock in the model's band, 250 ps of phase error
 corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-run.md`).
 
-In this table the rows that the specification, the models configuration or a review names are
-from the CI run of b6afaef. The band, lock and settling times, start phase, vctrl ripple, time
-steps and the osc rows per corner are from the CI run of 2dc576b and were not refreshed.
-
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | band (the model's band search at the corner) | | 3 | 5 | 1 | loop |
-| model's settling run: lock / settled after release | | 0.99 / 1.14 µs | 0.99 / 1.80 µs | 0.99 / 1.03 µs | loop, model |
+| model's settling run: lock / settled after release | | 0.99 / 1.16 µs | 0.99 / 1.77 µs | 0.99 / 1.08 µs | loop, model |
 | lock_typical, lock_corners (locked) | 1 | 1 | 1 | 1 | loop |
-| lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.86 / 0.99 µs | 0.70 / 0.92 µs | 0.40 / 0.58 µs | loop |
-| start phase and first vctrl step (two runs) | | | −250 ps, +0.52 mV | −251 ps, +1.53 mV | loop |
+| lock / settled (tt: after release; ss_hot, ff_cold: from the start of the transistor run) | | 0.90 / 1.15 µs | 0.67 / 0.97 µs | 0.42 / 0.72 µs | loop |
+| start phase and first vctrl step (two runs) | | | −250 ps, +0.26 mV | −251 ps, +1.30 mV | loop |
 | first three fdiv periods | N = 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | loop |
-| spur_dbc | ≤ −32 (stretch −35) | −68.7 | −72.3 | −65.2 | loop |
-| tie_pp_ps | ≤ 20 | 1.1 | 1.3 | 3.9 | loop |
-| static_phase_ps (fdiv after ref at the pins) | ≤ 150 | 13.7 | 53.7 | 6.4 | loop |
-| of it, PFD input skew / pump up-minus-dn width skew | | +72.9 / −7.2 ps | +83.8 / +1.6 ps | +40.5 / +6.6 ps | loop |
-| vctrl_ripple_mv (D13) | | 0.38 | 0.37 | 0.75 | loop |
-| power_mw | ≤ 14 (tt) | 11.32 | | | loop |
-| time steps, run time, cost of a step | | 82,503, 1065 s, 12.9 ms | 78,226, 997 s, 12.5 ms | 68,912, 917 s, 13.0 ms | loop |
-| fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 260.2 | 181.4 | 370.5 | osc |
-| fmax_mhz, lowest of the 6 | ≥ 960 | 2094.9 | 1671.5 | 2658.1 | osc |
-| overlap_min_pct, lowest of the 6 | ≥ 10 | 62.4 | 83.0 | 46.9 | osc |
-| bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.67 / 3.09 | 2.00 / 2.19 | 3.60 / 4.32 | model |
+| spur_dbc | ≤ −32 (stretch −35) | −71.0 | −71.2 | −71.2 | loop |
+| tie_pp_ps | ≤ 20 | 1.2 | 1.5 | 5.7 | loop |
+| static_phase_ps (fdiv after ref at the pins) | ≤ 150 | 14.0 | 53.1 | 3.7 | loop |
+| of it, PFD input skew / pump up-minus-dn width skew | | −53.2 / +39.2 ps | −112.9 / +59.8 ps | −31.1 / +34.8 ps | loop |
+| vctrl_ripple_mv (D13) | | 0.42 | 0.29 | 0.53 | loop |
+| power_mw | ≤ 14 (tt) | 11.31 | | | loop |
+| time steps, run time, cost of a step | | 92,568, 1456 s, 15.7 ms | 81,373, 1216 s, 14.7 ms | 69,765, 1146 s, 16.0 ms | loop |
+| fmin_mhz, highest of the 6 supply and temperature conditions | ≤ 512 | 257.4 | 179.2 | 366.6 | osc |
+| fmax_mhz, lowest of the 6 | ≥ 960 | 2074.9 | 1654.6 | 2634.0 | osc |
+| overlap_min_pct, lowest of the 6 | ≥ 10 | 62.4 | 83.1 | 46.8 | osc |
+| bw_min_mhz / bw_max_mhz over N = 8..15 | 1.5 / 5 | 2.67 / 3.10 | 2.01 / 2.19 | 3.61 / 4.33 | model |
 | peaking_max_db | ≤ 3 | 1.87 | 1.97 | 1.79 | model |
 | hop_settle_us, slowest same-band hop | ≤ 3 | 0.89 | 1.11 | 0.72 | model |
 | band_hop_relock_us (stretch) | ≤ 8 | 1.76 | 1.76 | 1.76 | model |
-| phase_step_err_pct, model against transistors | ≤ 20 | 3.32 | 6.69 | 1.78 | agree |
-| freq_step_err_pct, model against transistors | ≤ 20 | 1.40 | 1.64 | 1.42 | agree |
-| rj_ps_rms (estimate, next section) | ≤ 12 | 5.8 | 8.2 | 3.5 | jitter |
-| gain through the bias generator against Kvco (V9, own row gain_split) | ≤ 5 % | 0.20 % | 0.21 % | 0.08 % | jitter |
+| phase_step_err_pct, model against transistors | ≤ 20 | 3.35 | 6.74 | 1.59 | agree |
+| freq_step_err_pct, model against transistors | ≤ 20 | 1.42 | 1.59 | 1.36 | agree |
+| rj_ps_rms (estimate, next section) | ≤ 12 | 5.8 | 8.4 | 3.5 | jitter |
+| gain through the bias generator against Kvco (V9, own row gain_split) | ≤ 5 % | 0.17 % | 0.22 % | 0.08 % | jitter |
 | offset_ps, 30 mismatch seeds (tt only) | ≤ 150 | 0.8 to 38.6 | | | pump |
-| up/dn match at vwlo, vwhi, worst seed (D1) | ≤ 10 % | 9.7 % | | | pump |
-| replica swing error at the window ends, worst seed (D1) | ≤ 5 % | 0.56 % | | | pump |
-| Icp at vpre over the 30 seeds | | 18.9 to 30.8 µA | | | pump |
+| up/dn match at vwlo, vwhi, worst seed (D1) | ≤ 10 % | 8.5 % | | | pump |
+| replica swing error at the window ends, worst seed (D1) | ≤ 5 % | 0.76 % | | | pump |
+| Icp at vpre over the 30 seeds | | 20.1 to 32.3 µA | | | pump |
 | drift_mv with hold = 1 (D3) | ≤ 5 | 0.0076 | 0.032 | 0.067 | hold |
 | miscounts at 1.2 × the ring's highest frequency (D12) | 0 | 0 | 0 | 0 | divck |
 | wrong-way periods over the 14 adjacent ratio changes launched at fdiv's fall (R11) | 0 | 0 | 0 | 0 | divhop |
 | near_lo sets above vwlo / near_hi sets below vwhi (D4) | 15–60 mV | 41.5 / 35.2 mV | 46.2 / 40.4 mV | 40.5 / 33.4 mV | win |
 | win power / charge on vctrl at each ref edge | ≤ 100 µW / ≤ 1 fC | 11.8 µW / 0.064 fC | 8.4 µW / 0.064 fC | 17.3 µW / 0.040 fC | win |
-| shortest gated-clock pulse, % of period, toggling and power-up cases (D6, V7) | ≥ 45 | 46.60 | 47.54 | 47.31 | gate |
+| shortest gated-clock pulse, % of period, toggling and power-up cases (D6, V7) | ≥ 45 | 45.81 | 46.85 | 45.99 | gate |
 | clk_out pulses while the gate must be closed, four power-ups after a stopped ring (V7, own row gate_power_up) | 0 | 0 | 0 | 0 | gate |
-| duty at clk_out0, schematic | 45–55 % | 50.8 | 50.9 | 51.0 | gate |
+| duty at clk_out0 | 45–55 % | 48.5 | 48.5 | 48.6 | gate |
 
-The divhop, win and gate benches hold no vco, so their rows are simulations of the schematic. The
-model's bandwidth spreads by at most 1.20:1 over N within a corner, because the pump's current
+Every bench simulates the extraction of each drawn leaf that it holds. The shortest gated-clock
+pulse comes from the power-up case with the smaller d2s (45.8 % at tt against 46.6 % before it was
+redrawn), while the toggling case's shortest pulse is 47.1 % or more. The model's bandwidth
+spreads by at most 1.20:1 over N within a corner, because the pump's current
 follows the ring's tail current (D5), and by 2.2:1 over the corners, where Icp at vpre moves from
-16.4 to 43.9 µA. The model's s-domain cross-check reads 3 to 6 % narrower than its modulation
+16.4 to 43.9 µA. The model's s-domain cross-check reads 2 to 6 % narrower than its modulation
 measure, the pump's sampling lag (D9). band_hop_relock_us is the lock detector's least time
 (settle plus two windows), because the loop acquires inside its first two windows.
 
 ## Agreement of the model with the transistor loop
-
-The tables of this section, but for the rows of the specification that the previous table repeats, are from the CI run of 2dc576b, before every leaf was drawn, and were not refreshed from the CI run of b6afaef.
 
 The agree bench gives the model, fitted at the corner, and the whole transistor deck the same two
 steps in one transient from a locked start at N = 14 in N = 15's band: a reference phase step of
@@ -214,22 +208,21 @@ fitted from it, with ref at 1 ns edges and 100 fF on fdiv.
 | quantity | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | band (N = 15's) | | 3 | 5 | 1 |
-| ring in the macro against the ring bench at the start (`level_pct`) | | −0.07 % | −0.21 % | −0.12 % |
-| largest difference before the step (`start_err_ps`) | | 6.7 ps | 9.7 ps | 7.7 ps |
-| agree_phase: worst difference, at reference edge | ≤ 20 % | 2.61 %, 19 | 4.04 %, 19 | 1.89 %, 6 |
-| phase at the request edge, model / transistors | | 64.0 / 107.0 ps | 71.2 / 118.5 ps | 60.5 / 91.2 ps |
-| agree_freq: worst difference, in reference cycle | ≤ 20 % | 1.78 %, 53 | 2.79 %, 67 | 1.80 %, 41 |
+| ring in the macro against the ring bench at the start (`level_pct`) | | +0.10 % | +0.02 % | −0.02 % |
+| largest difference before the step (`start_err_ps`) | | 4.1 ps | 1.9 ps | 2.4 ps |
+| agree_phase: worst difference, at reference edge | ≤ 20 % | 3.35 %, 30 | 6.74 %, 38 | 1.59 %, 6 |
+| phase at the request edge, model / transistors | | 63.4 / 44.0 ps | 70.2 / −2.5 ps | 60.2 / 64.4 ps |
+| agree_freq: worst difference, in reference cycle | ≤ 20 % | 1.42 %, 62 | 1.59 %, 117 | 1.36 %, 41 |
 | first fdiv period of N = 15 (request at edge) | | 50 (49) | 63 (62) | 39 (38) |
-| transient: reference edges, time steps | | 95, 78,776 | 120, 98,903 | 74, 61,948 |
+| transient: reference edges, time steps | | 95, 78,941 | 120, 98,961 | 73, 61,960 |
 
-With the rated pins the phase step's largest difference lies near its peak, 19 edges after the step
-at tt and ss_hot, and the transistors' phase at the request edge sits 31 to 47 ps after the
-model's, which leaves out the ref input stage and the fdiv drivers. The transistors' fdiv periods counted 14 up to
-the launch and 15 from the next period at every corner.
+The transistors' phase at the request edge differs from the model's by −19 ps at tt, −73 ps at
+ss_hot and +4 ps at ff_cold. The model leaves out the ref input stage, the fdiv drivers and the
+drawn pump's net charge at aligned edges, which sets the transistor loop's static phase
+(`doc/notes/static-phase-drawn-pump.md`). The transistors' fdiv periods counted 14 up to the launch
+and 15 from the next period at every corner.
 
 ## Random jitter (estimate)
-
-The tables of this section, but for the rows of the specification that the previous table repeats, are from the CI run of 2dc576b, before every leaf was drawn, and were not refreshed from the CI run of b6afaef.
 
 The jitter bench estimates the random jitter at 960 MHz from the ring's impulse sensitivity
 functions (36 charge kicks in one transient at the lock point), the ring's device noise from .noise
@@ -244,14 +237,14 @@ is checked against Kvco (row gain_split).
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | rj_ps_rms (total) | ≤ 12 ps | 5.8 | 8.4 | 3.5 |
-| ring share | | 4.7 | 6.8 | 2.9 |
+| ring share | | 4.7 | 6.9 | 2.9 |
 | filter resistor share | | 2.9 | 4.1 | 1.7 |
 | bias generator share | | 1.7 | 2.4 | 1.0 |
-| k_vbn / k_vbp at the lock point | | 0.77 / −2.91 GHz/V | 0.29 / −3.15 GHz/V | 0.95 / −2.27 GHz/V |
-| gain through the generator / Kvco | | 3.39 / 3.40 GHz/V | 3.36 / 3.37 GHz/V | 2.84 / 2.84 GHz/V |
-| pump share | | 0.7 | 0.9 | 0.5 |
-| ring, free-running, at 1 MHz offset | | −93.6 dBc/Hz | −92.0 dBc/Hz | −95.6 dBc/Hz |
-| bias generator, referred to vctrl through the ring's frequency, 32 MHz / 1 MHz | | 2.7 / 3.2 nV/√Hz | 3.5 / 3.7 nV/√Hz | 2.0 / 3.2 nV/√Hz |
+| k_vbn / k_vbp at the lock point | | 0.75 / −2.90 GHz/V | 0.27 / −3.14 GHz/V | 0.93 / −2.25 GHz/V |
+| gain through the generator / Kvco | | 3.37 / 3.37 GHz/V | 3.33 / 3.34 GHz/V | 2.81 / 2.81 GHz/V |
+| pump share | | 0.5 | 0.6 | 0.4 |
+| ring, free-running, at 1 MHz offset | | −93.6 dBc/Hz | −91.9 dBc/Hz | −95.5 dBc/Hz |
+| bias generator, referred to vctrl through the ring's frequency, 32 MHz / 1 MHz | | 2.6 / 3.2 nV/√Hz | 3.5 / 3.6 nV/√Hz | 2.0 / 3.2 nV/√Hz |
 
 The row is met at every corner, with 3.6 ps to spare at ss_hot, the corner with the lowest pump
 current and bandwidth. On the extraction the ring locks 22 to 41 mV lower than on the schematic,
@@ -278,11 +271,11 @@ corner, 1.7 ns at the fast one), with 1.5 ns of the tile's bus on either side of
 
 | quantity | limit | figure |
 |---|---|---|
-| worst setup slack, slow and fast corners (row flow_setup) | ≥ 0 ns | 0.0958 ns |
-| worst hold slack (row flow_hold) | ≥ 0 ns | 0.0548 ns |
+| worst setup slack, slow and fast corners (row flow_setup) | ≥ 0 ns | 0.0882 ns |
+| worst hold slack (row flow_hold) | ≥ 0 ns | 0.0764 ns |
 | violations of the kit's KLayout DRC deck, its main rules (row flow_drc) | 0 | 0 |
 | LVS errors, the kit's KLayout deck (row flow_lvs) | 0 | 0 |
-| die / core / cell area | | 121,292 / 97,005 / 51,086 µm² |
+| die / core / cell area | | 126,811 / 101,810 / 51,955 µm² |
 
 The DRC figure leaves out the deck's density rules, which judge a filled chip, and its extra
 (maximal) rules, which took longer than the flow and were run once by hand on an earlier layout,
@@ -291,8 +284,8 @@ with no finding.
 The firmware bench steps the C11 firmware (`fw/`) through ctypes against `rr_ctrl` in Icarus,
 closed around the model fitted at tt: power-up, the band table, each ratio N = 8..15 with its lock
 confirmed and the model's output checked against N·fref, and recovery from each STATUS error flag.
-CI run: failures 0 (row firmware_failures), 8 ratios locked (row firmware_ratios); 24 confirmations
-within 0.115 % of N·fref (`signoff sim` at d982d6d).
+CI run: failures 0 (row firmware_failures), 8 ratios locked (row firmware_ratios), 24 confirmations
+within 0.120 % of N·fref.
 
 ## Bias generator
 
@@ -331,7 +324,7 @@ signoff/NAME.toml` in the CI run.
 | cp | up/dn match at vwlo / vwhi (D1), driven by the drawn pfd | ≤ 10 % | 0.71 / 0.80 % | 1.91 / 4.23 % | 3.66 / 0.23 % |
 | lf | zero 1/(2πR·C1) against the schematic's | ±10 % | 0.25 % | 0.22 % | 0.27 % |
 | lf | vctrl − vpre 384 reference cycles after hold, worse window end (P3) | ≤ 1 mV | 0.039 mV | 0.180 mV | 0.012 mV |
-| d2s | ck's duty at 1.2 × the ring's top, four buf_16 with 0.5 pF each | 45–55 % | 53.0 % | 53.9 % | 47.4 % |
+| d2s | ck's duty at 1.2 × the ring's top, four buf_16 with 0.5 pF each | 45–55 % | 50.7 % | 51.1 % | 47.6 % |
 | div | miscounted ratios at 1.2 × the ring's top (D12), periods judged | 0, ≥ 24 | 0, 24 | 0, 24 | 0, 24 |
 | win | near_lo / near_hi threshold inside the window (D4) | 15–60 mV | 41.7 / 35.1 mV | 46.7 / 41.1 mV | 40.7 / 34.1 mV |
 | vco | band 7 at the window's fast end, with d2s and div as its load | ≥ 960 MHz | 2398.1 MHz | 1724.2 MHz | 3470.0 MHz |
@@ -346,7 +339,7 @@ lower, so the test frequencies stand a little above 1.2 times it.
 | pfd | 34.5 × 34.1 µm | 1,176 µm² | 1,500 µm² | 135 fF |
 | cp | 47.2 × 52.4 µm | 2,470 µm² | 2,500 µm² | 357 fF |
 | lf | 268.4 × 400.4 µm | 107,467 µm² | 108,000 µm² | 1,200 fF |
-| d2s | 47.9 × 80.0 µm | **3,834 µm²** | 3,000 µm² | 440 fF |
+| d2s | 41.7 × 68.3 µm | 2,846 µm² | 3,000 µm² | 423 fF |
 | div | 59.3 × 28.7 µm | 1,702 µm² | 3,000 µm² | 232 fF |
 | win | 35.1 × 39.7 µm | 1,393 µm² | 1,500 µm² | 140 fF |
 | vco | 176.5 × 162.2 µm | **28,633 µm²** | 12,000 µm² (stretch) | 4,411 fF |
@@ -354,8 +347,9 @@ lower, so the test frequencies stand a little above 1.2 times it.
 Three leaves needed more than a drawing to meet their rows on the extraction. The converter in d2s
 did not toggle at 1.2 times the ring's top once its nodes carried their wiring, so it gained larger
 first stages and coupling capacitors and a third stage with its own cross-coupled pair, which
-carries the ck, ckd and gate drivers. This is why it is 28 % over its area budget
-(`doc/notes/d2s-layout.md`). The divider's first 2/3 cell miscounted every odd ratio until it was
+carries the ck, ckd and gate drivers. That left it at 3,834 µm², and a second drawing (tracks at
+0.52 µm, the channels closed up, the rows rearranged) brought it to 2,846 µm² with the schematic
+unchanged (`doc/notes/d2s-layout.md`). The divider's first 2/3 cell miscounted every odd ratio until it was
 drawn as a standard cell, with each stage's PMOS over its NMOS, which took its flip-flops' wiring
 from 73 to 24 fF (`doc/notes/div-layout.md`). The PFD's reset capacitor was shrunk from 1 × 1 µm to
 0.74 × 0.34 µm, because the drawn reset loop had lengthened the pulse to 358 ps at ss_hot
@@ -373,8 +367,8 @@ and the supplies are two 4 µm rings (vss outside) strapped into every leaf. ckp
 vco to d2s as a matched pair of equal length on the same layers, and vctrl's top wiring is 21 fF,
 away from ck. `signoff/pll_top.toml` signs the macro off: no DRC error in the kit's deck, an LVS
 match against `analog/lvs/pll_top.spice`, the LEF that Magic writes (`make lef`,
-build/layout/pll_top.lef, which carries no pin direction or use), its area and its standby power
-on the extraction.
+build/layout/pll_top.lef, each pin with the direction of its pin symbol in `analog/pll_top.sch` and
+its use), its area and its standby power on the extraction.
 
 | macro | limit | figure |
 |---|---|---|
@@ -391,17 +385,18 @@ smaller C1.
 
 The top's own wires enter the benches as pll_top's `cparasitic` values, each the macro's extracted
 capacitance on the net less the leaves' own (`layout/wire_loads.py` after `signoff extract` of the
-macro and of every leaf, at b6afaef):
+macro and of every leaf, at b6afaef). With the redrawn d2s the macro at efd7768 gives the last
+column, at most 1.7 fF from the values that the benches hold, which were not changed.
 
-| net | estimate before | extracted |
-|---|---|---|
-| vctrl | 30 fF | 21.3 fF |
-| ckd | 20 fF | 1.4 fF |
-| fdiv | 30 fF | 23.3 fF |
-| ck | 40 fF | 11.0 fF |
-| near_lo, near_hi | 20 fF each | 3.7, 3.9 fF |
-| refb | 20 fF | 42.1 fF |
-| fdivp | 10 fF | 59.2 fF |
+| net | estimate before | extracted, in the benches (b6afaef) | extracted at efd7768 |
+|---|---|---|---|
+| vctrl | 30 fF | 21.3 fF | 21.3 fF |
+| ckd | 20 fF | 1.4 fF | 2.3 fF |
+| fdiv | 30 fF | 23.3 fF | 21.6 fF |
+| ck | 40 fF | 11.0 fF | 9.3 fF |
+| near_lo, near_hi | 20 fF each | 3.7, 3.9 fF | 3.7, 3.9 fF |
+| refb | 20 fF | 42.1 fF | 42.1 fF |
+| fdivp | 10 fF | 59.2 fF | 59.3 fF |
 
 refb and fdivp are long because the vco stands between the divider and the PFD. The ring's own
 nodes gain 7 to 17 fF in the macro over the vco's extraction alone (its first stage lies under the
@@ -409,7 +404,7 @@ filter's sheet), which the benches, simulating the leaf's extraction, do not see
 
 ## What was run and what was not
 
-Run in the CI run of b6afaef, at tt, ss_hot and ff_cold, with every drawn
+Run in the CI run of efd7768, at tt, ss_hot and ff_cold, with every drawn
 leaf's extraction in every bench that holds it: the osc bench at 18 supply and temperature
 conditions a corner, the loop bench (tt: the full acquisition from vpre in the model's band; ss_hot
 and ff_cold: the two runs) and the agree bench, both with ref at 1 ns edges and 100 fF on fdiv, the
@@ -419,14 +414,16 @@ release benches, and the pump bench over 30 mismatch seeds at tt. Also run: the 
 at −40 and 125 °C for the ring alone), the firmware bench, the flow bench, and the planted faults of
 the models configuration (`cp_tail_mismatch`, MN1 widened in the schematic and the drawing alike,
 caught by pump_offset; `lf_c1_small`, C1 drawn at C2's size, caught by peaking;
-`logic_hold_with_gate`, which cannot catch while logic_failures fails without it). Beside it,
+`logic_hold_with_gate`, the watchdog raising hold at the trip, caught by logic_failures). Beside it,
 `signoff run signoff/NAME.toml` ran each drawn block's DRC, LVS, extraction, rows and planted fault
 (the seven leaves and `pll_top`, whose LEF passed its check). `make rtl-test` (the logic's unit
 testbenches, Verilator lint, Yosys synthesis), `make extract` and `make lef` ran before them.
+After the CI run, `signoff run --release` on the same clone ended in SIGNOFF PASS for the models
+configuration and for each drawn block's.
 
 Not run: the crossings on the extraction (`doc/crossings.md` is from `make crossings` at d4cf79b, on
-the schematic, with the pump's mismatch seeds left out), the ref-edge decks on the extraction, the
-release on this commit, antenna rules on any layout, and the flow's DRC density and extra rules on
+the schematic, with the pump's mismatch seeds left out), the ref-edge decks on the extraction,
+antenna rules on any layout, and the flow's DRC density and extra rules on
 the final layout. The benches simulate each leaf's own extraction, so the 7 to 17 fF that the
 ring's nodes gain in the macro are not in them. The jitter figures are estimates from impulse
 sensitivity and .noise, never from a noisy transient, and their decks do not hold win. The
@@ -439,27 +436,25 @@ offset figure moves by up to some tens of picoseconds with the time step
 
 ## Known limits
 
-- The vco draws 6.62 mW at the tt lock point against the ring's and the bias generator's 3 mW
-  budgets together (7.99 mW at ff_cold), the price of the ring's four copies and their lower phase
-  noise; the loop's power row is met with 10.74 mW at tt.
+- The vco draws 6.70 mW at the tt lock point against the ring's and the bias generator's 3 mW
+  budgets together (8.09 mW at ff_cold), the price of the ring's four copies and their lower phase
+  noise; the loop's power row is met with 11.31 mW at tt.
 - The bias generator's white noise is 9.77 nV/√Hz at ss_hot against its 8 nV/√Hz budget, on the
   extraction (9.06 on the schematic).
-- The sign-off took 229.9 CPU-minutes and 37.1 min on 8 cores in the CI run, against 200 and 45
-  (`.ci/run` 39.7 min in all); the agree and loop benches take about 50 CPU-minutes each
+- The sign-off took 272.9 CPU-minutes and 44.8 min on 8 cores in the CI run, against 200 and 45
+  (`.ci/run` 47.9 min in all); the agree and loop benches take about 60 CPU-minutes each, and a
+  time step cost 15.7 ms at tt where it cost 13.9 ms in the CI run of b6afaef
   (`doc/notes/run-time-budget.md`).
-- A band search holds vctrl at vpre for 6 µs before its first count (N1), so a relock takes
-  14.1 µs to lock, a hop to a ratio with no table entry 12.7 µs and a calibration 46.7 µs at tt
-  (logic bench, RTL around the model).
+- A band search holds vctrl at vpre for 6 µs before its first count (N1), and a near tie between the
+  last two bands costs two counts of 384 cycles (13.9 µs) more, so a relock takes up to 26.7 µs to
+  lock, a hop to a ratio with no table entry 26.5 µs and a calibration 73.1 µs at tt, where N = 10
+  and N = 13 meet a near tie (logic bench, RTL around the model; `doc/notes/logic-band-tie.md`).
 - The osc deck's convergence with the standby footers of d2s rests on a node shunt whose value was
   chosen by trial (`doc/notes/osc-d2s-footer-op.md`, `doc/notes/osc-extraction-start.md`).
 - The drift case of the logic bench (table built on the −40 °C ring, loop warmed to 125 °C) keeps
   its band and lock, because the tt ring drifts 14 to 18 % at vpre, so the logic's relock on a
   near-edge flag is covered only by the near-edge case, which scales the ring by 2.52.
-- The drawn d2s is 3,834 µm² against its 3,000 µm² budget, the cost of the third converter stage
-  that lets ck toggle at 1.2 times the ring's top on the extraction.
 - One macro holds 100,564 µm² of MIM, 57.5 % of the kit's recommendation for a whole chip
   (MIM.gR), so only one macro fits a chip within it until C1 shrinks.
-- The LEF that Magic writes from the macro carries no pin direction or use.
-- At tt the logic stores band 2 for N = 13 where the model's settled search chooses band 3: the
-  two bands lie within one count of the tie between them on the drawn leaves' fit (logic bench).
-  Both lock.
+- The shortest gated-clock pulse is 45.8 % of the period at tt against the 45 % row, in the gate
+  bench's power-up case with the redrawn d2s.

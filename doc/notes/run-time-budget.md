@@ -222,3 +222,23 @@ another 6.4. The cause of the cheaper step was not measured apart. The merged ex
 as many MOS instances as the schematic it replaces (124) and no `cparasitic` subcircuits on the
 ring's nodes. A `signoff sim` of the loop at tt on the extraction, with four other single-core runs
 beside it, read 10.0 ms a step (2026-12-22). The wall time is now within its 45 minutes; the CPU-minutes still miss the 200.
+
+## The CI runs with every leaf drawn
+
+With every analog leaf's extraction in the benches, the sign-off of the clean clone of b6afaef took
+38.8 minutes and 238.2 CPU-minutes, and that of efd7768 44.8 minutes and 272.9 CPU-minutes
+(`.ci/run` 41.8 and 47.9 minutes). The drawn leaves' own sign-offs ran beside both. Between the
+two, the logic's near-tie recount added about a minute to the logic bench, and the transistor decks
+took about the same number of steps at a higher cost a step:
+
+| corner | loop at b6afaef: steps, cost of a step | loop at efd7768 | agree at b6afaef | agree at efd7768 |
+|---|---|---|---|---|
+| tt | 89,144, 13.9 ms | 92,568, 15.7 ms | 78,873, 13.3 ms | 78,941, 15.5 ms |
+| ss_hot | 86,152, 13.4 ms | 82,991, 14.7 ms | 98,967, 12.5 ms | 98,961, 14.6 ms |
+| ff_cold | 71,457, 14.8 ms | 71,408, 16.0 ms | 62,005, 14.2 ms | 61,960, 16.2 ms |
+
+The netlists of these decks differ only in d2s's extraction, redrawn with the same devices and a
+little less wiring, so the rise of 8 to 17 % in the cost of a step is most likely the host's. It was
+not measured apart. The loop and agree benches took 60.2 and 65.2
+CPU-minutes over their three corners at efd7768. The wall time stays within its 45 minutes by
+12 s, and the CPU-minutes miss the 200.
