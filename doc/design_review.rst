@@ -433,7 +433,11 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - Measure Icp·Kvco/(C1 + C2) with the pump ramping vctrl and fdiv blocked at the PFD.
      - model bench: bandwidth at every N and corner with the code in place
-     - open: belongs to the gain calibration, not built
+     - open, not built: a model study (``model/gain_study.py``) finds that a code held on the ramp's
+       slope leaves ±24.7 % with a continuous code and ±43.1 % with four, because the bandwidth
+       follows Icp·R·Kvco and R·(C1 + C2) moves by −19 to +23 % over the corners; a code held on the
+       step through R, Icp·R·Kvco, leaves ±0.3 % continuous and ±13.3 % with four codes
+       (``doc/notes/gain-calibration-measure.md``)
    * - P3
      - ``lf``'s hold cannot settle vctrl to vpre within 1 µs: τ is about 0.86 µs.
      - medium

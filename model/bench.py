@@ -1,4 +1,5 @@
 import os
+import pickle
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -72,7 +73,10 @@ def fitted(folder):
 def main(argv):
     if argv:
         sys.exit(f"model: unknown arguments {argv}")
-    params, timing, started = fitted(Path(os.environ.get("SIGNOFF_DIR", "build/model")))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    params, timing, started = fitted(folder)
+    # for model/gain_study.py
+    (folder / "params.pkl").write_bytes(pickle.dumps(params))
 
     bands = pll.table(params, timing)
     freqs = np.concatenate([np.linspace(10e3, 1e6, 100), np.linspace(1e6, params.fref / 2, 2000)[1:]])
