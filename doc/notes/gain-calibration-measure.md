@@ -45,16 +45,26 @@ At tt and N = 15 the step is about Icp·R·Kvco = 27 µA × 1.93 kΩ × 3.37 GHz
 output, and the ramp moves vctrl by Icp·Tref/(C1 + C2) = 2.9 mV a reference cycle. Counted at
 N = 8 over two windows of W cycles after the pump turns on and one before, each count is about
 1.9·W and one edge uncertain. The step, 1.5 times the first count less half the second and the one
-before, comes out within ±3 edges in 1.9·W, or ±27 % of itself at W = 32 and ±14 % at W = 64. Over 2 × 64 cycles the ramp and the step take vctrl about
-0.42 V down, beyond the window's fast end. Counting fdiv edges alone therefore resolves the step too
+before, comes out within ±3 edges in 1.9·W, or ±27 % of itself at W = 32 and ±14 % at W = 64.
+Over 2 × 64 cycles the ramp and the step take vctrl about 0.42 V down, beyond the window's fast
+end. Counting fdiv edges alone therefore resolves the step too
 coarsely within the window, and the measurement needs a finer count (of the ring, or of fdiv's phase
 against ref) or a smaller current while it is made.
 
+Two trials in the model, with fdiv kept from the PFD so that up stays on, bear this out, and neither
+was kept. Two counts after the pump turned on, the ramp removed, read the step 67 % low to 30 % high
+at W = 32 over the 24 cases, with vctrl leaving the window. A dither, up for one window and dn for
+the next so that vctrl returns each period and the ramp cancels in the difference, read it 50 %
+low to 11 % high at W = 8 over 32 periods and drifted down to 200 mV below the window's fast end,
+because the pump's current grows as vctrl falls and each switch between up and dn loses part of a
+cycle.
+
 ## What follows
 
-The quantity to measure is the step through R, Icp·R·Kvco: the frequency jump when the pump turns
-on and stays on, before the ramp has moved far, taken from the counts of consecutive windows by
-removing the ramp. Two bits then meet ±15 % only with a measurement error near zero, so either the
-code gains a bit (eight codes would leave about ±5 % by the same quantisation, not simulated) or
-the target band is wider. Nothing in the
-circuits or the logic has been changed for this yet.
+The quantity to measure is the step through R, Icp·R·Kvco. How to measure it to a few percent
+within the control window is still open: a finer count (of the ring itself, or of fdiv's phase
+against ref), a smaller current while it is measured, or a dither that keeps vctrl near its lock
+point with up and dn balanced. Two bits then meet ±15 % only with a measurement error near zero, so
+either the code gains a bit (eight codes would leave about ±5 % by the same quantisation, not
+simulated) or the target band is wider. Nothing in the circuits or the logic has been changed for
+this yet.
