@@ -64,7 +64,7 @@ cycle.
 The quantity to measure is the step through R, Icp·R·Kvco. How to measure it to a few percent
 within the control window is still open: a finer count (of the ring itself, or of fdiv's phase
 against ref), a smaller current while it is measured, or a dither that keeps vctrl near its lock
-point with up and dn balanced. The other way round the measurement is a filter whose R follows the
+point with up and dn balanced. A way around the measurement is a filter whose R follows the
 pump's current inversely, so that Icp·R·Kvco is held by the circuit. Two bits then meet ±15 % only with a measurement error near zero, so
 either the code gains a bit (eight codes would leave about ±5 % by the same quantisation, not
 simulated) or the target band is wider. Nothing in the circuits or the logic has been changed for
