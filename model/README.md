@@ -94,6 +94,11 @@ point and d ln f/dV of every N, and then these figures.
 | `band_hop_relock_us` | every adjacent pair that changes band, both ways, from the request until the lock detector's lock |
 | `fit_cpu_min`, `model_cpu_min` | CPU time of the simulations and of the model |
 
+The bench also leaves its fit in its run folder as `params.pkl`. `python3 -m model.gain_study TT
+SS_HOT FF_COLD` reads three such folders and prints how evenly a pump-current code, chosen at each
+ratio's lock point from a measured quantity, sets the bandwidth over every ratio and corner
+(`doc/notes/gain-calibration-measure.md`).
+
 ## Agreement with the transistors
 
 `python3 -m benches.agree` is the `agree` bench. After the same fit it runs the model and then
