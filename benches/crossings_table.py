@@ -39,6 +39,33 @@ def load_config(path):
     return merged, own_corners
 
 
+EXTRACTED = re.compile(r"^\* (\w+), extracted by the project$")
+
+
+def extracted_cells(run_dir):
+    """Cells that some run simulated from the project's extraction, by the headers of its cells.spice."""
+    found = set()
+    for path in Path(run_dir).glob("*/*/spec/*/*/cells.spice"):
+        for line in path.read_text(errors="replace").splitlines():
+            match = EXTRACTED.match(line)
+            if match:
+                found.add(match.group(1))
+    return found
+
+
+def netlist_sentence(run_dir, blocks):
+    """What the runs simulated: the extraction of the cells whose headers say so, else the schematic."""
+    named = sorted({cell for cells in blocks.values() for cell in cells})
+    extracted = extracted_cells(run_dir)
+    if not extracted:
+        return "Every figure is from the schematic netlists"
+    schematic = [cell for cell in named if cell not in extracted]
+    sentence = f"Every figure is from the extraction of {listed(sorted(extracted))}"
+    if schematic:
+        sentence += f" and the schematic of {listed(schematic)}"
+    return sentence + ", the netlists that signoff configured for each bench"
+
+
 def log_figures(folder):
     """Every "name = number" line of the run's ngspice logs, shown as signoff shows them."""
     values = {}
@@ -167,7 +194,7 @@ def main(argv):
     out.append("The sign-off corners hold process, supply, temperature and passives at matching extremes. "
                "The conditions below cross them, and each block's own bench was run once at each. "
                "The conditions are defined in benches/crossings.toml, which adds them to the sign-off "
-               "configuration and changes nothing else. Every figure is from the schematic netlists, "
+               f"configuration and changes nothing else. {netlist_sentence(run_dir, blocks)}, "
                "as signoff sim printed it (where signoff shortened its line, all are read from the run's "
                "ngspice log), and every verdict is signoff's own against the sign-off rows. "
                f"The runs were made at commit {commit} with `--samples {samples}`, and each has its folder "

@@ -126,3 +126,14 @@ def test_a_shortened_line_is_completed_from_the_run_log(tmp_path):
     assert run["faults"] == []
     assert run["figures"] == [("dmax", "1.2e-05"), ("drift_mv", "0.012"), ("vpre_v", "0.37045..0.37046"),
                               ("upmax_v", "nan")]
+
+
+def test_netlists_named_from_the_runs(tmp_path):
+    from benches.crossings_table import netlist_sentence
+    blocks = {"hold": ["lf"], "gate": ["d2s"]}
+    assert netlist_sentence(tmp_path, blocks).startswith("Every figure is from the schematic netlists")
+    cells = tmp_path / "hold" / "cold" / "spec" / "hold" / "cold" / "cells.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* The cells of bench hold\n* lf, extracted by the project\n* lf\n.subckt lf a b\n.ends\n")
+    sentence = netlist_sentence(tmp_path, blocks)
+    assert "extraction of lf" in sentence and "schematic of d2s" in sentence
