@@ -241,6 +241,6 @@ The netlists of these decks differ only in d2s's extraction, redrawn with the sa
 little less wiring, so the rise of 8 to 17 % in the cost of a step is most likely the host's. It was
 not measured apart. The loop and agree benches took 60.2 and 65.2
 CPU-minutes over their three corners at efd7768. The wall time stays within its 45 minutes by
-12 s, and the CPU-minutes miss the 200. The CI run of de9f4d4, whose changes since efd7768 are the model bench's fit file, a study
-script and documents, took 39.9 minutes and 243.6 CPU-minutes
+12 s, and the CPU-minutes miss the 200. The CI run of de9f4d4, whose changes since efd7768 are the
+model bench's fit file, a study script and documents, took 39.9 minutes and 243.6 CPU-minutes
 (`.ci/run` 42.9 minutes), which shows how far the host alone moves these figures.
