@@ -4,7 +4,7 @@ Design review table
 The plan was reviewed before any circuit was drawn (findings D1 to D15), cases were worked through
 the plan a second time by reading (S1 to S4), and the revised plan was reviewed again after the
 first transistor loop (R1 to R12) and after the jitter redesign and the logic (V1 to V9). N1 was
-found while V3 and V8 were repaired, C1 to C3 at the corner crossings (``doc/crossings.md``), and F1 and F2 by the firmware bench.
+found while V3 and V8 were repaired, C1 to C4 at the corner crossings (``doc/crossings.md``), and F1 and F2 by the firmware bench.
 P1 to P7 come from the review of the plan after the brief: P3 and P4 belong to the drawn leaves and
 the macro, P2 and P7 to the gain calibration, and P1, P5 and P6 to the tracking mode. Each finding is listed with its failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and its state. A state names the run
@@ -395,6 +395,18 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - ``make crossings``, gate bench
      - done: gate_pulse and gate_power_up met at the five crossings (``make crossings`` at d4cf79b),
        the figures at tt unchanged
+   * - C4
+     - With every leaf extracted, at ss_cold (ss, 1.14 V, −40 °C) the divider and d2s miscount every
+       ratio at 1.2 times the ring's top (2041.8 MHz), the gated clock's shortest pulse in the gate
+       bench's toggling case at 960 MHz is 33.3 % of the period, and the pump bench finds no
+       operating point. On the schematic, before d2s's converter was redesigned, every row was met
+       there.
+     - high
+     - not made: the cause is not analysed yet.
+     - ``make crossings``, divck, gate and pump benches at ss_cold
+     - open: missed at ss_cold, met at the other four crossings and at the sign-off corners
+       (``make crossings`` at 35aa549, ``doc/crossings.md``); ``crossing-ss_cold-d2s``,
+       ``crossing-ss_cold-pump``
    * - F1
      - CTRL.calibrate and CTRL.relock set nothing in STATUS at the write. A read right after the write
        showed the old lock with cal_busy clear, and after a relock had been taken STATUS read neither

@@ -20,8 +20,10 @@ of each step at every corner. The control logic
 Icarus, closed around the model in a cocotb bench, and routed by the kit's stock OpenROAD flow with
 no negative slack at its slow and fast corners. The macro is rated for ref edges as slow as
 1 ns and 100 fF on fdiv, and the loop bench runs at those ratings. With en = 0 it draws a few
-microwatts. Each block's own bench has also been run at five crossings of the corners
-(`doc/crossings.md`). The firmware (`fw/`, C11) drives the logic's registers as a tile's software
+microwatts. Each block's own bench has also been run on the extraction at five crossings of the
+corners (`doc/crossings.md`): at ss_cold (ss, 1.14 V, −40 °C) the divider and d2s miscount at 1.2
+times the ring's top, the gated clock has a 33 % pulse and the pump bench does not converge (review
+finding C4, open). The firmware (`fw/`, C11) drives the logic's registers as a tile's software
 would: a state machine that never blocks, stepped one bus access at a time against `rr_ctrl` and
 the model in a cocotb bench. Every analog leaf (`vco`, `pfd`, `cp`, `lf`, `d2s`, `div`, `win`) is
 drawn in Magic by its own script, `layout/NAME.tcl`, and signs off on its own in

@@ -421,8 +421,11 @@ testbenches, Verilator lint, Yosys synthesis), `make extract` and `make lef` ran
 After the CI run, `signoff run --release` on the same clone ended in SIGNOFF PASS for the models
 configuration and for each drawn block's.
 
-Not run: the crossings on the extraction (`doc/crossings.md` is from `make crossings` at d4cf79b, on
-the schematic, with the pump's mismatch seeds left out), the ref-edge decks on the extraction,
+Run after the CI run: `make crossings` at 35aa549 (each block's own bench at the five crossings on
+the extraction, the pump's mismatch seeds left out, `doc/crossings.md`). At ss_cold the divider and
+d2s miscount every ratio at 2041.8 MHz, the gate bench's toggling case at 960 MHz has a 33.3 % pulse
+and the pump bench finds no operating point (review finding C4, open); every other crossing meets
+its rows. Not run: the ref-edge decks on the extraction,
 antenna rules on any layout, and the flow's DRC density and extra rules on
 the final layout. The benches simulate each leaf's own extraction, so the 7 to 17 fF that the
 ring's nodes gain in the macro are not in them. The jitter figures are estimates from impulse
@@ -458,3 +461,6 @@ offset figure moves by up to some tens of picoseconds with the time step
   (MIM.gR), so only one macro fits a chip within it until C1 shrinks.
 - The shortest gated-clock pulse is 45.8 % of the period at tt against the 45 % row, in the gate
   bench's power-up case with the redrawn d2s.
+- At the ss_cold crossing (ss, 1.14 V, −40 °C), outside the sign-off corners, the divider and d2s
+  miscount every ratio at 1.2 times the ring's top and the gated clock shows a 33.3 % pulse in the
+  gate bench's toggling case at 960 MHz (`make crossings` at 35aa549, review finding C4, open).
