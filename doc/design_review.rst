@@ -402,7 +402,9 @@ or a mode change is at risk, and *low* where only the record or the run time is 
        operating point. On the schematic, before d2s's converter was redesigned, every row was met
        there.
      - high
-     - not made: the cause is not analysed yet.
+     - not made: the cause is not analysed yet. The d2s drawn before its area was brought within
+       budget (dd46d83) gives a 34.8 % pulse there too (gate bench at ss_cold on that extraction,
+       ``signoff sim``, 2026-12-23), so the redraw is not the cause.
      - ``make crossings``, divck, gate and pump benches at ss_cold
      - open: missed at ss_cold, met at the other four crossings and at the sign-off corners
        (``make crossings`` at 35aa549, ``doc/crossings.md``); ``crossing-ss_cold-d2s``,
