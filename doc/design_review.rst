@@ -404,7 +404,11 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - high
      - not made: the cause is not analysed yet. The d2s drawn before its area was brought within
        budget (dd46d83) gives a 34.8 % pulse there too (gate bench at ss_cold on that extraction,
-       ``signoff sim``, 2026-12-23), so the redraw is not the cause.
+       ``signoff sim``, 2026-12-23), so the redraw is not the cause. The short pulse ends at 134.9 ns,
+       4 ns after en returns from a 5.3 ns low inside an open burst (en falls at 125.6 ns, clk_en
+       rose at 128.9 ns while en was low), so it is the converter's or the gate's wake-up after a
+       short en low at ss_cold, not the gate's toggling (the same bench with the time of its
+       shortest pulse printed, ``signoff sim`` at 3d193e7, not committed).
      - ``make crossings``, divck, gate and pump benches at ss_cold
      - open: missed at ss_cold, met at the other four crossings and at the sign-off corners
        (``make crossings`` at 35aa549, ``doc/crossings.md``); ``crossing-ss_cold-d2s``,
