@@ -53,10 +53,10 @@ def spread(cases, measure, codes):
     """Bandwidth spread (+-%), middle (Hz) and largest peaking (dB) with a code chosen from measure/N."""
     values = {key: measure(p, n, band) / n for key, (p, n, band) in cases.items()}
     top, span = max(values.values()), max(values.values()) / min(values.values())
+    steps = [span ** (i / (codes - 1)) for i in range(codes)] if codes else []
     bws, peaks = [], []
     for key, (p, n, band) in cases.items():
         if codes:
-            steps = [span ** (i / (codes - 1)) for i in range(codes)]
             k = min(steps, key=lambda s: abs(math.log(s * values[key] / top)))
         else:
             k = top / values[key]

@@ -361,35 +361,39 @@ def band_count(loop, band, timing, window=None):
     return count
 
 
-def band_search(params, n, timing=None, loop=None):
+def choose_band(coarse, fine, timing):
     """Binary search for the fastest band not above N*fref, then the nearer of it and the next: the
     upper one when the two counts sum to less than 2 W. Within TIE_COUNTS of 2 W both are counted
-    again over FINE_CYCLES and compared with 2 FINE_CYCLES in the same way; a tie keeps the lower."""
+    again over FINE_CYCLES and compared with 2 FINE_CYCLES in the same way; a tie keeps the lower.
+    coarse(band) and fine(band) give a band's count over W and over FINE_CYCLES."""
+    chosen = 0
+    for bit in (4, 2, 1):
+        trial = chosen | bit
+        if coarse(trial) <= timing.window:
+            chosen = trial
+    if chosen < 7 and coarse(chosen) <= timing.window:
+        pair = coarse(chosen) + coarse(chosen + 1)
+        if abs(pair - 2 * timing.window) <= timing.tie:
+            if fine(chosen) + fine(chosen + 1) < 2 * timing.fine:
+                chosen += 1
+        elif pair < 2 * timing.window:
+            chosen += 1
+    return chosen
+
+
+def band_search(params, n, timing=None, loop=None):
+    """The logic's band search on the model held at vpre (choose_band), each band counted once over W."""
     timing = timing or read_timing()
     if loop is None:
         loop = Loop(params, 0, n, v0=params.vpre, hold=True)
     counts = {}
 
-    def count(band):
+    def coarse(band):
         if band not in counts:
             counts[band] = band_count(loop, band, timing)
         return counts[band]
 
-    chosen = 0
-    for bit in (4, 2, 1):
-        trial = chosen | bit
-        if count(trial) <= timing.window:
-            chosen = trial
-    if chosen < 7 and count(chosen) <= timing.window:
-        pair = count(chosen) + count(chosen + 1)
-        if abs(pair - 2 * timing.window) <= timing.tie:
-            pair = (band_count(loop, chosen, timing, timing.fine)
-                    + band_count(loop, chosen + 1, timing, timing.fine))
-            if pair < 2 * timing.fine:
-                chosen += 1
-        elif pair < 2 * timing.window:
-            chosen += 1
-    return chosen
+    return choose_band(coarse, lambda band: band_count(loop, band, timing, timing.fine), timing)
 
 
 def table(params, timing=None):

@@ -12,6 +12,7 @@ from xml.etree import ElementTree
 
 import numpy as np
 
+from model import pll
 from model.fit import FREF, Ring, fit, ring_bands
 from model.spice import children_cpu
 
@@ -89,21 +90,9 @@ def drift_ratio(cold_pre, hot_pre, timing):
     from N fref once hot."""
     def band_of(f_pre, n):
         def counts(window):
-            return {band: round(window * f / (n * FREF)) for band, f in enumerate(f_pre)}
+            return lambda band: round(window * f_pre[band] / (n * FREF))
 
-        coarse = counts(timing.window)
-        chosen = 0
-        for step in (4, 2, 1):
-            if coarse[chosen | step] <= timing.window:
-                chosen |= step
-        if chosen < 7 and coarse[chosen] <= timing.window:
-            window, pair = timing.window, coarse[chosen] + coarse[chosen + 1]
-            if abs(pair - 2 * window) <= timing.tie:
-                fine = counts(timing.fine)
-                window, pair = timing.fine, fine[chosen] + fine[chosen + 1]
-            if pair < 2 * window:
-                chosen += 1
-        return chosen
+        return pll.choose_band(counts(timing.window), counts(timing.fine), timing)
 
     return max(range(8, 16), key=lambda n: abs(math.log(n * FREF / hot_pre[band_of(cold_pre, n)])))
 
