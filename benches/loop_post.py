@@ -16,13 +16,15 @@ the deck's steps_total), and prints one `name = number` a line:
                   periods, so a rectangular window has no leakage)
   tie_pp_ps       clk_out0 rising edges (vdd/2, linearly interpolated) over the last 20 reference
                   cycles against an ideal clock of period Tref/N, mean removed, peak to peak
-  static_phase_ps |mean of t(fdiv rising) - t(ref rising)| over the last 20 reference edges
+  static_phase_ps |mean of t(fdiv rising) - t(ref rising)| over the last 20 reference edges, at the
+                  macro's pins (the specification defines it at the PFD's inputs, which the deck does not save)
   vctrl_ripple_mv peak to peak of vctrl over the last 20 reference cycles
   power_mw        mean supply current times vdd over the last 20 reference cycles (only when locked)
   settle_us       as lock_us, with the phase error within +-SETTLE_BAND of its final mean
   updn_skew_ps    mean width of the up pulses minus that of the dn pulses at the pump's inputs over
                   the last 20 cycles: the share of the static phase that the pump's offset asks for
-  pfd_skew_ps     the signed mean phase minus updn_skew_ps: the PFD's own skew from its inputs to up and dn
+  pfd_skew_ps     the signed mean phase minus updn_skew_ps: the skew from the pins to up and dn (ref's input
+                  stage, the divider's drivers to the PFD and to the fdiv pin, and the PFD)
   phase_mean_ps   the signed mean of t(fdiv rising) - t(ref rising) over the last 20 reference edges
   fdiv_period_1..3  output cycles (clk_out0 rising edges) in each of the first three fdiv periods after release
   start_phase_ps  (--preset) t(first fdiv rising) - t(first ref rising): the phase error the run starts with

@@ -4,7 +4,8 @@ Design review table
 The plan was reviewed before any circuit was drawn (findings D1 to D15), cases were worked through
 the plan a second time by reading (S1 to S4), and the revised plan was reviewed again after the
 first transistor loop (R1 to R12) and after the jitter redesign and the logic (V1 to V9). N1 was
-found while V3 and V8 were repaired, C1 to C4 at the corner crossings (``doc/crossings.md``), and F1 and F2 by the firmware bench.
+found while V3 and V8 were repaired, C1 to C4 at the corner crossings (``doc/crossings.md``), F1 and F2 by the firmware bench,
+and Q1 by reading the documents against the runs.
 P1 to P7 come from the review of the plan after the brief: P3 and P4 belong to the drawn leaves and
 the macro, P2 and P7 to the gain calibration, and P1, P5 and P6 to the tracking mode. Each finding is listed with its failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and its state. A state names the run
@@ -492,3 +493,10 @@ or a mode change is at risk, and *low* where only the record or the run time is 
      - The ramp, its counts and the settling go into the logic's timing table.
      - logic bench: search and calibration times printed
      - open: belongs to the gain calibration, not built
+   * - Q1
+     - Documents claimed standby power without its node shunt, static phase with the wrong sign, and
+       loop rows on the macro's own extraction.
+     - medium
+     - Corrected; standby pending.
+     - standby deck with its shunt changed, not committed
+     - open: ``standby-leakage``, ``static-phase-at-pfd``

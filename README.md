@@ -19,8 +19,10 @@ of each step at every corner. The control logic
 `rr_ctrl` (`rtl/`) is written in SystemVerilog, checked by its own testbenches and a reset test in
 Icarus, closed around the model in a cocotb bench, and routed by the kit's stock OpenROAD flow with
 no negative slack at its slow and fast corners. The macro is rated for ref edges as slow as
-1 ns and 100 fF on fdiv, and the loop bench runs at those ratings. With en = 0 it draws a few
-microwatts. Each block's own bench has also been run on the extraction at five crossings of the
+1 ns and 100 fF on fdiv, and the loop bench runs at those ratings. Its standby figures (en = 0)
+hold only with the benches' shunt to ground on every node, which holds the stopped divider's dynamic
+nodes near ground; left nearer to their own leakage, the macro misses the standby_power row at tt and
+ff_cold (`signoff/pending`). Each block's own bench has also been run on the extraction at five crossings of the
 corners (`doc/crossings.md`): at ss_cold (ss, 1.14 V, −40 °C) the divider and d2s miscount at 1.2
 times the ring's top, the gated clock has a 33 % pulse and the pump bench does not converge (review
 finding C4, open). The firmware (`fw/`, C11) drives the logic's registers as a tile's software
@@ -72,7 +74,8 @@ sequence and register table, is `rtl/README.md`.
 ## Results
 
 Every drawn leaf is simulated from its capacitance-only extraction in every bench that holds it
-(kind "extraction" below), with the macro's extracted top wires. The
+(kind "extraction" below), with the macro's extracted top wires as lumped capacitances to ground, so
+the coupling between the top's nets is left out. The
 other kinds are a figure of the fitted model, an RTL simulation, the routed logic's reports, or an
 estimate, as the table says. The figures come from the sign-off run of commit efd7768 that
 `.ci/run` made on a clean clone on 2026-12-23 (`signoff run signoff/rollingrate.toml`: 44.8 min
@@ -93,7 +96,7 @@ and 100 fF on fdiv. `doc/datasheet.md` gives every corner.
 | lock_typical, lock_corners | 1 | 1 at every corner | all | loop, extraction |
 | spur (stretch −35) | ≤ −32 dBc | −71.0 dBc | tt | loop, extraction |
 | tie | ≤ 20 ps p-p | 5.7 ps | ff_cold | loop, extraction |
-| static_phase | ≤ 150 ps | 53.1 ps | ss_hot | loop, extraction |
+| static_phase (fdiv − ref at the pins) | ≤ 150 ps | −53.1 ps, fdiv leading | ss_hot | loop, extraction |
 | power | ≤ 14 mW, tt | 11.31 mW | tt | loop, extraction |
 | pump_offset | ≤ 150 ps, 30 seeds | 38.6 ps | tt | pump, extraction |
 | bw_low, bw_high | 1.5–5 MHz | 2.01 to 4.33 MHz | ss_hot, ff_cold | model, fitted from the extraction |
@@ -110,7 +113,7 @@ and 100 fF on fdiv. `doc/datasheet.md` gives every corner.
 | div_hops (own row, R11) | 0 wrong-way periods | 0 over the 14 adjacent changes | all | divhop, extraction |
 | gate_pulse (own row, D6, S3, V7) | ≥ 45 % | 45.8 % | tt | gate, extraction |
 | gate_power_up (own row, V7) | 0 pulses | 0 | all | gate, extraction |
-| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 8.38 µW (9.32 at ff_cold) | tt | standby, extraction |
+| standby_power (own row, V8; stretch at every corner) | ≤ 10 µW at tt | 8.38 µW (9.32 at ff_cold) with a 1 GΩ shunt on every node; fails with a weaker shunt or none | tt | standby, extraction |
 | release_count (own row, V8) | ≤ 0.5 fdiv edge | 0.093 edge | ss_hot | release, extraction |
 | win_lo_threshold, win_hi_threshold (own rows, D4) | 15–60 mV inside the window | 40.5 to 46.2, 33.4 to 40.4 mV | all | win, extraction |
 | win_power, win_kick (own rows) | ≤ 100 µW, ≤ 1 fC | 17.3 µW, 0.064 fC | ff_cold, ss_hot | win, extraction |
@@ -120,7 +123,7 @@ and 100 fF on fdiv. `doc/datasheet.md` gives every corner.
 | vco_fmax (own row, `signoff/vco.toml`) | ≥ 960 MHz | 1724.2 MHz | ss_hot | vco, extraction |
 | the leaves' own rows (`signoff/NAME.toml`: pfd, cp, lf, d2s, div, win) | the datasheet's Layout section | met at every corner | all | leaf benches, extraction |
 | d2s_area (architecture's budget) | ≤ 3000 µm² | 2846 µm² | | d2s, layout |
-| pll_top_area, standby_power of the extracted macro (`signoff/pll_top.toml`) | ≤ 170000 µm², ≤ 10 µW | 166501 µm², 7.97 µW | tt | pll_top, layout and extraction |
+| pll_top_area, standby_power of the extracted macro (`signoff/pll_top.toml`) | ≤ 170000 µm², ≤ 10 µW | 166501 µm², 7.97 µW with a 10 GΩ shunt on every node | tt | pll_top, layout and extraction |
 | vco_area (stretch) | ≤ 12000 µm² | 28633 µm² (missed) | | vco, layout |
 
 The planted faults of the models configuration are caught by pump_offset (the pump's tail widened

@@ -38,10 +38,15 @@ ref passes through an input stage of kit cells (a sg13g2_nor2_1 with its inputs 
 sg13g2_inv_2) before it reaches the PFD and the window comparators, and the divider's output drives
 the PFD and the fdiv pin through separate cells. The load on fdiv therefore changes only the pin
 driver's own delay (120 ps at tt at the rated load, ref-edge deck), not the lock point at the PFD.
-At the rated 1 ns edges and 100 fF, fdiv follows ref at the pins by 13.7 ps at tt, 53.7 ps at ss_hot
-and 6.4 ps at ff_cold (loop bench, extraction, CI run; `doc/notes/static-phase-drawn-pump.md`). Faster ref edges move fdiv earlier,
-by 78, 106 and 45 ps at 0.1 ns (ref-edge deck, `make ref-edge`, schematic, before the extraction). With
-3 ns edges, outside the rating, the loop at tt locked at 71.7 ps (`make ref-edge-loop`, schematic).
+At the rated 1 ns edges and 100 fF, fdiv leads ref at the pins at tt and ss_hot and follows it at
+ff_cold (row static_phase_ps under Specification rows, signed). Faster ref edges move fdiv earlier,
+by 78, 106 and 45 ps at 0.1 ns (ref-edge deck, `make ref-edge`, schematic, before the extraction),
+which widens the lead: at ss_hot the lead in that row and the 106 ps add to about 159 ps at the pins
+for 0.1 ns edges (estimate). With 3 ns edges, outside the rating, the loop at tt locked with fdiv 71.7 ps after ref,
+where the same schematic loop at 1 ns gave 64.9 ps after (`make ref-edge-loop`, schematic,
+`doc/notes/ref-input-stage.md`). The specification defines static_phase at the PFD's inputs (refb
+and fdivp inside the macro); the loop bench reads it at the pins, so the delays of ref's input
+stage and of fdiv's two drivers are in its figure, and it does not save the PFD's inputs.
 
 The control logic `rr_ctrl` drives en, hold, band, p and clk_en and reads fdiv, near_lo and near_hi;
 its bus registers and sequence are described in `rtl/README.md`. The safe state out of reset is en = 0, hold = 1, clk_en = 0. The divider has no reset, so the
@@ -58,10 +63,18 @@ opens it 60 ns after en with no pulse before and none under 45.8 % of the period
 
 | en = 0, hold = 1, ref at 64 MHz | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| supply power (row standby_power: ≤ 10 µW at tt) | 8.38 µW | 8.62 µW | 9.32 µW | standby, extraction |
+| supply power, 1 GΩ shunt on every node (row standby_power: ≤ 10 µW at tt) | 8.38 µW | 8.62 µW | 9.32 µW | standby, extraction |
 
 The standby bench drives ref with the rated 1 ns edges and averages the supply current over 32
-reference cycles. With
+reference cycles. These figures hold only with the deck's 1 GΩ shunt to ground on every node
+(`.option rshunt=1e9`), which a chip does not have: with en = 0 the ring and d2s stop, the TSPC
+divider's dynamic nodes have no DC path, and the shunt holds them near ground (its current is part
+of the figures). Left nearer to their own leakage, several of the divider's dynamic nodes rest
+between the rails and the gates they drive conduct: with a 1 TΩ shunt the macro misses the
+standby_power row at tt, and with no shunt it misses it at ff_cold, while the other case at each
+corner finds no operating point (the standby deck with only its shunt changed, run outside the
+sign-off and not committed; pending `standby-leakage`). The macro's own figure under Layout was
+taken with its deck's 10 GΩ shunt on every node and was not run with a weaker one. With
 100 ps edges behind two kit inverters, as the bench drove ref before, the macro drew 4.49, 4.96 and
 4.84 µW (CI run of b5595b3, schematic). Most of the standby power is ref's input stage and the comparators'
 clocked inputs switching at 64 MHz, since ref keeps running. Without them the macro drew 0.67 µW at tt and 1.37 µW at ss_hot
@@ -157,8 +170,8 @@ corrected, at least 1 µs of settling and 20 judged cycles (`doc/notes/loop-two-
 | first three fdiv periods | N = 15 | 15, 15, 15 | 15, 15, 15 | 15, 15, 15 | loop |
 | spur_dbc | ≤ −32 (stretch −35) | −71.0 | −71.2 | −71.2 | loop |
 | tie_pp_ps | ≤ 20 | 1.2 | 1.5 | 5.7 | loop |
-| static_phase_ps (fdiv after ref at the pins) | ≤ 150 | 14.0 | 53.1 | 3.7 | loop |
-| of it, PFD input skew / pump up-minus-dn width skew | | −53.2 / +39.2 ps | −112.9 / +59.8 ps | −31.1 / +34.8 ps | loop |
+| static_phase_ps: fdiv − ref at the pins, signed (the row judges its size) | ≤ 150 | −14.0 | −53.1 | +3.7 | loop |
+| of it, the skew from the pins to up and dn / the pump's up-minus-dn width skew | | −53.2 / +39.2 ps | −112.9 / +59.8 ps | −31.1 / +34.8 ps | loop |
 | vctrl_ripple_mv (D13) | | 0.42 | 0.29 | 0.53 | loop |
 | power_mw | ≤ 14 (tt) | 11.31 | | | loop |
 | time steps, run time, cost of a step | | 92,568, 1456 s, 15.7 ms | 81,373, 1216 s, 14.7 ms | 69,765, 1146 s, 16.0 ms | loop |
@@ -375,7 +388,7 @@ its use), its area and its standby power on the extraction.
 | size | | 383.3 × 434.4 µm |
 | area | ≤ 170,000 µm² | 166,500 µm² |
 | MIM area (`layout/mim_area.py`) | | 100,564 µm², 57.5 % of MIM.gR's 174,800 µm² a chip |
-| standby power, en = 0, hold = 1, ref at 64 MHz, extraction (row standby_power, tt) | ≤ 10 µW | 7.97 µW |
+| standby power, en = 0, hold = 1, ref at 64 MHz, extraction, 10 GΩ shunt on every node (row standby_power, tt) | ≤ 10 µW | 7.97 µW |
 
 The kit recommends at most 174,800 µm² of MIM on a chip (rule MIM.gR, which its main DRC deck does
 not run). One macro holds 100,564 µm², so a chip stays within the recommendation with one macro,
@@ -421,6 +434,10 @@ testbenches, Verilator lint, Yosys synthesis), `make extract` and `make lef` ran
 After the CI run, `signoff run --release` on the same clone ended in SIGNOFF PASS for the models
 configuration and for each drawn block's.
 
+The loop rows were not simulated on the macro's own extraction: every bench of the models
+configuration holds each leaf's extraction with the top's wires as lumped capacitances to ground, so the coupling between the
+top's nets is left out of them.
+
 Run after the CI run: `make crossings` at 35aa549 (each block's own bench at the five crossings on
 the extraction, the pump's mismatch seeds left out, `doc/crossings.md`). At ss_cold the divider and
 d2s miscount every ratio at 2041.8 MHz, the gate bench's toggling case at 960 MHz has a 33.3 % pulse
@@ -452,6 +469,9 @@ offset figure moves by up to some tens of picoseconds with the time step
   last two bands costs two counts of 384 cycles (13.9 µs) more, so a relock takes up to 26.7 µs to
   lock, a hop to a ratio with no table entry 26.5 µs and a calibration 73.1 µs at tt, where N = 10
   and N = 13 meet a near tie (logic bench, RTL around the model; `doc/notes/logic-band-tie.md`).
+- The standby figures hold only with a shunt on every node that holds the stopped divider's
+  dynamic nodes near ground; left nearer to their own leakage, the macro fails standby_power at tt and
+  ff_cold (Macro pins).
 - The osc deck's convergence with the standby footers of d2s rests on a node shunt whose value was
   chosen by trial (`doc/notes/osc-d2s-footer-op.md`, `doc/notes/osc-extraction-start.md`).
 - The drift case of the logic bench (table built on the −40 °C ring, loop warmed to 125 °C) keeps
