@@ -42,9 +42,9 @@ At the rated 1 ns edges and 100 fF, fdiv leads ref at the pins at tt and ss_hot 
 ff_cold (row static_phase_ps under Specification rows, signed). Faster ref edges move fdiv earlier,
 by 78, 106 and 45 ps at 0.1 ns (ref-edge deck, `make ref-edge`, schematic, before the extraction),
 which widens the lead: at ss_hot the lead in that row and the 106 ps add to about 159 ps at the pins
-for 0.1 ns edges (estimate). With 3 ns edges, outside the rating, the loop at tt locked with fdiv 71.7 ps after ref,
-where the same schematic loop at 1 ns gave 64.9 ps after (`make ref-edge-loop`, schematic,
-`doc/notes/ref-input-stage.md`). The specification defines static_phase at the PFD's inputs (refb
+for 0.1 ns edges (estimate). With 3 ns edges, outside the rating, the loop at tt locked with fdiv
+71.7 ps after ref, where the same schematic loop at 1 ns gave 64.9 ps after (`make ref-edge-loop`,
+schematic, `doc/notes/ref-input-stage.md`). The specification defines static_phase at the PFD's inputs (refb
 and fdivp inside the macro); the loop bench reads it at the pins, so the delays of ref's input
 stage and of fdiv's two drivers are in its figure, and it does not save the PFD's inputs.
 
@@ -434,9 +434,9 @@ testbenches, Verilator lint, Yosys synthesis), `make extract` and `make lef` ran
 After the CI run, `signoff run --release` on the same clone ended in SIGNOFF PASS for the models
 configuration and for each drawn block's.
 
-The loop rows were not simulated on the macro's own extraction: every bench of the models
-configuration holds each leaf's extraction with the top's wires as lumped capacitances to ground, so the coupling between the
-top's nets is left out of them.
+The loop rows were not simulated on the macro's own extraction: every transistor bench of the
+models configuration holds each drawn leaf's extraction with the top's wires as lumped capacitances
+to ground, so the coupling between the top's nets is left out of them.
 
 Run after the CI run: `make crossings` at 35aa549 (each block's own bench at the five crossings on
 the extraction, the pump's mismatch seeds left out, `doc/crossings.md`). At ss_cold the divider and
